@@ -9,11 +9,11 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test lock-plot clean
+.PHONY: all netlist test check lock-plot clean
 
 all: netlist
 
-netlist: build/cells.spice
+netlist: build/cells.spice build/leaf_cells.spice
 
 # Netlist each leaf schematic as a subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -27,8 +27,17 @@ build/cells.spice: $(NETLISTS) $(UPPER)
 	@mkdir -p build
 	cat $(NETLISTS) $(UPPER) >$@
 
+# Leaf cells alone, for benches that include the upper levels themselves
+build/leaf_cells.spice: $(NETLISTS)
+	@mkdir -p build
+	cat $(NETLISTS) >$@
+
 test: netlist
 	$(PYTHON) -m pytest -q tests
+
+# Own tests, then the whole sign-off
+check: test
+	signoff run signoff/pll.toml
 
 lock-plot: netlist
 	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
