@@ -1,0 +1,1 @@
+"""DRAM PHY clock PLL tools."""

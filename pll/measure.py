@@ -1,0 +1,283 @@
+"""Loop bench measurements."""
+
+import math
+import numbers
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or edge list that cannot give a trustworthy figure."""
+
+
+def _series(name, values, minimum=2):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} samples, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a non-finite value")
+    return array
+
+
+def _increasing(name, values, minimum=2):
+    array = _series(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        index = int(np.argmax(np.diff(array) <= 0))
+        raise MeasureError(f"{name} does not increase after index {index}")
+    return array
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} must be finite, got {value!r}")
+    return float(value)
+
+
+def _count(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise MeasureError(f"{name} must be a positive integer, got {value!r}")
+    return int(value)
+
+
+def read_wrdata(path, names):
+    """Read vectors from an ngspice wrdata file.
+
+    The file must be written with wr_singlescale and wr_vecnames, so that its
+    first line names the columns and its first column is time. Names match the
+    header exactly, apart from case (ngspice writes them in lower case), for
+    example "v(div_clk)" or "i(vdd)". Returns a dict of name to array that
+    always holds "time".
+    """
+    path = Path(path)
+    if isinstance(names, str):
+        names = [names]
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    # Parse the header
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise MeasureError(f"{path} is empty")
+    header = [field.lower() for field in lines[0].split()]
+    if header[0] != "time":
+        raise MeasureError(
+            f"{path} does not start with a time column (write it with "
+            f"wr_singlescale and wr_vecnames)"
+        )
+
+    # Map the requested names to columns
+    columns = {}
+    for name in names:
+        if name.lower() == "time":
+            continue
+        matches = [i for i, field in enumerate(header) if field == name.lower()]
+        if not matches:
+            raise MeasureError(f"{path} has no column {name!r} (columns: {' '.join(header)})")
+        if len(matches) > 1:
+            raise MeasureError(f"{path} has more than one column {name!r}")
+        columns[name] = matches[0]
+
+    # Split the rows and check their widths
+    rows = [line.split() for line in lines[1:]]
+    while rows and not rows[-1]:
+        rows.pop()
+    if len(rows) < 2:
+        raise MeasureError(f"{path} has {len(rows)} data rows, at least 2 needed")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(
+                f"{path} line {number} has {len(row)} fields, the header has {len(header)}"
+            )
+
+    # Convert to numbers
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        for number, row in enumerate(rows, start=2):
+            for field in row:
+                try:
+                    float(field)
+                except ValueError:
+                    raise MeasureError(
+                        f"{path} line {number} has a non-numeric field {field!r}"
+                    ) from None
+        raise
+    if not np.all(np.isfinite(table)):
+        number = int(np.argmax(~np.all(np.isfinite(table), axis=1))) + 2
+        raise MeasureError(f"{path} line {number} has a non-finite value")
+
+    result = {"time": _increasing(f"time in {path}", table[:, 0])}
+    for name, column in columns.items():
+        result[name] = table[:, column]
+    return result
+
+
+def edge_times(time, values, level, rising=True, hysteresis=0.0):
+    """Times where values cross level, linearly interpolated between samples.
+
+    With hysteresis, a rising crossing counts only once the signal has been at
+    or below level - hysteresis since the previous crossing (at or above
+    level + hysteresis for a falling one), so ringing near the level gives one
+    edge. Returns an empty array when the signal never crosses.
+    """
+    time = _increasing("time", time)
+    values = _series("values", values)
+    if values.size != time.size:
+        raise MeasureError(f"values has {values.size} samples, time has {time.size}")
+    level = _number("level", level)
+    hysteresis = _number("hysteresis", hysteresis)
+    if hysteresis < 0:
+        raise MeasureError(f"hysteresis must not be negative, got {hysteresis}")
+
+    # Treat a falling edge as a rising edge of the negated signal
+    if not rising:
+        values = -values
+        level = -level
+
+    # Find every upward crossing of the level
+    below = values < level
+    candidates = np.flatnonzero(below[:-1] & ~below[1:])
+
+    # Keep those armed since the previous crossing
+    if hysteresis > 0 and candidates.size:
+        index = np.arange(values.size)
+        armed = np.where(values <= level - hysteresis, index, -1)
+        last_armed = np.maximum.accumulate(armed)
+        previous = np.concatenate(([-1], candidates[:-1]))
+        candidates = candidates[last_armed[candidates] > previous]
+
+    # Interpolate between the two samples around each crossing
+    before = values[candidates]
+    after = values[candidates + 1]
+    fraction = (level - before) / (after - before)
+    return time[candidates] + fraction * (time[candidates + 1] - time[candidates])
+
+
+def lock_error_ps(ref_edges, fb_edges, cycles=20):
+    """Largest offset between the last reference edges and the feedback, in ps.
+
+    Each of the last `cycles` reference rising edges is paired with its nearest
+    feedback rising edge, which must lie within half a reference period.
+    """
+    cycles = _count("cycles", cycles)
+    ref_edges = _increasing("reference edges", ref_edges, minimum=cycles + 1)
+    fb_edges = _increasing("feedback edges", fb_edges, minimum=1)
+
+    # Take the reference period over the window
+    period = float(np.median(np.diff(ref_edges[-(cycles + 1):])))
+    window = ref_edges[-cycles:]
+
+    # Pair each reference edge with its nearest feedback edge
+    after = np.clip(np.searchsorted(fb_edges, window), 0, fb_edges.size - 1)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    offsets = np.where(
+        np.abs(fb_edges[after] - window) <= np.abs(fb_edges[before] - window),
+        fb_edges[after] - window,
+        fb_edges[before] - window,
+    )
+
+    # Reject a reference edge left without feedback
+    lost = np.flatnonzero(np.abs(offsets) > period / 2)
+    if lost.size:
+        edge = window[lost[0]]
+        raise MeasureError(
+            f"no feedback edge within half a reference period of the reference "
+            f"edge at {edge:.6g} s"
+        )
+    return float(np.max(np.abs(offsets)) * 1e12)
+
+
+def count_error(osc_edges, ref_edges, fb_edges, n, cycles=20):
+    """Oscillator edges counted over `cycles` feedback periods, less cycles x n.
+
+    The window runs from the feedback edge after the first to the feedback edge
+    after the last of the last cycles + 1 reference edges that have a later
+    feedback edge, so that the divider's delay keeps every oscillator edge off
+    its ends. The oscillator edges must reach past both ends. Returns the
+    absolute difference, because a divider that is off by one in either
+    direction is equally wrong.
+    """
+    n = _count("n", n)
+    cycles = _count("cycles", cycles)
+    osc_edges = _increasing("oscillator edges", osc_edges, minimum=1)
+    ref_edges = _increasing("reference edges", ref_edges, minimum=cycles + 1)
+    fb_edges = _increasing("feedback edges", fb_edges, minimum=1)
+
+    # Select reference edges followed by feedback
+    followed = ref_edges[ref_edges < fb_edges[-1]]
+    if followed.size < cycles + 1:
+        raise MeasureError(
+            f"{followed.size} reference edges have a later feedback edge, "
+            f"{cycles + 1} needed"
+        )
+    first, last = followed[-(cycles + 1)], followed[-1]
+
+    # Bound the window by the following feedback edges
+    start = fb_edges[np.searchsorted(fb_edges, first, side="right")]
+    stop = fb_edges[np.searchsorted(fb_edges, last, side="right")]
+    if osc_edges[0] > start or osc_edges[-1] < stop:
+        raise MeasureError(
+            f"oscillator edges span {osc_edges[0]:.6g} to {osc_edges[-1]:.6g} s, "
+            f"the window {start:.6g} to {stop:.6g} s"
+        )
+
+    # Count oscillator edges in (start, stop]
+    count = int(np.searchsorted(osc_edges, stop, side="right")
+                - np.searchsorted(osc_edges, start, side="right"))
+    return abs(count - cycles * n)
+
+
+def power_mw(time, current, voltage, t_start, t_stop):
+    """Average power that a supply delivers over [t_start, t_stop], in mW.
+
+    current is the branch current of the supply's voltage source, which ngspice
+    gives as negative while the source delivers power. voltage is a number or
+    an array on the same time points.
+    """
+    time = _increasing("time", time)
+    current = _series("current", current)
+    if current.size != time.size:
+        raise MeasureError(f"current has {current.size} samples, time has {time.size}")
+    if np.ndim(voltage) == 0:
+        voltage = np.full(time.size, _number("voltage", voltage))
+    else:
+        voltage = _series("voltage", voltage)
+        if voltage.size != time.size:
+            raise MeasureError(f"voltage has {voltage.size} samples, time has {time.size}")
+    t_start = _number("t_start", t_start)
+    t_stop = _number("t_stop", t_stop)
+
+    # Check the window against the data
+    if t_stop <= t_start:
+        raise MeasureError(f"window {t_start:.6g} to {t_stop:.6g} s is empty")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise MeasureError(
+            f"window {t_start:.6g} to {t_stop:.6g} s lies outside the data "
+            f"({time[0]:.6g} to {time[-1]:.6g} s)"
+        )
+    inside = (time > t_start) & (time < t_stop)
+    if not np.any(inside):
+        raise MeasureError(f"window {t_start:.6g} to {t_stop:.6g} s holds no sample")
+
+    # Integrate delivered power, with the ends interpolated
+    delivered = -current * voltage
+    points = np.concatenate(([t_start], time[inside], [t_stop]))
+    power = np.interp(points, time, delivered)
+    energy = np.sum((power[1:] + power[:-1]) * np.diff(points)) / 2
+    average = energy / (t_stop - t_start) * 1e3
+    if not average > 0:
+        raise MeasureError(
+            f"supply delivers no power ({average:.6g} mW): check the source and "
+            f"the sign of its current"
+        )
+    return float(average)

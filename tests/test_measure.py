@@ -1,0 +1,362 @@
+"""Loop bench measurement tests."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pll.measure import (  # noqa: E402
+    MeasureError,
+    count_error,
+    edge_times,
+    lock_error_ps,
+    power_mw,
+    read_wrdata,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+REF_PERIOD = 20e-9
+
+
+def pulse_train(time, period, delay, width, edge, low=0.0, high=1.8):
+    """Trapezoidal pulses sampled on time, with width measured between mid-levels."""
+    corners_time = []
+    corners_value = []
+    start = delay - edge / 2
+    while start < time[-1] + period:
+        corners_time += [start, start + edge, start + width, start + width + edge]
+        corners_value += [low, high, high, low]
+        start += period
+    return np.interp(time, corners_time, corners_value, left=low)
+
+
+def write_wrdata(path, header, rows):
+    lines = [" " + "  ".join(header) + " "]
+    lines += [" " + "  ".join(str(field) for field in row) + " " for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Edge times
+
+def test_square_wave_edges_rising_and_falling():
+    time = np.arange(0, 40e-9, 7e-12)
+    values = pulse_train(time, period=5e-9, delay=1e-9, width=1.5e-9, edge=100e-12)
+
+    rising = edge_times(time, values, 0.9)
+    falling = edge_times(time, values, 0.9, rising=False)
+
+    expected_rising = 1e-9 + 5e-9 * np.arange(8)
+    expected_falling = expected_rising + 1.5e-9
+    assert rising == pytest.approx(expected_rising, abs=1e-15)
+    assert falling == pytest.approx(expected_falling, abs=1e-15)
+
+
+def test_sine_edges_at_known_crossings():
+    frequency = 100e6
+    time = np.arange(0, 5.03e-8, 1.3e-11)
+    values = np.sin(2 * np.pi * frequency * time)
+
+    rising = edge_times(time, values, 0.5)
+    falling = edge_times(time, values, 0.5, rising=False)
+
+    cycles = np.arange(5)
+    assert rising == pytest.approx((cycles + 1 / 12) / frequency, abs=1e-13)
+    assert falling == pytest.approx((cycles + 5 / 12) / frequency, abs=1e-13)
+
+
+def test_hysteresis_ignores_ringing_near_level():
+    time = np.arange(8) * 1e-9
+    values = np.array([0.0, 0.0, 1.0, 0.45, 1.0, 1.0, 0.0, 1.0])
+
+    plain = edge_times(time, values, 0.5)
+    guarded = edge_times(time, values, 0.5, hysteresis=0.2)
+
+    assert plain == pytest.approx([1.5e-9, 3e-9 + 1e-9 / 11, 6.5e-9], abs=1e-18)
+    assert guarded == pytest.approx([1.5e-9, 6.5e-9], abs=1e-18)
+
+
+def test_hysteresis_on_falling_edges():
+    time = np.arange(8) * 1e-9
+    values = np.array([1.0, 1.0, 0.0, 0.55, 0.0, 0.0, 1.0, 0.0])
+
+    guarded = edge_times(time, values, 0.5, rising=False, hysteresis=0.2)
+
+    assert guarded == pytest.approx([1.5e-9, 6.5e-9], abs=1e-18)
+
+
+def test_flat_signal_has_no_edges():
+    time = np.arange(10) * 1e-9
+    assert edge_times(time, np.zeros(10), 0.9).size == 0
+
+
+@pytest.mark.parametrize(
+    "time, values",
+    [
+        (np.arange(10) * 1e-9, np.zeros(9)),
+        (np.arange(10) * 1e-9, np.where(np.arange(10) == 4, np.nan, 0.0)),
+        (np.array([0, 1, 2, 2, 3]) * 1e-9, np.zeros(5)),
+        (np.array([0.0]), np.array([0.0])),
+        (np.array([]), np.array([])),
+    ],
+    ids=["unequal lengths", "nan value", "repeated time", "one sample", "empty"],
+)
+def test_edges_reject_garbled_input(time, values):
+    with pytest.raises(MeasureError):
+        edge_times(time, values, 0.9)
+
+
+# Lock error
+
+def lock_edges(offsets):
+    ref = 1e-9 + REF_PERIOD * np.arange(len(offsets))
+    return ref, ref + np.asarray(offsets)
+
+
+@pytest.mark.parametrize(
+    "first, last",
+    [(47e-12, -31e-12), (31e-12, -47e-12), (-47e-12, 31e-12), (-31e-12, 47e-12)],
+    ids=["worst first", "worst last", "negative worst first", "worst last after negative"],
+)
+def test_lock_error_finds_worst_offset(first, last):
+    offsets = np.tile([12e-12, -8e-12, 20e-12, -15e-12], 8)[:30]
+    offsets[5] = 400e-12
+    offsets[10] = first
+    offsets[29] = last
+    ref, fb = lock_edges(offsets)
+
+    assert lock_error_ps(ref, fb) == pytest.approx(47.0, abs=1e-6)
+
+
+def test_lock_error_window_follows_cycles():
+    offsets = np.full(30, 5e-12)
+    offsets[24] = 90e-12
+    ref, fb = lock_edges(offsets)
+
+    assert lock_error_ps(ref, fb, cycles=6) == pytest.approx(90.0, abs=1e-6)
+    assert lock_error_ps(ref, fb, cycles=5) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_lock_error_ignores_extra_feedback_edges():
+    ref, fb = lock_edges(np.full(30, -25e-12))
+    fb = np.sort(np.concatenate((fb, ref + 0.6 * REF_PERIOD)))
+
+    assert lock_error_ps(ref, fb) == pytest.approx(25.0, abs=1e-6)
+
+
+def test_lock_error_needs_cycles_plus_one_reference_edges():
+    ref, fb = lock_edges(np.full(20, 10e-12))
+    with pytest.raises(MeasureError):
+        lock_error_ps(ref, fb)
+    assert lock_error_ps(ref, fb, cycles=19) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_lock_error_fails_without_nearby_feedback_edge():
+    ref, fb = lock_edges(np.full(30, 10e-12))
+    with pytest.raises(MeasureError):
+        lock_error_ps(ref, np.delete(fb, 17))
+    with pytest.raises(MeasureError):
+        lock_error_ps(ref, np.where(np.arange(30) == 29, fb + 0.55 * REF_PERIOD, fb))
+    with pytest.raises(MeasureError):
+        lock_error_ps(ref, np.array([]))
+
+
+# Count error
+
+def count_edges(ratio, references=25, delay=0.3e-9):
+    ref = REF_PERIOD * np.arange(references)
+    fb = ref + delay
+    osc = 0.37e-9 + REF_PERIOD / ratio * np.arange(int((references + 1) * ratio))
+    return osc, ref, fb
+
+
+def test_count_error_is_zero_for_right_count():
+    osc, ref, fb = count_edges(16)
+    assert count_error(osc, ref, fb, 16) == 0
+
+
+def test_count_error_one_edge_too_few():
+    osc, ref, fb = count_edges(16)
+    osc = np.delete(osc, 200)
+    assert count_error(osc, ref, fb, 16) == 1
+
+
+def test_count_error_one_edge_too_many():
+    osc, ref, fb = count_edges(16)
+    osc = np.sort(np.append(osc, (osc[200] + osc[201]) / 2))
+    assert count_error(osc, ref, fb, 16) == 1
+
+
+@pytest.mark.parametrize("ratio", [15, 17])
+def test_count_error_wrong_division_ratio(ratio):
+    osc, ref, fb = count_edges(ratio)
+    assert count_error(osc, ref, fb, 16) == 20
+
+
+def test_count_error_skips_reference_edge_without_feedback():
+    osc, ref, fb = count_edges(16)
+    ref = np.append(ref, ref[-1] + REF_PERIOD)
+    assert count_error(osc, ref, fb, 16) == 0
+    assert count_error(osc, ref, fb, 16, cycles=10) == 0
+
+
+def test_count_error_fails_when_oscillator_stops_early():
+    osc, ref, fb = count_edges(16)
+    with pytest.raises(MeasureError):
+        count_error(osc[osc < 15 * REF_PERIOD], ref, fb, 16)
+    with pytest.raises(MeasureError):
+        count_error(osc[osc > 10 * REF_PERIOD], ref, fb, 16)
+
+
+def test_count_error_fails_with_too_few_edges():
+    osc, ref, fb = count_edges(16, references=21)
+    with pytest.raises(MeasureError):
+        count_error(osc, ref, fb[:-1], 16)
+    with pytest.raises(MeasureError):
+        count_error(osc, ref[:20], fb, 16)
+    with pytest.raises(MeasureError):
+        count_error(np.array([]), ref, fb, 16)
+
+
+# Supply power
+
+def test_power_of_constant_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full(time.size, -5e-3)
+
+    assert power_mw(time, current, 1.8, 10e-9, 90e-9) == pytest.approx(9.0, rel=1e-12)
+    assert power_mw(time, current, 1.8, 10.05e-9, 33.33e-9) == pytest.approx(9.0, rel=1e-12)
+
+
+def test_power_of_square_current():
+    step = 0.1e-9
+    time = np.arange(400) * step
+    current = np.where((np.arange(400) // 50) % 2 == 0, -1e-3, -3e-3)
+
+    assert power_mw(time, current, 1.8, 0.0, 300 * step) == pytest.approx(3.6, rel=1e-12)
+    assert power_mw(time, current, 1.8, 20 * step, 120 * step) == pytest.approx(3.6, rel=1e-12)
+
+
+def test_power_follows_voltage_waveform():
+    time = np.linspace(0, 10e-9, 101)
+    voltage = np.where(time < 5e-9, 1.7, 1.9)
+    current = np.full(time.size, -2e-3)
+
+    assert power_mw(time, current, voltage, 0.0, 4e-9) == pytest.approx(3.4, rel=1e-12)
+    assert power_mw(time, current, voltage, 6e-9, 10e-9) == pytest.approx(3.8, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "current, t_start, t_stop",
+    [
+        (+5e-3, 10e-9, 90e-9),
+        (0.0, 10e-9, 90e-9),
+        (-5e-3, -1e-9, 90e-9),
+        (-5e-3, 10e-9, 101e-9),
+        (-5e-3, 50e-9, 50e-9),
+        (-5e-3, 60e-9, 50e-9),
+        (-5e-3, 50.01e-9, 50.02e-9),
+    ],
+    ids=[
+        "absorbed",
+        "no current",
+        "starts early",
+        "stops late",
+        "empty window",
+        "reversed window",
+        "no sample inside",
+    ],
+)
+def test_power_rejects_bad_window_or_sign(current, t_start, t_stop):
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        power_mw(time, np.full(time.size, current), 1.8, t_start, t_stop)
+
+
+def test_power_rejects_garbled_input():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full(time.size, -5e-3)
+    with pytest.raises(MeasureError):
+        power_mw(time, current[:-1], 1.8, 10e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        power_mw(time, np.where(time > 50e-9, np.nan, current), 1.8, 10e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        power_mw(time, current, float("nan"), 10e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        power_mw(time, current, np.full(10, 1.8), 10e-9, 90e-9)
+
+
+# Reading wrdata files
+
+def test_read_wrdata_written_file(tmp_path):
+    rows = [(k * 1e-10, 0.2 * k, -1e-3 * k) for k in range(5)]
+    path = write_wrdata(tmp_path / "run.txt", ["time", "v(div_clk)", "i(vdd)"], rows)
+
+    data = read_wrdata(path, ["v(div_clk)", "I(VDD)"])
+
+    assert sorted(data) == ["I(VDD)", "time", "v(div_clk)"]
+    assert data["time"] == pytest.approx([0, 1e-10, 2e-10, 3e-10, 4e-10])
+    assert data["v(div_clk)"] == pytest.approx([0, 0.2, 0.4, 0.6, 0.8])
+    assert data["I(VDD)"] == pytest.approx([0, -1e-3, -2e-3, -3e-3, -4e-3])
+
+
+# Captured from ngspice-45: tran 0.5n 12n, then wrdata of v(clk), v(out) and i(vdd), where
+# a 0 to 1.8 V pulse (1 ns delay, 100 ps edges, 2.4 ns flat top, 5 ns period) drives 1 kOhm
+# into 1 pF and a 1.8 V source vdd feeds 10 kOhm.
+def test_read_wrdata_from_ngspice():
+    data = read_wrdata(CASES / "wrdata_pulse_rc.txt", ["v(clk)", "v(out)", "i(vdd)"])
+    time = data["time"]
+
+    assert time[0] == 0.0 and time[-1] == pytest.approx(12e-9)
+    assert edge_times(time, data["v(clk)"], 0.9) == pytest.approx(
+        [1.05e-9, 6.05e-9, 11.05e-9], abs=1e-15
+    )
+    assert edge_times(time, data["v(clk)"], 0.9, rising=False) == pytest.approx(
+        [3.55e-9, 8.55e-9], abs=1e-15
+    )
+    assert 0.0 <= data["v(out)"].min() and data["v(out)"].max() < 1.8
+    assert power_mw(time, data["i(vdd)"], 1.8, 1e-9, 11e-9) == pytest.approx(0.324, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        " time v(a) \n",
+        " time v(a) \n 0 0 \n",
+        " 0 0 \n 1e-9 1 \n 2e-9 0 \n",
+        " time v(a) \n 0 0 \n 1e-9 abc \n 2e-9 0 \n",
+        " time v(a) \n 0 0 \n 1e-9 1 0.5 \n 2e-9 0 \n",
+        " time v(a) \n 0 0 \n 1e-9 \n 2e-9 0 \n",
+        " time v(a) \n 0 0 \n 1e-9 nan \n 2e-9 0 \n",
+        " time v(a) \n 0 0 \n 2e-9 1 \n 1e-9 0 \n",
+        " time v(a) \n 0 0 \n 0 1 \n 1e-9 0 \n",
+    ],
+    ids=[
+        "empty file",
+        "header only",
+        "one row",
+        "no header",
+        "non-numeric field",
+        "long row",
+        "short row",
+        "nan field",
+        "time goes back",
+        "time repeats",
+    ],
+)
+def test_read_wrdata_rejects_garbled_file(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_rejects_missing_file_or_column(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "wrdata_pulse_rc.txt", ["v(clk)", "v(div_clk)"])
