@@ -50,7 +50,7 @@ class Setting:
         else:
             import run_deck
             table = run_deck.corners()[corner]
-            self.folder = Path(out) if out else ROOT / "build" / "runs" / f"loop-{corner}"
+            self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / f"loop-{corner}"
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(run_deck.header(table))
@@ -270,7 +270,8 @@ def plot_lock(data, ref, feedback, enable_at, path, setting):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     upper.plot(data["time"] * 1e6, data["v(xcore.vctrl)"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Lock transient, transistor loop, N = {TARGET_N}, {setting.corner}")
+    source = f"stand-ins: {', '.join(setting.standins)}" if setting.standins else "all transistors"
+    upper.set_title(f"Lock transient, N = {TARGET_N}, {setting.corner}, {source}", fontsize=9)
     lower.plot(offsets[:, 0] * 1e6, offsets[:, 1], ".-", markersize=3, linewidth=0.8)
     lower.axhline(100, color="grey", linewidth=0.5, linestyle="--")
     lower.axhline(-100, color="grey", linewidth=0.5, linestyle="--")

@@ -116,6 +116,13 @@ def read_wrdata(path, names):
         number = int(np.argmax(~np.all(np.isfinite(table), axis=1))) + 2
         raise MeasureError(f"{path} line {number} has a non-finite value")
 
+    # Keep the last of rows that share a time, as ngspice writes at a breakpoint
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        number = int(np.argmax(steps < 0)) + 3
+        raise MeasureError(f"{path} line {number} goes back in time")
+    table = table[np.append(steps > 0, True)]
+
     result = {"time": _increasing(f"time in {path}", table[:, 0])}
     for name, column in columns.items():
         result[name] = table[:, column]

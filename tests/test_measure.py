@@ -333,7 +333,6 @@ def test_read_wrdata_from_ngspice():
         " time v(a) \n 0 0 \n 1e-9 \n 2e-9 0 \n",
         " time v(a) \n 0 0 \n 1e-9 nan \n 2e-9 0 \n",
         " time v(a) \n 0 0 \n 2e-9 1 \n 1e-9 0 \n",
-        " time v(a) \n 0 0 \n 0 1 \n 1e-9 0 \n",
     ],
     ids=[
         "empty file",
@@ -345,7 +344,6 @@ def test_read_wrdata_from_ngspice():
         "short row",
         "nan field",
         "time goes back",
-        "time repeats",
     ],
 )
 def test_read_wrdata_rejects_garbled_file(tmp_path, text):
@@ -353,6 +351,14 @@ def test_read_wrdata_rejects_garbled_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_keeps_last_row_of_a_repeated_time(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) \n 0 0 \n 1e-9 0.2 \n 1e-9 0.7 \n 2e-9 1 \n")
+    data = read_wrdata(path, ["v(a)"])
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+    assert list(data["v(a)"]) == [0, 0.7, 1]
 
 
 def test_read_wrdata_rejects_missing_file_or_column(tmp_path):
