@@ -7,11 +7,13 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pll import measure  # noqa: E402
+from pll import measure, model  # noqa: E402
 
 REFERENCE_HZ = 50e6
 TARGET_N = 16
@@ -80,15 +82,13 @@ class Setting:
         lines += [f'.include "{ROOT / "benches" / "standins" / (name + ".spice")}"' for name in sorted(replaced)]
         return lines
 
-    def simulate(self, name, deck):
-        """Run one deck in the bench folder and return its waveform file."""
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
+    def run_text(self, name):
+        """Run the deck NAME.sp already written in the bench folder and return its output."""
         began = os.times()
         environment = os.environ.copy()
         if not os.environ.get("SIGNOFF_DIR"):
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True,
                               env=environment)
         ended = os.times()
         used = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
@@ -100,6 +100,12 @@ class Setting:
                or "simulation(s) aborted" in line.lower()]
         if done.returncode or bad:
             raise BenchError(f"ngspice failed on {name}: {(bad or [output[-400:]])[0].strip()}")
+        return output, used
+
+    def simulate(self, name, deck):
+        """Run one deck in the bench folder and return its waveform file."""
+        (self.folder / f"{name}.sp").write_text(deck)
+        _, used = self.run_text(name)
         waves = self.folder / f"{name}.txt"
         if not waves.exists():
             raise BenchError(f"ngspice wrote no waveforms for {name}")
@@ -202,7 +208,80 @@ def probe(setting, band, vctrl):
     if len(late) < 2:
         raise BenchError(f"the divider gave {len(edges)} edges in {PROBE_S * 1e9:.0f} ns")
     log(f"probe: divider edges at {', '.join(f'{edge * 1e9:.2f}' for edge in edges)} ns ({used:.0f} s)")
-    return late[0], late[1], used
+    return edges, used
+
+
+def pump_currents(setting, vctrl):
+    """Up and down pump currents at the preset vctrl, with the bias block feeding the pump."""
+    lines = [f"pump currents at {setting.corner}", *setting.includes(), "",
+             "vdd vdd 0 {vdd}", "vc_enable enable 0 {vdd}",
+             "xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
+             "rivr ivr_band 0 20k", "rigm igm_band 0 20k", "risense isense 0 20k",
+             "riampd iamp_d 0 20k", "riampf iamp_f 0 20k",
+             "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
+             *[f"vc_cp{bit} cp{bit} 0 {setting.vdd if (TARGET_N >> bit) & 1 else 0}" for bit in range(5)],
+             "xcp up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump",
+             f"vout out 0 {vctrl:.4f}", "",
+             ".control", "op", "let up_a = i(vout)", "print up_a",
+             "alter vup 0", f"alter vupb {setting.vdd}",
+             f"alter vdn {setting.vdd}", "alter vdnb 0", "op", "let down_a = -i(vout)", "print down_a",
+             ".endc", ".end", ""]
+    path = setting.folder / "pump.sp"
+    path.write_text("\n".join(lines))
+    output, _ = setting.run_text("pump")
+    up = re.search(r"(?m)^up_a\s*=\s*(\S+)", output)
+    down = re.search(r"(?m)^down_a\s*=\s*(\S+)", output)
+    if not (up and down):
+        raise BenchError("the pump run printed no currents")
+    up, down = float(up[1]), float(down[1])
+    if not (up > 0 and down > 0):
+        raise BenchError(f"the pump currents have the wrong sign: up {up:.3e} A, down {down:.3e} A")
+    log(f"pump at {vctrl:.3f} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")
+    return up, down
+
+
+def filter_values(setting):
+    """R, C1 and C2 of the loop filter, fitted to its impedance from an .ac run at the corner."""
+    from scipy import optimize
+
+    lines = [f"filter impedance at {setting.corner}", *setting.includes(), "",
+             "vdd vdd 0 {vdd}", "vhold hold 0 0", "vvcm vcm 0 {vdd/2}",
+             "xfilter hold vcm vctrl vdd 0 loop_filter",
+             "iprobe 0 vctrl dc 0 ac 1", "",
+             ".ac dec 20 1k 1g",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "let zr = real(v(vctrl))", "let zi = imag(v(vctrl))",
+             "wrdata filter.txt zr zi", ".endc", ".end", ""]
+    (setting.folder / "filter.sp").write_text("\n".join(lines))
+    setting.run_text("filter")
+    path = setting.folder / "filter.txt"
+    if path.read_text().split()[:3] != ["frequency", "zr", "zi"]:
+        raise BenchError(f"{path} does not hold frequency, zr and zi")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from None
+    if table.shape[0] < 100 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds {table.shape[0]} usable rows")
+    omega = 2 * np.pi * table[:, 0]
+    measured = table[:, 1] + 1j * table[:, 2]
+
+    def impedance(values):
+        r, c1, c2 = np.exp(values)
+        s = 1j * omega
+        return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+    def residual(values):
+        ratio = impedance(values) / measured
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    fit = optimize.least_squares(residual, np.log([40e3, 30e-12, 1.5e-12]))
+    worst = np.max(np.abs(residual(fit.x)))
+    r, c1, c2 = np.exp(fit.x)
+    if worst > 0.05:
+        raise BenchError(f"the filter does not fit R + C1 || C2 (worst residual {worst:.3f})")
+    log(f"filter: R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    return r, c1, c2
 
 
 def loop(args):
@@ -213,19 +292,28 @@ def loop(args):
     # preset codes and vctrl
     if args.band is not None:
         band, vctrl = args.band, args.vctrl
+        low = frequency(setting, "gain_low", band, vctrl - 0.1)
+        high = frequency(setting, "gain_high", band, vctrl + 0.1)
+        kvco = (high - low) / 0.2
     else:
-        band, vctrl, _ = search(setting)
+        band, vctrl, kvco = search(setting)
+
+    # block figures for the model
+    up, down = pump_currents(setting, vctrl)
+    r, c1, c2 = filter_values(setting)
 
     # place the first reference edge 2 ns ahead of a feedback edge
-    first, second, probe_cpu = probe(setting, band, vctrl)
-    enable_at = first + 1e-9
-    ref_delay = (second - PHASE_ERROR_S) % (1 / REFERENCE_HZ)
+    edges, probe_cpu = probe(setting, band, vctrl)
+    late = edges[edges > PROBE_S / 2]
+    preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
+    enable_at = late[0] + 1e-9
+    ref_delay = (late[1] - PHASE_ERROR_S) % (1 / REFERENCE_HZ)
     stop = enable_at + SETTLE_S
-    log(f"pump on at {enable_at * 1e9:.2f} ns, reference edges at {ref_delay * 1e9:.2f} ns + k x 20 ns, "
-        f"run to {stop * 1e6:.3f} us")
+    log(f"preset frequency {preset_hz / 1e6:.2f} MHz; pump on at {enable_at * 1e9:.2f} ns, "
+        f"reference edges at {ref_delay * 1e9:.2f} ns + k x 20 ns, run to {stop * 1e6:.3f} us")
 
     # whole loop from the presets
-    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "i(vdd)"]
+    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "i(vdd)"]
     waves, loop_cpu = setting.simulate("loop", deck(setting, "loop", band, vctrl, TARGET_N, enable_at, ref_delay,
                                                     stop, saves=saves))
     data = measure.read_wrdata(waves, ["time", *saves])
@@ -239,44 +327,67 @@ def loop(args):
     window_start = window_end - 20 / REFERENCE_HZ
     power = measure.power_mw(data["time"], data["i(vdd)"], setting.vdd, window_start, window_end)
 
+    # model against the transistor response
+    reset = reset_width(data, level, window_start)
+    after = ref[(ref > enable_at) & (ref < feedback[-1])]
+    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
+    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
+                            n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
+    predicted = model.phase_step(loop_model, offsets[0], preset_hz - TARGET_N * REFERENCE_HZ, len(offsets))
+    agreement = model.agreement_pct(predicted, offsets)
+    bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
+
     # figures
     simulated_us = stop * 1e6
     log(f"preset_band = {band}")
     log(f"preset_vctrl = {vctrl:.4f}")
+    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    log(f"icp_up_ua = {up * 1e6:.3f}")
+    log(f"icp_down_ua = {down * 1e6:.3f}")
+    log(f"reset_ps = {reset * 1e12:.1f}")
+    log(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    log(f"loop_peaking_db = {peaking:.3f}")
     log(f"lock_error_ps = {lock_error:.2f}")
     log(f"count_error = {count_error:d}")
     log(f"power_mw = {power:.3f}")
+    log(f"phase_step_error_pct = {agreement:.2f}")
     log(f"loop_cpu_s = {loop_cpu:.1f}")
     log(f"cpu_s_per_us = {loop_cpu / simulated_us:.1f}")
     log(f"probe_cpu_s = {probe_cpu:.1f}")
     log(f"bench_cpu_s = {setting.cpu_s:.1f}")
     log(f"bench_wall_s = {time.time() - began:.1f}")
     if args.plot:
-        plot_lock(data, ref, feedback, enable_at, Path(args.plot), setting)
+        plot_lock(data, after, offsets, predicted, Path(args.plot), setting)
 
 
-def plot_lock(data, ref, feedback, enable_at, path, setting):
-    """Control voltage and phase error against time."""
+def reset_width(data, level, start):
+    """Median width of the detector's up pulses in the window, which is its reset delay in lock."""
+    rises = measure.edge_times(data["time"], data["v(xcore.up)"], level)
+    falls = measure.edge_times(data["time"], data["v(xcore.up)"], level, rising=False)
+    widths = [falls[falls > rise][0] - rise for rise in rises[rises > start] if np.any(falls > rise)]
+    if len(widths) < 5:
+        raise BenchError(f"only {len(widths)} up pulses in the last 20 reference cycles")
+    return float(np.median(widths))
+
+
+def plot_lock(data, references, offsets, predicted, path, setting):
+    """Control voltage, and phase error against the model's."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    import numpy as np
 
-    offsets = []
-    for edge in ref[ref > enable_at]:
-        nearest = feedback[np.argmin(np.abs(feedback - edge))]
-        offsets.append((edge, (nearest - edge) * 1e12))
-    offsets = np.array(offsets)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     upper.plot(data["time"] * 1e6, data["v(xcore.vctrl)"], linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
     source = f"stand-ins: {', '.join(setting.standins)}" if setting.standins else "all transistors"
     upper.set_title(f"Lock transient, N = {TARGET_N}, {setting.corner}, {source}", fontsize=9)
-    lower.plot(offsets[:, 0] * 1e6, offsets[:, 1], ".-", markersize=3, linewidth=0.8)
-    lower.axhline(100, color="grey", linewidth=0.5, linestyle="--")
-    lower.axhline(-100, color="grey", linewidth=0.5, linestyle="--")
+    lower.plot(references * 1e6, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
+    lower.plot(references * 1e6, predicted[:len(references)] * 1e12, "--", linewidth=0.8, label="model")
+    lower.axhline(100, color="grey", linewidth=0.5, linestyle=":")
+    lower.axhline(-100, color="grey", linewidth=0.5, linestyle=":")
     lower.set_ylabel("feedback - reference (ps)")
     lower.set_xlabel("time (us)")
+    lower.legend(fontsize=8)
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

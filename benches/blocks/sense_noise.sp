@@ -39,7 +39,7 @@ iload 0 vf dc 0 ac 0
 
 * stand-alone copies of the same resistors give their values at this corner
 vfilter pfilter 0 dc 0.1
-xfilter pfilter 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=294 mult=1 m=1
+xfilter pfilter 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=588 mult=1 m=1
 vaverage paverage 0 dc 0.1
 xaverage paverage 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 m=1
 vreference preference 0 dc 0.1

@@ -9,7 +9,7 @@ aup high dref lowset reset qup qupb flop
 adn high dfb lowset reset qdn qdnb flop
 alow lowset pulldown
 .model pulldown d_pulldown
-.model flop d_dff(clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11)
+.model flop d_dff(clk_delay=1e-11 set_delay=1e-11 reset_delay=1e-11 rise_delay=1e-11 fall_delay=1e-11)
 aand [qup qdn] reset resetgate
 .model resetgate d_and(rise_delay=3e-10 fall_delay=1e-11)
 aout [qup qupb qdn qdnb] [up upb dn dnb] levels
