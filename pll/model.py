@@ -87,10 +87,11 @@ def phase_step(loop, phase_error_s, frequency_error_hz, cycles, step_s=2e-12):
         raise ModelError("the preset frequency must be positive")
 
     # state: control voltage and C1 voltage as offsets from the preset, output phase in cycles
+    # start before whichever edge comes first
     control, zero, phase = 0.0, 0.0, 0.0
-    time = 0.0
+    time = min(0.0, phase_error_s) - step_s
     reference_due = 0.0
-    feedback_due_cycles = loop.n * (phase_error_s * f0 / loop.n)
+    feedback_due_cycles = (phase_error_s - time) * f0
     up = down = False
     reset_at = None
     offsets = []
