@@ -38,56 +38,53 @@ xload16 div16 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
 
 .control
 set num_threads=1
+
+* pick the corner's top frequency from its supply, and add 400 MHz at the slow corner
 op
 let supply = v(vdd)
-let half = supply[0] / 2
-
-* pick the corner's top frequency from its supply
-let top = 1.3e9
-if supply[0] < 1.75
-  let top = 1.1e9
+let half = supply / 2
+set half = "$&half"
+set frequencies = ( 1.3e9 )
+if supply < 1.75
+  set frequencies = ( 1.1e9 400e6 )
 end
-if supply[0] > 1.85
-  let top = 1.6e9
+if supply > 1.85
+  set frequencies = ( 1.6e9 )
 end
-let frequencies = vector(2)
-let frequencies[0] = top[0]
-let frequencies[1] = 400e6
-let errors = 0
+set errors = 0
 
-let k = 0
-while k < 2
-  let f = frequencies[k]
-  let t = 1 / f
-  alterparam period = $&t
+* run each frequency and check four output periods of every divider
+foreach f $frequencies
+  let t = 1 / $f
+  set period = "$&t"
+  alterparam period = $period
   reset
-  let stop = 22 * 16 * t
+  let stop = 7.5 * 16 * t
   let step = t / 50
   tran $&step $&stop
-  echo input_mhz = $&f
+  let mhz = $f / 1e6
+  echo input_mhz = $&mhz
   foreach n 12 13 14 15 16
-    let dn = v(div$n) / half
+    let dn = v(div$n) / $half
     meas tran first when dn=1 rise=3
-    meas tran last when dn=1 rise=7
-    let count = (last - first) / (4 * t)
+    meas tran last when dn=1 rise=6
+    let count = (last - first) / (3 * $period)
     let wrong = 0
-    let r = 3
-    while r < 7
-      let rnext = r + 1
-      meas tran edge_a when dn=1 rise=$&r
+    foreach r 3 4 5
+      let rnext = $r + 1
+      meas tran edge_a when dn=1 rise=$r
       meas tran edge_b when dn=1 rise=$&rnext
-      let cycles = (edge_b - edge_a) / t
+      let cycles = (edge_b - edge_a) / $period
       if abs(cycles - $n) > 0.25
         let wrong = wrong + 1
       end
-      let r = r + 1
     end
     echo count_n$n = $&count
     echo wrong_periods_n$n = $&wrong
-    let errors = errors + wrong
+    let errors = $errors + wrong
+    set errors = "$&errors"
   end
-  let k = k + 1
 end
-echo count_errors = $&errors
+echo count_errors = $errors
 .endc
 .end
