@@ -17,8 +17,8 @@ C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=trim0}
 C {devices/opin.sym} 2600 20 0 0 {name=p8 lab=out}
 C {devices/iopin.sym} 2600 60 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 2600 100 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.5 L=4 nf=1 mult=25 model=nfet_01v8 spiceprefix=X}
-T {terminates iamp, 0.4 uA a unit} 40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.5 L=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+T {terminates iamp, 0.5 uA a unit} 40 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iamp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iamp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l38 lab=trim3}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l39 lab=leg3}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M11 W=20 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M11 W=30 L=0.25 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {near weak inversion, so gm follows the tail current} 1440 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l41 lab=out}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l42 lab=inp}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l43 lab=tail}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M12 W=20 L=0.25 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M12 W=30 L=0.25 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l45 lab=mirror}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l46 lab=inm}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l47 lab=tail}
@@ -95,12 +95,12 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l54 lab=mirror}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l55 lab=mirror}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -200 0 0 {name=R1 L=1.7 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -200 0 0 {name=R1 L=1.37 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 T {two equal halves, sets the output at vdd/2} 1840 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -230 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 0 0 0 {name=R2 L=1.7 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 0 0 0 {name=R2 L=1.37 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l60 lab=out}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l62 lab=vss}

@@ -31,39 +31,40 @@ xloadd vd vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
 .control
 set noaskquit
 
-* run at the corner, then at 125 C
-foreach temperature corner hot
-  if $temperature eq hot
+* run at the corner's temperature, then at 125 C
+foreach pass 1 2
+  if $pass = 2
     option temp=125
-    reset
   end
   tran 5n 220u 0 20n uic
-  let error = v(vn) - v(vn_avg)
+  let difference = v(vn) - v(vn_avg)
   let output = v(vd) - v(vf)
 
   * start-up: vn_avg reaches vn within 1 mV
-  meas tran settle_s when error=1m fall=last from=0 to=5u
-  meas tran offset_short_mv find error at=4.9u
-  meas tran output_short_mv find output at=4.9u
+  meas tran settle_time when difference=1m fall=last from=0 to=5u
+  meas tran difference_short find difference at=4.9u
+  meas tran output_short find output at=4.9u
 
   * release of sense_short, then hold
-  meas tran offset_release_mv find error at=9.9u
+  meas tran difference_release find difference at=9.9u
   meas tran held_start find v(vn_avg) at=10.5u
   meas tran held_end find v(vn_avg) at=210.5u
-  let droop_mv = 1e3*(held_end - held_start)
 
   * the held vddr step reaches the amplifiers at DC
-  meas tran step_mv find error at=200u
-  meas tran output_step_mv find output at=200u
+  meas tran difference_step find difference at=200u
+  meas tran output_step find output at=200u
   meas tran vf_step find v(vf) at=200u
   meas tran vd_step find v(vd) at=200u
-  let settle_us = settle_s*1e6
-  let offset_short_mv = offset_short_mv*1e3
-  let output_short_mv = output_short_mv*1e3
-  let offset_release_mv = offset_release_mv*1e3
-  let step_mv = step_mv*1e3
-  let output_step_mv = output_step_mv*1e3
-  echo "temperature = $temperature"
+
+  * report in us and mV
+  let settle_us = settle_time*1e6
+  let offset_short_mv = difference_short*1e3
+  let output_short_mv = output_short*1e3
+  let offset_release_mv = difference_release*1e3
+  let droop_mv = 1e3*(held_end - held_start)
+  let step_mv = difference_step*1e3
+  let output_step_mv = output_step*1e3
+  echo "pass = $pass"
   print settle_us offset_short_mv output_short_mv offset_release_mv droop_mv step_mv output_step_mv vf_step vd_step
 end
 .endc

@@ -45,11 +45,11 @@ xaverage paverage 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 m=1
 vreference preference 0 dc 0.1
 xreference preference 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=3.57 mult=1 m=1
 vmain pmain 0 dc 0.1
-xmain pmain 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=0.735 mult=1 m=1
+xmain pmain 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=0.383 mult=1 m=1
 vcopy pcopy 0 dc 0.1
-xcopy pcopy 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=70.9 mult=1 m=1
+xcopy pcopy 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=35.43 mult=1 m=1
 vload pload 0 dc 0.1
-xload pload 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.7 mult=1 m=1
+xload pload 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.37 mult=1 m=1
 
 * plain resistor that gives 4kT at this temperature
 ithermal 0 thermal dc 0 ac 0
