@@ -1,0 +1,78 @@
+divider power, delay and output edges at 800 MHz
+.include header.spice
+.include cells.spice
+
+.param period=1.25n
+.param edge=50p
+
+* supplies, one per divider for its power
+vsupply vdd 0 {vdd}
+vdivider12 vdd12 0 {vdd}
+vdivider16 vdd16 0 {vdd}
+
+* clock through the source impedance into one phase buffer per divider
+vclock source 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+rsource12 source in12 300
+rsource16 source in16 300
+xbuffer12 in12 clk12 vdd 0 phase_buffer
+xbuffer16 in16 clk16 vdd 0 phase_buffer
+
+* dividers at both ends of the range
+xdivider12 clk12 0 vdd vdd 0 0 div12 vdd12 0 divider
+xdivider16 clk16 vdd 0 0 0 0 div16 vdd16 0 divider
+
+* detector input load, about 10 fF
+xload12 div12 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+xload16 div16 0 sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1 m=1
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+let half = supply / 2
+let low = supply / 10
+let high = supply * 0.9
+set half = "$&half"
+set low = "$&low"
+set high = "$&high"
+set supply = "$&supply"
+
+tran 25p 130n
+
+* power over whole output periods, delay from clk_in and output edges
+foreach n 12 16
+  let dn = v(div$n) / $half
+  let cn = v(clk$n) / $half
+  let en = v(div$n) / $supply
+  meas tran start when dn=1 rise=3
+  meas tran finish when dn=1 rise=5
+  meas tran current avg i(vdivider$n) from=start to=finish
+  let power_uw = -current * $supply * 1e6
+  echo divider_power_uw_n$n = $&power_uw
+
+  meas tran clock_first when cn=1 rise=1
+  meas tran out_rise when dn=1 rise=4
+  meas tran out_fall when dn=1 fall=4
+  let lag_rise = out_rise - clock_first
+  let delay_rise_ps = 1e12 * (lag_rise - 1.25e-9 * floor(lag_rise / 1.25e-9))
+  let lag_fall = out_fall - clock_first
+  let delay_fall_ps = 1e12 * (lag_fall - 1.25e-9 * floor(lag_fall / 1.25e-9))
+  echo delay_rise_ps_n$n = $&delay_rise_ps
+  echo delay_fall_ps_n$n = $&delay_fall_ps
+
+  meas tran rise_start when en=0.1 rise=4
+  meas tran rise_end when en=0.9 rise=4
+  meas tran fall_start when en=0.9 fall=4
+  meas tran fall_end when en=0.1 fall=4
+  let rise_ps = 1e12 * (rise_end - rise_start)
+  let fall_ps = 1e12 * (fall_end - fall_start)
+  echo rise_ps_n$n = $&rise_ps
+  echo fall_ps_n$n = $&fall_ps
+
+  let output_period = (finish - start) / 2
+  let high_time = out_fall - out_rise
+  let duty_pct = 100 * (high_time / output_period - floor(high_time / output_period))
+  echo duty_pct_n$n = $&duty_pct
+end
+.endc
+.end
