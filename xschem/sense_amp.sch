@@ -36,6 +36,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l10 lab=iamp}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, small to keep the tail node light} 440 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=trim0}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 lab=leg0}
@@ -47,6 +48,7 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l18 lab=iamp}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, small to keep the tail node light} 640 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l22 lab=trim1}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l23 lab=leg1}
@@ -58,6 +60,7 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l26 lab=iamp}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, small to keep the tail node light} 840 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l30 lab=trim2}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l31 lab=leg2}
@@ -69,6 +72,7 @@ C {devices/lab_pin.sym} 980 200 0 0 {name=l34 lab=iamp}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch, small to keep the tail node light} 1040 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l38 lab=trim3}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l39 lab=leg3}
@@ -80,17 +84,19 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l42 lab=inp}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l43 lab=tail}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M12 W=30 L=0.25 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {matches M11} 1640 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l45 lab=mirror}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l46 lab=inm}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l47 lab=tail}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M13 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {short, keeps the mirror pole above 300 MHz} 1440 -280 0 0 0.15 0.15 {}
+T {L 0.5 trades the mirror pole against flicker} 1440 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l50 lab=mirror}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l51 lab=out}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l52 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M14 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror diode, matches M13} 1640 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l54 lab=mirror}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l55 lab=mirror}
@@ -101,6 +107,7 @@ C {devices/lab_pin.sym} 1800 -230 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 0 0 0 {name=R2 L=1.37 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+T {12 k each, 6 k load for a gain of 3 at code 15} 1840 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l60 lab=out}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l62 lab=vss}

@@ -44,6 +44,7 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l16 lab=sense_short}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l17 lab=gate}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l18 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {passes the 1.1 V line that M15 cannot} 240 320 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l19 lab=isense}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l20 lab=short_n}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l21 lab=gate}
@@ -98,6 +99,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l51 lab=hold_n}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l52 lab=vn_avg}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, pairs with M7} 1240 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l54 lab=smooth}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l55 lab=sense_hold}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l56 lab=vn_avg}
@@ -109,26 +111,31 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l59 lab=sense_short}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l60 lab=vn_avg}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l61 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, pairs with M9} 1640 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l62 lab=vn}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l63 lab=short_n}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l64 lab=vn_avg}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l65 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {twice M12 for a balanced edge} 1840 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l67 lab=sense_short}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l68 lab=short_n}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l69 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter, drives two gates} 1840 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l70 lab=short_n}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l71 lab=sense_short}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {twice M14 for a balanced edge} 2040 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l74 lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l75 lab=sense_hold}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l76 lab=hold_n}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l77 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter, drives two gates} 2040 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l78 lab=hold_n}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l79 lab=sense_hold}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l80 lab=vss}

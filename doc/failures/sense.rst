@@ -43,9 +43,9 @@ corner at 3.6 to 6.1 kHz over the corners.
 
 Noise at the slow corner
 ------------------------
-With 50 µA in the divider and a 48 µA top tail current the floor was 12 nV/√Hz at ss,
-where the bench holds the bias currents at 10 µA while kT rises. The divider now runs
-100 µA and the tail 60 µA at code 15, for 9.8 nV/√Hz at ss and 0.88 mW at tt.
+With 50 µA in the divider and a 58 µA tail at code 15 the floor was 12 nV/√Hz at ss,
+where the testbench holds the bias currents at 10 µA while kT rises. The divider now
+runs 100 µA and the tail 72 µA at code 15, for 9.8 nV/√Hz at ss and 0.88 mW at tt.
 
 Testbench traps
 ---------------
