@@ -89,13 +89,13 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l45 lab=mirror}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l46 lab=inm}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l47 lab=tail}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M13 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L 0.5 trades the mirror pole against flicker} 1440 -280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -200 0 0 {name=M13 W=4 L=0.7 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {L 0.7 trades the mirror pole against flicker} 1440 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l50 lab=mirror}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l51 lab=out}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M14 W=4 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M14 W=4 L=0.7 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror diode, matches M13} 1640 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l54 lab=mirror}

@@ -2,7 +2,7 @@ sense amplifier input common-mode range at the top and bottom trim codes
 .include header.spice
 .include cells.spice
 
-.param code=15 common=1.3
+.param code=15 common=1.2
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
@@ -26,9 +26,9 @@ foreach c 0 15
   set low = 0
   set high = 0
 
-  * reference gain at the vn level
+  * reference gain near the vn level
   alterparam code=$c
-  alterparam common=1.3
+  alterparam common=1.2
   reset
   ac lin 1 1meg 1meg
   let reference = mag(v(out))
@@ -36,7 +36,7 @@ foreach c 0 15
   echo "amp_gain_code$c = $reference"
 
   * sweep the common mode and keep the span within 10 % of that gain
-  foreach vcm 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7
+  foreach vcm 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6 1.65 1.7
     alterparam common=$vcm
     reset
     op
