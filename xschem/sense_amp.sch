@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {sense amplifier} -200 -400 0 0 0.4 0.4 {}
-T {out = vdd/2 - A (inp - inm), A set by the tail current} -200 -360 0 0 0.2 0.2 {}
-T {no DC flows in the load divider, so out stays at vdd/2 on every code} -200 -340 0 0 0.2 0.2 {}
+T {out = 0.52 vdd - A (inp - inm), A set by the tail current} -200 -360 0 0 0.2 0.2 {}
+T {no DC flows in the load divider, so out holds its level on every code} -200 -340 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -260 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -220 0 0 {name=p2 lab=inm}
 C {devices/ipin.sym} -400 -180 0 0 {name=p3 lab=iamp}
@@ -101,13 +101,13 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l54 lab=mirror}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l55 lab=mirror}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -200 0 0 {name=R1 L=1.37 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-T {two equal halves, sets the output at vdd/2} 1840 -280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -200 0 0 {name=R1 L=1.3 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+T {with R2 sets the output at 0.52 vdd} 1840 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -230 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 0 0 0 {name=R2 L=1.37 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-T {12 k each, 6 k load for a gain of 3 at code 15} 1840 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 0 0 0 {name=R2 L=1.406 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+T {5 k in parallel with R1 for a gain of 3 at code 15} 1840 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l60 lab=out}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l62 lab=vss}

@@ -48,8 +48,10 @@ vmain pmain 0 dc 0.1
 xmain pmain 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=0.383 mult=1 m=1
 vcopy pcopy 0 dc 0.1
 xcopy pcopy 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=35.43 mult=1 m=1
-vload pload 0 dc 0.1
-xload pload 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.37 mult=1 m=1
+vup pup 0 dc 0.1
+xup pup 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.30 mult=1 m=1
+vdown pdown 0 dc 0.1
+xdown pdown 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.406 mult=1 m=1
 
 * plain resistor that gives 4kT at this temperature
 ithermal 0 thermal dc 0 ac 0
@@ -60,7 +62,7 @@ set noaskquit
 
 * read the resistor values
 op
-foreach name filter average reference main copy load
+foreach name filter average reference main copy up down
   let r = 0.1/(-i(v$name))
   set r_$name = "$&r"
   echo "r_$name = $&r"
@@ -108,7 +110,7 @@ alter iload acmag=1
 ac dec 10 1k 100meg
 set loadplot = $curplot
 
-* sum the resistor terms, two load resistors in each amplifier
+* sum the resistor terms, with the load divider of both amplifiers
 let gain = mag({$gainplot}.vd - {$gainplot}.vf)
 let out2 = {$noiseplot}.onoise_spectrum^2
 let rnoise2 = mag({$filterplot}.vd - {$filterplot}.vf)^2/$r_filter
@@ -116,7 +118,7 @@ let rnoise2 = rnoise2 + mag({$averageplot}.vd - {$averageplot}.vf)^2/$r_average
 let rnoise2 = rnoise2 + mag({$referenceplot}.vd - {$referenceplot}.vf)^2/$r_reference
 let rnoise2 = rnoise2 + mag({$mainplot}.vd - {$mainplot}.vf)^2/$r_main
 let rnoise2 = rnoise2 + mag({$copyplot}.vd - {$copyplot}.vf)^2/$r_copy
-let rnoise2 = $fourkt*(rnoise2 + 4*mag({$loadplot}.vd - {$loadplot}.vf)^2/$r_load)
+let rnoise2 = $fourkt*(rnoise2 + 2*mag({$loadplot}.vd - {$loadplot}.vf)^2*(1/$r_up + 1/$r_down))
 
 * refer to vddr
 let density_nv = 1e9*sqrt(out2 + rnoise2)/gain
