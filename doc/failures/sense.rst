@@ -47,6 +47,15 @@ With 50 µA in the divider and a 58 µA tail at code 15 the floor was 12 nV/√H
 where the testbench holds the bias currents at 10 µA while kT rises. The divider now
 runs 100 µA and the tail 72 µA at code 15, for 9.8 nV/√Hz at ss and 0.88 mW at tt.
 
+Input headroom at the fast, hot, low-supply crossing
+----------------------------------------------------
+At ff, 125 °C and 1.71 V the LVT divider puts vn at 1.33 V, while the amplifier with
+its output at vdd/2 kept its gain within 10 % only up to 1.25 V, because the input
+pair's drain sits at the output level. The load divider now sets the output at
+0.52 vdd, which moves the top of the range to 1.30 V (code 0) and 1.35 V (code 15).
+The gain at vn there is still 5 to 7 % below its value at 1.2 V, and this case is
+kept as a crossing run.
+
 Testbench traps
 ---------------
 The block runner fails any run with an output line that starts with "error", so a
