@@ -112,15 +112,23 @@ class Setting:
         return waves, used
 
 
-def deck(setting, title, band, vctrl, code_after, enable_at, ref_delay, stop, n=TARGET_N, saves=None):
+def reference(edges, vdd):
+    """A PWL reference with 100 ps edges rising at the given times, each high for half a period."""
+    if len(edges) == 0:
+        return "vref ref_source 0 0"
+    points = ["0 0"]
+    for edge in edges:
+        fall = edge + 0.5 / REFERENCE_HZ
+        points += [f"{edge:.6e} 0", f"{edge + 100e-12:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + 100e-12:.6e} 0"]
+    return "vref ref_source 0 pwl(" + " ".join(points) + ")"
+
+
+def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=TARGET_N, saves=None):
     """One run of the whole core: codes, presets, reference and loads."""
     lines = [f"{title} at {setting.corner}", *setting.includes(), ""]
 
     # supply and reference through a source resistance
-    lines += ["vdd vdd 0 {vdd}",
-              f"vref ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6e} "
-              f"{1 / REFERENCE_HZ:.6e})",
-              "rref ref_source ref_clk 200"]
+    lines += ["vdd vdd 0 {vdd}", reference(ref_edges, setting.vdd), "rref ref_source ref_clk 200"]
 
     # static controls
     levels = {"enable": 1, "hold": 0, "trim_step": 0, "sense_short": 0, "sense_hold": 0}
@@ -166,7 +174,7 @@ def kicks(setting):
 
 def frequency(setting, name, band, vctrl):
     """Oscillator frequency at one band and a held control voltage."""
-    waves, used = setting.simulate(name, deck(setting, name, band, vctrl, 0, None, 0.0, SEARCH_S))
+    waves, used = setting.simulate(name, deck(setting, name, band, vctrl, 0, None, [], SEARCH_S))
     data = measure.read_wrdata(waves, ["time", "v(clk0)"])
     edges = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
     edges = edges[edges > SEARCH_FROM_S]
@@ -201,7 +209,7 @@ def search(setting):
 
 def probe(setting, band, vctrl):
     """Free-running divider edges with the pump off, to place the reference."""
-    waves, used = setting.simulate("probe", deck(setting, "probe", band, vctrl, 0, None, 0.0, PROBE_S))
+    waves, used = setting.simulate("probe", deck(setting, "probe", band, vctrl, 0, None, [], PROBE_S))
     data = measure.read_wrdata(waves, ["time", "v(div_clk)"])
     edges = measure.edge_times(data["time"], data["v(div_clk)"], setting.vdd / 2)
     late = edges[edges > PROBE_S / 2]
@@ -302,19 +310,24 @@ def loop(args):
     up, down = pump_currents(setting, vctrl)
     r, c1, c2 = filter_values(setting)
 
-    # place the first reference edge 2 ns ahead of a feedback edge
+    # Start the reference 2 ns ahead of a feedback edge. Until then the reference is held low, so the
+    # detector only sees feedback edges and waits with dn set; one early reference edge, while the pump
+    # is still off, clears it so that each later reference edge pairs with the feedback edge after it.
     edges, probe_cpu = probe(setting, band, vctrl)
     late = edges[edges > PROBE_S / 2]
     preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
+    clear_at = late[0] + 0.3e-9
     enable_at = late[0] + 1e-9
-    ref_delay = (late[1] - PHASE_ERROR_S) % (1 / REFERENCE_HZ)
     stop = enable_at + SETTLE_S
+    period = 1 / REFERENCE_HZ
+    regular = np.arange(late[1] - PHASE_ERROR_S, stop + period, period)
+    ref_edges = [clear_at, *regular]
     log(f"preset frequency {preset_hz / 1e6:.2f} MHz; pump on at {enable_at * 1e9:.2f} ns, "
-        f"reference edges at {ref_delay * 1e9:.2f} ns + k x 20 ns, run to {stop * 1e6:.3f} us")
+        f"reference edges from {regular[0] * 1e9:.2f} ns, run to {stop * 1e6:.3f} us")
 
     # whole loop from the presets
     saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "i(vdd)"]
-    waves, loop_cpu = setting.simulate("loop", deck(setting, "loop", band, vctrl, TARGET_N, enable_at, ref_delay,
+    waves, loop_cpu = setting.simulate("loop", deck(setting, "loop", band, vctrl, TARGET_N, enable_at, ref_edges,
                                                     stop, saves=saves))
     data = measure.read_wrdata(waves, ["time", *saves])
     level = setting.vdd / 2
@@ -329,7 +342,7 @@ def loop(args):
 
     # model against the transistor response
     reset = reset_width(data, level, window_start)
-    after = ref[(ref > enable_at) & (ref < feedback[-1])]
+    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
     offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
     loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
                             n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
