@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 280 210 0 0 {name=l29 lab=nand_mid}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l31 lab=trim_b}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MMAIN W=10.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MMAIN W=13.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 210 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l34 lab=vddr}
 C {devices/lab_pin.sym} 500 240 0 0 {name=l35 lab=enable_b}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l36 lab=vdd}
 T {main leg, alone it drops about 4 % at 800 MHz} 560 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=MSTEP W=24.0 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=MSTEP W=29.0 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 210 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l38 lab=vddr}
 C {devices/lab_pin.sym} 760 240 0 0 {name=l39 lab=step_gate}

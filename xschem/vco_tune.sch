@@ -32,30 +32,30 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 lab=vtoi_source}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 lab=vss}
 T {degeneration sets Kvco} 560 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MF W=4.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MF W=10.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l12 lab=vpd}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l13 lab=pair_f}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=vf}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l15 lab=vss}
 T {vf side sinks from the master} 820 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MD W=4.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MD W=10.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l16 lab=pair_mirror}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l17 lab=pair_d}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=vd}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l19 lab=vss}
 T {vd side returns through the PMOS mirror} 1080 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 0 0 0 {name=RP L=9.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 0 0 0 {name=RP L=13.0 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l20 lab=pair_f}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l21 lab=pair_d}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=vss}
 T {degeneration keeps the pair linear over the trim step} 1340 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MTF W=2.0 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MTF W=16.0 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l23 lab=pair_f}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l25 lab=tail_gate}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
 T {split tails leave headroom at 0.7 V common mode} 40 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MTD W=2.0 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MTD W=16.0 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l27 lab=pair_d}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l29 lab=tail_gate}

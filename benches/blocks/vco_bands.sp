@@ -43,25 +43,48 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 .control
 set num_threads=1
-let coarse = vector(5)*32+2
-let coarse[4] = 126
-foreach cv 0.5 0.9 1.3
-  let k = 0
-  while k < length(coarse)
-    let c = coarse[k]
-    alterparam code = $&c
+let f_low = vector(32)
+let f_mid = vector(32)
+let f_high = vector(32)
+let p_mid = vector(32)
+
+* Sweep every coarse band with band[1:0] = 10
+let coarse = 0
+while coarse < 32
+  let c = coarse*4+2
+  alterparam code = $&c
+  foreach cv 0.5 0.9 1.3
     alterparam vc = $cv
     reset
     tran 20p 30n 0 20p
     meas tran t_start when v(clk0)=0.9 rise=4
     meas tran t_stop when v(clk0)=0.9 rise=12
-    let f_mhz = 8/(t_stop-t_start)/1e6
-    meas tran supply avg i(vdd) from=10n to=30n
-    let p_mw = -supply*1e3*1.8
-    echo "freq_mhz code=$&c vctrl=$cv = $&f_mhz"
-    echo "power_mw code=$&c vctrl=$cv = $&p_mw"
-    let k = k + 1
+    let f_now = 8/(t_stop-t_start)/1e6
+    echo "band$&coarse vctrl=$cv freq_mhz = $&f_now"
+    if $cv = 0.5
+      let f_low[coarse] = f_now
+    end
+    if $cv = 0.9
+      let f_mid[coarse] = f_now
+      meas tran supply avg i(vdd) from=10n to=30n
+      let p_mid[coarse] = -supply*1e3*1.8
+    end
+    if $cv = 1.3
+      let f_high[coarse] = f_now
+    end
   end
+  let coarse = coarse + 1
 end
+
+* Coverage and overlap of adjacent coarse bands
+let coverage_low_mhz = vecmin(f_low)
+let coverage_high_mhz = vecmax(f_high)
+let overlap = (f_high[0,30] - f_low[1,31]) / f_low[1,31] * 100
+let overlap_min_pct = vecmin(overlap)
+let kvco = (f_high - f_low) / 0.8
+let kvco_min_mhz_per_v = vecmin(kvco)
+let kvco_max_mhz_per_v = vecmax(kvco)
+print coverage_low_mhz coverage_high_mhz overlap_min_pct kvco_min_mhz_per_v kvco_max_mhz_per_v
+print f_mid p_mid
 .endc
 .end

@@ -1,19 +1,19 @@
-Oscillator supply sensitivity and compensation gain
+Oscillator lock point, supply sensitivity and compensation gain
 .include header.spice
 .include cells.spice
 
 .param code=66 vc=0.9 vdiff=0
-.param vcm_sense=0.9 scale=1
+.param vcm_sense=0.9 scale=1 trim=0
 
 * Supplies and block-bench stimulus
 vdd vdd 0 {vdd*scale}
 vctrl vctrl 0 {vc}
-vd vd 0 {vcm_sense+vdiff/2}
-vf vf 0 {vcm_sense-vdiff/2}
+vd vd 0 {vcm_sense+vdiff/2} ac 0.5 180
+vf vf 0 {vcm_sense-vdiff/2} ac 0.5
 iivr vdd ivr_band 10u
 iigm vdd igm_band 10u
 venable enable 0 {vdd}
-vtrim trim_step 0 0
+vtrim trim_step 0 {trim*vdd}
 
 * Band code bits
 vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -43,33 +43,141 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 .control
 set num_threads=1
-let c = 82
-alterparam code = $&c
 
+* Search band[6:2] from the top bit at vctrl = 0.9 V, band[1:0] = 10
+let coarse = 0
+let bit = 16
+while bit >= 1
+  let trial = coarse + bit
+  let c = trial*4+2
+  alterparam code = $&c
+  alterparam vc = 0.9
+  reset
+  tran 20p 20n 0 20p
+  meas tran t_start when v(clk0)=0.9 rise=4
+  meas tran t_stop when v(clk0)=0.9 rise=12
+  let f_now = 8/(t_stop-t_start)/1e6
+  echo "search coarse=$&trial freq_mhz = $&f_now"
+  if f_now < 800
+    let coarse = trial
+  end
+  let bit = bit/2
+end
+setplot const
+let lock_code = coarse*4+2
+alterparam code = $&lock_code
+
+setplot const
+* Find vctrl for 800 MHz from two points, then check it
+let lock_freq_mhz = vector(1)
+let v_points = vector(2)
+let f_points = vector(2)
+let v_points[0] = 0.9
+let v_points[1] = 1.1
+let k = 0
+while k < 2
+  let v_now = v_points[k]
+  alterparam vc = $&v_now
+  reset
+  tran 20p 30n 0 20p
+  meas tran t_start when v(clk0)=0.9 rise=5
+  meas tran t_stop when v(clk0)=0.9 rise=20
+  let f_points[k] = 15/(t_stop-t_start)/1e6
+  let k = k + 1
+end
+setplot const
+let kvco_mhz_per_v = (f_points[1]-f_points[0])/0.2
+let lock_vctrl = 0.9 + (800-f_points[0])/kvco_mhz_per_v
+alterparam vc = $&lock_vctrl
+reset
+tran 20p 30n 0 20p
+meas tran t_start when v(clk0)=0.9 rise=5
+meas tran t_stop when v(clk0)=0.9 rise=20
+let lock_freq_mhz[0] = 15/(t_stop-t_start)/1e6
+
+setplot const
 * Ring supply steps with vd = vf
-foreach s 0.98 1.0 1.02
-  alterparam scale = $s
-  alterparam vdiff = 0
+let f_supply = vector(3)
+let rail_supply = vector(3)
+let scales = vector(3)
+let scales[0] = 0.98
+let scales[1] = 1.0
+let scales[2] = 1.02
+let k = 0
+while k < 3
+  let s_now = scales[k]
+  alterparam scale = $&s_now
   reset
   tran 20p 30n 0 20p
   meas tran t_start when v(clk0)=0.9 rise=5
   meas tran t_stop when v(clk0)=0.9 rise=20
   meas tran rail avg v(vddr) from=10n to=30n
-  let f_mhz = 15/(t_stop-t_start)/1e6
-  echo "freq_mhz scale=$s = $&f_mhz"
-  echo "vddr_v scale=$s = $&rail"
+  let f_supply[k] = 15/(t_stop-t_start)/1e6
+  let rail_supply[k] = rail
+  let k = k + 1
 end
+setplot const
+let intrinsic_pct_per_pct = (f_supply[2]-f_supply[0])/f_supply[1] / ((rail_supply[2]-rail_supply[0])/rail_supply[1])
+alterparam scale = 1
 
-* Compensation input steps at nominal supply
-foreach dv -0.1 0.1
-  alterparam scale = 1
-  alterparam vdiff = $dv
+setplot const
+* Header drop with the step leg on and off
+let drop = vector(2)
+let f_trim = vector(2)
+let k = 0
+while k < 2
+  alterparam trim = $&k
   reset
   tran 20p 30n 0 20p
   meas tran t_start when v(clk0)=0.9 rise=5
   meas tran t_stop when v(clk0)=0.9 rise=20
-  let f_mhz = 15/(t_stop-t_start)/1e6
-  echo "freq_mhz vdiff=$dv = $&f_mhz"
+  meas tran rail avg v(vddr) from=10n to=30n
+  meas tran supply avg v(vdd) from=10n to=30n
+  let f_trim[k] = 15/(t_stop-t_start)/1e6
+  let drop[k] = (supply-rail)*1000
+  let k = k + 1
+end
+setplot const
+let header_drop_mv = drop[0]
+let trim_step_mv = drop[1]-drop[0]
+let trim_step_shift_pct = (f_trim[1]/f_trim[0]-1)*100
+alterparam trim = 0
+
+setplot const
+* Compensation input steps of vd - vf
+let f_comp = vector(2)
+let k = 0
+while k < 2
+  let dv = 0.2*k-0.1
+  alterparam vdiff = $&dv
+  reset
+  tran 20p 30n 0 20p
+  meas tran t_start when v(clk0)=0.9 rise=5
+  meas tran t_stop when v(clk0)=0.9 rise=20
+  let f_comp[k] = 15/(t_stop-t_start)/1e6
+  let k = k + 1
+end
+setplot const
+let comp_delay_ns = vector(1)
+let comp_mhz_per_v = (f_comp[1]-f_comp[0])/0.2
+let needed_gain = intrinsic_pct_per_pct*f_supply[1]/rail_supply[1]/(2*abs(comp_mhz_per_v))
+alterparam vdiff = 0
+
+setplot const
+* Delay from vd - vf to vpd at the operating point, ring held static, from the phase at 50 MHz
+reset
+ac dec 20 100k 1g
+let gain = v(xvco.vpd)
+let phase_deg = 180/PI*cph(gain)
+meas ac phase_50m find phase_deg at=5e7
+meas ac phase_200k find phase_deg at=2e5
+let comp_delay_ns[0] = -(phase_50m - phase_200k)/360/4.98e7*1e9
+
+
+* Report
+foreach name lock_code lock_vctrl lock_freq_mhz kvco_mhz_per_v intrinsic_pct_per_pct comp_mhz_per_v needed_gain comp_delay_ns header_drop_mv trim_step_mv trim_step_shift_pct
+  let value = $name
+  echo "$name = $&value"
 end
 .endc
 .end

@@ -1,0 +1,83 @@
+Oscillator temperature drift at vcm
+.include header.spice
+.include cells.spice
+
+.param code=50 vc=0.9 vdiff=0 ivr_ua=10 igm_ua=10
+.param vcm_sense=0.9
+
+* Supplies and block-bench stimulus
+vdd vdd 0 {vdd}
+vctrl vctrl 0 {vc}
+vd vd 0 {vcm_sense+vdiff/2}
+vf vf 0 {vcm_sense-vdiff/2}
+iivr vdd ivr_band {ivr_ua*1u}
+iigm vdd igm_band {igm_ua*1u}
+venable enable 0 {vdd}
+vtrim trim_step 0 0
+
+* Band code bits
+vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+vb5 band5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vb4 band4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vb3 band3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb2 band2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 band0 0 {vdd*(code-2*floor(code/2))}
+
+xvco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 trim_step enable
++ clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd 0 vco
+
+* Phase select loads and the divider input
+xc0 clk0 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc1 clk1 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc2 clk2 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc3 clk3 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc4 clk4 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc5 clk5 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc6 clk6 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc7 clk7 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+
+* Kick the ring off its balanced point
+.ic v(xvco.p0)=0 v(xvco.p4)=1.8
+
+* The bias currents follow the bias cell's own temperature law, as measured at tt:
+* the V/R current is flat within 0.4 % and the constant-gm current goes 7.70, 9.98, 13.91 uA.
+.control
+set num_threads=1
+let temperatures = vector(3)
+let temperatures[0] = -40
+let temperatures[1] = 27
+let temperatures[2] = 125
+let igm_values = vector(3)
+let igm_values[0] = 7.70
+let igm_values[1] = 9.98
+let igm_values[2] = 13.91
+let ivr_values = vector(3)
+let ivr_values[0] = 9.976
+let ivr_values[1] = 9.999
+let ivr_values[2] = 10.014
+let freq = vector(3)
+let k = 0
+while k < 3
+  let t_now = temperatures[k]
+  let igm_now = igm_values[k]
+  let ivr_now = ivr_values[k]
+  alterparam igm_ua = $&igm_now
+  alterparam ivr_ua = $&ivr_now
+  reset
+  option temp = $&t_now
+  tran 20p 30n 0 20p
+  meas tran t_start when v(clk0)=0.9 rise=5
+  meas tran t_stop when v(clk0)=0.9 rise=20
+  let freq[k] = 15/(t_stop-t_start)/1e6
+  let f_now = freq[k]
+  echo "freq_mhz temp=$&t_now = $&f_now"
+  let k = k + 1
+end
+let drift_cold_pct = (freq[0]/freq[1]-1)*100
+let drift_hot_pct = (freq[2]/freq[1]-1)*100
+echo "drift_cold_pct = $&drift_cold_pct"
+echo "drift_hot_pct = $&drift_hot_pct"
+.endc
+.end
