@@ -60,7 +60,8 @@ let icp_r_ratio = icp_r_v / supply_v
 echo "vcm_v = $&vcm_v"
 echo "vcm_ratio = $&vcm_ratio"
 echo "power_mw = $&power_mw"
-echo "filter_kohm = $&filter_ohm"
+let filter_kohm = filter_ohm / 1e3
+echo "filter_kohm = $&filter_kohm"
 echo "icp_r_v = $&icp_r_v"
 echo "icp_r_ratio = $&icp_r_ratio"
 
