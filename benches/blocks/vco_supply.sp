@@ -70,6 +70,8 @@ alterparam code = $&lock_code
 setplot const
 * Find vctrl for 800 MHz from two points, then check it
 let lock_freq_mhz = vector(1)
+let phase = vector(8)
+let spacing_error_deg = vector(1)
 let v_points = vector(2)
 let f_points = vector(2)
 let v_points[0] = 0.9
@@ -94,6 +96,45 @@ tran 20p 30n 0 20p
 meas tran t_start when v(clk0)=0.9 rise=5
 meas tran t_stop when v(clk0)=0.9 rise=20
 let lock_freq_mhz[0] = 15/(t_stop-t_start)/1e6
+
+* Phase spacing at the buffer outputs
+let period = (t_stop-t_start)/15
+meas tran edge0 when v(clk0)=0.9 rise=1 td=20n
+meas tran edge1 when v(clk1)=0.9 rise=1 td=20n
+meas tran edge2 when v(clk2)=0.9 rise=1 td=20n
+meas tran edge3 when v(clk3)=0.9 rise=1 td=20n
+meas tran edge4 when v(clk4)=0.9 rise=1 td=20n
+meas tran edge5 when v(clk5)=0.9 rise=1 td=20n
+meas tran edge6 when v(clk6)=0.9 rise=1 td=20n
+meas tran edge7 when v(clk7)=0.9 rise=1 td=20n
+let phase[0] = 0
+let phase[1] = (edge1-edge0)/period*360
+let phase[2] = (edge2-edge0)/period*360
+let phase[3] = (edge3-edge0)/period*360
+let phase[4] = (edge4-edge0)/period*360
+let phase[5] = (edge5-edge0)/period*360
+let phase[6] = (edge6-edge0)/period*360
+let phase[7] = (edge7-edge0)/period*360
+let k = 1
+while k < 8
+  if phase[k] < 0
+    let phase[k] = phase[k] + 360
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 8
+  let next = phase[0] + 360
+  if k < 7
+    let after = k + 1
+    let next = phase[after]
+  end
+  let gap = next - phase[k] - 45
+  if abs(gap) > spacing_error_deg[0]
+    let spacing_error_deg[0] = abs(gap)
+  end
+  let k = k + 1
+end
 
 setplot const
 * Ring supply steps with vd = vf
@@ -175,7 +216,7 @@ let comp_delay_ns[0] = -(phase_50m - phase_200k)/360/4.98e7*1e9
 
 
 * Report
-foreach name lock_code lock_vctrl lock_freq_mhz kvco_mhz_per_v intrinsic_pct_per_pct comp_mhz_per_v needed_gain comp_delay_ns header_drop_mv trim_step_mv trim_step_shift_pct
+foreach name lock_code lock_vctrl lock_freq_mhz kvco_mhz_per_v spacing_error_deg intrinsic_pct_per_pct comp_mhz_per_v needed_gain comp_delay_ns header_drop_mv trim_step_mv trim_step_shift_pct
   let value = $name
   echo "$name = $&value"
 end
