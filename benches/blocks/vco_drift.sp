@@ -45,6 +45,33 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * the V/R current is flat within 0.4 % and the constant-gm current goes 7.70, 9.98, 13.91 uA.
 .control
 set num_threads=1
+
+* Search band[6:2] from the top bit at vctrl = 0.9 V and 27 C, band[1:0] = 10
+let coarse = 0
+let bit = 16
+while bit >= 1
+  let trial = coarse + bit
+  let c = trial*4+2
+  alterparam code = $&c
+  alterparam vc = 0.9
+  reset
+  option temp = 27
+  tran 20p 20n 0 20p
+  meas tran t_start when v(clk0)=0.9 rise=4
+  meas tran t_stop when v(clk0)=0.9 rise=12
+  let f_now = 8/(t_stop-t_start)/1e6
+  echo "search coarse=$&trial freq_mhz = $&f_now"
+  if f_now < 800
+    let coarse = trial
+  end
+  let bit = bit/2
+end
+setplot const
+let lock_code = coarse*4+2
+alterparam code = $&lock_code
+echo "drift_code = $&lock_code"
+
+* Step the temperature at that band
 let temperatures = vector(3)
 let temperatures[0] = -40
 let temperatures[1] = 27
@@ -68,9 +95,9 @@ while k < 3
   reset
   option temp = $&t_now
   tran 20p 30n 0 20p
-  meas tran t_start when v(clk0)=0.9 rise=5
-  meas tran t_stop when v(clk0)=0.9 rise=20
-  let freq[k] = 15/(t_stop-t_start)/1e6
+  meas tran t_start when v(clk0)=0.9 rise=4
+  meas tran t_stop when v(clk0)=0.9 rise=12
+  let freq[k] = 8/(t_stop-t_start)/1e6
   let f_now = freq[k]
   echo "freq_mhz temp=$&t_now = $&f_now"
   let k = k + 1

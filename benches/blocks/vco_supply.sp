@@ -71,7 +71,7 @@ setplot const
 * Find vctrl for 800 MHz from two points, then check it
 let lock_freq_mhz = vector(1)
 let phase = vector(8)
-let spacing_error_deg = vector(1)
+let gaps = vector(8)
 let v_points = vector(2)
 let f_points = vector(2)
 let v_points[0] = 0.9
@@ -129,10 +129,7 @@ while k < 8
     let after = k + 1
     let next = phase[after]
   end
-  let gap = next - phase[k] - 45
-  if abs(gap) > spacing_error_deg[0]
-    let spacing_error_deg[0] = abs(gap)
-  end
+  let gaps[k] = next - phase[k] - 45
   let k = k + 1
 end
 
@@ -214,6 +211,9 @@ meas ac phase_50m find phase_deg at=5e7
 meas ac phase_200k find phase_deg at=2e5
 let comp_delay_ns[0] = -(phase_50m - phase_200k)/360/4.98e7*1e9
 
+
+setplot const
+let spacing_error_deg = vecmax(abs(gaps))
 
 * Report
 foreach name lock_code lock_vctrl lock_freq_mhz kvco_mhz_per_v spacing_error_deg intrinsic_pct_per_pct comp_mhz_per_v needed_gain comp_delay_ns header_drop_mv trim_step_mv trim_step_shift_pct
