@@ -1,6 +1,7 @@
 * TSPC programmable divider
 
 .subckt divider clk_in n4 n3 n2 n1 n0 div_clk vdd vss
+* Only n4, n1 and n0 are decoded, because n3 and n2 follow from them over N = 12 to 16.
 
 * Prescaler by 2 or 3 on the input clock
 xprescale_first clk_in q1 q2 q1b q1 vdd vss tspc_flop
@@ -14,8 +15,8 @@ xcount_driver q1d count_clk vdd vss divider_driver
 cw_count_clk count_clk vss 3f
 
 * Programmable Johnson counter, 6 to 8 states
-* The term q1 and q3 into the third stage removes the counter's unused cycles, so it
-* falls into its own cycle from any power-up state.
+* The c1-and-c3 term into the third stage clears the unused Johnson states, so the
+* divider needs no reset and counts right within two output periods of power-up.
 xcount1 count_clk feed3 feed4 c1b c1 vdd vss tspc_flop
 xcount2 count_clk c1b vss c2b c2raw vdd vss tspc_flop
 xcount3 count_clk c2 correct c3 c3raw vdd vss tspc_flop

@@ -46,7 +46,7 @@ set highest = 0
 set failed = 0
 
 * step the input frequency up until a divider miscounts
-foreach f 2.0e9 3.0e9 4.0e9 5.0e9 6.0e9
+foreach f 2.0e9 2.5e9 3.0e9 3.5e9 4.0e9 4.5e9
   if $failed = 1
     break
   end
@@ -59,15 +59,21 @@ foreach f 2.0e9 3.0e9 4.0e9 5.0e9 6.0e9
   tran $&step $&stop
   let mhz = $f / 1e6
   echo input_mhz = $&mhz
+  * A failed meas leaves its vector alone, so each is cleared first
+  * and a missing edge reads as a miscount.
   foreach n 12 13 14 15 16
     let dn = v(div$n) / $half
+    let first = 0
     meas tran first when dn=1 rise=3
+    let last = 0
     meas tran last when dn=1 rise=6
     let count = (last - first) / (3 * $period)
     let wrong = 0
     foreach r 3 4 5
       let rnext = $r + 1
+      let edge_a = 0
       meas tran edge_a when dn=1 rise=$r
+      let edge_b = 0
       meas tran edge_b when dn=1 rise=$&rnext
       let cycles = (edge_b - edge_a) / $period
       if abs(cycles - $n) > 0.25

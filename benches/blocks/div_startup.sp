@@ -70,11 +70,15 @@ let stop = 7.5 * 16 * t
 let step = t / 50
 tran $&step $&stop
 set errors = 0
+* A failed meas leaves its vector alone, so each is cleared first
+* and a missing edge reads as a miscount.
 foreach c a b c d e
   let dn = v(div_$c) / $half
   foreach r 1 2 3 4 5
     let rnext = $r + 1
+    let edge_a = 0
     meas tran edge_a when dn=1 rise=$r
+    let edge_b = 0
     meas tran edge_b when dn=1 rise=$&rnext
     let cycles = (edge_b - edge_a) / $period
     echo cycles_$c$r = $&cycles
@@ -85,7 +89,9 @@ end
 let dn = v(div_a) / $half
 foreach r 3 4 5
   let rnext = $r + 1
+  let edge_a = 0
   meas tran edge_a when dn=1 rise=$r
+  let edge_b = 0
   meas tran edge_b when dn=1 rise=$&rnext
   let cycles = (edge_b - edge_a) / $period
   if abs(cycles - 12) > 0.25
@@ -96,7 +102,9 @@ end
 let dn = v(div_b) / $half
 foreach r 3 4 5
   let rnext = $r + 1
+  let edge_a = 0
   meas tran edge_a when dn=1 rise=$r
+  let edge_b = 0
   meas tran edge_b when dn=1 rise=$&rnext
   let cycles = (edge_b - edge_a) / $period
   if abs(cycles - 13) > 0.25
@@ -107,7 +115,9 @@ end
 let dn = v(div_c) / $half
 foreach r 3 4 5
   let rnext = $r + 1
+  let edge_a = 0
   meas tran edge_a when dn=1 rise=$r
+  let edge_b = 0
   meas tran edge_b when dn=1 rise=$&rnext
   let cycles = (edge_b - edge_a) / $period
   if abs(cycles - 14) > 0.25
@@ -118,7 +128,9 @@ end
 let dn = v(div_d) / $half
 foreach r 3 4 5
   let rnext = $r + 1
+  let edge_a = 0
   meas tran edge_a when dn=1 rise=$r
+  let edge_b = 0
   meas tran edge_b when dn=1 rise=$&rnext
   let cycles = (edge_b - edge_a) / $period
   if abs(cycles - 16) > 0.25
@@ -129,7 +141,9 @@ end
 let dn = v(div_e) / $half
 foreach r 3 4 5
   let rnext = $r + 1
+  let edge_a = 0
   meas tran edge_a when dn=1 rise=$r
+  let edge_b = 0
   meas tran edge_b when dn=1 rise=$&rnext
   let cycles = (edge_b - edge_a) / $period
   if abs(cycles - 16) > 0.25

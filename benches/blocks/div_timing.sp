@@ -40,18 +40,27 @@ set supply = "$&supply"
 tran 25p 130n
 
 * power over whole output periods, delay from clk_in and output edges
+* A failed meas leaves its vector alone, so each is cleared first.
 foreach n 12 16
   let dn = v(div$n) / $half
   let cn = v(clk$n) / $half
   let en = v(div$n) / $supply
+  let start = 0
   meas tran start when dn=1 rise=3
+  let finish = 0
   meas tran finish when dn=1 rise=5
-  meas tran current avg i(vdivider$n) from=start to=finish
+  let current = 0
+  set from = "$&start"
+  set to = "$&finish"
+  meas tran current avg i(vdivider$n) from=$from to=$to
   let power_uw = -current * $supply * 1e6
   echo divider_power_uw_n$n = $&power_uw
 
+  let clock_first = 0
   meas tran clock_first when cn=1 rise=1
+  let out_rise = 0
   meas tran out_rise when dn=1 rise=4
+  let out_fall = 0
   meas tran out_fall when dn=1 fall=4
   let lag_rise = out_rise - clock_first
   let delay_rise_ps = 1e12 * (lag_rise - 1.25e-9 * floor(lag_rise / 1.25e-9))
@@ -60,9 +69,13 @@ foreach n 12 16
   echo delay_rise_ps_n$n = $&delay_rise_ps
   echo delay_fall_ps_n$n = $&delay_fall_ps
 
+  let rise_start = 0
   meas tran rise_start when en=0.1 rise=4
+  let rise_end = 0
   meas tran rise_end when en=0.9 rise=4
+  let fall_start = 0
   meas tran fall_start when en=0.9 fall=4
+  let fall_end = 0
   meas tran fall_end when en=0.1 fall=4
   let rise_ps = 1e12 * (rise_end - rise_start)
   let fall_ps = 1e12 * (fall_end - fall_start)

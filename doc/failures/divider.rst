@@ -25,3 +25,10 @@ A count bench that stepped its input frequency with alterparam and reset printed
 empty counts. Vectors made with let belong to the plot in which they were made, and
 reset and each new tran start another plot. The benches now carry values between
 runs in set variables.
+
+Stopped divider read as a pass
+------------------------------
+The first frequency sweep at tt reported right counts up to 6 GHz. At that rate the
+phase buffer's output stayed at vdd and the divider stopped, but each failed meas kept
+the edge times of the previous run, so the old periods were checked again. Every
+measured vector is now cleared before its meas, so a missing edge reads as a miscount.
