@@ -12,6 +12,7 @@ C {devices/opin.sym} -300 120 0 0 {name=p4 lab=y}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {parallel pull-ups} 40 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=y}

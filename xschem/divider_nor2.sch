@@ -22,6 +22,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=b}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=y}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {parallel pull-downs} 440 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=a}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}

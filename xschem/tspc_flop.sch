@@ -31,6 +31,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=clk}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=x}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {small, keeps the input load low} 640 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=a}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
@@ -53,11 +54,13 @@ C {devices/lab_pin.sym} -20 240 0 0 {name=l26 lab=x}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l27 lab=lower2}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MN4 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matches MN3 in the stack} 240 170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 210 0 0 {name=l29 lab=lower2}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l30 lab=clk}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 240 0 0 {name=MP5 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives qb and the output inverter} 440 170 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 210 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l34 lab=y}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l35 lab=qb}
