@@ -54,18 +54,18 @@ C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 lab=igm_band}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l23 lab=enable_b}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MWV W=19.6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MWV W=22.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l25 lab=unit_gate}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l27 lab=ivr_band}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l28 lab=vss}
-T {V/R weight, 2.45 times the input} 40 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MWG W=3.6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {V/R weight, 2.8 times the input} 40 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MWG W=4.14 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l29 lab=subtract_gate}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l31 lab=igm_band}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l32 lab=vss}
-T {constant-gm weight, 0.45 times the input} 300 150 0 0 0.15 0.15 {}
+T {constant-gm weight, 0.52 times the input} 300 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MGD W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 210 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l34 lab=subtract_gate}

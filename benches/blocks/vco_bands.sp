@@ -57,9 +57,9 @@ while coarse < 32
     alterparam vc = $cv
     reset
     tran 20p 30n 0 20p
-    meas tran t_start when v(clk0)=0.9 rise=4
-    meas tran t_stop when v(clk0)=0.9 rise=12
-    let f_now = 8/(t_stop-t_start)/1e6
+    meas tran t_start when v(clk0)=0.9 rise=3
+    meas tran t_stop when v(clk0)=0.9 rise=9
+    let f_now = 6/(t_stop-t_start)/1e6
     echo "band$&coarse vctrl=$cv freq_mhz = $&f_now"
     if $cv = 0.5
       let f_low[coarse] = f_now

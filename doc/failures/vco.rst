@@ -25,8 +25,9 @@ direct NMOS is now 0.8 µm wide and the feedforward inverter weaker, which gives
 Short runs read as a stopped ring
 ---------------------------------
 A 15 ns run that timed rising edges 4 to 8 failed below about 550 MHz, and this was
-first read as the ring stopping at low starving current. The runs are now 20 to 30 ns
-and time edges that every band reaches.
+first read as the ring stopping at low starving current. The same happened later at ss
+for band 0 at vctrl = 0.5 V, where the ring runs below 380 MHz. The bands bench now
+times rising edges 3 to 9 of a 30 ns run, which holds down to about 250 MHz.
 
 Leg switches limited the large legs
 -----------------------------------
@@ -66,3 +67,10 @@ Control vectors lost after reset
 Vectors made with `let` while a transient plot was current vanished at the next run,
 and the sweep failed with an invalid right-hand side. Vectors that outlive a run are
 made in the `const` plot (`setplot const`) before the first analysis.
+
+Top band short of 850 MHz at ss
+-------------------------------
+With a band reference of 20 µA the top code at vctrl = 1.3 V gave 837 MHz at ss, and
+800 MHz needed code 106 of 127, which leaves little room for band tracking. The
+reference weights were raised by 15 % (2.8 times the V/R current less 0.52 times the
+constant-gm current), which keeps their temperature balance.

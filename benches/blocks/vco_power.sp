@@ -1,0 +1,89 @@
+Oscillator power split and disable
+.include header.spice
+.include cells.spice
+
+* The tt lock point of the supply bench, code 54 at vctrl = 0.98 V
+.param code=54 vc=0.98 on=1
+
+* Separate supplies for the core (header, tune, bank), the phase buffers and the bias stimulus
+vcore vdd_core 0 {vdd}
+vbuffers vdd_buffers 0 {vdd}
+vctrl vctrl 0 {vc}
+vd vd 0 0.9
+vf vf 0 0.9
+vbias vdd_bias 0 {vdd}
+iivr vdd_bias ivr_band 10u
+iigm vdd_bias igm_band 10u
+venable enable 0 {vdd*on}
+vtrim trim_step 0 0
+
+* Band code bits
+vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+vb5 band5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vb4 band4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vb3 band3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb2 band2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 band0 0 {vdd*(code-2*floor(code/2))}
+
+* The cells of the vco subcircuit, wired as there
+xheader trim_step enable vddr vdd_core 0 supply_header
+xtune vctrl vd vf igm_band vpd vddr vdd_core 0 vco_tune
+xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable vpd vdd_core 0 band_bank
+xring vpd p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 vco_ring
+xbuffer0 p0 clk0 vdd_buffers 0 phase_buffer
+xbuffer1 p1 clk1 vdd_buffers 0 phase_buffer
+xbuffer2 p2 clk2 vdd_buffers 0 phase_buffer
+xbuffer3 p3 clk3 vdd_buffers 0 phase_buffer
+xbuffer4 p4 clk4 vdd_buffers 0 phase_buffer
+xbuffer5 p5 clk5 vdd_buffers 0 phase_buffer
+xbuffer6 p6 clk6 vdd_buffers 0 phase_buffer
+xbuffer7 p7 clk7 vdd_buffers 0 phase_buffer
+xbuffer_div p0 clk_div vdd_buffers 0 phase_buffer
+xdummy1 p1 vdd_buffers 0 phase_dummy
+xdummy2 p2 vdd_buffers 0 phase_dummy
+xdummy3 p3 vdd_buffers 0 phase_dummy
+xdummy4 p4 vdd_buffers 0 phase_dummy
+xdummy5 p5 vdd_buffers 0 phase_dummy
+xdummy6 p6 vdd_buffers 0 phase_dummy
+xdummy7 p7 vdd_buffers 0 phase_dummy
+cw_vpd vpd 0 6f
+
+* Phase select loads and the divider input
+xc0 clk0 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc1 clk1 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc2 clk2 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc3 clk3 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc4 clk4 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc5 clk5 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc6 clk6 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xc7 clk7 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+
+.ic v(p0)=0 v(p4)=1.8
+
+.control
+set num_threads=1
+
+* Run enabled, then disabled
+foreach state 1 0
+  alterparam on = $state
+  reset
+  tran 20p 30n 0 20p
+  meas tran core avg i(vcore) from=10n to=30n
+  meas tran buffers avg i(vbuffers) from=10n to=30n
+  meas tran swing pp v(p0) from=20n to=30n
+  let core_mw = -core*1e3*1.8
+  let buffers_mw = -buffers*1e3*1.8
+  echo "core_mw enable=$state = $&core_mw"
+  echo "buffers_mw enable=$state = $&buffers_mw"
+  echo "ring_swing_v enable=$state = $&swing"
+  if $state = 1
+    meas tran t_start when v(clk0)=0.9 rise=5
+    meas tran t_stop when v(clk0)=0.9 rise=20
+    let freq_mhz = 15/(t_stop-t_start)/1e6
+    echo "freq_mhz = $&freq_mhz"
+  end
+end
+.endc
+.end
