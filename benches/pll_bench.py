@@ -159,17 +159,25 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
 
     saves = saves or ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "i(vdd)"]
     step = 1 / (50 * 800e6)
-    lines += ["", ".options method=trap", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    lines += ["", ".options method=trap bypass=1", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def kicks(setting):
-    """Initial conditions that start the ring away from its balanced point."""
+    """Initial conditions that start the ring away from its balanced point.
+
+    Left alone, the operating point puts every ring inverter at mid-rail, whose crowbar current pulls
+    vddr to about 0.1 V, and the band bank's filtered current then takes hundreds of ns to recover.
+    The ring nodes are set to one instant of a running ring, and vddr to just under vdd.
+    """
     if "vco" in setting.standins:
         return [".ic v(xcore.xvco.phase)=0"]
-    return [f".ic v(xcore.xvco.xring.p0)=0 v(xcore.xvco.xring.p4)={setting.vdd}"]
+    high = setting.vdd - 0.03
+    levels = [high, 0, 0, 0, 0, high, high, high]
+    nodes = " ".join(f"v(xcore.xvco.p{phase})={level:.3f}" for phase, level in enumerate(levels))
+    return [f".ic v(xcore.vddr)={high:.3f} {nodes}"]
 
 
 def frequency(setting, name, band, vctrl):
