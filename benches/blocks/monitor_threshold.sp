@@ -25,18 +25,22 @@ set high = "$&high"
 print v(xmonitor.threshold_high) v(xmonitor.threshold_low)
 tran 10p 1.65u 0 50p
 
-* trip points against the divider taps
+* trip points at the comparator inputs against the divider taps, and the input filter's lag
 meas tran flip_high when v(vctrl_high)=$half rise=1 td=50n
 meas tran vctrl_at_high find v(vctrl) at=flip_high
+meas tran sample_at_high find v(xmonitor.vctrl_sample) at=flip_high
 meas tran tap_high find v(xmonitor.threshold_high) at=flip_high
 meas tran flip_low when v(vctrl_low)=$half rise=1 td=50n
 meas tran vctrl_at_low find v(vctrl) at=flip_low
+meas tran sample_at_low find v(xmonitor.vctrl_sample) at=flip_low
 meas tran tap_low find v(xmonitor.threshold_low) at=flip_low
-let offset_high_mv = (vctrl_at_high - tap_high)*1000
-let offset_low_mv = (vctrl_at_low - tap_low)*1000
+let offset_high_mv = (sample_at_high - tap_high)*1000
+let offset_low_mv = (sample_at_low - tap_low)*1000
+let lag_high_mv = (vctrl_at_high - sample_at_high)*1000
+let lag_low_mv = (vctrl_at_low - sample_at_low)*1000
 let tap_high_error_mv = (tap_high - ($high - 0.6))*1000
 let tap_low_error_mv = (tap_low - 0.6)*1000
-print offset_high_mv offset_low_mv tap_high_error_mv tap_low_error_mv
+print offset_high_mv offset_low_mv lag_high_mv lag_low_mv tap_high_error_mv tap_low_error_mv
 
 * delay from the sampling ref edge to each output
 let delay_high_ps = (flip_high - 5n - 20n*floor((flip_high - 5n)/20n))*1e12
