@@ -73,4 +73,8 @@ Top band short of 850 MHz at ss
 With a band reference of 20 µA the top code at vctrl = 1.3 V gave 837 MHz at ss, and
 800 MHz needed code 106 of 127, which leaves little room for band tracking. The
 reference weights were raised by 15 % (2.8 times the V/R current less 0.52 times the
-constant-gm current), which keeps their temperature balance.
+constant-gm current), which keeps their temperature balance, but the top moved only to
+839 MHz. The top four coarse bands gave the same frequency within 1 %, because at ss
+(1.71 V, 125 °C) the leg switches (up to 3 µm) held the legs' drains at 1.5 V and the
+PMOS legs ran in triode. The legs are now 2/1 µm a unit, the switches up to 8 µm and the
+summing diode twice as wide, and the legs keep 0.8 V across them at the top code.
