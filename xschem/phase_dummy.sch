@@ -20,3 +20,4 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=dummy_out}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
+T {same as the buffer input} 300 -90 0 0 0.15 0.15 {}

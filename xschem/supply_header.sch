@@ -23,6 +23,7 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=enable_b}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l7 lab=enable}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
+T {logic, minimum} 300 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MTP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l10 lab=trim_b}
@@ -34,6 +35,7 @@ C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=trim_b}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l15 lab=trim_step}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
+T {logic, minimum} 820 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MGA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l18 lab=step_gate}
@@ -45,16 +47,19 @@ C {devices/lab_pin.sym} 1320 -30 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l22 lab=step_gate}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l23 lab=trim_b}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
+T {logic, minimum} 1340 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MGC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l25 lab=step_gate}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l26 lab=nand_mid}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l27 lab=enable}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l28 lab=vss}
+T {logic, minimum} 40 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MGD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l29 lab=nand_mid}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l31 lab=trim_b}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l32 lab=vss}
+T {logic, minimum} 300 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MMAIN W=13.0 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 210 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l34 lab=vddr}

@@ -31,13 +31,13 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 0 0 0 {name=RV L=2.6 model=res_xhigh_
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 lab=vtoi_source}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 lab=vss}
-T {degeneration sets Kvco} 560 -90 0 0 0.15 0.15 {}
+T {about 19 kohm, sets Kvco near 180 MHz/V at tt} 560 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MF W=10.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l12 lab=vpd}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l13 lab=pair_f}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=vf}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l15 lab=vss}
-T {vf side sinks from the master} 820 -90 0 0 0.15 0.15 {}
+T {LVT and wide, so the sources sit near 0.28 V at 0.9 V input} 820 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MD W=10.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l16 lab=pair_mirror}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l17 lab=pair_d}
@@ -48,18 +48,19 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 0 0 0 {name=RP L=13.0 model=res_xhig
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l20 lab=pair_f}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l21 lab=pair_d}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=vss}
-T {degeneration keeps the pair linear over the trim step} 1340 -90 0 0 0.15 0.15 {}
+T {about 96 kohm, sets the compensation gain for a trim near 1.75 at tt} 1340 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MTF W=16.0 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l23 lab=pair_f}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l25 lab=tail_gate}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
-T {split tails leave headroom at 0.7 V common mode} 40 150 0 0 0.15 0.15 {}
+T {20 uA each, split so the sources keep headroom} 40 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MTD W=16.0 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l27 lab=pair_d}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l29 lab=tail_gate}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l30 lab=vss}
+T {matches MTF} 300 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MPD W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 210 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l32 lab=pair_mirror}
@@ -71,3 +72,4 @@ C {devices/lab_pin.sym} 800 210 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l36 lab=vpd}
 C {devices/lab_pin.sym} 760 240 0 0 {name=l37 lab=pair_mirror}
 C {devices/lab_pin.sym} 800 240 0 0 {name=l38 lab=vdd}
+T {one to one with MPD} 820 150 0 0 0.15 0.15 {}
