@@ -82,6 +82,25 @@ foreach n 12 16
   echo rise_ps_n$n = $&rise_ps
   echo fall_ps_n$n = $&fall_ps
 
+  * check for dips while high and bumps while low, away from the edges
+  set edge_at = "$&out_rise"
+  let next_fall = 0
+  meas tran next_fall when dn=1 fall=1 td=$edge_at
+  let high_from = out_rise + 100p
+  let high_to = next_fall - 100p
+  let low_from = next_fall + 100p
+  let low_to = out_rise + (finish - start) / 2 - 100p
+  set high_from = "$&high_from"
+  set high_to = "$&high_to"
+  set low_from = "$&low_from"
+  set low_to = "$&low_to"
+  let high_min_v = 0
+  meas tran high_min_v min v(div$n) from=$high_from to=$high_to
+  let low_max_v = 0
+  meas tran low_max_v max v(div$n) from=$low_from to=$low_to
+  echo high_min_v_n$n = $&high_min_v
+  echo low_max_v_n$n = $&low_max_v
+
   let output_period = (finish - start) / 2
   let high_time = out_fall - out_rise
   let duty_pct = 100 * (high_time / output_period - floor(high_time / output_period))
