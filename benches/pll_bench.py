@@ -131,12 +131,15 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     lines += ["vdd vdd 0 {vdd}", reference(ref_edges, setting.vdd), "rref ref_source ref_clk 200"]
 
     # static controls
-    levels = {"enable": 1, "hold": 0, "trim_step": 0, "sense_short": 0, "sense_hold": 0}
+    levels = {"enable": 1, "hold": 0, "trim_step": 0, "sense_hold": 0}
     levels |= {f"band{bit}": (band >> bit) & 1 for bit in range(7)}
     levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
     levels |= {f"n{bit}": (n >> bit) & 1 for bit in range(5)}
     for net, level in levels.items():
         lines.append(f"vc_{net} {net} 0 {'{vdd}' if level else '0'}")
+
+    # sense_short closed through the operating point, so that C_avg starts at the average of vn
+    lines.append("vc_sense_short sense_short 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
 
     # pump code switched on at enable_at, off before
     for bit in range(5):
@@ -159,7 +162,10 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
 
     saves = saves or ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "i(vdd)"]
     step = 1 / (50 * 800e6)
-    lines += ["", ".options method=trap bypass=1", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    # A 1 GOhm shunt on every node lets the operating point of the whole core converge; without it
+    # gmin stepping stops in a state with the constant-gm bias off. It leaks 1 nA from vctrl, under
+    # 1 ps of static phase offset against the 20 uA pump.
+    lines += ["", ".options method=trap bypass=1 rshunt=1e9", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
