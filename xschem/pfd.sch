@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 760 1800 0 0 {name=l254 lab=state_dn}
 C {devices/lab_pin.sym} 800 1830 0 0 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 800 1800 0 0 {name=l256 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=XR2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {delay stages set the overlap to about 300 ps} 1080 1740 0 0 0.15 0.15 {}
+T {delay stages set the overlap, about 280 ps at ff, so the pump settles at every corner} 1080 1740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 1770 0 0 {name=l257 lab=vdd}
 C {devices/lab_pin.sym} 1060 1830 0 0 {name=l258 lab=reset_d1}
 C {devices/lab_pin.sym} 1020 1800 0 0 {name=l259 lab=reset_b0}
@@ -383,14 +383,34 @@ C {devices/lab_pin.sym} 280 2070 0 0 {name=l285 lab=reset_d4}
 C {devices/lab_pin.sym} 240 2100 0 0 {name=l286 lab=reset_d3}
 C {devices/lab_pin.sym} 280 2130 0 0 {name=l287 lab=vss}
 C {devices/lab_pin.sym} 280 2100 0 0 {name=l288 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 2100 0 0 {name=XR6P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives both flops} 560 2040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2100 0 0 {name=XR6P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2070 0 0 {name=l289 lab=vdd}
-C {devices/lab_pin.sym} 540 2130 0 0 {name=l290 lab=reset}
+C {devices/lab_pin.sym} 540 2130 0 0 {name=l290 lab=reset_d5}
 C {devices/lab_pin.sym} 500 2100 0 0 {name=l291 lab=reset_d4}
 C {devices/lab_pin.sym} 540 2100 0 0 {name=l292 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 780 2100 0 0 {name=XR6N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l293 lab=reset}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2100 0 0 {name=XR6N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2070 0 0 {name=l293 lab=reset_d5}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l294 lab=reset_d4}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l295 lab=vss}
 C {devices/lab_pin.sym} 800 2100 0 0 {name=l296 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2100 0 0 {name=XR7P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2070 0 0 {name=l297 lab=vdd}
+C {devices/lab_pin.sym} 1060 2130 0 0 {name=l298 lab=reset_d6}
+C {devices/lab_pin.sym} 1020 2100 0 0 {name=l299 lab=reset_d5}
+C {devices/lab_pin.sym} 1060 2100 0 0 {name=l300 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=XR7N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2070 0 0 {name=l301 lab=reset_d6}
+C {devices/lab_pin.sym} 1280 2100 0 0 {name=l302 lab=reset_d5}
+C {devices/lab_pin.sym} 1320 2130 0 0 {name=l303 lab=vss}
+C {devices/lab_pin.sym} 1320 2100 0 0 {name=l304 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2100 0 0 {name=XR8P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives both flops} 1600 2040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1580 2070 0 0 {name=l305 lab=vdd}
+C {devices/lab_pin.sym} 1580 2130 0 0 {name=l306 lab=reset}
+C {devices/lab_pin.sym} 1540 2100 0 0 {name=l307 lab=reset_d6}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=l308 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2100 0 0 {name=XR8N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 2070 0 0 {name=l309 lab=reset}
+C {devices/lab_pin.sym} 1800 2100 0 0 {name=l310 lab=reset_d6}
+C {devices/lab_pin.sym} 1840 2130 0 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 1840 2100 0 0 {name=l312 lab=vss}

@@ -7,8 +7,8 @@ vsupply vdd 0 {vdd}
 vref_source ref_source 0 pulse(0 {vdd} 5n 60p 60p 9.94n 20n)
 rref ref_source ref 300
 
-* ramp vctrl slowly across each threshold, 0.5 mV a reference cycle
-vctrl vctrl 0 pwl(0 {vdd-0.62} 0.8u {vdd-0.58} 0.85u 0.62 1.65u 0.58)
+* ramp vctrl slowly across each divider tap, 0.5 mV a reference cycle
+vctrl vctrl 0 pwl(0 {2*vdd/3-0.02} 0.8u {2*vdd/3+0.02} 0.85u {vdd/3+0.02} 1.65u {vdd/3-0.02})
 
 xmonitor ref vctrl vctrl_high vctrl_low vdd 0 vctrl_monitor
 

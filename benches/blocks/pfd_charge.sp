@@ -15,8 +15,8 @@ vhold hold 0 0
 vmid vcm 0 {vdd/2}
 
 * 50 MHz clocks with 60 ps edges through 300 ohm, fb delay set per run
-vref_source ref_source 0 pulse(0 {vdd} 5n 60p 60p 9.94n 20n)
-vfb_source fb_source 0 pulse(0 {vdd} 5n 60p 60p 9.94n 20n)
+vref_source ref_source 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
+vfb_source fb_source 0 pulse(0 {vdd} 10n 60p 60p 9.94n 20n)
 rref ref_source ref 300
 rfb fb_source fb 300
 
@@ -38,25 +38,25 @@ set high = "$&high"
 set half = "$&half"
 
 * phase error -8000 ps
-alter @vfb_source[pulse] = [ 0 $high -3000p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 2000p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m8000 = "$&charge_fc"
 echo "charge_fc_m8000 = $charge_m8000"
 
 * phase error -4000 ps
-alter @vfb_source[pulse] = [ 0 $high 1000p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 6000p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m4000 = "$&charge_fc"
 echo "charge_fc_m4000 = $charge_m4000"
 
 * phase error -1000 ps
-alter @vfb_source[pulse] = [ 0 $high 4000p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 9000p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m1000 = "$&charge_fc"
 echo "charge_fc_m1000 = $charge_m1000"
@@ -67,49 +67,49 @@ let current_ua = abs(i(vsense))*1e6
 meas tran dn_after_300ps_ua find current_ua at=$sample
 
 * phase error -500 ps
-alter @vfb_source[pulse] = [ 0 $high 4500p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 9500p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m500 = "$&charge_fc"
 echo "charge_fc_m500 = $charge_m500"
 
 * phase error -200 ps
-alter @vfb_source[pulse] = [ 0 $high 4800p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 9800p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m200 = "$&charge_fc"
 echo "charge_fc_m200 = $charge_m200"
 
 * phase error -100 ps
-alter @vfb_source[pulse] = [ 0 $high 4900p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 9900p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m100 = "$&charge_fc"
 echo "charge_fc_m100 = $charge_m100"
 
 * phase error -50 ps
-alter @vfb_source[pulse] = [ 0 $high 4950p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 9950p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m50 = "$&charge_fc"
 echo "charge_fc_m50 = $charge_m50"
 
 * phase error -20 ps
-alter @vfb_source[pulse] = [ 0 $high 4980p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 9980p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_m20 = "$&charge_fc"
 echo "charge_fc_m20 = $charge_m20"
 
 * phase error 0 ps
-alter @vfb_source[pulse] = [ 0 $high 5000p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 10000p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p0 = "$&charge_fc"
 echo "charge_fc_p0 = $charge_p0"
@@ -119,49 +119,49 @@ let overlap_ps = 0.5*(up_width + dn_width)*1e12
 print overlap_ps
 
 * phase error 20 ps
-alter @vfb_source[pulse] = [ 0 $high 5020p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 10020p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p20 = "$&charge_fc"
 echo "charge_fc_p20 = $charge_p20"
 
 * phase error 50 ps
-alter @vfb_source[pulse] = [ 0 $high 5050p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 10050p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p50 = "$&charge_fc"
 echo "charge_fc_p50 = $charge_p50"
 
 * phase error 100 ps
-alter @vfb_source[pulse] = [ 0 $high 5100p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 10100p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p100 = "$&charge_fc"
 echo "charge_fc_p100 = $charge_p100"
 
 * phase error 200 ps
-alter @vfb_source[pulse] = [ 0 $high 5200p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 10200p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p200 = "$&charge_fc"
 echo "charge_fc_p200 = $charge_p200"
 
 * phase error 500 ps
-alter @vfb_source[pulse] = [ 0 $high 5500p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 10500p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p500 = "$&charge_fc"
 echo "charge_fc_p500 = $charge_p500"
 
 * phase error 1000 ps
-alter @vfb_source[pulse] = [ 0 $high 6000p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 11000p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p1000 = "$&charge_fc"
 echo "charge_fc_p1000 = $charge_p1000"
@@ -172,17 +172,17 @@ let current_ua = abs(i(vsense))*1e6
 meas tran up_after_300ps_ua find current_ua at=$sample
 
 * phase error 4000 ps
-alter @vfb_source[pulse] = [ 0 $high 9000p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 14000p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p4000 = "$&charge_fc"
 echo "charge_fc_p4000 = $charge_p4000"
 
 * phase error 8000 ps
-alter @vfb_source[pulse] = [ 0 $high 13000p 60p 60p 9.94n 20n ]
-tran 10p 76n 0 20p
-meas tran charge integ i(vsense) from=55n to=75n
+alter @vfb_source[pulse] = [ 0 $high 18000p 60p 60p 9.94n 20n ]
+tran 10p 81n 0 20p
+meas tran charge integ i(vsense) from=60n to=80n
 let charge_fc = charge*1e15
 set charge_p8000 = "$&charge_fc"
 echo "charge_fc_p8000 = $charge_p8000"

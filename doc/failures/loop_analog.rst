@@ -40,3 +40,27 @@ Slow DC sweeps of the pump
 --------------------------
 DC sweeps of the output took over 100 s, with gmin stepping at almost every point on the floating nodes of the off legs.
 The current bench now ramps the output at 0.1 V/us in a transient and runs in about 8 s.
+
+Comparator memory from the output latch
+---------------------------------------
+The first monitor drove its set-reset NAND latch straight from the regenerating nodes.
+The gate load of the latch depended on the held state, so each comparator kept its last decision until the input was more than 20 mV past the threshold.
+Equal inverters now buffer both nodes, and the offset at tt is under 2 mV.
+
+Kickback onto vctrl
+-------------------
+With the comparator inputs on vctrl, every ref edge stepped vctrl by 7 mV, a square wave at the reference rate that would show as a reference spur.
+A 100 kOhm poly resistor and 1.5 pF now isolate the comparators, and the ripple is below 0.4 mV.
+The filter delays the trip by about 11 mV on a 25 mV/us ramp.
+
+Flat spot near zero at ff
+-------------------------
+With about 280 ps of overlap at ff, the net charge changed by only 0.08 fC between -20 ps and 0 ps, a local gain of 4 fC/ns against 20.
+Two more delay stages lengthen the overlap to 325 ps at ff, but the flat spot remains, at 2.6 fC/ns from -20 ps to 0 ps.
+The suspected cause is the cascode-gate feedthrough into out, whose up and down spikes overlap when the edges nearly coincide.
+This is open, and the static phase offset at ff (-20 ps) lies inside the flat spot.
+
+Bench edge order at large phase error
+-------------------------------------
+At -8 ns the first fb edge fell before time zero, and at ff the detector paired the edges the wrong way round, reporting +237 fC instead of -160 fC.
+The clocks now start at 10 ns, so the first edge of either input is always inside the run.
