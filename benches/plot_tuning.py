@@ -42,6 +42,18 @@ def main():
         if middle is not None:
             print(f"band{band}_mhz = {middle:.1f}")
 
+    # Overlap of adjacent coarse bands that reach into 600 to 800 MHz
+    overlaps = []
+    for band in sorted(points)[:-1]:
+        lower, upper = points[band], points.get(band + 1)
+        if upper is None or 0.5 not in upper or 1.3 not in lower:
+            continue
+        if lower[1.3] >= 600 and upper[0.5] <= 800:
+            overlaps.append((lower[1.3] - upper[0.5]) / upper[0.5] * 100)
+    if not overlaps:
+        raise SystemExit("no adjacent bands reach into 600 to 800 MHz")
+    print(f"overlap_min_600_800_pct = {min(overlaps):.2f}")
+
     # Draw one curve per coarse band
     import matplotlib
     matplotlib.use("Agg")

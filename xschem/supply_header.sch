@@ -72,9 +72,15 @@ C {devices/lab_pin.sym} 800 270 0 0 {name=l38 lab=vddr}
 C {devices/lab_pin.sym} 760 240 0 0 {name=l39 lab=step_gate}
 C {devices/lab_pin.sym} 800 240 0 0 {name=l40 lab=vdd}
 T {step leg, together the drop stays under 40 mV} 820 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MDEC W=20 L=20 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 210 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MPULL W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 210 0 0 {name=l41 lab=vddr}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l42 lab=vss}
-C {devices/lab_pin.sym} 1020 240 0 0 {name=l43 lab=vddr}
+C {devices/lab_pin.sym} 1020 240 0 0 {name=l43 lab=enable_b}
 C {devices/lab_pin.sym} 1060 240 0 0 {name=l44 lab=vss}
-T {decoupling, about 10 pF} 1080 150 0 0 0.15 0.15 {}
+T {discharges vddr when disabled, so the ring stops within a few ns} 1080 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 240 0 0 {name=MDEC W=20 L=20 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 210 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 1320 270 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1280 240 0 0 {name=l47 lab=vddr}
+C {devices/lab_pin.sym} 1320 240 0 0 {name=l48 lab=vss}
+T {decoupling, about 10 pF} 1340 150 0 0 0.15 0.15 {}

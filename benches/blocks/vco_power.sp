@@ -2,8 +2,8 @@ Oscillator power split and disable
 .include header.spice
 .include cells.spice
 
-* The tt lock point of the supply bench, code 54 at vctrl = 0.98 V
-.param code=54 vc=0.98 on=1
+* The tt lock point of the supply bench, code 46 at vctrl = 0.98 V
+.param code=46 vc=0.98 on=1
 
 * Separate supplies for the core (header, tune, bank), the phase buffers and the bias stimulus
 vcore vdd_core 0 {vdd}
@@ -65,25 +65,34 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 .control
 set num_threads=1
 
-* Run enabled, then disabled
-foreach state 1 0
-  alterparam on = $state
-  reset
-  tran 20p 30n 0 20p
-  meas tran core avg i(vcore) from=10n to=30n
-  meas tran buffers avg i(vbuffers) from=10n to=30n
-  meas tran swing pp v(p0) from=20n to=30n
-  let core_mw = -core*1e3*1.8
-  let buffers_mw = -buffers*1e3*1.8
-  echo "core_mw enable=$state = $&core_mw"
-  echo "buffers_mw enable=$state = $&buffers_mw"
-  echo "ring_swing_v enable=$state = $&swing"
-  if $state = 1
-    meas tran t_start when v(clk0)=0.9 rise=5
-    meas tran t_stop when v(clk0)=0.9 rise=20
-    let freq_mhz = 15/(t_stop-t_start)/1e6
-    echo "freq_mhz = $&freq_mhz"
-  end
-end
+* Run enabled at the lock point
+alterparam on = 1
+reset
+tran 20p 30n 0 20p
+meas tran core avg i(vcore) from=10n to=30n
+meas tran buffers avg i(vbuffers) from=10n to=30n
+meas tran t_start when v(clk0)=0.9 rise=5
+meas tran t_stop when v(clk0)=0.9 rise=20
+let freq_mhz = 15/(t_stop-t_start)/1e6
+let core_mw = -core*1e3*1.8
+let buffers_mw = -buffers*1e3*1.8
+echo "freq_mhz = $&freq_mhz"
+echo "core_mw = $&core_mw"
+echo "buffers_mw = $&buffers_mw"
+
+* Run disabled long enough for the ring rail to discharge
+alterparam on = 0
+reset
+tran 100p 300n 0 100p
+meas tran core avg i(vcore) from=250n to=300n
+meas tran buffers avg i(vbuffers) from=250n to=300n
+meas tran swing pp v(p0) from=250n to=300n
+meas tran rail avg v(vddr) from=250n to=300n
+let disabled_core_uw = -core*1e6*1.8
+let disabled_buffers_uw = -buffers*1e6*1.8
+echo "disabled_core_uw = $&disabled_core_uw"
+echo "disabled_buffers_uw = $&disabled_buffers_uw"
+echo "disabled_ring_swing_v = $&swing"
+echo "disabled_vddr_v = $&rail"
 .endc
 .end

@@ -78,3 +78,11 @@ constant-gm current), which keeps their temperature balance, but the top moved o
 (1.71 V, 125 °C) the leg switches (up to 3 µm) held the legs' drains at 1.5 V and the
 PMOS legs ran in triode. The legs are now 2/1 µm a unit, the switches up to 8 µm and the
 summing diode twice as wide, and the legs keep 0.8 V across them at the top code.
+
+Ring kept running when disabled
+-------------------------------
+With both header legs off, a disabled run still showed vddr at 0.8 V and 0.55 V of ring
+swing after 300 ns. With vd and vf held at 0.9 V the LVT pair conducted with its tails
+off, and its current reached vddr backwards through the master diode, while the 10 pF
+decoupling held the rest. The band bank now pulls vpd to vss and the header pulls vddr
+to vss while enable is low, which leaves 4 µV on vddr and 4 mV of ring swing (tt).
