@@ -1,0 +1,337 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from schematic simulations.
+
+Loop integration
+----------------
+
+Detector paired the wrong edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the transistor pump in the loop and the other blocks as stand-ins, the loop settled to 951 ps after 2.5 us instead of under 100 ps.
+The divider's first edge came before the first reference edge, so the tristate detector paired each feedback edge with the reference edge 18 ns later and pumped down for most of each cycle.
+The loop bench now holds the reference low until one clearing edge, placed just after a feedback edge while the pump is still off, so that each later reference edge pairs with the feedback edge after it.
+
+Operating point of the whole core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The operating point of the whole core ended gmin stepping with the constant-gm bias at almost no current, vcm at 0.869 V and vddr at 0.1 V, while every block converged on its own.
+The ring sat at its balanced point, where the crowbar current of every inverter pulled vddr down, and the oscillator then ran at its 425 MHz floor on every band for the whole 40 ns search run.
+The loop bench now sets the ring nodes to one instant of a running ring and vddr to just under vdd, adds a 1 GOhm shunt on every node (rshunt), which lets the operating point converge, and closes sense_short through it so that C_avg starts at the average of vn.
+
+Oscillator
+----------
+
+Feedforward inverter set the frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a feedforward inverter of 1.0/0.3 µm (PMOS) against a direct path of 2/0.3 µm,
+the ring ran at 764 MHz at tt with the starving devices off (vpd = 1.4 V), so the
+band bank had almost no range. The feedforward inverter is now 0.5/0.35 µm and
+0.42/0.35 µm, and the ring runs at 400 MHz at tt with vpd at 1.3 V.
+
+Ring at L = 0.3 µm was too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With every ring device at L = 0.3 µm the ring reached only 940 MHz at tt with
+vpd = 0.2 V, which leaves nothing for the slow corner. The starving devices keep
+L = 0.3 µm for flicker noise, and the switching devices of the direct inverter are
+at L = 0.15 µm. The ring now reaches 1.25 GHz at ss with vpd = 0.2 V.
+
+Floor above 600 MHz at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~
+With a direct NMOS of 1.5/0.15 µm and a feedforward PMOS of 0.6/0.3 µm the ring ran at
+637 MHz at ff with no starving current, so 600 MHz could not be reached there. The
+direct NMOS is now 0.8 µm wide and the feedforward inverter weaker, which gives
+495 MHz at ff.
+
+Short runs read as a stopped ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 15 ns run that timed rising edges 4 to 8 failed below about 550 MHz, and this was
+first read as the ring stopping at low starving current. The same happened later at ss
+for band 0 at vctrl = 0.5 V, where the ring runs below 380 MHz. The bands bench now
+times rising edges 3 to 9 of a 30 ns run, which holds down to about 250 MHz.
+
+Leg switches limited the large legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 0.42/0.15 µm NMOS switches on every leg, the 4, 8 and 16 unit legs were held by
+their switches (the PMOS legs sat in triode near vdd) and the top code gave 660 MHz at
+tt. The switches now scale with the leg (up to 3 µm), the summing diode is four times
+wider, and the top code gives about 1.08 GHz.
+
+Header drop over 40 mV
+~~~~~~~~~~~~~~~~~~~~~~
+With a main leg of 4 µm and a step leg of 9 µm the header dropped 72 mV with both legs
+on. The legs are now 13 µm and 29 µm, which drops 36 mV at 800 MHz and 75 mV more with
+the step leg off (tt).
+
+Temperature ignored by the drift sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A sweep that set `option temp` before `reset` ran every point at 27 °C, which showed a
+drift of 0.04 %. The temperature must be set after `reset`, since `reset` reloads the
+deck's `.temp`.
+
+Band reference drifted with the constant-gm current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At a fixed starving current the ring runs 3.0 % faster at 125 °C and 3.8 % slower at
+-40 °C, and the constant-gm current rises by 39 % from 27 to 125 °C. An equal sum of the
+two bias currents moved the ring by -8.5 % and +9.7 %. The reference is now 2.45 times
+the V/R current less 0.45 times the constant-gm current, which gives -0.7 % and -1.7 %.
+
+Pair tails in triode
+~~~~~~~~~~~~~~~~~~~~
+With pair sources at 0.19 V the tail mirrors (2/2 µm) ran in triode, so the gain from
+vd - vf to the ring followed the tails and not the degeneration resistor. The
+constant-gm input diode is now 8/2 µm, the tails 16/2 µm and the pair 10/0.5 µm LVT,
+and the gain follows the resistor.
+
+Control vectors lost after reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Vectors made with `let` while a transient plot was current vanished at the next run,
+and the sweep failed with an invalid right-hand side. Vectors that outlive a run are
+made in the `const` plot (`setplot const`) before the first analysis.
+
+Top band short of 850 MHz at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a band reference of 20 µA the top code at vctrl = 1.3 V gave 837 MHz at ss, and
+800 MHz needed code 106 of 127, which leaves little room for band tracking. The
+reference weights were raised by 15 % (2.8 times the V/R current less 0.52 times the
+constant-gm current), which keeps their temperature balance, but the top moved only to
+839 MHz. The top four coarse bands gave the same frequency within 1 %, because at ss
+(1.71 V, 125 °C) the leg switches (up to 3 µm) held the legs' drains at 1.5 V and the
+PMOS legs ran in triode. The legs are now 2/1 µm a unit, the switches up to 8 µm and the
+summing diode twice as wide, and the legs keep 0.8 V across them at the top code.
+
+Ring kept running when disabled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With both header legs off, a disabled run still showed vddr at 0.8 V and 0.55 V of ring
+swing after 300 ns. With vd and vf held at 0.9 V the LVT pair conducted with its tails
+off, and its current reached vddr backwards through the master diode, while the 10 pF
+decoupling held the rest. The band bank now pulls vpd to vss and the header pulls vddr
+to vss while enable is low, which leaves 4 µV on vddr and 4 mV of ring swing (tt).
+
+Sensing block and amplifiers
+----------------------------
+
+Input pair flicker noise
+~~~~~~~~~~~~~~~~~~~~~~~~
+With a standard-threshold NMOS input pair (W = 34 µm, L = 0.5 µm) the chain measured
+26 nV/√Hz at 200 kHz and a flicker corner near 820 kHz at tt. The pair's 1/f noise
+dominated, since the kit's nfet_01v8 carries far more flicker than its LVT variant.
+The pair is now nfet_01v8_lvt, which brought the corner under 200 kHz.
+
+Poly resistors are silent in .noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The body of the kit's xhigh_po resistor is a behavioural element, so ngspice gives it
+no thermal noise and the first noise figures left the load and filter resistors out.
+The noise testbench now injects a current across each resistor in turn and adds
+4kT/R times the transfer to vd - vf, with R read from a stand-alone copy.
+
+Tail in triode with a standard PMOS divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A pfet_01v8 diode put vn at 0.74 V, which left the amplifier tail node at 0.1 V and
+its legs in triode, so the trim law was wrong. The diode is now pfet_01v8_lvt
+(W = 4 µm, L = 2 µm, 100 units), which puts vn at 1.19 V at tt.
+
+Sink and reference noise
+~~~~~~~~~~~~~~~~~~~~~~~~
+The 10 µA reference diode's noise, mirrored five times, and the sink's own noise gave
+5 nV/√Hz at vn alone. The sinks now have source degeneration in kit poly, and the
+gate line has a 4 MΩ, 10 pF filter that sense_short bypasses so that it still settles
+within reset.
+
+Bypass switch could not pass the gate line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A lone NMOS bypass has almost no overdrive at the 1.1 V gate line, so the line was
+still 0.1 V low when sense_short opened and vn drifted 26 mV during the hold.
+The bypass is now a transmission gate, and vn_avg settles to vn within 3.3 µs of the
+supply ramp at tt (4.2 µs at ss).
+
+High-pass corner of the copy alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 1:100 copy at 0.5 µA has a diode transconductance near 20 µS, which puts the corner
+above 100 kHz with 25 pF. A 1.3 MΩ xhigh_po resistor in series with the copy sets the
+corner at 3.6 to 6.1 kHz over the corners.
+
+Noise at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+With 50 µA in the divider and a 58 µA tail at code 15 the floor was 12 nV/√Hz at ss,
+where the testbench holds the bias currents at 10 µA while kT rises. The divider now
+runs 100 µA and the tail 72 µA at code 15, for 9.8 nV/√Hz at ss and 0.88 mW at tt.
+
+Input headroom at the fast, hot, low-supply crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff, 125 °C and 1.71 V the LVT divider puts vn at 1.33 V, while the amplifier with
+its output at vdd/2 kept its gain within 10 % only up to 1.25 V, because the input
+pair's drain sits at the output level. The load divider now sets the output at
+0.52 vdd, which moves the top of the range to 1.30 V (code 0) and 1.35 V (code 15).
+The gain at vn there is still 5 to 7 % below its value at 1.2 V, and this case is
+kept as a crossing run.
+
+Testbench traps
+~~~~~~~~~~~~~~~
+The block runner fails any run with an output line that starts with "error", so a
+measurement named error_short stopped the hold testbench. A reset after
+"option temp=125" in a control block restores the header's temperature, so the hot
+pass of the hold testbench sets the option without a reset.
+
+Bias
+----
+
+Short LVT mirror devices
+~~~~~~~~~~~~~~~~~~~~~~~~
+With pfet_01v8_lvt mirror devices of W = 40 µm and L = 4 µm, an output moved by 2.3 %
+as its node went from 0.4 to 1.2 V at tt, against 2 %. The LVT device has more
+drain-induced barrier lowering than the standard one at the same length. The V/R
+mirror now uses L = 8 µm and a series switch, and moves by 0.15 % at tt.
+
+Slow constant-gm settling after enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the LVT mirror devices (W = 40 µm, L = 8 µm) also on the constant-gm gate line,
+gm_pbias carried six gates of 320 µm² each and the constant-gm outputs took 2.6 µs to
+settle within 1 % at tt. The constant-gm mirror is now pfet_01v8 with W = 40 µm and
+L = 4 µm, which has half the gate area and still moves by under 1 % over 0.4 to 1.2 V.
+
+Start-up held the core at 1.6 µA at -40 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At tt and -40 °C the operating point had the start-up node high and the core at
+1.6 µA. The release device (W = 1 µm, L = 1 µm) could not pull the start-up node
+below its pull-up at the core's gate voltage, so the kick kept feeding gm_nbias. The
+release device is now W = 4 µm, L = 0.5 µm, the pull-up is 20 µm long, and the kick
+pulls gm_pbias to vss instead of feeding gm_nbias.
+
+Kick into gm_nbias throttled itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+While the kick still fed gm_nbias, gm_nbias rose to 0.54 V at once, which half
+released the start-up node, so the kick slewed the PMOS gate line at 0.7 V/µs and the
+outputs took 2.9 µs to settle. With the kick on gm_pbias to vss they settle in
+0.75 µs at tt.
+
+False operating point from a short xhigh_po resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the constant-gm resistor as res_xhigh_po_0p69 at L = 2.7 µm, the operating point
+at tt came out with the core at 0.4 µA and gm_source at 1e8 V, and a transient from it
+stayed wrong. The kit's voltage coefficient makes the body resistance fall toward
+zero and below at a few tens of volts on a short resistor, so ngspice can converge on
+a solution there. The resistor is now res_xhigh_po_2p85 at L = 12 µm.
+
+Leakage when fast and hot
+~~~~~~~~~~~~~~~~~~~~~~~~~
+With enable low, the LVT V/R mirror leaked 12.6 nA at ff, 1.89 V and 125 °C, against
+10 nA. A series pfet_01v8 switch at L = 0.15 µm still let 11.8 nA through. The switches
+are now W = 8 µm, L = 0.35 µm, and the leakage is 0.02 nA there.
+
+Trapezoidal ringing at the series switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The node between a V/R mirror device and its series switch has a time constant of
+about 0.1 ns. With a 5 ns maximum step the output current rang point to point by
+±20 % after the enable edge, so the settling time read as the whole run. The enable
+and power-up testbenches now use a 0.2 ns maximum step.
+
+V/R follower headroom when slow and cold (not fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss, 1.71 V and -40 °C the LVT reference diode needs 0.9 V, which with vcm at
+0.855 V leaves the follower in triode, so icp times the filter resistance is 5 % low
+(0.211 of vdd against 0.222). The ss, tt and ff corners and tt from -40 to 125 °C are
+within 0.7 %. No mirror size fixes this, because the diode voltage plus vcm exceeds the
+supply. Driving the mirror gate from the amplifier without a follower would remove the
+limit, and it has not been tried.
+
+Detector, pump, filter and monitor
+----------------------------------
+
+Pump bias with a zero-current state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first pump took its cascode bias currents from vbp, while vbp itself needed the cascodes on.
+The operating point needed long gmin stepping, and a real start-up could rest with no current.
+The vcasn and vcasp diodes are now fed from the rails through xhigh poly resistors.
+
+Gate-line charge shifting the bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each up edge returned about 40 fC from the up gate line into vbp, which rose 4 mV and cut the up current by 6 % for the whole pulse.
+The 10 pF decoupling recovers in about 17 ns, far slower than a pulse.
+Each gate switch now drives a dummy MOS capacitor in antiphase, so the bias node sees little net charge.
+
+Cascode mid node starving the turn-on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With static cascodes the node between source and cascode drifted between pulses.
+At turn-on the source first recharged it, and the output current started about 500 ps after up.
+The cascode gates now switch together with the source gates, so the mid node holds its on voltage while the leg is off.
+
+Cascode length against speed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cascodes of L = 0.15 um left 5.5 % up/down mismatch at out = vdd - 0.5 V at ff.
+At L = 0.4 um the mismatch fell to 1.1 %, but the current reached only 45 to 70 % of its value 300 ps after the edge.
+L = 0.25 um, with cascode drivers scaled to each leg, gives at most 1.9 % and about 94 % at 300 ps.
+
+Reset overlap too long
+~~~~~~~~~~~~~~~~~~~~~~
+The first reset delay used L = 0.5 um inverters and gave a 916 ps overlap.
+Minimum-length stages give about 340 ps at tt.
+
+Detector start state
+~~~~~~~~~~~~~~~~~~~~
+At the operating point both slave latches sat at 0.9 V and resolved with dn set.
+The detector then paired each fb edge with the next ref edge and reported a 19 ns lag every cycle.
+The cell has no reset input, so benches start both flops cleared with .ic, and the top level must do the same or hold fb low until ref has toggled.
+
+Slow DC sweeps of the pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+DC sweeps of the output took over 100 s, with gmin stepping at almost every point on the floating nodes of the off legs.
+The current bench now ramps the output at 0.1 V/us in a transient and runs in about 8 s.
+
+Comparator memory from the output latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first monitor drove its set-reset NAND latch straight from the regenerating nodes.
+The gate load of the latch depended on the held state, so each comparator kept its last decision until the input was more than 20 mV past the threshold.
+Equal inverters now buffer both nodes, and the offset at tt is under 2 mV.
+
+Kickback onto vctrl
+~~~~~~~~~~~~~~~~~~~
+With the comparator inputs on vctrl, every ref edge stepped vctrl by 7 mV, a square wave at the reference rate that would show as a reference spur.
+A 100 kOhm poly resistor and 1.5 pF now isolate the comparators, and the ripple is below 0.4 mV.
+The filter delays the trip by about 11 mV on a 25 mV/us ramp.
+
+Flat spot near zero at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~
+With about 280 ps of overlap at ff, the net charge changed by only 0.08 fC between -20 ps and 0 ps, a local gain of 4 fC/ns against 20.
+Two more delay stages lengthen the overlap to 325 ps at ff, but the flat spot remains, at 2.6 fC/ns from -20 ps to 0 ps.
+The suspected cause is the cascode-gate feedthrough into out, whose up and down spikes overlap when the edges nearly coincide.
+This is open, and the static phase offset at ff (-20 ps) lies inside the flat spot.
+
+Bench edge order at large phase error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At -8 ns the first fb edge fell before time zero, and at ff the detector paired the edges the wrong way round, reporting +237 fC instead of -160 fC.
+The clocks now start at 10 ns, so the first edge of either input is always inside the run.
+
+Divider and phase buffer
+------------------------
+
+Johnson counter stuck in unused cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The counter after the prescaler is a four-stage Johnson counter whose feedback sets
+6, 7 or 8 states. Stepped through all 16 states in a logic model, the 6- and 8-state
+settings kept unused cycles (for example 0101 to 1010) forever, so a divider without
+reset could power up dividing by the wrong ratio. Only the 7-state NOR feedback
+corrects itself. The third stage now takes Q2 OR (Q1 AND Q3), which leaves every
+counting cycle unchanged and clears every unused state within two output periods.
+
+Phase buffer edges too slow into 100 fF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first-cut buffer (last stage W = 14/7 µm, PMOS twice the NMOS) gave 110 ps rising
+and 72 ps falling edges into 100 fF at 800 MHz at tt, at 445 µW. The PMOS was too
+small for its mobility and the last stage too small for the load. With a fanout of
+about 3 per stage, PMOS about three times the NMOS and a last stage of 28/9.5 µm the
+edges are 69 and 62 ps at 535 µW. The 100 fF load alone takes 265 µW at 800 MHz, so
+edges of 50 ps would need about 0.6 mW and were not taken.
+
+Bench values lost on reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+A count bench that stepped its input frequency with alterparam and reset printed
+empty counts. Vectors made with let belong to the plot in which they were made, and
+reset and each new tran start another plot. The benches now carry values between
+runs in set variables.
+
+Stopped divider read as a pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first frequency sweep at tt reported right counts up to 6 GHz. At that rate the
+phase buffer's output stayed at vdd and the divider stopped, but each failed meas kept
+the edge times of the previous run, so the old periods were checked again. Every
+measured vector is now cleared before its meas, so a missing edge reads as a miscount.
