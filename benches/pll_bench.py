@@ -63,6 +63,7 @@ class Setting:
             self.vdd = float(table["vdd"])
             (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.cpu_s = 0.0
+        self.bias_nodes = None
 
     def includes(self):
         """The .include lines of every deck: models, leaf cells, upper levels and stand-ins."""
@@ -159,16 +160,43 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     # presets
     lines.append(f".ic v(xcore.vctrl)={vctrl:.4f} v(xcore.xfilter.zero)={vctrl:.4f}")
     lines += kicks(setting)
+    lines += bias_state(setting)
 
     saves = saves or ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "i(vdd)"]
     step = 1 / (50 * 800e6)
     # A 1 GOhm shunt on every node lets the operating point of the whole core converge; without it
     # gmin stepping stops in a state with the constant-gm bias off. It leaks 1 nA from vctrl, under
     # 1 ps of static phase offset against the 20 uA pump.
-    lines += ["", ".options method=trap bypass=1 rshunt=1e9", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    lines += ["", ".options method=trap bypass=1 rshunt=1e9 klu", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def bias_state(setting):
+    """Inner node voltages of the bias cell alone at the corner, to preset the core's operating point.
+
+    In the whole core, gmin stepping can stop in a state where the constant-gm core runs at a few
+    percent of its current while its start-up reads it as running. The bias cell alone converges to
+    its working state, whose inner nodes are then set in each core deck.
+    """
+    if "bias" in setting.standins:
+        return []
+    if setting.bias_nodes is None:
+        lines = [f"bias operating point at {setting.corner}", *setting.includes(), "",
+                 "vdd vdd 0 {vdd}", "venable enable 0 {vdd}",
+                 "xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
+                 *[f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
+                   for net in ("icp", "ivr_band", "igm_band", "isense", "iamp_d", "iamp_f")],
+                 ".op", ".control", "run", "print all", ".endc", ".end", ""]
+        (setting.folder / "bias_op.sp").write_text("\n".join(lines))
+        output, _ = setting.run_text("bias_op")
+        nodes = re.findall(r"(?m)^xbias\.(\w+)\s*=\s*(\S+)", output)
+        if len(nodes) < 5:
+            raise BenchError("the bias operating point printed no inner nodes")
+        setting.bias_nodes = [(name, float(value)) for name, value in nodes]
+        log(f"bias preset from its own operating point: {len(nodes)} inner nodes")
+    return [".ic " + " ".join(f"v(xcore.xbias.{name})={value:.5f}" for name, value in setting.bias_nodes)]
 
 
 def kicks(setting):
