@@ -415,6 +415,20 @@ def loop(args):
         plot_lock(data, after, offsets, predicted, Path(args.plot), setting)
 
 
+def blocks(args):
+    """Pump currents and filter values at the corner, the block figures that the model takes."""
+    setting = Setting(args.corner, args.standin, args.out)
+    log(f"block figures at {setting.corner}")
+    up, down = pump_currents(setting, setting.vdd / 2)
+    r, c1, c2 = filter_values(setting)
+    log(f"icp_up_ua = {up * 1e6:.3f}")
+    log(f"icp_down_ua = {down * 1e6:.3f}")
+    log(f"filter_r_kohm = {r / 1e3:.3f}")
+    log(f"filter_c1_pf = {c1 * 1e12:.3f}")
+    log(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
+
+
 def reset_width(data, level, start):
     """Median width of the detector's up pulses in the window, which is its reset delay in lock."""
     rises = measure.edge_times(data["time"], data["v(xcore.up)"], level)
@@ -453,7 +467,7 @@ def plot_lock(data, references, offsets, predicted, path, setting):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop PLL bench on transistors")
-    parser.add_argument("mode", choices=["loop"])
+    parser.add_argument("mode", choices=["loop", "blocks"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--band", type=int, default=None, help="skip the search and use this band code")
@@ -466,7 +480,7 @@ def main():
     if unknown:
         parser.error(f"no stand-in for {', '.join(unknown)}")
     try:
-        loop(args)
+        {"loop": loop, "blocks": blocks}[args.mode](args)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
