@@ -356,8 +356,19 @@ def loop(args):
     # detector only sees feedback edges and waits with dn set; one early reference edge, while the pump
     # is still off, clears it so that each later reference edge pairs with the feedback edge after it.
     edges, probe_cpu = probe(setting, band, vctrl)
-    late = edges[edges > PROBE_S / 2]
     preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
+
+    # Trim the preset once when the free-running divider is more than 0.5 % off. The short search runs
+    # and the longer probe differ by about 1 %, and a preset that far off leaves a slow tail in the
+    # settling that 2.5 us does not clear.
+    target = TARGET_N * REFERENCE_HZ
+    if abs(preset_hz / target - 1) > 0.005:
+        vctrl += (target - preset_hz) / kvco
+        log(f"free-running at {preset_hz / 1e6:.2f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
+        edges, more_cpu = probe(setting, band, vctrl)
+        probe_cpu += more_cpu
+        preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
+    late = edges[edges > PROBE_S / 2]
     clear_at = late[0] + 0.3e-9
     enable_at = late[0] + 1e-9
     stop = enable_at + SETTLE_S
