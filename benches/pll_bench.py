@@ -64,6 +64,8 @@ class Setting:
             (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.cpu_s = 0.0
         self.bias_nodes = None
+        self.op_options = ""
+        self.op_chosen = {}
 
     def includes(self):
         """The .include lines of every deck: models, leaf cells, upper levels and stand-ins."""
@@ -167,18 +169,19 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     # A 1 GOhm shunt on every node lets the operating point of the whole core converge; without it
     # gmin stepping stops in a state with the constant-gm bias off. It leaks 1 nA from vctrl, under
     # 1 ps of static phase offset against the 20 uA pump.
-    lines += ["", ".options method=trap bypass=1 rshunt=1e9 klu", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    lines += ["", f".options method=trap bypass=1 rshunt=1e9 klu {setting.op_options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def bias_state(setting):
-    """Inner node voltages of the bias cell alone at the corner, to preset the core's operating point.
+    """Inner node voltages of the bias cell and the band reference alone, to preset the core's operating point.
 
     In the whole core, gmin stepping can stop in a state where the constant-gm core runs at a few
-    percent of its current while its start-up reads it as running. The bias cell alone converges to
-    its working state, whose inner nodes are then set in each core deck.
+    percent of its current while its start-up reads it as running, or where the band bank's unit
+    mirror is off. The bias cell with the band bank alone converges to the working state, whose
+    inner nodes are then set in each core deck.
     """
     if "bias" in setting.standins:
         return []
@@ -187,16 +190,20 @@ def bias_state(setting):
                  "vdd vdd 0 {vdd}", "venable enable 0 {vdd}",
                  "xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
                  *[f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
-                   for net in ("icp", "ivr_band", "igm_band", "isense", "iamp_d", "iamp_f")],
+                   for net in ("icp", "isense", "iamp_d", "iamp_f")],
+                 "xbank 0 0 0 0 0 0 0 ivr_band igm_band enable vpd vdd 0 band_bank",
+                 "vpd vpd 0 0.6",
                  ".op", ".control", "run", "print all", ".endc", ".end", ""]
         (setting.folder / "bias_op.sp").write_text("\n".join(lines))
         output, _ = setting.run_text("bias_op")
-        nodes = re.findall(r"(?m)^xbias\.(\w+)\s*=\s*(\S+)", output)
-        if len(nodes) < 5:
-            raise BenchError("the bias operating point printed no inner nodes")
+        nodes = [(f"xbias.{name}", value) for name, value in re.findall(r"(?m)^xbias\.(\w+)\s*=\s*(\S+)", output)]
+        nodes += [(f"xvco.xbank.{name}", value) for name, value
+                  in re.findall(r"(?m)^xbank\.(unit_gate|subtract_gate)\s*=\s*(\S+)", output)]
+        if len(nodes) < 7:
+            raise BenchError("the bias operating point printed too few inner nodes")
         setting.bias_nodes = [(name, float(value)) for name, value in nodes]
         log(f"bias preset from its own operating point: {len(nodes)} inner nodes")
-    return [".ic " + " ".join(f"v(xcore.xbias.{name})={value:.5f}" for name, value in setting.bias_nodes)]
+    return [".ic " + " ".join(f"v(xcore.{name})={value:.5f}" for name, value in setting.bias_nodes)]
 
 
 def kicks(setting):
@@ -214,8 +221,56 @@ def kicks(setting):
     return [f".ic v(xcore.vddr)={high:.3f} {nodes}"]
 
 
+OP_PROBES = ["v(xcore.vcm)", "v(xcore.vn)", "v(xcore.vn_avg)", "v(xcore.xvco.xbank.bank_sum)",
+             "v(xcore.xbias.gm_source)"]
+
+
+def choose_operating_point(setting, band, vctrl):
+    """Pick, for each band code, the operating-point method whose solution is the working state of the core.
+
+    gmin stepping converges to the working state at tt and ss but, at ff, ends with the sensing
+    block and the band bank off; source stepping finds it at ff but, at tt, falls back to a slow
+    transient operating point. Both are tried in that order, and a solution counts only with vcm at vdd/2, vn_avg on vn, the band
+    bank conducting and the constant-gm core running.
+    """
+    if setting.standins:
+        return
+    if band in setting.op_chosen:
+        setting.op_options = setting.op_chosen[band]
+        return
+    for options in ("", "gminsteps=0 srcsteps=20"):
+        setting.op_options = options
+        text = deck(setting, "op_check", band, vctrl, 0, None, [], SEARCH_S)
+        text = re.sub(r"(?m)^\.tran .*$", ".tran 1e-12 2e-12", text)
+        text = re.sub(r"(?m)^wrdata .*$", "print " + " ".join(f"{probe}[0]" for probe in OP_PROBES), text)
+        (setting.folder / "op_check.sp").write_text(text)
+        try:
+            output, used = setting.run_text("op_check")
+        except BenchError as error:
+            log(f"operating point with '{options or 'defaults'}' failed: {error}")
+            continue
+        values = {}
+        for probe in OP_PROBES:
+            found = re.search(rf"(?m)^{re.escape(probe)}\[0\]\s*=\s*(\S+)", output)
+            if not found:
+                raise BenchError(f"the operating-point check printed no {probe}")
+            values[probe] = float(found[1])
+        working = (abs(values["v(xcore.vcm)"] - setting.vdd / 2) < 0.02
+                   and abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < 0.005
+                   and values["v(xcore.xvco.xbank.bank_sum)"] > 0.4
+                   and values["v(xcore.xbias.gm_source)"] > 0.03)
+        summary = ", ".join(f"{probe} {value:.3f}" for probe, value in values.items())
+        log(f"operating point with '{options or 'defaults'}' ({used:.0f} s): {summary}: "
+            f"{'working' if working else 'not the working state'}")
+        if working:
+            setting.op_chosen[band] = options
+            return
+    raise BenchError("no operating-point method reached the working state of the core")
+
+
 def frequency(setting, name, band, vctrl):
     """Oscillator frequency at one band and a held control voltage."""
+    choose_operating_point(setting, band, vctrl)
     waves, used = setting.simulate(name, deck(setting, name, band, vctrl, 0, None, [], SEARCH_S))
     data = measure.read_wrdata(waves, ["time", "v(clk0)"])
     edges = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
@@ -251,6 +306,7 @@ def search(setting):
 
 def probe(setting, band, vctrl):
     """Free-running divider edges with the pump off, to place the reference."""
+    choose_operating_point(setting, band, vctrl)
     waves, used = setting.simulate("probe", deck(setting, "probe", band, vctrl, 0, None, [], PROBE_S))
     data = measure.read_wrdata(waves, ["time", "v(div_clk)"])
     edges = measure.edge_times(data["time"], data["v(div_clk)"], setting.vdd / 2)

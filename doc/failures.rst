@@ -16,7 +16,10 @@ Operating point of the whole core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The operating point of the whole core ended gmin stepping with the constant-gm bias at almost no current, vcm at 0.869 V and vddr at 0.1 V, while every block converged on its own.
 The ring sat at its balanced point, where the crowbar current of every inverter pulled vddr down, and the oscillator then ran at its 425 MHz floor on every band for the whole 40 ns search run.
-The loop bench now sets the ring nodes to one instant of a running ring and vddr to just under vdd, adds a 1 GOhm shunt on every node (rshunt), which lets the operating point converge, and closes sense_short through it so that C_avg starts at the average of vn.
+The loop bench now sets the ring nodes to one instant of a running ring and vddr to just under vdd, adds a 1 GOhm shunt on every node (rshunt), and closes sense_short through the operating point so that C_avg starts at the average of vn.
+It also presets the inner nodes of the bias cell and the band bank's unit mirror from an operating point of those two cells alone, which always converges.
+At ff, gmin stepping still ended with the band bank off on some band codes (band 34 ran at the 514 MHz floor), while source stepping found the working state there but fell back to a slow transient operating point at tt.
+Before each band code the bench now checks the operating point (vcm at vdd/2, vn_avg on vn, the band bank and the constant-gm core conducting) and uses source stepping where gmin stepping misses it.
 
 Oscillator
 ----------
