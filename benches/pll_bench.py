@@ -20,6 +20,8 @@ TARGET_N = 16
 PHASE_ERROR_S = 2e-9
 SETTLE_S = 2.5e-6
 PROBE_S = 160e-9
+PRESET_TRIMS = 2
+PRESET_TOLERANCE = 0.0005
 SEARCH_S = 40e-9
 SEARCH_FROM_S = 15e-9
 LOAD_FARAD = "W=6.9 L=6.9"
@@ -414,13 +416,15 @@ def loop(args):
     edges, probe_cpu = probe(setting, band, vctrl)
     preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
 
-    # Trim the preset once when the free-running divider is more than 0.5 % off. The short search runs
-    # and the longer probe differ by about 1 %, and a preset that far off leaves a slow tail in the
-    # settling that 2.5 us does not clear.
+    # Trim the preset until the free-running oscillator is within 0.05 % of N x 50 MHz, with at most
+    # two more probes. The short search runs and the longer probe differ by about 1 %, and the
+    # settling tail left after 2.5 us grows by about 25 ps at tt for each MHz of preset error.
     target = TARGET_N * REFERENCE_HZ
-    if abs(preset_hz / target - 1) > 0.005:
+    for _ in range(PRESET_TRIMS):
+        if abs(preset_hz / target - 1) <= PRESET_TOLERANCE:
+            break
         vctrl += (target - preset_hz) / kvco
-        log(f"free-running at {preset_hz / 1e6:.2f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
+        log(f"free-running at {preset_hz / 1e6:.3f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
         edges, more_cpu = probe(setting, band, vctrl)
         probe_cpu += more_cpu
         preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
