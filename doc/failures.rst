@@ -21,6 +21,19 @@ It also presets the inner nodes of the bias cell and the band bank's unit mirror
 At ff, gmin stepping still ended with the band bank off on some band codes (band 34 ran at the 514 MHz floor), while source stepping found the working state there but fell back to a slow transient operating point at tt.
 Before each band code the bench now checks the operating point (vcm at vdd/2, vn_avg on vn, the band bank and the constant-gm core conducting) and uses source stepping where gmin stepping misses it.
 
+Preset frequency error left a slow tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The band search measures each band over 15 to 40 ns, and its preset vctrl put the free-running oscillator at 789.8 MHz in the 160 ns probe, 1.3 % low.
+The phase-domain model, with the loop's measured Kvco, pump currents and filter, shows that the tail left after 2.5 us grows by about 25 ps at tt for each MHz of preset error, and 10 MHz leaves about 200 ps.
+The loop bench now trims vctrl from the probe's free-running frequency, with at most two more probes, until it is within 0.05 % of 800 MHz.
+
+vddr preset held in C_avg
+~~~~~~~~~~~~~~~~~~~~~~~~~
+A probe that saved the inner nodes at tt showed vddr settling from its preset 1.770 V to 1.755 V within 5 ns, vn following it down by 12 mV, and vn_avg staying where the operating point put it, because C_avg charges with a time constant of about 30 us.
+The 14 mV between vn and vn_avg puts about 60 mV on vd - vf, which shifts the ring by a few MHz for the whole run.
+The band bank's filtered gate also drifted by 4 mV over 160 ns, because the unit mirror's preset came from an operating point of the bias cell and the band bank without vco_tune, which shares igm_band.
+Both make the free-running frequency drift during the probe, so the preset trim chases a moving target. This is not fixed yet: the vddr preset should come from the running value of the band, and the band bank's unit mirror should be left to the operating point.
+
 Oscillator
 ----------
 
