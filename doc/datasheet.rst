@@ -57,7 +57,59 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
 Closed loop
 -----------
 
-LOOP_TABLE
+The loop bench searches band[6:2] with band[1:0] = 10, trims the preset vctrl until the free-running oscillator is within 0.05 % of 800 MHz, starts the pump with the reference 2 ns ahead of the feedback clock and runs the whole transistor loop for 2.5 µs with every phase buffer loaded by 100 fF. The figures below are from the ``signoff run`` of 2026-12-22 (loop bench, schematic). The model columns come from the phase-domain model with the Kvco, pump currents, filter values and detector reset that the same bench measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band code, preset vctrl
+     - 46, 1.0245 V
+     - 90, 0.8624 V
+     - 26, 1.0104 V
+   * - Kvco at the preset (search)
+     - 193.5 MHz/V
+     - 93.6 MHz/V
+     - 267.9 MHz/V
+   * - Pump up / down at the preset
+     - 20.00 / 20.13 µA
+     - 16.51 / 16.57 µA
+     - not printed
+   * - Filter R, C1, C2 (fitted to an .ac run)
+     - 40.04 kΩ, 30.05 pF, 1.504 pF
+     - 45.99 kΩ, 33.72 pF, 1.688 pF
+     - 34.03 kΩ, 26.58 pF, 1.329 pF
+   * - Model bandwidth and peaking
+     - 2.16 MHz, 0.83 dB
+     - 1.00 MHz, 1.06 dB
+     - not printed
+   * - Lock error over the last 20 reference cycles (limit 100 ps)
+     - 438 ps
+     - 169 ps
+     - not finished
+   * - Count error (limit 0)
+     - 0
+     - 0
+     - not finished
+   * - Power from vdd (limit 14 mW at tt)
+     - 6.71 mW
+     - 6.51 mW
+     - not finished
+   * - Phase-step response against the model (limit 20 %)
+     - 67.7 %
+     - 49.6 %
+     - not finished
+   * - CPU of the 2.5 µs loop run
+     - 3,352 s
+     - 2,960 s
+     - over 100 min
+
+At ff the bench did not finish within its 110-minute limit in that run, which shared the machine with five other simulations, so its loop figures are missing. The limit is now 115 minutes.
+
+The lock error is not met. The transistor loop settles far more slowly than the model and, at tt, keeps an offset of about 400 ps after 2.5 µs (``doc/plots/lock_tt.png``).
 
 Blocks
 ------

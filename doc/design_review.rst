@@ -92,4 +92,4 @@ Second review
 CPU time of the full netlist
 ----------------------------
 
-A 0.2 µs transient of the whole transistor core at tt (every block as transistors, eight 100 fF loads, the loop bench's options: trap, a 25 ps maximum step, bypass, KLU and a 1 GΩ node shunt) took 294 CPU seconds on one thread: 10,382 accepted and 3,369 rejected time points. That is about 1,470 CPU seconds per simulated µs, so the 2.5 µs loop run takes about an hour a corner, twice the 30 minutes after which the specification lets two shorter runs serve in its place. The loop bench still runs the whole transistor loop at every corner, side by side, so CI takes a little over an hour. Matrix loading (device evaluation) takes about 75 % of the time. Relaxing reltol from 1e-3 to 3e-3 saved 36 % but moved oscillator edges by up to 119 ps over 40 ns, so it is not used.
+A 0.2 µs transient of the whole transistor core at tt (every block as transistors, eight 100 fF loads, the loop bench's options: trap, a 25 ps maximum step, bypass, KLU and a 1 GΩ node shunt) took 294 CPU seconds on one thread: 10,382 accepted and 3,369 rejected time points. That is about 1,470 CPU seconds per simulated µs, so the 2.5 µs loop run takes about an hour a corner, twice the 30 minutes after which the specification lets two shorter runs serve in its place. The loop bench still runs the whole transistor loop at every corner, side by side. In the sign-off run of 2026-12-22, with five other simulations on the machine, the 2.5 µs loop run took 3,352 CPU seconds at tt and 2,960 at ss, and the whole bench 74 and 65 minutes; at ff the bench had not finished after 110 minutes, since an ff step costs about 1.4 times a tt step. The bench limit is now 115 minutes, and the specification's two-run method is the way to bring ss and ff under 30 minutes. Matrix loading (device evaluation) takes about 75 % of the time. Relaxing reltol from 1e-3 to 3e-3 saved 36 % but moved oscillator edges by up to 119 ps over 40 ns, so it is not used.

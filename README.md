@@ -17,9 +17,22 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic netlists (no block is drawn yet), from the `signoff run` of this configuration on 2026-12-22, in which the ff loop run did not finish within the bench limit on a shared machine, (loop bench, all transistors, N = 16, 2 ns phase step, 2.5 µs) and from the block benches named in the datasheet. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
-Every figure above comes from the schematic (no block is drawn yet). Rows that are not built or not met stand in `signoff/pending`, which CI prints, each with its reason.
+| Row | Limit | Result | Corner | Source and run |
+|---|---|---|---|---|
+| lock_typical | at most 100 ps | 438 ps, not met | tt | schematic, loop bench |
+| lock_typical_count | 0 cycles | 0 | tt | schematic, loop bench |
+| lock_every_corner | at most 100 ps | 438 ps (tt), 169 ps (ss), ff not finished, not met | all | schematic, loop bench |
+| lock_every_corner_count | 0 cycles | 0 (tt), 0 (ss), ff not finished | all | schematic, loop bench |
+| power | at most 14 mW | 6.71 mW | tt | schematic, loop bench, every phase buffer loaded by 100 fF |
+| agreement_phase_step | at most 20 % | 67.7 % (tt), 49.6 % (ss), ff not finished, not met | all | model against the schematic, loop bench |
+| range_low, range_high, band_overlap | 600 MHz, 800 MHz, 5 % | 406 to 1164 MHz and 11.0 % for the bands in use (tt) | tt, ss, ff | schematic, vco_bands block bench; the bands row bench is not built |
+| supply sensitivity, spur, quadrature, jitter, bandwidth, lock time, logic, flow | see the specification | not built | | |
+
+The lock transient at tt, with the model's response for the same presets, is in `doc/plots/lock_tt.png` (written by the loop bench's plot routine from the tt run of that sign-off run). The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
+
+The transistor loop settles far more slowly than the model predicts and keeps an offset of about 400 ps at tt, so lock_typical is not met yet. `doc/failures.rst` records what was found so far.
 
 ## Running it
 
@@ -31,13 +44,15 @@ To run the lock transient at tt on a fresh machine and write its plot to `doc/pl
 python3 -m pip install -r requirements.txt && make lock-plot
 ```
 
+It runs the band search, the preset trim and the 2.5 µs loop on one thread, about 75 minutes at tt.
+
 To run the tests (the project's own tests, then `signoff run signoff/pll.toml` whole):
 
 ```
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, runs `make check` and prints `signoff/pending`.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop bench at tt, ss and ff side by side, which takes about 80 minutes on a machine with three free cores.
 
 ## Layout of the repository
 
