@@ -34,6 +34,14 @@ The 14 mV between vn and vn_avg puts about 60 mV on vd - vf, which shifts the ri
 The band bank's filtered gate also drifted by 4 mV over 160 ns, because the unit mirror's preset came from an operating point of the bias cell and the band bank without vco_tune, which shares igm_band.
 Both make the free-running frequency drift during the probe, so the preset trim chases a moving target. This is not fixed yet: the vddr preset should come from the running value of the band, and the band bank's unit mirror should be left to the operating point.
 
+All-transistor loop misses lock at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Two runs of the whole transistor loop at tt have missed the 100 ps limit after 2.5 us.
+The first, with the preset 1.3 % low, ended at 460 ps; the second, in the sign-off run with the preset trimmed to 798.0 MHz, at 438 ps, and 169 ps at ss.
+In both, vctrl moves about 50 mV above its preset within 0.2 us, which at the searched Kvco of 193 MHz/V should take the phase error down within a few cycles, yet the error falls by only about 100 ps each 100 ns, wanders with a period near 1 us and keeps about 400 ps at the end.
+The model, given the Kvco, pump currents, filter and reset that the bench measured, settles within 0.5 us, so the two differ by 68 % at tt.
+The cause is not found yet. Runs with the window monitor, and with the sensing block and amplifiers, replaced by stand-ins were started to separate a static charge on vctrl from the compensation path's own response.
+
 Oscillator
 ----------
 
