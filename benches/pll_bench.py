@@ -19,10 +19,10 @@ REFERENCE_HZ = 50e6
 TARGET_N = 16
 PHASE_ERROR_S = 2e-9
 SETTLE_S = 2.5e-6
-PROBE_S = 160e-9
+PROBE_S = 100e-9
 PRESET_TRIMS = 2
 PRESET_TOLERANCE = 0.0005
-SEARCH_S = 40e-9
+SEARCH_S = 30e-9
 SEARCH_FROM_S = 15e-9
 LOAD_FARAD = "W=6.9 L=6.9"
 
@@ -403,6 +403,8 @@ def loop(args):
         low = frequency(setting, "gain_low", band, vctrl - 0.1)
         high = frequency(setting, "gain_high", band, vctrl + 0.1)
         kvco = (high - low) / 0.2
+        if kvco <= 0:
+            raise BenchError(f"the oscillator does not tune at band {band}: {low / 1e6:.1f} and {high / 1e6:.1f} MHz")
     else:
         band, vctrl, kvco = search(setting)
 
@@ -552,7 +554,7 @@ def main():
         parser.error(f"no stand-in for {', '.join(unknown)}")
     try:
         {"loop": loop, "blocks": blocks}[args.mode](args)
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
