@@ -17,7 +17,7 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-The figures below come from the schematic netlists (no block is drawn yet), from the `signoff run` of this configuration on 2026-12-22, in which the ff loop run did not finish within the bench limit on a shared machine, (loop bench, all transistors, N = 16, 2 ns phase step, 2.5 µs) and from the block benches named in the datasheet. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+The figures below come from the schematic netlists (no block is drawn yet). The loop figures are from the `signoff run` of 2026-12-22 at commit 54c3ef0 (loop bench, all transistors, N = 16, 2 ns phase step, 2.5 µs). In that run the ff loop bench did not finish within its limit on a machine shared with five other simulations, and since then the search runs and the probe have been shortened, so a new run starts from slightly different presets. The other figures are from the block benches named in the datasheet. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | Result | Corner | Source and run |
 |---|---|---|---|---|
