@@ -57,7 +57,7 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
 Closed loop
 -----------
 
-The loop bench searches band[6:2] with band[1:0] = 10, trims the preset vctrl until the free-running oscillator is within 0.05 % of 800 MHz, starts the pump with the reference 2 ns ahead of the feedback clock and runs the whole transistor loop for 2.5 µs with every phase buffer loaded by 100 fF. The figures below are from the ``signoff run`` of 2026-12-22 (loop bench, schematic). The model columns come from the phase-domain model with the Kvco, pump currents, filter values and detector reset that the same bench measured.
+The loop bench searches band[6:2] with band[1:0] = 10, trims the preset vctrl until the free-running oscillator is within 0.05 % of 800 MHz, starts the pump with the reference 2 ns ahead of the feedback clock and runs the whole transistor loop for 2.5 µs with every phase buffer loaded by 100 fF. The figures below are from the ``signoff run`` of 2026-12-22 at commit 54c3ef0 (loop bench, schematic), before the search runs were shortened from 40 to 30 ns and the probe from 160 to 100 ns. The model columns come from the phase-domain model with the Kvco, pump currents, filter values and detector reset that the same bench measured.
 
 .. list-table::
    :header-rows: 1
