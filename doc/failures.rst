@@ -42,6 +42,15 @@ In both, vctrl moves about 50 mV above its preset within 0.2 us, which at the se
 The model, given the Kvco, pump currents, filter and reset that the bench measured, settles within 0.5 us, so the two differ by 68 % at tt.
 The cause is not found yet. Runs with the window monitor, and with the sensing block and amplifiers, replaced by stand-ins were started to separate a static charge on vctrl from the compensation path's own response.
 
+Loop bench at ff past its time limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the sign-off run of 2026-12-22 the ff loop bench had not finished after its 110-minute limit, so its rows gave no value there. An ff time step costs about 1.4 times a tt step, and the bench spent 28 minutes on the band search, the operating-point checks and three 160 ns probes before the 2.5 us run.
+The search runs are now 30 ns and the probes 100 ns, which brought the ff preamble to 17 minutes in a standalone run, and the limit is 115 minutes. The two-run method of the specification at ss and ff is the lasting fix, and is not built yet.
+
+Stand-in detector held its outputs for 1 ns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the behavioural detector, the loop bench measured up pulses of 1.31 ns in lock instead of about 0.3 ns, because XSPICE flip-flops add 1 ns of output delay unless rise_delay and fall_delay are given. The stand-in now sets both to 10 ps.
+
 Oscillator
 ----------
 
