@@ -368,3 +368,20 @@ The first frequency sweep at tt reported right counts up to 6 GHz. At that rate 
 phase buffer's output stayed at vdd and the divider stopped, but each failed meas kept
 the edge times of the previous run, so the old periods were checked again. Every
 measured vector is now cleared before its meas, so a missing edge reads as a miscount.
+
+Loop presets that drift after the probe
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The all-transistor loop at tt settled slowly and kept 400 ps of error after 2.5 us.
+A 1 us free run at tt (band 46, vctrl 1.0245 V, pump off, schematic) showed the cause:
+started from the operating point, the ring slows from 806 MHz at 50 ns to 789 MHz at
+300 ns and then holds, as the band bank's filtered gate falls by 3 mV and C_avg keeps
+vn_avg 14 mV above the running vn. The probe measured over 25 to 100 ns, so the preset
+was about 11 MHz high and the loop had to move vctrl by 55 mV. Dropping the preset of
+the bank's unit mirror changed nothing. The fix, kept on the branch free-run-presets
+and not yet in the sign-off bench: a 300 ns free run with sense_short closed for its
+first 200 ns (as in band search), whose end state (ngspice wrnodev) starts every probe
+and the loop. The nodes that follow vctrl (filter, monitor, tune block) are left to the
+operating point, since the monitor's sampling capacitor held at the old vctrl pulled
+vctrl by 20 mV in 50 ns. A tt loop run from a free-run state, still with that pull,
+ended at 101 ps and count 0 (loop bench, schematic, branch commit f0daee3), against
+438 ps before; the run with the pull removed, and the ss and ff runs, are not made yet.
