@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot clean
+.PHONY: all netlist test check lock-plot loop-transistors clean
 
 all: netlist
 
@@ -42,5 +42,27 @@ check: test
 lock-plot: netlist
 	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
+# Whole loop on transistors from the presets, 2.5 us, one corner
+loop-transistors: netlist
+	$(PYTHON) benches/pll_bench.py transistors --corner $(CORNER) --out build/runs/transistors-$(CORNER) \
+		--plot build/runs/transistors-$(CORNER)/lock.png
+
 clean:
 	rm -rf build
+
+# Control logic on the standard cells, with no latch and no foreign cell
+SYNTH_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SYNTH_DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*'
+
+.PHONY: synth
+synth: rtl/pll_ctrl.sv benches/synth_check.py
+	@mkdir -p build/synth
+	rm -f build/synth/stat.json build/synth/pll_ctrl.v
+	yosys -q -l build/synth/yosys.log -p "read_slang rtl/pll_ctrl.sv --top pll_ctrl; \
+		synth -top pll_ctrl -flatten; \
+		dfflibmap $(SYNTH_DONT_USE) -liberty $(SYNTH_LIB); \
+		abc $(SYNTH_DONT_USE) -liberty $(SYNTH_LIB); \
+		opt_clean -purge; \
+		write_verilog -noattr build/synth/pll_ctrl.v; \
+		tee -q -o build/synth/stat.json stat -json -liberty $(SYNTH_LIB)"
+	$(PYTHON) benches/synth_check.py build/synth/stat.json $(SYNTH_LIB)

@@ -20,6 +20,10 @@ TARGET_N = 16
 PHASE_ERROR_S = 2e-9
 SETTLE_S = 2.5e-6
 PROBE_S = 100e-9
+FREE_S = 300e-9
+SHORT_S = 200e-9
+FOLLOW_VCTRL = ("xcore.xfilter.", "xcore.xmonitor.", "xcore.xvco.xtune.")
+CORE_OUTPUTS = {f"clk{phase}" for phase in range(8)} | {"div_clk", "vctrl_high", "vctrl_low"}
 PRESET_TRIMS = 2
 PRESET_TOLERANCE = 0.0005
 SEARCH_S = 30e-9
@@ -128,8 +132,14 @@ def reference(edges, vdd):
     return "vref ref_source 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=TARGET_N, saves=None):
-    """One run of the whole core: codes, presets, reference and loads."""
+def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=TARGET_N, saves=None,
+         state=None, short_until=1e-9, end_state=None):
+    """One run of the whole core: codes, presets, reference and loads.
+
+    Without a state, the core starts from its operating point with the ring kicked and the bias preset.
+    With a state (the .ic lines of a free-running core), it starts from that state, with vctrl set anew.
+    sense_short is closed until short_until (never, if None). end_state names a file for the last state.
+    """
     lines = [f"{title} at {setting.corner}", *setting.includes(), ""]
 
     # supply and reference through a source resistance
@@ -143,8 +153,12 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     for net, level in levels.items():
         lines.append(f"vc_{net} {net} 0 {'{vdd}' if level else '0'}")
 
-    # sense_short closed through the operating point, so that C_avg starts at the average of vn
-    lines.append("vc_sense_short sense_short 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
+    # sense_short closed as through reset and band search, so that C_avg holds the average of vn
+    if short_until is None:
+        lines.append("vc_sense_short sense_short 0 0")
+    else:
+        lines.append(f"vc_sense_short sense_short 0 pwl(0 {{vdd}} {short_until:.6e} {{vdd}} "
+                     f"{short_until + 100e-12:.6e} 0)")
 
     # pump code switched on at enable_at, off before
     for bit in range(5):
@@ -163,18 +177,42 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
 
     # presets
     lines.append(f".ic v(xcore.vctrl)={vctrl:.4f} v(xcore.xfilter.zero)={vctrl:.4f}")
-    lines += kicks(setting)
-    lines += bias_state(setting)
+    if state is None:
+        lines += kicks(setting)
+        lines += bias_state(setting)
+    else:
+        lines += state
 
     saves = saves or ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "i(vdd)"]
     step = 1 / (50 * 800e6)
     # A 1 GOhm shunt on every node lets the operating point of the whole core converge; without it
     # gmin stepping stops in a state with the constant-gm bias off. It leaks 1 nA from vctrl, under
-    # 1 ps of static phase offset against the 20 uA pump.
-    lines += ["", f".options method=trap bypass=1 rshunt=1e9 klu {setting.op_options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    # 1 ps of static phase offset against the 20 uA pump. Device bypass stays off: with it, the band
+    # bank's filtered gate, where no DC current flows, drifts by millivolts and steers the ring.
+    lines += ["", f".options method=trap bypass=0 rshunt=1e9 klu {setting.op_options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {title}.txt {' '.join(saves)}", ".endc", ".end", ""]
+              f"wrdata {title}.txt {' '.join(saves)}",
+              *([f"wrnodev {end_state}"] if end_state else []), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def core_state(path):
+    """The .ic lines of the core's own nodes from a wrnodev file, for a restart at a new vctrl.
+
+    The bench's sources and their nets are left out, since each deck drives them itself. So are the
+    nodes that follow vctrl: the filter's, the monitor's (its sampling capacitor, held at the old
+    vctrl, would pull vctrl by 20 mV in 50 ns) and the tune block's; the operating point solves them
+    at the new vctrl with the rest of the core held at its running state.
+    """
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no end state {path.name}")
+    found = re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)$", path.read_text())
+    kept = [(node, float(value)) for node, value in found
+            if (node.startswith("xcore.") or node in CORE_OUTPUTS)
+            and node != "xcore.vctrl" and not node.startswith(FOLLOW_VCTRL)]
+    if len(kept) < 200:
+        raise BenchError(f"the end state {path.name} holds {len(kept)} core nodes")
+    return [f".ic v({node})={value:.6g}" for node, value in kept]
 
 
 def bias_state(setting):
@@ -306,17 +344,46 @@ def search(setting):
     return band, vctrl, gain
 
 
-def probe(setting, band, vctrl):
-    """Free-running divider edges with the pump off, to place the reference."""
+def settle(setting, band, vctrl):
+    """Free-running core from its operating point, with sense_short closed as in band search.
+
+    Started from the operating point, the band bank's filtered gate and the sensing block take a few
+    hundred ns to reach their running values (at tt the ring slows from 806 to 789 MHz over 300 ns), so
+    the probes and the loop start from the state at the end of this run. Returns that state and the
+    oscillator frequency over the last 100 ns.
+    """
     choose_operating_point(setting, band, vctrl)
-    waves, used = setting.simulate("probe", deck(setting, "probe", band, vctrl, 0, None, [], PROBE_S))
-    data = measure.read_wrdata(waves, ["time", "v(div_clk)"])
+    saves = ["v(clk0)", "v(xcore.vn)", "v(xcore.vn_avg)"]
+    waves, used = setting.simulate("free", deck(setting, "free", band, vctrl, 0, None, [], FREE_S, saves=saves,
+                                                short_until=SHORT_S, end_state="free.ic"))
+    data = measure.read_wrdata(waves, ["time", *saves])
+    edges = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
+    late = edges[edges > FREE_S - 100e-9]
+    if len(late) < 4:
+        raise BenchError(f"the ring gave {len(late)} edges in the last 100 ns of the free run")
+    hertz = (len(late) - 1) / (late[-1] - late[0])
+    tail = data["time"] > FREE_S - 50e-9
+    offset = data["v(xcore.vn_avg)"][-1] - np.mean(data["v(xcore.vn)"][tail])
+    log(f"free run: {hertz / 1e6:.3f} MHz over its last 100 ns; vn_avg - vn {offset * 1e3:.2f} mV ({used:.0f} s)")
+    return core_state(setting.folder / "free.ic"), hertz, used
+
+
+def probe(setting, band, vctrl, state):
+    """Divider edges and oscillator frequency with the pump off, from the free-running state."""
+    saves = ["v(div_clk)", "v(clk0)"]
+    waves, used = setting.simulate("probe", deck(setting, "probe", band, vctrl, 0, None, [], PROBE_S, saves=saves,
+                                                 state=state, short_until=None))
+    data = measure.read_wrdata(waves, ["time", *saves])
     edges = measure.edge_times(data["time"], data["v(div_clk)"], setting.vdd / 2)
+    ring = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
+    ring = ring[ring > 5e-9]
     late = edges[edges > PROBE_S / 2]
-    if len(late) < 2:
+    if len(late) < 2 or len(ring) < 4:
         raise BenchError(f"the divider gave {len(edges)} edges in {PROBE_S * 1e9:.0f} ns")
-    log(f"probe: divider edges at {', '.join(f'{edge * 1e9:.2f}' for edge in edges)} ns ({used:.0f} s)")
-    return edges, used
+    hertz = (len(ring) - 1) / (ring[-1] - ring[0])
+    log(f"probe at vctrl {vctrl:.4f} V: {hertz / 1e6:.3f} MHz; divider edges at "
+        f"{', '.join(f'{edge * 1e9:.2f}' for edge in edges)} ns ({used:.0f} s)")
+    return edges, hertz, used
 
 
 def pump_currents(setting, vctrl):
@@ -392,7 +459,8 @@ def filter_values(setting):
     return r, c1, c2
 
 
-def loop(args):
+def transistors(args):
+    """The whole loop on transistors from the presets, settled over 2.5 us."""
     setting = Setting(args.corner, args.standin, args.out)
     log(f"loop bench at {setting.corner}, stand-ins: {', '.join(setting.standins) or 'none'}")
     began = time.time()
@@ -415,21 +483,23 @@ def loop(args):
     # Start the reference 2 ns ahead of a feedback edge. Until then the reference is held low, so the
     # detector only sees feedback edges and waits with dn set; one early reference edge, while the pump
     # is still off, clears it so that each later reference edge pairs with the feedback edge after it.
-    edges, probe_cpu = probe(setting, band, vctrl)
-    preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
-
-    # Trim the preset until the free-running oscillator is within 0.05 % of N x 50 MHz, with at most
-    # two more probes. The short search runs and the longer probe differ by about 1 %, and the
-    # settling tail left after 2.5 us grows by about 25 ps at tt for each MHz of preset error.
+    # The probes and the loop start from the state at the end of a free run. The preset vctrl is trimmed
+    # until the free-running oscillator is within 0.05 % of N x 50 MHz, with at most two more probes:
+    # the settling tail left after 2.5 us grows by about 25 ps at tt for each MHz of preset error.
     target = TARGET_N * REFERENCE_HZ
+    state, free_hz, probe_cpu = settle(setting, band, vctrl)
+    if abs(free_hz / target - 1) > PRESET_TOLERANCE:
+        vctrl += (target - free_hz) / kvco
+        log(f"free-running at {free_hz / 1e6:.3f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
+    edges, preset_hz, more_cpu = probe(setting, band, vctrl, state)
+    probe_cpu += more_cpu
     for _ in range(PRESET_TRIMS):
         if abs(preset_hz / target - 1) <= PRESET_TOLERANCE:
             break
         vctrl += (target - preset_hz) / kvco
         log(f"free-running at {preset_hz / 1e6:.3f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
-        edges, more_cpu = probe(setting, band, vctrl)
+        edges, preset_hz, more_cpu = probe(setting, band, vctrl, state)
         probe_cpu += more_cpu
-        preset_hz = TARGET_N / np.mean(np.diff(edges[edges > PROBE_S / 4]))
     late = edges[edges > PROBE_S / 2]
     clear_at = late[0] + 0.3e-9
     enable_at = late[0] + 1e-9
@@ -443,7 +513,7 @@ def loop(args):
     # whole loop from the presets
     saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "i(vdd)"]
     waves, loop_cpu = setting.simulate("loop", deck(setting, "loop", band, vctrl, TARGET_N, enable_at, ref_edges,
-                                                    stop, saves=saves))
+                                                    stop, saves=saves, state=state, short_until=None))
     data = measure.read_wrdata(waves, ["time", *saves])
     level = setting.vdd / 2
     ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
@@ -540,7 +610,7 @@ def plot_lock(data, references, offsets, predicted, path, setting):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop PLL bench on transistors")
-    parser.add_argument("mode", choices=["loop", "blocks"])
+    parser.add_argument("mode", choices=["transistors", "blocks"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--band", type=int, default=None, help="skip the search and use this band code")
@@ -553,7 +623,7 @@ def main():
     if unknown:
         parser.error(f"no stand-in for {', '.join(unknown)}")
     try:
-        {"loop": loop, "blocks": blocks}[args.mode](args)
+        {"transistors": transistors, "blocks": blocks}[args.mode](args)
     except (BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -205,33 +205,44 @@ def lock_error_ps(ref_edges, fb_edges, cycles=20):
 
 
 def count_error(osc_edges, ref_edges, fb_edges, n, cycles=20):
-    """Oscillator edges counted over `cycles` feedback periods, less cycles x n.
+    """Oscillator edges counted over the last `cycles` reference periods, less cycles x n.
 
-    The window runs from the feedback edge after the first to the feedback edge
-    after the last of the last cycles + 1 reference edges that have a later
-    feedback edge, so that the divider's delay keeps every oscillator edge off
-    its ends. The oscillator edges must reach past both ends. Returns the
-    absolute difference, because a divider that is off by one in either
-    direction is equally wrong.
+    Each reference edge is paired with its nearest feedback edge within half a
+    reference period. The window runs between the feedback edges paired with
+    the last reference edge that has a partner and the reference edge `cycles`
+    periods before it, so that a phase error that changes sign inside the
+    window does not move an end by a whole feedback period. The oscillator
+    edges must reach past both ends. Returns the absolute difference, because
+    a divider that is off by one in either direction is equally wrong.
     """
     n = _count("n", n)
     cycles = _count("cycles", cycles)
     osc_edges = _increasing("oscillator edges", osc_edges, minimum=1)
     ref_edges = _increasing("reference edges", ref_edges, minimum=cycles + 1)
     fb_edges = _increasing("feedback edges", fb_edges, minimum=1)
+    period = float(np.median(np.diff(ref_edges)))
 
-    # Select reference edges followed by feedback
-    followed = ref_edges[ref_edges < fb_edges[-1]]
-    if followed.size < cycles + 1:
+    # Pair every reference edge with its nearest feedback edge
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    nearest = np.where(np.abs(fb_edges[after] - ref_edges) <= np.abs(fb_edges[before] - ref_edges),
+                       fb_edges[after], fb_edges[before])
+    paired = np.abs(nearest - ref_edges) <= period / 2
+
+    # Close the window on the last paired reference edge
+    if not np.any(paired):
+        raise MeasureError("no reference edge has a feedback edge within half a period")
+    last = int(np.flatnonzero(paired)[-1])
+    first = last - cycles
+    if first < 0:
         raise MeasureError(
-            f"{followed.size} reference edges have a later feedback edge, "
-            f"{cycles + 1} needed"
+            f"{last + 1} reference edges up to the last paired one, {cycles + 1} needed"
         )
-    first, last = followed[-(cycles + 1)], followed[-1]
-
-    # Bound the window by the following feedback edges
-    start = fb_edges[np.searchsorted(fb_edges, first, side="right")]
-    stop = fb_edges[np.searchsorted(fb_edges, last, side="right")]
+    if not paired[first]:
+        raise MeasureError(
+            f"the reference edge at {ref_edges[first]:.6g} s has no feedback edge within half a period"
+        )
+    start, stop = nearest[first], nearest[last]
     if osc_edges[0] > start or osc_edges[-1] < stop:
         raise MeasureError(
             f"oscillator edges span {osc_edges[0]:.6g} to {osc_edges[-1]:.6g} s, "

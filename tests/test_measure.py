@@ -203,6 +203,38 @@ def test_count_error_skips_reference_edge_without_feedback():
     assert count_error(osc, ref, fb, 16, cycles=10) == 0
 
 
+def sign_change_edges(lead_first, references=25, swing=2e-9):
+    """Feedback that leads the reference at one end of the window and lags it at the other.
+
+    The oscillator's edges are offset from their ideal times by an error that
+    moves linearly from -swing to +swing (or the reverse) over the run, and a
+    feedback edge falls 0.37 ns before every 16th oscillator edge.
+    """
+    ref = REF_PERIOD * np.arange(references)
+    sign = 1.0 if lead_first else -1.0
+    ideal = REF_PERIOD / 16 * np.arange((references + 1) * 16)
+    osc = ideal + 0.37e-9 - sign * swing * (1 - 2 * ideal / ref[-1])
+    fb = osc[::16] - 0.37e-9
+    return osc, ref, fb
+
+
+@pytest.mark.parametrize("lead_first", [True, False])
+def test_count_error_with_phase_error_changing_sign(lead_first):
+    osc, ref, fb = sign_change_edges(lead_first)
+    offsets = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref[-21:]])
+    assert offsets[0] * offsets[-1] < 0
+    assert count_error(osc, ref, fb, 16) == 0
+
+
+@pytest.mark.parametrize("lead_first", [True, False])
+def test_count_error_with_sign_change_still_sees_one_edge_off(lead_first):
+    osc, ref, fb = sign_change_edges(lead_first)
+    middle = int(np.searchsorted(osc, ref[-10]))
+    assert count_error(np.delete(osc, middle), ref, fb, 16) == 1
+    extra = np.sort(np.append(osc, (osc[middle] + osc[middle + 1]) / 2))
+    assert count_error(extra, ref, fb, 16) == 1
+
+
 def test_count_error_fails_when_oscillator_stops_early():
     osc, ref, fb = count_edges(16)
     with pytest.raises(MeasureError):
