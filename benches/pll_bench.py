@@ -18,20 +18,31 @@ from pll import measure, model  # noqa: E402
 REFERENCE_HZ = 50e6
 TARGET_N = 16
 PHASE_ERROR_S = 2e-9
+PHASE_STEP_S = 1e-9
 SETTLE_S = 2.5e-6
+FITTED_SETTLE_S = 2.5e-6
+TRANSISTOR_RUN_S = 0.425e-6
 PROBE_S = 100e-9
-FREE_S = 300e-9
-SHORT_S = 200e-9
+LOOP_PROBE_S = 30e-9
+TUNE_STEP_V = 0.04
+NOMINAL_KVCO = 190e6
+LAGS = np.arange(0, 10e-9, 0.05e-9)
+FREE_S = 60e-9
+TRANSISTORS_FREE_S = 300e-9
+TRANSISTORS_SHORT_S = 200e-9
 FOLLOW_VCTRL = ("xcore.xfilter.", "xcore.xmonitor.", "xcore.xvco.xtune.")
 CORE_OUTPUTS = {f"clk{phase}" for phase in range(8)} | {"div_clk", "vctrl_high", "vctrl_low"}
+NOT_IN_FITTED = ("xcore.xdiv.", "xcore.xvco.xring.", "xcore.xvco.xbuffer", "xcore.xvco.xdummy", "xcore.xvco.p",
+                 "xcore.xvco.vpd", "xcore.clk_div")
 PRESET_TRIMS = 2
 PRESET_TOLERANCE = 0.0005
-SEARCH_S = 30e-9
-SEARCH_FROM_S = 15e-9
+SEARCH_S = 25e-9
+SEARCH_FROM_S = 12e-9
 LOAD_FARAD = "W=6.9 L=6.9"
 
 # Upper levels, lowest first, and the stand-in that replaces each block
 UPPER = ["vco_ring", "vco", "divider", "pll_core"]
+RING_ONLY = ("div", "pfd", "cp", "monitor")
 STANDINS = {"vco": ["vco_ring", "vco"], "divider": ["divider"], "pfd": [], "charge_pump": [], "loop_filter": [],
             "bias": [], "supply_sense": [], "sense_amp": [], "vctrl_monitor": []}
 
@@ -72,6 +83,7 @@ class Setting:
         self.bias_nodes = None
         self.op_options = ""
         self.op_chosen = {}
+        self.running_vn = {}
 
     def includes(self):
         """The .include lines of every deck: models, leaf cells, upper levels and stand-ins."""
@@ -133,14 +145,22 @@ def reference(edges, vdd):
 
 
 def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=TARGET_N, saves=None,
-         state=None, short_until=1e-9, end_state=None):
+         state=None, short_until=1e-9, end_state=None, fitted=None, without=(), presets=()):
     """One run of the whole core: codes, presets, reference and loads.
 
     Without a state, the core starts from its operating point with the ring kicked and the bias preset.
     With a state (the .ic lines of a free-running core), it starts from that state, with vctrl set anew.
     sense_short is closed until short_until (never, if None). end_state names a file for the last state.
+    With fitted (the parameters of the fitted oscillator and divider), the settling core stands in.
+    without names blocks of the core that an open-loop run leaves out (see core_without).
     """
-    lines = [f"{title} at {setting.corner}", *setting.includes(), ""]
+    if fitted is not None:
+        includes = fitted_includes(setting, fitted)
+    elif without:
+        includes = [*setting.includes(), f'.include "{core_without(setting, without)}"']
+    else:
+        includes = setting.includes()
+    lines = [f"{title} at {setting.corner}", *includes, ""]
 
     # supply and reference through a source resistance
     lines += ["vdd vdd 0 {vdd}", reference(ref_edges, setting.vdd), "rref ref_source ref_clk 200"]
@@ -171,25 +191,32 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     ports = ("ref_clk enable hold trim_step sense_short sense_hold band6 band5 band4 band3 band2 band1 band0 "
              "trim3 trim2 trim1 trim0 cp4 cp3 cp2 cp1 cp0 n4 n3 n2 n1 n0 "
              "clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_clk vctrl_high vctrl_low vdd 0")
-    lines.append(f"xcore {ports} pll_core")
+    core = "pll_core_fitted" if fitted is not None else "_".join(["pll_core", *without])
+    lines.append(f"xcore {ports} {core}")
     for phase in range(8):
         lines.append(f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 {LOAD_FARAD} mult=1")
 
     # presets
     lines.append(f".ic v(xcore.vctrl)={vctrl:.4f} v(xcore.xfilter.zero)={vctrl:.4f}")
+    lines += presets
+    if fitted is not None:
+        lines.append(f".ic v(xcore.xvco.phase)={fitted['phase']:.9f} v(xcore.xvco.tuned)={vctrl:.4f}")
     if state is None:
         lines += kicks(setting)
         lines += bias_state(setting)
     else:
-        lines += state
+        lines += [line for line in state if not line.startswith(tuple(f".ic v(xcore.x{name}." for name in without))]
 
     saves = saves or ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "i(vdd)"]
-    step = 1 / (50 * 800e6)
+    # 50 steps an oscillator cycle. The fitted oscillator leaves only 50 MHz edges, so its runs take
+    # steps of up to 500 ps with trtol=1: at the default trtol, 100 ps steps drifted 40 ps from 25 ps ones.
+    step = 1 / (50 * 800e6) if fitted is None else 500e-12
+    options = "" if fitted is None else "trtol=1"
     # A 1 GOhm shunt on every node lets the operating point of the whole core converge; without it
     # gmin stepping stops in a state with the constant-gm bias off. It leaks 1 nA from vctrl, under
     # 1 ps of static phase offset against the 20 uA pump. Device bypass stays off: with it, the band
     # bank's filtered gate, where no DC current flows, drifts by millivolts and steers the ring.
-    lines += ["", f".options method=trap bypass=0 rshunt=1e9 klu {setting.op_options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    lines += ["", f".options method=trap bypass=0 rshunt=1e9 klu {options} {setting.op_options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}",
               *([f"wrnodev {end_state}"] if end_state else []), ".endc", ".end", ""]
@@ -215,13 +242,66 @@ def core_state(path):
     return [f".ic v({node})={value:.6g}" for node, value in kept]
 
 
+def core_without(setting, without):
+    """pll_core less the named blocks, for the band search.
+
+    With the pump off and the reference held low, the divider, detector, pump and window monitor only
+    load the simulator in a search run. Runs whose end state starts another run keep every block,
+    because the pump's reference current comes from the same bias core as the band bank's, and a
+    state made without the pump's load springs back over about 100 ns once the pump is there.
+    """
+    name = "_".join(["pll_core", *without])
+    text = (ROOT / "spice" / "pll_core.spice").read_text()
+    for block in without:
+        text, count = re.subn(rf"(?m)^x{block} .*\n", "", text)
+        if count != 1:
+            raise BenchError(f"spice/pll_core.spice has no single x{block} line")
+    text, named = re.subn(r"(?m)^(\.subckt|\.ends) pll_core\b", rf"\1 {name}", text)
+    if named != 2:
+        raise BenchError("spice/pll_core.spice has no .subckt pll_core")
+    path = setting.folder / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def fitted_includes(setting, fitted):
+    """Includes of the settling core: pll_core with the fitted oscillator and divider in place of the
+    ring, its buffers and the transistor divider."""
+    text = (ROOT / "spice" / "pll_core.spice").read_text()
+    parameters = " ".join(f"{name}={fitted[name]:.9g}" for name in ("f_preset", "v_preset", "kvco", "curvature",
+                                                                      "lag", "n_divide"))
+    changed, count = re.subn(r"(?m)^(xvco .*\n\+ .*) clk_div vddr vdd vss vco$",
+                             rf"\1 div_clk vddr vdd vss vco_fitted {parameters}", text)
+    changed, dropped = re.subn(r"(?m)^xdiv clk_div .* divider\n", "", changed)
+    changed, named = re.subn(r"(?m)^(\.subckt|\.ends) pll_core\b", r"\1 pll_core_fitted", changed)
+    if (count, dropped, named) != (1, 1, 2):
+        raise BenchError("spice/pll_core.spice no longer has the xvco and xdiv lines that the settling core replaces")
+    core = setting.folder / "pll_core_fitted.spice"
+    core.write_text(changed)
+    return [f'.include "{setting.header}"', f'.include "{setting.netlist}"',
+            f'.include "{ROOT / "benches" / "standins" / "vco_fitted.spice"}"', f'.include "{core}"']
+
+
+def fitted_state(state):
+    """The free-running state without the ring, buffers and divider, which the settling core lacks."""
+    kept = []
+    for line in state:
+        node = re.match(r"\.ic v\(([^)]+)\)", line)[1]
+        if node.startswith(NOT_IN_FITTED) or node in CORE_OUTPUTS:
+            continue
+        kept.append(line)
+    return kept
+
+
 def bias_state(setting):
     """Inner node voltages of the bias cell and the band reference alone, to preset the core's operating point.
 
     In the whole core, gmin stepping can stop in a state where the constant-gm core runs at a few
     percent of its current while its start-up reads it as running, or where the band bank's unit
     mirror is off. The bias cell with the band bank alone converges to the working state, whose
-    inner nodes are then set in each core deck.
+    inner nodes then guide the operating point of each core deck. They are node sets, not initial
+    conditions: held by .ic, the bias core's slow nodes sprang back after time zero and moved the
+    ring by 1 % over 200 ns at ff.
     """
     if "bias" in setting.standins:
         return []
@@ -243,7 +323,7 @@ def bias_state(setting):
             raise BenchError("the bias operating point printed too few inner nodes")
         setting.bias_nodes = [(name, float(value)) for name, value in nodes]
         log(f"bias preset from its own operating point: {len(nodes)} inner nodes")
-    return [".ic " + " ".join(f"v(xcore.{name})={value:.5f}" for name, value in setting.bias_nodes)]
+    return [".nodeset " + " ".join(f"v(xcore.{name})={value:.5f}" for name, value in setting.bias_nodes)]
 
 
 def kicks(setting):
@@ -265,58 +345,51 @@ OP_PROBES = ["v(xcore.vcm)", "v(xcore.vn)", "v(xcore.vn_avg)", "v(xcore.xvco.xba
              "v(xcore.xbias.gm_source)"]
 
 
-def choose_operating_point(setting, band, vctrl):
-    """Pick, for each band code, the operating-point method whose solution is the working state of the core.
+def working_state(values, vdd, sensing=True):
+    """True when an operating point is the working state of the core: vcm at vdd/2, vn_avg on vn (unless
+    vn_avg is preset), the band bank conducting and the constant-gm core running."""
+    return (abs(values["v(xcore.vcm)"] - vdd / 2) < 0.02
+            and (not sensing or abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < 0.005)
+            and values["v(xcore.xvco.xbank.bank_sum)"] > 0.4
+            and values["v(xcore.xbias.gm_source)"] > 0.03)
 
-    gmin stepping converges to the working state at tt and ss but, at ff, ends with the sensing
-    block and the band bank off; source stepping finds it at ff but, at tt, falls back to a slow
-    transient operating point. Both are tried in that order, and a solution counts only with vcm at vdd/2, vn_avg on vn, the band
-    bank conducting and the constant-gm core running.
-    """
-    if setting.standins:
-        return
+
+def checked_run(setting, name, band, saves, build, sensing=True):
+    """Run build(method)'s deck, whose own first sample is its operating point. Where that is not the
+    working state of the core, the run is repeated with the other operating-point method, and the
+    method that worked is kept for the band."""
+    methods = ["", "gminsteps=0 srcsteps=20"]
     if band in setting.op_chosen:
-        setting.op_options = setting.op_chosen[band]
-        return
-    for options in ("", "gminsteps=0 srcsteps=20"):
-        setting.op_options = options
-        text = deck(setting, "op_check", band, vctrl, 0, None, [], SEARCH_S)
-        text = re.sub(r"(?m)^\.tran .*$", ".tran 1e-12 2e-12", text)
-        text = re.sub(r"(?m)^wrdata .*$", "print " + " ".join(f"{probe}[0]" for probe in OP_PROBES), text)
-        (setting.folder / "op_check.sp").write_text(text)
+        methods.sort(key=lambda method: method != setting.op_chosen[band])
+    elif setting.op_chosen:
+        last = list(setting.op_chosen.values())[-1]
+        methods.sort(key=lambda method: method != last)
+    saves = [*saves, *[probe for probe in OP_PROBES if probe not in saves]]
+    for method in methods:
+        setting.op_options = method
         try:
-            output, used = setting.run_text("op_check")
+            waves, used = setting.simulate(name, build(saves))
         except BenchError as error:
-            log(f"operating point with '{options or 'defaults'}' failed: {error}")
+            log(f"  {name}: operating point with '{method or 'defaults'}' failed: {error}")
             continue
-        values = {}
-        for probe in OP_PROBES:
-            found = re.search(rf"(?m)^{re.escape(probe)}\[0\]\s*=\s*(\S+)", output)
-            if not found:
-                raise BenchError(f"the operating-point check printed no {probe}")
-            values[probe] = float(found[1])
-        working = (abs(values["v(xcore.vcm)"] - setting.vdd / 2) < 0.02
-                   and abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < 0.005
-                   and values["v(xcore.xvco.xbank.bank_sum)"] > 0.4
-                   and values["v(xcore.xbias.gm_source)"] > 0.03)
-        summary = ", ".join(f"{probe} {value:.3f}" for probe, value in values.items())
-        log(f"operating point with '{options or 'defaults'}' ({used:.0f} s): {summary}: "
-            f"{'working' if working else 'not the working state'}")
-        if working:
-            setting.op_chosen[band] = options
-            return
-    raise BenchError("no operating-point method reached the working state of the core")
+        data = measure.read_wrdata(waves, ["time", *saves])
+        if working_state({probe: data[probe][0] for probe in OP_PROBES}, setting.vdd, sensing):
+            setting.op_chosen[band] = method
+            return data, used
+        log(f"  {name}: operating point with '{method or 'defaults'}' is not the working state")
+    raise BenchError(f"no operating-point method reached the working state of the core in {name}")
 
 
-def frequency(setting, name, band, vctrl):
+def frequency(setting, name, band, vctrl, without=()):
     """Oscillator frequency at one band and a held control voltage."""
-    choose_operating_point(setting, band, vctrl)
-    waves, used = setting.simulate(name, deck(setting, name, band, vctrl, 0, None, [], SEARCH_S))
-    data = measure.read_wrdata(waves, ["time", "v(clk0)"])
+    data, used = checked_run(setting, name, band, ["v(clk0)"],
+                             lambda saves: deck(setting, name, band, vctrl, 0, None, [], SEARCH_S, saves=saves,
+                                                without=without))
     edges = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
     edges = edges[edges > SEARCH_FROM_S]
     if len(edges) < 4:
         raise BenchError(f"the ring gave {len(edges)} edges in {name}")
+    setting.running_vn[band] = float(np.mean(data["v(xcore.vn)"][data["time"] > SEARCH_FROM_S]))
     hertz = (len(edges) - 1) / (edges[-1] - edges[0])
     log(f"  band {band:3d} vctrl {vctrl:.3f} V: {hertz / 1e6:.1f} MHz ({used:.0f} s)")
     return hertz
@@ -344,42 +417,64 @@ def search(setting):
     return band, vctrl, gain
 
 
-def settle(setting, band, vctrl):
+def search_band(setting):
+    """Binary search of band[6:2] at vcm. Returns the band and its frequency at vcm."""
+    target = TARGET_N * REFERENCE_HZ
+    middle = setting.vdd / 2
+    band, found = 0b10, None
+    log(f"searching band for {target / 1e6:.0f} MHz at vctrl {middle:.3f} V")
+    for bit in range(6, 1, -1):
+        trial = band | (1 << bit)
+        hertz = frequency(setting, f"search_b{bit}", trial, middle, RING_ONLY)
+        if hertz <= target:
+            band, found = trial, hertz
+    if found is None:
+        found = frequency(setting, "search_floor", band, middle, RING_ONLY)
+    return band, found
+
+
+def settle(setting, band, vctrl, length=FREE_S, short_until=FREE_S, without=()):
     """Free-running core from its operating point, with sense_short closed as in band search.
 
     Started from the operating point, the band bank's filtered gate and the sensing block take a few
-    hundred ns to reach their running values (at tt the ring slows from 806 to 789 MHz over 300 ns), so
-    the probes and the loop start from the state at the end of this run. Returns that state and the
-    oscillator frequency over the last 100 ns.
+    hundred ns to reach their running values, so the probes and the loop start from the state at the
+    end of this run. Returns that state, the oscillator frequency over its second half and the last
+    divider edge.
     """
-    choose_operating_point(setting, band, vctrl)
-    saves = ["v(clk0)", "v(xcore.vn)", "v(xcore.vn_avg)"]
-    waves, used = setting.simulate("free", deck(setting, "free", band, vctrl, 0, None, [], FREE_S, saves=saves,
-                                                short_until=SHORT_S, end_state="free.ic"))
-    data = measure.read_wrdata(waves, ["time", *saves])
+    # Start C_avg at the running vn of the band's search run, since it charges over tens of us.
+    presets = [f".ic v(xcore.vn_avg)={setting.running_vn[band]:.5f}"] if band in setting.running_vn else []
+    saves = ["v(clk0)", "v(div_clk)", "v(xcore.vn)", "v(xcore.vn_avg)"]
+    data, used = checked_run(setting, "free", band, saves,
+                             lambda saves: deck(setting, "free", band, vctrl, 0, None, [], length, saves=saves,
+                                                short_until=short_until, end_state="free.ic", without=without,
+                                                presets=presets), sensing=not presets)
     edges = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
-    late = edges[edges > FREE_S - 100e-9]
-    if len(late) < 4:
-        raise BenchError(f"the ring gave {len(late)} edges in the last 100 ns of the free run")
+    divided = measure.edge_times(data["time"], data["v(div_clk)"], setting.vdd / 2)
+    late = edges[edges > length / 2]
+    early = edges[(edges > 5e-9) & (edges < length / 2)]
+    if len(late) < 4 or len(early) < 4 or len(divided) < 2:
+        raise BenchError(f"the ring gave {len(late)} edges in the second half of the free run, the divider "
+                         f"{len(divided)} in all")
     hertz = (len(late) - 1) / (late[-1] - late[0])
-    tail = data["time"] > FREE_S - 50e-9
+    before = (len(early) - 1) / (early[-1] - early[0])
+    tail = data["time"] > length / 2
     offset = data["v(xcore.vn_avg)"][-1] - np.mean(data["v(xcore.vn)"][tail])
-    log(f"free run: {hertz / 1e6:.3f} MHz over its last 100 ns; vn_avg - vn {offset * 1e3:.2f} mV ({used:.0f} s)")
-    return core_state(setting.folder / "free.ic"), hertz, used
+    log(f"free run: {hertz / 1e6:.3f} MHz over its second half, {before / 1e6:.3f} MHz over its first; "
+        f"vn_avg - vn {offset * 1e3:.2f} mV ({used:.0f} s)")
+    return core_state(setting.folder / "free.ic"), hertz, float(divided[-1]), used
 
 
-def probe(setting, band, vctrl, state):
+def probe(setting, band, vctrl, state, name="probe", length=PROBE_S, without=()):
     """Divider edges and oscillator frequency with the pump off, from the free-running state."""
     saves = ["v(div_clk)", "v(clk0)"]
-    waves, used = setting.simulate("probe", deck(setting, "probe", band, vctrl, 0, None, [], PROBE_S, saves=saves,
-                                                 state=state, short_until=None))
+    waves, used = setting.simulate(name, deck(setting, name, band, vctrl, 0, None, [], length, saves=saves,
+                                              state=state, short_until=None, without=without))
     data = measure.read_wrdata(waves, ["time", *saves])
     edges = measure.edge_times(data["time"], data["v(div_clk)"], setting.vdd / 2)
     ring = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
     ring = ring[ring > 5e-9]
-    late = edges[edges > PROBE_S / 2]
-    if len(late) < 2 or len(ring) < 4:
-        raise BenchError(f"the divider gave {len(edges)} edges in {PROBE_S * 1e9:.0f} ns")
+    if len(ring) < 4:
+        raise BenchError(f"the ring gave {len(ring)} edges in {length * 1e9:.0f} ns")
     hertz = (len(ring) - 1) / (ring[-1] - ring[0])
     log(f"probe at vctrl {vctrl:.4f} V: {hertz / 1e6:.3f} MHz; divider edges at "
         f"{', '.join(f'{edge * 1e9:.2f}' for edge in edges)} ns ({used:.0f} s)")
@@ -487,7 +582,7 @@ def transistors(args):
     # until the free-running oscillator is within 0.05 % of N x 50 MHz, with at most two more probes:
     # the settling tail left after 2.5 us grows by about 25 ps at tt for each MHz of preset error.
     target = TARGET_N * REFERENCE_HZ
-    state, free_hz, probe_cpu = settle(setting, band, vctrl)
+    state, free_hz, _, probe_cpu = settle(setting, band, vctrl, TRANSISTORS_FREE_S, TRANSISTORS_SHORT_S)
     if abs(free_hz / target - 1) > PRESET_TOLERANCE:
         vctrl += (target - free_hz) / kvco
         log(f"free-running at {free_hz / 1e6:.3f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
@@ -558,6 +653,242 @@ def transistors(args):
         plot_lock(data, after, offsets, predicted, Path(args.plot), setting)
 
 
+def tuning_fit(points):
+    """A parabola, or a line for two points, through the probes' (vctrl, frequency) points. Returns its
+    curvature, slope and offset."""
+    volts = np.array([point[0] for point in points])
+    hertz = np.array([point[1] for point in points])
+    if len(points) >= 3 and np.ptp(volts) > 0.01:
+        curvature, slope, offset = np.polyfit(volts, hertz, 2)
+    else:
+        slope, offset = np.polyfit(volts, hertz, 1)
+        curvature = 0.0
+    if not slope > 0:
+        raise BenchError(f"the oscillator does not tune: {slope / 1e6:.1f} MHz/V")
+    return curvature, slope, offset
+
+
+def preset(setting, band, f_vcm):
+    """Free run, then a probe at a second control voltage from the free-running state.
+
+    The free run holds sense_short closed, as band search does, so that C_avg starts each later run
+    at the average of vn. Its last divider edge and frequency place the first divider edge of a
+    restart from its state. Returns the state, the tuning line through the two points and the preset.
+    """
+    target = TARGET_N * REFERENCE_HZ
+    start = setting.vdd / 2 + (target - f_vcm) / NOMINAL_KVCO
+    start = min(max(start, 0.5), setting.vdd - 0.5)
+    state, free_hz, last_divided, cpu = settle(setting, band, start)
+
+    # Step vctrl toward the target for the slope
+    step = TUNE_STEP_V if free_hz < target else -TUNE_STEP_V
+    _, hertz, used = probe(setting, band, start + step, state, "probe_slope", LOOP_PROBE_S)
+    cpu += used
+    _, kvco, _ = tuning_fit([(start, free_hz), (start + step, hertz)])
+    vctrl = start + (target - free_hz) / kvco
+    if not 0.5 <= vctrl <= setting.vdd - 0.5:
+        raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V for {target / 1e6:.0f} MHz, outside the window")
+
+    # Place the restart's divider edges from the free run's last one
+    period = TARGET_N / free_hz
+    first = last_divided - FREE_S
+    while first < 5e-9:
+        first += period
+    return state, vctrl, kvco, first, cpu
+
+
+def settling_run(setting, band, vctrl, preset_hz, kvco, curvature, lag, state):
+    """The settling run: transistor bias, detector, pump, filter and monitor around the fitted oscillator
+    and divider, from the presets with a 2 ns phase error."""
+    first_feedback = 10e-9
+    divided_hz = preset_hz / TARGET_N
+    fitted = {"f_preset": preset_hz, "v_preset": vctrl, "kvco": kvco, "curvature": curvature, "lag": max(lag, 1e-12),
+              "n_divide": TARGET_N, "phase": 1 - divided_hz * first_feedback}
+    clear_at = first_feedback + 0.3e-9
+    enable_at = first_feedback + 1e-9
+    stop = enable_at + FITTED_SETTLE_S
+    period = 1 / REFERENCE_HZ
+    regular = np.arange(first_feedback + 1 / divided_hz - PHASE_ERROR_S, stop + period, period)
+    saves = ["v(ref_clk)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.up)"]
+    text = deck(setting, "settling", band, vctrl, TARGET_N, enable_at, [clear_at, *regular], stop, saves=saves,
+                state=fitted_state(state), short_until=None, fitted=fitted)
+    waves, used = setting.simulate("settling", text)
+    data = measure.read_wrdata(waves, ["time", *saves])
+    level = setting.vdd / 2
+    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
+    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
+    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
+    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
+    log(f"settling run: {len(after)} reference cycles, phase error {offsets[0] * 1e12:.0f} ps at the first "
+        f"and {offsets[-1] * 1e12:.1f} ps at the last ({used:.0f} s)")
+    return data, ref, feedback, after, offsets, enable_at, used
+
+
+def transistor_run(setting, band, vctrl, first, state):
+    """The transistor run: every block on transistors, started in lock from the free-running state, with
+    the reference stepped 1 ns ahead of the feedback. first is the expected first divider edge."""
+    clear_at = first + 0.5e-9
+    enable_at = first + 1e-9
+    stop = enable_at + TRANSISTOR_RUN_S
+    period = 1 / REFERENCE_HZ
+    regular = np.arange(first + period - PHASE_STEP_S, stop + period, period)
+    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "v(xcore.xvco.vpd)", "i(vdd)"]
+    text = deck(setting, "transistor", band, vctrl, TARGET_N, enable_at, [clear_at, *regular], stop, saves=saves,
+                state=state, short_until=None)
+    waves, used = setting.simulate("transistor", text)
+    data = measure.read_wrdata(waves, ["time", *saves])
+    level = setting.vdd / 2
+    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
+    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
+    oscillator = measure.edge_times(data["time"], data["v(clk0)"], level)
+    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
+    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
+    log(f"transistor run: {len(after)} reference cycles, phase error {offsets[0] * 1e12:.0f} ps at the first "
+        f"and {offsets[-1] * 1e12:.1f} ps at the last ({used:.0f} s)")
+    return data, ref, feedback, oscillator, after, offsets, enable_at, used
+
+
+def correction_sign(data, after, offsets, kvco):
+    """+1 when the pump first moves vctrl the way that closes the phase step and the error ends smaller
+    than it began, -1 otherwise."""
+    before = data["time"] < after[0]
+    early = (data["time"] > after[0]) & (data["time"] < after[min(4, len(after) - 1)])
+    if not (np.any(before) and np.any(early)):
+        raise BenchError("no samples around the first reference cycles of the transistor run")
+    moved = float(np.mean(data["v(xcore.vctrl)"][early]) - data["v(xcore.vctrl)"][before][-1])
+    # A lagging feedback edge (positive offset) needs a faster oscillator.
+    needed = np.sign(offsets[0]) * np.sign(kvco)
+    return 1 if (np.sign(moved) == needed and abs(offsets[-1]) < abs(offsets[0])) else -1
+
+
+def starting_frequency(oscillator, enable_at, first_reference):
+    """The oscillator's frequency in the transistor run before the first reference edge acts."""
+    edges = oscillator[(oscillator > enable_at) & (oscillator < first_reference)]
+    if len(edges) < 8:
+        raise BenchError(f"only {len(edges)} oscillator edges before the first reference edge")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def loop(args):
+    """Band search and presets on transistors, the settling run with the fitted oscillator, then the
+    transistor run started in lock, each compared with the model."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"loop bench at {setting.corner}")
+    began = time.time()
+    target = TARGET_N * REFERENCE_HZ
+
+    # presets on transistors
+    band, f_vcm = search_band(setting)
+    state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
+    preset_hz, curvature = target, 0.0
+    log(f"preset band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider edge of a "
+        f"restart expected at {first * 1e9:.2f} ns")
+
+    # block figures for the model
+    up, down = pump_currents(setting, vctrl)
+    r, c1, c2 = filter_values(setting)
+
+    # transistor run, started in lock with a 1 ns step
+    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
+        transistor_run(setting, band, vctrl, first, state)
+    count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
+    window_end = ref[-1]
+    window_start = window_end - 20 / REFERENCE_HZ
+    level = setting.vdd / 2
+    power = measure.power_mw(data["time"], data["i(vdd)"], setting.vdd, window_start, window_end)
+    sign = correction_sign(data, after, offsets, kvco)
+    start_hz = starting_frequency(oscillator, enable_at, after[0])
+
+    # tune path lag, vctrl to the starving line, from the transistor run
+    lag, vpd_gain = measure.follower_lag(data["time"], data["v(xcore.vctrl)"], data["v(xcore.xvco.vpd)"], LAGS,
+                                         start=enable_at)
+    log(f"tune path: vpd follows vctrl with a lag of {lag * 1e9:.2f} ns and a gain of {vpd_gain:.3f}")
+
+    # settling run, fitted oscillator and divider
+    settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
+        settling_run(setting, band, vctrl, preset_hz, kvco, curvature, lag, state)
+    lock_error = measure.lock_error_ps(settling_ref, settling_fb)
+    settling_reset = reset_width(settling_data, level, settling_ref[-1] - 20 / REFERENCE_HZ)
+
+    # model against both runs, with the detector's reset measured in lock in the settling run
+    def response(first, error_hz, cycles):
+        loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
+                                n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=settling_reset)
+        return loop_model, model.phase_step(loop_model, first, error_hz, cycles)
+
+    loop_model, predicted = response(offsets[0], start_hz - target, len(offsets))
+    agreement = model.agreement_pct(predicted, offsets)
+    _, settling_predicted = response(settling_offsets[0], preset_hz - target, len(settling_offsets))
+    settling_agreement = model.agreement_pct(settling_predicted, settling_offsets)
+    bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
+
+    # figures, each with its run
+    log("presets (transistor search and probes)")
+    log(f"preset_band = {band}")
+    log(f"preset_vctrl = {vctrl:.4f}")
+    log(f"preset_mhz = {preset_hz / 1e6:.3f}")
+    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    log(f"icp_up_ua = {up * 1e6:.3f}")
+    log(f"icp_down_ua = {down * 1e6:.3f}")
+    log(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    log(f"loop_peaking_db = {peaking:.3f}")
+    log("settling run (fitted oscillator and divider, transistor bias, detector, pump, filter and monitor)")
+    log(f"lock_error_ps = {lock_error:.2f}")
+    log(f"reset_ps = {settling_reset * 1e12:.1f}")
+    log(f"settling_model_error_pct = {settling_agreement:.2f}")
+    log(f"tune_lag_ns = {lag * 1e9:.2f}")
+    log(f"settling_cpu_s = {settling_cpu:.1f}")
+    log("transistor run (every block on transistors, started in lock, 1 ns phase step)")
+    log(f"count_error = {count_error:d}")
+    log(f"correction_sign = {sign:d}")
+    log(f"power_mw = {power:.3f}")
+    log(f"start_mhz = {start_hz / 1e6:.3f}")
+    log(f"phase_step_error_pct = {agreement:.2f}")
+    log(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    log(f"cpu_s_per_us = {transistor_cpu / (TRANSISTOR_RUN_S * 1e6 + enable_at * 1e6):.1f}")
+    log(f"probe_cpu_s = {probe_cpu:.1f}")
+    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
+    log(f"bench_wall_s = {time.time() - began:.1f}")
+    if args.plot:
+        plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted,
+                  Path(args.plot), setting)
+
+
+def plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted, path,
+              setting):
+    """Control voltage and phase error of the settling run, and the transistor run's phase error, each
+    against the model."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 6.5))
+    upper.plot(settling_data["time"] * 1e6, settling_data["v(xcore.vctrl)"], linewidth=0.8)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(f"Settling run, N = {TARGET_N}, {setting.corner}, schematic with the fitted oscillator",
+                    fontsize=9)
+    middle.plot(settling_after * 1e6, settling_offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
+    middle.plot(settling_after * 1e6, settling_predicted[:len(settling_after)] * 1e12, "--", linewidth=0.8,
+                label="model")
+    middle.set_ylabel("feedback - reference (ps)")
+    middle.set_xlabel("time (us)")
+    lower.plot((after - after[0]) * 1e9, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
+    lower.plot((after - after[0]) * 1e9, predicted[:len(after)] * 1e12, "--", linewidth=0.8, label="model")
+    lower.set_title("Transistor run, every block on transistors, 1 ns phase step", fontsize=9)
+    lower.set_ylabel("feedback - reference (ps)")
+    lower.set_xlabel("time after the step (ns)")
+    for axis in (middle, lower):
+        axis.axhline(100, color="grey", linewidth=0.5, linestyle=":")
+        axis.axhline(-100, color="grey", linewidth=0.5, linestyle=":")
+        axis.legend(fontsize=8)
+    for axis in (upper, middle, lower):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    log(f"plot written to {path}")
+
+
 def blocks(args):
     """Pump currents and filter values at the corner, the block figures that the model takes."""
     setting = Setting(args.corner, args.standin, args.out)
@@ -610,7 +941,7 @@ def plot_lock(data, references, offsets, predicted, path, setting):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop PLL bench on transistors")
-    parser.add_argument("mode", choices=["transistors", "blocks"])
+    parser.add_argument("mode", choices=["loop", "transistors", "blocks"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--band", type=int, default=None, help="skip the search and use this band code")
@@ -623,7 +954,7 @@ def main():
     if unknown:
         parser.error(f"no stand-in for {', '.join(unknown)}")
     try:
-        {"transistors": transistors, "blocks": blocks}[args.mode](args)
+        {"loop": loop, "transistors": transistors, "blocks": blocks}[args.mode](args)
     except (BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@ import numbers
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 
 class MeasureError(ValueError):
@@ -299,3 +300,54 @@ def power_mw(time, current, voltage, t_start, t_stop):
             f"the sign of its current"
         )
     return float(average)
+
+
+def follower_lag(time, source, follower, lags, start=None):
+    """First-order lag from a source waveform to a node that follows it.
+
+    The follower is fitted as a + b x (source through a first-order lag) by
+    least squares on a uniform grid, from `start` on, for each lag in `lags`,
+    and the lag with the smallest residual wins. Returns the lag in s and the
+    gain b. A best lag at either end of `lags` is an error, since the true lag
+    may then lie outside them, unless it is a first lag of zero.
+    """
+    time = _increasing("time", time, minimum=20)
+    source = _series("source", source)
+    follower = _series("follower", follower)
+    if source.size != time.size or follower.size != time.size:
+        raise MeasureError(f"source has {source.size} and follower {follower.size} samples, time has {time.size}")
+    lags = _increasing("lags", lags, minimum=3)
+    if lags[0] < 0:
+        raise MeasureError("lags must not be negative")
+    start = time[0] if start is None else _number("start", start)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:.6g} s lies outside the waveforms")
+
+    # Resample on a uniform grid
+    step = 5e-12
+    grid = np.arange(time[0], time[-1], step)
+    if grid.size < 100:
+        raise MeasureError("the waveforms are too short to fit a lag")
+    driven = np.interp(grid, time, source)
+    observed = np.interp(grid, time, follower)
+    used = grid >= start
+    if np.ptp(driven[used]) <= 0:
+        raise MeasureError("the source does not move after start")
+
+    residuals = []
+    gains = []
+    for lag in lags:
+        # Filter and fit a and b
+        if lag > 0:
+            weight = 1 - np.exp(-step / lag)
+            lagged = driven[0] + signal.lfilter([0.0, weight], [1.0, weight - 1.0], driven - driven[0])
+        else:
+            lagged = driven
+        design = np.column_stack([np.ones(int(np.sum(used))), lagged[used]])
+        solution, _, _, _ = np.linalg.lstsq(design, observed[used], rcond=None)
+        residuals.append(float(np.sum((design @ solution - observed[used]) ** 2)))
+        gains.append(float(solution[1]))
+    best = int(np.argmin(residuals))
+    if best == len(lags) - 1 or (best == 0 and lags[0] > 0):
+        raise MeasureError(f"the best lag lies at the end of the range ({lags[best]:.3g} s)")
+    return float(lags[best]), gains[best]

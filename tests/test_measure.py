@@ -15,6 +15,7 @@ from pll.measure import (  # noqa: E402
     lock_error_ps,
     power_mw,
     read_wrdata,
+    follower_lag,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -398,3 +399,52 @@ def test_read_wrdata_rejects_missing_file_or_column(tmp_path):
         read_wrdata(tmp_path / "absent.txt", ["v(a)"])
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "wrdata_pulse_rc.txt", ["v(clk)", "v(div_clk)"])
+
+
+# Tune path lag
+
+def lagged_follower(lag, gain=-0.8, stop=300e-9):
+    """A node that follows pump-like steps of vctrl through a first-order lag."""
+    step = 1e-12
+    time = np.arange(0, stop, step)
+    vctrl = np.full(time.size, 0.9)
+    for edge in (20e-9, 120e-9):
+        rise = (time > edge) & (time < edge + 1e-9)
+        vctrl[rise] += 0.013 * (time[rise] - edge) / 1e-9
+        vctrl[time >= edge + 1e-9] += 0.013 * np.exp(-(time[time >= edge + 1e-9] - edge - 1e-9) / 57e-9)
+    lagged = vctrl.copy()
+    if lag > 0:
+        for index in range(1, time.size):
+            lagged[index] = lagged[index - 1] + (1 - np.exp(-step / lag)) * (vctrl[index - 1] - lagged[index - 1])
+    follower = 0.6 + gain * (lagged - 0.9)
+    coarse = np.arange(0, stop, 20e-12)
+    return coarse, np.interp(coarse, time, vctrl), np.interp(coarse, time, follower)
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.6e-9, 1.5e-9])
+def test_follower_lag_recovers_known_lag(lag):
+    time, vctrl, follower = lagged_follower(lag)
+    found, gain = follower_lag(time, vctrl, follower, np.arange(0, 4e-9, 0.1e-9), start=5e-9)
+    assert found == pytest.approx(lag, abs=0.1e-9)
+    assert gain == pytest.approx(-0.8, rel=0.02)
+
+
+def test_follower_lag_keeps_the_sign_of_the_gain():
+    time, vctrl, follower = lagged_follower(1e-9, gain=0.8)
+    _, gain = follower_lag(time, vctrl, follower, np.arange(0, 4e-9, 0.1e-9))
+    assert gain == pytest.approx(0.8, rel=0.02)
+
+
+def test_follower_lag_fails_on_bad_input():
+    time, vctrl, follower = lagged_follower(1e-9)
+    lags = np.arange(0, 4e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        follower_lag(time, vctrl[:-1], follower, lags)
+    with pytest.raises(MeasureError):
+        follower_lag(time, vctrl, follower, np.arange(0, 0.5e-9, 0.1e-9))
+    with pytest.raises(MeasureError):
+        follower_lag(time, vctrl, follower, lags, start=time[-1] + 1e-9)
+    with pytest.raises(MeasureError):
+        follower_lag(time, np.full(time.size, 0.9), follower, lags)
+    with pytest.raises(MeasureError):
+        follower_lag(time, vctrl, np.where(time > 100e-9, np.nan, follower), lags)

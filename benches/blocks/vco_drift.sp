@@ -43,6 +43,9 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * The bias currents follow the bias cell's own temperature law, as measured at tt:
 * the V/R current is flat within 0.4 % and the constant-gm current goes 7.70, 9.98, 13.91 uA.
+* Device bypass lets the band bank's filtered gate drift, so it stays off
+.options bypass=0
+
 .control
 set num_threads=1
 

@@ -41,6 +41,9 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * Kick the ring off its balanced point
 .ic v(xvco.p0)=0 v(xvco.p4)=1.8
 
+* Device bypass lets the band bank's filtered gate drift, so it stays off
+.options bypass=0
+
 .control
 set num_threads=1
 

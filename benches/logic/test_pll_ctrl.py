@@ -1,0 +1,662 @@
+"""Logic bench of pll_ctrl around the oscillator model"""
+
+import json
+import math
+import os
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from core import REF_HZ, REF_PERIOD, VCTRL_HIGH, VCTRL_LOW, Core, now_seconds, read, wait_for  # noqa: E402
+from pll import oscillator  # noqa: E402
+
+CASES_FILE = ROOT / "tests" / "cases" / "logic_cases.toml"
+
+STEP = {
+    "IDLE": 0, "BIAS": 1, "BAND_SETTLE": 2, "BAND_COUNT": 3, "KVCO_SETTLE": 4,
+    "KVCO_COUNT": 5, "KVCO_DIVIDE": 6, "TRIM_SETTLE": 7, "TRIM_COUNT": 8,
+    "ACQUIRE": 9, "LOCK_DETECT": 10, "LOCKED": 11,
+}
+
+ADDR_CONTROL, ADDR_DIVIDE, ADDR_BAND, ADDR_TRIM, ADDR_PUMP, ADDR_KVCO, ADDR_STATUS, ADDR_BAND_READ = range(8)
+CONTROL_ENABLE = 0x01
+CONTROL_TRACK = 0x02
+CONTROL_BAND_OVERRIDE = 0x04
+CONTROL_TRIM_OVERRIDE = 0x08
+CONTROL_CP_OVERRIDE = 0x10
+
+RESET_BAND = 66
+RESET_TRIM = 8
+RESET_N = 16
+RESET_CP = 32
+RESET_KVCO = 131
+LOCK_TIME_US = 250.0
+TRIM_COUNT_ERROR = 3
+TRIM_WINDOWS = (512, 1536, 2048)
+KVCO_WINDOW_S = 512 * REF_PERIOD
+
+with open(CASES_FILE, "rb") as handle:
+    _DATA = tomllib.load(handle)
+LOOP = _DATA["loop"]
+CASES = {case["name"]: case for case in _DATA["case"]}
+_SELECTED = os.environ.get("LOGIC_CASES")
+NAMES = [name for name in CASES if not _SELECTED or name in _SELECTED.split(",")]
+
+
+def corner_model(corner):
+    return oscillator.load(ROOT / "tests" / "cases" / f"logic_oscillator_{corner}.toml")
+
+
+# Expected results from the model alone
+
+def ideal_band(model, n, temperature=27.0):
+    """Band that a search with exact counts ends on."""
+    coarse = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = coarse | bit
+        frequency = model.frequency_mhz(trial * 4 + 2, model.vcm, temperature=temperature,
+                                        compensated=False) * 1e6 / n
+        if frequency < REF_HZ:
+            coarse = trial
+    return coarse * 4 + 2
+
+
+def acceptable_bands(model, n, temperature=27.0):
+    """Bands a search can end on when each count may be one off."""
+    bands = set()
+    for share in (1 - 1 / 128, 1.0, 1 + 1 / 128):
+        bands.add(ideal_band(model.with_changes(scale=model.scale * share), n, temperature))
+    return bands
+
+
+def kvco_expectation(model, n, band, count_offset, constant, temperature=27.0):
+    """Range of cp_code and whether cal_fail is due, for counts good to one each."""
+    def count(vctrl):
+        return model.frequency_mhz(band, vctrl, temperature=temperature,
+                                   compensated=False) * 1e6 / n * KVCO_WINDOW_S
+    low = count(model.vcm - 0.3)
+    high = count(model.vcm + 0.3) + count_offset
+    delta = high - low
+    codes = []
+    for spread in (delta + 2, delta - 2):
+        code = constant / spread if spread > 0 else math.inf
+        codes.append(code)
+    smallest = min(max(math.floor(codes[0] + 0.5), 1), 63) if math.isfinite(codes[0]) else 63
+    largest = min(max(math.floor(codes[1] + 0.5), 1), 63) if math.isfinite(codes[1]) else 63
+    must_fail = (codes[0] > 63.5) or (low > 513 or high < 511)
+    may_fail = must_fail or codes[1] > 63.5 or low > 511 or high < 513
+    return {"delta": delta, "low": smallest, "high": largest, "code": constant / delta,
+            "must_fail": must_fail, "may_fail": may_fail}
+
+
+def trim_expectation(model):
+    """Codes within one of the model's best code, and the saturation flags they allow."""
+    null = model.null_code()
+    best = min(range(16), key=lambda code: abs(model.residual(code)))
+    codes = {code for code in range(16) if abs(code - best) <= 1}
+    saturated = {False}
+    if null > 15 or null < 0:
+        saturated = {True}
+    elif null > 14 or null < 1:
+        saturated.add(True)
+    return {"null": null, "best": best, "codes": codes, "saturated": saturated}
+
+
+# Bench pieces
+
+class Monitor:
+    """Records each step change of the sequencer and checks every trim count."""
+
+    def __init__(self, dut, core, worst_phase=None):
+        self.dut = dut
+        self.core = core
+        self.worst_phase = worst_phase
+        self.searched_band = None
+        self.cp_value = None
+        self.trim_result = None
+        self.trim_trial = None
+        self.trim_counts = []
+        self.lock_times = []
+        self.unlock_times = []
+        self.band_changes_in_lock = 0
+        self.step = None
+
+    async def watch_steps(self):
+        dut = self.dut
+        last = read(dut.step)
+        while True:
+            await dut.step.value_change
+            await ReadOnly()
+            step = read(dut.step)
+            now = now_seconds()
+            if last == STEP["BAND_COUNT"] and step == STEP["KVCO_SETTLE"]:
+                self.searched_band = read(dut.band)
+            if last == STEP["KVCO_DIVIDE"]:
+                self.cp_value = read(dut.cp_value)
+            if step == STEP["TRIM_SETTLE"] and self.worst_phase is not None:
+                # Place the window's first divided edge just after a sampling edge
+                self.core.align_phase(now + (97 + self.worst_phase) * REF_PERIOD)
+            if step == STEP["TRIM_COUNT"]:
+                self.trim_trial = read(dut.trim)
+            if last == STEP["TRIM_COUNT"]:
+                self.record_trim_count()
+            if step == STEP["ACQUIRE"]:
+                self.trim_result = read(dut.trim)
+            self.step = step
+            last = step
+
+    def record_trim_count(self):
+        dut = self.dut
+        measured = dut.trim_difference.value.to_signed()
+        start = read(dut.div_start)
+        edges = self.core.edges
+        total = len(edges)
+        first = total - ((total - start) % 4096)
+        counts = [first] + [first + window for window in TRIM_WINDOWS]
+        if first < 1 or counts[-1] > total:
+            self.trim_counts.append((self.trim_trial, measured, None))
+            return
+        times = [edges[count - 1] for count in counts]
+        exact = ((times[2] - times[1]) - (times[1] - times[0]) - (times[3] - times[2])) / REF_PERIOD
+        self.trim_counts.append((self.trim_trial, measured, exact))
+
+    async def watch_lock(self):
+        dut = self.dut
+        while True:
+            await dut.locked.value_change
+            await ReadOnly()
+            if read(dut.locked):
+                self.lock_times.append(now_seconds())
+            else:
+                self.unlock_times.append(now_seconds())
+
+    async def watch_band(self):
+        dut = self.dut
+        while True:
+            await dut.band.value_change
+            await ReadOnly()
+            if read(dut.locked):
+                self.band_changes_in_lock += 1
+
+
+class Bench:
+    def __init__(self, dut, case):
+        self.dut = dut
+        self.case = case
+        self.model = corner_model(case["corner"])
+        self.reasons = []
+        self.notes = []
+        self.core = None
+        self.monitor = None
+        self.released = None
+
+    def check(self, condition, reason):
+        if not condition:
+            self.reasons.append(reason)
+        return condition
+
+    async def start(self, temperature=27.0, worst_phase=None):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.cfg_we.value = 0
+        dut.cfg_addr.value = 0
+        dut.cfg_wdata.value = 0
+        dut.vctrl_high.value = 0
+        dut.vctrl_low.value = 0
+        dut.div_clk.value = 0
+        await Timer(1, "ns")
+        Clock(dut.ref_clk, 20, unit="ns").start()
+        ref_start = now_seconds()
+        self.core = Core(dut, self.model, LOOP, ref_start, temperature)
+        self.monitor = Monitor(dut, self.core, worst_phase)
+        cocotb.start_soon(self.core.run())
+        cocotb.start_soon(self.monitor.watch_steps())
+        cocotb.start_soon(self.monitor.watch_lock())
+        cocotb.start_soon(self.monitor.watch_band())
+        await Timer(105, "ns")
+        await self.release()
+
+    async def release(self):
+        self.core.clear_edges()
+        self.dut.rst_n.value = 1
+        self.released = now_seconds()
+        for _ in range(4):
+            await FallingEdge(self.dut.ref_clk)
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.cfg_addr.value = address
+        dut.cfg_wdata.value = data
+        dut.cfg_we.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.cfg_we.value = 0
+
+    async def read_register(self, address):
+        dut = self.dut
+        await FallingEdge(self.dut.ref_clk)
+        dut.cfg_addr.value = address
+        await Timer(1, "ns")
+        return read(dut.cfg_rdata)
+
+    def since_release_us(self):
+        return (now_seconds() - self.released) * 1e6
+
+    def divided_mean_hz(self, span_us):
+        edges = self.core.edges
+        start = now_seconds() - span_us * 1e-6
+        inside = [edge for edge in edges if edge >= start]
+        if len(inside) < 2:
+            return 0.0
+        return (len(inside) - 1) / (inside[-1] - inside[0])
+
+    def check_trim_counts(self):
+        worst = 0.0
+        for trial, measured, exact in self.monitor.trim_counts:
+            if exact is None:
+                self.reasons.append(f"trim count at code {trial} has no matching divided edges")
+                continue
+            error = measured - exact
+            worst = max(worst, abs(error))
+            self.check(abs(error) < TRIM_COUNT_ERROR,
+                       f"trim count at code {trial} is {measured}, exact {exact:.2f}")
+        if self.monitor.trim_counts:
+            self.notes.append(f"largest trim count error {worst:.2f}")
+        return worst
+
+    def check_trim(self, model):
+        expected = trim_expectation(model)
+        trim = self.monitor.trim_result
+        saturated = bool(read(self.dut.trim_saturated))
+        residual = model.residual(trim) if trim is not None else math.nan
+        self.notes.append(f"trim {trim} against null {expected['null']:.2f}, residual {residual:+.3f} %/%")
+        self.check(trim in expected["codes"],
+                   f"trim ended at {trim}, the model's best code is {expected['best']} "
+                   f"(null at {expected['null']:.2f})")
+        self.check(saturated in expected["saturated"],
+                   f"trim_saturated {int(saturated)} with the null at {expected['null']:.2f}")
+        self.check_trim_counts()
+
+    def check_band(self, model, n, temperature=27.0, exact=False):
+        band = self.monitor.searched_band
+        if exact:
+            bands = {ideal_band(model, n, temperature)}
+        else:
+            bands = acceptable_bands(model, n, temperature)
+        self.notes.append(f"band {band}")
+        self.check(band in bands, f"band search ended at {band}, model gives {sorted(bands)}")
+
+    def check_kvco(self, model, n, count_offset=0, temperature=27.0):
+        band = self.monitor.searched_band
+        expected = kvco_expectation(model, n, band, count_offset, LOOP["kvco_constant"], temperature)
+        code = self.monitor.cp_value
+        failed = bool(read(self.dut.cal_fail))
+        self.notes.append(f"cp_code {code} (C/delta {expected['code']:.2f})")
+        if expected["must_fail"]:
+            self.check(failed, f"Kvco count gives C / delta = {expected['code']:.1f} without cal_fail")
+        elif not expected["may_fail"]:
+            self.check(not failed, "cal_fail set with the Kvco count in range")
+        if expected["code"] > 63.5 + 1:
+            self.check(code == 63, f"cp_code {code} where the nearest code is 63")
+        else:
+            self.check(expected["low"] <= code <= expected["high"],
+                       f"cp_code {code} outside {expected['low']} to {expected['high']}")
+
+    def check_controls(self):
+        self.check(not self.core.illegal, "step_up and step_down asserted together")
+
+    def check_frequency(self, n, span_us=10.0):
+        mean = self.divided_mean_hz(span_us)
+        error = mean / REF_HZ - 1
+        self.notes.append(f"f_out {mean * n / 1e6:.3f} MHz")
+        self.check(abs(error) < 2e-4, f"divided clock at {mean / 1e6:.4f} MHz in lock")
+
+    async def setup_divider(self, n):
+        if n != RESET_N:
+            await self.write(ADDR_DIVIDE, n)
+
+    async def wait_lock(self, limit_us):
+        remaining = limit_us - self.since_release_us()
+        return await wait_for(self.dut.locked, 1, max(remaining, 0.01))
+
+
+# Scenarios
+
+async def scenario_lock(bench, case):
+    model = bench.model
+    n = case["n"]
+    await bench.start()
+    await bench.setup_divider(n)
+    if not bench.check(await bench.wait_lock(LOCK_TIME_US + 50), "no lock within 300 us"):
+        return
+    lock_us = bench.since_release_us()
+    bench.notes.append(f"locked at {lock_us:.1f} us")
+    bench.check(lock_us <= LOCK_TIME_US, f"lock at {lock_us:.1f} us, after {LOCK_TIME_US:.0f} us")
+    await Timer(20, "us")
+    bench.check(read(bench.dut.locked) == 1, "lock lost within 20 us")
+    bench.check_frequency(n)
+    bench.check_band(model, n)
+    bench.check_kvco(model, n)
+    bench.check_trim(model)
+    bench.check(not read(bench.dut.track_limit), "track_limit set")
+    bench.check_controls()
+
+
+def trim_model(model, ratio, residual, band, n=RESET_N):
+    null_gain = model.gain(8) / (1 - residual / model.sensitivity)
+    model = model.with_changes(null_gain=null_gain)
+    scale = ratio * REF_HZ * n / 1e6 / model.frequency_mhz(band, model.vcm, compensated=False)
+    return model.with_changes(scale=scale)
+
+
+async def run_trim_only(bench, model, worst_phase=None):
+    bench.model = model
+    band = model.band_anchor_code
+    await bench.start(worst_phase=worst_phase)
+    await bench.write(ADDR_BAND, band)
+    await bench.write(ADDR_PUMP, 28)
+    await bench.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_TRACK | CONTROL_BAND_OVERRIDE | CONTROL_CP_OVERRIDE)
+    reached = await wait_for(bench.dut.step, STEP["ACQUIRE"], 260)
+    await Timer(100, "ns")
+    return bench.check(reached, "trim did not finish within 260 us")
+
+
+async def scenario_trim(bench, case):
+    model = trim_model(bench.model, case["ratio"], case["residual"], bench.model.band_anchor_code)
+    worst_phase = case.get("worst_phase")
+    if not await run_trim_only(bench, model, worst_phase):
+        return
+    bench.check_trim(model)
+    bench.check_controls()
+
+
+async def scenario_trim_end(bench, case):
+    model = bench.model
+    if case["null_factor"] > 1:
+        null_gain = model.gain(15) * case["null_factor"]
+    else:
+        null_gain = model.gain(0) * case["null_factor"]
+    model = model.with_changes(null_gain=null_gain)
+    model = trim_model(model, 1.0, model.residual(8), model.band_anchor_code)
+    if not await run_trim_only(bench, model):
+        return
+    bench.check_trim(model)
+
+
+async def scenario_slip(bench, case):
+    n = case["n"]
+    await bench.start()
+    await bench.setup_divider(n)
+    if not bench.check(await bench.wait_lock(LOCK_TIME_US + 50), "no lock within 300 us"):
+        return
+    await Timer(5, "us")
+    bench.core.forced_div_hz = REF_HZ * (1 + case["frequency_error"])
+    start = now_seconds()
+    dropped = await wait_for(bench.dut.locked, 0, 20)
+    if bench.check(dropped, "locked still high 20 us after the loop stopped following"):
+        bench.notes.append(f"lock dropped {(now_seconds() - start) * 1e6:.1f} us after the error began")
+
+
+async def scenario_ramp(bench, case):
+    n = case["n"]
+    bench.model = bench.model.with_changes(drift_cold_pct=case["drift_cold_pct"],
+                                           drift_hot_pct=case["drift_hot_pct"])
+    await bench.start(temperature=case["cold"])
+    await bench.setup_divider(n)
+    if not bench.check(await bench.wait_lock(LOCK_TIME_US + 50), "no lock within 300 us at the cold end"):
+        return
+    start_band = read(bench.dut.band)
+    bench.core.ramp = (now_seconds(), case["ramp_us"] * 1e-6, case["cold"], case["hot"])
+    bench.core.vctrl_range = [2.0, 0.0]
+    for tenth in range(10):
+        await Timer(case["ramp_us"] / 10, "us")
+        print(f"  {bench.case['name']}: {bench.core.temperature_now(now_seconds()):.0f} C, "
+              f"band {read(bench.dut.band)}, vctrl {bench.core.vctrl:.3f} V", flush=True)
+    await Timer(20, "us")
+    end_band = read(bench.dut.band)
+    bench.notes.append(f"band {start_band} to {end_band}, vctrl {bench.core.vctrl_range[0]:.3f} "
+                       f"to {bench.core.vctrl_range[1]:.3f} V")
+    bench.check(not bench.monitor.unlock_times, "lock lost during the ramp")
+    bench.check(bench.monitor.band_changes_in_lock > 0, "band tracking never stepped")
+    bench.check(not read(bench.dut.track_limit), "track_limit set during the ramp")
+    bench.check(VCTRL_LOW - 0.1 <= bench.core.vctrl_range[0] and bench.core.vctrl_range[1] <= VCTRL_HIGH + 0.1,
+                "vctrl left the control window")
+    bench.check_frequency(n)
+
+
+async def scenario_c_avg(bench, case):
+    n = case["n"]
+    model = bench.model
+    target = REF_HZ * n / 1e6 * (1 + case["boundary_offset"])
+    scale = target / model.frequency_mhz(66, model.vcm, compensated=False)
+    bench.model = model.with_changes(scale=scale)
+    await bench.start()
+    await bench.setup_divider(n)
+    reached = await wait_for(bench.dut.step, STEP["KVCO_SETTLE"], 40)
+    await Timer(100, "ns")
+    if bench.check(reached, "band search did not finish within 40 us"):
+        bench.check_band(bench.model, n, exact=True)
+
+
+async def scenario_no_band(bench, case):
+    n = case["n"]
+    bench.model = bench.model.with_changes(scale=case["scale"])
+    await bench.start()
+    await bench.setup_divider(n)
+    reached = await wait_for(bench.dut.step, STEP["TRIM_SETTLE"], 80)
+    if not bench.check(reached, "Kvco count did not finish within 80 us"):
+        return
+    await Timer(100, "ns")
+    bench.check(read(bench.dut.cal_fail) == 1, "cal_fail not set with no band in range")
+    bench.check(bench.monitor.searched_band == 126, f"band {bench.monitor.searched_band}, not the last code 126")
+    await Timer(20, "us")
+    bench.check(read(bench.dut.cal_fail) == 1, "cal_fail cleared while the codes stand")
+
+
+async def scenario_track_end(bench, case):
+    n = case["n"]
+    model = bench.model
+    target = REF_HZ * n / 1e6
+    if case["end"] == "top":
+        scale = target * (1 - 0.003) / model.frequency_mhz(126, model.vcm, compensated=False)
+    else:
+        scale = target * (1 + 0.003) / model.frequency_mhz(2, model.vcm, compensated=False)
+    bench.model = model.with_changes(scale=scale)
+    await bench.start()
+    await bench.setup_divider(n)
+    await bench.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_TRACK | CONTROL_TRIM_OVERRIDE)
+    if not bench.check(await bench.wait_lock(150), "no lock within 150 us"):
+        return
+    bench.notes.append(f"locked on band {read(bench.dut.band)}")
+    bench.core.drift_start = now_seconds()
+    bench.core.drift_pct_per_us = case["drift_pct_per_us"]
+    reached = await wait_for(bench.dut.track_limit, 1, 200)
+    end = 127 if case["end"] == "top" else 0
+    if bench.check(reached, "track_limit not set within 200 us of drift"):
+        bench.check(read(bench.dut.band) == end, f"band {read(bench.dut.band)} at track_limit, not {end}")
+
+
+async def scenario_kvco(bench, case):
+    n = case["n"]
+    model = bench.model
+    if "kvco" in case:
+        model = model.with_changes(kvco_mhz_per_v=case["kvco"])
+    bench.model = model
+    offset = case.get("count_offset", 0)
+    await bench.start()
+    bench.core.count_offset = offset
+    await bench.setup_divider(n)
+    await bench.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_TRACK | CONTROL_TRIM_OVERRIDE)
+    reached = await wait_for(bench.dut.step, STEP["ACQUIRE"], 80)
+    await Timer(100, "ns")
+    if not bench.check(reached, "Kvco count did not finish within 80 us"):
+        return
+    bench.check_band(model, n)
+    bench.check_kvco(model, n, offset)
+    expected = kvco_expectation(model, n, bench.monitor.searched_band, offset, LOOP["kvco_constant"])
+    if not expected["may_fail"]:
+        locked = await wait_for(bench.dut.locked, 1, 30)
+        if bench.check(locked, "no lock within 30 us of acquire"):
+            await Timer(10, "us")
+            bench.check_frequency(n, 8.0)
+
+
+async def scenario_relock(bench, case):
+    n = case["n"]
+    new_n = case["new_n"]
+    await bench.start()
+    await bench.setup_divider(n)
+    if not bench.check(await bench.wait_lock(LOCK_TIME_US + 50), f"no lock at N = {n}"):
+        return
+    await Timer(10, "us")
+    first_band = read(bench.dut.band)
+    bench.check_frequency(n)
+    await bench.write(ADDR_DIVIDE, new_n)
+    written = now_seconds()
+    await Timer(100, "ns")
+    bench.check(read(bench.dut.locked) == 0, "locked still high after N was written")
+    bench.check(read(bench.dut.hold) == 1 and read(bench.dut.cp_code) == 0,
+                "pump not off and vctrl not held after N was written")
+    if not bench.check(await wait_for(bench.dut.locked, 1, LOCK_TIME_US), f"no relock at N = {new_n}"):
+        return
+    bench.notes.append(f"relocked {(now_seconds() - written) * 1e6:.1f} us after the write, "
+                       f"band {first_band} to {read(bench.dut.band)}")
+    await Timer(10, "us")
+    bench.check(read(bench.dut.div_n) == new_n, f"div_n {read(bench.dut.div_n)}")
+    bench.check_frequency(new_n)
+    bench.check_band(bench.model, new_n)
+
+
+async def scenario_registers(bench, case):
+    dut = bench.dut
+    await bench.start()
+    defaults = {
+        ADDR_CONTROL: CONTROL_ENABLE | CONTROL_TRACK, ADDR_DIVIDE: RESET_N, ADDR_BAND: RESET_BAND,
+        ADDR_TRIM: RESET_TRIM, ADDR_PUMP: RESET_CP, ADDR_KVCO: RESET_KVCO, ADDR_BAND_READ: RESET_BAND,
+    }
+    for address, value in defaults.items():
+        got = await bench.read_register(address)
+        bench.check(got == value, f"register {address} reads {got} after reset, not {value}")
+    status = await bench.read_register(ADDR_STATUS)
+    bench.check(status is not None and status & 0x0F == 0, f"status reads {status} after reset")
+    bench.check(status is not None and status >> 4 == STEP["BIAS"], f"status step {status} after reset")
+
+    # Write and read back
+    patterns = [
+        (ADDR_BAND, 0x55, 0x55), (ADDR_BAND, 0xFF, 0x7F), (ADDR_TRIM, 0xA5, 0x05),
+        (ADDR_TRIM, 0x0F, 0x0F), (ADDR_PUMP, 0xFF, 0x3F), (ADDR_PUMP, 0x2A, 0x2A),
+        (ADDR_KVCO, 0xA5, 0xA5), (ADDR_KVCO, 0x5A, 0x5A),
+        (ADDR_DIVIDE, 14, 14), (ADDR_DIVIDE, 3, 12), (ADDR_DIVIDE, 31, 16), (ADDR_DIVIDE, 13, 13),
+    ]
+    for address, written, expected in patterns:
+        await bench.write(address, written)
+        got = await bench.read_register(address)
+        bench.check(got == expected, f"register {address} reads {got} after writing {written}, not {expected}")
+    bench.check(read(dut.div_n) == 13, f"div_n {read(dut.div_n)} after writing 13")
+
+    # Read-only registers ignore writes
+    await bench.write(ADDR_STATUS, 0xFF)
+    status = await bench.read_register(ADDR_STATUS)
+    bench.check(status is not None and status & 0x0F == 0, f"status reads {status} after a write")
+    band = read(dut.band)
+    await bench.write(ADDR_BAND_READ, 0x00)
+    got = await bench.read_register(ADDR_BAND_READ)
+    bench.check(got == band, f"band readback {got} against band {band}")
+
+    # Disable and enable
+    await bench.write(ADDR_CONTROL, 0x1E)
+    got = await bench.read_register(ADDR_CONTROL)
+    bench.check(got == 0x1E, f"control reads {got} after writing 0x1E")
+    await Timer(100, "ns")
+    bench.check(read(dut.enable) == 0 and read(dut.step) == STEP["IDLE"] and read(dut.cp_code) == 0,
+                "disable left the core running")
+    await bench.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_TRACK)
+    await Timer(100, "ns")
+    bench.check(read(dut.enable) == 1 and read(dut.step) == STEP["BIAS"], "enable did not restart the sequence")
+
+
+RESET_OUTPUTS = {
+    "enable": 0, "hold": 1, "hold_sel": 0, "step_up": 0, "step_down": 0, "sense_short": 1,
+    "sense_hold": 0, "cp_code": 0, "locked": 0, "cal_fail": 0, "band": RESET_BAND,
+    "trim": RESET_TRIM, "div_n": RESET_N,
+}
+
+
+async def scenario_reset_steps(bench, case):
+    dut = bench.dut
+    n = case["n"]
+    await bench.start()
+    await bench.setup_divider(n)
+    started = now_seconds()
+    order = ["BIAS", "BAND_SETTLE", "BAND_COUNT", "KVCO_SETTLE", "KVCO_COUNT", "KVCO_DIVIDE",
+             "TRIM_SETTLE", "TRIM_COUNT", "ACQUIRE", "LOCK_DETECT", "LOCKED"]
+    for name in order:
+        reached = await wait_for(dut.step, STEP[name], 300)
+        if not bench.check(reached, f"step {name} not reached within 300 us of reset"):
+            return
+        await Timer(7, "ns")
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        wrong = [signal for signal, value in RESET_OUTPUTS.items() if read(getattr(dut, signal)) != value]
+        bench.check(not wrong, f"reset in {name} leaves {', '.join(wrong)} off their reset values")
+        bench.check(read(dut.step) == STEP["IDLE"], f"reset in {name} leaves step {read(dut.step)}")
+        await Timer(200, "ns")
+        await bench.release()
+        print(f"  {bench.case['name']}: reset in {name}, {(now_seconds() - started) * 1e6:.1f} us", flush=True)
+    bench.check(await bench.wait_lock(LOCK_TIME_US + 50), "no lock after the last reset")
+
+
+SCENARIOS = {
+    "lock": scenario_lock,
+    "trim": scenario_trim,
+    "trim_end": scenario_trim_end,
+    "slip": scenario_slip,
+    "ramp": scenario_ramp,
+    "c_avg": scenario_c_avg,
+    "no_band": scenario_no_band,
+    "track_end": scenario_track_end,
+    "kvco": scenario_kvco,
+    "relock": scenario_relock,
+    "registers": scenario_registers,
+    "reset_steps": scenario_reset_steps,
+}
+
+
+def record(result):
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps(result) + "\n")
+
+
+@cocotb.test()
+@cocotb.parametrize(name=NAMES)
+async def logic_case(dut, name):
+    case = CASES[name]
+    wall = time.monotonic()
+    print(f"case {name}: start", flush=True)
+    bench = Bench(dut, case)
+    started = now_seconds()
+    try:
+        await SCENARIOS[case["kind"]](bench, case)
+    except Exception as error:  # a crash is a result of its own, not a failed check
+        record({"name": name, "status": "error", "reasons": [f"{type(error).__name__}: {error}"]})
+        raise
+    simulated = (now_seconds() - started) * 1e6
+    passed = not bench.reasons
+    record({"name": name, "status": "pass" if passed else "fail", "reasons": bench.reasons,
+            "notes": bench.notes, "simulated_us": round(simulated, 1),
+            "wall_s": round(time.monotonic() - wall, 1)})
+    verdict = "pass" if passed else "FAIL: " + "; ".join(bench.reasons)
+    print(f"case {name}: {verdict} ({simulated:.0f} us simulated, {time.monotonic() - wall:.1f} s; "
+          f"{', '.join(bench.notes)})", flush=True)
+    assert passed, "; ".join(bench.reasons)

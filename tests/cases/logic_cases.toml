@@ -1,0 +1,279 @@
+# Cases of the logic bench
+
+# Filter R and C1 at tt (datasheet, filter_ac bench) and the detector's static phase offset
+# at tt (datasheet, pfd_charge bench) serve at every corner. gate_share is assumed: the share
+# of C1's pull through R that still reaches vctrl through the closed hold gate.
+# kvco_constant is the reset value of the Kvco register (131 x 16).
+[loop]
+resistance = 40.05e3
+c1 = 30.05e-12
+phase_offset = -39e-12
+gate_share = 0.05
+kvco_constant = 2096
+
+# Lock from reset at both ends of N
+[[case]]
+name = "lock_tt_n12"
+kind = "lock"
+corner = "tt"
+n = 12
+
+[[case]]
+name = "lock_tt_n16"
+kind = "lock"
+corner = "tt"
+n = 16
+
+[[case]]
+name = "lock_ss_n12"
+kind = "lock"
+corner = "ss"
+n = 12
+
+[[case]]
+name = "lock_ss_n16"
+kind = "lock"
+corner = "ss"
+n = 16
+
+[[case]]
+name = "lock_ff_n12"
+kind = "lock"
+corner = "ff"
+n = 12
+
+[[case]]
+name = "lock_ff_n16"
+kind = "lock"
+corner = "ff"
+n = 16
+
+# Gain trim with f_div / f_ref off by a band step or less (design review, R2); residual is
+# the supply sensitivity left at trim code 8, in %/%
+[[case]]
+name = "trim_ratio_minus_1_64_residual_0"
+kind = "trim"
+corner = "tt"
+ratio = 0.984375
+residual = 0.0
+
+[[case]]
+name = "trim_ratio_minus_1_64_residual_plus"
+kind = "trim"
+corner = "tt"
+ratio = 0.984375
+residual = 0.15
+
+[[case]]
+name = "trim_ratio_minus_1_64_residual_minus"
+kind = "trim"
+corner = "tt"
+ratio = 0.984375
+residual = -0.15
+
+[[case]]
+name = "trim_ratio_plus_1_128_residual_0"
+kind = "trim"
+corner = "tt"
+ratio = 1.0078125
+residual = 0.0
+
+[[case]]
+name = "trim_ratio_plus_1_128_residual_plus"
+kind = "trim"
+corner = "tt"
+ratio = 1.0078125
+residual = 0.15
+
+[[case]]
+name = "trim_ratio_plus_1_128_residual_minus"
+kind = "trim"
+corner = "tt"
+ratio = 1.0078125
+residual = -0.15
+
+[[case]]
+name = "trim_ratio_minus_1p41_residual_0"
+kind = "trim"
+corner = "tt"
+ratio = 0.9859
+residual = 0.0
+
+[[case]]
+name = "trim_ratio_minus_1p41_residual_plus"
+kind = "trim"
+corner = "tt"
+ratio = 0.9859
+residual = 0.15
+
+[[case]]
+name = "trim_ratio_minus_1p41_residual_minus"
+kind = "trim"
+corner = "tt"
+ratio = 0.9859
+residual = -0.15
+
+[[case]]
+name = "trim_ratio_plus_1p71_residual_0"
+kind = "trim"
+corner = "tt"
+ratio = 1.0171
+residual = 0.0
+
+[[case]]
+name = "trim_ratio_plus_1p71_residual_plus"
+kind = "trim"
+corner = "tt"
+ratio = 1.0171
+residual = 0.15
+
+[[case]]
+name = "trim_ratio_plus_1p71_residual_minus"
+kind = "trim"
+corner = "tt"
+ratio = 1.0171
+residual = -0.15
+
+# Window edges at their worst phases. Every bit starts with a divided edge 0.05 of a
+# reference cycle after a sampling edge. At code 8 each off window then slips by 0.9 of a
+# cycle and the on window by 0.1, so that the four edges fall on alternate sides of the
+# sampling edges: the count reads 2.7 over its exact value of -1.7, against the sign of the
+# residual (+0.0415 %/% at code 8).
+[[case]]
+name = "trim_worst_phase"
+kind = "trim"
+corner = "tt"
+ratio = 0.9990738
+residual = 0.041465
+worst_phase = 0.05
+
+# A loop that stops following leaves 0.4 % of frequency error after lock (design review, R3)
+[[case]]
+name = "lock_loss_residual_0p4"
+kind = "slip"
+corner = "tt"
+n = 16
+frequency_error = -0.004
+
+# Lock at -40 C and ramp to 125 C. The drift is the design review's R3 failing case (+12 %
+# over the ramp), far above the first cut's own, so that band tracking has to act.
+[[case]]
+name = "temperature_ramp_tracking"
+kind = "ramp"
+corner = "tt"
+n = 16
+cold = -40.0
+hot = 125.0
+ramp_us = 400.0
+drift_cold_pct = -5.0
+drift_hot_pct = 7.0
+
+# C_avg discharged at enable with the target within 1 % of the top bit's boundary
+# (design review, R4)
+[[case]]
+name = "c_avg_boundary_above"
+kind = "c_avg"
+corner = "tt"
+n = 16
+boundary_offset = 0.01
+
+[[case]]
+name = "c_avg_boundary_below"
+kind = "c_avg"
+corner = "tt"
+n = 16
+boundary_offset = -0.01
+
+# No band reaches the reference
+[[case]]
+name = "no_band_in_range"
+kind = "no_band"
+corner = "tt"
+n = 16
+scale = 0.5
+
+# Trim nulls beyond either end of the code range
+[[case]]
+name = "trim_end_high"
+kind = "trim_end"
+corner = "tt"
+null_factor = 1.5
+
+[[case]]
+name = "trim_end_low"
+kind = "trim_end"
+corner = "tt"
+null_factor = 0.6
+
+# Tracking runs into an end of band[6:0]; the drift is imposed by the bench after lock
+[[case]]
+name = "track_limit_top"
+kind = "track_end"
+corner = "tt"
+n = 16
+end = "top"
+drift_pct_per_us = -0.1
+
+[[case]]
+name = "track_limit_bottom"
+kind = "track_end"
+corner = "tt"
+n = 12
+end = "bottom"
+drift_pct_per_us = 0.1
+
+# Kvco at both ends of the range in the plan's Blocks section (90 to 300 MHz/V), and below it
+[[case]]
+name = "kvco_low_end"
+kind = "kvco"
+corner = "ss"
+n = 16
+kvco = 90.0
+
+[[case]]
+name = "kvco_high_end"
+kind = "kvco"
+corner = "ff"
+n = 12
+kvco = 300.0
+
+[[case]]
+name = "kvco_outside"
+kind = "kvco"
+corner = "ss"
+n = 16
+kvco = 75.0
+
+# Kvco counts off by two (design review, R17)
+[[case]]
+name = "kvco_count_plus_2"
+kind = "kvco"
+corner = "tt"
+n = 16
+count_offset = 2
+
+[[case]]
+name = "kvco_count_minus_2"
+kind = "kvco"
+corner = "ss"
+n = 16
+count_offset = -2
+
+# N written from 12 to 16 in lock (second review, case 1)
+[[case]]
+name = "relock_n12_to_n16"
+kind = "relock"
+corner = "tt"
+n = 12
+new_n = 16
+
+[[case]]
+name = "registers"
+kind = "registers"
+corner = "tt"
+
+[[case]]
+name = "reset_in_every_step"
+kind = "reset_steps"
+corner = "tt"
+n = 16

@@ -1,0 +1,118 @@
+"""Tests of the logic bench's oscillator model"""
+
+from pathlib import Path
+
+import pytest
+
+from pll import oscillator
+
+CASES = Path(__file__).resolve().parent / "cases"
+TT = CASES / "logic_oscillator_tt.toml"
+
+
+@pytest.fixture
+def model():
+    return oscillator.load(TT)
+
+
+def test_band_law(model):
+    assert model.band_mhz(46) == pytest.approx(783.8)
+    assert model.band_mhz(56) == pytest.approx(823.8)
+    assert model.band_mhz(36) == pytest.approx(743.8)
+
+
+def test_kvco_slope_and_sign(model):
+    above = model.frequency_mhz(46, 1.0, compensated=False)
+    below = model.frequency_mhz(46, 0.8, compensated=False)
+    assert above - below == pytest.approx(2 * 19.3)
+    assert above > below
+
+
+def test_gain_points(model):
+    assert model.gain(0) == pytest.approx(0.67)
+    assert model.gain(4) == pytest.approx(1.37)
+    assert model.gain(8) == pytest.approx(2.07)
+    assert model.gain(15) == pytest.approx(3.05)
+    assert model.null_code() == pytest.approx(8 * (1.77 - 0.67) / (2.07 - 0.67))
+
+
+def test_supply_step(model):
+    middle = model.frequency_mhz(46, 0.9, trim=0, step=0)
+    up = model.frequency_mhz(46, 0.9, trim=0, step=1)
+    down = model.frequency_mhz(46, 0.9, trim=0, step=-1)
+    residual = 0.80 * (1 - 0.67 / 1.77)
+    assert up / middle - 1 == pytest.approx(residual * 0.02)
+    assert down / middle - 1 == pytest.approx(-residual * 0.02)
+
+    # Without the held step the amplifiers see nothing
+    uncompensated = model.frequency_mhz(46, 0.9, trim=0, step=1, compensated=False)
+    assert uncompensated / middle - 1 == pytest.approx(0.80 * 0.02)
+
+
+def test_residual_sign_crosses_at_null(model):
+    assert model.residual(6) > 0
+    assert model.residual(7) < 0
+    nulled = model.with_changes(null_gain=model.gain(8))
+    assert nulled.residual(8) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_through_corner_points(model):
+    assert model.drift_pct(-40) == pytest.approx(-1.7)
+    assert model.drift_pct(27) == pytest.approx(0.0)
+    assert model.drift_pct(125) == pytest.approx(-0.2)
+    cold = model.frequency_mhz(46, 0.9, temperature=-40)
+    assert cold / model.frequency_mhz(46, 0.9) == pytest.approx(0.983)
+
+
+def test_unsettled_average_pushes_down(model):
+    pushed = model.frequency_mhz(46, 0.9, trim=8, compensated=False, sensed_pct=5.0)
+    share = 0.80 * 2.07 / 1.77 * 5.0
+    assert pushed / model.frequency_mhz(46, 0.9, trim=8) == pytest.approx(1 - share / 100)
+
+
+def test_every_corner_loads():
+    for corner in ("tt", "ss", "ff"):
+        assert oscillator.load(CASES / f"logic_oscillator_{corner}.toml").corner == corner
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        oscillator.load(tmp_path / "absent.toml")
+
+
+def test_missing_key_fails(tmp_path):
+    text = "\n".join(line for line in TT.read_text().splitlines() if not line.startswith("kvco_mhz_per_v"))
+    path = tmp_path / "missing.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="kvco_mhz_per_v"):
+        oscillator.load(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text(TT.read_text().replace("kvco_mhz_per_v = 193.0", "kvco_mhz_per_v = 193.0 MHz"))
+    with pytest.raises(ValueError):
+        oscillator.load(path)
+
+
+def test_wrong_type_fails(tmp_path):
+    path = tmp_path / "text.toml"
+    path.write_text(TT.read_text().replace("kvco_mhz_per_v = 193.0", 'kvco_mhz_per_v = "193"'))
+    with pytest.raises(ValueError, match="kvco_mhz_per_v"):
+        oscillator.load(path)
+
+
+def test_falling_trim_gain_fails(tmp_path):
+    path = tmp_path / "falling.toml"
+    path.write_text(TT.read_text().replace("trim_gain = [0.67, 2.07, 3.05]", "trim_gain = [3.05, 2.07, 0.67]"))
+    with pytest.raises(ValueError, match="trim_gain"):
+        oscillator.load(path)
+
+
+def test_codes_out_of_range_fail(model):
+    with pytest.raises(ValueError):
+        model.band_mhz(128)
+    with pytest.raises(ValueError):
+        model.gain(16)
+    with pytest.raises(ValueError):
+        model.frequency_mhz(46, 0.9, step=2)
