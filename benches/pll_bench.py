@@ -697,6 +697,23 @@ def preset(setting, band, f_vcm):
     return state, vctrl, kvco, first, cpu
 
 
+def run_loop(setting, name, text, saves, enable_at):
+    """Run a closed-loop deck and pair each reference edge after the pump starts with its nearest
+    feedback edge."""
+    waves, used = setting.simulate(name, text)
+    data = measure.read_wrdata(waves, ["time", *saves])
+    level = setting.vdd / 2
+    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
+    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
+    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
+    if len(after) < 2:
+        raise BenchError(f"the {name} run has {len(after)} reference edges after the pump starts")
+    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
+    log(f"{name} run: {len(after)} reference cycles, phase error {offsets[0] * 1e12:.0f} ps at the first "
+        f"and {offsets[-1] * 1e12:.1f} ps at the last ({used:.0f} s)")
+    return data, ref, feedback, after, offsets, used
+
+
 def settling_run(setting, band, vctrl, preset_hz, kvco, curvature, lag, state):
     """The settling run: transistor bias, detector, pump, filter and monitor around the fitted oscillator
     and divider, from the presets with a 2 ns phase error."""
@@ -712,15 +729,7 @@ def settling_run(setting, band, vctrl, preset_hz, kvco, curvature, lag, state):
     saves = ["v(ref_clk)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.up)"]
     text = deck(setting, "settling", band, vctrl, TARGET_N, enable_at, [clear_at, *regular], stop, saves=saves,
                 state=fitted_state(state), short_until=None, fitted=fitted)
-    waves, used = setting.simulate("settling", text)
-    data = measure.read_wrdata(waves, ["time", *saves])
-    level = setting.vdd / 2
-    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
-    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
-    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
-    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
-    log(f"settling run: {len(after)} reference cycles, phase error {offsets[0] * 1e12:.0f} ps at the first "
-        f"and {offsets[-1] * 1e12:.1f} ps at the last ({used:.0f} s)")
+    data, ref, feedback, after, offsets, used = run_loop(setting, "settling", text, saves, enable_at)
     return data, ref, feedback, after, offsets, enable_at, used
 
 
@@ -735,16 +744,8 @@ def transistor_run(setting, band, vctrl, first, state):
     saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "v(xcore.xvco.vpd)", "i(vdd)"]
     text = deck(setting, "transistor", band, vctrl, TARGET_N, enable_at, [clear_at, *regular], stop, saves=saves,
                 state=state, short_until=None)
-    waves, used = setting.simulate("transistor", text)
-    data = measure.read_wrdata(waves, ["time", *saves])
-    level = setting.vdd / 2
-    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
-    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
-    oscillator = measure.edge_times(data["time"], data["v(clk0)"], level)
-    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
-    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
-    log(f"transistor run: {len(after)} reference cycles, phase error {offsets[0] * 1e12:.0f} ps at the first "
-        f"and {offsets[-1] * 1e12:.1f} ps at the last ({used:.0f} s)")
+    data, ref, feedback, after, offsets, used = run_loop(setting, "transistor", text, saves, enable_at)
+    oscillator = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
     return data, ref, feedback, oscillator, after, offsets, enable_at, used
 
 

@@ -1,12 +1,12 @@
 DRAM PHY clock PLL datasheet
 ============================
 
-The PLL multiplies a 50 MHz reference by N = 12 to 16 and gives eight phases, 45° apart, from 600 to 800 MHz. It runs from 1.8 V ± 5 % over −40 to 125 °C on SKY130. Every figure on this page comes from the schematic, with junction areas on every device and estimated wire loads between blocks. No block is drawn yet. Each figure names the bench and corner that made it, and a figure from a block bench is a single run at that corner.
+The PLL multiplies a 50 MHz reference by N = 12 to 16 and gives eight phases, 45° apart, from 600 to 800 MHz. It runs from 1.8 V ± 5 % over −40 to 125 °C on SKY130. Every figure on this page comes from the schematic, with junction areas on every device and estimated wire loads between blocks, or from the RTL of the control logic. No block is drawn yet. Each figure names the bench and corner that made it, and a figure from a block bench is a single run at that corner.
 
 Ports of the analog core
 ------------------------
 
-The analog core is ``pll_core``. Its control inputs come from the control logic, which is not built yet, so every bench drives them as static 1.8 V levels.
+The analog core is ``pll_core``. Its control inputs come from the control logic, but the analog benches drive them as static 1.8 V levels, since no bench yet runs the logic with the transistor core.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,9 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
 Closed loop
 -----------
 
-The loop bench searches band[6:2] with band[1:0] = 10, trims the preset vctrl until the free-running oscillator is within 0.05 % of 800 MHz, starts the pump with the reference 2 ns ahead of the feedback clock and runs the whole transistor loop for 2.5 µs with every phase buffer loaded by 100 fF. The figures below are from the ``signoff run`` of 2026-12-22 at commit 54c3ef0 (loop bench, schematic), before the search runs were shortened from 40 to 30 ns and the probe from 160 to 100 ns. The model columns come from the phase-domain model with the Kvco, pump currents, filter values and detector reset that the same bench measured.
+The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. It starts the pump with the reference 2 ns ahead of the feedback clock and runs 2.5 µs, and its last 20 reference cycles give the lock error. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl with the reference 1 ns ahead and runs 0.425 µs, and its last 20 reference cycles give the count and the power. The model columns come from the phase-domain model with the Kvco, pump currents, filter values and detector reset that the same bench measured.
+
+The figures below are from standalone runs of the loop bench on 2026-12-22 at commit d6d84e3, with the three corners side by side on one machine (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -67,54 +69,102 @@ The loop bench searches band[6:2] with band[1:0] = 10, trims the preset vctrl un
      - ss
      - ff
    * - Band code, preset vctrl
-     - 46, 1.0245 V
-     - 90, 0.8624 V
-     - 26, 1.0104 V
-   * - Kvco at the preset (search)
-     - 193.5 MHz/V
-     - 93.6 MHz/V
-     - 267.9 MHz/V
+     - 46, 1.0035 V
+     - 86, 1.0283 V
+     - 26, 1.0099 V
+   * - Kvco at the preset (free run and slope probe)
+     - 189.8 MHz/V
+     - 98.7 MHz/V
+     - 275.7 MHz/V
+   * - Tune path lag, vctrl to vpd (transistor run)
+     - 0.80 ns
+     - 1.20 ns
+     - 0.60 ns
    * - Pump up / down at the preset
      - 20.00 / 20.13 µA
-     - 16.51 / 16.57 µA
-     - not printed
+     - 16.49 / 16.60 µA
+     - 24.76 / 24.96 µA
    * - Filter R, C1, C2 (fitted to an .ac run)
      - 40.04 kΩ, 30.05 pF, 1.504 pF
      - 45.99 kΩ, 33.72 pF, 1.688 pF
      - 34.03 kΩ, 26.58 pF, 1.329 pF
+   * - Detector reset in lock (settling run)
+     - 406 ps
+     - 555 ps
+     - 323 ps
    * - Model bandwidth and peaking
-     - 2.16 MHz, 0.83 dB
-     - 1.00 MHz, 1.06 dB
-     - not printed
-   * - Lock error over the last 20 reference cycles (limit 100 ps)
-     - 438 ps
-     - 169 ps
-     - not finished
-   * - Count error (limit 0)
+     - 2.13 MHz, 0.83 dB
+     - 1.06 MHz, 1.02 dB
+     - 3.20 MHz, 0.87 dB
+   * - Lock error over the last 20 reference cycles (settling run, limit 100 ps)
+     - 38.9 ps
+     - 33.5 ps
+     - 33.3 ps
+   * - Settling run against the model
+     - 13.8 %
+     - 10.8 %
+     - 14.9 %
+   * - Count error (transistor run, limit 0)
      - 0
      - 0
-     - not finished
-   * - Power from vdd (limit 14 mW at tt)
-     - 6.71 mW
+     - 0
+   * - Correction sign (transistor run, +1 needed)
+     - +1
+     - +1
+     - +1
+   * - Power from vdd (transistor run, limit 14 mW at tt)
+     - 6.73 mW
      - 6.51 mW
-     - not finished
-   * - Phase-step response against the model (limit 20 %)
-     - 67.7 %
-     - 49.6 %
-     - not finished
-   * - CPU of the 2.5 µs loop run
-     - 3,352 s
-     - 2,960 s
-     - over 100 min
+     - 7.16 mW
+   * - Phase-step response against the model (transistor run, limit 20 %)
+     - 14.5 %
+     - 7.4 %
+     - 16.2 %
+   * - CPU of the settling run, the transistor run and the whole bench
+     - 206, 565, 953 s
+     - 200, 490, 838 s
+     - 206, 848, 1,339 s
 
-At ff the bench did not finish within its 110-minute limit in that run, which shared the machine with five other simulations, so its loop figures are missing. The limit is now 115 minutes.
+The whole transistor loop was also run for 2.5 µs at tt from the presets with a 2 ns phase error (``make loop-transistors CORNER=tt`` at commit 94408c2, band 46, vctrl 0.9798 V, Kvco 187.2 MHz/V). It ended at 13.05 ps with a count error of 0 and 6.713 mW, and its response lay within 13.3 % of the model's (``doc/plots/lock_transistors_tt.png``). The 2.5 µs took 2,536 CPU seconds, and the bench 3,089. It has not been run at ss or ff in this release.
 
-The lock error is not met. The transistor loop settles far more slowly than the model and, at tt, keeps an offset of about 400 ps after 2.5 µs (``doc/plots/lock_tt.png``).
+Control logic
+-------------
+
+``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 10 µs, and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Contents
+     - Reset
+   * - 0
+     - bit 0 run, bit 1 tracking, bits 2 to 4 override band, trim and cp_code
+     - 0x03
+   * - 1
+     - N, 12 to 16; a write of a new value reruns band search
+     - 16
+   * - 2, 3, 4
+     - band, trim and cp_code used while their override bit is set
+     - 66, 8, 32
+   * - 5
+     - Kvco constant C, as C/16
+     - 131
+   * - 6
+     - status: bit 0 locked, bit 1 cal_fail, bit 2 trim_saturated, bit 3 track_limit, bits 4 to 7 the sequencer step
+     - read only
+   * - 7
+     - band in use
+     - read only
+
+cal_fail is set when no band brings the count into range or the Kvco count lies outside the pump's range, trim_saturated when the trim ends at either end with the same sign, and track_limit when tracking reaches either end of band[6:0]. The last codes are kept in each case.
+
+The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. In its run of this release 35 of its 36 cases pass, and the reset test leaves no output bit unknown. Lock came 232 to 243 µs after reset, and after a write from N = 12 to 16 the loop relocked at 800.000 MHz. The listed miss is the trim with its window edges at their worst phases, which ended at code 7 where the model's best code is 9. Its count error stayed within the budgeted three counts (2.73), but at the first cut's step of 0.079 %/% a code, three counts are about one code, so the search can end two codes from the best one. With ``make synth`` the logic maps to 1,505 sky130_fd_sc_hd cells with no latch.
 
 Blocks
 ------
 
-Oscillator (vco block benches, tt / ss / ff):
+Oscillator (vco block benches, tt / ss / ff). These runs were made before the vco decks set bypass=0 and have not been rerun, so their figures may carry the band bank gate's drift described in the design failures:
 
 .. list-table::
    :header-rows: 1

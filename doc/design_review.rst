@@ -24,17 +24,17 @@ First review
      - A chopped trim count near f_ref has no resolution, because the chop halves count 32 or 33 whatever the residual sensitivity.
      - high
      - sense_hold freezes vn_avg during the trim, and each bit counts three contiguous windows (512 off, 1,024 on, 512 off).
-     - supply_sense has sense_hold and its droop is measured in its block bench. The logic bench cases at 1 − 1/64, 1 + 1/128, 1 − 1.41 % and 1 + 1.71 % are not built yet.
+     - supply_sense has sense_hold and its droop is measured in its block bench. The logic bench cases at 1 − 1/64, 1 + 1/128, 1 − 1.41 % and 1 + 1.71 %, each with residual sensitivity 0 and ±0.15 %/%, end within one code of the model's best code.
    * - R3
      - Band legs fed by a constant-gm current move the ring by 10 to 22 % over temperature, so a part calibrated warm loses lock cold, and the lock detector does not see slow slips.
      - high
      - The band current is a weighted sum of V/R and constant-gm currents, band[6:0] has two fine bits for tracking in lock, and lock is lost when the running cycle difference reaches two.
-     - The oscillator block bench prints the drift at vcm over temperature. The bands bench, the temperature ramp in the model and the logic case with a 0.4 % residual are not built yet.
+     - The oscillator block bench prints the drift at vcm over temperature. The logic bench's case with a 0.4 % residual drops locked 5.1 µs after the error starts, and its −40 to 125 °C ramp keeps lock as tracking steps the band from 58 to 51. The bands bench and the model's ramp are not built yet.
    * - R4
      - Band search starts before C_avg has charged, so the amplifiers read a supply step of several percent and the top bit of the search is wrong.
      - high
      - sense_short joins vn_avg to vn through reset and band search and opens when the trim starts.
-     - supply_sense has sense_short, and its settling is measured in its block bench. The model and logic case with C_avg discharged at enable, and the transistor start-up runs at the crossings, are not built yet.
+     - supply_sense has sense_short, and its settling is measured in its block bench. The logic bench cases with C_avg discharged at enable and the target within 1 % above and below the top bit's boundary end on the model's band. The transistor start-up runs at the crossings are not built yet.
    * - R5
      - One transistor loop run for both the phase step and the frequency step needs about 5.5 µs of simulation, 34 minutes a corner, and a shorter run ends unsettled.
      - high
@@ -67,7 +67,7 @@ Second review
      - After a write of N = 16 to a part locked at N = 12, the band stays where it was, 800 MHz is out of reach, and nothing returns to the band search.
      - high
      - On a change of N or a loss of lock the sequencer clears locked, turns the pump off, holds vctrl at vcm and reruns the band search.
-     - Not built yet (pending ``relock_on_change``), since the control logic is not built.
+     - The logic bench case relock_n12_to_n16 locks at N = 12, writes N = 16 and relocks at 800.000 MHz.
    * - 2
      - A divider that divides by 15 at N = 16 gives a count error of −20, which passes a limit of at most 0.
      - high
@@ -87,9 +87,87 @@ Second review
      - The on-minus-off count has up to three counts of error, which can leave 0.42 %/% after trim against 0.4.
      - medium
      - The trim step is raised to about 4 % of the supply, three counts are budgeted, and the supply bench quantises its window edges as the logic does.
-     - The supply header's step leg is sized for about 4 %. The quantised supply bench is not built yet (pending ``trim_count_error``).
+     - The supply header's step leg is sized for about 4 %. The logic bench case trim_worst_phase places the window edges at their worst phases: the count error stays within three counts (2.73) but the trim ends two codes from the model's best, so the case is a listed miss. The quantised supply bench is not built yet (pending ``trim_count_error``).
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - Kvco at the 800 MHz lock point spreads from 94 MHz/V at ss to 268 at ff, so no fixed pump current keeps the bandwidth within 1.2 to 2.8 MHz.
+     - high
+     - The control logic counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V and sets cp_code = round(C/Δc).
+     - The logic bench cases with Kvco at both ends of its range, outside it (cal_fail) and with the counts off by two. The pump still has five bits of 1.25 µA, so the model rows at every N and corner are not built yet (pending ``pump_code_range``).
+   * - R9
+     - The ring needs a compensation gain of 3.54 at ss, above the trim's top of about 3, and a 0.15 %/% trim step leaves no room in the supply budget.
+     - high
+     - The trim spans the needed gain at every corner and crossing with 10 % to spare, in steps of at most 0.1 %/%.
+     - Not fixed (pending ``compensation_gain_ss``). The logic bench's ss case ends with trim_saturated, as the first cut's trim predicts.
+   * - R10
+     - The whole transistor loop runs at about 1,470 CPU seconds per simulated µs under load, and the 2.5 µs runs at three corners took 106 of CI's 120 minutes.
+     - high
+     - The lock rows come from two runs at every corner: a settling run with a fitted oscillator and divider, and a transistor run of 0.45 µs started in lock. The 2.5 µs all-transistor run is ``make loop-transistors``.
+     - The loop bench prints the CPU time of each run and of the whole bench at every corner; see `CPU time of the loop bench`_.
+   * - R11
+     - At ss the pump's down current reaches 44 % of full current 300 ps after its edge, and at ff the detector's gain near zero phase error falls to 2.6 fC/ns.
+     - medium
+     - The reset pulse lets both legs reach 90 % of full current, and the charge against phase error has a slope of 0.9 to 1.1 Icp over ±100 ps at every corner.
+     - The pfd_charge block bench at tt, ss and ff. Not fixed yet (pending ``pump_down_speed_ss`` and ``pump_flat_spot_ff``).
+   * - R12
+     - A quarter-width unit leg leaves cp_code 16 untouched, and a ring that stops could crash the bench instead of failing a row.
+     - medium
+     - The pump fault is a reference diode four times too wide, and the bands bench reads a stopped ring as 0 MHz.
+     - Both faults wait for the model and bands benches (pending ``fault_pump_reference_width`` and ``fault_ring_straight_closure``).
+   * - R13
+     - At ss, 1.71 V and −40 °C the bands crowd above 775 MHz, Kvco near 800 MHz falls to about 65 MHz/V and bands 15 and 16 overlap by 4.1 %.
+     - high
+     - The ring and band bank keep their headroom at the slow and cold crossing, with Kvco of at least 90 MHz/V, 5 % overlap across the binary carries and a top band of 850 MHz on the drawn ring.
+     - The bands bench and the crossings are not built yet (pending ``kvco_corners`` and ``band_overlap_top``).
+   * - R14
+     - Pairing each reference edge with the next feedback edge miscounts by N when the phase error changes sign inside the window, as the first sign-off's ff count of 16 shows.
+     - high
+     - Each reference edge is paired with its nearest feedback edge within half a reference period, and the oscillator edges are counted between the feedback edges paired with the first and last reference edges of the window.
+     - The measurement tests with the phase error changing sign in both directions, which read 16 with the old pairing, and one edge too few or too many.
+   * - R15
+     - A one-sided 4 % trim step nulls the chord of the frequency, which leaves −0.19 %/% at the operating point.
+     - high
+     - The step is centred, 2 % down and 2 % up, with the header's middle level in normal operation.
+     - The control logic drives step_up and step_down in the trim windows (logic bench). The header's three levels and the supply bench are not built yet (pending ``header_middle_level``).
+   * - R16
+     - The band bank's current moves about 1.2 %/% with vdd through the bias block, which the trim cannot see.
+     - high
+     - The currents into the band bank and V-to-I do not follow vdd, within 0.02 %/% of ring frequency.
+     - Not built yet (pending ``bias_supply_path``).
+   * - R17
+     - With 256-cycle counts and a 0.5 µs wait, g spans 0.67 to 1.46 against the window's 0.63 to 1.52, before curvature and drift.
+     - high
+     - 512-cycle counts after a 4 µs wait, a pump of 0.625 µA units and a detector slope within ±10 %.
+     - The control logic counts 512 reference cycles after a 4 µs wait (logic bench). The pump unit and the detector slope are not changed yet (pending ``pump_code_range``, ``pump_flat_spot_ff``).
+   * - R18
+     - A full period of 200 kHz on a third of the core takes over 25 minutes at ff.
+     - medium
+     - The three tones run together over a quarter period, on the oscillator and sensing cells alone, with a fit of the known tones.
+     - The supply bench is not built yet (pending rows supply_200k, supply_1m and supply_5m).
+   * - R19
+     - With device bypass on, the band bank's filtered gate drifts by 2 to 5 mV and the ring follows it at about 4.6 MHz per mV, which made the first loop runs wander.
+     - high
+     - Every bench that runs the oscillator sets bypass=0. The ring's sensitivity to that gate is still to come down to 0.5 MHz per mV.
+     - The loop bench and the vco block benches run with bypass=0, and ``make loop-transistors`` at tt now locks (see the datasheet). The gate's sensitivity and its noise in the jitter estimate are not done (pending ``bank_gate_sensitivity``).
 
 CPU time of the full netlist
 ----------------------------
 
-A 0.2 µs transient of the whole transistor core at tt (every block as transistors, eight 100 fF loads, the loop bench's options: trap, a 25 ps maximum step, bypass, KLU and a 1 GΩ node shunt) took 294 CPU seconds on one thread: 10,382 accepted and 3,369 rejected time points. That is about 1,470 CPU seconds per simulated µs, so the 2.5 µs loop run takes about an hour a corner, twice the 30 minutes after which the specification lets two shorter runs serve in its place. The loop bench still runs the whole transistor loop at every corner, side by side. In the sign-off run of 2026-12-22, with five other simulations on the machine, the 2.5 µs loop run took 3,352 CPU seconds at tt and 2,960 at ss, and the whole bench 74 and 65 minutes; at ff the bench had not finished after 110 minutes, since an ff step costs about 1.4 times a tt step. The bench limit is now 115 minutes, and the specification's two-run method is the way to bring ss and ff under 30 minutes. Matrix loading (device evaluation) takes about 75 % of the time. Relaxing reltol from 1e-3 to 3e-3 saved 36 % but moved oscillator edges by up to 119 ps over 40 ns, so it is not used.
+A 0.2 µs transient of the whole transistor core at tt (every block as transistors, eight 100 fF loads, the loop bench's options: trap, a 25 ps maximum step, bypass, KLU and a 1 GΩ node shunt) took 294 CPU seconds on one thread: 10,382 accepted and 3,369 rejected time points. That is about 1,470 CPU seconds per simulated µs, so the 2.5 µs loop run takes about an hour a corner, twice the 30 minutes after which the specification lets two shorter runs serve in its place. In the sign-off run of 2026-12-22, with five other simulations on the machine, the 2.5 µs loop run took 3,352 CPU seconds at tt and 2,960 at ss, and at ff the bench had not finished after 110 minutes, since an ff step costs about 1.4 times a tt step. The loop bench has since moved to the specification's two runs (see `CPU time of the loop bench`_). Matrix loading (device evaluation) takes about 75 % of the time. Relaxing reltol from 1e-3 to 3e-3 saved 36 % but moved oscillator edges by up to 119 ps over 40 ns, so it is not used.
+
+CPU time of the loop bench
+--------------------------
+
+The loop bench prints the CPU time of each of its runs. In the standalone runs of 2026-12-22 at commit d6d84e3, with the three corners side by side on one machine, the whole bench took 953 CPU seconds at tt, 838 at ss and 1,339 at ff, against a target of 25 minutes (1,500 seconds) a corner. The 0.425 µs transistor run is the largest part: 565, 490 and 848 seconds, about 1,300 CPU seconds per simulated µs at tt and 1,940 at ff. The settling run with the fitted oscillator takes about 200 seconds for 2.5 µs at every corner, and the band search about 70 seconds, since its decks leave out the divider, detector, pump and monitor. The bench's time-out in the sign-off configuration is 30 minutes, so that a corner that runs a little past its target under CI's load is reported with its time rather than lost.

@@ -25,27 +25,50 @@ Preset frequency error left a slow tail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The band search measures each band over 15 to 40 ns, and its preset vctrl put the free-running oscillator at 789.8 MHz in the 160 ns probe, 1.3 % low.
 The phase-domain model, with the loop's measured Kvco, pump currents and filter, shows that the tail left after 2.5 us grows by about 25 ps at tt for each MHz of preset error, and 10 MHz leaves about 200 ps.
-The loop bench now trims vctrl from the probe's free-running frequency, with at most two more probes, until it is within 0.05 % of 800 MHz.
+The all-transistor settling run (``make loop-transistors``) trims vctrl from the probe's free-running frequency, with at most two more probes, until it is within 0.05 % of 800 MHz. The loop bench sets the preset from the tuning line through the free run and a slope probe, and the model takes the frequency error that remains.
 
 vddr preset held in C_avg
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 A probe that saved the inner nodes at tt showed vddr settling from its preset 1.770 V to 1.755 V within 5 ns, vn following it down by 12 mV, and vn_avg staying where the operating point put it, because C_avg charges with a time constant of about 30 us.
 The 14 mV between vn and vn_avg puts about 60 mV on vd - vf, which shifts the ring by a few MHz for the whole run.
 The band bank's filtered gate also drifted by 4 mV over 160 ns, because the unit mirror's preset came from an operating point of the bias cell and the band bank without vco_tune, which shares igm_band.
-Both make the free-running frequency drift during the probe, so the preset trim chases a moving target. This is not fixed yet: the vddr preset should come from the running value of the band, and the band bank's unit mirror should be left to the operating point.
+Both made the free-running frequency drift during the probe, so the preset trim chased a moving target. The free run now starts C_avg at the running vn of the band's search run, and the bias and band bank presets are node sets (see `Bias presets sprang back after time zero`_).
 
-All-transistor loop misses lock at tt
+All-transistor loop missed lock at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Two runs of the whole transistor loop at tt have missed the 100 ps limit after 2.5 us.
+Two runs of the whole transistor loop at tt missed the 100 ps limit after 2.5 us.
 The first, with the preset 1.3 % low, ended at 460 ps; the second, in the sign-off run with the preset trimmed to 798.0 MHz, at 438 ps, and 169 ps at ss.
-In both, vctrl moves about 50 mV above its preset within 0.2 us, which at the searched Kvco of 193 MHz/V should take the phase error down within a few cycles, yet the error falls by only about 100 ps each 100 ns, wanders with a period near 1 us and keeps about 400 ps at the end.
-The model, given the Kvco, pump currents, filter and reset that the bench measured, settles within 0.5 us, so the two differ by 68 % at tt.
-The cause is not found yet. Runs with the window monitor, and with the sensing block and amplifiers, replaced by stand-ins were started to separate a static charge on vctrl from the compensation path's own response.
+In both, the oscillator left its Kvco line by 2 to 5 MHz on a scale of about 1 us, and the error wandered with it.
+The cause was the simulator's device bypass, not the loop. With .options bypass=1 the band bank's filtered gate, which sits behind 130 kOhm with no DC current, fell 2 to 5 mV below the summing node, and the ring follows that gate at about 4.6 MHz per mV.
+With bypass=0 the gate stays within 0.3 mV, and the same 2.5 us run from a free-running start (``make loop-transistors CORNER=tt`` at commit 94408c2) ends at 13.05 ps with the right count, within 13.3 % of the model.
+Every bench that runs the oscillator now sets bypass=0, which costs about 24 % more CPU time.
+The gate's steep sensitivity is real and turns its resistor's noise into jitter, so it stays open as a design item.
 
 Loop bench at ff past its time limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-In the sign-off run of 2026-12-22 the ff loop bench had not finished after its 110-minute limit, so its rows gave no value there. An ff time step costs about 1.4 times a tt step, and the bench spent 28 minutes on the band search, the operating-point checks and three 160 ns probes before the 2.5 us run.
-The search runs are now 30 ns and the probes 100 ns, which brought the ff preamble to 17 minutes in a standalone run, and the limit is 115 minutes. The two-run method of the specification at ss and ff is the lasting fix, and is not built yet.
+In the sign-off run of 2026-12-22 the ff loop bench had not finished after its 110-minute limit, so its rows gave no value there, and the whole CI run took 106 of its 120 minutes.
+The loop bench now uses the specification's two runs. A settling run with an oscillator and divider fitted to the transistor oscillator at the corner gives the lock error, and a 0.425 us run of the whole transistor core, started in lock, gives the count, the power and the phase-step response.
+The band search leaves the divider, detector, pump and monitor out of its decks, since they are idle there and bypass=0 still evaluates every device.
+
+Free run without the pump moved the band current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A free run that also left out the detector, pump and monitor gave a state from which the transistor run drifted 10 to 12 MHz up within 100 ns at tt and ss, while vctrl fell, so the phase error swung past 1.5 ns.
+Probes of the oscillator alone held their frequency within 0.3 MHz over 120 ns with sense_short open or closed, so the compensation path was not the cause.
+The pump's reference current comes from the same bias core as the band bank's, and without the pump's reference diode on icp the core settled at another operating point, which it left slowly once the pump was back.
+The free run and the slope probe now keep every block.
+
+Bias presets sprang back after time zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first free runs of the two-run bench at ff moved from 806 to 795 MHz and back to 797 MHz within 200 ns, and the transistor run that started from that state overshot to 1.5 ns of phase error.
+A run that saved the bias lines showed ivr_band stepping 4 mV down at time zero and recovering over about 200 ns, with the band bank's unit gate and summing node following it.
+The bias cell's inner nodes were set with .ic from an operating point of the bias cell and band bank alone, so the whole core's operating point held them at values that were not its own, and the slow bias core sprang back once the transient began.
+Set as .nodeset instead, they only guide the operating point, and the ff free run then holds 800.0 to 800.4 MHz over 200 ns.
+C_avg also started at the operating point's vn, about 11 mV above the running vn at ff, and now starts at the running vn of the band's search run.
+
+Fitted oscillator drifted with the default truncation tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 100 ps step limit and the default trtol, the settling run with the fitted oscillator ended 40 ps away, after 0.3 us, from the same run with a 25 ps limit, while a 50 ps limit agreed within 2 ps.
+With trtol=1 a 500 ps limit agrees within 2 ps at about a third of the CPU time, so the settling run uses those settings. A 1 ns limit broke the divided clock's edges.
 
 Stand-in detector held its outputs for 1 ns
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -372,16 +395,8 @@ measured vector is now cleared before its meas, so a missing edge reads as a mis
 Loop presets that drift after the probe
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The all-transistor loop at tt settled slowly and kept 400 ps of error after 2.5 us.
-A 1 us free run at tt (band 46, vctrl 1.0245 V, pump off, schematic) showed the cause:
-started from the operating point, the ring slows from 806 MHz at 50 ns to 789 MHz at
-300 ns and then holds, as the band bank's filtered gate falls by 3 mV and C_avg keeps
-vn_avg 14 mV above the running vn. The probe measured over 25 to 100 ns, so the preset
-was about 11 MHz high and the loop had to move vctrl by 55 mV. Dropping the preset of
-the bank's unit mirror changed nothing. The fix, kept on the branch free-run-presets
-and not yet in the sign-off bench: a 300 ns free run with sense_short closed for its
-first 200 ns (as in band search), whose end state (ngspice wrnodev) starts every probe
-and the loop. The nodes that follow vctrl (filter, monitor, tune block) are left to the
-operating point, since the monitor's sampling capacitor held at the old vctrl pulled
-vctrl by 20 mV in 50 ns. A tt loop run from a free-run state, still with that pull,
-ended at 101 ps and count 0 (loop bench, schematic, branch commit f0daee3), against
-438 ps before; the run with the pull removed, and the ss and ff runs, are not made yet.
+A 1 us free run at tt (band 46, vctrl 1.0245 V, pump off, schematic) showed the ring slowing from 806 MHz at 50 ns to 789 MHz at 300 ns as the band bank's filtered gate fell by 3 mV and C_avg kept vn_avg 14 mV above the running vn.
+The probe measured over 25 to 100 ns, so the preset was about 11 MHz high.
+Every probe and loop run now starts from the end state of a free run (ngspice wrnodev) made with sense_short closed, as in band search.
+The nodes that follow vctrl (filter, monitor, tune block) are left to the operating point, since the monitor's sampling capacitor held at the old vctrl pulled vctrl by 20 mV in 50 ns.
+Most of the gate's fall was the device bypass described under `All-transistor loop missed lock at tt`_.

@@ -13,30 +13,30 @@ This is an integer-N clock PLL for the DRAM PHY of a SKY130 memory controller. I
              +------------------------------ div_clk                               supply_header (trim_step) <-- vdd
 ```
 
-The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xschem schematics in `xschem/`, and the levels above them (`vco_ring`, `vco`, `divider`, `pll_core`) are SPICE subcircuits in `spice/`. The control logic that sequences start-up and runs the calibrations is not built yet, so every bench sets the codes that it would set.
+The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xschem schematics in `xschem/`, and the levels above them (`vco_ring`, `vco`, `divider`, `pll_core`) are SPICE subcircuits in `spice/`. The control logic `pll_ctrl` in `rtl/pll_ctrl.sv` sequences start-up, runs the band search, the Kvco count and the gain trim, tracks the band in lock and watches lock. The analog benches do not run the logic yet, so each sets the codes that the logic would set.
 
 ## Results
 
-The figures below come from the schematic netlists (no block is drawn yet). The loop figures are from the `signoff run` of 2026-12-22 at commit 54c3ef0 (loop bench, all transistors, N = 16, 2 ns phase step, 2.5 µs). In that run the ff loop bench did not finish within its limit on a machine shared with five other simulations, and since then the search runs and the probe have been shortened, so a new run starts from slightly different presets. The other figures are from the block benches named in the datasheet. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists (no block is drawn yet). The loop figures are from standalone runs of the loop bench on 2026-12-22 at commit d6d84e3, with the three corners running side by side (`python3 benches/pll_bench.py loop --corner C`). The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts from the presets with a 2 ns phase error and runs 2.5 µs. The transistor run has every block on transistors, starts in lock from a free-running state with a 1 ns phase step and runs 0.425 µs. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
-| Row | Limit | Result | Corner | Source and run |
-|---|---|---|---|---|
-| lock_typical | at most 100 ps | 438 ps, not met | tt | schematic, loop bench |
-| lock_typical_count | 0 cycles | 0 | tt | schematic, loop bench |
-| lock_every_corner | at most 100 ps | 438 ps (tt), 169 ps (ss), ff not finished, not met | all | schematic, loop bench |
-| lock_every_corner_count | 0 cycles | 0 (tt), 0 (ss), ff not finished | all | schematic, loop bench |
-| power | at most 14 mW | 6.71 mW | tt | schematic, loop bench, every phase buffer loaded by 100 fF |
-| agreement_phase_step | at most 20 % | 67.7 % (tt), 49.6 % (ss), ff not finished, not met | all | model against the schematic, loop bench |
-| range_low, range_high, band_overlap | 600 MHz, 800 MHz, 5 % | 406 to 1164 MHz and 11.0 % for the bands in use (tt) | tt, ss, ff | schematic, vco_bands block bench; the bands row bench is not built |
-| supply sensitivity, spur, quadrature, jitter, bandwidth, lock time, logic, flow | see the specification | not built | | |
+| Row | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| lock_typical, lock_every_corner | at most 100 ps | 38.9 ps | 33.5 ps | 33.3 ps | schematic, loop bench, settling run |
+| lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run |
+| correction sign (the project's own row) | +1 | +1 | +1 | +1 | schematic, loop bench, transistor run |
+| power | at most 14 mW at tt | 6.73 mW | 6.51 mW | 7.16 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
+| agreement_phase_step | at most 20 % | 14.5 % | 7.4 % | 16.2 % | model against the schematic, loop bench, transistor run |
+| logic_bench | 0 failures | 1 listed miss of 36 cases | | | RTL, logic bench around the oscillator model |
+| logic_reset | 0 unknown outputs | 0 | | | RTL, reset test in Icarus |
+| range, overlap, bandwidth, peaking, jitter, supply, spur, quadrature, lock time, frequency-step agreement, flow | see the specification | not built | | | |
 
-The lock transient at tt, with the model's response for the same presets, is in `doc/plots/lock_tt.png` (written by the loop bench's plot routine from the tt run of that sign-off run). The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
+The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt, each with the model's response, are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
 
-The transistor loop settles far more slowly than the model predicts and keeps an offset of about 400 ps at tt, so lock_typical is not met yet. `doc/failures.rst` records what was found so far.
+The control logic maps to 1,505 sky130_fd_sc_hd cells with no latch (`make synth`). Its bench's one listed miss is the trim with its count windows at their worst phases, which ends two codes from the model's best code (see the datasheet).
 
 ## Running it
 
-You need ngspice, xschem, GNU make, Python 3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`. Sign-off uses `signoff`, a tool that this project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+You need ngspice, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`. Sign-off uses `signoff`, a tool that this project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 To run the lock transient at tt on a fresh machine and write its plot to `doc/plots/lock_tt.png`:
 
@@ -44,7 +44,7 @@ To run the lock transient at tt on a fresh machine and write its plot to `doc/pl
 python3 -m pip install -r requirements.txt && make lock-plot
 ```
 
-It runs the band search, the preset trim and the 2.5 µs loop on one thread, about 75 minutes at tt.
+It runs the loop bench at tt on one thread, about 16 minutes with two other corners beside it. `make loop-transistors CORNER=tt` runs the whole transistor loop for 2.5 µs instead, about 50 minutes.
 
 To run the tests (the project's own tests, then `signoff run signoff/pll.toml` whole):
 
@@ -52,7 +52,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop bench at tt, ss and ff side by side, which takes about 80 minutes on a machine with three free cores.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop bench at tt, ss and ff side by side with the logic bench, and each loop bench stays within 25 minutes of CPU time.
 
 ## Layout of the repository
 
@@ -61,9 +61,12 @@ CI runs `.ci/run`, which installs the packages, builds every netlist from its sc
 | `xschem/` | Leaf cells as xschem schematics, with the reason for each device size beside it |
 | `spice/` | Upper levels, with estimated wire loads between blocks |
 | `benches/blocks/` | Block testbenches, run with `python3 benches/run_deck.py DECK --corner tt` after `make netlist` |
-| `benches/pll_bench.py` | The loop bench: band search, presets, the closed transistor loop and its figures |
-| `benches/standins/` | Behavioural stand-ins used to close the loop before the transistor blocks existed; never part of the IP netlist |
-| `pll/` | Measurement code and the phase-domain model |
+| `benches/pll_bench.py` | The loop bench: band search, presets, the settling run, the transistor run and their figures |
+| `benches/standins/` | Behavioural stand-ins, among them the fitted oscillator and divider of the settling run; never part of the IP netlist |
+| `rtl/` | The control logic pll_ctrl |
+| `benches/logic/`, `benches/logic_bench.py` | The logic bench (cocotb in Icarus) and its reset test |
+| `pll/` | Measurement code, the phase-domain model and the logic bench's oscillator model |
+| `tests/` | Tests of the measurement code and models, their cases, and the planted faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, failure notes and plots |
 
