@@ -268,7 +268,7 @@ def fitted_includes(setting, fitted):
     """Includes of the settling core: pll_core with the fitted oscillator and divider in place of the
     ring, its buffers and the transistor divider."""
     text = (ROOT / "spice" / "pll_core.spice").read_text()
-    parameters = " ".join(f"{name}={fitted[name]:.9g}" for name in ("f_preset", "v_preset", "kvco", "curvature",
+    parameters = " ".join(f"{name}={fitted[name]:.9g}" for name in ("f_preset", "v_preset", "kvco",
                                                                       "lag", "n_divide"))
     changed, count = re.subn(r"(?m)^(xvco .*\n\+ .*) clk_div vddr vdd vss vco$",
                              rf"\1 div_clk vddr vdd vss vco_fitted {parameters}", text)
@@ -607,12 +607,10 @@ def transistors(args):
 
     # whole loop from the presets
     saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "i(vdd)"]
-    waves, loop_cpu = setting.simulate("loop", deck(setting, "loop", band, vctrl, TARGET_N, enable_at, ref_edges,
-                                                    stop, saves=saves, state=state, short_until=None))
-    data = measure.read_wrdata(waves, ["time", *saves])
+    text = deck(setting, "loop", band, vctrl, TARGET_N, enable_at, ref_edges, stop, saves=saves, state=state,
+                short_until=None)
+    data, ref, feedback, after, offsets, loop_cpu = run_loop(setting, "loop", text, saves, enable_at)
     level = setting.vdd / 2
-    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
-    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
     oscillator = measure.edge_times(data["time"], data["v(clk0)"], level)
     lock_error = measure.lock_error_ps(ref, feedback)
     count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
@@ -622,8 +620,6 @@ def transistors(args):
 
     # model against the transistor response
     reset = reset_width(data, level, window_start)
-    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
-    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
     loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
                             n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
     predicted = model.phase_step(loop_model, offsets[0], preset_hz - TARGET_N * REFERENCE_HZ, len(offsets))
@@ -653,21 +649,6 @@ def transistors(args):
         plot_lock(data, after, offsets, predicted, Path(args.plot), setting)
 
 
-def tuning_fit(points):
-    """A parabola, or a line for two points, through the probes' (vctrl, frequency) points. Returns its
-    curvature, slope and offset."""
-    volts = np.array([point[0] for point in points])
-    hertz = np.array([point[1] for point in points])
-    if len(points) >= 3 and np.ptp(volts) > 0.01:
-        curvature, slope, offset = np.polyfit(volts, hertz, 2)
-    else:
-        slope, offset = np.polyfit(volts, hertz, 1)
-        curvature = 0.0
-    if not slope > 0:
-        raise BenchError(f"the oscillator does not tune: {slope / 1e6:.1f} MHz/V")
-    return curvature, slope, offset
-
-
 def preset(setting, band, f_vcm):
     """Free run, then a probe at a second control voltage from the free-running state.
 
@@ -684,7 +665,9 @@ def preset(setting, band, f_vcm):
     step = TUNE_STEP_V if free_hz < target else -TUNE_STEP_V
     _, hertz, used = probe(setting, band, start + step, state, "probe_slope", LOOP_PROBE_S)
     cpu += used
-    _, kvco, _ = tuning_fit([(start, free_hz), (start + step, hertz)])
+    kvco = (hertz - free_hz) / step
+    if not kvco > 0:
+        raise BenchError(f"the oscillator does not tune: {kvco / 1e6:.1f} MHz/V")
     vctrl = start + (target - free_hz) / kvco
     if not 0.5 <= vctrl <= setting.vdd - 0.5:
         raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V for {target / 1e6:.0f} MHz, outside the window")
@@ -714,12 +697,12 @@ def run_loop(setting, name, text, saves, enable_at):
     return data, ref, feedback, after, offsets, used
 
 
-def settling_run(setting, band, vctrl, preset_hz, kvco, curvature, lag, state):
+def settling_run(setting, band, vctrl, preset_hz, kvco, lag, state):
     """The settling run: transistor bias, detector, pump, filter and monitor around the fitted oscillator
     and divider, from the presets with a 2 ns phase error."""
     first_feedback = 10e-9
     divided_hz = preset_hz / TARGET_N
-    fitted = {"f_preset": preset_hz, "v_preset": vctrl, "kvco": kvco, "curvature": curvature, "lag": max(lag, 1e-12),
+    fitted = {"f_preset": preset_hz, "v_preset": vctrl, "kvco": kvco, "lag": max(lag, 1e-12),
               "n_divide": TARGET_N, "phase": 1 - divided_hz * first_feedback}
     clear_at = first_feedback + 0.3e-9
     enable_at = first_feedback + 1e-9
@@ -781,7 +764,7 @@ def loop(args):
     # presets on transistors
     band, f_vcm = search_band(setting)
     state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
-    preset_hz, curvature = target, 0.0
+    preset_hz = target
     log(f"preset band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider edge of a "
         f"restart expected at {first * 1e9:.2f} ns")
 
@@ -807,7 +790,7 @@ def loop(args):
 
     # settling run, fitted oscillator and divider
     settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
-        settling_run(setting, band, vctrl, preset_hz, kvco, curvature, lag, state)
+        settling_run(setting, band, vctrl, preset_hz, kvco, lag, state)
     lock_error = measure.lock_error_ps(settling_ref, settling_fb)
     settling_reset = reset_width(settling_data, level, settling_ref[-1] - 20 / REFERENCE_HZ)
 

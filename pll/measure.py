@@ -48,6 +48,13 @@ def _count(name, value):
     return int(value)
 
 
+def _nearest(edges, times):
+    """The edge nearest to each of times, the later one on a tie."""
+    after = np.clip(np.searchsorted(edges, times), 0, edges.size - 1)
+    before = np.clip(after - 1, 0, edges.size - 1)
+    return np.where(np.abs(edges[after] - times) <= np.abs(edges[before] - times), edges[after], edges[before])
+
+
 def read_wrdata(path, names):
     """Read vectors from an ngspice wrdata file.
 
@@ -186,13 +193,7 @@ def lock_error_ps(ref_edges, fb_edges, cycles=20):
     window = ref_edges[-cycles:]
 
     # Pair each reference edge with its nearest feedback edge
-    after = np.clip(np.searchsorted(fb_edges, window), 0, fb_edges.size - 1)
-    before = np.clip(after - 1, 0, fb_edges.size - 1)
-    offsets = np.where(
-        np.abs(fb_edges[after] - window) <= np.abs(fb_edges[before] - window),
-        fb_edges[after] - window,
-        fb_edges[before] - window,
-    )
+    offsets = _nearest(fb_edges, window) - window
 
     # Reject a reference edge left without feedback
     lost = np.flatnonzero(np.abs(offsets) > period / 2)
@@ -224,10 +225,7 @@ def count_error(osc_edges, ref_edges, fb_edges, n, cycles=20):
     period = float(np.median(np.diff(ref_edges)))
 
     # Pair every reference edge with its nearest feedback edge
-    after = np.clip(np.searchsorted(fb_edges, ref_edges), 0, fb_edges.size - 1)
-    before = np.clip(after - 1, 0, fb_edges.size - 1)
-    nearest = np.where(np.abs(fb_edges[after] - ref_edges) <= np.abs(fb_edges[before] - ref_edges),
-                       fb_edges[after], fb_edges[before])
+    nearest = _nearest(fb_edges, ref_edges)
     paired = np.abs(nearest - ref_edges) <= period / 2
 
     # Close the window on the last paired reference edge

@@ -5,7 +5,7 @@
 * transistors as the loads of the bias, sensing amplifiers and vctrl.
 .subckt vco_fitted vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 trim_step enable
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd vss
-+ f_preset=800e6 v_preset=0.9 kvco=190e6 curvature=0 lag=1e-12 n_divide=16 ring_ohms=1000
++ f_preset=800e6 v_preset=0.9 kvco=190e6 lag=1e-12 n_divide=16 ring_ohms=1000
 
 * real loads
 xheader trim_step enable vddr vdd vss supply_header
@@ -21,7 +21,7 @@ rlag tuned vss 1
 clag tuned vss {lag}
 
 * divided phase in cycles, a rising edge at each whole cycle
-bfrequency vss phase i = (f_preset + kvco*(v(tuned, vss) - v_preset) + curvature*(v(tuned, vss) - v_preset)**2)/n_divide
+bfrequency vss phase i = (f_preset + kvco*(v(tuned, vss) - v_preset))/n_divide
 cphase phase vss 1
 bdivided divided vss v = v(vdd, vss)/2*(1 + tanh(100*sin(2*pi*v(phase, vss))))
 rdivided divided clk_div 300
