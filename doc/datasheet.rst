@@ -159,7 +159,7 @@ Control logic
 
 cal_fail is set when no band brings the count into range or the Kvco count lies outside the pump's range, trim_saturated when the trim ends at either end with the same sign, and track_limit when tracking reaches either end of band[6:0]. The last codes are kept in each case.
 
-The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. In its run of this release 35 of its 36 cases pass, and the reset test leaves no output bit unknown. Lock came 232 to 243 µs after reset, and after a write from N = 12 to 16 the loop relocked at 800.000 MHz. The listed miss is the trim with its window edges at their worst phases, which ended at code 7 where the model's best code is 9. Its count error stayed within the budgeted three counts (2.73), but at the first cut's step of 0.079 %/% a code, three counts are about one code, so the search can end two codes from the best one. With ``make synth`` the logic maps to 1,505 sky130_fd_sc_hd cells with no latch.
+The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. The figures here are from its run in ``.ci/run`` on a clean clone of commit 58723f3 (RTL, no corner). 35 of its 36 cases pass, and the reset test leaves no output bit unknown. In the lock cases (N = 12 and 16 with the tt, ss and ff parameters) lock came 219.7 to 240.0 µs after reset, and after a write from N = 12 to 16 the loop relocked 231.2 µs later at 800.000 MHz. The listed miss is the trim with its window edges at their worst phases, which ended at code 7 where the model's best code is 9. Its count error stayed within the budgeted three counts (2.73), but at the first cut's step of 0.079 %/% a code, three counts are about one code, so the search can end two codes from the best one. With ``make synth`` (Yosys on the tt library, same commit) the logic maps to 1,505 sky130_fd_sc_hd cells with no latch.
 
 Blocks
 ------

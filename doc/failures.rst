@@ -65,6 +65,22 @@ The bias cell's inner nodes were set with .ic from an operating point of the bia
 Set as .nodeset instead, they only guide the operating point, and the ff free run then holds 800.0 to 800.4 MHz over 200 ns.
 C_avg also started at the operating point's vn, about 11 mV above the running vn at ff, and now starts at the running vn of the band's search run.
 
+Tune lag fitted to the ring's edges ran off its range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first fit of the tune path's lag took the ring's phase at each clk0 edge as the integral of a lagged Kvco line, and at ss and ff its best lag sat at the end of the 0 to 5 ns range, so the bench stopped.
+The ring's frequency does not follow vctrl alone (the bias drift above, and the supply and compensation paths), so a single lag does not describe it.
+The bench now fits the lag from vctrl to the starving line vpd, which is the tune path itself, and finds 0.80 ns at tt, 1.20 ns at ss and 0.60 ns at ff.
+
+Working-state check refused the preset C_avg
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once C_avg started at the running vn, the operating-point check, which asks for vn_avg within 5 mV of vn, rejected both operating-point methods at tt and ss and the bench stopped, because the operating point's vn sits about 11 mV above the running one.
+The check now leaves vn_avg out where the bench sets it.
+
+Phase-step comparison taken from an unsettled detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss the transistor run's phase error is still about 300 ps at its end, so the median up pulse there (1,166 ps) was error plus reset, and the model given that reset differed from the run by 34.7 %. The same run read a correction of the wrong sign, because the error first grows by 25 ps while the loop pulls the 1 MHz preset offset in.
+The model now takes the reset from the settling run, where the loop is in lock, and the oscillator's frequency before the first reference edge. The correction sign asks for vctrl to move the right way and the error to end smaller than it began. The figures became 7.4 % and +1.
+
 Fitted oscillator drifted with the default truncation tolerance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With a 100 ps step limit and the default trtol, the settling run with the fitted oscillator ended 40 ps away, after 0.3 us, from the same run with a 25 ps limit, while a 50 ps limit agreed within 2 ps.

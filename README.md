@@ -26,13 +26,13 @@ Every figure below comes from the schematic netlists (no block is drawn yet). Th
 | correction sign (the project's own row) | +1 | +1 | +1 | +1 | schematic, loop bench, transistor run |
 | power | at most 14 mW at tt | 6.73 mW | 6.51 mW | 7.16 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
 | agreement_phase_step | at most 20 % | 14.5 % | 7.4 % | 16.2 % | model against the schematic, loop bench, transistor run |
-| logic_bench | 0 failures | 1 listed miss of 36 cases | | | RTL, logic bench around the oscillator model |
-| logic_reset | 0 unknown outputs | 0 | | | RTL, reset test in Icarus |
+| logic_bench | 0 failures | 1 listed miss of 36 cases | | | RTL (no corner), logic bench around the oscillator model, `.ci/run` at commit 58723f3 |
+| logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus, `.ci/run` at commit 58723f3 |
 | range, overlap, bandwidth, peaking, jitter, supply, spur, quadrature, lock time, frequency-step agreement, flow | see the specification | not built | | | |
 
 The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt, each with the model's response, are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
 
-The control logic maps to 1,505 sky130_fd_sc_hd cells with no latch (`make synth`). Its bench's one listed miss is the trim with its count windows at their worst phases, which ends two codes from the model's best code (see the datasheet).
+The control logic maps to 1,505 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library, commit 58723f3). Its bench's one listed miss is the trim with its count windows at their worst phases, which ends two codes from the model's best code (see the datasheet).
 
 ## Running it
 
