@@ -170,4 +170,4 @@ A 0.2 µs transient of the whole transistor core at tt (every block as transisto
 CPU time of the loop bench
 --------------------------
 
-The loop bench prints the CPU time of each of its runs. In the standalone runs of 2026-12-22 at commit d6d84e3, with the three corners side by side on one machine, the whole bench took 953 CPU seconds at tt, 838 at ss and 1,339 at ff, against a target of 25 minutes (1,500 seconds) a corner. The 0.425 µs transistor run is the largest part: 565, 490 and 848 seconds, about 1,300 CPU seconds per simulated µs at tt and 1,940 at ff. The settling run with the fitted oscillator takes about 200 seconds for 2.5 µs at every corner, and the band search about 70 seconds, since its decks leave out the divider, detector, pump and monitor. The bench's time-out in the sign-off configuration is 30 minutes, so that a corner that runs a little past its target under CI's load is reported with its time rather than lost. A whole ``.ci/run`` on a clean clone of commit 58723f3 with an empty HOME, on this 8-core machine, took 19 minutes, with the loop bench at 847 CPU seconds at tt, 691 at ss and 1,116 at ff.
+The loop bench prints the CPU time of each of its runs. In the standalone runs of 2026-12-22 at commit d6d84e3, with the three corners side by side on one machine, the whole bench took 953 CPU seconds at tt, 838 at ss and 1,339 at ff, against a target of 25 minutes (1,500 seconds) a corner. The 0.425 µs transistor run is the largest part: 565, 490 and 848 seconds, about 1,300 CPU seconds per simulated µs at tt and 1,940 at ff. The settling run with the fitted oscillator takes about 200 seconds for 2.5 µs at every corner, and the band search about 70 seconds, since its decks leave out the divider, detector, pump and monitor. The bench's time-out in the sign-off configuration is 30 minutes, so that a corner that runs a little past its target under CI's load is reported with its time rather than lost. A whole ``.ci/run`` on a clean clone of commit 58723f3 with an empty HOME, on this 8-core machine, took 19 minutes, with the loop bench at 847 CPU seconds at tt, 691 at ss and 1,116 at ff. A second clean run, of commit 037bd31, took 931 seconds, with the loop bench at 621, 537 and 907 CPU seconds.

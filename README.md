@@ -52,7 +52,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop bench at tt, ss and ff side by side with the logic bench. On a clean clone of commit 58723f3 the whole of `.ci/run` took 19 minutes on an 8-core machine, and the slowest loop bench (ff) 1,116 CPU seconds.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop bench at tt, ss and ff side by side with the logic bench. On a clean clone of commit 58723f3 the whole of `.ci/run` took 19 minutes on an 8-core machine, and on one of commit 037bd31 it took 16 minutes, with the slowest loop bench (ff) at 1,116 and 907 CPU seconds.
 
 ## Layout of the repository
 
