@@ -1,5 +1,6 @@
 """PLL loop bench"""
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -22,6 +23,8 @@ PHASE_STEP_S = 1e-9
 SETTLE_S = 2.5e-6
 FITTED_SETTLE_S = 2.5e-6
 TRANSISTOR_RUN_S = 0.425e-6
+FREQSTEP_RUN_S = 0.4e-6
+FREQUENCY_STEP = 0.005
 PROBE_S = 100e-9
 LOOP_PROBE_S = 30e-9
 TUNE_STEP_V = 0.04
@@ -39,6 +42,14 @@ PRESET_TOLERANCE = 0.0005
 SEARCH_S = 25e-9
 SEARCH_FROM_S = 12e-9
 LOAD_FARAD = "W=6.9 L=6.9"
+PUMP_BITS = 5
+PUMP_UNIT_A = 1.25e-6
+NOMINAL_CODE = 16
+MODEL_N = range(12, 17)
+COUNT_ERRORS = (-2, 0, 2)
+REFERENCE_FLOOR_DBC = -150.0
+NOISE_BAND = np.logspace(3, 8, 51)
+ACQUIRE_PHASES = (0.0, 0.25, 0.5, 0.75)
 
 # Upper levels, lowest first, and the stand-in that replaces each block
 UPPER = ["vco_ring", "vco", "divider", "pll_core"]
@@ -66,6 +77,7 @@ class Setting:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.corner = os.environ.get("SIGNOFF_CORNER", corner)
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
         else:
             import run_deck
             table = run_deck.corners()[corner]
@@ -78,6 +90,7 @@ class Setting:
                 raise BenchError("build/leaf_cells.spice is missing: run make netlist first")
             self.corner = corner
             self.vdd = float(table["vdd"])
+            self.temperature = float(table["temp"])
             (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         self.cpu_s = 0.0
         self.bias_nodes = None
@@ -133,25 +146,39 @@ class Setting:
         return waves, used
 
 
-def reference(edges, vdd):
-    """A PWL reference with 100 ps edges rising at the given times, each high for half a period."""
+def reference(edges, vdd, source="vref ref_source"):
+    """A PWL clock with 100 ps edges rising at the given times, each high for half a reference period."""
     if len(edges) == 0:
-        return "vref ref_source 0 0"
+        return f"{source} 0 0"
     points = ["0 0"]
     for edge in edges:
         fall = edge + 0.5 / REFERENCE_HZ
         points += [f"{edge:.6e} 0", f"{edge + 100e-12:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + 100e-12:.6e} 0"]
-    return "vref ref_source 0 pwl(" + " ".join(points) + ")"
+    return f"{source} 0 pwl(" + " ".join(points) + ")"
+
+
+def pump_code_nets():
+    """The pump's code inputs, most significant first."""
+    return " ".join(f"cp{bit}" for bit in reversed(range(PUMP_BITS)))
+
+
+def pump_code_sources(code, vdd=None):
+    """Static levels on the pump's code inputs."""
+    if not 0 <= code < 2 ** PUMP_BITS:
+        raise BenchError(f"pump code {code} is outside the pump's {PUMP_BITS} bits")
+    high = "{vdd}" if vdd is None else f"{vdd}"
+    return [f"vc_cp{bit} cp{bit} 0 {high if (code >> bit) & 1 else 0}" for bit in range(PUMP_BITS)]
 
 
 def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=TARGET_N, saves=None,
-         state=None, short_until=1e-9, end_state=None, fitted=None, without=(), presets=()):
+         state=None, short_until=1e-9, end_state=None, fitted=None, without=(), presets=(), hold=None):
     """One run of the whole core: codes, presets, reference and loads.
 
     Without a state, the core starts from its operating point with the ring kicked and the bias preset.
     With a state (the .ic lines of a free-running core), it starts from that state, with vctrl set anew.
     sense_short is closed until short_until (never, if None). end_state names a file for the last state.
     With fitted (the parameters of the fitted oscillator and divider), the settling core stands in.
+    hold names the level of the bias string that the filter's hold gate keeps vctrl at, if any.
     without names blocks of the core that an open-loop run leaves out (see core_without).
     """
     if fitted is not None:
@@ -166,7 +193,9 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     lines += ["vdd vdd 0 {vdd}", reference(ref_edges, setting.vdd), "rref ref_source ref_clk 200"]
 
     # static controls
-    levels = {"enable": 1, "hold": 0, "trim_step": 0, "sense_hold": 0}
+    selected = {None: 0b00, "middle": 0b00, "low": 0b01, "high": 0b10}[hold]
+    levels = {"enable": 1, "hold": int(hold is not None), "hold_sel1": selected >> 1, "hold_sel0": selected & 1,
+              "trim_step": 0, "sense_hold": 0}
     levels |= {f"band{bit}": (band >> bit) & 1 for bit in range(7)}
     levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
     levels |= {f"n{bit}": (n >> bit) & 1 for bit in range(5)}
@@ -181,15 +210,15 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
                      f"{short_until + 100e-12:.6e} 0)")
 
     # pump code switched on at enable_at, off before
-    for bit in range(5):
+    for bit in range(PUMP_BITS):
         if (code_after >> bit) & 1 and enable_at is not None:
             lines.append(f"vc_cp{bit} cp{bit} 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {{vdd}})")
         else:
             lines.append(f"vc_cp{bit} cp{bit} 0 0")
 
     # core with every phase buffer loaded by 100 fF
-    ports = ("ref_clk enable hold trim_step sense_short sense_hold band6 band5 band4 band3 band2 band1 band0 "
-             "trim3 trim2 trim1 trim0 cp4 cp3 cp2 cp1 cp0 n4 n3 n2 n1 n0 "
+    ports = ("ref_clk enable hold hold_sel1 hold_sel0 trim_step sense_short sense_hold band6 band5 band4 band3 band2 band1 band0 "
+             f"trim3 trim2 trim1 trim0 {pump_code_nets()} n4 n3 n2 n1 n0 "
              "clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_clk vctrl_high vctrl_low vdd 0")
     core = "pll_core_fitted" if fitted is not None else "_".join(["pll_core", *without])
     lines.append(f"xcore {ports} {core}")
@@ -308,7 +337,7 @@ def bias_state(setting):
     if setting.bias_nodes is None:
         lines = [f"bias operating point at {setting.corner}", *setting.includes(), "",
                  "vdd vdd 0 {vdd}", "venable enable 0 {vdd}",
-                 "xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
+                 "xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
                  *[f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
                    for net in ("icp", "isense", "iamp_d", "iamp_f")],
                  "xbank 0 0 0 0 0 0 0 ivr_band igm_band enable vpd vdd 0 band_bank",
@@ -380,11 +409,12 @@ def checked_run(setting, name, band, saves, build, sensing=True):
     raise BenchError(f"no operating-point method reached the working state of the core in {name}")
 
 
-def frequency(setting, name, band, vctrl, without=()):
-    """Oscillator frequency at one band and a held control voltage."""
+def frequency(setting, name, band, vctrl, without=(), hold=None):
+    """Oscillator frequency at one band and a held control voltage: preset, or held by the filter's gate
+    at a level of the bias string."""
     data, used = checked_run(setting, name, band, ["v(clk0)"],
                              lambda saves: deck(setting, name, band, vctrl, 0, None, [], SEARCH_S, saves=saves,
-                                                without=without))
+                                                without=without, hold=hold))
     edges = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
     edges = edges[edges > SEARCH_FROM_S]
     if len(edges) < 4:
@@ -425,11 +455,11 @@ def search_band(setting):
     log(f"searching band for {target / 1e6:.0f} MHz at vctrl {middle:.3f} V")
     for bit in range(6, 1, -1):
         trial = band | (1 << bit)
-        hertz = frequency(setting, f"search_b{bit}", trial, middle, RING_ONLY)
+        hertz = frequency(setting, f"search_b{bit}", trial, middle, RING_ONLY, "middle")
         if hertz <= target:
             band, found = trial, hertz
     if found is None:
-        found = frequency(setting, "search_floor", band, middle, RING_ONLY)
+        found = frequency(setting, "search_floor", band, middle, RING_ONLY, "middle")
     return band, found
 
 
@@ -481,24 +511,24 @@ def probe(setting, band, vctrl, state, name="probe", length=PROBE_S, without=())
     return edges, hertz, used
 
 
-def pump_currents(setting, vctrl):
-    """Up and down pump currents at the preset vctrl, with the bias block feeding the pump."""
+def pump_currents(setting, vctrl, code=NOMINAL_CODE):
+    """Up and down pump currents at a code and control voltage, with the bias block feeding the pump."""
     lines = [f"pump currents at {setting.corner}", *setting.includes(), "",
              "vdd vdd 0 {vdd}", "vc_enable enable 0 {vdd}",
-             "xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
+             "xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
              "rivr ivr_band 0 20k", "rigm igm_band 0 20k", "risense isense 0 20k",
              "riampd iamp_d 0 20k", "riampf iamp_f 0 20k",
              "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
-             *[f"vc_cp{bit} cp{bit} 0 {setting.vdd if (TARGET_N >> bit) & 1 else 0}" for bit in range(5)],
-             "xcp up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump",
+             *pump_code_sources(code, setting.vdd),
+             f"xcp up upb dn dnb {pump_code_nets()} enable icp out vdd 0 charge_pump",
              f"vout out 0 {vctrl:.4f}", "",
              ".control", "op", "let up_a = i(vout)", "print up_a",
              "alter vup 0", f"alter vupb {setting.vdd}",
              f"alter vdn {setting.vdd}", "alter vdnb 0", "op", "let down_a = -i(vout)", "print down_a",
              ".endc", ".end", ""]
-    path = setting.folder / "pump.sp"
-    path.write_text("\n".join(lines))
-    output, _ = setting.run_text("pump")
+    name = f"pump_c{code}"
+    (setting.folder / f"{name}.sp").write_text("\n".join(lines))
+    output, _ = setting.run_text(name)
     up = re.search(r"(?m)^up_a\s*=\s*(\S+)", output)
     down = re.search(r"(?m)^down_a\s*=\s*(\S+)", output)
     if not (up and down):
@@ -506,7 +536,7 @@ def pump_currents(setting, vctrl):
     up, down = float(up[1]), float(down[1])
     if not (up > 0 and down > 0):
         raise BenchError(f"the pump currents have the wrong sign: up {up:.3e} A, down {down:.3e} A")
-    log(f"pump at {vctrl:.3f} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")
+    log(f"pump code {code} at {vctrl:.3f} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")
     return up, down
 
 
@@ -516,7 +546,7 @@ def filter_values(setting):
 
     lines = [f"filter impedance at {setting.corner}", *setting.includes(), "",
              "vdd vdd 0 {vdd}", "vhold hold 0 0", "vvcm vcm 0 {vdd/2}",
-             "xfilter hold vcm vctrl vdd 0 loop_filter",
+             "xfilter hold 0 0 vcm vcm vcm vctrl vdd 0 loop_filter",
              "iprobe 0 vctrl dc 0 ac 1", "",
              ".ac dec 20 1k 1g",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -570,9 +600,10 @@ def transistors(args):
             raise BenchError(f"the oscillator does not tune at band {band}: {low / 1e6:.1f} and {high / 1e6:.1f} MHz")
     else:
         band, vctrl, kvco = search(setting)
+    code = counted_code(setting, band, TARGET_N)[0]
 
     # block figures for the model
-    up, down = pump_currents(setting, vctrl)
+    up, down = pump_currents(setting, vctrl, code)
     r, c1, c2 = filter_values(setting)
 
     # Start the reference 2 ns ahead of a feedback edge. Until then the reference is held low, so the
@@ -607,7 +638,7 @@ def transistors(args):
 
     # whole loop from the presets
     saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "i(vdd)"]
-    text = deck(setting, "loop", band, vctrl, TARGET_N, enable_at, ref_edges, stop, saves=saves, state=state,
+    text = deck(setting, "loop", band, vctrl, code, enable_at, ref_edges, stop, saves=saves, state=state,
                 short_until=None)
     data, ref, feedback, after, offsets, loop_cpu = run_loop(setting, "loop", text, saves, enable_at)
     level = setting.vdd / 2
@@ -629,6 +660,7 @@ def transistors(args):
     # figures
     simulated_us = stop * 1e6
     log(f"preset_band = {band}")
+    log(f"cp_code = {code}")
     log(f"preset_vctrl = {vctrl:.4f}")
     log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     log(f"icp_up_ua = {up * 1e6:.3f}")
@@ -697,7 +729,7 @@ def run_loop(setting, name, text, saves, enable_at):
     return data, ref, feedback, after, offsets, used
 
 
-def settling_run(setting, band, vctrl, preset_hz, kvco, lag, state):
+def settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state):
     """The settling run: transistor bias, detector, pump, filter and monitor around the fitted oscillator
     and divider, from the presets with a 2 ns phase error."""
     first_feedback = 10e-9
@@ -710,24 +742,23 @@ def settling_run(setting, band, vctrl, preset_hz, kvco, lag, state):
     period = 1 / REFERENCE_HZ
     regular = np.arange(first_feedback + 1 / divided_hz - PHASE_ERROR_S, stop + period, period)
     saves = ["v(ref_clk)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.up)"]
-    text = deck(setting, "settling", band, vctrl, TARGET_N, enable_at, [clear_at, *regular], stop, saves=saves,
+    text = deck(setting, "settling", band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
                 state=fitted_state(state), short_until=None, fitted=fitted)
     data, ref, feedback, after, offsets, used = run_loop(setting, "settling", text, saves, enable_at)
     return data, ref, feedback, after, offsets, enable_at, used
 
 
-def transistor_run(setting, band, vctrl, first, state):
+def transistor_run(setting, band, vctrl, code, first, state, references, name="transistor"):
     """The transistor run: every block on transistors, started in lock from the free-running state, with
-    the reference stepped 1 ns ahead of the feedback. first is the expected first divider edge."""
+    the given reference edges after the expected first divider edge, first, and to the last of them."""
     clear_at = first + 0.5e-9
     enable_at = first + 1e-9
-    stop = enable_at + TRANSISTOR_RUN_S
-    period = 1 / REFERENCE_HZ
-    regular = np.arange(first + period - PHASE_STEP_S, stop + period, period)
+    stop = references[-1] + 0.5 / REFERENCE_HZ
+    regular = references
     saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "v(xcore.xvco.vpd)", "i(vdd)"]
-    text = deck(setting, "transistor", band, vctrl, TARGET_N, enable_at, [clear_at, *regular], stop, saves=saves,
+    text = deck(setting, name, band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
                 state=state, short_until=None)
-    data, ref, feedback, after, offsets, used = run_loop(setting, "transistor", text, saves, enable_at)
+    data, ref, feedback, after, offsets, used = run_loop(setting, name, text, saves, enable_at)
     oscillator = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
     return data, ref, feedback, oscillator, after, offsets, enable_at, used
 
@@ -753,6 +784,88 @@ def starting_frequency(oscillator, enable_at, first_reference):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def loop_presets(setting):
+    """Band search, Kvco count and presets on transistors, and the pump and filter figures at the preset."""
+    band, f_vcm = search_band(setting)
+    code = counted_code(setting, band, TARGET_N)[0]
+    state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
+    log(f"preset band {band}, cp_code {code}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider "
+        f"edge of a restart expected at {first * 1e9:.2f} ns")
+    up, down = pump_currents(setting, vctrl, code)
+    r, c1, c2 = filter_values(setting)
+    return band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2
+
+
+def freqstep(args):
+    """The transistor run started in lock, with the reference 0.5 % faster from its third edge, against
+    the model."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"frequency step bench at {setting.corner}")
+    began = time.time()
+    target = TARGET_N * REFERENCE_HZ
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
+    reset = detector_reset(setting, vctrl, code)
+
+    # reference in step with the expected feedback edges for two cycles, then 0.5 % faster
+    period = 1 / REFERENCE_HZ
+    before = first + period * np.arange(1, 3)
+    after_step = before[-1] + np.arange(1, int(FREQSTEP_RUN_S / period) + 1) * period / (1 + FREQUENCY_STEP)
+    references = np.concatenate([before, after_step])
+    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
+        transistor_run(setting, band, vctrl, code, first, state, references, "freqstep")
+    start_hz = starting_frequency(oscillator, enable_at, after[0])
+
+    # model from the same first edge and starting frequency, with the same reference edges
+    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
+                            n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
+    model_references, model_feedbacks = model.edges(loop_model, offsets[0], start_hz - target,
+                                                    after[-1] - after[0] + period / 2, after - after[0])
+    predicted = model_feedbacks[np.abs(model_feedbacks[None, :] - model_references[:, None]).argmin(axis=1)] \
+        - model_references
+    agreement = model.agreement_pct(predicted, offsets)
+
+    log("presets (transistor search and probes)")
+    log(f"preset_band = {band}")
+    log(f"cp_code = {code}")
+    log(f"preset_vctrl = {vctrl:.4f}")
+    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    log(f"icp_up_ua = {up * 1e6:.3f}")
+    log(f"icp_down_ua = {down * 1e6:.3f}")
+    log(f"reset_ps = {reset * 1e12:.1f}")
+    log("frequency step run (every block on transistors, started in lock, reference 0.5 % faster)")
+    log(f"start_mhz = {start_hz / 1e6:.3f}")
+    log(f"peak_error_ps = {np.max(np.abs(offsets)) * 1e12:.1f}")
+    log(f"final_error_ps = {offsets[-1] * 1e12:.1f}")
+    log(f"frequency_step_error_pct = {agreement:.2f}")
+    log(f"freqstep_cpu_s = {transistor_cpu:.1f}")
+    log(f"probe_cpu_s = {probe_cpu:.1f}")
+    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
+    log(f"bench_wall_s = {time.time() - began:.1f}")
+    if args.plot:
+        plot_step(after, offsets, predicted, Path(args.plot), setting)
+
+
+def plot_step(after, offsets, predicted, path, setting):
+    """Phase error of the frequency step run against the model."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot((after - after[0]) * 1e9, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
+    axis.plot((after - after[0]) * 1e9, predicted * 1e12, "--", linewidth=0.8, label="model")
+    axis.set_title(f"Reference 0.5 % faster, N = {TARGET_N}, {setting.corner}, every block on transistors",
+                   fontsize=9)
+    axis.set_xlabel("time from the first reference edge (ns)")
+    axis.set_ylabel("feedback - reference (ps)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    log(f"plot written to {path}")
+
+
 def loop(args):
     """Band search and presets on transistors, the settling run with the fitted oscillator, then the
     transistor run started in lock, each compared with the model."""
@@ -761,20 +874,14 @@ def loop(args):
     began = time.time()
     target = TARGET_N * REFERENCE_HZ
 
-    # presets on transistors
-    band, f_vcm = search_band(setting)
-    state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
     preset_hz = target
-    log(f"preset band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider edge of a "
-        f"restart expected at {first * 1e9:.2f} ns")
-
-    # block figures for the model
-    up, down = pump_currents(setting, vctrl)
-    r, c1, c2 = filter_values(setting)
 
     # transistor run, started in lock with a 1 ns step
+    references = np.arange(first + 1 / REFERENCE_HZ - PHASE_STEP_S, first + 1e-9 + TRANSISTOR_RUN_S,
+                           1 / REFERENCE_HZ)
     data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
-        transistor_run(setting, band, vctrl, first, state)
+        transistor_run(setting, band, vctrl, code, first, state, references)
     count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
     window_end = ref[-1]
     window_start = window_end - 20 / REFERENCE_HZ
@@ -790,7 +897,7 @@ def loop(args):
 
     # settling run, fitted oscillator and divider
     settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
-        settling_run(setting, band, vctrl, preset_hz, kvco, lag, state)
+        settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state)
     lock_error = measure.lock_error_ps(settling_ref, settling_fb)
     settling_reset = reset_width(settling_data, level, settling_ref[-1] - 20 / REFERENCE_HZ)
 
@@ -809,6 +916,7 @@ def loop(args):
     # figures, each with its run
     log("presets (transistor search and probes)")
     log(f"preset_band = {band}")
+    log(f"cp_code = {code}")
     log(f"preset_vctrl = {vctrl:.4f}")
     log(f"preset_mhz = {preset_hz / 1e6:.3f}")
     log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
@@ -836,6 +944,194 @@ def loop(args):
     if args.plot:
         plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted,
                   Path(args.plot), setting)
+
+
+def held_levels(setting):
+    """vcm and the two levels that the filter's hold gate takes for the Kvco count, from the bias string."""
+    middle = setting.vdd / 2
+    return middle - setting.vdd / 6, middle, middle + setting.vdd / 6
+
+
+def counted_code(setting, band, n):
+    """The pump code that the logic's Kvco count gives at a band, from the oscillator with vctrl held low
+    and high."""
+    held = held_levels(setting)
+    low = frequency(setting, f"held_low_n{n}", band, held[0], RING_ONLY, "low")
+    high = frequency(setting, f"held_high_n{n}", band, held[2], RING_ONLY, "high")
+    counts = model.kvco_counts(low, high, n)
+    code, failed = model.pump_code(*counts)
+    log(f"Kvco count at band {band}: {counts[0]} and {counts[1]} divided cycles, cp_code {code}"
+        f"{', which sets cal_fail' if failed else ''}")
+    return code, failed, low, high, counts
+
+
+def lock_point(held, frequencies, target):
+    """Control voltage for the target on the parabola through the held points, and the slope there."""
+    curve = np.polyfit(held, frequencies, 2)
+    roots = np.roots(np.polysub(curve, [0, 0, target]))
+    real = [root.real for root in roots if abs(root.imag) < 1e-9 and held[0] - 0.3 <= root.real <= held[-1] + 0.3]
+    if not real:
+        raise BenchError(f"no control voltage near the held range reaches {target / 1e6:.0f} MHz")
+    vctrl = min(real, key=lambda root: abs(root - held[1]))
+    return float(vctrl), float(np.polyval(np.polyder(curve), vctrl))
+
+
+def detector_reset(setting, vctrl, code):
+    """Width of the detector's up pulses with coincident reference and feedback edges, loaded by the pump."""
+    period = 1 / REFERENCE_HZ
+    edges = np.arange(5e-9, 200e-9, period)
+    lines = [f"detector reset at {setting.corner}", *setting.includes(), "",
+             "vdd vdd 0 {vdd}", "vc_enable enable 0 {vdd}", "vc_hold hold 0 0", "vc_vcm vcm 0 {vdd/2}",
+             "xbias enable vcm_bias vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
+             "rivr ivr_band 0 20k", "rigm igm_band 0 20k", "risense isense 0 20k",
+             "riampd iamp_d 0 20k", "riampf iamp_f 0 20k",
+             reference(edges, setting.vdd), reference(edges, setting.vdd, "vfb fb_source"),
+             "rref ref_source ref 300", "rfb fb_source fb 300",
+             "xpfd ref fb up upb dn dnb vdd 0 pfd",
+             *pump_code_sources(code),
+             f"xcp up upb dn dnb {pump_code_nets()} enable icp vctrl vdd 0 charge_pump",
+             "xfilter hold 0 0 vcm vcm vcm vctrl vdd 0 loop_filter",
+             f".ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f} v(xpfd.state_up)=0 v(xpfd.state_dn)=0",
+             ".options method=trap bypass=0", ".tran 5p 200n 0 20p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata reset.txt v(up) v(dn)", ".endc", ".end", ""]
+    waves, _ = setting.simulate("reset", "\n".join(lines))
+    data = measure.read_wrdata(waves, ["time", "v(up)", "v(dn)"])
+    width = reset_width({"time": data["time"], "v(xcore.up)": data["v(up)"]}, setting.vdd / 2, 60e-9)
+    log(f"detector reset {width * 1e12:.1f} ps with coincident edges")
+    return width
+
+
+def model_bench(args):
+    """Every block measured at the corner, then the model: bandwidth and peaking over every N with the
+    pump code that the Kvco count gives, random jitter from the measured noise, and lock time."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"model bench at {setting.corner}")
+    began = time.time()
+    held = held_levels(setting)
+    at_vcm = {}
+
+    def oscillator_at_vcm(band):
+        if band not in at_vcm:
+            at_vcm[band] = frequency(setting, f"vcm_b{band}", band, held[1], RING_ONLY, "middle")
+        return at_vcm[band]
+
+    # filter and detector
+    r, c1, c2 = filter_values(setting)
+
+    # band search, Kvco count and pump code at every N
+    points = {}
+    for n in MODEL_N:
+        target = n * REFERENCE_HZ
+        log(f"N = {n}: band search for {target / 1e6:.0f} MHz")
+        band, trials = model.band_search(oscillator_at_vcm, target)
+        middle = oscillator_at_vcm(band)
+        code, failed, low, high, counts = counted_code(setting, band, n)
+        vctrl, kvco = lock_point(held, [low, middle, high], target)
+        up, down = pump_currents(setting, vctrl, code)
+        points[n] = dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
+                         failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down)
+        log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
+            f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
+    reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
+
+    # bandwidth and peaking, with the count off by two either way
+    loops, bandwidths, peakings = {}, [], []
+    for n, point in points.items():
+        for error in COUNT_ERRORS:
+            code, _ = model.pump_code(point["counts"][0], point["counts"][1] + error)
+            scale = code / point["code"]
+            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=point["up"] * scale,
+                                    icp_down_a=point["down"] * scale, r_ohm=r, c1_f=c1, c2_f=c2, n=n,
+                                    f_ref_hz=REFERENCE_HZ, reset_s=reset)
+            bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
+            bandwidths.append(bandwidth)
+            peakings.append(peaking)
+            if error == 0:
+                loops[n] = loop_model
+                point.update(bandwidth=bandwidth, peaking=peaking)
+            log(f"N = {n}, count error {error:+d}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, "
+                f"peaking {peaking:.2f} dB")
+
+    # lock time from reset, over every N and a few phases at the loop's closing
+    for n, point in points.items():
+        times = [model.lock_time_s(loops[n], point["trials"], point["middle"], share / REFERENCE_HZ)
+                 for share in ACQUIRE_PHASES]
+        point["lock_time"] = max(times)
+
+    # noise at N = 16, from the free-running state at the lock point
+    point = points[TARGET_N]
+    state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
+    import noise
+    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz)
+    sources = []
+    for item in measured:
+        source = model.Source(item["name"], item["kind"], item["frequency_hz"], item["psd"])
+        if item["name"] == "pump":
+            source = model.gated(source, reset * REFERENCE_HZ)
+        sources.append(source)
+    loop16 = loops[TARGET_N]
+    sources.append(model.resistor_source(loop16, setting.temperature, NOISE_BAND))
+    sources.append(model.reference_source(REFERENCE_FLOOR_DBC, NOISE_BAND))
+    jitter, shares = model.jitter_rms_s(loop16, sources)
+
+    # figures, each with its source
+    log("blocks (schematic, this corner)")
+    log(f"filter_r_kohm = {r / 1e3:.3f}")
+    log(f"filter_c1_pf = {c1 * 1e12:.3f}")
+    log(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    log(f"reset_ps = {reset * 1e12:.1f}")
+    for n, point in points.items():
+        log(f"band_n{n} = {point['band']}")
+        log(f"cp_code_n{n} = {point['code']}")
+        log(f"kvco_n{n}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+        log(f"icp_n{n}_ua = {(point['up'] + point['down']) / 2 * 1e6:.3f}")
+    for name, value in noise_figures.items():
+        log(f"noise_{name} = {value:.6g}")
+    log("model (phase-domain, with the figures above)")
+    for n, point in points.items():
+        log(f"bandwidth_n{n}_mhz = {point['bandwidth'] / 1e6:.3f}")
+        log(f"peaking_n{n}_db = {point['peaking']:.3f}")
+        log(f"lock_time_n{n}_us = {point['lock_time'] * 1e6:.2f}")
+    log(f"cal_fail_count = {sum(point['failed'] for point in points.values())}")
+    log(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
+    log(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
+    log(f"peaking_max_db = {max(peakings):.3f}")
+    log("random jitter at N = 16, 10 kHz to 25 MHz: an estimate from simulated sensitivities and device noise")
+    for name, share in shares.items():
+        log(f"jitter_{name}_ps = {math.sqrt(share) * 1e12:.3f}")
+    log(f"jitter_rms_ps = {jitter * 1e12:.3f}")
+    log(f"lock_time_us = {max(point['lock_time'] for point in points.values()) * 1e6:.2f}")
+    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
+    log(f"bench_wall_s = {time.time() - began:.1f}")
+    if args.plot:
+        plot_phase_noise(loop16, sources, Path(args.plot), setting)
+
+
+def plot_phase_noise(loop, sources, path, setting):
+    """Output phase noise by source at N = 16."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequencies = np.logspace(4, np.log10(25e6), 300)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    total = np.zeros(frequencies.shape)
+    for source in sources:
+        density = model.output_phase_noise(loop, source, frequencies)
+        total += density
+        axis.semilogx(frequencies, 10 * np.log10(density / 2), linewidth=0.8, label=source.name)
+    axis.semilogx(frequencies, 10 * np.log10(total / 2), "k", linewidth=1.4, label="total")
+    axis.set_xlabel("offset from 800 MHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, N = {loop.n}, {setting.corner}: model estimate from simulated "
+                   "sensitivities and device noise", fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    log(f"plot written to {path}")
 
 
 def plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted, path,
@@ -925,7 +1221,7 @@ def plot_lock(data, references, offsets, predicted, path, setting):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop PLL bench on transistors")
-    parser.add_argument("mode", choices=["loop", "transistors", "blocks"])
+    parser.add_argument("mode", choices=["loop", "freqstep", "model", "transistors", "blocks"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--band", type=int, default=None, help="skip the search and use this band code")
@@ -938,7 +1234,8 @@ def main():
     if unknown:
         parser.error(f"no stand-in for {', '.join(unknown)}")
     try:
-        {"loop": loop, "transistors": transistors, "blocks": blocks}[args.mode](args)
+        {"loop": loop, "freqstep": freqstep, "model": model_bench, "transistors": transistors,
+         "blocks": blocks}[args.mode](args)
     except (BenchError, measure.MeasureError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

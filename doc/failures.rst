@@ -306,6 +306,16 @@ within 0.7 %. No mirror size fixes this, because the diode voltage plus vcm exce
 supply. Driving the mirror gate from the amplifier without a follower would remove the
 limit, and it has not been tried.
 
+Hold taps too weak to settle C1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the Kvco count's hold levels taken from the vcm string's own taps (six units of 22.5 kOhm), the held C1 settled with a time constant of 1.1 us at tt and 1.4 us at ss, so no hold step reached 1 mV within the 4 us wait, and vcm moved by up to 28 mV at ss while an outer tap charged C1 (filter_hold block bench).
+Since vcm also sets the pump's and the band bank's V/R currents, the ring moved during the count. The string's units are now about 5.6 kOhm (L = 1.75 um), which settles every step within 3.1 us at ss and keeps vcm within 0.1 mV, for about 50 uW more bias power (0.251 mW at ss).
+
+Bias string expression out of range at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss the operating point of filter_hold overflowed a body expression of a bias xhigh_po resistor ("out of range for ^") and fell back on gmin stepping, which the deck runner counts as an error.
+A .nodeset of vctrl and the filter's zero node at vdd/2 avoids it. Note also that mult on an xhigh_po resistor changes nothing in ngspice, since the kit's model ignores it, so a resistor is scaled by its L.
+
 Detector, pump, filter and monitor
 ----------------------------------
 

@@ -4,7 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from pll.model import Loop, ModelError, agreement_pct, bandwidth_and_peaking, phase_step
+from pll.model import (Loop, ModelError, Sequence, Source, agreement_pct, band_search, bandwidth_and_peaking, gated,
+                       jitter_rms_s, kvco_counts, lock_time_s, output_phase_noise, phase_step, pump_code,
+                       reference_source, resistor_source)
 
 NOMINAL = dict(kvco_hz_per_v=170e6, icp_up_a=20e-6, icp_down_a=20e-6, r_ohm=40e3, c1_f=30e-12, c2_f=1.5e-12, n=16)
 
@@ -103,3 +105,143 @@ def test_loop_rejects_bad_parameters(field):
     for value in (0.0, -1.0, float("nan")):
         with pytest.raises(ModelError):
             Loop(**NOMINAL | {field: value})
+
+
+def test_phase_step_pairs_a_feedback_edge_before_the_first_reference():
+    offsets = phase_step(Loop(**NOMINAL), -2e-9, 0.0, 10)
+    assert offsets[0] == pytest.approx(-2e-9, abs=1e-12)
+
+
+# Noise
+
+BAND = np.logspace(3, 8, 51)
+
+
+def quiet_loop():
+    """A loop so weak that it leaves the oscillator free-running over the jitter band."""
+    return Loop(**NOMINAL | dict(icp_up_a=1e-12, icp_down_a=1e-12))
+
+
+def stiff_loop():
+    """A loop so wide that it passes the reference over the jitter band."""
+    return Loop(**NOMINAL | dict(icp_up_a=1.0, icp_down_a=1.0, c2_f=1e-18))
+
+
+def test_free_running_white_frequency_noise_integrates_to_its_closed_form():
+    level = 1e3
+    loop = quiet_loop()
+    jitter, shares = jitter_rms_s(loop, [Source("white", "frequency", BAND, np.full(BAND.shape, level))])
+    expected = math.sqrt(level * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * loop.f_out_hz)
+    assert jitter == pytest.approx(expected, rel=0.01)
+    assert shares["white"] == pytest.approx(expected ** 2, rel=0.02)
+
+
+def test_white_timing_noise_passes_a_wide_loop_unchanged():
+    level = 1e-30
+    jitter, _ = jitter_rms_s(stiff_loop(), [Source("edges", "timing", BAND, np.full(BAND.shape, level))])
+    assert jitter == pytest.approx(math.sqrt(level * (25e6 - 10e3)), rel=0.02)
+
+
+def test_reference_floor_is_multiplied_by_n():
+    loop = stiff_loop()
+    source = reference_source(-150, BAND)
+    jitter, _ = jitter_rms_s(loop, [source])
+    phase = math.sqrt(2e-15 * (25e6 - 10e3)) * loop.n
+    assert jitter == pytest.approx(phase / (2 * math.pi * loop.f_out_hz), rel=0.02)
+
+
+def test_pump_current_noise_in_band_refers_to_the_input_by_icp():
+    # In band the output phase is N 2 pi i / Icp for a current i into vctrl.
+    loop = Loop(**NOMINAL)
+    low = np.array([1e3, 1e4])
+    source = Source("pump", "current", low, np.full(2, 1e-24))
+    density = output_phase_noise(loop, source, np.array([1e3]))
+    expected = (loop.n * 2 * math.pi / loop.icp_a) ** 2 * 1e-24
+    assert density[0] == pytest.approx(expected, rel=0.01)
+
+
+def test_filter_resistor_noise_at_high_frequency_is_4ktr_over_r_squared():
+    loop = Loop(**NOMINAL)
+    source = resistor_source(loop, 27.0, np.array([1e9, 2e9]))
+    assert source.psd[0] == pytest.approx(4 * 1.380649e-23 * 300.15 / loop.r_ohm, rel=0.01)
+
+
+def test_gated_noise_scales_by_the_duty():
+    source = Source("pump", "current", BAND, np.full(BAND.shape, 1e-24))
+    assert gated(source, 0.015).psd[0] == pytest.approx(1.5e-26)
+    with pytest.raises(ModelError):
+        gated(source, 0.0)
+
+
+@pytest.mark.parametrize("frequencies, psd", [
+    (BAND, np.full(BAND.shape, np.nan)),
+    (BAND, -np.ones(BAND.shape)),
+    (BAND[::-1], np.ones(BAND.shape)),
+    (BAND, np.ones(BAND.size - 1)),
+])
+def test_garbled_sources_are_refused(frequencies, psd):
+    with pytest.raises(ModelError):
+        Source("garbled", "frequency", frequencies, psd)
+
+
+def test_a_source_outside_its_span_is_refused():
+    narrow = Source("narrow", "frequency", np.array([1e5, 1e6]), np.ones(2))
+    with pytest.raises(ModelError):
+        jitter_rms_s(Loop(**NOMINAL), [narrow])
+    with pytest.raises(ModelError):
+        Source("odd", "voltage", BAND, np.ones(BAND.shape))
+
+
+# Calibration and lock time
+
+def test_pump_code_rounds_as_the_logic_divides():
+    assert pump_code(480, 545) == (32, False)
+    assert pump_code(490, 526) == (58, False)
+    assert pump_code(490, 524) == (62, False)
+    assert pump_code(490, 523) == (63, True)
+    assert pump_code(500, 500) == (63, True)
+    assert pump_code(100, 4000) == (1, False)
+    assert pump_code(100, 4500) == (1, True)
+    # no band brings the held counts around the window
+    assert pump_code(520, 585)[1] is True
+
+
+def test_kvco_counts_follow_frequency_over_the_window():
+    low, high = kvco_counts(780e6, 894e6, 16)
+    assert (low, high) == (499, 572)
+
+
+def test_band_search_keeps_bits_below_the_target():
+    bands = {code: 500e6 + 3e6 * code for code in range(128)}
+    band, trials = band_search(bands.__getitem__, 800e6)
+    assert band == 98
+    assert len(trials) == 5
+    assert bands[band] <= 800e6 < bands[band + 4]
+
+
+def test_lock_time_adds_the_logic_steps():
+    loop = Loop(**NOMINAL)
+    target = loop.f_out_hz
+    total = lock_time_s(loop, [target] * 5, target, 0.0)
+    sequence = Sequence()
+    cycles = (1 + sequence.bias_wait + 5 * (sequence.band_settle + 128) + 2 * (200 + 512) + 63
+              + 4 * (100 + 2048) + sequence.acquire_wait + 4 * 64)
+    assert total == pytest.approx(cycles / 50e6, abs=0.1e-6)
+    slow = lock_time_s(loop, [target] * 5, 0.99 * target, 5e-9)
+    assert slow > total
+
+
+def test_reference_frequency_step_is_tracked():
+    from pll.model import edges
+    loop = Loop(**NOMINAL)
+    period = 1 / loop.f_ref_hz
+    references = np.concatenate([[0.0, period], period + np.arange(1, 100) * period / 1.005])
+    times, feedbacks = edges(loop, 0.0, 0.0, references[-1] + period / 2, references)
+    offsets = feedbacks[np.abs(feedbacks[None, :] - times[:, None]).argmin(axis=1)] - times
+    # the faster reference leaves the feedback behind until the loop catches up
+    peak = offsets[np.argmax(np.abs(offsets))]
+    assert 100e-12 < peak < 1e-9
+    # and the error then decays through the filter's zero
+    tail = offsets[np.argmax(np.abs(offsets)):]
+    assert np.all(np.diff(tail) < 0)
+    assert offsets[-1] < 0.25 * peak

@@ -7,14 +7,16 @@ E {}
 T {bias} -200 -320 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=enable}
 C {devices/opin.sym} -200 -160 0 0 {name=p2 lab=vcm}
-C {devices/opin.sym} -200 -120 0 0 {name=p3 lab=icp}
-C {devices/opin.sym} -200 -80 0 0 {name=p4 lab=ivr_band}
-C {devices/opin.sym} -200 -40 0 0 {name=p5 lab=igm_band}
-C {devices/opin.sym} -200 0 0 0 {name=p6 lab=isense}
-C {devices/opin.sym} -200 40 0 0 {name=p7 lab=iamp_d}
-C {devices/opin.sym} -200 80 0 0 {name=p8 lab=iamp_f}
-C {devices/iopin.sym} -200 120 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -200 160 0 0 {name=p10 lab=vss}
+C {devices/opin.sym} -200 -120 0 0 {name=p11 lab=vcm_low}
+C {devices/opin.sym} -200 -80 0 0 {name=p12 lab=vcm_high}
+C {devices/opin.sym} -200 -40 0 0 {name=p3 lab=icp}
+C {devices/opin.sym} -200 0 0 0 {name=p4 lab=ivr_band}
+C {devices/opin.sym} -200 40 0 0 {name=p5 lab=igm_band}
+C {devices/opin.sym} -200 80 0 0 {name=p6 lab=isense}
+C {devices/opin.sym} -200 120 0 0 {name=p7 lab=iamp_d}
+C {devices/opin.sym} -200 160 0 0 {name=p8 lab=iamp_f}
+C {devices/iopin.sym} -200 200 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -200 240 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {enable inverter} 40 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
@@ -27,32 +29,33 @@ C {devices/lab_pin.sym} 500 -30 0 0 {name=l5 lab=disable}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l6 lab=enable}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 960 0 0 0 {name=R1 L=7.025 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-T {vcm divider, 3 + 3 units of 22.5k, 34k source resistance} 1000 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 960 0 0 0 {name=R1 L=1.75 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {vcm divider, 3 + 3 units of 5.6k, so that a hold step charging C1 from a tap settles within 4 us and moves vcm under 0.1 mV} 1000 -60 0 0 0.15 0.15 {}
+T {no decoupling on vcm_high and vcm_low, it only adds charge that the taps must move in a hold step} 1000 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l10 lab=divider_top1}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1440 0 0 0 {name=R2 L=7.025 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1440 0 0 0 {name=R2 L=1.75 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 T {unit} 1480 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l12 lab=divider_top1}
-C {devices/lab_pin.sym} 1440 30 0 0 {name=l13 lab=divider_top2}
+C {devices/lab_pin.sym} 1440 30 0 0 {name=l13 lab=vcm_high}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1920 0 0 0 {name=R3 L=7.025 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1920 0 0 0 {name=R3 L=1.75 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 T {unit} 1960 -60 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1920 -30 0 0 {name=l15 lab=divider_top2}
+C {devices/lab_pin.sym} 1920 -30 0 0 {name=l15 lab=vcm_high}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l16 lab=vcm}
 C {devices/lab_pin.sym} 1900 0 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2400 0 0 0 {name=R4 L=7.025 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2400 0 0 0 {name=R4 L=1.75 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 T {unit} 2440 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l18 lab=vcm}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l19 lab=divider_bottom1}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l19 lab=vcm_low}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 280 0 0 {name=R5 L=7.025 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 0 280 0 0 {name=R5 L=1.75 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 T {unit} 40 220 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 250 0 0 {name=l21 lab=divider_bottom1}
+C {devices/lab_pin.sym} 0 250 0 0 {name=l21 lab=vcm_low}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l22 lab=divider_bottom2}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 280 0 0 {name=R6 L=7.025 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 480 280 0 0 {name=R6 L=1.75 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 T {unit} 520 220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 480 250 0 0 {name=l24 lab=divider_bottom2}
 C {devices/lab_pin.sym} 480 310 0 0 {name=l25 lab=vss}

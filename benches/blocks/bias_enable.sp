@@ -8,7 +8,7 @@ venable enable_drive 0 pwl(0 0 1u 0 1.0001u {vdd})
 renable enable_drive enable 300
 
 * bias cell with diode-terminated outputs
-xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
+xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
 vm_icp icp icp_diode 0
 vm_ivr_band ivr_band ivr_band_diode 0
 vm_igm_band igm_band igm_band_diode 0

@@ -8,7 +8,7 @@ venable enable_drive 0 {vdd}
 renable enable_drive enable 300
 
 * bias cell with diode-terminated outputs
-xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
+xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
 vm_icp icp icp_diode 0
 vm_ivr_band ivr_band ivr_band_diode 0
 xd_icp icp_diode icp_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1

@@ -5,7 +5,7 @@ bias power-up with enable high
 * enable tied high while the supply ramps from 1 to 3 us
 vramp vdd_ramp 0 pwl(0 0 1u 0 3u {vdd})
 renable_ramp vdd_ramp enable_ramp 300
-xramp enable_ramp ramp_vcm ramp_icp ramp_ivr_band ramp_igm_band ramp_isense ramp_iamp_d ramp_iamp_f vdd_ramp 0 bias
+xramp enable_ramp ramp_vcm ramp_vcm_low ramp_vcm_high ramp_icp ramp_ivr_band ramp_igm_band ramp_isense ramp_iamp_d ramp_iamp_f vdd_ramp 0 bias
 vm_ramp_icp ramp_icp ramp_icp_diode 0
 vm_ramp_igm_band ramp_igm_band ramp_igm_band_diode 0
 xd_ramp_icp ramp_icp_diode ramp_icp_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1

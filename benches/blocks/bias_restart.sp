@@ -8,8 +8,8 @@ venable enable_drive 0 {vdd}
 renable enable_drive enable 300
 
 * two cells started with the core stalled low and half way
-xlow enable low_vcm low_icp low_ivr_band low_igm_band low_isense low_iamp_d low_iamp_f vdd 0 bias
-xmid enable mid_vcm mid_icp mid_ivr_band mid_igm_band mid_isense mid_iamp_d mid_iamp_f vdd 0 bias
+xlow enable low_vcm low_vcm_low low_vcm_high low_icp low_ivr_band low_igm_band low_isense low_iamp_d low_iamp_f vdd 0 bias
+xmid enable mid_vcm mid_vcm_low mid_vcm_high mid_icp mid_ivr_band mid_igm_band mid_isense mid_iamp_d mid_iamp_f vdd 0 bias
 .ic v(xlow.gm_nbias)=0.2 v(xlow.gm_pbias)=1.7 v(xlow.startup)=0
 .ic v(xmid.gm_nbias)=0.6 v(xmid.gm_pbias)=1.3 v(xmid.startup)=0
 

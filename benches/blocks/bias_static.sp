@@ -8,7 +8,7 @@ venable enable_drive 0 {vdd}
 renable enable_drive enable 300
 
 * bias cell with diode-terminated outputs
-xbias enable vcm icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
+xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
 vm_icp icp icp_diode 0
 vm_ivr_band ivr_band ivr_band_diode 0
 vm_igm_band igm_band igm_band_diode 0
@@ -31,7 +31,7 @@ xfilter filter 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=12.68
 
 * second cell with every output held by one swept source
 vsupply_sweep vdd_sweep 0 {vdd}
-xsweep vdd_sweep vcm_sweep sweep_icp sweep_ivr_band sweep_igm_band sweep_isense sweep_iamp_d sweep_iamp_f vdd_sweep 0 bias
+xsweep vdd_sweep vcm_sweep sweep_vcm_low sweep_vcm_high sweep_icp sweep_ivr_band sweep_igm_band sweep_isense sweep_iamp_d sweep_iamp_f vdd_sweep 0 bias
 vc_icp output sweep_icp 0
 vc_ivr_band output sweep_ivr_band 0
 vc_igm_band output sweep_igm_band 0
@@ -58,6 +58,10 @@ let filter_ohm = 1 / abs(i(vfilter))
 let icp_r_v = abs(i(vm_icp)) * filter_ohm
 let icp_r_ratio = icp_r_v / supply_v
 echo "vcm_v = $&vcm_v"
+let vcm_low_v = v(vcm_low)
+let vcm_high_v = v(vcm_high)
+echo "vcm_low_v = $&vcm_low_v"
+echo "vcm_high_v = $&vcm_high_v"
 echo "vcm_ratio = $&vcm_ratio"
 echo "power_mw = $&power_mw"
 let filter_kohm = filter_ohm / 1e3

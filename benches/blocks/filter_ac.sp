@@ -6,10 +6,12 @@ loop filter values, settling and hold leakage
 vsupply vdd 0 {vdd}
 vhold hold 0 0
 vmid vcm 0 {vdd/2}
+vlow vcm_low 0 {vdd/3}
+vhigh vcm_high 0 {vdd*2/3}
 
 * drive vctrl from a source for the small-signal and leakage runs
 vtest vctrl 0 dc 0.5 ac 1
-xfilter hold vcm vctrl vdd 0 loop_filter
+xfilter hold 0 0 vcm vcm_low vcm_high vctrl vdd 0 loop_filter
 
 .control
 * extract R, C1 and C2 from the admittance at two frequencies

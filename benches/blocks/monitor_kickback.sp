@@ -10,7 +10,9 @@ rref ref_source ref 300
 * filter alone holds vctrl just under the upper threshold
 vhold hold 0 0
 vmid vcm 0 {vdd/2}
-xfilter hold vcm vctrl vdd 0 loop_filter
+vlow vcm_low 0 {vdd/3}
+vhigh vcm_high 0 {vdd*2/3}
+xfilter hold 0 0 vcm vcm_low vcm_high vctrl vdd 0 loop_filter
 .ic v(vctrl)=1.19 v(xfilter.zero)=1.19
 
 xmonitor ref vctrl vctrl_high vctrl_low vdd 0 vctrl_monitor
