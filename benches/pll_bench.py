@@ -42,9 +42,8 @@ PRESET_TOLERANCE = 0.0005
 SEARCH_S = 25e-9
 SEARCH_FROM_S = 12e-9
 LOAD_FARAD = "W=6.9 L=6.9"
-PUMP_BITS = 5
-PUMP_UNIT_A = 1.25e-6
-NOMINAL_CODE = 16
+PUMP_BITS = 6
+NOMINAL_CODE = 32
 MODEL_N = range(12, 17)
 COUNT_ERRORS = (-2, 0, 2)
 REFERENCE_FLOOR_DBC = -150.0
@@ -1063,7 +1062,7 @@ def model_bench(args):
     point = points[TARGET_N]
     state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
     import noise
-    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz)
+    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, point["code"])
     sources = []
     for item in measured:
         source = model.Source(item["name"], item["kind"], item["frequency_hz"], item["psd"])
@@ -1117,10 +1116,12 @@ def plot_phase_noise(loop, sources, path, setting):
     frequencies = np.logspace(4, np.log10(25e6), 300)
     figure, axis = plt.subplots(figsize=(6, 4))
     total = np.zeros(frequencies.shape)
-    for source in sources:
+    colours = plt.cm.tab20(np.linspace(0, 1, 20))
+    for index, source in enumerate(sources):
         density = model.output_phase_noise(loop, source, frequencies)
         total += density
-        axis.semilogx(frequencies, 10 * np.log10(density / 2), linewidth=0.8, label=source.name)
+        axis.semilogx(frequencies, 10 * np.log10(density / 2), linewidth=0.9, color=colours[(2 * index) % 20 + index // 10],
+                      linestyle="-" if index < 10 else "--", label=source.name)
     axis.semilogx(frequencies, 10 * np.log10(total / 2), "k", linewidth=1.4, label="total")
     axis.set_xlabel("offset from 800 MHz (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")

@@ -6,7 +6,8 @@ phase detector, pump and filter: net charge against phase error
 vsupply vdd 0 {vdd}
 iref vdd icp 10u
 venable enable 0 {vdd}
-vcp4 cp4 0 {vdd}
+vcp5 cp5 0 {vdd}
+vcp4 cp4 0 0
 vcp3 cp3 0 0
 vcp2 cp2 0 0
 vcp1 cp1 0 0
@@ -21,11 +22,11 @@ rref ref_source ref 300
 rfb fb_source fb 300
 
 xpfd ref fb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
+xpump up upb dn dnb cp5 cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
 
 * zero-volt ammeter between pump and filter
 vsense out vctrl 0
-xfilter hold vcm vctrl vdd 0 loop_filter
+xfilter hold 0 0 vcm vcm vcm vctrl vdd 0 loop_filter
 
 * start both flops cleared, as after a reset, so that the first edges pair up
 .ic v(vctrl)=0.9 v(xfilter.zero)=0.9 v(xpfd.state_up)=0 v(xpfd.state_dn)=0 v(xpfd.state_b_up)={vdd} v(xpfd.state_b_dn)={vdd}
