@@ -525,7 +525,9 @@ def ring_alone(setting, vpd, vddr, node_voltages):
                for phase in range(8)],
              "xdiv clk_div n4 n3 n2 n1 n0 div_clk vdd 0 divider", f"cw_div_clk div_clk 0 {DIVIDER_WIRE_F:.3e}",
              ".ic " + " ".join(f"v(xvco.p{node})={value:.4f}" for node, value in enumerate(node_voltages)), "",
-             ".options method=trap bypass=0", ".control", "set wr_singlescale", "set wr_vecnames"]
+             # The 1 GOhm shunt lets the operating point converge at ff, where every stepping method
+             # failed and ngspice fell back on a transient operating point that ran for minutes.
+             ".options method=trap bypass=0 rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames"]
     for number, (line, rail) in enumerate(zip(vpd, vddr)):
         lines += [f"alter vpd dc = {line:.6f}", f"alter vring dc = {rail:.6f}",
                   f"tran {step:.3e} {RING_RUN_S:.3e} 0 {step:.3e}", f"wrdata noise_gains_{number}.txt v(clk0) i(vring)"]

@@ -42,8 +42,8 @@ PRESET_TOLERANCE = 0.0005
 SEARCH_S = 25e-9
 SEARCH_FROM_S = 12e-9
 LOAD_FARAD = "W=6.9 L=6.9"
-PUMP_BITS = 6
-NOMINAL_CODE = 32
+PUMP_BITS = 5
+NOMINAL_CODE = 16
 MODEL_N = range(12, 17)
 COUNT_ERRORS = (-2, 0, 2)
 REFERENCE_FLOOR_DBC = -150.0
@@ -339,7 +339,7 @@ def bias_state(setting):
                  "xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
                  *[f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
                    for net in ("icp", "isense", "iamp_d", "iamp_f")],
-                 "xbank 0 0 0 0 0 0 0 ivr_band igm_band enable vpd vdd 0 band_bank",
+                 "xbank 0 0 0 0 0 0 0 ivr_band igm_band enable 0 vpd vdd 0 band_bank",
                  "vpd vpd 0 0.6",
                  ".op", ".control", "run", "print all", ".endc", ".end", ""]
         (setting.folder / "bias_op.sp").write_text("\n".join(lines))
@@ -599,7 +599,7 @@ def transistors(args):
             raise BenchError(f"the oscillator does not tune at band {band}: {low / 1e6:.1f} and {high / 1e6:.1f} MHz")
     else:
         band, vctrl, kvco = search(setting)
-    code = counted_code(setting, band, TARGET_N)[0]
+    code = NOMINAL_CODE
 
     # block figures for the model
     up, down = pump_currents(setting, vctrl, code)
@@ -786,7 +786,7 @@ def starting_frequency(oscillator, enable_at, first_reference):
 def loop_presets(setting):
     """Band search, Kvco count and presets on transistors, and the pump and filter figures at the preset."""
     band, f_vcm = search_band(setting)
-    code = counted_code(setting, band, TARGET_N)[0]
+    code = NOMINAL_CODE
     state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
     log(f"preset band {band}, cp_code {code}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider "
         f"edge of a restart expected at {first * 1e9:.2f} ns")
@@ -951,6 +951,11 @@ def held_levels(setting):
     return middle - setting.vdd / 6, middle, middle + setting.vdd / 6
 
 
+def pump_for(code):
+    """The pump code nearest to a logic code: the pump's unit, 1.25 uA, is twice the logic's."""
+    return min(max(round(code / 2), 1), 2 ** PUMP_BITS - 1)
+
+
 def counted_code(setting, band, n):
     """The pump code that the logic's Kvco count gives at a band, from the oscillator with vctrl held low
     and high."""
@@ -1027,12 +1032,14 @@ def model_bench(args):
         middle = oscillator_at_vcm(band)
         code, failed, low, high, counts = counted_code(setting, band, n)
         vctrl, kvco = lock_point(held, [low, middle, high], target)
-        up, down = pump_currents(setting, vctrl, code)
+        # The pump's unit is twice the logic's, so the nearest pump code is measured and scaled.
+        pump = pump_for(code)
+        up, down = (current * code / (2 * pump) for current in pump_currents(setting, vctrl, pump))
         points[n] = dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
                          failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down)
         log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
             f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
-    reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
+    reset = detector_reset(setting, points[TARGET_N]["vctrl"], pump_for(points[TARGET_N]["code"]))
 
     # bandwidth and peaking, with the count off by two either way
     loops, bandwidths, peakings = {}, [], []
@@ -1062,7 +1069,8 @@ def model_bench(args):
     point = points[TARGET_N]
     state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
     import noise
-    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, point["code"])
+    pump = pump_for(point["code"])
+    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, pump)
     sources = []
     for item in measured:
         source = model.Source(item["name"], item["kind"], item["frequency_hz"], item["psd"])

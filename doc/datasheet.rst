@@ -22,7 +22,10 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
      - Enables bias, oscillator, band bank and pump
    * - hold
      - input
-     - Closes the gate from vctrl to vcm
+     - Holds vctrl and the filter's C1 node at the level that hold_sel selects, and shorts the band bank's filter resistor
+   * - hold_sel1, hold_sel0
+     - input
+     - Hold level: 00 or 11 vcm, 01 vcm − vdd/6, 10 vcm + vdd/6, all three from the bias block's string
    * - trim_step
      - input
      - Drops vddr by about 4 % for the gain trim
@@ -35,9 +38,9 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
    * - trim3 to trim0
      - input
      - Sense amplifier gain code
-   * - cp4 to cp0
+   * - cp5 to cp0
      - input
-     - Pump current in units of 1.25 µA (N for the nominal loop)
+     - Pump current in units of 0.625 µA, set from the Kvco count (32 for the nominal loop)
    * - n4 to n0
      - input
      - Division ratio N, 12 to 16

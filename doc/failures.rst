@@ -90,6 +90,13 @@ Stand-in detector held its outputs for 1 ns
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the behavioural detector, the loop bench measured up pulses of 1.31 ns in lock instead of about 0.3 ns, because XSPICE flip-flops add 1 ns of output delay unless rise_delay and fall_delay are given. The stand-in now sets both to 10 ps.
 
+First pump pulse after the code turns on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the pump code that the Kvco count gives (21 at ff), the loop bench's transistor run at ff differed from the model by 21.9 % (the limit is 20 %), against 16.2 % with the fixed code before, and the frequency-step run at ss by 19.0 %.
+The run switches the code on 18 ns before the step, and the first reference edge, which came 0.9 ns ahead of its feedback edge, moved vctrl 2.9 mV down instead of about 12 mV up, while the next edges moved it as the model does.
+A leg that has been deselected leaves its inner node between source and cascode floating, so its first pulse dumps that node's charge into the filter. In the product the code is set once at the end of calibration, ahead of acquisition, so only the bench sees this in lock.
+The loop and frequency-step benches now run at the fixed code 32 (20 uA), as before, and the model bench takes the counted code at every N. A pump whose off legs keep their inner nodes at their working level, which the detector and pump repair (R11) needs as well, would let the benches use the counted code.
+
 Oscillator
 ----------
 

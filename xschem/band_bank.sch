@@ -17,6 +17,7 @@ C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=band0}
 C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=ivr_band}
 C {devices/ipin.sym} -400 360 0 0 {name=p9 lab=igm_band}
 C {devices/ipin.sym} -400 400 0 0 {name=p10 lab=enable}
+C {devices/ipin.sym} -400 420 0 0 {name=p14 lab=hold}
 C {devices/iopin.sym} -400 440 0 0 {name=p11 lab=vpd}
 C {devices/iopin.sym} -400 480 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p13 lab=vss}
@@ -188,26 +189,50 @@ C {devices/lab_pin.sym} 800 990 0 0 {name=l110 lab=leg_quarter}
 C {devices/lab_pin.sym} 760 960 0 0 {name=l111 lab=band0}
 C {devices/lab_pin.sym} 800 960 0 0 {name=l112 lab=vss}
 T {scaled with the leg} 820 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 960 0 0 {name=MB W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 960 0 0 {name=MB W=4 L=3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 930 0 0 {name=l113 lab=bank_sum}
 C {devices/lab_pin.sym} 1060 990 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 1020 960 0 0 {name=l115 lab=bank_sum}
 C {devices/lab_pin.sym} 1060 960 0 0 {name=l116 lab=vss}
-T {summing diode} 1080 870 0 0 0.15 0.15 {}
+T {summing diode, L = 3 so that the output's own noise current is a smaller share of its current} 1080 870 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 960 0 0 {name=RF L=18 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 930 0 0 {name=l117 lab=bank_sum}
 C {devices/lab_pin.sym} 1300 990 0 0 {name=l118 lab=bank_filter}
 C {devices/lab_pin.sym} 1280 960 0 0 {name=l119 lab=vss}
 T {about 130 kohm, with the gate capacitance gives about 150 ns} 1340 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MC W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MC W=10 L=10 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l120 lab=vss}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l121 lab=vss}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l122 lab=bank_filter}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l123 lab=vss}
-T {filter capacitor, about 0.9 pF} 40 1110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MO W=4 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {filter capacitor, about 5.4 pF, so that with RF the corner in lock is near 200 kHz, under the loop bandwidth} 40 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MO W=4 L=3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1170 0 0 {name=l124 lab=vpd}
 C {devices/lab_pin.sym} 280 1230 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l126 lab=bank_filter}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l127 lab=vss}
 T {output, one to one} 300 1110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MHP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l900 lab=vdd}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l901 lab=hold_b}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l902 lab=hold}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l903 lab=vdd}
+T {hold inverter} 40 1410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1500 0 0 {name=MHN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1470 0 0 {name=l904 lab=hold_b}
+C {devices/lab_pin.sym} 280 1530 0 0 {name=l905 lab=vss}
+C {devices/lab_pin.sym} 240 1500 0 0 {name=l906 lab=hold}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l907 lab=vss}
+T {logic, minimum} 300 1410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1500 0 0 {name=MBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1470 0 0 {name=l908 lab=bank_filter}
+C {devices/lab_pin.sym} 540 1530 0 0 {name=l909 lab=bank_sum}
+C {devices/lab_pin.sym} 500 1500 0 0 {name=l910 lab=hold}
+C {devices/lab_pin.sym} 540 1500 0 0 {name=l911 lab=vss}
+T {shorts RF while the logic holds vctrl, so that a band step settles within the search's 0.5 us wait} 560 1410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1500 0 0 {name=MBP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l912 lab=bank_sum}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l913 lab=bank_filter}
+C {devices/lab_pin.sym} 760 1500 0 0 {name=l914 lab=hold_b}
+C {devices/lab_pin.sym} 800 1500 0 0 {name=l915 lab=vdd}
+T {p half of the bypass} 820 1410 0 0 0.15 0.15 {}

@@ -20,9 +20,8 @@ vcp1 cp1 0 0
 vcp2 cp2 0 0
 vcp3 cp3 0 0
 vcp4 cp4 0 0
-vcp5 cp5 0 0
 
-xpump up upb dn dnb cp5 cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
+xpump up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
 
 .control
 * take logic high and the window from the supply
@@ -35,11 +34,11 @@ let top = high - 0.5
 print top
 
 * code 12, up on then dn on
+alter vcp0 dc=0
 alter vcp1 dc=0
-alter vcp2 dc=0
+alter vcp2 dc=$high
 alter vcp3 dc=$high
-alter vcp4 dc=$high
-alter vcp5 dc=0
+alter vcp4 dc=0
 alter vup dc=$high
 alter vupb dc=0
 alter vdn dc=0
@@ -67,11 +66,11 @@ meas tran up_15_12 find iup at=12.9u
 meas tran dn_15_12 find idn at=12.9u
 
 * code 13, up on then dn on
-alter vcp1 dc=$high
-alter vcp2 dc=0
+alter vcp0 dc=$high
+alter vcp1 dc=0
+alter vcp2 dc=$high
 alter vcp3 dc=$high
-alter vcp4 dc=$high
-alter vcp5 dc=0
+alter vcp4 dc=0
 alter vup dc=$high
 alter vupb dc=0
 alter vdn dc=0
@@ -99,11 +98,11 @@ meas tran up_15_13 find iup at=12.9u
 meas tran dn_15_13 find idn at=12.9u
 
 * code 14, up on then dn on
-alter vcp1 dc=0
+alter vcp0 dc=0
+alter vcp1 dc=$high
 alter vcp2 dc=$high
 alter vcp3 dc=$high
-alter vcp4 dc=$high
-alter vcp5 dc=0
+alter vcp4 dc=0
 alter vup dc=$high
 alter vupb dc=0
 alter vdn dc=0
@@ -131,11 +130,11 @@ meas tran up_15_14 find iup at=12.9u
 meas tran dn_15_14 find idn at=12.9u
 
 * code 15, up on then dn on
+alter vcp0 dc=$high
 alter vcp1 dc=$high
 alter vcp2 dc=$high
 alter vcp3 dc=$high
-alter vcp4 dc=$high
-alter vcp5 dc=0
+alter vcp4 dc=0
 alter vup dc=$high
 alter vupb dc=0
 alter vdn dc=0
@@ -163,11 +162,11 @@ meas tran up_15_15 find iup at=12.9u
 meas tran dn_15_15 find idn at=12.9u
 
 * code 16, up on then dn on
+alter vcp0 dc=0
 alter vcp1 dc=0
 alter vcp2 dc=0
 alter vcp3 dc=0
-alter vcp4 dc=0
-alter vcp5 dc=$high
+alter vcp4 dc=$high
 alter vup dc=$high
 alter vupb dc=0
 alter vdn dc=0

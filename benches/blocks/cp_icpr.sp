@@ -11,13 +11,12 @@ vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-vcp5 cp5 0 {vdd}
-vcp4 cp4 0 0
+vcp4 cp4 0 {vdd}
 vcp3 cp3 0 0
 vcp2 cp2 0 0
 vcp1 cp1 0 0
 vcp0 cp0 0 0
-xpump up upb dn dnb cp5 cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
+xpump up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
 
 * filter driven alone for its series resistance
 vhold hold 0 0

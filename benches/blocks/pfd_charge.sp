@@ -6,8 +6,7 @@ phase detector, pump and filter: net charge against phase error
 vsupply vdd 0 {vdd}
 iref vdd icp 10u
 venable enable 0 {vdd}
-vcp5 cp5 0 {vdd}
-vcp4 cp4 0 0
+vcp4 cp4 0 {vdd}
 vcp3 cp3 0 0
 vcp2 cp2 0 0
 vcp1 cp1 0 0
@@ -22,7 +21,7 @@ rref ref_source ref 300
 rfb fb_source fb 300
 
 xpfd ref fb up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb cp5 cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
+xpump up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
 
 * zero-volt ammeter between pump and filter
 vsense out vctrl 0

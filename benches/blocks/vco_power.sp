@@ -15,6 +15,7 @@ vbias vdd_bias 0 {vdd}
 iivr vdd_bias ivr_band 10u
 iigm vdd_bias igm_band 10u
 venable enable 0 {vdd*on}
+vhold hold 0 0
 vtrim trim_step 0 0
 
 * Band code bits
@@ -29,7 +30,7 @@ vb0 band0 0 {vdd*(code-2*floor(code/2))}
 * The cells of the vco subcircuit, wired as there
 xheader trim_step enable vddr vdd_core 0 supply_header
 xtune vctrl vd vf igm_band vpd vddr vdd_core 0 vco_tune
-xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable vpd vdd_core 0 band_bank
+xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable hold vpd vdd_core 0 band_bank
 xring vpd p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 vco_ring
 xbuffer0 p0 clk0 vdd_buffers 0 phase_buffer
 xbuffer1 p1 clk1 vdd_buffers 0 phase_buffer
