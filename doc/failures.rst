@@ -90,12 +90,20 @@ Stand-in detector held its outputs for 1 ns
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the behavioural detector, the loop bench measured up pulses of 1.31 ns in lock instead of about 0.3 ns, because XSPICE flip-flops add 1 ns of output delay unless rise_delay and fall_delay are given. The stand-in now sets both to 10 ps.
 
-First pump pulse after the code turns on
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the pump code that the Kvco count gives (21 at ff), the loop bench's transistor run at ff differed from the model by 21.9 % (the limit is 20 %), against 16.2 % with the fixed code before, and the frequency-step run at ss by 19.0 %.
-The run switches the code on 18 ns before the step, and the first reference edge, which came 0.9 ns ahead of its feedback edge, moved vctrl 2.9 mV down instead of about 12 mV up, while the next edges moved it as the model does.
-A leg that has been deselected leaves its inner node between source and cascode floating, so its first pulse dumps that node's charge into the filter. In the product the code is set once at the end of calibration, ahead of acquisition, so only the bench sees this in lock.
-The loop and frequency-step benches now run at the fixed code 32 (20 uA), as before, and the model bench takes the counted code at every N. A pump whose off legs keep their inner nodes at their working level, which the detector and pump repair (R11) needs as well, would let the benches use the counted code.
+Six-bit pump upset the phase-step run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A six-bit pump of 0.625 uA units (the five legs of the first cut plus a 32-unit leg, and the reference and bias diodes doubled) matched within 2 % in cp_current, but the loop bench's transistor run at ff then differed from the model by 21.9 % with the code that the Kvco count gives (21) and by 30.1 % with code 32, against 16.2 % before, and its settling run by 21.6 %.
+The run switches the code on 18 ns before the 1 ns step, and the first reference edge moved vctrl 2.9 mV down instead of about 12 mV up, while the later edges moved it as the model does. A deselected leg leaves the node between its source and cascode floating, so its first pulse dumps that node's charge into the filter, and the 32-unit leg has twice the area of the first cut's largest leg for the same current.
+The six-bit pump was withdrawn. With the five-bit pump back at code 16 (20 uA), the loop bench at ff reads 17.0 % and the frequency-step bench 13.5 % at ss and 13.1 % at ff. The model bench measures the pump at the five-bit code nearest to the counted code and scales its current. A pump whose off legs keep their inner nodes at their working level, which the detector and pump repair (R11) needs as well, comes first.
+
+Band bank noise through the bias and its mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first jitter estimate at ss came to 36.7 ps against 12, with the band bank at 31.2 ps and the bias at 14.2 ps. The bank multiplies the noise of its input diode and of the bias currents by its mirror gain (about 12.6 at band 86), and its 150 ns filter passes that noise up to about 1 MHz, where the loop no longer suppresses the oscillator's noise.
+The bank's filter capacitor is now 5.4 pF, which puts its corner near 200 kHz in lock, and a transmission gate shorts the filter resistor while the logic holds vctrl, so that a band step of the search still settles within its 0.5 us wait. That gave 23.8 ps. The summing diode and output device at L = 3 lower the output's own noise current against its current and gave 21.0 ps, with the bank at 14.9 ps, the ring at 10.0 and the tune path at 7.7. The row stays open.
+
+Ring operating point at ff in the noise bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The runs of the ring and its buffers alone that give its sensitivities to vpd and vddr found no operating point at ff with any stepping method, and ngspice's transient operating point then ran for over eight CPU minutes. A 1 GOhm shunt on every node, as in the loop bench's decks, lets gmin stepping converge.
 
 Oscillator
 ----------
