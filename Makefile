@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot loop-transistors clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors clean
 
 all: netlist
 
@@ -41,6 +41,10 @@ check: test
 
 lock-plot: netlist
 	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+
+# Model bench at ss with the phase noise of each source
+phase-noise-plot: netlist
+	$(PYTHON) benches/pll_bench.py model --corner ss --plot doc/plots/phase_noise_ss.png
 
 # Whole loop on transistors from the presets, 2.5 us, one corner
 loop-transistors: netlist

@@ -39,7 +39,7 @@ First review
      - One transistor loop run for both the phase step and the frequency step needs about 5.5 µs of simulation, 34 minutes a corner, and a shorter run ends unsettled.
      - high
      - The phase step (loop, 2.5 µs) and the frequency step (freqstep, 3 µs, started in lock) are separate benches, and every bench prints its CPU time.
-     - The loop bench prints its CPU time and CPU seconds per simulated µs; see `CPU time of the full netlist`_. The freqstep bench is not built yet.
+     - The loop bench prints its CPU time and CPU seconds per simulated µs; see `CPU time of the full netlist`_. The freqstep bench (0.4 µs on transistors, started in lock) prints its CPU time too: 600 s at ss and 1,080 at ff in standalone runs.
    * - R6
      - A 20 kHz high-pass corner and a 3 ns compensation path give 0.41 %/% at 200 kHz and 5 MHz against 0.4.
      - medium
@@ -105,7 +105,7 @@ Review of the first transistor cut
      - Kvco at the 800 MHz lock point spreads from 94 MHz/V at ss to 268 at ff, so no fixed pump current keeps the bandwidth within 1.2 to 2.8 MHz.
      - high
      - The control logic counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V and sets cp_code = round(C/Δc).
-     - The logic bench cases with Kvco at both ends of its range, outside it (cal_fail) and with the counts off by two. The pump still has five bits of 1.25 µA, so the model rows at every N and corner are not built yet (pending ``pump_code_range``).
+     - The logic bench cases with Kvco at both ends of its range, outside it (cal_fail) and with the counts off by two. The filter's hold gate now takes vcm − vdd/6 and vcm + vdd/6 from the bias string (filter_hold block bench), and the model bench counts Kvco on transistors at every N and corner and checks bandwidth and peaking with the count off by two. The pump still has five bits of 1.25 µA (pending ``pump_code_range``), so the model bench measures the nearest five-bit code and scales it.
    * - R9
      - The ring needs a compensation gain of 3.54 at ss, above the trim's top of about 3, and a 0.15 %/% trim step leaves no room in the supply budget.
      - high
@@ -125,12 +125,12 @@ Review of the first transistor cut
      - A quarter-width unit leg leaves cp_code 16 untouched, and a ring that stops could crash the bench instead of failing a row.
      - medium
      - The pump fault is a reference diode four times too wide, and the bands bench reads a stopped ring as 0 MHz.
-     - Both faults wait for the model and bands benches (pending ``fault_pump_reference_width`` and ``fault_ring_straight_closure``).
+     - The fault pump_reference_width is in the sign-off configuration and must fail bandwidth_low in the model bench. The ring fault waits for the bands bench (pending ``fault_ring_straight_closure``).
    * - R13
      - At ss, 1.71 V and −40 °C the bands crowd above 775 MHz, Kvco near 800 MHz falls to about 65 MHz/V and bands 15 and 16 overlap by 4.1 %.
      - high
      - The ring and band bank keep their headroom at the slow and cold crossing, with Kvco of at least 90 MHz/V, 5 % overlap across the binary carries and a top band of 850 MHz on the drawn ring.
-     - The bands bench and the crossings are not built yet (pending ``kvco_corners`` and ``band_overlap_top``).
+     - Not fixed. The model bench at ss finds 83.8 MHz/V at the 800 MHz lock point, and the Kvco count there asks for 68 units and sets cal_fail. The bands bench and the crossings are not built yet (pending ``kvco_corners`` and ``band_overlap_top``).
    * - R14
      - Pairing each reference edge with the next feedback edge miscounts by N when the phase error changes sign inside the window, as the first sign-off's ff count of 16 shows.
      - high
@@ -150,7 +150,7 @@ Review of the first transistor cut
      - With 256-cycle counts and a 0.5 µs wait, g spans 0.67 to 1.46 against the window's 0.63 to 1.52, before curvature and drift.
      - high
      - 512-cycle counts after a 4 µs wait, a pump of 0.625 µA units and a detector slope within ±10 %.
-     - The control logic counts 512 reference cycles after a 4 µs wait (logic bench). The pump unit and the detector slope are not changed yet (pending ``pump_code_range``, ``pump_flat_spot_ff``).
+     - The control logic counts 512 reference cycles after a 4 µs wait (logic bench), and the hold taps settle C1 within 3.1 µs at ss (filter_hold). The model bench evaluates g with the counts off by two at every N (1.71 to 2.06 MHz at tt and ss). A six-bit pump was drawn and withdrawn, and the detector slope is not changed yet (pending ``pump_code_range``, ``pump_flat_spot_ff``). The code counted at the opposite temperature extreme is not run.
    * - R18
      - A full period of 200 kHz on a third of the core takes over 25 minutes at ff.
      - medium
@@ -160,7 +160,7 @@ Review of the first transistor cut
      - With device bypass on, the band bank's filtered gate drifts by 2 to 5 mV and the ring follows it at about 4.6 MHz per mV, which made the first loop runs wander.
      - high
      - Every bench that runs the oscillator sets bypass=0. The ring's sensitivity to that gate is still to come down to 0.5 MHz per mV.
-     - The loop bench and the vco block benches run with bypass=0, and ``make loop-transistors`` at tt now locks (see the datasheet). The gate's sensitivity and its noise in the jitter estimate are not done (pending ``bank_gate_sensitivity``).
+     - The loop bench and the vco block benches run with bypass=0, and ``make loop-transistors`` at tt now locks (see the datasheet). The model bench's jitter estimate lists the bank and its filter resistor as sources of their own: the resistor adds 0.3 ps at ss, while the bank's mirror of the bias noise added 31 ps until its filter was moved to about 200 kHz in lock (14.9 ps now). The gate sensitivity read by the noise transfer (0.18 MHz per mV) and the drift's 4.6 MHz per mV are not reconciled (pending ``bank_gate_sensitivity``).
 
 CPU time of the full netlist
 ----------------------------

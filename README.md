@@ -6,7 +6,7 @@ This is an integer-N clock PLL for the DRAM PHY of a SKY130 memory controller. I
 
 ```
  ref_clk -> pfd -> charge_pump -> loop_filter --vctrl--+--> vco_tune --vpd--> vco_stage x4 (ring on vddr) --> phase_buffer x8 --> clk_out[7:0]
-             ^       cp_code[4:0]    hold, vcm         |       ^      ^                  |
+             ^       cp_code[4:0]    hold, hold_sel         |       ^      ^                  |
              |                                         |  band_bank  vd, vf               +--> phase_buffer --> divider (N) --> div_clk
              |                        vctrl_monitor <--+  band[6:0]   ^
              |                                                 sense_amp x2 (trim[3:0]) <-- supply_sense <-- vddr
@@ -17,20 +17,26 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet). The loop figures are from standalone runs of the loop bench on 2026-12-22 at commit d6d84e3, with the three corners running side by side (`python3 benches/pll_bench.py loop --corner C`). The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts from the presets with a 2 ns phase error and runs 2.5 µs. The transistor run has every block on transistors, starts in lock from a free-running state with a 1 ns phase step and runs 0.425 µs. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 5282780 (2026-12-23), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts from the presets with a 2 ns phase error and runs 2.5 µs. The transistor run has every block on transistors, starts in lock from a free-running state with a 1 ns phase step and runs 0.425 µs. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | at most 100 ps | 38.9 ps | 33.5 ps | 33.3 ps | schematic, loop bench, settling run |
+| lock_typical, lock_every_corner | at most 100 ps | 30.0 ps | 22.1 ps | 25.3 ps | schematic, loop bench, settling run |
 | lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run |
-| correction sign (the project's own row) | +1 | +1 | +1 | +1 | schematic, loop bench, transistor run |
-| power | at most 14 mW at tt | 6.73 mW | 6.51 mW | 7.16 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
-| agreement_phase_step | at most 20 % | 14.5 % | 7.4 % | 16.2 % | model against the schematic, loop bench, transistor run |
-| logic_bench | 0 failures | 1 listed miss of 36 cases | | | RTL (no corner), logic bench around the oscillator model, `.ci/run` at commit 58723f3 |
-| logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus, `.ci/run` at commit 58723f3 |
-| range, overlap, bandwidth, peaking, jitter, supply, spur, quadrature, lock time, frequency-step agreement, flow | see the specification | not built | | | |
+| power | at most 14 mW at tt | 6.80 mW | 6.57 mW | 7.25 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
+| agreement_phase_step | at most 20 % | 17.3 % | 14.8 % | 17.0 % | model against the schematic, loop bench, transistor run |
+| agreement_frequency_step | at most 20 % | 13.6 % | 13.5 % | 13.1 % | model against the schematic, freqstep bench, 0.5 % reference step |
+| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.87 to 2.06 MHz | 1.71 to 1.99 MHz | 1.89 to 2.25 MHz | model with schematic parameters, model bench, every N, count right and off by two |
+| peaking | at most 1.5 dB | 0.86 dB | 0.95 dB | 1.00 dB | as above |
+| lock_time | at most 250 µs | 244.1 µs | 241.1 µs | 244.6 µs | model of the logic's sequence with schematic parameters, model bench, longest N |
+| jitter (at ss), an estimate | at most 12 ps | 22.5 ps | 20.9 ps (not met) | 20.5 ps | model with simulated sensitivities and device noise, model bench, N = 16 |
+| logic_bench | 0 failures | 1 listed miss of 36 cases | | | RTL (no corner), logic bench around the oscillator model |
+| logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
+| range, overlap, supply, spur, quadrature, flow | see the specification | not built | | | |
 
-The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt, each with the model's response, are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
+The model bench counts Kvco on transistors at every N as the control logic does and sets the pump from the count. At ss and N = 16 the oscillator's Kvco at the lock point is 83.8 MHz/V, so the count asks for 68 units of 0.625 µA and the logic would set cal_fail at code 63; the loop gain there is still inside the window (1.74 MHz). The pump has five bits of 1.25 µA, so the model bench measures the nearest five-bit code and scales it. The jitter estimate's largest sources at ss are the band bank (14.9 ps), the ring (10.0 ps) and the tune path (7.7 ps); its phase noise by source is in `doc/plots/phase_noise_ss.png`, written by `make phase-noise-plot` (a standalone run at commit d177793).
+
+The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank's filter and the bias string changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
 
 The control logic maps to 1,505 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library, commit 58723f3). Its bench's one listed miss is the trim with its count windows at their worst phases, which ends two codes from the model's best code (see the datasheet).
 
@@ -61,7 +67,8 @@ CI runs `.ci/run`, which installs the packages, builds every netlist from its sc
 | `xschem/` | Leaf cells as xschem schematics, with the reason for each device size beside it |
 | `spice/` | Upper levels, with estimated wire loads between blocks |
 | `benches/blocks/` | Block testbenches, run with `python3 benches/run_deck.py DECK --corner tt` after `make netlist` |
-| `benches/pll_bench.py` | The loop bench: band search, presets, the settling run, the transistor run and their figures |
+| `benches/pll_bench.py` | The loop, frequency-step and model benches: band search, Kvco count, presets, the settling run, the transistor runs and the model |
+| `benches/noise.py` | The noise sources of the jitter estimate, measured at the corner |
 | `benches/standins/` | Behavioural stand-ins, among them the fitted oscillator and divider of the settling run; never part of the IP netlist |
 | `rtl/` | The control logic pll_ctrl |
 | `benches/logic/`, `benches/logic_bench.py` | The logic bench (cocotb in Icarus) and its reset test |
