@@ -58,7 +58,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop bench at tt, ss and ff side by side with the logic bench. On a clean clone of commit 58723f3 the whole of `.ci/run` took 19 minutes on an 8-core machine, and on one of commit 037bd31 it took 16 minutes, with the slowest loop bench (ff) at 1,116 and 907 CPU seconds.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step and model benches at tt, ss and ff side by side with the logic bench, then the two faults. On a clean clone of commit 5282780 with an empty HOME, on an 8-core machine, its spec check took 1,899 seconds (13 of 30 items pass and the rest are pending), with the slowest benches at ff: loop 1,235, frequency step 1,243 and model 719 CPU seconds. That run's fault stage showed that the pump fault's copy kept the unpatched netlist, so the fault now rebuilds the netlists in its copy; the whole `.ci/run` was not repeated on the final commit.
 
 ## Layout of the repository
 
