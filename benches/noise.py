@@ -608,23 +608,6 @@ def resistor_noise(output, resistors, name, folder, frequency_hz=FREQUENCY_HZ):
     return found, fourkt
 
 
-def slow_core(setting):
-    """The reduced core of the band search, whose ring sits at its balanced operating point.
-
-    The ring's own devices are left out of the sums, since the impulse sensitivity counts them. At its
-    balanced point the ring moves vpd and vddr by about 10 mV from their running values.
-    """
-    core = upper_text("pll_core")
-    for block in pll_bench.RING_ONLY:
-        core, count = re.subn(rf"(?m)^x{block} .*\n", "", core)
-        if count != 1:
-            raise BenchError(f"spice/pll_core.spice has no single x{block} line")
-    core = variant(core, "pll_core", "pll_core_slow")
-    path = setting.folder / "noise_core_slow.spice"
-    path.write_text(core)
-    return path, core
-
-
 def core_controls(ports, band):
     """Sources for the core's inputs: enabled, sense_short open, pump off and no reference."""
     levels = {"enable": 1, "hold": 0, "hold_sel1": 0, "hold_sel0": 0, "trim_step": 0, "sense_hold": 0,
@@ -651,10 +634,14 @@ def slow_noise(runs, band, vctrl, state, gains, running):
     """Frequency noise of every slow path into the ring, grouped by block, from one .noise of the reduced
     core at its operating point with a noiseless output Kpd*v(vpd) + Kdd*v(vddr)."""
     setting = runs.setting
-    path, text = slow_core(setting)
+    # The reduced core of the band search, whose ring sits at its balanced operating point. The ring's
+    # own devices are left out of the sums, since the impulse sensitivity counts them. At its balanced
+    # point the ring moves vpd and vddr by about 10 mV from their running values.
+    path = pll_bench.core_without(setting, pll_bench.RING_ONLY)
+    text, core = path.read_text(), path.stem
     cells = netlist_cells(setting, text)
-    ports, _ = cells["pll_core_slow"]
-    top = f"xcore {' '.join('0' if port == 'vss' else port for port in ports)} pll_core_slow"
+    ports, _ = cells[core]
+    top = f"xcore {' '.join('0' if port == 'vss' else port for port in ports)} {core}"
     cells["<top>"] = ([], [top.split()])
     resistors = poly_resistors(cells, "<top>", SLOW_BLOCKS)
     if not any(resistor["name"] == "xcore.xvco.xbank.xrf" for resistor in resistors):
@@ -908,7 +895,7 @@ def main():
     log(f"noise bench at {setting.corner}, runs in {setting.folder}")
     try:
         band, f_vcm = pll_bench.search_band(setting)
-        code = pll_bench.counted_code(setting, band, pll_bench.TARGET_N)[0]
+        code = pll_bench.pump_for(pll_bench.counted_code(setting, band, pll_bench.TARGET_N)[0])
         _, vctrl, _, _, _ = pll_bench.preset(setting, band, f_vcm)
         state, hertz, _, _ = pll_bench.settle(setting, band, vctrl)
         log(f"lock point: band {band}, vctrl {vctrl:.4f} V, free-running at {hertz / 1e6:.3f} MHz")

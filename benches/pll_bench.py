@@ -658,13 +658,7 @@ def transistors(args):
 
     # figures
     simulated_us = stop * 1e6
-    log(f"preset_band = {band}")
-    log(f"cp_code = {code}")
-    log(f"preset_vctrl = {vctrl:.4f}")
-    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    log(f"icp_up_ua = {up * 1e6:.3f}")
-    log(f"icp_down_ua = {down * 1e6:.3f}")
-    log(f"reset_ps = {reset * 1e12:.1f}")
+    log_presets(band, code, vctrl, kvco, up, down, reset)
     log(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
     log(f"loop_peaking_db = {peaking:.3f}")
     log(f"lock_error_ps = {lock_error:.2f}")
@@ -783,6 +777,17 @@ def starting_frequency(oscillator, enable_at, first_reference):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def log_presets(band, code, vctrl, kvco, up, down, reset):
+    """The presets and block figures that a transistor run starts from."""
+    log(f"preset_band = {band}")
+    log(f"cp_code = {code}")
+    log(f"preset_vctrl = {vctrl:.4f}")
+    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    log(f"icp_up_ua = {up * 1e6:.3f}")
+    log(f"icp_down_ua = {down * 1e6:.3f}")
+    log(f"reset_ps = {reset * 1e12:.1f}")
+
+
 def loop_presets(setting):
     """Band search, Kvco count and presets on transistors, and the pump and filter figures at the preset."""
     band, f_vcm = search_band(setting)
@@ -819,18 +824,11 @@ def freqstep(args):
                             n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
     model_references, model_feedbacks = model.edges(loop_model, offsets[0], start_hz - target,
                                                     after[-1] - after[0] + period / 2, after - after[0])
-    predicted = model_feedbacks[np.abs(model_feedbacks[None, :] - model_references[:, None]).argmin(axis=1)] \
-        - model_references
+    predicted = model.nearest_offsets(model_references, model_feedbacks)
     agreement = model.agreement_pct(predicted, offsets)
 
     log("presets (transistor search and probes)")
-    log(f"preset_band = {band}")
-    log(f"cp_code = {code}")
-    log(f"preset_vctrl = {vctrl:.4f}")
-    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    log(f"icp_up_ua = {up * 1e6:.3f}")
-    log(f"icp_down_ua = {down * 1e6:.3f}")
-    log(f"reset_ps = {reset * 1e12:.1f}")
+    log_presets(band, code, vctrl, kvco, up, down, reset)
     log("frequency step run (every block on transistors, started in lock, reference 0.5 % faster)")
     log(f"start_mhz = {start_hz / 1e6:.3f}")
     log(f"peak_error_ps = {np.max(np.abs(offsets)) * 1e12:.1f}")

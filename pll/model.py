@@ -190,11 +190,11 @@ def phase_step(loop, phase_error_s, frequency_error_hz, cycles):
         raise ModelError("at least two reference cycles are needed")
     period = 1 / loop.f_ref_hz
     references, feedbacks = edges(loop, phase_error_s, frequency_error_hz, cycles * period + period / 2)
-    return _pair(references[:cycles], feedbacks)
+    return nearest_offsets(references[:cycles], feedbacks)
 
 
-def _pair(references, feedbacks):
-    """Offsets of each reference edge to its nearest feedback edge."""
+def nearest_offsets(references, feedbacks):
+    """Offset of each reference edge to its nearest feedback edge."""
     nearest = feedbacks[np.abs(feedbacks[None, :] - references[:, None]).argmin(axis=1)]
     return nearest - references
 

@@ -232,12 +232,12 @@ def test_lock_time_adds_the_logic_steps():
 
 
 def test_reference_frequency_step_is_tracked():
-    from pll.model import edges
+    from pll.model import edges, nearest_offsets
     loop = Loop(**NOMINAL)
     period = 1 / loop.f_ref_hz
     references = np.concatenate([[0.0, period], period + np.arange(1, 100) * period / 1.005])
     times, feedbacks = edges(loop, 0.0, 0.0, references[-1] + period / 2, references)
-    offsets = feedbacks[np.abs(feedbacks[None, :] - times[:, None]).argmin(axis=1)] - times
+    offsets = nearest_offsets(times, feedbacks)
     # the faster reference leaves the feedback behind until the loop catches up
     peak = offsets[np.argmax(np.abs(offsets))]
     assert 100e-12 < peak < 1e-9
