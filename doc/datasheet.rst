@@ -133,14 +133,14 @@ The whole transistor loop was also run for 2.5 µs at tt from the presets with a
 Frequency step
 --------------
 
-The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for two cycles and then makes it 0.5 % faster for 0.4 µs. The model runs from the same first edge, starting frequency and reference edges. In standalone runs on 2026-12-23 at commit d177793 (schematic, pump code 16), the response differed from the model's by 13.5 % of its peak at ss (1,425 ps) and 13.1 % at ff (453 ps), against a limit of 20 %. A run at tt with the same pump, before the band bank's bypass, gave 7.1 %. The bench took 600 CPU seconds at ss and 1,080 at ff.
+The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for two cycles and then makes it 0.5 % faster for 0.4 µs. The model runs from the same first edge, starting frequency and reference edges. In the sign-off run of a clean clone of commit 5282780 (2026-12-23, schematic, pump code 16), the response differed from the model's by 13.6 % of its peak at tt, 13.5 % at ss and 13.1 % at ff, against a limit of 20 %. The bench took 660, 529 and 1,243 CPU seconds at tt, ss and ff.
 
 Loop model
 ----------
 
 The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the five-bit code nearest to the counted code and scaled to it, and the filter is fitted to an .ac run. Bandwidth and peaking are taken with the count right and off by two either way. The lock time follows the logic's waits and windows from reset, with the search's own frequencies, and the loop's acquisition from vcm until four lock windows pass.
 
-The figures below are from standalone runs on 2026-12-23 at commit d177793 (model with schematic parameters).
+The figures below are from the sign-off run of a clean clone of commit 5282780 on 2026-12-23 (model with schematic parameters, one run a corner).
 
 .. list-table::
    :header-rows: 1
@@ -148,31 +148,38 @@ The figures below are from standalone runs on 2026-12-23 at commit d177793 (mode
    * - Figure
      - tt
      - ss
+     - ff
    * - cp_code at N = 12 and 16
      - 19, 32
      - 29, 63 (the count asks for 68, which sets cal_fail)
+     - 16, 21
    * - Kvco at the lock point, N = 12 and 16
      - 216.8, 170.6 MHz/V
      - 154.3, 83.8 MHz/V
+     - 265.7, 252.4 MHz/V
    * - Bandwidth over every N and count error (limit 1.2 to 2.8 MHz)
      - 1.869 to 2.061 MHz
      - 1.714 to 1.986 MHz
+     - 1.887 to 2.251 MHz
    * - Largest peaking (limit 1.5 dB)
      - 0.861 dB
      - 0.952 dB
+     - 1.002 dB
    * - Lock time from reset, the longest N (limit 250 µs)
      - 244.08 µs (N = 13)
      - 241.10 µs (N = 12)
+     - 244.58 µs (N = 12)
    * - Random jitter at N = 16, 10 kHz to 25 MHz (limit 12 ps at ss), an estimate
      - 22.5 ps
-     - 21.0 ps
+     - 20.9 ps
+     - 20.5 ps
    * - Bench CPU time
-     - 485 s
-     - 458 s
+     - 440 s
+     - 406 s
+     - 719 s
 
-The ff column is in the sign-off run recorded in the README.
 
-Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's reset width, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: band bank 14.9, ring 10.0, tune path 7.7, bias 6.8, pump 3.2, sensing 0.8, filter resistor 0.6, bank filter resistor 0.3, reference 0.2, divider 0.05 and header 0.07. ``doc/plots/phase_noise_ss.png`` shows each source's phase noise at the output.
+Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's reset width, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: band bank 14.9, ring 10.0, tune path 7.7, bias 6.8, pump 3.2, sensing 0.8, filter resistor 0.6, bank filter resistor 0.3, reference 0.2, divider 0.05 and header 0.06 (same run). ``doc/plots/phase_noise_ss.png`` shows each source's phase noise at the output, from a standalone model bench run at ss of the same design (``make phase-noise-plot``).
 
 Control logic
 -------------

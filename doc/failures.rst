@@ -105,6 +105,16 @@ Ring operating point at ff in the noise bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The runs of the ring and its buffers alone that give its sensitivities to vpd and vddr found no operating point at ff with any stepping method, and ngspice's transient operating point then ran for over eight CPU minutes. A 1 GOhm shunt on every node, as in the loop bench's decks, lets gmin stepping converge.
 
+Pump fault checked against the prebuilt netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the sign-off run of commit 5282780 the pump_reference_width fault patched the pump's schematic in its copy of the project, but the benches there read the netlists that ``.ci/run`` had built before, so the model bench at ss measured the clean 32.6 uA and bandwidth_low did not move.
+The fault now rebuilds the netlists in its copy (build = "make netlist"). In a faults-only run of a clean clone of commit fa4895b the patched pump gave about a quarter of its current and bandwidth_min_mhz read 0.44 to 0.51 MHz, so the fault was caught.
+
+Model bench drove the pump with the logic's code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once the six-bit pump was withdrawn, the model bench stopped at tt and ss with "pump code 32 is outside the pump's 5 bits", because its detector-reset run took the counted code, in the logic's 0.625 uA units, as a pump code.
+Every pump run in the model bench now goes through one mapping to the nearest five-bit code.
+
 Oscillator
 ----------
 

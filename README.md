@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
 | range, overlap, supply, spur, quadrature, flow | see the specification | not built | | | |
 
-The model bench counts Kvco on transistors at every N as the control logic does and sets the pump from the count. At ss and N = 16 the oscillator's Kvco at the lock point is 83.8 MHz/V, so the count asks for 68 units of 0.625 µA and the logic would set cal_fail at code 63; the loop gain there is still inside the window (1.74 MHz). The pump has five bits of 1.25 µA, so the model bench measures the nearest five-bit code and scales it. The jitter estimate's largest sources at ss are the band bank (14.9 ps), the ring (10.0 ps) and the tune path (7.7 ps); its phase noise by source is in `doc/plots/phase_noise_ss.png`, written by `make phase-noise-plot` (a standalone run at commit d177793).
+The model bench counts Kvco on transistors at every N as the control logic does and sets the pump from the count. At ss and N = 16 the oscillator's Kvco at the lock point is 83.8 MHz/V, so the count asks for 68 units of 0.625 µA and the logic would set cal_fail at code 63; the loop gain there is still inside the window (1.74 MHz). The pump has five bits of 1.25 µA, so the model bench measures the nearest five-bit code and scales it. The jitter estimate's largest sources at ss are the band bank (14.9 ps), the ring (10.0 ps) and the tune path (7.7 ps); its phase noise by source is in `doc/plots/phase_noise_ss.png`, written by `make phase-noise-plot` (a standalone run at ss on 2026-12-23 of the circuits of commit d177793, which are those of the sign-off run).
 
 The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank's filter and the bias string changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
 
