@@ -11,10 +11,19 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 
 
+# Crossings that the specification's ranges allow, outside the sign-off corners
+CROSSINGS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40},
+    {"name": "ff_hot", "process": "ff", "vdd": 1.71, "temp": 125},
+    {"name": "ss_passive_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    {"name": "ff_passive_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+]
+
+
 def corners():
-    """Corners of the specification, by name."""
+    """Corners of the specification and the crossings, by name."""
     table = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner for corner in table["corner"]}
+    return {corner["name"]: corner for corner in table["corner"] + CROSSINGS}
 
 
 def model_lines(corner):
