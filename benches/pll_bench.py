@@ -1,5 +1,6 @@
 """PLL loop bench"""
 import argparse
+import copy
 import math
 import os
 import re
@@ -45,6 +46,8 @@ LOAD_FARAD = "W=6.9 L=6.9"
 PUMP_BITS = 5
 NOMINAL_CODE = 16
 MODEL_N = range(12, 17)
+OPPOSITE_N = (12, 16)
+TEMPERATURE_RANGE = (-40.0, 125.0)
 COUNT_ERRORS = (-2, 0, 2)
 REFERENCE_FLOOR_DBC = -150.0
 NOISE_BAND = np.logspace(3, 8, 51)
@@ -967,6 +970,50 @@ def counted_code(setting, band, n):
     return code, failed, low, high, counts
 
 
+def at_opposite_temperature(setting):
+    """The same process and supply at the end of the temperature range farther from the corner's own."""
+    low, high = TEMPERATURE_RANGE
+    temperature = low if setting.temperature - low > high - setting.temperature else high
+    text, lines = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature:g}", setting.header.read_text())
+    if lines != 1:
+        raise BenchError(f"the corner's header has {lines} .temp lines, so its temperature can't be swapped")
+    other = copy.copy(setting)
+    other.folder = setting.folder / f"at_{temperature:g}C"
+    other.folder.mkdir(exist_ok=True)
+    other.header = other.folder / "header.spice"
+    other.header.write_text(text)
+    (other.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    other.temperature = temperature
+    other.cpu_s = 0.0
+    other.bias_nodes = None
+    other.op_options = ""
+    other.op_chosen = {}
+    other.running_vn = {}
+    return other
+
+
+def opposite_codes(setting):
+    """cp_code counted after band search at the other end of the temperature range, for the lowest and
+    highest N."""
+    other = at_opposite_temperature(setting)
+    middle = held_levels(other)[1]
+    at_vcm = {}
+
+    def oscillator_at_vcm(band):
+        if band not in at_vcm:
+            at_vcm[band] = frequency(other, f"vcm_b{band}", band, middle, RING_ONLY, "middle")
+        return at_vcm[band]
+
+    codes = {}
+    for n in OPPOSITE_N:
+        log(f"N = {n}: band search and Kvco count at {other.temperature:g} C")
+        band, _ = model.band_search(oscillator_at_vcm, n * REFERENCE_HZ)
+        code, failed, _, _, _ = counted_code(other, band, n)
+        codes[n] = (code, failed)
+    setting.cpu_s += other.cpu_s
+    return other.temperature, codes
+
+
 def lock_point(held, frequencies, target):
     """Control voltage for the target on the parabola through the held points, and the slope there."""
     curve = np.polyfit(held, frequencies, 2)
@@ -1038,12 +1085,17 @@ def model_bench(args):
         log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
             f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
     reset = detector_reset(setting, points[TARGET_N]["vctrl"], pump_for(points[TARGET_N]["code"]))
+    opposite, opposite_codes_by_n = opposite_codes(setting)
 
-    # bandwidth and peaking, with the count off by two either way
+    # bandwidth and peaking, with the count off by two either way and with the code counted at the
+    # other end of the temperature range
     loops, bandwidths, peakings = {}, [], []
     for n, point in points.items():
-        for error in COUNT_ERRORS:
-            code, _ = model.pump_code(point["counts"][0], point["counts"][1] + error)
+        cases = [(f"count error {error:+d}", model.pump_code(point["counts"][0], point["counts"][1] + error)[0])
+                 for error in COUNT_ERRORS]
+        if n in opposite_codes_by_n:
+            cases.append((f"code counted at {opposite:g} C", opposite_codes_by_n[n][0]))
+        for case, code in cases:
             scale = code / point["code"]
             loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=point["up"] * scale,
                                     icp_down_a=point["down"] * scale, r_ohm=r, c1_f=c1, c2_f=c2, n=n,
@@ -1051,11 +1103,10 @@ def model_bench(args):
             bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
             bandwidths.append(bandwidth)
             peakings.append(peaking)
-            if error == 0:
+            if case == "count error +0":
                 loops[n] = loop_model
                 point.update(bandwidth=bandwidth, peaking=peaking)
-            log(f"N = {n}, count error {error:+d}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, "
-                f"peaking {peaking:.2f} dB")
+            log(f"N = {n}, {case}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
 
     # lock time from reset, over every N and a few phases at the loop's closing
     for n, point in points.items():
@@ -1098,7 +1149,11 @@ def model_bench(args):
         log(f"bandwidth_n{n}_mhz = {point['bandwidth'] / 1e6:.3f}")
         log(f"peaking_n{n}_db = {point['peaking']:.3f}")
         log(f"lock_time_n{n}_us = {point['lock_time'] * 1e6:.2f}")
+    end = "cold" if opposite < 0 else "hot"
+    for n, (code, failed) in opposite_codes_by_n.items():
+        log(f"cp_code_n{n}_counted_{end} = {code}")
     log(f"cal_fail_count = {sum(point['failed'] for point in points.values())}")
+    log(f"cal_fail_counted_{end}_count = {sum(failed for _, failed in opposite_codes_by_n.values())}")
     log(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
     log(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
     log(f"peaking_max_db = {max(peakings):.3f}")

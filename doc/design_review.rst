@@ -150,7 +150,7 @@ Review of the first transistor cut
      - With 256-cycle counts and a 0.5 µs wait, g spans 0.67 to 1.46 against the window's 0.63 to 1.52, before curvature and drift.
      - high
      - 512-cycle counts after a 4 µs wait, a pump of 0.625 µA units and a detector slope within ±10 %.
-     - The control logic counts 512 reference cycles after a 4 µs wait (logic bench), and the hold taps settle C1 within 3.1 µs at ss (filter_hold). The model bench evaluates g with the counts off by two at every N (1.71 to 2.06 MHz at tt and ss). A six-bit pump was drawn and withdrawn, and the detector slope is not changed yet (pending ``pump_code_range``, ``pump_flat_spot_ff``). The code counted at the opposite temperature extreme is not run.
+     - The control logic counts 512 reference cycles after a 4 µs wait (logic bench), and the hold taps settle C1 within 3.1 µs at ss (filter_hold). The model bench evaluates g with the counts off by two at every N (1.71 to 2.06 MHz at tt and ss). A six-bit pump was drawn and withdrawn, and the detector slope is not changed yet (pending ``pump_code_range``, ``pump_flat_spot_ff``). The model bench also repeats the band search and the Kvco count for N = 12 and 16 at the end of the temperature range farther from the corner's own (−40 °C for ss, 125 °C for tt and ff) and evaluates the bandwidth with that code. In a standalone model bench run at ss (2026-12-23, schematic), the code counted cold at N = 16 is 54 against 63 counted hot, which gives 1.512 MHz. That cold count itself sets cal_fail, because the top coarse band reaches only 752 MHz with vctrl at vcm + vdd/6 at ss, 1.71 V and −40 °C (R13).
    * - R18
      - A full period of 200 kHz on a third of the core takes over 25 minutes at ff.
      - medium
