@@ -60,10 +60,10 @@ def run_reset_test(build):
     return int(counts[0])
 
 
-def share_cases(cases):
+def share_cases(cases, workers=WORKERS):
     """Split the cases between the workers, longest first."""
-    loads = [0] * WORKERS
-    groups = [[] for _ in range(WORKERS)]
+    loads = [0] * workers
+    groups = [[] for _ in range(workers)]
     for case in sorted(cases, key=lambda case: -WEIGHT_US[case["kind"]]):
         worker = loads.index(min(loads))
         groups[worker].append(case["name"])
@@ -127,6 +127,8 @@ def main():
     parser.add_argument("--cases", help="comma-separated case names (default: every case)")
     default_build = Path(os.environ["SIGNOFF_DIR"]) / "logic" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
     parser.add_argument("--build", default=str(default_build))
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"Icarus runs side by side (default {WORKERS})")
     parser.add_argument("--require-pass", action="store_true",
                         help="exit with 1 when a case misses, for a fault that the chosen cases must catch")
     arguments = parser.parse_args()
@@ -155,7 +157,9 @@ def main():
 
         # Run the cases on two workers and report each as it ends
         sys.path.insert(0, str(BENCH))
-        groups = share_cases(cases)
+        if arguments.workers < 1:
+            raise BenchError("--workers must be at least 1")
+        groups = share_cases(cases, arguments.workers)
         print(f"logic bench: building {RTL.relative_to(ROOT)} for Icarus and running "
               f"{len(cases)} cases on {len(groups)} workers", flush=True)
         worker_errors = []

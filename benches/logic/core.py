@@ -204,8 +204,9 @@ class Core:
             wait_ps = max(1, round((now + wait) * 1e12) - round(now * 1e12))
             await Timer(wait_ps, "ps")
             now = now_seconds()
+            # Keep the phase that the rounded wait gave, so that the rounding to 1 ps does not
+            # pile up from one half cycle to the next and shift the divided frequency
             self.advance(now)
-            self.phase = next_phase
             self.half += 1
             rising = self.half % 2 == 0
             dut.div_clk.value = int(rising)

@@ -32,7 +32,9 @@ module reset_test;
 
   always #10 ref_clk = ~ref_clk;
 
-  localparam int WIDTH = 49;
+  localparam int WIDTH = $bits(band) + $bits(trim) + $bits(cp_code) + $bits(div_n) + $bits(hold)
+                         + $bits(hold_sel) + $bits(step_up) + $bits(step_down) + $bits(sense_short)
+                         + $bits(sense_hold) + $bits(enable) + $bits(locked) + $bits(cal_fail);
 
   wire [WIDTH - 1:0] outputs = {band, trim, cp_code, div_n, hold, hold_sel, step_up, step_down,
                                 sense_short, sense_hold, enable, locked, cal_fail};
