@@ -40,10 +40,14 @@ module pll_ctrl (
   localparam int TRACK_QUALIFY  = 16;
   localparam int TRACK_HOLDOFF  = 500;
 
-  // Windows in divided cycles
+  // Windows in divided cycles, the trim's counted from the first edge after it is armed
   localparam int BAND_WINDOW    = 128;
   localparam int TRIM_OFF       = 512;
   localparam int TRIM_ON        = 1024;
+  localparam int TRIM_EDGE_0    = 1;
+  localparam int TRIM_EDGE_1    = TRIM_EDGE_0 + TRIM_OFF;
+  localparam int TRIM_EDGE_2    = TRIM_EDGE_1 + TRIM_ON;
+  localparam int TRIM_EDGE_3    = TRIM_EDGE_2 + TRIM_OFF;
 
   // Lock and pump limits
   localparam int LOCK_WINDOWS   = 4;
@@ -131,6 +135,26 @@ module pll_ctrl (
   end
 
   assign div_step = div_seen - div_last;
+
+  // Sample the count on the falling edge too. At a rising edge div_seen holds the count of
+  // two cycles before and div_seen_fall that of one and a half, which places the trim's
+  // window edges to half a reference cycle. The falling-edge capture has half a cycle
+  // (10 ns) to resolve before the rising-edge stage takes it.
+  logic [11:0] gray_capture_fall;
+  logic [11:0] gray_sync_fall;
+  logic [11:0] div_seen_fall;
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) gray_capture_fall <= '0;
+    else            gray_capture_fall <= div_gray;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) gray_sync_fall <= '0;
+    else            gray_sync_fall <= gray_capture_fall;
+
+  for (genvar i = 0; i < 12; i++) begin : gray_decode_fall
+    assign div_seen_fall[i] = ^gray_sync_fall[11:i];
+  end
 
   // Sample the vctrl monitor
   logic [1:0] high_sync;
@@ -239,9 +263,12 @@ module pll_ctrl (
   logic [3:0]  trim_mask;
   logic        trim_check;
   logic [1:0]  trim_window;
-  logic [11:0] trim_first;
-  logic [11:0] trim_second;
-  logic signed [14:0] trim_difference;  // last trim count, read by the testbench
+  logic [12:0] trim_start;
+  logic [12:0] trim_first;
+  logic [12:0] trim_second;
+  logic signed [15:0] trim_difference;  // last trim count in half reference cycles, read by the testbench
+  logic signed [15:0] trim_keep_count;  // count of the last trial code kept
+  logic signed [15:0] trim_clear_count; // count of the last trial code cleared
   logic [2:0]  lock_windows;
   logic signed [3:0] slip;
   logic [4:0]  high_run;
@@ -252,7 +279,17 @@ module pll_ctrl (
   logic [11:0] band_count;
   logic [11:0] kvco_count;
   logic signed [12:0] kvco_delta;
-  logic signed [14:0] trim_measured;
+  logic signed [15:0] trim_measured;
+  logic [11:0] trim_elapsed_fall;
+  logic [11:0] trim_edge;
+  logic        trim_rise_seen;
+  logic        trim_fall_seen;
+  logic        trim_edge_seen;
+  logic [12:0] trim_stamp;
+  logic signed [16:0] trim_low_count;
+  logic signed [16:0] trim_high_count;
+  logic signed [16:0] trim_count_sum;
+  logic        trim_round_up;
   logic [4:0]  band_coarse;
   logic [3:0]  trim_kept;
   logic        lock_lost;
@@ -261,12 +298,42 @@ module pll_ctrl (
   assign band_count  = timer;
   assign kvco_count  = div_elapsed;
   assign kvco_delta  = $signed({1'b0, kvco_count}) - $signed({1'b0, kvco_low_count});
-  assign trim_measured = $signed({2'b00, trim_second, 1'b0}) - $signed({2'b00, trim_first, 1'b0})
-                         - $signed({3'b000, timer});
   assign band_slow   = band_count > BAND_WINDOW;
   assign lock_lost   = (slip >= SLIP_LIMIT) || (slip <= -SLIP_LIMIT);
 
   assign band_coarse = band_slow ? band[6:2] : band[6:2] & ~band_mask;
+
+  // Stamp each trim window edge in half reference cycles. An edge already in the
+  // rising-edge sample, the older one, is stamped half a cycle earlier.
+  assign trim_elapsed_fall = div_seen_fall - div_start;
+  always_comb
+    case (trim_window)
+      2'd0:    trim_edge = 12'(TRIM_EDGE_0);
+      2'd1:    trim_edge = 12'(TRIM_EDGE_1);
+      2'd2:    trim_edge = 12'(TRIM_EDGE_2);
+      default: trim_edge = 12'(TRIM_EDGE_3);
+    endcase
+  assign trim_rise_seen = div_elapsed >= trim_edge;
+  assign trim_fall_seen = trim_elapsed_fall >= trim_edge;
+  assign trim_edge_seen = trim_fall_seen || trim_rise_seen || timer == TRIM_TIMEOUT;
+  assign trim_stamp     = {timer, 1'b0} - {12'd0, trim_rise_seen};
+
+  // Take the on window less the two off windows
+  assign trim_measured = $signed({3'b000, trim_second}) + $signed({3'b000, trim_second})
+                         - $signed({3'b000, trim_first}) - $signed({3'b000, trim_first})
+                         - $signed({3'b000, trim_stamp}) + $signed({3'b000, trim_start});
+
+  // Round the search's result to the null. The search ends on a code c that read
+  // under-compensated and had its neighbour c + 1 read over-compensated, both counted on
+  // the way, and the one whose count is nearer zero is kept.
+  always_comb begin
+    trim_low_count  = trim_keep_count;
+    trim_high_count = trim_clear_count;
+    if (trim_check || trim_measured < 0) trim_low_count = trim_measured;
+    else                                 trim_high_count = trim_measured;
+    trim_count_sum = trim_low_count + trim_high_count;
+    trim_round_up  = trim_count_sum < 0;
+  end
 
   // Clear the trial bit when the on window reads over-compensated
   always_comb begin
@@ -290,9 +357,12 @@ module pll_ctrl (
       trim_mask         <= '0;
       trim_check        <= 1'b0;
       trim_window       <= '0;
+      trim_start        <= '0;
       trim_first        <= '0;
       trim_second       <= '0;
       trim_difference   <= '0;
+      trim_keep_count   <= '0;
+      trim_clear_count  <= '0;
       lock_windows      <= '0;
       slip              <= '0;
       high_run          <= '0;
@@ -494,30 +564,37 @@ module pll_ctrl (
           end else if (timer == TRIM_SETTLE - 1) begin
             step        <= STEP_TRIM_COUNT;
             timer       <= 12'd1;
-            div_start   <= div_seen;
+            div_start   <= div_seen_fall;
             trim_window <= 2'd0;
           end
         end
 
-        // Windows of 512 down, 1,024 up and 512 down
+        // Windows of 512 down, 1,024 up and 512 down from the next divided edge
         STEP_TRIM_COUNT: begin
           timer <= timer + 12'd1;
-          if (trim_window == 2'd0 && (div_elapsed >= TRIM_OFF || timer == TRIM_TIMEOUT)) begin
-            trim_first  <= timer;
+          if (trim_window == 2'd0 && trim_edge_seen) begin
+            trim_start  <= trim_stamp;
             trim_window <= 2'd1;
+          end else if (trim_window == 2'd1 && trim_edge_seen) begin
+            trim_first  <= trim_stamp;
+            trim_window <= 2'd2;
             step_down   <= 1'b0;
             step_up     <= 1'b1;
-          end else if (trim_window == 2'd1 && (div_elapsed >= TRIM_OFF + TRIM_ON || timer == TRIM_TIMEOUT)) begin
-            trim_second <= timer;
-            trim_window <= 2'd2;
+          end else if (trim_window == 2'd2 && trim_edge_seen) begin
+            trim_second <= trim_stamp;
+            trim_window <= 2'd3;
             step_up     <= 1'b0;
             step_down   <= 1'b1;
-          end else if (trim_window == 2'd2 && (div_elapsed >= 2 * TRIM_OFF + TRIM_ON || timer == TRIM_TIMEOUT)) begin
+          end else if (trim_window == 2'd3 && trim_edge_seen) begin
             trim_difference <= trim_measured;
             timer <= '0;
+            if (trim_measured < 0) trim_keep_count  <= trim_measured;
+            else                   trim_clear_count <= trim_measured;
             if (trim_check) begin
-              // A low end that still reads over-compensated is saturated
+              // A low end that still reads over-compensated is saturated; otherwise
+              // the nearer of codes 0 and 1 is kept
               if (trim_measured > 0) trim_saturated <= 1'b1;
+              else                   trim <= {3'b000, trim_round_up};
               step_down  <= 1'b0;
               step       <= STEP_ACQUIRE;
               sense_hold <= 1'b0;
@@ -527,6 +604,7 @@ module pll_ctrl (
               if (trim_mask[0]) begin
                 trim <= trim_kept;
                 if (trim_kept == 4'd15) trim_saturated <= 1'b1;
+                else if (trim_kept != 4'd0) trim <= trim_kept + {3'b000, trim_round_up};
                 if (trim_kept == 4'd0) begin
                   trim_check <= 1'b1;
                   step       <= STEP_TRIM_SETTLE;

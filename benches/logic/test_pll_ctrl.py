@@ -40,7 +40,12 @@ RESET_N = 16
 RESET_CP = 32
 RESET_KVCO = 131
 LOCK_TIME_US = 250.0
-TRIM_COUNT_ERROR = 3
+# The trim's four window edges are each placed to half a reference cycle, and the on-minus-off
+# difference takes the two inner edges twice, so it is good to 1.5 counts. The logic reports it
+# in half reference cycles, and its first window edge is the divided edge after div_start.
+TRIM_COUNT_ERROR = 1.5
+TRIM_COUNT_UNIT = 0.5
+TRIM_FIRST_EDGE = 1
 TRIM_WINDOWS = (512, 1536, 2048)
 KVCO_WINDOW_S = 512 * REF_PERIOD
 
@@ -143,7 +148,7 @@ class Monitor:
             if last == STEP["KVCO_DIVIDE"]:
                 self.cp_value = read(dut.cp_value)
             if step == STEP["TRIM_SETTLE"] and self.worst_phase is not None:
-                # Place the window's first divided edge just after a sampling edge
+                # Put the divided edges, the windows' first among them, just after a rising edge of ref_clk
                 self.core.align_phase(now + (97 + self.worst_phase) * REF_PERIOD)
             if step == STEP["TRIM_COUNT"]:
                 self.trim_trial = read(dut.trim)
@@ -156,11 +161,11 @@ class Monitor:
 
     def record_trim_count(self):
         dut = self.dut
-        measured = dut.trim_difference.value.to_signed()
+        measured = dut.trim_difference.value.to_signed() * TRIM_COUNT_UNIT
         start = read(dut.div_start)
         edges = self.core.edges
         total = len(edges)
-        first = total - ((total - start) % 4096)
+        first = total - ((total - start) % 4096) + TRIM_FIRST_EDGE
         counts = [first] + [first + window for window in TRIM_WINDOWS]
         if first < 1 or counts[-1] > total:
             self.trim_counts.append((self.trim_trial, measured, None))
@@ -267,7 +272,7 @@ class Bench:
                 continue
             error = measured - exact
             worst = max(worst, abs(error))
-            self.check(abs(error) < TRIM_COUNT_ERROR,
+            self.check(abs(error) <= TRIM_COUNT_ERROR,
                        f"trim count at code {trial} is {measured}, exact {exact:.2f}")
         if self.monitor.trim_counts:
             self.notes.append(f"largest trim count error {worst:.2f}")

@@ -135,10 +135,11 @@ ratio = 1.0171
 residual = -0.15
 
 # Window edges at their worst phases. Every bit starts with a divided edge 0.05 of a
-# reference cycle after a sampling edge. At code 8 each off window then slips by 0.9 of a
-# cycle and the on window by 0.1, so that the four edges fall on alternate sides of the
-# sampling edges: the count reads 2.7 over its exact value of -1.7, against the sign of the
-# residual (+0.0415 %/% at code 8).
+# reference cycle after a rising edge of ref_clk. At code 8 each off window then slips by
+# 0.9 of a cycle and the on window by 0.1, so that the four edges fall on alternate sides of
+# the sampling edges. With one sample a cycle (the first cut) the count read 2.7 over its
+# exact value of -1.7, against the sign of the residual (+0.0415 %/% at code 8). The logic
+# now samples the count on both edges of ref_clk, and the same phases give 1.2 of its 1.5.
 [[case]]
 name = "trim_worst_phase"
 kind = "trim"
@@ -146,6 +147,18 @@ corner = "tt"
 ratio = 0.9990738
 residual = 0.041465
 worst_phase = 0.05
+
+# The same at the worst phases of sampling on both edges of ref_clk. Every bit starts 0.01 of
+# a cycle after a rising edge; at code 8 the off windows last 512.48 reference cycles and the
+# on window 1,024.02, so that the count reads 1.44 over its exact value of -0.94 and the top
+# bit's decision goes against the residual (+0.0229 %/% at code 8).
+[[case]]
+name = "trim_worst_phase_both_edges"
+kind = "trim"
+corner = "tt"
+ratio = 0.9995219
+residual = 0.022938
+worst_phase = 0.01
 
 # A loop that stops following leaves 0.4 % of frequency error after lock (design review, R3)
 [[case]]
