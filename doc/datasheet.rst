@@ -184,7 +184,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, sinc
 Control logic
 -------------
 
-``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 10 µs, and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
+``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The divided count is sampled on both edges of ref_clk, so each window edge is placed to half a reference cycle and the on-minus-off count is good to 1.5 counts. The search ends on a code c that reads under-compensated next to c + 1, which reads over-compensated, and keeps the one whose count is nearer zero. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 10 µs, and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
 
 .. list-table:: Registers
    :header-rows: 1
@@ -213,7 +213,31 @@ Control logic
 
 cal_fail is set when no band brings the count into range or the Kvco count lies outside the pump's range, trim_saturated when the trim ends at either end with the same sign, and track_limit when tracking reaches either end of band[6:0]. The last codes are kept in each case.
 
-The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. The figures here are from its run in ``.ci/run`` on a clean clone of commit 58723f3 (RTL, no corner). 35 of its 36 cases pass, and the reset test leaves no output bit unknown. In the lock cases (N = 12 and 16 with the tt, ss and ff parameters) lock came 219.7 to 240.0 µs after reset, and after a write from N = 12 to 16 the loop relocked 231.2 µs later at 800.000 MHz. The listed miss is the trim with its window edges at their worst phases, which ended at code 7 where the model's best code is 9. Its count error stayed within the budgeted three counts (2.73), but at the first cut's step of 0.079 %/% a code, three counts are about one code, so the search can end two codes from the best one. With ``make synth`` (Yosys on the tt library, same commit) the logic maps to 1,505 sky130_fd_sc_hd cells with no latch.
+The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. The figures below are from its run on commit 240eb7a with one worker (``--workers 1``), RTL, no corner. Every case starts at its own time in the worker's simulation, so a run with two workers places the edges at other phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Cases that pass
+     - 37 of 37
+   * - Output bits X or Z after reset (reset test)
+     - 0 of 40
+   * - Lock after reset, N = 12 and 16 at tt, ss and ff
+     - 219.8 to 240.1 µs, against 250 µs
+   * - Relock after a write from N = 12 to 16
+     - 235.0 µs, at 800.000 MHz
+   * - Trim in the 12 cases of f_div/f_ref and residual
+     - the model's best code in 11, one code above it in 1
+   * - Trim with the window edges at their worst phases (trim_worst_phase)
+     - code 8, the model's best code 9 (null at 8.81), count error 1.19
+   * - Trim at the worst phases of the two-edge sampling (trim_worst_phase_both_edges)
+     - code 8, the model's best code (null at 8.44), count error 1.44
+   * - Largest trim count error in any case
+     - 1.44 counts, against 1.5
+
+In trim_worst_phase_both_edges the count at code 8 reads +0.5 against an exact −0.94, so the top bit is cleared, and the rounding between codes 7 and 8 still ends on the best code. With ``make synth`` (Yosys on the tt library, same commit) the logic maps to 1,967 sky130_fd_sc_hd cells, 12 of them falling-edge flip-flops, with no latch and no cell outside the library.
 
 Blocks
 ------

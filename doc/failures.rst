@@ -451,3 +451,26 @@ The probe measured over 25 to 100 ns, so the preset was about 11 MHz high.
 Every probe and loop run now starts from the end state of a free run (ngspice wrnodev) made with sense_short closed, as in band search.
 The nodes that follow vctrl (filter, monitor, tune block) are left to the operating point, since the monitor's sampling capacitor held at the old vctrl pulled vctrl by 20 mV in 50 ns.
 Most of the gate's fall was the device bypass described under `All-transistor loop missed lock at tt`_.
+
+Control logic
+-------------
+
+Trim two codes from the null at the worst window phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the four window edges of every trim bit at their worst phases (logic bench case trim_worst_phase, null at code 8.81, RTL of commit 064b2a0), the gain trim ended at code 7 where the model's best code is 9.
+Each window edge was placed to one reference cycle and the on-minus-off count takes the two inner edges twice, so the count was good to three counts.
+At the first cut's step of 0.079 %/% a code, three counts (0.073 %/%) are about one code, and the count at code 8 read +1 against an exact −1.73, so the top bit was cleared and the search went on through codes 4, 6 and 7.
+A binary search also ends on the code just below the null rather than the nearest one, which costs another half code.
+A model of the search's decisions (``tests/test_trim_search.py``), with the worst phase taken for every trial code, the tt, ss and ff parameters, nulls from −0.5 to 15.5 in quarter codes and f_div/f_ref from 1 − 1/64 to 1 + 1.71 %, ends up to three codes from the best code with the first cut's logic.
+Placing the edges to half a cycle alone, or rounding alone, still ended two codes off at some nulls, because near the top codes the step shrinks to about 0.037 %/%.
+The fix, tried as the first attempt, does both at the reference rate and costs no lock time.
+The divided count is also sampled on the falling edge of ref_clk, so each window edge is stamped to half a reference cycle and the count is good to 1.5 counts.
+The search ends on a code c that read under-compensated next to a code c + 1 that read over-compensated, both already counted on the way, and the one whose count is nearer zero is kept.
+The same model then ends within one code of the best code everywhere, and in the logic bench trim_worst_phase ends at code 8 with a count error of 1.19.
+A second case, trim_worst_phase_both_edges, puts the edges at the worst phases of the two-edge sampling (count error 1.44 at code 8), where the top bit goes the wrong way and the rounding still ends on the best code.
+
+Oscillator stand-in lost its rounding to 1 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The logic bench's oscillator waited each half cycle for a time rounded to 1 ps and then set its phase to the exact half cycle, so the rounding accumulated and the divided clock ran up to 5e-5 off the model.
+At ratio 0.99952 the trim's off window lasted 512.461 reference cycles instead of 512.480, which moved the worst-phase cases away from the phases they were set for.
+The stand-in now keeps the phase that the rounded wait gave, so the rounding error no longer accumulates and the windows last as the model gives.

@@ -1,0 +1,138 @@
+"""Tests of the trim search against its count quantisation"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pll import oscillator
+
+CASES = Path(__file__).resolve().parent / "cases"
+OFF_WINDOW = 512
+ON_WINDOW = 1024
+PHASES = 100
+RATIOS = (1 - 1 / 64, 1 - 0.0141, 0.99, 0.99907, 1.0, 1.0078125, 1.012, 1.0171)
+
+
+def corner_model(corner):
+    return oscillator.load(CASES / f"logic_oscillator_{corner}.toml")
+
+
+def with_null(model, null):
+    """Model whose compensation gain equals the null gain at a real trim code."""
+    low, middle, high = model.trim_gain
+    if null <= 8:
+        gain = low + (middle - low) * null / 8
+    else:
+        gain = middle + (high - middle) * (null - 8) / 7
+    return model.with_changes(null_gain=gain)
+
+
+def counts(model, code, ratio, grid):
+    """Exact and quantised on-minus-off counts over every start phase within one grid step."""
+    share = model.residual(code) * oscillator.STEP_PCT / 100
+    down = 1 / (ratio * (1 - share))
+    up = 1 / (ratio * (1 + share))
+    start = grid * (np.arange(PHASES) + 0.5) / PHASES
+    first = start + OFF_WINDOW * down
+    second = first + ON_WINDOW * up
+    end = second + OFF_WINDOW * down
+    exact = (second - first) - (first - start) - (end - second)
+
+    # Stamp each edge at the next sampling instant
+    def stamp(time):
+        return np.ceil(time / grid) * grid
+
+    measured = 2 * stamp(second) - 2 * stamp(first) - stamp(end) + stamp(start)
+    return exact, measured
+
+
+def final_codes(model, ratio, grid, rounding):
+    """Every code the search can end on when each trial's phase is the worst for it."""
+    def span(values):
+        return (values.min(), values.max()) if values.size else None
+
+    spans = {}
+    for code in range(16):
+        _, measured = counts(model, code, ratio, grid)
+        spans[code] = {"keep": span(measured[measured < 0]), "clear": span(measured[measured >= 0])}
+    _, low_end = counts(model, 0, ratio, grid)
+    low_end_saturated = bool((low_end > 0).any())
+    low_end_inside = span(low_end[low_end <= 0])
+    finals = set()
+
+    # Keep c or c + 1, whichever count can be nearer zero
+    def finish(code, kept, cleared):
+        if not rounding or code == 15:
+            finals.add(code)
+            return
+        if kept[1] + cleared[1] >= 0:
+            finals.add(code)
+        if kept[0] + cleared[0] < 0:
+            finals.add(code + 1)
+
+    # Walk every branch that some phase allows
+    def search(trial, mask, kept, cleared):
+        for decision in ("keep", "clear"):
+            span = spans[trial][decision]
+            if span is None:
+                continue
+            code = trial if decision == "keep" else trial & ~mask
+            next_kept, next_cleared = (span, cleared) if decision == "keep" else (kept, span)
+            if mask > 1:
+                search(code | (mask >> 1), mask >> 1, next_kept, next_cleared)
+            elif code > 0:
+                finish(code, next_kept, next_cleared)
+            else:
+                # Count code 0 again; over-compensated there is saturated
+                if low_end_saturated:
+                    finals.add(0)
+                if low_end_inside is not None:
+                    finish(0, low_end_inside, next_cleared)
+
+    search(8, 8, None, None)
+    return finals
+
+
+def best_code(model):
+    return min(range(16), key=lambda code: abs(model.residual(code)))
+
+
+@pytest.mark.parametrize("grid, bound", [(1.0, 3.0), (0.5, 1.5)])
+def test_count_error_bound(grid, bound):
+    model = with_null(corner_model("tt"), 8.3)
+    for code in (0, 4, 8, 12, 15):
+        for ratio in RATIOS:
+            exact, measured = counts(model, code, ratio, grid)
+            assert np.abs(measured - exact).max() <= bound + 1e-9
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_search_ends_next_to_best_code(corner):
+    base = corner_model(corner)
+    for step in range(65):
+        model = with_null(base, -0.5 + step / 4)
+        best = best_code(model)
+        for ratio in RATIOS:
+            finals = final_codes(model, ratio, 0.5, rounding=True)
+            far = [code for code in finals if abs(code - best) > 1]
+            assert not far, f"null {-0.5 + step / 4}, ratio {ratio}: ends on {sorted(finals)}, best {best}"
+
+
+def test_first_cut_search_could_end_two_codes_off():
+    # One sample a cycle and no rounding, with trim_worst_phase's null and ratio
+    base = corner_model("tt")
+    null_gain = base.gain(8) / (1 - 0.041465 / base.sensitivity)
+    model = base.with_changes(null_gain=null_gain)
+    assert best_code(model) == 9
+    assert 7 in final_codes(model, 0.9990738, 1.0, rounding=False)
+    assert max(abs(code - 9) for code in final_codes(model, 0.9990738, 0.5, rounding=True)) <= 1
+
+
+def test_exact_count_follows_the_residual():
+    model = with_null(corner_model("tt"), 6.0)
+    exact, _ = counts(model, 8, 1.0, 0.5)
+    expected = -2 * ON_WINDOW * model.residual(8) * oscillator.STEP_PCT / 100
+    assert exact.mean() == pytest.approx(expected, rel=0.01)
+    assert math.copysign(1, exact.mean()) == -math.copysign(1, model.residual(8))
