@@ -87,7 +87,7 @@ Second review
      - The on-minus-off count has up to three counts of error, which can leave 0.42 %/% after trim against 0.4.
      - medium
      - The trim step is raised to about 4 % of the supply, three counts are budgeted, and the supply bench quantises its window edges as the logic does.
-     - The supply header's step leg is sized for about 4 %. The logic bench case trim_worst_phase places the window edges at their worst phases: the count error stays within three counts (2.73) but the trim ends two codes from the model's best, so the case is a listed miss. The quantised supply bench is not built yet (pending ``trim_count_error``).
+     - The supply header's step leg is sized for about 4 %. The logic stamps each window edge on both edges of ref_clk, so the count is good to 1.5 counts, and keeps the nearer of the last two codes. The logic bench cases trim_worst_phase and trim_worst_phase_both_edges place the window edges at their worst phases and end within one code of the model's best (count errors 1.19 and 1.44). The quantised supply bench is not built yet (pending ``trim_count_error``).
 
 Review of the first transistor cut
 ----------------------------------

@@ -30,7 +30,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | peaking | at most 1.5 dB | 0.86 dB | 0.95 dB | 1.00 dB | as above |
 | lock_time | at most 250 µs | 244.1 µs | 241.1 µs | 244.6 µs | model of the logic's sequence with schematic parameters, model bench, longest N |
 | jitter (at ss), an estimate | at most 12 ps | 22.5 ps | 20.9 ps (not met) | 20.5 ps | model with simulated sensitivities and device noise, model bench, N = 16 |
-| logic_bench | 0 failures | 1 listed miss of 36 cases | | | RTL (no corner), logic bench around the oscillator model |
+| logic_bench | 0 failures | 0 of 37 cases | | | RTL (no corner), logic bench around the oscillator model, commit 240eb7a |
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
 | range, overlap, supply, spur, quadrature, flow | see the specification | not built | | | |
 
@@ -38,7 +38,7 @@ The model bench counts Kvco on transistors at every N as the control logic does 
 
 The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank's filter and the bias string changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
 
-The control logic maps to 1,505 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library, commit 58723f3). Its bench's one listed miss is the trim with its count windows at their worst phases, which ends two codes from the model's best code (see the datasheet).
+The control logic maps to 1,967 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library, commit 240eb7a). The trim stamps its count windows on both edges of ref_clk and keeps the nearer of the last two codes, so with the window edges at their worst phases it ends within one code of the model's best (see the datasheet).
 
 ## Running it
 
