@@ -36,6 +36,41 @@ def test_gain_points(model):
     assert model.null_code() == pytest.approx(8 * (1.77 - 0.67) / (2.07 - 0.67))
 
 
+def test_high_range_points(model):
+    assert model.gain(0, oscillator.HIGH) == pytest.approx(1.34)
+    assert model.gain(4, oscillator.HIGH) == pytest.approx(2.74)
+    assert model.gain(8, oscillator.HIGH) == pytest.approx(4.14)
+    assert model.gain(12, oscillator.HIGH) == pytest.approx(4.14 + 1.96 * 4 / 7)
+    assert model.null_code(oscillator.HIGH) == pytest.approx(8 * (1.77 - 1.34) / (4.14 - 1.34))
+    assert model.residual(8, oscillator.HIGH) == pytest.approx(0.80 * (1 - 4.14 / 1.77))
+
+
+def test_ranges_read_their_own_triplet(model):
+    # High gains that are not twice the low ones, so that a doubled low range fails
+    uneven = model.with_changes(trim_gain_high=(1.05, 3.0, 5.4))
+    assert uneven.gain(0, oscillator.HIGH) == pytest.approx(1.05)
+    assert uneven.gain(15, oscillator.HIGH) == pytest.approx(5.4)
+    assert uneven.gain(15, oscillator.LOW) == pytest.approx(3.05)
+    assert uneven.null_code(oscillator.HIGH) == pytest.approx(8 * (1.77 - 1.05) / (3.0 - 1.05))
+
+
+def test_slow_corner_null_lies_in_the_high_range():
+    ss = oscillator.load(CASES / "logic_oscillator_ss.toml")
+    assert ss.null_code(oscillator.LOW) == pytest.approx(8 + 7 * (3.54 - 1.89) / (2.77 - 1.89))
+    assert ss.null_code(oscillator.HIGH) == pytest.approx(7.25)
+    assert ss.residual(7, oscillator.HIGH) > 0 > ss.residual(8, oscillator.HIGH)
+
+
+def test_supply_step_in_the_high_range(model):
+    middle = model.frequency_mhz(46, 0.9, trim=2, step=0, trim_range=oscillator.HIGH)
+    up = model.frequency_mhz(46, 0.9, trim=2, step=1, trim_range=oscillator.HIGH)
+    residual = 0.80 * (1 - 2.04 / 1.77)
+    assert residual < 0
+    assert up / middle - 1 == pytest.approx(residual * 0.02)
+    low_range = model.frequency_mhz(46, 0.9, trim=2, step=1)
+    assert low_range / middle - 1 == pytest.approx(0.80 * (1 - 1.02 / 1.77) * 0.02)
+
+
 def test_supply_step(model):
     middle = model.frequency_mhz(46, 0.9, trim=0, step=0)
     up = model.frequency_mhz(46, 0.9, trim=0, step=1)
@@ -104,8 +139,34 @@ def test_wrong_type_fails(tmp_path):
 
 def test_falling_trim_gain_fails(tmp_path):
     path = tmp_path / "falling.toml"
-    path.write_text(TT.read_text().replace("trim_gain = [0.67, 2.07, 3.05]", "trim_gain = [3.05, 2.07, 0.67]"))
-    with pytest.raises(ValueError, match="trim_gain"):
+    path.write_text(TT.read_text().replace("trim_gain_low = [0.67, 2.07, 3.05]", "trim_gain_low = [3.05, 2.07, 0.67]"))
+    with pytest.raises(ValueError, match="trim_gain_low"):
+        oscillator.load(path)
+
+
+def test_swapped_ranges_fail(tmp_path):
+    text = TT.read_text()
+    text = text.replace("trim_gain_low = [0.67, 2.07, 3.05]", "trim_gain_low = [1.34, 4.14, 6.10]")
+    text = text.replace("trim_gain_high = [1.34, 4.14, 6.10]", "trim_gain_high = [0.67, 2.07, 3.05]")
+    path = tmp_path / "swapped.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="above trim_gain_low"):
+        oscillator.load(path)
+
+
+def test_garbled_high_range_fails(tmp_path):
+    for garbled in ('[1.34, 4.14]', '[1.34, "4.14", 6.10]', '[1.34, 4.14, 6.10, 7.0]', '1.34'):
+        path = tmp_path / "garbled_high.toml"
+        path.write_text(TT.read_text().replace("trim_gain_high = [1.34, 4.14, 6.10]", f"trim_gain_high = {garbled}"))
+        with pytest.raises(ValueError, match="trim_gain_high"):
+            oscillator.load(path)
+
+
+def test_missing_high_range_fails(tmp_path):
+    text = "\n".join(line for line in TT.read_text().splitlines() if not line.startswith("trim_gain_high"))
+    path = tmp_path / "low_only.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="trim_gain_high"):
         oscillator.load(path)
 
 
@@ -114,5 +175,9 @@ def test_codes_out_of_range_fail(model):
         model.band_mhz(128)
     with pytest.raises(ValueError):
         model.gain(16)
+    with pytest.raises(ValueError):
+        model.gain(8, 2)
+    with pytest.raises(ValueError):
+        model.residual(8, -1)
     with pytest.raises(ValueError):
         model.frequency_mhz(46, 0.9, step=2)

@@ -19,9 +19,9 @@ def corner_model(corner):
     return oscillator.load(CASES / f"logic_oscillator_{corner}.toml")
 
 
-def with_null(model, null):
+def with_null(model, null, trim_range=oscillator.LOW):
     """Model whose compensation gain equals the null gain at a real trim code."""
-    low, middle, high = model.trim_gain
+    low, middle, high = model.trim_gain(trim_range)
     if null <= 8:
         gain = low + (middle - low) * null / 8
     else:
@@ -29,9 +29,9 @@ def with_null(model, null):
     return model.with_changes(null_gain=gain)
 
 
-def counts(model, code, ratio, grid):
+def counts(model, code, ratio, grid, trim_range=oscillator.LOW):
     """Exact and quantised on-minus-off counts over every start phase within one grid step."""
-    share = model.residual(code) * oscillator.STEP_PCT / 100
+    share = model.residual(code, trim_range) * oscillator.STEP_PCT / 100
     down = 1 / (ratio * (1 - share))
     up = 1 / (ratio * (1 + share))
     start = grid * (np.arange(PHASES) + 0.5) / PHASES
@@ -48,16 +48,16 @@ def counts(model, code, ratio, grid):
     return exact, measured
 
 
-def final_codes(model, ratio, grid, rounding):
+def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
     """Every code the search can end on when each trial's phase is the worst for it."""
     def span(values):
         return (values.min(), values.max()) if values.size else None
 
     spans = {}
     for code in range(16):
-        _, measured = counts(model, code, ratio, grid)
+        _, measured = counts(model, code, ratio, grid, trim_range)
         spans[code] = {"keep": span(measured[measured < 0]), "clear": span(measured[measured >= 0])}
-    _, low_end = counts(model, 0, ratio, grid)
+    _, low_end = counts(model, 0, ratio, grid, trim_range)
     low_end_saturated = bool((low_end > 0).any())
     low_end_inside = span(low_end[low_end <= 0])
     finals = set()
@@ -95,8 +95,8 @@ def final_codes(model, ratio, grid, rounding):
     return finals
 
 
-def best_code(model):
-    return min(range(16), key=lambda code: abs(model.residual(code)))
+def best_code(model, trim_range=oscillator.LOW):
+    return min(range(16), key=lambda code: abs(model.residual(code, trim_range)))
 
 
 @pytest.mark.parametrize("grid, bound", [(1.0, 3.0), (0.5, 1.5)])
@@ -108,16 +108,24 @@ def test_count_error_bound(grid, bound):
             assert np.abs(measured - exact).max() <= bound + 1e-9
 
 
+@pytest.mark.parametrize("trim_range", [oscillator.LOW, oscillator.HIGH])
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_search_ends_next_to_best_code(corner):
+def test_search_ends_next_to_best_code(corner, trim_range):
     base = corner_model(corner)
     for step in range(65):
-        model = with_null(base, -0.5 + step / 4)
-        best = best_code(model)
+        model = with_null(base, -0.5 + step / 4, trim_range)
+        best = best_code(model, trim_range)
         for ratio in RATIOS:
-            finals = final_codes(model, ratio, 0.5, rounding=True)
+            finals = final_codes(model, ratio, 0.5, rounding=True, trim_range=trim_range)
             far = [code for code in finals if abs(code - best) > 1]
             assert not far, f"null {-0.5 + step / 4}, ratio {ratio}: ends on {sorted(finals)}, best {best}"
+
+
+def test_null_code_in_each_range():
+    tt = corner_model("tt")
+    assert with_null(tt, 5.0, oscillator.HIGH).null_code(oscillator.HIGH) == pytest.approx(5.0)
+    assert with_null(tt, 5.0, oscillator.HIGH).null_gain == pytest.approx(1.34 + 2.80 * 5 / 8)
+    assert with_null(tt, 11.0).null_gain == pytest.approx(2.07 + 0.98 * 3 / 7)
 
 
 def test_first_cut_search_could_end_two_codes_off():

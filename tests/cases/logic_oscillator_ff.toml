@@ -13,12 +13,17 @@ band_step_mhz = 4.0
 kvco_mhz_per_v = 268.0
 vcm = 0.9
 
-# Intrinsic supply sensitivity and the sense gain that nulls it (datasheet, oscillator
-# table, vco_supply bench), and the gain per amplifier at trim 0, 8 and 15 (datasheet,
-# sensing table, sense_ac bench)
+# Intrinsic supply sensitivity and the sense gain that nulls it (datasheet, oscillator table,
+# vco_supply bench), and the gain per amplifier at trim 0, 8 and 15 with trim_range low
+# (datasheet, sensing table, sense_ac bench)
 sensitivity = 0.91
 null_gain = 1.41
-trim_gain = [0.68, 2.03, 2.98]
+trim_gain_low = [0.68, 2.03, 2.98]
+
+# Gain per amplifier at trim 0, 8 and 15 with trim_range high, derived, not measured: the
+# redrawn amplifier doubles its load there, so these are twice the low range's gains on
+# every code until its sense_ac figures are available.
+trim_gain_high = [1.36, 4.06, 5.96]
 
 # Drift at a fixed band and vcm against 27 C (datasheet, oscillator table, vco_drift bench)
 drift_cold_pct = -2.8

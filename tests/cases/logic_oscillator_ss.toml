@@ -13,13 +13,20 @@ band_step_mhz = 4.0
 kvco_mhz_per_v = 94.0
 vcm = 0.9
 
-# Intrinsic supply sensitivity and the sense gain that nulls it (datasheet, oscillator
-# table, vco_supply bench; the design review's R9 quotes the same 3.54), and the gain per
-# amplifier at trim 0, 8 and 15 (datasheet, sensing table, sense_ac bench). The null lies
-# above the top code, so the trim must end saturated at this corner.
+# Intrinsic supply sensitivity and the sense gain that nulls it (datasheet, oscillator table,
+# vco_supply bench; the design review's R9 quotes the same 3.54), and the gain per amplifier
+# at trim 0, 8 and 15 with trim_range low (datasheet, sensing table, sense_ac bench). The null
+# lies above the low range's top code, where the first cut's trim ended saturated. It lies at
+# code 7.25 of the high range, which the band search picks at this corner, so the trim must
+# now end inside it.
 sensitivity = 0.84
 null_gain = 3.54
-trim_gain = [0.61, 1.89, 2.77]
+trim_gain_low = [0.61, 1.89, 2.77]
+
+# Gain per amplifier at trim 0, 8 and 15 with trim_range high, derived, not measured: the
+# redrawn amplifier doubles its load there, so these are twice the low range's gains on
+# every code until its sense_ac figures are available.
+trim_gain_high = [1.22, 3.78, 5.54]
 
 # Drift at a fixed band and vcm against 27 C (datasheet, oscillator table, vco_drift bench)
 drift_cold_pct = -1.9

@@ -13,12 +13,17 @@ band_step_mhz = 4.0
 kvco_mhz_per_v = 193.0
 vcm = 0.9
 
-# Intrinsic supply sensitivity and the sense gain that nulls it (datasheet, oscillator
-# table, vco_supply bench), and the gain per amplifier at trim 0, 8 and 15 (datasheet,
-# sensing table, sense_ac bench)
+# Intrinsic supply sensitivity and the sense gain that nulls it (datasheet, oscillator table,
+# vco_supply bench), and the gain per amplifier at trim 0, 8 and 15 with trim_range low
+# (datasheet, sensing table, sense_ac bench)
 sensitivity = 0.80
 null_gain = 1.77
-trim_gain = [0.67, 2.07, 3.05]
+trim_gain_low = [0.67, 2.07, 3.05]
+
+# Gain per amplifier at trim 0, 8 and 15 with trim_range high, derived, not measured: the
+# redrawn amplifier doubles its load there, so these are twice the low range's gains on
+# every code until its sense_ac figures are available.
+trim_gain_high = [1.34, 4.14, 6.10]
 
 # Drift at a fixed band and vcm against 27 C (datasheet, oscillator table, vco_drift bench)
 drift_cold_pct = -1.7
