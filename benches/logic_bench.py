@@ -26,7 +26,7 @@ SEED = 20261222
 WEIGHT_US = {
     "lock": 260, "trim": 180, "trim_end": 200, "slip": 250, "ramp": 660, "c_avg": 21,
     "no_band": 77, "track_end": 180, "kvco": 60, "relock": 490, "registers": 2,
-    "reset_steps": 1150,
+    "reset_steps": 1150, "range": 260, "range_override": 80,
 }
 
 
@@ -181,9 +181,9 @@ def main():
                 verdict = result["status"]
                 if result.get("reasons"):
                     verdict += ": " + "; ".join(result["reasons"])
-                notes = ", ".join(result.get("notes", []))
                 timing = f"{result.get('simulated_us', 0):.0f} us in {result.get('wall_s', 0):.1f} s"
-                print(f"  [{seen}/{len(cases)}] {result['name']}: {verdict} ({timing}) {notes}", flush=True)
+                details = ", ".join([f"trim_range {result.get('trim_range', 'unknown')}"] + result.get("notes", []))
+                print(f"  [{seen}/{len(cases)}] {result['name']}: {verdict} ({timing}) {details}", flush=True)
             if not alive:
                 break
             time.sleep(1.0)

@@ -1,6 +1,16 @@
 // PLL control logic
 
-module pll_ctrl (
+module pll_ctrl #(
+    // Lowest searched band[6:2] that takes the high trim range, for each N. Placed midway
+    // between the band laws of the tt and ss logic oscillator cases (the ring at code 0 and
+    // vcm 607.8 and 538.0 MHz, 16 MHz a coarse code), since the ss ring needs 3.54 of gain
+    // and the low range reaches about 3. Refresh them from the redrawn ring's benches.
+    parameter logic [4:0] HIGH_RANGE_BAND_N12 = 5'd2,
+    parameter logic [4:0] HIGH_RANGE_BAND_N13 = 5'd5,
+    parameter logic [4:0] HIGH_RANGE_BAND_N14 = 5'd8,
+    parameter logic [4:0] HIGH_RANGE_BAND_N15 = 5'd11,
+    parameter logic [4:0] HIGH_RANGE_BAND_N16 = 5'd14
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       div_clk,
@@ -14,6 +24,7 @@ module pll_ctrl (
 
     output logic [6:0] band,
     output logic [3:0] trim,
+    output logic       trim_range,
     output logic [5:0] cp_code,
     output logic [4:0] div_n,
     output logic       hold,
@@ -178,6 +189,7 @@ module pll_ctrl (
   logic [4:0] divide_ratio;
   logic [6:0] band_setting;
   logic [3:0] trim_setting;
+  logic       trim_range_setting;
   logic [5:0] cp_setting;
   logic [7:0] kvco_constant;
   logic       relock_request;
@@ -204,6 +216,7 @@ module pll_ctrl (
       divide_ratio   <= 5'd16;
       band_setting   <= 7'd66;
       trim_setting   <= 4'd8;
+      trim_range_setting <= 1'b0;
       cp_setting     <= 6'd32;
       kvco_constant  <= 8'd131;
       relock_request <= 1'b0;
@@ -223,7 +236,10 @@ module pll_ctrl (
             relock_request <= divide_written != divide_ratio;
           end
           ADDR_BAND: band_setting  <= cfg_wdata[6:0];
-          ADDR_TRIM: trim_setting  <= cfg_wdata[3:0];
+          ADDR_TRIM: begin
+            trim_setting       <= cfg_wdata[3:0];
+            trim_range_setting <= cfg_wdata[4];
+          end
           ADDR_PUMP: cp_setting    <= cfg_wdata[5:0];
           ADDR_KVCO: kvco_constant <= cfg_wdata;
           default: ;
@@ -237,7 +253,7 @@ module pll_ctrl (
       ADDR_CONTROL:   cfg_rdata = {3'b000, cp_override, trim_override, band_override, track_enable, run_enable};
       ADDR_DIVIDE:    cfg_rdata = {3'b000, divide_ratio};
       ADDR_BAND:      cfg_rdata = {1'b0, band_setting};
-      ADDR_TRIM:      cfg_rdata = {4'b0000, trim_setting};
+      ADDR_TRIM:      cfg_rdata = {3'b000, trim_range_setting, trim_setting};
       ADDR_PUMP:      cfg_rdata = {2'b00, cp_setting};
       ADDR_KVCO:      cfg_rdata = kvco_constant;
       ADDR_STATUS:    cfg_rdata = {step, track_limit, trim_saturated, cal_fail, locked};
@@ -292,6 +308,8 @@ module pll_ctrl (
   logic        trim_round_up;
   logic [4:0]  band_coarse;
   logic [3:0]  trim_kept;
+  logic [4:0]  high_range_band;
+  logic        range_chosen;
   logic        lock_lost;
 
   assign div_elapsed = div_seen - div_start;
@@ -302,6 +320,17 @@ module pll_ctrl (
   assign lock_lost   = (slip >= SLIP_LIMIT) || (slip <= -SLIP_LIMIT);
 
   assign band_coarse = band_slow ? band[6:2] : band[6:2] & ~band_mask;
+
+  // Choose the trim range from the band in use
+  always_comb
+    case (divide_ratio)
+      5'd12:   high_range_band = HIGH_RANGE_BAND_N12;
+      5'd13:   high_range_band = HIGH_RANGE_BAND_N13;
+      5'd14:   high_range_band = HIGH_RANGE_BAND_N14;
+      5'd15:   high_range_band = HIGH_RANGE_BAND_N15;
+      default: high_range_band = HIGH_RANGE_BAND_N16;
+    endcase
+  assign range_chosen = band[6:2] >= high_range_band;
 
   // Stamp each trim window edge in half reference cycles. An edge already in the
   // rising-edge sample, the older one, is stamped half a cycle earlier.
@@ -370,6 +399,7 @@ module pll_ctrl (
       track_holdoff     <= '0;
       band              <= 7'd66;
       trim              <= 4'd8;
+      trim_range        <= 1'b0;
       cp_code           <= '0;
       hold              <= 1'b1;
       hold_sel          <= HOLD_MIDDLE;
@@ -483,6 +513,7 @@ module pll_ctrl (
             trim_mask   <= 4'b1000;
             trim_check  <= 1'b0;
             trim        <= 4'b1000;
+            trim_range  <= range_chosen;
             sense_short <= 1'b0;
             sense_hold  <= 1'b1;
             step_down   <= 1'b1;
@@ -543,6 +574,7 @@ module pll_ctrl (
             trim_mask   <= 4'b1000;
             trim_check  <= 1'b0;
             trim        <= 4'b1000;
+            trim_range  <= range_chosen;
             sense_short <= 1'b0;
             sense_hold  <= 1'b1;
             step_down   <= 1'b1;
@@ -554,6 +586,7 @@ module pll_ctrl (
           timer <= timer + 12'd1;
           if (trim_override) begin
             trim       <= trim_setting;
+            trim_range <= trim_range_setting;
             step_up    <= 1'b0;
             step_down  <= 1'b0;
             step       <= STEP_ACQUIRE;

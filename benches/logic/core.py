@@ -79,7 +79,7 @@ class Core:
     def read_controls(self):
         dut = self.dut
         names = ("enable", "hold", "hold_sel", "step_up", "step_down", "sense_short",
-                 "sense_hold", "band", "trim", "cp_code", "div_n")
+                 "sense_hold", "band", "trim", "trim_range", "cp_code", "div_n")
         values = {name: read(getattr(dut, name)) for name in names}
         if any(value is None for value in values.values()):
             return None
@@ -93,7 +93,7 @@ class Core:
         compensated = bool(controls["sense_hold"]) and not controls["sense_short"]
         frequency = self.model.frequency_mhz(
             controls["band"], self.vctrl, controls["trim"], step,
-            self.temperature_now(now), compensated, self.sensed)
+            self.temperature_now(now), compensated, self.sensed, controls["trim_range"])
         if self.drift_start is not None and now > self.drift_start:
             frequency *= 1 + self.drift_pct_per_us * (now - self.drift_start) * 1e6 / 100
         return frequency

@@ -16,6 +16,7 @@ module reset_test;
   wire [7:0] cfg_rdata;
   wire [6:0] band;
   wire [3:0] trim;
+  wire       trim_range;
   wire [5:0] cp_code;
   wire [4:0] div_n;
   wire       hold;
@@ -32,12 +33,13 @@ module reset_test;
 
   always #10 ref_clk = ~ref_clk;
 
-  localparam int WIDTH = $bits(band) + $bits(trim) + $bits(cp_code) + $bits(div_n) + $bits(hold)
-                         + $bits(hold_sel) + $bits(step_up) + $bits(step_down) + $bits(sense_short)
-                         + $bits(sense_hold) + $bits(enable) + $bits(locked) + $bits(cal_fail);
+  localparam int WIDTH = $bits(band) + $bits(trim) + $bits(trim_range) + $bits(cp_code) + $bits(div_n)
+                         + $bits(hold) + $bits(hold_sel) + $bits(step_up) + $bits(step_down)
+                         + $bits(sense_short) + $bits(sense_hold) + $bits(enable) + $bits(locked)
+                         + $bits(cal_fail);
 
-  wire [WIDTH - 1:0] outputs = {band, trim, cp_code, div_n, hold, hold_sel, step_up, step_down,
-                                sense_short, sense_hold, enable, locked, cal_fail};
+  wire [WIDTH - 1:0] outputs = {band, trim, trim_range, cp_code, div_n, hold, hold_sel, step_up,
+                                step_down, sense_short, sense_hold, enable, locked, cal_fail};
 
   logic [WIDTH - 1:0] unknown_mask = '0;
   logic [7:0]         unknown_read = '0;

@@ -36,6 +36,11 @@ CONTROL_CP_OVERRIDE = 0x10
 
 RESET_BAND = 66
 RESET_TRIM = 8
+TRIM_RANGE_BIT = 0x10
+RANGE_NAMES = {oscillator.LOW: "low", oscillator.HIGH: "high"}
+RANGES = {name: value for value, name in RANGE_NAMES.items()}
+# A trim range suits a part when its codes 0 to 15 reach the null with 10 % to spare
+RANGE_SPARE = 1.1
 RESET_N = 16
 RESET_CP = 32
 RESET_KVCO = 131
@@ -103,10 +108,10 @@ def kvco_expectation(model, n, band, count_offset, constant, temperature=27.0):
             "must_fail": must_fail, "may_fail": may_fail}
 
 
-def trim_expectation(model):
+def trim_expectation(model, trim_range):
     """Codes within one of the model's best code, and the saturation flags they allow."""
-    null = model.null_code()
-    best = min(range(16), key=lambda code: abs(model.residual(code)))
+    null = model.null_code(trim_range)
+    best = min(range(16), key=lambda code: abs(model.residual(code, trim_range)))
     codes = {code for code in range(16) if abs(code - best) <= 1}
     saturated = {False}
     if null > 15 or null < 0:
@@ -114,6 +119,19 @@ def trim_expectation(model):
     elif null > 14 or null < 1:
         saturated.add(True)
     return {"null": null, "best": best, "codes": codes, "saturated": saturated}
+
+
+def range_expectation(model):
+    """Trim ranges that hold the null with the spare, or the nearer one when none does."""
+    suited = set()
+    distance = {}
+    for trim_range in RANGE_NAMES:
+        bottom = model.gain(0, trim_range) * RANGE_SPARE
+        top = model.gain(15, trim_range) / RANGE_SPARE
+        if bottom <= model.null_gain <= top:
+            suited.add(trim_range)
+        distance[trim_range] = max(bottom / model.null_gain, model.null_gain / top)
+    return suited or {min(distance, key=distance.get)}
 
 
 # Bench pieces
@@ -128,6 +146,7 @@ class Monitor:
         self.searched_band = None
         self.cp_value = None
         self.trim_result = None
+        self.range_result = None
         self.trim_trial = None
         self.trim_counts = []
         self.lock_times = []
@@ -156,6 +175,7 @@ class Monitor:
                 self.record_trim_count()
             if step == STEP["ACQUIRE"]:
                 self.trim_result = read(dut.trim)
+                self.range_result = read(dut.trim_range)
             self.step = step
             last = step
 
@@ -279,17 +299,39 @@ class Bench:
         return worst
 
     def check_trim(self, model):
-        expected = trim_expectation(model)
+        trim_range = self.monitor.range_result
+        if not self.check(trim_range in RANGE_NAMES, f"trim_range {trim_range} when the trim ended"):
+            return
+        expected = trim_expectation(model, trim_range)
         trim = self.monitor.trim_result
         saturated = bool(read(self.dut.trim_saturated))
-        residual = model.residual(trim) if trim is not None else math.nan
-        self.notes.append(f"trim {trim} against null {expected['null']:.2f}, residual {residual:+.3f} %/%")
+        residual = math.nan
+        code_step = math.nan
+        if trim is not None:
+            residual = model.residual(trim, trim_range)
+            neighbour = trim + 1 if trim < 15 else trim - 1
+            code_step = abs(residual - model.residual(neighbour, trim_range))
+        self.notes.append(f"trim {trim} against null {expected['null']:.2f}, residual {residual:+.3f} %/%, "
+                          f"{code_step:.3f} %/% a code")
         self.check(trim in expected["codes"],
                    f"trim ended at {trim}, the model's best code is {expected['best']} "
                    f"(null at {expected['null']:.2f})")
         self.check(saturated in expected["saturated"],
                    f"trim_saturated {int(saturated)} with the null at {expected['null']:.2f}")
         self.check_trim_counts()
+
+    def check_range(self, model, wanted=None):
+        """Check the range the trim used, against the case's own or against the model's null."""
+        trim_range = self.monitor.range_result
+        if wanted is None:
+            allowed = range_expectation(model)
+            reason = f"null gain {model.null_gain:.2f}"
+        else:
+            allowed = {wanted}
+            reason = "the case's band"
+        names = "/".join(RANGE_NAMES[value] for value in sorted(allowed))
+        self.check(trim_range in allowed,
+                   f"trim_range {RANGE_NAMES.get(trim_range, trim_range)}, {names} for {reason}")
 
     def check_band(self, model, n, temperature=27.0, exact=False):
         band = self.monitor.searched_band
@@ -337,9 +379,12 @@ class Bench:
 # Scenarios
 
 async def scenario_lock(bench, case):
-    model = bench.model
+    changes = {name: case[name] for name in ("scale", "null_gain") if name in case}
+    model = bench.model.with_changes(**changes)
+    bench.model = model
     n = case["n"]
-    await bench.start()
+    temperature = case.get("temperature", 27.0)
+    await bench.start(temperature=temperature)
     await bench.setup_divider(n)
     if not bench.check(await bench.wait_lock(LOCK_TIME_US + 50), "no lock within 300 us"):
         return
@@ -349,15 +394,17 @@ async def scenario_lock(bench, case):
     await Timer(20, "us")
     bench.check(read(bench.dut.locked) == 1, "lock lost within 20 us")
     bench.check_frequency(n)
-    bench.check_band(model, n)
-    bench.check_kvco(model, n)
+    bench.check_band(model, n, temperature)
+    bench.check_kvco(model, n, temperature=temperature)
+    bench.check_range(model, RANGES.get(case.get("trim_range")))
     bench.check_trim(model)
+    bench.check(read(bench.dut.trim_range) == bench.monitor.range_result, "trim_range changed in lock")
     bench.check(not read(bench.dut.track_limit), "track_limit set")
     bench.check_controls()
 
 
-def trim_model(model, ratio, residual, band, n=RESET_N):
-    null_gain = model.gain(8) / (1 - residual / model.sensitivity)
+def trim_model(model, ratio, residual, band, n=RESET_N, trim_range=oscillator.LOW):
+    null_gain = model.gain(8, trim_range) / (1 - residual / model.sensitivity)
     model = model.with_changes(null_gain=null_gain)
     scale = ratio * REF_HZ * n / 1e6 / model.frequency_mhz(band, model.vcm, compensated=False)
     return model.with_changes(scale=scale)
@@ -380,20 +427,23 @@ async def scenario_trim(bench, case):
     worst_phase = case.get("worst_phase")
     if not await run_trim_only(bench, model, worst_phase):
         return
+    bench.check_range(model, oscillator.LOW)
     bench.check_trim(model)
     bench.check_controls()
 
 
 async def scenario_trim_end(bench, case):
     model = bench.model
+    trim_range = RANGES[case.get("trim_range", "low")]
     if case["null_factor"] > 1:
-        null_gain = model.gain(15) * case["null_factor"]
+        null_gain = model.gain(15, trim_range) * case["null_factor"]
     else:
-        null_gain = model.gain(0) * case["null_factor"]
+        null_gain = model.gain(0, trim_range) * case["null_factor"]
     model = model.with_changes(null_gain=null_gain)
-    model = trim_model(model, 1.0, model.residual(8), model.band_anchor_code)
+    model = trim_model(model, 1.0, model.residual(8, trim_range), model.band_anchor_code, trim_range=trim_range)
     if not await run_trim_only(bench, model):
         return
+    bench.check_range(model, trim_range)
     bench.check_trim(model)
 
 
@@ -420,6 +470,7 @@ async def scenario_ramp(bench, case):
     if not bench.check(await bench.wait_lock(LOCK_TIME_US + 50), "no lock within 300 us at the cold end"):
         return
     start_band = read(bench.dut.band)
+    start_range = read(bench.dut.trim_range)
     bench.core.ramp = (now_seconds(), case["ramp_us"] * 1e-6, case["cold"], case["hot"])
     bench.core.vctrl_range = [2.0, 0.0]
     for tenth in range(10):
@@ -433,6 +484,7 @@ async def scenario_ramp(bench, case):
     bench.check(not bench.monitor.unlock_times, "lock lost during the ramp")
     bench.check(bench.monitor.band_changes_in_lock > 0, "band tracking never stepped")
     bench.check(not read(bench.dut.track_limit), "track_limit set during the ramp")
+    bench.check(read(bench.dut.trim_range) == start_range, "band tracking changed trim_range")
     bench.check(VCTRL_LOW - 0.1 <= bench.core.vctrl_range[0] and bench.core.vctrl_range[1] <= VCTRL_HIGH + 0.1,
                 "vctrl left the control window")
     bench.check_frequency(n)
@@ -515,6 +567,29 @@ async def scenario_kvco(bench, case):
             bench.check_frequency(n, 8.0)
 
 
+async def scenario_range_override(bench, case):
+    dut = bench.dut
+    n = case["n"]
+    wanted = RANGES[case["trim_range"]]
+    setting = case["trim"] | (TRIM_RANGE_BIT if wanted == oscillator.HIGH else 0)
+    await bench.start()
+    await bench.setup_divider(n)
+    await bench.write(ADDR_TRIM, setting)
+    await bench.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_TRACK | CONTROL_TRIM_OVERRIDE)
+    got = await bench.read_register(ADDR_TRIM)
+    bench.check(got == setting, f"trim register reads {got} after writing {setting}")
+    if not bench.check(await bench.wait_lock(LOCK_TIME_US), "no lock within 250 us"):
+        return
+    await Timer(10, "us")
+    bench.notes.append(f"band {bench.monitor.searched_band}, model's range "
+                       f"{'/'.join(RANGE_NAMES[value] for value in sorted(range_expectation(bench.model)))}")
+    bench.check(bench.monitor.range_result == wanted and read(dut.trim_range) == wanted,
+                f"trim_range {bench.monitor.range_result} then {read(dut.trim_range)}, written {wanted}")
+    bench.check(bench.monitor.trim_result == case["trim"] and read(dut.trim) == case["trim"],
+                f"trim {bench.monitor.trim_result} then {read(dut.trim)}, written {case['trim']}")
+    bench.check_frequency(n)
+
+
 async def scenario_relock(bench, case):
     n = case["n"]
     new_n = case["new_n"]
@@ -558,7 +633,7 @@ async def scenario_registers(bench, case):
     # Write and read back
     patterns = [
         (ADDR_BAND, 0x55, 0x55), (ADDR_BAND, 0xFF, 0x7F), (ADDR_TRIM, 0xA5, 0x05),
-        (ADDR_TRIM, 0x0F, 0x0F), (ADDR_PUMP, 0xFF, 0x3F), (ADDR_PUMP, 0x2A, 0x2A),
+        (ADDR_TRIM, 0x0F, 0x0F), (ADDR_TRIM, 0xFF, 0x1F), (ADDR_TRIM, 0x13, 0x13), (ADDR_PUMP, 0xFF, 0x3F), (ADDR_PUMP, 0x2A, 0x2A),
         (ADDR_KVCO, 0xA5, 0xA5), (ADDR_KVCO, 0x5A, 0x5A),
         (ADDR_DIVIDE, 14, 14), (ADDR_DIVIDE, 3, 12), (ADDR_DIVIDE, 31, 16), (ADDR_DIVIDE, 13, 13),
     ]
@@ -592,7 +667,7 @@ async def scenario_registers(bench, case):
 RESET_OUTPUTS = {
     "enable": 0, "hold": 1, "hold_sel": 0, "step_up": 0, "step_down": 0, "sense_short": 1,
     "sense_hold": 0, "cp_code": 0, "locked": 0, "cal_fail": 0, "band": RESET_BAND,
-    "trim": RESET_TRIM, "div_n": RESET_N,
+    "trim": RESET_TRIM, "trim_range": 0, "div_n": RESET_N,
 }
 
 
@@ -630,6 +705,8 @@ SCENARIOS = {
     "no_band": scenario_no_band,
     "track_end": scenario_track_end,
     "kvco": scenario_kvco,
+    "range": scenario_lock,
+    "range_override": scenario_range_override,
     "relock": scenario_relock,
     "registers": scenario_registers,
     "reset_steps": scenario_reset_steps,
@@ -658,10 +735,11 @@ async def logic_case(dut, name):
         raise
     simulated = (now_seconds() - started) * 1e6
     passed = not bench.reasons
+    trim_range = RANGE_NAMES.get(read(dut.trim_range), "unknown")
     record({"name": name, "status": "pass" if passed else "fail", "reasons": bench.reasons,
-            "notes": bench.notes, "simulated_us": round(simulated, 1),
+            "notes": bench.notes, "trim_range": trim_range, "simulated_us": round(simulated, 1),
             "wall_s": round(time.monotonic() - wall, 1)})
     verdict = "pass" if passed else "FAIL: " + "; ".join(bench.reasons)
     print(f"case {name}: {verdict} ({simulated:.0f} us simulated, {time.monotonic() - wall:.1f} s; "
-          f"{', '.join(bench.notes)})", flush=True)
+          f"trim_range {trim_range}; {', '.join(bench.notes)})", flush=True)
     assert passed, "; ".join(bench.reasons)

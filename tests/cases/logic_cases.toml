@@ -48,6 +48,58 @@ kind = "lock"
 corner = "ff"
 n = 16
 
+# Trim range of the slowest and fastest parts of the model, ss at -40 C and ff at 125 C, at
+# both ends of N. The ss ring needs 3.54 of gain, which only the high range reaches, and the ff
+# ring 1.41, which the high range holds without 10 % to spare. The null gains are the 27 C
+# figures, since the model has no temperature term for them.
+[[case]]
+name = "range_slow_n12"
+kind = "range"
+corner = "ss"
+n = 12
+temperature = -40.0
+
+[[case]]
+name = "range_slow_n16"
+kind = "range"
+corner = "ss"
+n = 16
+temperature = -40.0
+
+[[case]]
+name = "range_fast_n12"
+kind = "range"
+corner = "ff"
+n = 12
+temperature = 125.0
+
+[[case]]
+name = "range_fast_n16"
+kind = "range"
+corner = "ff"
+n = 16
+temperature = 125.0
+
+# A null of 2.5 lies inside both ranges. The tt ring searches band 46 at N = 16 and takes the
+# low range; scaled 7 % slower it searches band 62, above the threshold, and takes the high
+# range. Both must trim next to the null.
+[[case]]
+name = "range_overlap_low"
+kind = "range"
+corner = "tt"
+n = 16
+null_gain = 2.5
+trim_range = "low"
+
+[[case]]
+name = "range_overlap_high"
+kind = "range"
+corner = "tt"
+n = 16
+null_gain = 2.5
+scale = 0.93
+trim_range = "high"
+
 # Gain trim with f_div / f_ref off by a band step or less (design review, R2); residual is
 # the supply sensitivity left at trim code 8, in %/%
 [[case]]
@@ -218,6 +270,15 @@ kind = "trim_end"
 corner = "tt"
 null_factor = 0.6
 
+# Null beyond the top of the high range. The ss ring's band for 800 MHz (66) takes the high
+# range at N = 16.
+[[case]]
+name = "trim_end_high_range"
+kind = "trim_end"
+corner = "ss"
+null_factor = 1.5
+trim_range = "high"
+
 # Tracking runs into an end of band[6:0]; the drift is imposed by the bench after lock
 [[case]]
 name = "track_limit_top"
@@ -279,6 +340,15 @@ kind = "relock"
 corner = "tt"
 n = 12
 new_n = 16
+
+# trim_range written with the trim override on a tt part, whose band takes the low range
+[[case]]
+name = "range_override"
+kind = "range_override"
+corner = "tt"
+n = 16
+trim = 3
+trim_range = "high"
 
 [[case]]
 name = "registers"
