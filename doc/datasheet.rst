@@ -186,6 +186,24 @@ Control logic
 
 ``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The divided count is sampled on both edges of ref_clk, so each window edge is placed to half a reference cycle and the on-minus-off count is good to 1.5 counts. The search ends on a code c that reads under-compensated next to c + 1, which reads over-compensated, and keeps the one whose count is nearer zero. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 10 µs, and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
 
+The four-bit trim covers only part of the gain that the ring can need, so the amplifiers have two ranges, and trim_range high doubles their load. As the trim starts, the logic sets trim_range high when the coarse band in use, band[6:2], is at or above the threshold for the N in use, since a slow part needs a higher band for the same frequency and also a larger gain. trim_range then holds through the trim and in lock, and band tracking does not change it. The thresholds are parameters of ``pll_ctrl``. Their present values lie midway between the band laws of the logic bench's tt and ss oscillator cases, and they must be set again from the redrawn ring's benches. To force a range, you write it into bit 4 of register 3 together with the trim code and set the trim override.
+
+.. list-table:: Trim range thresholds
+   :header-rows: 1
+
+   * - N
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - Lowest band[6:2] that takes the high range
+     - 2
+     - 5
+     - 8
+     - 11
+     - 14
+
 .. list-table:: Registers
    :header-rows: 1
 
@@ -193,14 +211,20 @@ Control logic
      - Contents
      - Reset
    * - 0
-     - bit 0 run, bit 1 tracking, bits 2 to 4 override band, trim and cp_code
+     - bit 0 run, bit 1 tracking, bits 2 to 4 override band, trim with trim_range, and cp_code
      - 0x03
    * - 1
      - N, 12 to 16; a write of a new value reruns band search
      - 16
-   * - 2, 3, 4
-     - band, trim and cp_code used while their override bit is set
-     - 66, 8, 32
+   * - 2
+     - band used while its override bit is set
+     - 66
+   * - 3
+     - bits 0 to 3 trim and bit 4 trim_range, used while the trim override bit is set
+     - 0x08
+   * - 4
+     - cp_code used while its override bit is set
+     - 32
    * - 5
      - Kvco constant C, as C/16
      - 131
@@ -211,9 +235,9 @@ Control logic
      - band in use
      - read only
 
-cal_fail is set when no band brings the count into range or the Kvco count lies outside the pump's range, trim_saturated when the trim ends at either end with the same sign, and track_limit when tracking reaches either end of band[6:0]. The last codes are kept in each case.
+cal_fail is set when no band brings the count into range or the Kvco count lies outside the pump's range, trim_saturated when the trim ends at either end of the range in use with the same sign, and track_limit when tracking reaches either end of band[6:0]. The last codes are kept in each case.
 
-The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. The figures below are from its run on commit 240eb7a with one worker (``--workers 1``), RTL, no corner. Every case starts at its own time in the worker's simulation, so a run with two workers places the edges at other phases.
+The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. The high trim range's gains are derived as twice the first cut's on every code, not measured. The figures below are from its run on commit 031b171 with one worker (``--workers 1``), RTL, no corner. Every case starts at its own time in the worker's simulation, so a run with two workers places the edges at other phases.
 
 .. list-table::
    :header-rows: 1
@@ -221,13 +245,33 @@ The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes th
    * - Figure
      - Result
    * - Cases that pass
-     - 37 of 37
+     - 45 of 45
    * - Output bits X or Z after reset (reset test)
-     - 0 of 40
+     - 0 of 41
    * - Lock after reset, N = 12 and 16 at tt, ss and ff
      - 219.8 to 240.1 µs, against 250 µs
+   * - Lock after reset in the six range cases
+     - 219.1 to 240.1 µs
    * - Relock after a write from N = 12 to 16
      - 235.0 µs, at 800.000 MHz
+   * - Range and trim at tt, N = 12 and 16
+     - low, code 6 (null at 6.29)
+   * - Range and trim at ss, N = 12 and 16
+     - high, code 7 (null at 7.25)
+   * - Range and trim at ff, N = 12 and 16
+     - low, code 4 (null at 4.33)
+   * - Range at ss and −40 °C, N = 12 and 16 (bands 18 and 70)
+     - high, code 7
+   * - Range at ff and 125 °C, N = 12 and 16 (bands 2 and 34)
+     - low, code 4
+   * - Null gain of 2.5 at tt speed (band 46) and 7 % slower (band 62), N = 16
+     - low, code 11 (null at 11.07), and high, code 3 (null at 3.31)
+   * - Null gain beyond the high range's top (trim_end_high_range)
+     - high, code 15, trim_saturated set
+   * - trim_range written high with trim 3 under the trim override, tt part
+     - high, code 3, locked
+   * - Residual sensitivity a code where the lock and range cases' trims ended
+     - 0.045 to 0.112 %/%
    * - Trim in the 12 cases of f_div/f_ref and residual
      - the model's best code in 11, one code above it in 1
    * - Trim with the window edges at their worst phases (trim_worst_phase)
@@ -237,7 +281,9 @@ The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes th
    * - Largest trim count error in any case
      - 1.44 counts, against 1.5
 
-In trim_worst_phase_both_edges the count at code 8 reads +0.5 against an exact −0.94, so the top bit is cleared, and the rounding between codes 7 and 8 still ends on the best code. With ``make synth`` (Yosys on the tt library, same commit) the logic maps to 1,967 sky130_fd_sc_hd cells, 12 of them falling-edge flip-flops, with no latch and no cell outside the library.
+At ss the null lies at code 7.25 of the high range, while in the low range alone it lies beyond code 15, where the first cut's trim ended saturated. The residual a code exceeds 0.1 %/% at ff in the low range (0.109 %/%) and for a null of 2.5 in the high range (0.112 %/%). Both figures follow from the amplifier's gains in the model, not from the logic. The range also follows the temperature at calibration. In temperature_ramp_tracking the tt ring, which that case's drift makes 5 % slow at −40 °C, searches band 58 at N = 16 and takes the high range.
+
+In trim_worst_phase_both_edges the count at code 8 reads +0.5 against an exact −0.94, so the top bit is cleared, and the rounding between codes 7 and 8 still ends on the best code. With ``make synth`` (Yosys on the tt library, same commit) the logic maps to 1,961 sky130_fd_sc_hd cells, 12 of them falling-edge flip-flops, with no latch and no cell outside the library.
 
 Blocks
 ------
