@@ -1,10 +1,10 @@
 // PLL control logic
 
 module pll_ctrl #(
-    // Lowest searched band[6:2] that takes the high trim range, for each N. Placed midway
-    // between the band laws of the tt and ss logic oscillator cases (the ring at code 0 and
-    // vcm 607.8 and 538.0 MHz, 16 MHz a coarse code), since the ss ring needs 3.54 of gain
-    // and the low range reaches about 3. Refresh them from the redrawn ring's benches.
+    // Lowest band[6:2] that takes the high trim range, for each N. Placed midway between the
+    // band laws of the tt and ss logic oscillator cases (607.8 and 538.0 MHz at band 2 and vcm,
+    // 16 MHz a coarse code), since the ss ring needs 3.54 of gain and the low range reaches
+    // about 3. Refresh them from the redrawn ring's benches.
     parameter logic [4:0] HIGH_RANGE_BAND_N12 = 5'd2,
     parameter logic [4:0] HIGH_RANGE_BAND_N13 = 5'd5,
     parameter logic [4:0] HIGH_RANGE_BAND_N14 = 5'd8,

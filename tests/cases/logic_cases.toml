@@ -50,8 +50,8 @@ n = 16
 
 # Trim range of the slowest and fastest parts of the model, ss at -40 C and ff at 125 C, at
 # both ends of N. The ss ring needs 3.54 of gain, which only the high range reaches, and the ff
-# ring 1.41, which the high range holds without 10 % to spare. The null gains are the 27 C
-# figures, since the model has no temperature term for them.
+# ring 1.41, within 10 % of the high range's bottom (1.36), so only the low range suits it. The
+# null gains are the 27 C figures, since the model has no temperature term for them.
 [[case]]
 name = "range_slow_n12"
 kind = "range"
