@@ -237,7 +237,7 @@ The four-bit trim covers only part of the gain that the ring can need, so the am
 
 cal_fail is set when no band brings the count into range or the Kvco count lies outside the pump's range, trim_saturated when the trim ends at either end of the range in use with the same sign, and track_limit when tracking reaches either end of band[6:0]. The last codes are kept in each case.
 
-The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. The high trim range's gains are derived as twice the first cut's on every code, not measured. The figures below are from its run on commit 031b171 with one worker (``--workers 1``), RTL, no corner. Every case starts at its own time in the worker's simulation, so a run with two workers places the edges at other phases.
+The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes the loops around an oscillator model whose parameters come from the first cut's block benches, with the values that are assumed marked as such in ``tests/cases/``. The high trim range's gains are derived as twice the first cut's on every code, not measured. The figures below are from its run on commit 7609f3a with one worker (``--workers 1``), RTL, no corner. Every case starts at its own time in the worker's simulation, so a run with two workers places the edges at other phases.
 
 .. list-table::
    :header-rows: 1
