@@ -45,6 +45,7 @@ SLOW_NETS = ("xcore.vcm", "xcore.icp", "xcore.ivr_band", "xcore.igm_band", "xcor
              "xcore.iamp_f", "xcore.vn", "xcore.vn_avg", "xcore.vd", "xcore.vf", "xcore.vddr", "xcore.xvco.vpd")
 RING_PARTS = ("xring", "xbuffer", "xdummy")
 TRIM_CODE = 8
+TRIM_RANGE = 0
 OP_DRIFT_V = 0.025
 
 # Pump and divider
@@ -610,10 +611,10 @@ def resistor_noise(output, resistors, name, folder, frequency_hz=FREQUENCY_HZ):
 
 def core_controls(ports, band):
     """Sources for the core's inputs: enabled, sense_short open, pump off and no reference."""
-    levels = {"enable": 1, "hold": 0, "hold_sel1": 0, "hold_sel0": 0, "trim_step": 0, "sense_hold": 0,
+    levels = {"enable": 1, "hold": 0, "hold_sel1": 0, "hold_sel0": 0, "step_up": 0, "step_down": 0, "sense_hold": 0,
               "sense_short": 0, "ref_clk": 0}
     levels |= {f"band{bit}": (band >> bit) & 1 for bit in range(7)}
-    levels |= {f"trim{bit}": (TRIM_CODE >> bit) & 1 for bit in range(4)}
+    levels |= {f"trim{bit}": (TRIM_CODE >> bit) & 1 for bit in range(4)} | {"trim_range": TRIM_RANGE}
     levels |= {f"n{bit}": (pll_bench.TARGET_N >> bit) & 1 for bit in range(5)}
     levels |= {f"cp{bit}": 0 for bit in range(6)}
     return [f"vc_{port} {port} 0 {'{vdd}' if levels[port] else 0}" for port in ports if port in levels]

@@ -194,9 +194,9 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     # static controls
     selected = {None: 0b00, "middle": 0b00, "low": 0b01, "high": 0b10}[hold]
     levels = {"enable": 1, "hold": int(hold is not None), "hold_sel1": selected >> 1, "hold_sel0": selected & 1,
-              "trim_step": 0, "sense_hold": 0}
+              "step_up": 0, "step_down": 0, "sense_hold": 0}
     levels |= {f"band{bit}": (band >> bit) & 1 for bit in range(7)}
-    levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
+    levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)} | {"trim_range": 0}
     levels |= {f"n{bit}": (n >> bit) & 1 for bit in range(5)}
     for net, level in levels.items():
         lines.append(f"vc_{net} {net} 0 {'{vdd}' if level else '0'}")
@@ -216,8 +216,8 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
             lines.append(f"vc_cp{bit} cp{bit} 0 0")
 
     # core with every phase buffer loaded by 100 fF
-    ports = ("ref_clk enable hold hold_sel1 hold_sel0 trim_step sense_short sense_hold band6 band5 band4 band3 band2 band1 band0 "
-             f"trim3 trim2 trim1 trim0 {pump_code_nets()} n4 n3 n2 n1 n0 "
+    ports = ("ref_clk enable hold hold_sel1 hold_sel0 step_up step_down sense_short sense_hold band6 band5 band4 band3 band2 band1 band0 "
+             f"trim3 trim2 trim1 trim0 trim_range {pump_code_nets()} n4 n3 n2 n1 n0 "
              "clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_clk vctrl_high vctrl_low vdd 0")
     core = "pll_core_fitted" if fitted is not None else "_".join(["pll_core", *without])
     lines.append(f"xcore {ports} {core}")

@@ -1,7 +1,7 @@
 * PLL analog core
 
-.subckt pll_core ref_clk enable hold hold_sel1 hold_sel0 trim_step sense_short sense_hold
-+ band6 band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
+.subckt pll_core ref_clk enable hold hold_sel1 hold_sel0 step_up step_down sense_short sense_hold
++ band6 band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 trim_range
 + cp4 cp3 cp2 cp1 cp0 n4 n3 n2 n1 n0
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_clk vctrl_high vctrl_low vdd vss
 
@@ -9,13 +9,13 @@
 xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd vss bias
 
 * oscillator with header, tune, band bank and phase buffers
-xvco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 trim_step enable hold
+xvco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 step_up step_down enable hold
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd vss vco
 
 * supply-noise sensing and compensation amplifiers
 xsense sense_short sense_hold isense vn vn_avg vddr vdd vss supply_sense
-xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 vf vdd vss sense_amp
-xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 vd vdd vss sense_amp
+xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 trim_range vf vdd vss sense_amp
+xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 trim_range vd vdd vss sense_amp
 
 * feedback divider
 xdiv clk_div n4 n3 n2 n1 n0 div_clk vdd vss divider

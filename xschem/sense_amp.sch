@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {sense amplifier} -200 -400 0 0 0.4 0.4 {}
-T {out = 0.52 vdd - A (inp - inm), A set by the tail current} -200 -360 0 0 0.2 0.2 {}
-T {no DC flows in the load divider, so out holds its level on every code} -200 -340 0 0 0.2 0.2 {}
+T {out = 0.52 vdd - A (inp - inm), A set by the tail current and the load range} -200 -360 0 0 0.2 0.2 {}
+T {no DC flows from the pair into the load divider, so out holds its level on every code and range}
+T {trim_range high opens both load shorts and doubles the load, for about twice the gain on every code} -200 -320 0 0 0.2 0.2 {} -200 -340 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -260 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -220 0 0 {name=p2 lab=inm}
 C {devices/ipin.sym} -400 -180 0 0 {name=p3 lab=iamp}
@@ -14,23 +15,24 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=trim3}
 C {devices/ipin.sym} -400 -100 0 0 {name=p5 lab=trim2}
 C {devices/ipin.sym} -400 -60 0 0 {name=p6 lab=trim1}
 C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=trim0}
+C {devices/ipin.sym} -400 20 0 0 {name=p11 lab=trim_range}
 C {devices/opin.sym} 2600 20 0 0 {name=p8 lab=out}
 C {devices/iopin.sym} 2600 60 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 2600 100 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.5 L=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
-T {terminates iamp, 0.5 uA a unit} 40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.5 L=4 nf=1 mult=28 model=nfet_01v8 spiceprefix=X}
+T {terminates iamp, 0.36 uA a unit} 40 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iamp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iamp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 W=0.5 L=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
-T {base leg, gain near 0.7 at code 0} 240 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 W=0.5 L=4 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
+T {base leg, 48 units so that code 15 gives 3.5 times the code 0 current} 240 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=iamp}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M3 W=0.5 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-T {8 units, about 0.15 of gain a code} 440 120 0 0 0.15 0.15 {}
+T {8 units, about 0.13 of gain a code in the low range} 440 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l9 lab=leg0}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l10 lab=iamp}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l11 lab=vss}
@@ -101,13 +103,47 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l54 lab=mirror}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l55 lab=mirror}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 -200 0 0 {name=R1 L=1.3 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-T {with R2 sets the output at 0.52 vdd} 1840 -280 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1800 -230 0 0 {name=l57 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 -200 0 0 {name=R1 L=7.047 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+T {R1 and R3 against R2 and R4 set the output at 0.52 vdd} 1840 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1800 -230 0 0 {name=l57 lab=load_top}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1800 0 0 0 {name=R2 L=1.406 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-T {5 k in parallel with R1 for a gain of 3 at code 15} 1840 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 0 0 0 {name=R2 L=7.637 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+T {4.3 k load with R1 in the low range, gain 2.9 at code 15} 1840 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l60 lab=out}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=l61 lab=load_bottom}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 -200 0 0 {name=R3 L=7.047 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+T {matches R1, in the load only in the high range} 2040 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2000 -230 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 2000 -170 0 0 {name=l64 lab=load_top}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l65 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 0 0 0 {name=R4 L=7.637 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+T {matches R2} 2040 -80 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l66 lab=load_bottom}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=M15 W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {shorts R3 in the low range, about 1 % of R1} 2240 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2220 -230 0 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l70 lab=trim_range}
+C {devices/lab_pin.sym} 2220 -170 0 0 {name=l71 lab=load_top}
+C {devices/lab_pin.sym} 2220 -200 0 0 {name=l72 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M16 W=6 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {shorts R4 in the low range, about 1 % of R2} 2240 -80 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l73 lab=load_bottom}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l74 lab=range_b}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {range inverter} 2440 -280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l78 lab=trim_range}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l79 lab=range_b}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum} 2440 -80 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l81 lab=range_b}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l82 lab=trim_range}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l84 lab=vss}

@@ -2,7 +2,7 @@ sensing chain gain, levels and trim law from vddr to vd - vf
 .include header.spice
 .include cells.spice
 
-.param code=15
+.param code=15 range=0
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
@@ -21,10 +21,11 @@ vtrim3 trim3 0 {vdd*b3}
 vtrim2 trim2 0 {vdd*b2}
 vtrim1 trim1 0 {vdd*b1}
 vtrim0 trim0 0 {vdd*b0}
+vrange trim_range 0 {vdd*range}
 
 xsense sense_short sense_hold isense vn vn_avg vddr vdd vss supply_sense
-xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 vf vdd vss sense_amp
-xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 vd vdd vss sense_amp
+xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 trim_range vf vdd vss sense_amp
+xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 trim_range vd vdd vss sense_amp
 
 * load each output with the tune pair's gate, about 30 fF
 xloadf vf vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
@@ -33,32 +34,37 @@ xloadd vd vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
 .control
 set noaskquit
 
-* sweep the trim law at 1 MHz, gain of one amplifier
-set previous = 0
-set step_max = 0
-set step_min = 10
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code=$c
-  reset
-  ac lin 1 1meg 1meg
-  let a = mag((v(vd) - v(vf))/(v(vn) - v(vn_avg)))/2
-  echo "amp_gain_code$c = $&a"
-  if $c > 0
-    let step = a - $previous
-    if step > $step_max
-      set step_max = "$&step"
+* sweep the trim law at 1 MHz in both ranges, gain of one amplifier
+foreach r 0 1
+  alterparam range=$r
+  set previous = 0
+  set step_max = 0
+  set step_min = 10
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alterparam code=$c
+    reset
+    ac lin 1 1meg 1meg
+    let a = mag((v(vd) - v(vf))/(v(vn) - v(vn_avg)))/2
+    echo "amp_gain_range{$r}_code$c = $&a"
+    if $c > 0
+      let step = a - $previous
+      if step > $step_max
+        set step_max = "$&step"
+      end
+      if step < $step_min
+        set step_min = "$&step"
+      end
     end
-    if step < $step_min
-      set step_min = "$&step"
-    end
+    set previous = "$&a"
   end
-  set previous = "$&a"
+  echo "gain_step_max_range$r = $step_max"
+  echo "gain_step_min_range$r = $step_min"
 end
-echo "gain_step_max = $step_max"
-echo "gain_step_min = $step_min"
 
-* full response at three codes
+* full response at three codes in each range
+foreach r 0 1
 foreach c 0 8 15
+  alterparam range=$r
   alterparam code=$c
   reset
 
@@ -69,7 +75,7 @@ foreach c 0 8 15
   let vf_dc = v(vf)
   let vd_dc = v(vd)
   let power_mw = -1e3*(v(vdd)*i(vsupply) + v(vddr)*i(vring)) + 1e3*v(vdd)*30e-6
-  echo "code = $c"
+  echo "range = $r code = $c"
   print vn_dc vn_avg_dc vf_dc vd_dc power_mw
 
   * gain from vddr, high-pass corner, flatness and phase
@@ -103,6 +109,7 @@ foreach c 0 8 15
   let sense_delay_ns = -(sense_phase_5m - 180/pi*corner_hz/5e6)/360/5e6*1e9
   let delay_ns = -(phase_5m_deg - 180/pi*corner_hz/5e6)/360/5e6*1e9
   print flat_200k_pct flat_5m_pct amp_delay_ns sense_delay_ns delay_ns
+end
 end
 .endc
 .end

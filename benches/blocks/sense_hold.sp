@@ -21,10 +21,11 @@ vtrim3 trim3 0 pwl(0 0 1u {vdd})
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vrange trim_range 0 0
 
 xsense sense_short sense_hold isense vn vn_avg vddr vdd vss supply_sense
-xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 vf vdd vss sense_amp
-xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 vd vdd vss sense_amp
+xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 trim_range vf vdd vss sense_amp
+xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 trim_range vd vdd vss sense_amp
 xloadf vf vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
 xloadd vd vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
 

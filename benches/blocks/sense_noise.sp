@@ -1,8 +1,8 @@
-sensing chain noise referred to vddr at the top trim code
+sensing chain noise referred to vddr at the top trim code of the low range
 .include header.spice
 .include cells.spice
 
-.param code=15
+.param code=15 range=0
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 
@@ -21,10 +21,11 @@ vtrim3 trim3 0 {vdd*b3}
 vtrim2 trim2 0 {vdd*b2}
 vtrim1 trim1 0 {vdd*b1}
 vtrim0 trim0 0 {vdd*b0}
+vrange trim_range 0 {vdd*range}
 
 xsense sense_short sense_hold isense vn vn_avg vddr vdd vss supply_sense
-xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 vf vdd vss sense_amp
-xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 vd vdd vss sense_amp
+xampf vn vn_avg iamp_f trim3 trim2 trim1 trim0 trim_range vf vdd vss sense_amp
+xampd vn_avg vn iamp_d trim3 trim2 trim1 trim0 trim_range vd vdd vss sense_amp
 xloadf vf vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
 xloadd vd vss sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8 MF=1 m=1
 
@@ -49,9 +50,9 @@ xmain pmain 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=0.383 mult=1 m=1
 vcopy pcopy 0 dc 0.1
 xcopy pcopy 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=35.43 mult=1 m=1
 vup pup 0 dc 0.1
-xup pup 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.30 mult=1 m=1
+xup pup 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.447 mult=1 m=1
 vdown pdown 0 dc 0.1
-xdown pdown 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.406 mult=1 m=1
+xdown pdown 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.565 mult=1 m=1
 
 * plain resistor that gives 4kT at this temperature
 ithermal 0 thermal dc 0 ac 0

@@ -14,7 +14,8 @@ iivr vdd ivr_band {ivr_ua*1u}
 iigm vdd igm_band {igm_ua*1u}
 venable enable 0 {vdd}
 vhold hold 0 0
-vtrim trim_step 0 0
+vstep_up step_up 0 0
+vstep_down step_down 0 0
 
 * Band code bits
 vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -25,7 +26,7 @@ vb2 band2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vb1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb0 band0 0 {vdd*(code-2*floor(code/2))}
 
-xvco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 trim_step enable hold
+xvco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 step_up step_down enable hold
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd 0 vco
 
 * Phase select loads and the divider input

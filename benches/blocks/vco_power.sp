@@ -16,7 +16,8 @@ iivr vdd_bias ivr_band 10u
 iigm vdd_bias igm_band 10u
 venable enable 0 {vdd*on}
 vhold hold 0 0
-vtrim trim_step 0 0
+vstep_up step_up 0 0
+vstep_down step_down 0 0
 
 * Band code bits
 vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -28,7 +29,7 @@ vb1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb0 band0 0 {vdd*(code-2*floor(code/2))}
 
 * The cells of the vco subcircuit, wired as there
-xheader trim_step enable vddr vdd_core 0 supply_header
+xheader step_up step_down enable vddr vdd_core 0 supply_header
 xtune vctrl vd vf igm_band vpd vddr vdd_core 0 vco_tune
 xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable hold vpd vdd_core 0 band_bank
 xring vpd p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 vco_ring

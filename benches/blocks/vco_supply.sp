@@ -3,7 +3,7 @@ Oscillator lock point, supply sensitivity and compensation gain
 .include cells.spice
 
 .param code=66 vc=0.9 vdiff=0
-.param vcm_sense=0.9 scale=1 trim=0
+.param vcm_sense=0.9 scale=1 up=0 down=0
 
 * Supplies and block-bench stimulus
 vdd vdd 0 {vdd*scale}
@@ -14,7 +14,8 @@ iivr vdd ivr_band 10u
 iigm vdd igm_band 10u
 venable enable 0 {vdd}
 vhold hold 0 0
-vtrim trim_step 0 {trim*vdd}
+vstep_up step_up 0 {up*vdd}
+vstep_down step_down 0 {down*vdd}
 
 * Band code bits
 vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -25,7 +26,7 @@ vb2 band2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vb1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb0 band0 0 {vdd*(code-2*floor(code/2))}
 
-xvco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 trim_step enable hold
+xvco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 step_up step_down enable hold
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd 0 vco
 
 * Phase select loads and the divider input
@@ -163,27 +164,34 @@ let intrinsic_pct_per_pct = (f_supply[2]-f_supply[0])/f_supply[1] / ((rail_suppl
 alterparam scale = 1
 
 setplot const
-* Header drop with the step leg on and off
-let drop = vector(2)
-let f_trim = vector(2)
+* Header drop at the down, middle and up levels
+let drop = vector(3)
+let f_level = vector(3)
 let k = 0
-while k < 2
-  alterparam trim = $&k
+while k < 3
+  let up_now = k eq 2
+  let down_now = k eq 0
+  alterparam up = $&up_now
+  alterparam down = $&down_now
   reset
   tran 20p 30n 0 20p
   meas tran t_start when v(clk0)=0.9 rise=5
   meas tran t_stop when v(clk0)=0.9 rise=20
   meas tran rail avg v(vddr) from=10n to=30n
   meas tran supply avg v(vdd) from=10n to=30n
-  let f_trim[k] = 15/(t_stop-t_start)/1e6
+  let f_level[k] = 15/(t_stop-t_start)/1e6
   let drop[k] = (supply-rail)*1000
   let k = k + 1
 end
 setplot const
-let header_drop_mv = drop[0]
-let trim_step_mv = drop[1]-drop[0]
-let trim_step_shift_pct = (f_trim[1]/f_trim[0]-1)*100
-alterparam trim = 0
+let header_drop_mv = drop[1]
+let step_down_mv = drop[0]-drop[1]
+let step_up_mv = drop[1]-drop[2]
+let step_balance_pct = (step_up_mv/step_down_mv-1)*100
+let step_down_shift_pct = (f_level[0]/f_level[1]-1)*100
+let step_up_shift_pct = (f_level[2]/f_level[1]-1)*100
+alterparam up = 0
+alterparam down = 0
 
 setplot const
 * Compensation input steps of vd - vf
@@ -220,7 +228,7 @@ setplot const
 let spacing_error_deg = vecmax(abs(gaps))
 
 * Report
-foreach name lock_code lock_vctrl lock_freq_mhz kvco_mhz_per_v spacing_error_deg intrinsic_pct_per_pct comp_mhz_per_v needed_gain comp_delay_ns header_drop_mv trim_step_mv trim_step_shift_pct
+foreach name lock_code lock_vctrl lock_freq_mhz kvco_mhz_per_v spacing_error_deg intrinsic_pct_per_pct comp_mhz_per_v needed_gain comp_delay_ns header_drop_mv step_down_mv step_up_mv step_balance_pct step_down_shift_pct step_up_shift_pct
   let value = $name
   echo "$name = $&value"
 end

@@ -1,6 +1,6 @@
 * Behavioural oscillator stand-in
 * Phase integrator with a fixed gain around 0.9 V; band, trim and supply inputs are ignored.
-.subckt vco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 trim_step enable hold
+.subckt vco vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 step_up step_down enable hold
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd vss
 .param fcenter=800e6 kvco=170e6 vmid=0.9
 bfreq vss phase i = fcenter + kvco*(v(vctrl, vss) - vmid)

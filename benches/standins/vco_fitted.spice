@@ -3,12 +3,12 @@
 * the transistor oscillator's own runs at the corner. Its clk_div output is already divided by N, so
 * the settling core joins it straight to div_clk. The header, tune block and band bank stay on
 * transistors as the loads of the bias, sensing amplifiers and vctrl.
-.subckt vco_fitted vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 trim_step enable hold
+.subckt vco_fitted vctrl vd vf ivr_band igm_band band6 band5 band4 band3 band2 band1 band0 step_up step_down enable hold
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd vss
 + f_preset=800e6 v_preset=0.9 kvco=190e6 lag=1e-12 n_divide=16 ring_ohms=1000
 
 * real loads
-xheader trim_step enable vddr vdd vss supply_header
+xheader step_up step_down enable vddr vdd vss supply_header
 xtune vctrl vd vf igm_band vpd vddr vdd vss vco_tune
 xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable hold vpd vdd vss band_bank
 
