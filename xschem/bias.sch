@@ -145,9 +145,9 @@ C {devices/lab_pin.sym} 1900 840 0 0 {name=l78 lab=vr_pbias}
 C {devices/lab_pin.sym} 1940 870 0 0 {name=l79 lab=icp_drain}
 C {devices/lab_pin.sym} 1940 840 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 840 0 0 {name=M13 W=40 L=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {ivr_band} 2440 780 0 0 0.15 0.15 {}
+T {ivr_band, on the bandgap gate line so that it does not follow vdd} 2440 780 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 810 0 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 2380 840 0 0 {name=l82 lab=vr_pbias}
+C {devices/lab_pin.sym} 2380 840 0 0 {name=l82 lab=bg_gate}
 C {devices/lab_pin.sym} 2420 870 0 0 {name=l83 lab=ivr_band_drain}
 C {devices/lab_pin.sym} 2420 840 0 0 {name=l84 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M32 W=8 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -275,3 +275,123 @@ C {devices/lab_pin.sym} 980 1930 0 0 {name=l164 lab=gm_pbias}
 C {devices/lab_pin.sym} 940 1960 0 0 {name=l165 lab=startup}
 C {devices/lab_pin.sym} 980 1990 0 0 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 980 1960 0 0 {name=l167 lab=vss}
+T {bandgap current for ivr_band, VBE/R plus ln(8) VT/R on the V/R resistor type} 0 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 0 2240 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+T {unit emitter} 40 2180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2210 0 0 {name=l168 lab=bg_emitter_a}
+C {devices/lab_pin.sym} -20 2240 0 0 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 20 2270 0 0 {name=l170 lab=vss}
+C {sky130_fd_pr/pnp_05v5.sym} 480 2240 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+T {eight units for ln(8) VT} 520 2180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 500 2210 0 0 {name=l171 lab=bg_emitter_b}
+C {devices/lab_pin.sym} 460 2240 0 0 {name=l172 lab=vss}
+C {devices/lab_pin.sym} 500 2270 0 0 {name=l173 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 2240 0 0 {name=R12 L=10.45 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {PTAT resistor, sets the slope against R13 and R14; high_po because the voltage coefficient of xhigh_po gave this loop false operating points} 1000 2180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 960 2210 0 0 {name=l174 lab=bg_b_low}
+C {devices/lab_pin.sym} 960 2270 0 0 {name=l175 lab=bg_emitter_b}
+C {devices/lab_pin.sym} 940 2240 0 0 {name=l176 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2240 0 0 {name=R13 L=144 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {VBE resistor} 1480 2180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1440 2210 0 0 {name=l177 lab=bg_emitter_a}
+C {devices/lab_pin.sym} 1440 2270 0 0 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 1420 2240 0 0 {name=l179 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2240 0 0 {name=R14 L=144 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {matches R13} 1960 2180 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1920 2210 0 0 {name=l180 lab=bg_b_low}
+C {devices/lab_pin.sym} 1920 2270 0 0 {name=l181 lab=vss}
+C {devices/lab_pin.sym} 1900 2240 0 0 {name=l182 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 2520 0 0 {name=R15 L=29.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {level shift, lifts the amplifier inputs 0.3 V} 2440 2460 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2400 2490 0 0 {name=l184 lab=bg_a}
+C {devices/lab_pin.sym} 2400 2550 0 0 {name=l185 lab=bg_emitter_a}
+C {devices/lab_pin.sym} 2380 2520 0 0 {name=l186 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2520 0 0 {name=R16 L=29.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {matches R15} 40 2460 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 2490 0 0 {name=l187 lab=bg_b}
+C {devices/lab_pin.sym} 0 2550 0 0 {name=l188 lab=bg_b_low}
+C {devices/lab_pin.sym} -20 2520 0 0 {name=l189 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2520 0 0 {name=M34 W=40 L=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matches the ivr_band device M13} 520 2460 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 500 2490 0 0 {name=l190 lab=vdd}
+C {devices/lab_pin.sym} 460 2520 0 0 {name=l191 lab=bg_gate}
+C {devices/lab_pin.sym} 500 2550 0 0 {name=l192 lab=bg_a}
+C {devices/lab_pin.sym} 500 2520 0 0 {name=l193 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2520 0 0 {name=M35 W=40 L=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M34} 1000 2460 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 980 2490 0 0 {name=l194 lab=vdd}
+C {devices/lab_pin.sym} 940 2520 0 0 {name=l195 lab=bg_gate}
+C {devices/lab_pin.sym} 980 2550 0 0 {name=l196 lab=bg_b}
+C {devices/lab_pin.sym} 980 2520 0 0 {name=l197 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2520 0 0 {name=M36 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, inputs near 1 V} 1480 2460 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1460 2490 0 0 {name=l198 lab=bg_gate}
+C {devices/lab_pin.sym} 1420 2520 0 0 {name=l199 lab=bg_a}
+C {devices/lab_pin.sym} 1460 2550 0 0 {name=l200 lab=bg_tail}
+C {devices/lab_pin.sym} 1460 2520 0 0 {name=l201 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2520 0 0 {name=M37 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {matches M36} 1960 2460 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1940 2490 0 0 {name=l202 lab=bg_mirror}
+C {devices/lab_pin.sym} 1900 2520 0 0 {name=l203 lab=bg_b}
+C {devices/lab_pin.sym} 1940 2550 0 0 {name=l204 lab=bg_tail}
+C {devices/lab_pin.sym} 1940 2520 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2800 0 0 {name=M38 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {load} 2440 2740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 2770 0 0 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 2380 2800 0 0 {name=l207 lab=bg_mirror}
+C {devices/lab_pin.sym} 2420 2830 0 0 {name=l208 lab=bg_gate}
+C {devices/lab_pin.sym} 2420 2800 0 0 {name=l209 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2800 0 0 {name=M39 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M38} 40 2740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l210 lab=vdd}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l211 lab=bg_mirror}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l212 lab=bg_mirror}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l213 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2800 0 0 {name=M40 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail, 10 uA copy of the constant-gm diode} 520 2740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 500 2770 0 0 {name=l214 lab=bg_tail}
+C {devices/lab_pin.sym} 460 2800 0 0 {name=l215 lab=gm_nbias}
+C {devices/lab_pin.sym} 500 2830 0 0 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 500 2800 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2800 0 0 {name=M42 W=10 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {gate decoupling to vdd} 1480 2740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1460 2770 0 0 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 1420 2800 0 0 {name=l223 lab=bg_gate}
+C {devices/lab_pin.sym} 1460 2830 0 0 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 1460 2800 0 0 {name=l225 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 2800 0 0 {name=M43 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {off switch} 1960 2740 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1940 2770 0 0 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 1900 2800 0 0 {name=l227 lab=enable}
+C {devices/lab_pin.sym} 1940 2830 0 0 {name=l228 lab=bg_gate}
+C {devices/lab_pin.sym} 1940 2800 0 0 {name=l229 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3080 0 0 {name=M41 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up, 20 um long} 40 3020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 3050 0 0 {name=l301 lab=vdd}
+C {devices/lab_pin.sym} -20 3080 0 0 {name=l302 lab=disable}
+C {devices/lab_pin.sym} 20 3110 0 0 {name=l303 lab=bg_start}
+C {devices/lab_pin.sym} 20 3080 0 0 {name=l304 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 480 3080 0 0 {name=M44 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {releases the kick once bg_a is up, strong enough at 125 C} 520 3020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 500 3050 0 0 {name=l305 lab=bg_start}
+C {devices/lab_pin.sym} 460 3080 0 0 {name=l306 lab=bg_a}
+C {devices/lab_pin.sym} 500 3110 0 0 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 500 3080 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 3080 0 0 {name=M45 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {no start-up while disabled} 1000 3020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 980 3050 0 0 {name=l309 lab=bg_start}
+C {devices/lab_pin.sym} 940 3080 0 0 {name=l310 lab=disable}
+C {devices/lab_pin.sym} 980 3110 0 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 980 3080 0 0 {name=l312 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 3080 0 0 {name=M46 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {kick pulls the gate line down from the zero-current state} 1480 3020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1460 3050 0 0 {name=l313 lab=bg_gate}
+C {devices/lab_pin.sym} 1420 3080 0 0 {name=l314 lab=bg_start}
+C {devices/lab_pin.sym} 1460 3110 0 0 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 1460 3080 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 3080 0 0 {name=M47 W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {0.25 uA into the unit emitter, so that the amplifier sees va above vb wherever both transistors are off} 1960 3020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1940 3050 0 0 {name=l330 lab=vdd}
+C {devices/lab_pin.sym} 1900 3080 0 0 {name=l331 lab=gm_pbias}
+C {devices/lab_pin.sym} 1940 3110 0 0 {name=l332 lab=bg_emitter_a}
+C {devices/lab_pin.sym} 1940 3080 0 0 {name=l333 lab=vdd}

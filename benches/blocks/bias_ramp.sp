@@ -8,9 +8,10 @@ renable_ramp vdd_ramp enable_ramp 300
 xramp enable_ramp ramp_vcm ramp_vcm_low ramp_vcm_high ramp_icp ramp_ivr_band ramp_igm_band ramp_isense ramp_iamp_d ramp_iamp_f vdd_ramp 0 bias
 vm_ramp_icp ramp_icp ramp_icp_diode 0
 vm_ramp_igm_band ramp_igm_band ramp_igm_band_diode 0
+vm_ramp_ivr_band ramp_ivr_band ramp_ivr_band_diode 0
 xd_ramp_icp ramp_icp_diode ramp_icp_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xd_ramp_igm_band ramp_igm_band_diode ramp_igm_band_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xd_ramp_ivr_band ramp_ivr_band ramp_ivr_band 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xd_ramp_ivr_band ramp_ivr_band_diode ramp_ivr_band_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xd_ramp_isense ramp_isense ramp_isense 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xd_ramp_iamp_d ramp_iamp_d ramp_iamp_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 xd_ramp_iamp_f ramp_iamp_f ramp_iamp_f 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -27,7 +28,7 @@ foreach temperature -40 27 125
   let last = length(time) - 1
 
   * settle to 1 % of the final value, timed from the end of the ramp
-  foreach name icp igm_band
+  foreach name icp igm_band ivr_band
     let current = i(vm_ramp_$name)
     let final = current[last]
     let error = abs(current / final - 1)
