@@ -286,17 +286,17 @@ T {eight units for ln(8) VT} 520 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 500 2210 0 0 {name=l171 lab=bg_emitter_b}
 C {devices/lab_pin.sym} 460 2240 0 0 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 500 2270 0 0 {name=l173 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 960 2240 0 0 {name=R12 L=10.45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 2240 0 0 {name=R12 L=11.28 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {PTAT resistor, sets the slope against R13 and R14; high_po because the voltage coefficient of xhigh_po gave this loop false operating points} 1000 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 960 2210 0 0 {name=l174 lab=bg_b_low}
 C {devices/lab_pin.sym} 960 2270 0 0 {name=l175 lab=bg_emitter_b}
 C {devices/lab_pin.sym} 940 2240 0 0 {name=l176 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2240 0 0 {name=R13 L=144 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2240 0 0 {name=R13 L=136.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {VBE resistor} 1480 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1440 2210 0 0 {name=l177 lab=bg_emitter_a}
 C {devices/lab_pin.sym} 1440 2270 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 1420 2240 0 0 {name=l179 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2240 0 0 {name=R14 L=144 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2240 0 0 {name=R14 L=136.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {matches R13} 1960 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1920 2210 0 0 {name=l180 lab=bg_b_low}
 C {devices/lab_pin.sym} 1920 2270 0 0 {name=l181 lab=vss}
@@ -359,8 +359,8 @@ C {devices/lab_pin.sym} 1460 2770 0 0 {name=l222 lab=vdd}
 C {devices/lab_pin.sym} 1420 2800 0 0 {name=l223 lab=bg_gate}
 C {devices/lab_pin.sym} 1460 2830 0 0 {name=l224 lab=vdd}
 C {devices/lab_pin.sym} 1460 2800 0 0 {name=l225 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 2800 0 0 {name=M43 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {off switch} 1960 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 2800 0 0 {name=M43 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {off switch, L = 1 because a minimum-length one leaks into the gate line at ff and 125 C} 1960 2740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1940 2770 0 0 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 1900 2800 0 0 {name=l227 lab=enable}
 C {devices/lab_pin.sym} 1940 2830 0 0 {name=l228 lab=bg_gate}

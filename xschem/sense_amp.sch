@@ -19,8 +19,8 @@ C {devices/ipin.sym} -400 20 0 0 {name=p11 lab=trim_range}
 C {devices/opin.sym} 2600 20 0 0 {name=p8 lab=out}
 C {devices/iopin.sym} 2600 60 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 2600 100 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.5 L=4 nf=1 mult=28 model=nfet_01v8 spiceprefix=X}
-T {terminates iamp, 0.36 uA a unit} 40 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.5 L=4 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
+T {terminates iamp, 0.42 uA a unit} 40 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iamp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iamp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
@@ -103,22 +103,22 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l54 lab=mirror}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l55 lab=mirror}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 -200 0 0 {name=R1 L=7.047 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 -200 0 0 {name=R1 L=6.18 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
 T {R1 and R3 against R2 and R4 set the output at 0.52 vdd} 1840 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -230 0 0 {name=l57 lab=load_top}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l58 lab=out}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 0 0 0 {name=R2 L=7.637 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
-T {4.3 k load with R1 in the low range, gain 2.9 at code 15} 1840 -80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1800 0 0 0 {name=R2 L=6.70 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+T {3.8 k load with R1 in the low range, gain 3 at code 15} 1840 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l60 lab=out}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l61 lab=load_bottom}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 -200 0 0 {name=R3 L=7.047 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 -200 0 0 {name=R3 L=6.18 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
 T {matches R1, in the load only in the high range} 2040 -280 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 -230 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 2000 -170 0 0 {name=l64 lab=load_top}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 0 0 0 {name=R4 L=7.637 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2000 0 0 0 {name=R4 L=6.70 mult=1 model=res_xhigh_po_1p41 spiceprefix=X}
 T {matches R2} 2040 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l66 lab=load_bottom}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l67 lab=vss}

@@ -34,7 +34,10 @@ foreach temperature -40 27 125
     set tag = $temperature
   end
   option temp = $temperature
-  tran 1n 5u 0 0.2n
+
+  * Keep the step at 0.1 ns: at 0.2 ns the trapezoidal error left the outputs up to 1 % off their
+  * operating point at the end of the run, which read as a settling time of the whole run.
+  tran 1n 5u 0 0.1n
   let last = length(time) - 1
 
   * settle to 1 % of the final value, timed from the enable edge

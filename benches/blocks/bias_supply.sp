@@ -51,6 +51,10 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * Kick the ring off its balanced point
 .ic v(xvco.p0)=0 v(xvco.p4)=1.8
 
+* Steer the V/R string off the overflow of its xhigh_po body at ff
+.nodeset v(vcm)={vdd/2} v(xbias.vr_sense)={vdd/2} v(xbias.vr_resistor1)={0.375*vdd}
+.nodeset v(xbias.vr_resistor2)={0.25*vdd} v(xbias.vr_resistor3)={0.125*vdd}
+
 * Device bypass lets the band bank's filtered gate drift, so it stays off
 .options bypass=0
 
@@ -94,12 +98,12 @@ while k < 3
   reset
   tran 20p 60n 0 20p
   meas tran t_start when v(clk0)=0.9 rise=5
-  meas tran t_stop when v(clk0)=0.9 rise=45
+  meas tran t_stop when v(clk0)=0.9 rise=35
   meas tran ivr_now avg i(vm_ivr) from=10n to=60n
   meas tran igm_now avg i(vm_igm) from=10n to=60n
   meas tran icp_now avg i(vm_icp) from=10n to=60n
   meas tran supply_now avg v(vdd) from=10n to=60n
-  let f_bias[k] = 40/(t_stop-t_start)/1e6
+  let f_bias[k] = 30/(t_stop-t_start)/1e6
   let ivr_level[k] = abs(ivr_now)
   let igm_level[k] = abs(igm_now)
   let icp_level[k] = abs(icp_now)

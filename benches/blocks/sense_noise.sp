@@ -50,9 +50,9 @@ xmain pmain 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=0.383 mult=1 m=1
 vcopy pcopy 0 dc 0.1
 xcopy pcopy 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=35.43 mult=1 m=1
 vup pup 0 dc 0.1
-xup pup 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.447 mult=1 m=1
+xup pup 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=6.18 mult=1 m=1
 vdown pdown 0 dc 0.1
-xdown pdown 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=1.565 mult=1 m=1
+xdown pdown 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=6.70 mult=1 m=1
 
 * plain resistor that gives 4kT at this temperature
 ithermal 0 thermal dc 0 ac 0
