@@ -323,13 +323,13 @@ C {devices/lab_pin.sym} 980 2490 0 0 {name=l194 lab=vdd}
 C {devices/lab_pin.sym} 940 2520 0 0 {name=l195 lab=bg_gate}
 C {devices/lab_pin.sym} 980 2550 0 0 {name=l196 lab=bg_b}
 C {devices/lab_pin.sym} 980 2520 0 0 {name=l197 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2520 0 0 {name=M36 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair, inputs near 1 V} 1480 2460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2520 0 0 {name=M36 W=16 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, inputs near 1 V, large because its noise reaches ivr_band through the 15 k PTAT resistor} 1480 2460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1460 2490 0 0 {name=l198 lab=bg_gate}
 C {devices/lab_pin.sym} 1420 2520 0 0 {name=l199 lab=bg_a}
 C {devices/lab_pin.sym} 1460 2550 0 0 {name=l200 lab=bg_tail}
 C {devices/lab_pin.sym} 1460 2520 0 0 {name=l201 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2520 0 0 {name=M37 W=4 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 2520 0 0 {name=M37 W=16 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {matches M36} 1960 2460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1940 2490 0 0 {name=l202 lab=bg_mirror}
 C {devices/lab_pin.sym} 1900 2520 0 0 {name=l203 lab=bg_b}
@@ -395,3 +395,9 @@ C {devices/lab_pin.sym} 1940 3050 0 0 {name=l330 lab=vdd}
 C {devices/lab_pin.sym} 1900 3080 0 0 {name=l331 lab=gm_pbias}
 C {devices/lab_pin.sym} 1940 3110 0 0 {name=l332 lab=bg_emitter_a}
 C {devices/lab_pin.sym} 1940 3080 0 0 {name=l333 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 3080 0 0 {name=M61 W=20 L=20 nf=1 mult=30 model=pfet_01v8 spiceprefix=X}
+T {about 100 pF from the gate line to vdd, puts the bandgap loop near 0.6 MHz so that its noise above the loop bandwidth stays off ivr_band} 2440 3020 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 3050 0 0 {name=l340 lab=vdd}
+C {devices/lab_pin.sym} 2380 3080 0 0 {name=l341 lab=bg_gate}
+C {devices/lab_pin.sym} 2420 3110 0 0 {name=l342 lab=vdd}
+C {devices/lab_pin.sym} 2420 3080 0 0 {name=l343 lab=vdd}
