@@ -26,9 +26,9 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
    * - hold_sel1, hold_sel0
      - input
      - Hold level: 00 or 11 vcm, 01 vcm − vdd/6, 10 vcm + vdd/6, all three from the bias block's string
-   * - trim_step
+   * - step_up, step_down
      - input
-     - Drops vddr by about 4 % for the gain trim
+     - Raise or lower vddr by 2 % from its middle level for the gain trim; both low gives the middle level, and they must never be high together
    * - sense_short, sense_hold
      - input
      - Join vn_avg to vn, and hold C_avg
@@ -37,7 +37,10 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
      - Band code, band6 the 16-unit leg
    * - trim3 to trim0
      - input
-     - Sense amplifier gain code
+     - Sense amplifier gain code within the range that trim_range selects
+   * - trim_range
+     - input
+     - Sense amplifier gain range, high for about 1.8 times the gain on every code; set once before the trim from the Kvco count (see the sensing block under Blocks)
    * - cp5 to cp0
      - input
      - Pump current in units of 0.625 µA, set from the Kvco count (32 for the nominal loop)
@@ -218,7 +221,7 @@ The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes th
 Blocks
 ------
 
-Oscillator (vco block benches, tt / ss / ff). These runs were made before the vco decks set bypass=0 and have not been rerun, so their figures may carry the band bank gate's drift described in the design failures:
+Oscillator (vco block benches, tt / ss / ff). The vco_supply rows come from runs with bypass=0 and the header at its middle level. The vco_bands rows were made before the vco decks set bypass=0 and have not been rerun, so they may carry the band bank gate's drift described in the design failures:
 
 .. list-table::
    :header-rows: 1
@@ -234,24 +237,24 @@ Oscillator (vco block benches, tt / ss / ff). These runs were made before the vc
      - 38
      - vco_supply
    * - vctrl for 800 MHz
-     - 0.984 V
-     - 0.964 V
-     - 0.901 V
+     - 1.003 V
+     - 1.035 V
+     - 0.914 V
      - vco_supply
    * - Kvco at 800 MHz (target 130 to 210 MHz/V)
-     - 184
-     - 88
+     - 182
+     - 85
      - 269
      - vco_supply
    * - Intrinsic supply sensitivity
-     - 0.80 %/%
-     - 0.84 %/%
-     - 0.91 %/%
+     - 0.77 %/%
+     - 0.88 %/%
+     - 0.86 %/%
      - vco_supply
    * - Sense gain A that nulls it
-     - 1.77
-     - 3.54
-     - 1.41
+     - 1.73
+     - 3.90
+     - 1.33
      - vco_supply
    * - Coverage, all bands, vctrl 0.5 to 1.3 V
      - 406 to 1164 MHz
@@ -264,24 +267,31 @@ Oscillator (vco block benches, tt / ss / ff). These runs were made before the vc
      - 19.1 %
      - vco_bands
    * - Drift at fixed band and vcm, −40 / 125 °C
-     - −1.7 / −0.2 %
-     - −1.9 / −1.1 %
-     - −2.8 / +0.4 %
+     - −1.34 / −0.53 %
+     - −12.4 / +5.3 %
+     - −2.38 / −0.18 %
      - vco_drift
-   * - Header drop, and the trim step
-     - 36 mV, 75 mV
-     - 41 mV, 85 mV
-     - 34 mV, 70 mV
+   * - Header drop at the middle level (limit 80 mV)
+     - 48.0 mV
+     - 54.9 mV
+     - 45.0 mV
+     - vco_supply
+   * - Down and up steps from the middle level (target 36 mV within 2 %)
+     - 35.95, 36.04 mV
+     - 40.85, 41.22 mV
+     - 33.63, 33.79 mV
      - vco_supply
    * - Worst phase spacing error, no mismatch
-     - 0.37°
-     - 0.29°
      - 0.46°
+     - 0.28°
+     - 0.47°
      - vco_supply
 
-The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
+The vco_drift rows use fixed bias currents taken at tt at every corner. With the header of the first cut (one step down, no middle level) the same deck gives −1.33 / −0.60 % at tt, −12.4 / +3.9 % at ss and −2.58 / +0.18 % at ff, so the slow corner's cold drift does not come from the header. The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
 
-Sensing block and amplifiers (sense block benches):
+Sensing block and amplifiers (sense block benches). Each sense amplifier's gain is set by its tail current (trim[3:0], 48 to 168 units of 0.42 µA) and by its load, which doubles when trim_range is high. The trim therefore has two overlapping ranges of sixteen codes, and the logic searches trim[3:0] inside the range that trim_range selects. The needed gain goes roughly as 1/Kvco (A × Kvco is 315, 330 and 358 MHz/V at tt, ss and ff in vco_supply), so the range is chosen once from the Kvco count, which the logic makes before the trim. The logic must set trim_range high when Δc × N is below 843, where Δc is the Kvco count's difference between the two held levels in divided cycles over 512 reference cycles (Kvco below about 137 MHz/V), and low otherwise. It sets trim_range with cp_code, holds it through the trim and in lock, and sets it again only when the band search reruns. At 137 MHz/V the needed gain from each corner's A × Kvco (273 MHz/V at ff_hot to 358 at ff) lies between 2.0 and 2.6, which both ranges cover at tt, ss, ff and ff_hot. At the model bench's tt run the counts of 470 and 535 at N = 16 give Δc × N = 1040, so tt takes the low range. The rule's constant comes from runs at 800 MHz; the needed gain at the 600 MHz lock point of N = 12 has not been run. The RTL does not drive trim_range yet.
+
+The sense block benches give, per amplifier (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -291,35 +301,72 @@ Sensing block and amplifiers (sense block benches):
      - ss
      - ff
      - Bench
-   * - Gain per amplifier at trim 0 / 8 / 15
-     - 0.67 / 2.07 / 3.05
-     - 0.61 / 1.89 / 2.77
-     - 0.68 / 2.03 / 2.98
+   * - Gain at trim 0 / 8 / 15, low range
+     - 1.06 / 2.18 / 3.00
+     - 0.97 / 2.00 / 2.73
+     - 1.07 / 2.14 / 2.93
      - sense_ac
+   * - Gain at trim 0 / 8 / 15, high range
+     - 2.02 / 4.00 / 5.37
+     - 1.83 / 3.66 / 4.88
+     - 2.02 / 3.91 / 5.21
+     - sense_ac
+   * - Largest gain step, low / high range
+     - 0.153 / 0.280
+     - 0.141 / 0.258
+     - 0.149 / 0.269
+     - sense_ac
+   * - Gain that nulls the ring (vco_supply) and the range that holds it
+     - 1.73, low
+     - 3.90, high
+     - 1.33, low
+     - vco_supply, sense_ac
+   * - Residual sensitivity of one trim step at that gain (limit 0.1 %/%)
+     - 0.061 %/%
+     - 0.046 %/%
+     - 0.096 %/%
+     - vco_supply, sense_ac
    * - High-pass corner, vddr to vd − vf
      - 4.57 kHz
      - 3.55 kHz
      - 6.06 kHz
      - sense_ac
-   * - Noise referred to vddr at trim 15, 5 MHz floor / 200 kHz
-     - 7.5 / 9.4 nV/√Hz
-     - 9.8 / 11.6 nV/√Hz
-     - 5.9 / 8.1 nV/√Hz
+   * - Flatness from 200 kHz to 5 MHz against 1 MHz, every code and range
+     - within 0.05 %
+     - within 0.07 %
+     - within 0.05 %
+     - sense_ac
+   * - Delay vddr to vd − vf, worst code and range
+     - 0.88 ns
+     - 1.10 ns
+     - 0.70 ns
+     - sense_ac
+   * - Noise referred to vddr at trim 15 of the low range, 5 MHz floor / 200 kHz
+     - 7.5 / 9.5 nV/√Hz
+     - 9.9 / 11.7 nV/√Hz
+     - 6.0 / 8.2 nV/√Hz
      - sense_noise
+   * - Input common mode with the gain within 10 %, both ranges
+     - 0.75 to 1.40 V
+     - 0.75 to 1.30 V
+     - 0.70 to 1.45 V
+     - sense_range
    * - Held vn_avg droop over 200 µs at 125 °C
-     - −0.086 mV
-     - −0.072 mV
-     - −0.114 mV
+     - −0.088 mV
+     - −0.074 mV
+     - −0.116 mV
      - sense_hold
-   * - Power at trim 0 / 15
-     - 0.67 / 0.87 mW
-     - 0.58 / 0.78 mW
-     - 0.78 / 1.0 mW
+   * - Power at trim 15, low / high range
+     - 0.87 / 0.70 mW
+     - 0.77 / 0.64 mW
+     - 1.00 / 0.78 mW
      - sense_ac
 
-The noise is an estimate from .noise with the poly resistors' thermal noise added by a separate injection, since the kit's poly resistors are silent in .noise.
+The residual of one step is the gain step near the needed gain times the ring's sensitivity per unit of gain (the intrinsic sensitivity over the needed gain). The delay to the starving line adds the tune path's 0.35 ns or less (vco_supply). At the crossings the needed gain is 5.33 at ss_cold, which the high range reaches (2.32 to 6.14), and 1.42 at ff_hot, in the low range (0.79 to 2.17), each with more than 10 % to spare and a step residual of 0.064 and 0.051 %/%. At ss_cold the ring reaches only 762 MHz on its top band, so that needed gain is taken at the end of its range. A ring whose supply sensitivity moves by 20 % still falls inside the range at tt, ss, ff and ff_hot, with the edges at ss (4.68 against 4.88) and ff (1.06 against 1.07) left without spare.
 
-Bias (bias block benches):
+The flicker corner of that noise is 138 kHz at tt, 102 kHz at ss and 184 kHz at ff. The noise is an estimate from .noise with the poly resistors' thermal noise added by a separate injection, since the kit's poly resistors are silent in .noise.
+
+Bias (bias block benches). The pump's reference icp is vcm from the vdd string across a V/R resistor, so that icp × R follows only vdd. ivr_band comes from a bandgap current instead (VBE/R plus ln(8) VT/R, with high_po resistors, and about 100 pF on its gate line), so that the band bank and V-to-I do not follow vdd, and igm_band from the constant-gm core:
 
 .. list-table::
    :header-rows: 1
@@ -329,10 +376,20 @@ Bias (bias block benches):
      - ss
      - ff
      - Bench
-   * - icp and ivr_band (V/R)
+   * - icp (V/R)
      - 10.00 µA
      - 8.24 µA
      - 12.39 µA
+     - bias_static
+   * - ivr_band (bandgap)
+     - 9.95 µA
+     - 8.79 µA
+     - 11.32 µA
+     - bias_static
+   * - ivr_band at −40 / 27 / 125 °C
+     - 9.96 / 9.95 / 9.75 µA
+     - 9.02 / 9.01 / 8.79 µA
+     - 11.32 / 11.33 / 11.18 µA
      - bias_static
    * - Constant-gm outputs
      - 9.98 µA
@@ -344,16 +401,37 @@ Bias (bias block benches):
      - 0.2213
      - 0.2228
      - bias_static
+   * - Sensitivity to the bias block's supply of ivr_band / igm_band / icp
+     - 0.008 / 0.19 / 1.11 %/%
+     - 0.006 / 0.15 / 1.12 %/%
+     - 0.009 / 0.22 / 1.08 %/%
+     - bias_supply
+   * - Ring sensitivity to the bias block's supply alone (limit 0.02 %/%)
+     - −0.0105 %/%
+     - −0.0096 %/%
+     - −0.0092 %/%
+     - bias_supply
+   * - Ring drift on the bias block's own currents, −40 / 125 °C
+     - −1.22 / −1.50 %
+     - −12.5 / +4.1 %
+     - −2.27 / −0.76 %
+     - bias_drift
    * - Settling to 1 % after enable
-     - 0.81 µs
-     - 0.84 µs
-     - 0.70 µs
+     - 2.37 µs
+     - 2.90 µs
+     - 1.95 µs
      - bias_enable
    * - Power
-     - 0.204 mW
-     - 0.193 mW
-     - 0.235 mW
+     - 0.333 mW
+     - 0.301 mW
+     - 0.392 mW
      - bias_static
+
+bias_supply runs the ring on a clean supply with the bias block's supply 20 mV below and above it, at vctrl = vcm on the band nearest 800 MHz. The V/R current into the band bank moved the ring by 0.51 %/% at tt there before ivr_band moved to the bandgap. At the crossings the ring moves 0.0008 %/% at ss_cold and −0.0007 %/% at ff_hot. What remains comes from igm_band, whose constant-gm core follows vdd by 0.15 to 0.25 %/%.
+
+bias_drift holds vctrl at the bias block's own vcm and feeds the ring from the bias block, where vco_drift uses fixed currents taken at tt. With the V/R ivr_band it gave −1.35 / −0.53 % at tt, −11.7 / +2.3 % at ss and −2.48 / +0.15 % at ff. Across the crossings ivr_band goes from 8.88 to 10.27 µA at ss_cold and from 9.49 to 9.45 µA at ff_hot, at the crossing's own temperature, and igm_band does not change. The bandgap's gate-line capacitor slows the settling after enable from 0.81 µs to 2.4 µs at tt, inside the logic's 5 µs wait.
+
+The bandgap adds noise to ivr_band below about 1 MHz, where the band bank passes it to the ring. In the model bench at tt (N = 16, schematic) the bias block's share of the jitter estimate is 14.4 ps against 5.7 ps with the V/R ivr_band, and the total 26.4 ps against 22.5 ps.
 
 Detector, pump, filter and monitor (block benches):
 

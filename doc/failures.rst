@@ -159,6 +159,12 @@ With a main leg of 4 µm and a step leg of 9 µm the header dropped 72 mV with b
 on. The legs are now 13 µm and 29 µm, which drops 36 mV at 800 MHz and 75 mV more with
 the step leg off (tt).
 
+Header middle level too low at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first three-level header (main leg 16 um, middle leg 11 um, up leg 48 um) dropped 56 mV at its middle level at tt and 64 mV at ss, with steps of 36.0 and 35.5 mV at tt.
+The lower rail moved the ss band search from code 66 to 70 and Kvco from 89 to 76 MHz/V, so the gain that nulls the ring's supply sensitivity rose from 3.44 to 3.95 (vco_supply, ss).
+The up leg is now 98 um, so that the up level needs only about 12 mV of drop, and the middle level sits 48 mV below vdd at tt and 55 mV at ss. A first cut of those legs (18, 13.5 and 100 um) left the up step 6 % larger than the down step at tt, because the ring draws less current at the down level. The main leg is now 17.6 um and the middle leg 13.9 um, which balances the steps within 1 % at tt, ss and ff.
+
 Temperature ignored by the drift sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A sweep that set `option temp` before `reset` ran every point at 27 °C, which showed a
@@ -262,6 +268,17 @@ pair's drain sits at the output level. The load divider now sets the output at
 The gain at vn there is still 5 to 7 % below its value at 1.2 V, and this case is
 kept as a crossing run.
 
+False operating point of the range load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the split load in res_xhigh_po_0p35 (L = 1.447 and 1.565 um a segment), the operating point at ff in the high range put vf at -0.92 V with 3.5 mW drawn, and the high range gave less gain than the low one.
+The same load in res_xhigh_po_0p69 (L = 2.85 and 3.09 um) found the same state. Both are the voltage coefficient of a short xhigh_po body, which lets ngspice converge on a solution far from the working one.
+The four load segments are now res_xhigh_po_1p41 at L = 7.05 and 7.64 um, with the same resistance, and every corner finds the working point.
+
+Noise of the first range cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut of the two-range amplifier had 0.36 uA units, a 60 uA tail at code 15 and a 4.3 kOhm load in the low range, for 0.79 mW at tt. Its noise at the top code of the low range rose to 10.3 nV/sqrt(Hz) at ss (5 MHz floor), against 9.8 before, because the pair's transconductance fell with its current.
+The units are now 0.42 uA (70 uA at code 15) and the load 3.8 kOhm, which brings the floor back to 9.9 nV/sqrt(Hz) at ss for 0.87 mW at tt.
+
 Testbench traps
 ~~~~~~~~~~~~~~~
 The block runner fails any run with an output line that starts with "error", so a
@@ -340,6 +357,37 @@ Bias string expression out of range at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss the operating point of filter_hold overflowed a body expression of a bias xhigh_po resistor ("out of range for ^") and fell back on gmin stepping, which the deck runner counts as an error.
 A .nodeset of vctrl and the filter's zero node at vdd/2 avoids it. Note also that mult on an xhigh_po resistor changes nothing in ngspice, since the kit's model ignores it, so a resistor is scaled by its L.
+
+Bandgap start-up from a weak injection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first bandgap for ivr_band had only a 0.25 uA injection from the constant-gm line into the unit emitter to leave its zero state. At tt and 125 C the operating point stayed there (unit emitter at 0.07 V, ivr_band 4 nA), because that current through the 120 kOhm VBE resistor cannot lift the amplifier's inputs to the pair's threshold.
+A kick device now pulls the gate line low while the amplifier's input is low, and releases once it is up.
+
+Bandgap resistors with a false operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the bandgap's five resistors in xhigh_po, ngspice found operating points with vb at 188 V (tt, 27 C), -181 V (ff_hot, 27 C) and 2e15 V (tt, 125 C), even with the PTAT resistor at 5.73 um by 38 um, because the voltage coefficient of the xhigh_po body lets the resistance fall through zero at large voltages.
+With the kick alone, ff_hot at 27 C also rested at 3.6 uA with both transistors off, where va equals vb along the resistors alone and the kick had already released.
+The resistors are now res_high_po_0p35, which has no voltage coefficient in the kit, and the 0.25 uA injection is back beside the kick, so that va lies above vb wherever both transistors are off. Every corner and temperature of the bias benches then finds the working point.
+
+Off switch leaking into the bandgap gate line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a minimum-length PMOS (1/0.15 um) holding the bandgap's gate line off, ivr_band moved -0.056 %/% with vdd at ff_hot, and the ring 0.024 %/% in bias_supply, against 0.006 to 0.027 %/% at the other corners and crossings. The switch's leakage at ff and 125 C flows into the gate line and depends on vdd, and the amplifier corrects it only to its offset.
+With the switch at L = 1 um the sensitivity of ivr_band at ff_hot is under 0.001 %/%. Moving the amplifier's inputs nearer the output's drain level (half the level shift) changed nothing, and neither did removing the kick or the injection.
+
+Enable bench read integration error as settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the bandgap in the bias cell, bias_enable read a settling time of the whole 4 us at tt (27 C), at ss (-40 and 27 C) and at ff (-40 C). icp and ivr_band crept by 0.1 % a microsecond with every node voltage fixed to 1 uV, and their last point jumped by 1 %, which the bench takes as the final value. The same run with Gear integration sat on the operating point from 3 us on, so the creep is trapezoidal error in the branch currents.
+The enable bench now limits its step to 0.1 ns, which leaves under 0.1 % of that error.
+
+Supply bench traps
+~~~~~~~~~~~~~~~~~~
+The first bias_supply runs printed 90 %/% for icp, because a control vector named icp was read as the node icp while the transient plot was current; its vectors now end in _level. At ss_cold the ring runs near 730 MHz on its top band at vcm, so 40 periods did not fit the 60 ns run and the deck now times 30. At ff one operating point of the eight runs overflowed the body expression of the V/R string's R8 under gmin stepping, and the runner failed the deck; node sets on vcm and the string's taps avoid it.
+
+Bandgap noise in the jitter estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With ivr_band on the bandgap, the model bench at tt gave 30.0 ps of jitter against 22.5 ps before, with the bias block's share at 20.2 ps against 5.7. The bandgap's amplifier and PTAT resistor work against only ln(8) VT, about 54 mV, where the V/R current worked against 0.9 V, so its current noise is several times larger, and its loop passed that noise up to about 7 MHz.
+A pair four times larger (16/2 um) gave 19.9 ps, so the noise is mostly not the pair's flicker. A copy of the V/R converter driven from the bandgap current across a 90 kOhm resistor, filtered by 100 kOhm and 6.8 pF, kept the noise off but followed vdd by 0.17 %/% at tt and 2.0 %/% at ss_cold, because its follower runs out of headroom and its diode-connected mirror input does not see the output's drain voltage. A .noise run of the bias block alone puts the remaining excess between 10 kHz and 1 MHz (60 against 38 nV/sqrt(Hz) at ivr_band's diode at 100 kHz, tt), where the band bank's filter passes it.
+About 100 pF from the gate line to vdd now puts the loop near 0.6 MHz and gives 14.4 ps (26.4 ps in all). The rest needs a quieter bandgap, for example a larger VBE difference or a V/R copy whose output stage keeps its headroom.
 
 Detector, pump, filter and monitor
 ----------------------------------

@@ -9,8 +9,8 @@ This is an integer-N clock PLL for the DRAM PHY of a SKY130 memory controller. I
              ^       cp_code[4:0]    hold, hold_sel         |       ^      ^                  |
              |                                         |  band_bank  vd, vf               +--> phase_buffer --> divider (N) --> div_clk
              |                        vctrl_monitor <--+  band[6:0]   ^
-             |                                                 sense_amp x2 (trim[3:0]) <-- supply_sense <-- vddr
-             +------------------------------ div_clk                               supply_header (trim_step) <-- vdd
+             |                                     sense_amp x2 (trim[3:0], trim_range) <-- supply_sense <-- vddr
+             +------------------------------ div_clk                   supply_header (step_up, step_down) <-- vdd
 ```
 
 The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xschem schematics in `xschem/`, and the levels above them (`vco_ring`, `vco`, `divider`, `pll_core`) are SPICE subcircuits in `spice/`. The control logic `pll_ctrl` in `rtl/pll_ctrl.sv` sequences start-up, runs the band search, the Kvco count and the gain trim, tracks the band in lock and watches lock. The analog benches do not run the logic yet, so each sets the codes that the logic would set.
