@@ -289,7 +289,7 @@ Oscillator (vco block benches, tt / ss / ff). The vco_supply rows come from runs
 
 The vco_drift rows use fixed bias currents taken at tt at every corner. With the header of the first cut (one step down, no middle level) the same deck gives −1.33 / −0.60 % at tt, −12.4 / +3.9 % at ss and −2.58 / +0.18 % at ff, so the slow corner's cold drift does not come from the header. The tuning curves at tt are in ``doc/plots/tuning_tt.png``.
 
-Sensing block and amplifiers (sense block benches). Each sense amplifier's gain is set by its tail current (trim[3:0], 48 to 168 units of 0.42 µA) and by its load, which doubles when trim_range is high. The trim therefore has two overlapping ranges of sixteen codes, and the logic searches trim[3:0] inside the range that trim_range selects. The needed gain goes roughly as 1/Kvco (A × Kvco is 315, 330 and 358 MHz/V at tt, ss and ff in vco_supply), so the range is chosen once from the Kvco count, which the logic makes before the trim. The logic must set trim_range high when Δc × N is below 843, where Δc is the Kvco count's difference between the two held levels in divided cycles over 512 reference cycles (Kvco below about 137 MHz/V), and low otherwise. It sets trim_range with cp_code, holds it through the trim and in lock, and sets it again only when the band search reruns. At 137 MHz/V the needed gain from each corner's A × Kvco (273 MHz/V at ff_hot to 358 at ff) lies between 2.0 and 2.6, which both ranges cover at tt, ss, ff and ff_hot. At the model bench's tt run the counts of 470 and 535 at N = 16 give Δc × N = 1040, so tt takes the low range. The rule's constant comes from runs at 800 MHz; the needed gain at the 600 MHz lock point of N = 12 has not been run. The RTL does not drive trim_range yet.
+Sensing block and amplifiers (sense block benches). Each sense amplifier's gain is set by its tail current (trim[3:0], 48 to 168 units of 0.42 µA) and by its load, which doubles when trim_range is high. The trim therefore has two overlapping ranges of sixteen codes, and the logic searches trim[3:0] inside the range that trim_range selects. The needed gain goes roughly as 1/Kvco (A × Kvco is 315, 330 and 358 MHz/V at tt, ss and ff in vco_supply), so the range is chosen once from the Kvco count, which the logic makes before the trim. The logic must set trim_range high when Δc × N is below 843, where Δc is the Kvco count's difference between the two held levels in divided cycles over 512 reference cycles (Kvco below about 137 MHz/V), and low otherwise. It sets trim_range with cp_code, holds it through the trim and in lock, and sets it again only when the band search reruns. At 137 MHz/V the needed gain from each corner's A × Kvco (273 MHz/V at ff_hot to 358 at ff) lies between 2.0 and 2.6, which both ranges cover at tt, ss, ff and ff_hot. In the model bench at tt the counts of 469 and 534 at N = 16 give Δc × N = 1040, so tt takes the low range. The rule's constant comes from runs at 800 MHz; the needed gain at the 600 MHz lock point of N = 12 has not been run. The RTL does not drive trim_range yet.
 
 The sense block benches give, per amplifier (schematic):
 
@@ -366,7 +366,7 @@ The residual of one step is the gain step near the needed gain times the ring's 
 
 The flicker corner of that noise is 138 kHz at tt, 102 kHz at ss and 184 kHz at ff. The noise is an estimate from .noise with the poly resistors' thermal noise added by a separate injection, since the kit's poly resistors are silent in .noise.
 
-Bias (bias block benches). The pump's reference icp is vcm from the vdd string across a V/R resistor, so that icp × R follows only vdd. ivr_band comes from a bandgap current instead (VBE/R plus ln(8) VT/R, with high_po resistors, and about 100 pF on its gate line), so that the band bank and V-to-I do not follow vdd, and igm_band from the constant-gm core:
+Bias (bias block benches). The pump's reference icp is vcm from the vdd string across a V/R resistor, so that icp × R follows only vdd. ivr_band comes from a bandgap current instead (VBE/R plus ln(24) VT/R with high_po resistors, 20 µA a branch mirrored down to 10 µA, and about 100 pF on its gate line), so that the band bank and V-to-I do not follow vdd, and igm_band from the constant-gm core:
 
 .. list-table::
    :header-rows: 1
@@ -382,14 +382,14 @@ Bias (bias block benches). The pump's reference icp is vcm from the vdd string a
      - 12.39 µA
      - bias_static
    * - ivr_band (bandgap)
-     - 9.95 µA
-     - 8.79 µA
-     - 11.32 µA
+     - 9.91 µA
+     - 8.78 µA
+     - 11.24 µA
      - bias_static
    * - ivr_band at −40 / 27 / 125 °C
-     - 9.96 / 9.95 / 9.75 µA
-     - 9.02 / 9.01 / 8.79 µA
-     - 11.32 / 11.33 / 11.18 µA
+     - 9.90 / 9.91 / 9.71 µA
+     - 8.97 / 8.98 / 8.78 µA
+     - 11.24 / 11.25 / 11.08 µA
      - bias_static
    * - Constant-gm outputs
      - 9.98 µA
@@ -402,36 +402,36 @@ Bias (bias block benches). The pump's reference icp is vcm from the vdd string a
      - 0.2228
      - bias_static
    * - Sensitivity to the bias block's supply of ivr_band / igm_band / icp
-     - 0.008 / 0.19 / 1.11 %/%
-     - 0.006 / 0.15 / 1.12 %/%
-     - 0.009 / 0.22 / 1.08 %/%
+     - 0.005 / 0.19 / 1.11 %/%
+     - 0.003 / 0.15 / 1.12 %/%
+     - 0.005 / 0.22 / 1.08 %/%
      - bias_supply
    * - Ring sensitivity to the bias block's supply alone (limit 0.02 %/%)
-     - −0.0105 %/%
-     - −0.0096 %/%
-     - −0.0092 %/%
+     - −0.0118 %/%
+     - −0.0109 %/%
+     - −0.0107 %/%
      - bias_supply
    * - Ring drift on the bias block's own currents, −40 / 125 °C
-     - −1.22 / −1.50 %
-     - −12.5 / +4.1 %
-     - −2.27 / −0.76 %
+     - −1.29 / −1.49 %
+     - −12.5 / +4.0 %
+     - −2.28 / −0.82 %
      - bias_drift
    * - Settling to 1 % after enable
-     - 2.37 µs
-     - 2.90 µs
-     - 1.95 µs
+     - 2.04 µs
+     - 2.52 µs
+     - 1.68 µs
      - bias_enable
    * - Power
-     - 0.333 mW
-     - 0.301 mW
-     - 0.392 mW
+     - 0.369 mW
+     - 0.332 mW
+     - 0.434 mW
      - bias_static
 
-bias_supply runs the ring on a clean supply with the bias block's supply 20 mV below and above it, at vctrl = vcm on the band nearest 800 MHz. The V/R current into the band bank moved the ring by 0.51 %/% at tt there before ivr_band moved to the bandgap. At the crossings the ring moves 0.0008 %/% at ss_cold and −0.0007 %/% at ff_hot. What remains comes from igm_band, whose constant-gm core follows vdd by 0.15 to 0.25 %/%.
+bias_supply runs the ring on a clean supply with the bias block's supply 20 mV below and above it, at vctrl = vcm on the band nearest 800 MHz. The V/R current into the band bank moved the ring by 0.51 %/% at tt there before ivr_band moved to the bandgap. At the crossings the ring moves 0.0002 %/% at ss_cold and −0.0017 %/% at ff_hot. What remains comes from igm_band, whose constant-gm core follows vdd by 0.15 to 0.25 %/%.
 
-bias_drift holds vctrl at the bias block's own vcm and feeds the ring from the bias block, where vco_drift uses fixed currents taken at tt. With the V/R ivr_band it gave −1.35 / −0.53 % at tt, −11.7 / +2.3 % at ss and −2.48 / +0.15 % at ff. Across the crossings ivr_band goes from 8.88 to 10.27 µA at ss_cold and from 9.49 to 9.45 µA at ff_hot, at the crossing's own temperature, and igm_band does not change. The bandgap's gate-line capacitor slows the settling after enable from 0.81 µs to 2.4 µs at tt, inside the logic's 5 µs wait.
+bias_drift holds vctrl at the bias block's own vcm and feeds the ring from the bias block, where vco_drift uses fixed currents taken at tt. With the V/R ivr_band it gave −1.35 / −0.53 % at tt, −11.7 / +2.3 % at ss and −2.48 / +0.15 % at ff. Across the crossings ivr_band goes from 8.88 to 10.22 µA at ss_cold and from 9.49 to 9.40 µA at ff_hot, at the crossing's own temperature, and igm_band does not change. The bandgap's gate-line capacitor slows the settling after enable from 0.81 µs to 2.0 µs at tt, inside the logic's 5 µs wait, and the bias block's power rises from 0.278 to 0.369 mW at tt.
 
-The bandgap adds noise to ivr_band below about 1 MHz, where the band bank passes it to the ring. In the model bench at tt (N = 16, schematic) the bias block's share of the jitter estimate is 14.4 ps against 5.7 ps with the V/R ivr_band, and the total 26.4 ps against 22.5 ps.
+The bandgap adds noise to ivr_band below about 1 MHz, where the band bank passes it to the ring. In the model bench at tt (N = 16, schematic) the bias block's share of the jitter estimate is 9.5 ps against 5.7 ps with the V/R ivr_band, and the total 24.1 ps against 22.5 ps. The same run gives a bandwidth of 1.808 to 2.037 MHz, 0.875 dB of peaking and a lock time of 244.1 µs, against 1.869 to 2.061 MHz, 0.861 dB and 244.1 µs before.
 
 Detector, pump, filter and monitor (block benches):
 

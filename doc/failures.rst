@@ -381,13 +381,13 @@ The enable bench now limits its step to 0.1 ns, which leaves under 0.1 % of that
 
 Supply bench traps
 ~~~~~~~~~~~~~~~~~~
-The first bias_supply runs printed 90 %/% for icp, because a control vector named icp was read as the node icp while the transient plot was current; its vectors now end in _level. At ss_cold the ring runs near 730 MHz on its top band at vcm, so 40 periods did not fit the 60 ns run and the deck now times 30. At ff one operating point of the eight runs overflowed the body expression of the V/R string's R8 under gmin stepping, and the runner failed the deck; node sets on vcm and the string's taps avoid it.
+The first bias_supply runs printed 90 %/% for icp, because a control vector named icp was read as the node icp while the transient plot was current; its vectors now end in _level. At ss_cold the ring runs near 730 MHz on its top band at vcm, so 40 periods did not fit the 60 ns run and the deck now times 30. At ff one operating point of the eight runs overflowed the body expression of the V/R string's R8 under gmin stepping, and the runner failed the deck; node sets on vcm and the string's taps avoid it. bias_static met the same overflow at ss in its swept cell and now sets the same node sets on both cells.
 
 Bandgap noise in the jitter estimate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With ivr_band on the bandgap, the model bench at tt gave 30.0 ps of jitter against 22.5 ps before, with the bias block's share at 20.2 ps against 5.7. The bandgap's amplifier and PTAT resistor work against only ln(8) VT, about 54 mV, where the V/R current worked against 0.9 V, so its current noise is several times larger, and its loop passed that noise up to about 7 MHz.
 A pair four times larger (16/2 um) gave 19.9 ps, so the noise is mostly not the pair's flicker. A copy of the V/R converter driven from the bandgap current across a 90 kOhm resistor, filtered by 100 kOhm and 6.8 pF, kept the noise off but followed vdd by 0.17 %/% at tt and 2.0 %/% at ss_cold, because its follower runs out of headroom and its diode-connected mirror input does not see the output's drain voltage. A .noise run of the bias block alone puts the remaining excess between 10 kHz and 1 MHz (60 against 38 nV/sqrt(Hz) at ivr_band's diode at 100 kHz, tt), where the band bank's filter passes it. In that run, four times the area of the amplifier's pair (64/8 um), its loads (16/8 um), the core mirror and ivr_band's device (80/16 um) or the transistors (four and 32 units), or leaving out the kick and the injection, each moved the noise at 100 kHz by under 3 %, so its source is not found yet.
-About 100 pF from the gate line to vdd now puts the loop near 0.6 MHz and gives 14.4 ps (26.4 ps in all). The rest needs a quieter bandgap, for example a larger VBE difference or a V/R copy whose output stage keeps its headroom.
+About 100 pF from the gate line to vdd puts the loop near 0.6 MHz and gave 14.4 ps (26.4 ps in all). With the gate held by an ideal source the .noise run falls to 37 nV/sqrt(Hz), the V/R current's level, so the excess is the bandgap's own white noise (its transistors' shot noise, its resistors and its amplifier) inside that loop. The core now runs 20 uA a branch, mirrored down to ivr_band, with 24 units against one for 82 mV of VBE difference, which gives 46 nV/sqrt(Hz) at 100 kHz and 9.5 ps in the model bench (24.1 ps in all).
 
 Detector, pump, filter and monitor
 ----------------------------------

@@ -281,43 +281,43 @@ T {unit emitter} 40 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2210 0 0 {name=l168 lab=bg_emitter_a}
 C {devices/lab_pin.sym} -20 2240 0 0 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 20 2270 0 0 {name=l170 lab=vss}
-C {sky130_fd_pr/pnp_05v5.sym} 480 2240 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
-T {eight units for ln(8) VT} 520 2180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pnp_05v5.sym} 480 2240 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=24 spiceprefix=X}
+T {24 units for ln(24) VT, 82 mV, against which the loop's noise is divided} 520 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 500 2210 0 0 {name=l171 lab=bg_emitter_b}
 C {devices/lab_pin.sym} 460 2240 0 0 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 500 2270 0 0 {name=l173 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 960 2240 0 0 {name=R12 L=11.28 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 2240 0 0 {name=R12 L=8.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {PTAT resistor, sets the slope against R13 and R14; high_po because the voltage coefficient of xhigh_po gave this loop false operating points} 1000 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 960 2210 0 0 {name=l174 lab=bg_b_low}
 C {devices/lab_pin.sym} 960 2270 0 0 {name=l175 lab=bg_emitter_b}
 C {devices/lab_pin.sym} 940 2240 0 0 {name=l176 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2240 0 0 {name=R13 L=136.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2240 0 0 {name=R13 L=68.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {VBE resistor} 1480 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1440 2210 0 0 {name=l177 lab=bg_emitter_a}
 C {devices/lab_pin.sym} 1440 2270 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 1420 2240 0 0 {name=l179 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2240 0 0 {name=R14 L=136.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2240 0 0 {name=R14 L=68.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {matches R13} 1960 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1920 2210 0 0 {name=l180 lab=bg_b_low}
 C {devices/lab_pin.sym} 1920 2270 0 0 {name=l181 lab=vss}
 C {devices/lab_pin.sym} 1900 2240 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2400 2520 0 0 {name=R15 L=29.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 2520 0 0 {name=R15 L=14.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {level shift, lifts the amplifier inputs 0.3 V} 2440 2460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2400 2490 0 0 {name=l184 lab=bg_a}
 C {devices/lab_pin.sym} 2400 2550 0 0 {name=l185 lab=bg_emitter_a}
 C {devices/lab_pin.sym} 2380 2520 0 0 {name=l186 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2520 0 0 {name=R16 L=29.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2520 0 0 {name=R16 L=14.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {matches R15} 40 2460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 2490 0 0 {name=l187 lab=bg_b}
 C {devices/lab_pin.sym} 0 2550 0 0 {name=l188 lab=bg_b_low}
 C {devices/lab_pin.sym} -20 2520 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2520 0 0 {name=M34 W=40 L=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {matches the ivr_band device M13} 520 2460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 2520 0 0 {name=M34 W=80 L=8 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {twice the ivr_band device M13, 20 uA a branch for lower shot and thermal noise} 520 2460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 500 2490 0 0 {name=l190 lab=vdd}
 C {devices/lab_pin.sym} 460 2520 0 0 {name=l191 lab=bg_gate}
 C {devices/lab_pin.sym} 500 2550 0 0 {name=l192 lab=bg_a}
 C {devices/lab_pin.sym} 500 2520 0 0 {name=l193 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2520 0 0 {name=M35 W=40 L=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 2520 0 0 {name=M35 W=80 L=8 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matches M34} 1000 2460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 2490 0 0 {name=l194 lab=vdd}
 C {devices/lab_pin.sym} 940 2520 0 0 {name=l195 lab=bg_gate}

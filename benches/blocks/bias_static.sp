@@ -40,6 +40,11 @@ vc_iamp_d output sweep_iamp_d 0
 vc_iamp_f output sweep_iamp_f 0
 voutput output 0 0.8
 
+* Steer both V/R strings off the overflow of their xhigh_po bodies
+.nodeset v(vcm)={vdd/2} v(xbias.vr_sense)={vdd/2} v(xbias.vr_resistor1)={0.375*vdd}
+.nodeset v(xbias.vr_resistor2)={0.25*vdd} v(xbias.vr_resistor3)={0.125*vdd}
+.nodeset v(vcm_sweep)={vdd/2} v(xsweep.vr_sense)={vdd/2} v(xsweep.vr_resistor1)={0.375*vdd}
+.nodeset v(xsweep.vr_resistor2)={0.25*vdd} v(xsweep.vr_resistor3)={0.125*vdd}
 .control
 set outputs = ( icp ivr_band igm_band isense iamp_d iamp_f )
 
