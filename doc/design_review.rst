@@ -110,7 +110,7 @@ Review of the first transistor cut
      - The ring needs a compensation gain of 3.54 at ss, above the trim's top of about 3, and a 0.15 %/% trim step leaves no room in the supply budget.
      - high
      - The trim spans the needed gain at every corner and crossing with 10 % to spare, in steps of at most 0.1 %/%.
-     - Not fixed (pending ``compensation_gain_ss``). The logic bench's ss case ends with trim_saturated, as the first cut's trim predicts.
+     - The sense amplifiers have two gain ranges on trim_range, and the vco_supply and sense_ac block benches show the needed gain inside one of them with 10 % to spare and a step under 0.1 %/% at tt, ss, ff, ss_cold and ff_hot. pll_ctrl does not drive trim_range yet (pending ``compensation_gain_ss``).
    * - R10
      - The whole transistor loop runs at about 1,470 CPU seconds per simulated µs under load, and the 2.5 µs runs at three corners took 106 of CI's 120 minutes.
      - high
@@ -140,12 +140,12 @@ Review of the first transistor cut
      - A one-sided 4 % trim step nulls the chord of the frequency, which leaves −0.19 %/% at the operating point.
      - high
      - The step is centred, 2 % down and 2 % up, with the header's middle level in normal operation.
-     - The control logic drives step_up and step_down in the trim windows (logic bench). The header's three levels and the supply bench are not built yet (pending ``header_middle_level``).
+     - The control logic drives step_up and step_down in the trim windows (logic bench). The header's three levels are built, with the steps balanced within 1 % at tt, ss and ff (vco_supply), but their size follows the header's on-resistance (pending ``header_middle_level``). The supply bench is not built yet.
    * - R16
      - The band bank's current moves about 1.2 %/% with vdd through the bias block, which the trim cannot see.
      - high
      - The currents into the band bank and V-to-I do not follow vdd, within 0.02 %/% of ring frequency.
-     - Not built yet (pending ``bias_supply_path``).
+     - ivr_band comes from a bandgap current. The bias_supply block bench puts 20 mV on the bias block's supply alone and moves the ring by at most 0.012 %/% at tt, ss, ff and the crossings. The bandgap's noise raises the jitter estimate at tt (pending ``bias_noise``).
    * - R17
      - With 256-cycle counts and a 0.5 µs wait, g spans 0.67 to 1.46 against the window's 0.63 to 1.52, before curvature and drift.
      - high
