@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=vpd}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=vddr}
 C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MM W=8.0 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MM W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vddr}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vpd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vpd}
@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 280 30 0 0 {name=l6 lab=vtoi_source}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l7 lab=vctrl}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {low threshold keeps it on at vctrl = 0.5 V} 300 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 0 0 0 {name=RV L=2.6 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 520 0 0 0 {name=RV L=16.5 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l9 lab=vtoi_source}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l11 lab=vss}
-T {about 19 kohm, sets Kvco near 180 MHz/V at tt} 560 -90 0 0 0.15 0.15 {}
+T {about 24 kohm, sets Kvco near 190 MHz/V at 800 MHz at tt, wide and long because a short xhigh_po body lets the operating point sit at tens of kV} 560 -90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MF W=10.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l12 lab=vpd}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l13 lab=pair_f}
@@ -49,13 +49,13 @@ C {devices/lab_pin.sym} 1300 -30 0 0 {name=l20 lab=pair_f}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l21 lab=pair_d}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=vss}
 T {about 96 kohm, sets the compensation gain for a trim near 1.75 at tt} 1340 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MTF W=16.0 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MTF W=32 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l23 lab=pair_f}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l25 lab=tail_gate}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l26 lab=vss}
-T {20 uA each, split so the sources keep headroom} 40 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MTD W=16.0 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA each, split so the sources keep headroom, LVT and long for flicker, matching the bank's constant-gm diode} 40 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 240 0 0 {name=MTD W=32 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 210 0 0 {name=l27 lab=pair_d}
 C {devices/lab_pin.sym} 280 270 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l29 lab=tail_gate}

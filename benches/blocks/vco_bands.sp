@@ -2,19 +2,25 @@ Oscillator bands and tuning
 .include header.spice
 .include cells.spice
 
-.param code=66 vc=0.9 vdiff=0
-.param vcm_sense=0.9
+.param code=66 vc=0.9
+.param vcm={vdd/2}
 
 * Supplies and block-bench stimulus
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vc}
-vd vd 0 {vcm_sense+vdiff/2}
-vf vf 0 {vcm_sense-vdiff/2}
-iivr vdd ivr_band 10u
-iigm vdd igm_band 10u
-venable enable 0 {vdd}
+vd vd 0 {vcm}
+vf vf 0 {vcm}
+venable enable_drive 0 {vdd}
+renable enable_drive enable 300
 vhold hold 0 0
 vtrim trim_step 0 0
+
+* Band references from the bias block, whose other outputs drive diode loads
+xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
+xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_isense isense isense 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_iamp_d iamp_d iamp_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_iamp_f iamp_f iamp_f 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * Band code bits
 vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -43,52 +49,158 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 .ic v(xvco.p0)=0 v(xvco.p4)=1.8
 
 * Device bypass lets the band bank's filtered gate drift, so it stays off
-.options bypass=0
+.options bypass=0 method=trap
 
 .control
 set num_threads=1
+
+* Control window and clock threshold of this corner
+let supply = @vdd[dc]
+let window = vector(3)
+let window[0] = 0.5
+let window[1] = supply/2
+let window[2] = supply-0.5
+let half_window = supply/2-0.5
+let level = supply/2
+set threshold = "$&level"
+
 let f_low = vector(32)
 let f_mid = vector(32)
 let f_high = vector(32)
 let p_mid = vector(32)
+let f_now = 0
+let top_band_mhz = 0
 
-* Sweep every coarse band with band[1:0] = 10
+* Sweep every coarse band with band[1:0] = 10, then the top code at the top of the window
 let coarse = 0
-while coarse < 32
+while coarse < 33
   let c = coarse*4+2
+  let first = 0
+  if coarse = 32
+    let c = 127
+    let first = 2
+  end
   alterparam code = $&c
-  foreach cv 0.5 0.9 1.3
-    alterparam vc = $cv
+  let k = first
+  while k < 3
+    let v_now = window[k]
+    alterparam vc = $&v_now
     reset
     tran 20p 30n 0 20p
-    meas tran t_start when v(clk0)=0.9 rise=3
-    meas tran t_stop when v(clk0)=0.9 rise=9
-    let f_now = 6/(t_stop-t_start)/1e6
-    echo "band$&coarse vctrl=$cv freq_mhz = $&f_now"
-    if $cv = 0.5
-      let f_low[coarse] = f_now
+
+    * Count rising edges first, so that a stopped ring reads 0 MHz instead of a failed meas
+    let above = v(clk0) gt $threshold
+    let last = length(above)-1
+    let before_last = last-1
+    let rises = (above[1,$&last] - above[0,$&before_last]) gt 0.5
+    let edge_count = mean(rises)*length(rises)
+    let f_now = 0
+    if edge_count >= 10
+      meas tran t_start when v(clk0)=$threshold rise=3
+      meas tran t_stop when v(clk0)=$threshold rise=9
+      let f_now = 6/(t_stop-t_start)/1e6
     end
-    if $cv = 0.9
-      let f_mid[coarse] = f_now
-      meas tran supply avg i(vdd) from=10n to=30n
-      let p_mid[coarse] = -supply*1e3*1.8
+    if coarse < 32
+      echo "band$&coarse vctrl=$&v_now freq_mhz = $&f_now"
+      if k = 0
+        let f_low[coarse] = f_now
+      end
+      if k = 1
+        let f_mid[coarse] = f_now
+        meas tran supply_current avg i(vdd) from=10n to=30n
+        let p_mid[coarse] = -supply_current*1e3*supply
+      end
+      if k = 2
+        let f_high[coarse] = f_now
+      end
+    else
+      let top_band_mhz = f_now
     end
-    if $cv = 1.3
-      let f_high[coarse] = f_now
-    end
+    let k = k + 1
   end
   let coarse = coarse + 1
 end
 
-* Coverage and overlap of adjacent coarse bands
-let coverage_low_mhz = vecmin(f_low)
+* Coverage of the window
+let coverage_low_mhz = f_low[0]
 let coverage_high_mhz = vecmax(f_high)
-let overlap = (f_high[0,30] - f_low[1,31]) / f_low[1,31] * 100
-let overlap_min_pct = vecmin(overlap)
-let kvco = (f_high - f_low) / 0.8
-let kvco_min_mhz_per_v = vecmin(kvco)
-let kvco_max_mhz_per_v = vecmax(kvco)
-print coverage_low_mhz coverage_high_mhz overlap_min_pct kvco_min_mhz_per_v kvco_max_mhz_per_v
+
+* Overlap of adjacent coarse bands, over all of them and over those that reach into 600 to 800 MHz
+let overlap_all_min_pct = 1000
+let overlap_min_pct = 1000
+let pair = 0
+while pair < 31
+  let upper = pair + 1
+  let overlap_now = 1000
+  if f_low[upper] > 0
+    let overlap_now = (f_high[pair] - f_low[upper])/f_low[upper]*100
+  end
+  if overlap_now < overlap_all_min_pct
+    let overlap_all_min_pct = overlap_now
+  end
+  if f_high[pair] >= 600
+    if f_low[upper] <= 800
+      if overlap_now < overlap_min_pct
+        let overlap_min_pct = overlap_now
+      end
+    end
+  end
+  if pair = 7
+    let overlap_carry_31_32_pct = overlap_now
+  end
+  if pair = 15
+    let overlap_carry_63_64_pct = overlap_now
+  end
+  let pair = pair + 1
+end
+
+* Kvco at the lock point of every N, from the band that the search keeps and a parabola through the
+* three points of the window; a lock point that the band cannot reach reads 0
+let kvco_min_mhz_per_v = 1000
+let kvco_max_mhz_per_v = 0
+foreach target 600 650 700 750 800
+  let chosen = 0
+  let coarse = 0
+  while coarse < 32
+    if f_mid[coarse] < $target
+      let chosen = coarse
+    end
+    let coarse = coarse + 1
+  end
+  let slope = (f_high[chosen] - f_low[chosen])/(2*half_window)
+  let curve = (f_high[chosen] - 2*f_mid[chosen] + f_low[chosen])/(2*half_window*half_window)
+  let offset = $target - f_mid[chosen]
+  let kvco_now = 0
+  if f_high[chosen] >= $target
+    if f_low[chosen] > 0
+      let x = offset/slope
+      if abs(curve) > 1e-6
+        let x = (sqrt(slope*slope + 4*curve*offset) - slope)/(2*curve)
+      end
+      let kvco_now = slope + 2*curve*x
+    end
+  end
+  let lock_code = chosen*4+2
+  echo "lock_code_$target = $&lock_code"
+  echo "kvco_$target = $&kvco_now"
+  if $target = 600
+    let kvco_600_mhz_per_v = kvco_now
+  end
+  if $target = 800
+    let kvco_800_mhz_per_v = kvco_now
+  end
+  if kvco_now < kvco_min_mhz_per_v
+    let kvco_min_mhz_per_v = kvco_now
+  end
+  if kvco_now > kvco_max_mhz_per_v
+    let kvco_max_mhz_per_v = kvco_now
+  end
+end
+
+foreach name kvco_600_mhz_per_v kvco_800_mhz_per_v kvco_min_mhz_per_v kvco_max_mhz_per_v coverage_low_mhz coverage_high_mhz overlap_min_pct overlap_all_min_pct overlap_carry_31_32_pct overlap_carry_63_64_pct top_band_mhz
+  let value = $name
+  echo "$name = $&value"
+end
 print f_mid p_mid
 .endc
 .end

@@ -2,19 +2,25 @@ Oscillator temperature drift at vcm
 .include header.spice
 .include cells.spice
 
-.param code=50 vc=0.9 vdiff=0 ivr_ua=10 igm_ua=10
-.param vcm_sense=0.9
+.param code=50 vc=0.9
+.param vcm={vdd/2}
 
 * Supplies and block-bench stimulus
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {vc}
-vd vd 0 {vcm_sense+vdiff/2}
-vf vf 0 {vcm_sense-vdiff/2}
-iivr vdd ivr_band {ivr_ua*1u}
-iigm vdd igm_band {igm_ua*1u}
-venable enable 0 {vdd}
+vd vd 0 {vcm}
+vf vf 0 {vcm}
+venable enable_drive 0 {vdd}
+renable enable_drive enable 300
 vhold hold 0 0
 vtrim trim_step 0 0
+
+* Band references from the bias block, whose other outputs drive diode loads
+xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias
+xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_isense isense isense 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_iamp_d iamp_d iamp_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_iamp_f iamp_f iamp_f 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * Band code bits
 vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -42,28 +48,29 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * Kick the ring off its balanced point
 .ic v(xvco.p0)=0 v(xvco.p4)=1.8
 
-* The bias currents follow the bias cell's own temperature law, as measured at tt:
-* the V/R current is flat within 0.4 % and the constant-gm current goes 7.70, 9.98, 13.91 uA.
 * Device bypass lets the band bank's filtered gate drift, so it stays off
-.options bypass=0
+.options bypass=0 method=trap
 
 .control
 set num_threads=1
+let vcm_now = @vdd[dc]/2
+let level = @vdd[dc]/2
+set threshold = "$&level"
 
-* Search band[6:2] from the top bit at vctrl = 0.9 V and 27 C, band[1:0] = 10
+* Search band[6:2] from the top bit at vcm and 27 C, band[1:0] = 10
 let coarse = 0
 let bit = 16
 while bit >= 1
   let trial = coarse + bit
   let c = trial*4+2
   alterparam code = $&c
-  alterparam vc = 0.9
+  alterparam vc = $&vcm_now
   reset
   option temp = 27
-  tran 20p 20n 0 20p
-  meas tran t_start when v(clk0)=0.9 rise=4
-  meas tran t_stop when v(clk0)=0.9 rise=12
-  let f_now = 8/(t_stop-t_start)/1e6
+  tran 20p 30n 0 20p
+  meas tran t_start when v(clk0)=$threshold rise=3
+  meas tran t_stop when v(clk0)=$threshold rise=9
+  let f_now = 6/(t_stop-t_start)/1e6
   echo "search coarse=$&trial freq_mhz = $&f_now"
   if f_now < 800
     let coarse = trial
@@ -80,27 +87,15 @@ let temperatures = vector(3)
 let temperatures[0] = -40
 let temperatures[1] = 27
 let temperatures[2] = 125
-let igm_values = vector(3)
-let igm_values[0] = 7.70
-let igm_values[1] = 9.98
-let igm_values[2] = 13.91
-let ivr_values = vector(3)
-let ivr_values[0] = 9.976
-let ivr_values[1] = 9.999
-let ivr_values[2] = 10.014
 let freq = vector(3)
 let k = 0
 while k < 3
   let t_now = temperatures[k]
-  let igm_now = igm_values[k]
-  let ivr_now = ivr_values[k]
-  alterparam igm_ua = $&igm_now
-  alterparam ivr_ua = $&ivr_now
   reset
   option temp = $&t_now
   tran 20p 30n 0 20p
-  meas tran t_start when v(clk0)=0.9 rise=4
-  meas tran t_stop when v(clk0)=0.9 rise=12
+  meas tran t_start when v(clk0)=$threshold rise=4
+  meas tran t_stop when v(clk0)=$threshold rise=12
   let freq[k] = 8/(t_stop-t_start)/1e6
   let f_now = freq[k]
   echo "freq_mhz temp=$&t_now = $&f_now"

@@ -2,21 +2,27 @@ Oscillator power split and disable
 .include header.spice
 .include cells.spice
 
-* The tt lock point of the supply bench, code 46 at vctrl = 0.98 V
-.param code=46 vc=0.98 on=1
+.param code=46 vc=0.9 on=1
+.param vcm={vdd/2}
 
-* Separate supplies for the core (header, tune, bank), the phase buffers and the bias stimulus
+* Separate supplies for the core (header, tune, bank), the phase buffers and the bias block
 vcore vdd_core 0 {vdd}
 vbuffers vdd_buffers 0 {vdd}
 vctrl vctrl 0 {vc}
-vd vd 0 0.9
-vf vf 0 0.9
+vd vd 0 {vcm}
+vf vf 0 {vcm}
 vbias vdd_bias 0 {vdd}
-iivr vdd_bias ivr_band 10u
-iigm vdd_bias igm_band 10u
-venable enable 0 {vdd*on}
+venable enable_drive 0 {vdd*on}
+renable enable_drive enable 300
 vhold hold 0 0
 vtrim trim_step 0 0
+
+* Band references from the bias block, whose other outputs drive diode loads
+xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd_bias 0 bias
+xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_isense isense isense 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_iamp_d iamp_d iamp_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload_iamp_f iamp_f iamp_f 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 * Band code bits
 vb6 band6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -64,22 +70,49 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 .ic v(p0)=0 v(p4)=1.8
 
 * Device bypass lets the band bank's filtered gate drift, so it stays off
-.options bypass=0
+.options bypass=0 method=trap
 
 .control
 set num_threads=1
+let supply = @vdd[dc]
+let vcm_now = supply/2
+let level = supply/2
+set threshold = "$&level"
+alterparam vc = $&vcm_now
 
-* Run enabled at the lock point
+* Search band[6:2] from the top bit at vcm for 800 MHz, band[1:0] = 10
+let coarse = 0
+let bit = 16
+while bit >= 1
+  let trial = coarse + bit
+  let c = trial*4+2
+  alterparam code = $&c
+  reset
+  tran 20p 30n 0 20p
+  meas tran t_start when v(clk0)=$threshold rise=3
+  meas tran t_stop when v(clk0)=$threshold rise=9
+  let f_now = 6/(t_stop-t_start)/1e6
+  if f_now < 800
+    let coarse = trial
+  end
+  let bit = bit/2
+end
+setplot const
+let lock_code = coarse*4+2
+alterparam code = $&lock_code
+echo "power_code = $&lock_code"
+
+* Run enabled at that band
 alterparam on = 1
 reset
 tran 20p 30n 0 20p
 meas tran core avg i(vcore) from=10n to=30n
 meas tran buffers avg i(vbuffers) from=10n to=30n
-meas tran t_start when v(clk0)=0.9 rise=5
-meas tran t_stop when v(clk0)=0.9 rise=20
+meas tran t_start when v(clk0)=$threshold rise=5
+meas tran t_stop when v(clk0)=$threshold rise=20
 let freq_mhz = 15/(t_stop-t_start)/1e6
-let core_mw = -core*1e3*1.8
-let buffers_mw = -buffers*1e3*1.8
+let core_mw = -core*1e3*supply
+let buffers_mw = -buffers*1e3*supply
 echo "freq_mhz = $&freq_mhz"
 echo "core_mw = $&core_mw"
 echo "buffers_mw = $&buffers_mw"
@@ -92,8 +125,8 @@ meas tran core avg i(vcore) from=250n to=300n
 meas tran buffers avg i(vbuffers) from=250n to=300n
 meas tran swing pp v(p0) from=250n to=300n
 meas tran rail avg v(vddr) from=250n to=300n
-let disabled_core_uw = -core*1e6*1.8
-let disabled_buffers_uw = -buffers*1e6*1.8
+let disabled_core_uw = -core*1e6*supply
+let disabled_buffers_uw = -buffers*1e6*supply
 echo "disabled_core_uw = $&disabled_core_uw"
 echo "disabled_buffers_uw = $&disabled_buffers_uw"
 echo "disabled_ring_swing_v = $&swing"
