@@ -74,7 +74,7 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 .control
 set num_threads=1
-let supply = @vdd[dc]
+let supply = @vcore[dc]
 let vcm_now = supply/2
 let level = supply/2
 set threshold = "$&level"
