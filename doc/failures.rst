@@ -204,6 +204,44 @@ off, and its current reached vddr backwards through the master diode, while the 
 decoupling held the rest. The band bank now pulls vpd to vss and the header pulls vddr
 to vss while enable is low, which leaves 4 µV on vddr and 4 mV of ring swing (tt).
 
+Leg switches choked at the slow, cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss, 1.71 V and −40 °C the first cut's bank gave 692 to 766 MHz at code 126 and within 0.3 % of that at code 122, so 800 MHz was out of reach (vco_bands bench: 306 to 768 MHz over all bands).
+The NMOS leg switches had their sources on the summing node at 0.82 V, so body effect left them almost no overdrive and each large leg was held by its switch.
+The switches are now PMOS devices in the legs' sources, driven by inverted band bits, and the reference diode has a matching switch that enable opens.
+
+Standard-threshold master pinched the V-to-I
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the PMOS leg switches the top band reached 983 MHz at ss, 1.71 V and −40 °C, but its Kvco fell to 59 MHz/V, and to 60 MHz/V at code 90 at ss.
+A pfet_01v8 diode of 16/0.5 µm needs 1.29 V at 50 µA at that crossing, so vpd sat at 0.33 to 0.55 V, under the V-to-I device's source (vctrl less an LVT threshold, about 0.7 V at the top of the window), which then ran in triode.
+The master and the starving devices are now pfet_01v8_lvt (0.82 V at the same point). At 8/0.5 µm vpd still fell to 0.66 V at 800 MHz at the crossing, and at 16/0.5 µm it stays above 0.77 V there.
+
+Narrower V-to-I device
+~~~~~~~~~~~~~~~~~~~~~~
+Halving the V-to-I device's width to 2 µm, to lower its source, cut its transconductance, and Kvco at 800 MHz at ss fell to about 95 MHz/V. The device went back to 4/1 µm once the wider master lifted vpd.
+
+Ring crowded at 800 MHz at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 0.8 µm direct pull-down the ring gained 28 MHz per band unit around 600 MHz and 13 MHz per unit around 900 MHz at ss, because the unstarved falling edge set a ceiling near 1.2 GHz, so Kvco at 800 MHz was about 108 MHz/V. A 1.2 µm pull-down raised it to about 125 MHz/V while the floor at ff stayed at 519 MHz.
+
+Plain output mirror made the filtered gate steep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bank_gate bench moves the filtered gate by a few mV with a small current across its resistor and times the ring. With the bank's plain L = 3 µm mirror the ring moved 2.83 MHz per mV at 800 MHz at tt, near the 4.6 MHz per mV that the bypass drift showed, against 0.5.
+A degeneration of about 3 kΩ under the summing diode and the output gave 0.89 MHz per mV, and about 5.5 kΩ with LVT devices of twice the width gave 0.69. The sensitivity is roughly the ring's frequency times its current exponent over the drop across the degeneration at the lock point, so 0.5 needs about 8 kΩ, whose drop at the top code (about 150 µA) would leave the legs no headroom. Even 5.5 kΩ puts the summing node at 1.59 V at the top code at ss, 1.71 V and −40 °C, and the top band there fell from 1024 to 946 MHz. The bank keeps about 5.9 kΩ, which gives 0.39 to 0.86 MHz per mV over the five corners (0.73 at 800 MHz at tt), and the target stays open.
+
+LVT pull-down at minimum length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench at ss put 88 % of the ring's flicker in its standard NMOS devices (the direct pull-down alone 50 %). The same devices as nfet_01v8_lvt at L = 0.15 µm raised the floor at ff to 625 MHz, above 600. A 2.0/0.3 µm LVT pull-down kept the floor at 502 MHz but cut the top at ss, 1.71 V and −40 °C to about 850 MHz. The pull-down is now 1.2/0.25 µm LVT (530 MHz floor at ff, 947 MHz top at the crossing).
+
+Ring ran slower when cold after the LVT changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With LVT starving and pull-down devices the vco_drift bench, now fed by the bias block itself, read −7.6 % at −40 °C and +5.4 % at 125 °C at tt with the first cut's weights (2.8 times the V/R current less 0.52 times the constant-gm current). The LVT devices lost the first cut's negative temperature slope, and the V-to-I's current at vcm falls by about a fifth when cold, as its LVT threshold and its poly resistor both rise.
+Doubling the constant-gm share (3.3 and 1.04) gave −5.9 % and +3.0 % at tt, and tripling it gave −5.3 % and +4.7 %, because the 1/1 µm PMOS mirror that subtracts the constant-gm share left saturation when hot. With that mirror at 4/1 µm, 3.5 times the first cut's share gave −3.3 % and −1.5 % at tt, −3.8 % and −3.1 % at ss and −4.1 % and +1.2 % at ff, and 4 times gave −2.5 % and −2.8 % at tt, −3.0 % and −4.5 % at ss and −3.5 % and +0.4 % at ff. The constant-gm current's law is convex and cannot match both ends, and each step of share also multiplies the bias block's noise into the bank. The bank keeps 3.75 times the first cut's share (4.25 and 1.95), which gives −2.9 % and −2.2 % at tt, −3.4 % and −3.8 % at ss and −3.8 % and +0.8 % at ff, and the drift stays open. LVT feedforward PMOS devices, tried against the cold end, put the floor at ff at 1135 MHz.
+
+Short V-to-I resistor took a false operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the vco_bands bench at ss, coarse bands 7 and 13 read 466 MHz at vcm, below band 0, while their neighbours lay on the line. An operating point of band 13 alone showed the V-to-I's source at 27.7 kV, so the V-to-I carried nothing for the whole run. The V-to-I resistor was a 3.3 µm xhigh_po_0p35 body, the same short-resistor trap as the bias block's (see `False operating point from a short xhigh_po resistor`_), and the first cut's 2.6 µm resistor carried the same risk. The V-to-I resistor is now xhigh_po_1p41 at 16.5 µm (24.4 kΩ) and the bank's degeneration xhigh_po_5p73 at 16.6 µm (5.9 kΩ), and the V-to-I's source sits at 0.24 V in the same operating point.
+
 Sensing block and amplifiers
 ----------------------------
 
@@ -410,6 +448,10 @@ The clocks now start at 10 ns, so the first edge of either input is always insid
 
 Divider and phase buffer
 ------------------------
+
+Smaller phase buffer
+~~~~~~~~~~~~~~~~~~~~
+The buffer's last three stages at 0.7 of their width took 459 µW at 800 MHz into 100 fF at tt, against 535 µW, with edges of 87 and 80 ps instead of 69 and 62 ps (buffer_load bench). The 100 fF load alone takes about 260 µW and the last stage's own drains most of the rest, so 0.4 mW is out of reach without edges near 110 ps. The buffer was kept as it was.
 
 Johnson counter stuck in unused cycles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
