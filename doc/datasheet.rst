@@ -292,22 +292,22 @@ The figures below are from the vco block benches on the schematic, one run a cor
      - −2.9 / −2.2 %
      - −3.4 / −3.8 %
      - −3.8 / +0.8 %
-     -
-     -
+     - not run
+     - not run
      - vco_drift
    * - Ring, tune, bank and header power at the band that the search keeps for 800 MHz, vctrl at vcm (budget 3.4 mW at tt)
      - 0.98 mW (797 MHz, code 34)
      - 0.91 mW (799 MHz, code 78)
      - 1.07 mW (763 MHz, code 14)
-     -
-     -
+     - not run
+     - not run
      - vco_power
    * - Disabled: core power, vddr, ring swing
      - 13 µW, 4 µV, 0.3 mV
      - 11 µW, 54 µV, 2.1 mV
      - 17 µW, 1 µV, 0.001 mV
-     -
-     -
+     - not run
+     - not run
      - vco_power
 
 The bank_gate bench moves the filtered gate by about 8 mV with 10 nA across its resistor, from the operating point onward, and times the ring at the band that the search keeps for 600 and for 800 MHz. The operating point's small-signal gain from the gate to vpd agrees with the gain that the timed runs show within 3 % at tt (0.293 against 0.297), so the sensitivity is a steady-state one. A noise transfer read above the gate's corner sees this sensitivity times the filter's transfer (0.080 at 1 MHz and 0.016 at 5 MHz at tt). The first cut's 4.6 MHz/mV from the bypass drift was of the same kind, and the bench read 2.8 MHz/mV at 800 MHz at tt for the undegenerated mirror with the new starving devices.
