@@ -228,6 +228,7 @@ Plain output mirror made the filtered gate steep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The bank_gate bench moves the filtered gate by a few mV with a small current across its resistor and times the ring. With the bank's plain L = 3 µm mirror the ring moved 2.83 MHz per mV at 800 MHz at tt, near the 4.6 MHz per mV that the bypass drift showed, against 0.5.
 A degeneration of about 3 kΩ under the summing diode and the output gave 0.89 MHz per mV, and about 5.5 kΩ with LVT devices of twice the width gave 0.69. The sensitivity is roughly the ring's frequency times its current exponent over the drop across the degeneration at the lock point, so 0.5 needs about 8 kΩ, whose drop at the top code (about 150 µA) would leave the legs no headroom. Even 5.5 kΩ puts the summing node at 1.59 V at the top code at ss, 1.71 V and −40 °C, and the top band there fell from 1024 to 946 MHz. The bank keeps about 5.9 kΩ, which gives 0.39 to 0.86 MHz per mV over the five corners (0.73 at 800 MHz at tt), and the target stays open.
+A 10 kΩ degeneration with a 2/1 µm diode-connected NMOS across it, meant to clamp the drop at the top codes, brought ff to 0.42 and 0.57 MHz per mV at 600 and 800 MHz, but the standard diode's threshold at ss, 1.71 V and −40 °C let the drop reach 1 V there, and the top band fell to 835 MHz. It was not kept.
 
 LVT pull-down at minimum length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
