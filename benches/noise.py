@@ -605,6 +605,9 @@ def resistor_noise(output, resistors, name, folder, frequency_hz=FREQUENCY_HZ):
         if value <= 0 or block.shape[0] != frequency_hz.size or not np.allclose(block[:, 0], frequency_hz,
                                                                                  rtol=1e-6):
             raise BenchError(f"the transfer from {resistor['name']} or its value {value:.3e} is not usable")
+        # An output node named like the sweep's scale makes wrdata print the scale itself
+        if np.allclose(block[:, 1], block[:, 0], rtol=1e-9):
+            raise BenchError(f"the transfer from {resistor['name']} reads the frequency sweep, not the output")
         found[resistor["name"]] = (value, fourkt / value * block[:, 1] ** 2)
     return found, fourkt
 
@@ -654,13 +657,13 @@ def slow_noise(runs, band, vctrl, state, gains, running):
     for method in methods:
         lines = [f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
                  "vdd vdd 0 {vdd}", *core_controls(ports, band), top, f"vlock xcore.vctrl 0 dc {vctrl:.5f} ac 1",
-                 f"bfrequency frequency 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
+                 f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
                  f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
                  *resistor_lines(resistors), *thermal_lines(), *slow_nodesets(state), "",
                  f".options rshunt=1e9 {method}", ".control", "set filetype=ascii", "set wr_singlescale",
                  "set wr_vecnames", "op", *[f"print {probe}" for probe in probes],
-                 f"noise v(frequency) vlock {SWEEP} 1", "setplot previous", "write noise_slow.raw",
-                 "alter vlock acmag = 0", *resistor_commands(resistors, "v(frequency)", "noise_slow_resistors.txt"),
+                 f"noise v(shift) vlock {SWEEP} 1", "setplot previous", "write noise_slow.raw",
+                 "alter vlock acmag = 0", *resistor_commands(resistors, "v(shift)", "noise_slow_resistors.txt"),
                  *thermal_commands(), ".endc", ".end", ""]
         (setting.folder / "noise_slow_resistors.txt").unlink(missing_ok=True)
         output = runs.run("slow", "noise_slow", "\n".join(lines))

@@ -115,6 +115,12 @@ Model bench drove the pump with the logic's code
 Once the six-bit pump was withdrawn, the model bench stopped at tt and ss with "pump code 32 is outside the pump's 5 bits", because its detector-reset run took the counted code, in the logic's 0.625 uA units, as a pump code.
 Every pump run in the model bench now goes through one mapping to the nearest five-bit code.
 
+Slow-path resistor noise read the sweep's scale
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The noise bench's reduced-core deck named the noiseless frequency output node ``frequency``, the name of the ac sweep's scale vector, so ``wrdata mag(v(frequency))`` wrote the sweep itself as the transfer from every injected resistor current.
+Every slow-path resistor (the tune path's V-to-I resistor, the bias, sensing and band bank filter resistors) therefore entered the jitter estimates of the runs before this fix with a transfer of one hertz per hertz of offset, far below the real one, and the band bank gate's 0.18 MHz per mV was read from that transfer.
+The node is now ``shift``, and the bench fails when a transfer equals the sweep.
+
 Oscillator
 ----------
 

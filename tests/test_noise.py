@@ -248,6 +248,18 @@ def test_transfer_blocks_and_printed_values(tmp_path):
         noise.printed("r0 = 2.2e+04\n", "r1")
 
 
+def test_resistor_transfer_that_reads_the_sweep_raises(tmp_path):
+    output = "r0 = 2.0e+04\nfourkt = 1.6e-20\n"
+    resistors = [{"name": "xcore.xr1"}]
+    path = tmp_path / "transfers.txt"
+    path.write_text(" frequency  mag(v(shift))\n" + "".join(f" {f:.6e} {3.0e6:.6e}\n" for f in noise.FREQUENCY_HZ))
+    found, _ = noise.resistor_noise(output, resistors, "transfers.txt", tmp_path)
+    assert found["xcore.xr1"][1] == pytest.approx(np.full(51, 1.6e-20 / 2.0e4 * 9e12))
+    path.write_text(" frequency  mag(v(frequency))\n" + "".join(f" {f:.6e} {f:.6e}\n" for f in noise.FREQUENCY_HZ))
+    with pytest.raises(BenchError):
+        noise.resistor_noise(output, resistors, "transfers.txt", tmp_path)
+
+
 def test_resistors_found_through_the_hierarchy():
     text = "\n".join([
         ".subckt leaf a b vss", "xr1 vss mid vss sky130_fd_pr__res_xhigh_po_0p35 L=13 mult=1 m=1",
