@@ -659,7 +659,7 @@ def slow_noise(runs, band, vctrl, state, gains, running):
                  "vdd vdd 0 {vdd}", *core_controls(ports, band), top, f"vlock xcore.vctrl 0 dc {vctrl:.5f} ac 1",
                  f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
                  f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
-                 *resistor_lines(resistors), *thermal_lines(), *slow_nodesets(state), "",
+                 *resistor_lines(resistors), *thermal_lines(), *slow_nodesets(state), pll_bench.tune_nodeset(vctrl), "",
                  f".options rshunt=1e9 {method}", ".control", "set filetype=ascii", "set wr_singlescale",
                  "set wr_vecnames", "op", *[f"print {probe}" for probe in probes],
                  f"noise v(shift) vlock {SWEEP} 1", "setplot previous", "write noise_slow.raw",

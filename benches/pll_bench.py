@@ -235,6 +235,8 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     if state is None:
         lines += kicks(setting)
         lines += bias_state(setting)
+        if fitted is None:
+            lines.append(tune_nodeset(vctrl))
     else:
         lines += [line for line in state if not line.startswith(tuple(f".ic v(xcore.x{name}." for name in without))]
 
@@ -252,6 +254,12 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
               f"wrdata {title}.txt {' '.join(saves)}",
               *([f"wrnodev {end_state}"] if end_state else []), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def tune_nodeset(vctrl):
+    """Steer the V-to-I's source near its working level. The operating point otherwise can leave it at
+    about 24 kV behind its poly resistor with the V-to-I off (tt, 125 C, band 34: 690 instead of 770 MHz)."""
+    return f".nodeset v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.6, 0.1):.3f}"
 
 
 def core_state(path):
@@ -373,16 +381,19 @@ def kicks(setting):
 
 
 OP_PROBES = ["v(xcore.vcm)", "v(xcore.vn)", "v(xcore.vn_avg)", "v(xcore.xvco.xbank.bank_sum)",
-             "v(xcore.xbias.gm_source)"]
+             "v(xcore.xbias.gm_source)", "v(xcore.xvco.xtune.vtoi_source)"]
 
 
 def working_state(values, vdd, sensing=True):
     """True when an operating point is the working state of the core: vcm at vdd/2, vn_avg on vn (unless
-    vn_avg is preset), the band bank conducting and the constant-gm core running."""
+    vn_avg is preset), the band bank conducting, the constant-gm core running and the V-to-I's source inside
+    the rails. The bank's degenerated
+    LVT diode sits near 0.37 V at band 2 at ff and 125 C, and near 0 V when the bank does not conduct."""
     return (abs(values["v(xcore.vcm)"] - vdd / 2) < 0.02
             and (not sensing or abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < 0.005)
-            and values["v(xcore.xvco.xbank.bank_sum)"] > 0.4
-            and values["v(xcore.xbias.gm_source)"] > 0.03)
+            and values["v(xcore.xvco.xbank.bank_sum)"] > 0.2
+            and values["v(xcore.xbias.gm_source)"] > 0.03
+            and 0 < values["v(xcore.xvco.xtune.vtoi_source)"] < vdd)
 
 
 def checked_run(setting, name, band, saves, build, sensing=True):

@@ -1,15 +1,16 @@
 // PLL control logic
 
 module pll_ctrl #(
-    // Lowest band[6:2] that takes the high trim range, for each N. Placed midway between the
-    // band laws of the tt and ss logic oscillator cases (607.8 and 538.0 MHz at band 2 and vcm,
-    // 16 MHz a coarse code), since the ss ring needs 3.54 of gain and the low range reaches
-    // about 3. Refresh them from the redrawn ring's benches.
-    parameter logic [4:0] HIGH_RANGE_BAND_N12 = 5'd2,
+    // Lowest band[6:2] that takes the high trim range, for each N. The model bench's band search
+    // keeps coarse bands 1, 3, 4, 6 and 8 at tt and 4, 7, 9, 12 and 16 at ss for N = 12 to 16, where
+    // the ring needs 2.05 and 3.15 of gain at 800 MHz. Each threshold sits near 0.4 of the way from
+    // tt to ss, so that a part trimmed in the low range needs at most 2.7 and one in the high range
+    // at least 2.2, each with 10 % to spare.
+    parameter logic [4:0] HIGH_RANGE_BAND_N12 = 5'd3,
     parameter logic [4:0] HIGH_RANGE_BAND_N13 = 5'd5,
-    parameter logic [4:0] HIGH_RANGE_BAND_N14 = 5'd8,
-    parameter logic [4:0] HIGH_RANGE_BAND_N15 = 5'd11,
-    parameter logic [4:0] HIGH_RANGE_BAND_N16 = 5'd14
+    parameter logic [4:0] HIGH_RANGE_BAND_N14 = 5'd6,
+    parameter logic [4:0] HIGH_RANGE_BAND_N15 = 5'd9,
+    parameter logic [4:0] HIGH_RANGE_BAND_N16 = 5'd11
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,

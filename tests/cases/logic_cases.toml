@@ -49,9 +49,9 @@ corner = "ff"
 n = 16
 
 # Trim range of the slowest and fastest parts of the model, ss at -40 C and ff at 125 C, at
-# both ends of N. The ss ring needs 3.54 of gain, which only the high range reaches, and the ff
-# ring 1.41, within 10 % of the high range's bottom (1.36), so only the low range suits it. The
-# null gains are the 27 C figures, since the model has no temperature term for them.
+# both ends of N. The ss ring needs 3.15 of gain, beyond the low range's 2.73 less 10 %, and the
+# ff ring 1.81, under the high range's bottom (2.02), so each suits one range only. The null
+# gains are the 27 C figures, since the model has no temperature term for them.
 [[case]]
 name = "range_slow_n12"
 kind = "range"
@@ -80,9 +80,9 @@ corner = "ff"
 n = 16
 temperature = 125.0
 
-# A null of 2.5 lies inside both ranges. The tt ring searches band 46 at N = 16 and takes the
-# low range; scaled 7 % slower it searches band 62, above the threshold, and takes the high
-# range. Both must trim next to the null.
+# A null of 2.5 lies inside both ranges. The tt ring searches band 34 at N = 16 and takes the
+# low range; scaled 12 % slower it searches band 46, at the threshold of coarse band 11, and
+# takes the high range. Both must trim next to the null.
 [[case]]
 name = "range_overlap_low"
 kind = "range"
@@ -97,7 +97,7 @@ kind = "range"
 corner = "tt"
 n = 16
 null_gain = 2.5
-scale = 0.93
+scale = 0.88
 trim_range = "high"
 
 # Gain trim with f_div / f_ref off by a band step or less (design review, R2); residual is
@@ -249,13 +249,14 @@ corner = "tt"
 n = 16
 boundary_offset = -0.01
 
-# No band reaches the reference
+# No band reaches the reference. At 0.4 of its speed the tt ring's top band stays under
+# 800 MHz even with vctrl held at vcm + 0.3 V.
 [[case]]
 name = "no_band_in_range"
 kind = "no_band"
 corner = "tt"
 n = 16
-scale = 0.5
+scale = 0.4
 
 # Trim nulls beyond either end of the code range
 [[case]]

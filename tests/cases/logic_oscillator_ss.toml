@@ -1,36 +1,27 @@
 # Oscillator of the logic bench at ss
 corner = "ss"
 
-# Band law: the band code for 800 MHz (66, with vctrl at 0.964 V) is from the vco_supply
-# bench in the datasheet's oscillator table, shifted to vcm with the Kvco below:
-# 800 - 94 x (0.964 - 0.9) = 794.0 MHz. The step of 4 MHz per fine code (0.5 % at 800 MHz)
-# is the band step of the plan's Control logic section, assumed equal at every code.
+# Band law: a line through the bands that the model bench's search keeps for N = 12 and 16
+# (18 at 584.7 MHz and 66 at 794.9 MHz with vctrl at vcm, standalone model bench run at
+# ss of 2026-12-23, schematic), 4.38 MHz per fine code
 band_anchor_code = 66
-band_anchor_mhz = 794.0
-band_step_mhz = 4.0
+band_anchor_mhz = 794.9
+band_step_mhz = 4.38
 
-# Kvco at the 800 MHz lock point, first cut (design review, R8)
-kvco_mhz_per_v = 94.0
-vcm = 0.9
+# Kvco at the 800 MHz lock point (same run)
+kvco_mhz_per_v = 99.2
+vcm = 0.855
 
-# Intrinsic supply sensitivity and the sense gain that nulls it (datasheet, oscillator table,
-# vco_supply bench; the design review's R9 quotes the same 3.54), and the gain per amplifier
-# at trim 0, 8 and 15 with trim_range low (datasheet, sensing table, sense_ac bench). The null
-# lies above the low range's top code, where the first cut's trim ended saturated. It lies at
-# code 7.25 of the high range, which the band search picks at this corner, so the trim must
-# now end inside it.
-sensitivity = 0.84
-null_gain = 3.54
-trim_gain_low = [0.61, 1.89, 2.77]
+# Intrinsic supply sensitivity and the sense gain that nulls it (vco_supply bench at ss,
+# 2026-12-23), and the gain per amplifier at trim 0, 8 and 15 in each range (sense_ac bench)
+sensitivity = 0.886
+null_gain = 3.15
+trim_gain_low = [0.97, 2.0, 2.73]
+trim_gain_high = [1.83, 3.66, 4.88]
 
-# Gain per amplifier at trim 0, 8 and 15 with trim_range high, derived, not measured: the
-# redrawn amplifier doubles its load there, so these are twice the low range's gains on
-# every code until its sense_ac figures are available.
-trim_gain_high = [1.22, 3.78, 5.54]
-
-# Drift at a fixed band and vcm against 27 C (datasheet, oscillator table, vco_drift bench)
-drift_cold_pct = -1.9
-drift_hot_pct = -1.1
+# Drift at a fixed band and vcm against 27 C (vco_drift bench at ss, 2026-12-23)
+drift_cold_pct = -1.32
+drift_hot_pct = -4.12
 
 # Sensing average: the initial error and the closed time constant are assumed as at tt.
 # The open time constant is 1 / (2 pi x 3.55 kHz) from the sense_ac bench.
