@@ -7,7 +7,7 @@ import pytest
 from pll import oscillator
 
 CASES = Path(__file__).resolve().parent / "cases"
-TT = CASES / "logic_oscillator_tt.toml"
+TT = CASES / "oscillator_known_tt.toml"
 
 
 @pytest.fixture
@@ -55,7 +55,7 @@ def test_ranges_read_their_own_triplet(model):
 
 
 def test_slow_corner_null_lies_in_the_high_range():
-    ss = oscillator.load(CASES / "logic_oscillator_ss.toml")
+    ss = oscillator.load(CASES / "oscillator_known_ss.toml")
     assert ss.null_code(oscillator.LOW) == pytest.approx(8 + 7 * (3.54 - 1.89) / (2.77 - 1.89))
     assert ss.null_code(oscillator.HIGH) == pytest.approx(7.25)
     assert ss.residual(7, oscillator.HIGH) > 0 > ss.residual(8, oscillator.HIGH)

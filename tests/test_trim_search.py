@@ -19,6 +19,10 @@ def corner_model(corner):
     return oscillator.load(CASES / f"logic_oscillator_{corner}.toml")
 
 
+def first_cut_model():
+    return oscillator.load(CASES / "oscillator_known_tt.toml")
+
+
 def with_null(model, null, trim_range=oscillator.LOW):
     """Model whose compensation gain equals the null gain at a real trim code."""
     low, middle, high = model.trim_gain(trim_range)
@@ -122,7 +126,7 @@ def test_search_ends_next_to_best_code(corner, trim_range):
 
 
 def test_null_code_in_each_range():
-    tt = corner_model("tt")
+    tt = first_cut_model()
     assert with_null(tt, 5.0, oscillator.HIGH).null_code(oscillator.HIGH) == pytest.approx(5.0)
     assert with_null(tt, 5.0, oscillator.HIGH).null_gain == pytest.approx(1.34 + 2.80 * 5 / 8)
     assert with_null(tt, 11.0).null_gain == pytest.approx(2.07 + 0.98 * 3 / 7)
@@ -130,7 +134,7 @@ def test_null_code_in_each_range():
 
 def test_first_cut_search_could_end_two_codes_off():
     # One sample a cycle and no rounding, with trim_worst_phase's null and ratio
-    base = corner_model("tt")
+    base = first_cut_model()
     null_gain = base.gain(8) / (1 - 0.041465 / base.sensitivity)
     model = base.with_changes(null_gain=null_gain)
     assert best_code(model) == 9
