@@ -189,7 +189,7 @@ Control logic
 
 ``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The divided count is sampled on both edges of ref_clk, so each window edge is placed to half a reference cycle and the on-minus-off count is good to 1.5 counts. The search ends on a code c that reads under-compensated next to c + 1, which reads over-compensated, and keeps the one whose count is nearer zero. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 10 µs, and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
 
-The four-bit trim covers only part of the gain that the ring can need, so the amplifiers have two ranges, and trim_range high doubles their load. As the trim starts, the logic sets trim_range high when the coarse band in use, band[6:2], is at or above the threshold for the N in use, since a slow part needs a higher band for the same frequency and also a larger gain. trim_range then holds through the trim and in lock, and band tracking does not change it. The thresholds are parameters of ``pll_ctrl``. Their present values lie midway between the band laws of the logic bench's tt and ss oscillator cases, and they must be set again from the redrawn ring's benches. To force a range, you write it into bit 4 of register 3 together with the trim code and set the trim override.
+The four-bit trim covers only part of the gain that the ring can need, so the amplifiers have two ranges, and trim_range high doubles their load. As the trim starts, the logic sets trim_range high when the coarse band in use, band[6:2], is at or above the threshold for the N in use, since a slow part needs a higher band for the same frequency and also a larger gain. trim_range then holds through the trim and in lock, and band tracking does not change it. The thresholds are parameters of ``pll_ctrl``. The model bench's band search on the schematic keeps coarse bands 1, 3, 4, 6 and 8 at tt and 4, 7, 9, 12 and 16 at ss for N = 12 to 16, where the ring needs 2.05 and 3.15 of gain at 800 MHz (vco_supply). Each threshold sits about 0.4 of the way from the tt band to the ss band, so that, with the needed gain taken as linear in the band between the two corners, a part that takes the low range needs at most 2.7 and one that takes the high range at least 2.2, each inside its range with 10 % to spare. The needed gain at the 600 MHz lock point has not been run, so the thresholds for N below 16 rest on that linear reading. To force a range, you write it into bit 4 of register 3 together with the trim code and set the trim override.
 
 .. list-table:: Trim range thresholds
    :header-rows: 1
@@ -201,11 +201,11 @@ The four-bit trim covers only part of the gain that the ring can need, so the am
      - 15
      - 16
    * - Lowest band[6:2] that takes the high range
-     - 2
+     - 3
      - 5
-     - 8
+     - 6
+     - 9
      - 11
-     - 14
 
 .. list-table:: Registers
    :header-rows: 1
@@ -403,7 +403,7 @@ A standalone model bench run at ss on this design (schematic) counts Kvco at 148
 
 The tuning curves at tt are in ``doc/plots/tuning_tt.png`` (vco_bands at tt, written by ``benches/plot_tuning.py``). The figures of the vco_supply bench (band and vctrl for 800 MHz, intrinsic supply sensitivity, the sense gain that nulls it, header drop and phase spacing) were taken on the first cut and have not been rerun on this ring.
 
-Sensing block and amplifiers (sense block benches). Each sense amplifier's gain is set by its tail current (trim[3:0], 48 to 168 units of 0.42 µA) and by its load, which doubles when trim_range is high. The trim therefore has two overlapping ranges of sixteen codes, and the logic searches trim[3:0] inside the range that trim_range selects. The needed gain goes roughly as 1/Kvco (A × Kvco is 315, 330 and 358 MHz/V at tt, ss and ff in vco_supply), so the range is chosen once from the Kvco count, which the logic makes before the trim. The logic must set trim_range high when Δc × N is below 843, where Δc is the Kvco count's difference between the two held levels in divided cycles over 512 reference cycles (Kvco below about 137 MHz/V), and low otherwise. It sets trim_range with cp_code, holds it through the trim and in lock, and sets it again only when the band search reruns. At 137 MHz/V the needed gain from each corner's A × Kvco (273 MHz/V at ff_hot to 358 at ff) lies between 2.0 and 2.6, which both ranges cover at tt, ss, ff and ff_hot. In the model bench at tt the counts of 469 and 534 at N = 16 give Δc × N = 1040, so tt takes the low range. The rule's constant comes from runs at 800 MHz; the needed gain at the 600 MHz lock point of N = 12 has not been run. The RTL does not drive trim_range yet.
+Sensing block and amplifiers (sense block benches). Each sense amplifier's gain is set by its tail current (trim[3:0], 48 to 168 units of 0.42 µA) and by its load, which doubles when trim_range is high. The trim therefore has two overlapping ranges of sixteen codes, and the logic searches trim[3:0] inside the range that trim_range selects. The logic chooses the range from the coarse band that its search keeps (see `Control logic`_). On the first cut's ring the needed gain went roughly as 1/Kvco, but on the redesigned ring A × Kvco spreads from 256 MHz/V at ff_hot to 485 at ss_cold (vco_supply), while the needed gain rises with the band for 800 MHz at every corner and crossing (1.27 at ff_hot, 1.81 at ff, 2.05 at tt, 3.15 at ss and 3.62 at ss_cold), so the band serves as the range's measure.
 
 The sense block benches give, per amplifier (schematic):
 
@@ -430,15 +430,15 @@ The sense block benches give, per amplifier (schematic):
      - 0.141 / 0.258
      - 0.149 / 0.269
      - sense_ac
-   * - Gain that nulls the ring (vco_supply) and the range that holds it
-     - 1.73, low
-     - 3.90, high
-     - 1.33, low
+   * - Gain that nulls the redesigned ring at 800 MHz (vco_supply) and the range that holds it
+     - 2.05, low
+     - 3.15, high
+     - 1.81, low
      - vco_supply, sense_ac
-   * - Residual sensitivity of one trim step at that gain (limit 0.1 %/%)
-     - 0.061 %/%
-     - 0.046 %/%
-     - 0.096 %/%
+   * - Residual sensitivity of the range's largest trim step at that gain (limit 0.1 %/%)
+     - 0.075 %/%
+     - 0.073 %/%
+     - 0.099 %/%
      - vco_supply, sense_ac
    * - High-pass corner, vddr to vd − vf
      - 4.57 kHz
@@ -476,7 +476,7 @@ The sense block benches give, per amplifier (schematic):
      - 1.00 / 0.78 mW
      - sense_ac
 
-The residual of one step is the gain step near the needed gain times the ring's sensitivity per unit of gain (the intrinsic sensitivity over the needed gain). The delay to the starving line adds the tune path's 0.35 ns or less (vco_supply). At the crossings the needed gain is 5.33 at ss_cold, which the high range reaches (2.32 to 6.14), and 1.42 at ff_hot, in the low range (0.79 to 2.17), each with more than 10 % to spare and a step residual of 0.064 and 0.051 %/%. At ss_cold the ring reaches only 762 MHz on its top band, so that needed gain is taken at the end of its range. A ring whose supply sensitivity moves by 20 % still falls inside the range at tt, ss, ff and ff_hot, with the edges at ss (4.68 against 4.88) and ff (1.06 against 1.07) left without spare.
+The residual of one step is the gain step near the needed gain times the ring's sensitivity per unit of gain (the intrinsic sensitivity over the needed gain). The delay to the starving line adds the tune path's 0.35 ns or less (vco_supply). At the crossings the redesigned ring needs 3.62 at ss_cold, which the high range holds (2.32 to 6.14), and 1.27 at ff_hot, in the low range (0.79 to 2.17), each with more than 10 % to spare; their step residuals have not been recomputed for these needs. The first cut's ring needed 1.73, 3.90 and 1.33 at tt, ss and ff, and 5.33 at ss_cold at the end of its range (762 MHz). The needed gains above come from vco_supply runs of 2026-12-23 with the header and amplifiers of this design and the redesigned ring, with the band references from ideal 10 µA sources.
 
 The flicker corner of that noise is 138 kHz at tt, 102 kHz at ss and 184 kHz at ff. The noise is an estimate from .noise with the poly resistors' thermal noise added by a separate injection, since the kit's poly resistors are silent in .noise.
 
