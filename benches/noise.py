@@ -895,7 +895,7 @@ def main():
     log(f"noise bench at {setting.corner}, runs in {setting.folder}")
     try:
         band, f_vcm = pll_bench.search_band(setting)
-        code = pll_bench.pump_for(pll_bench.counted_code(setting, band, pll_bench.TARGET_N)[0])
+        code = pll_bench.counted_code(setting, band, pll_bench.TARGET_N)[0]
         _, vctrl, _, _, _ = pll_bench.preset(setting, band, f_vcm)
         state, hertz, _, _ = pll_bench.settle(setting, band, vctrl)
         log(f"lock point: band {band}, vctrl {vctrl:.4f} V, free-running at {hertz / 1e6:.3f} MHz")

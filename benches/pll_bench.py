@@ -42,8 +42,8 @@ PRESET_TOLERANCE = 0.0005
 SEARCH_S = 25e-9
 SEARCH_FROM_S = 12e-9
 LOAD_FARAD = "W=6.9 L=6.9"
-PUMP_BITS = 5
-NOMINAL_CODE = 16
+PUMP_BITS = 6
+NOMINAL_CODE = 32
 MODEL_N = range(12, 17)
 COUNT_ERRORS = (-2, 0, 2)
 REFERENCE_FLOOR_DBC = -150.0
@@ -599,7 +599,7 @@ def transistors(args):
             raise BenchError(f"the oscillator does not tune at band {band}: {low / 1e6:.1f} and {high / 1e6:.1f} MHz")
     else:
         band, vctrl, kvco = search(setting)
-    code = NOMINAL_CODE
+    code = counted_code(setting, band, TARGET_N)[0]
 
     # block figures for the model
     up, down = pump_currents(setting, vctrl, code)
@@ -791,7 +791,7 @@ def log_presets(band, code, vctrl, kvco, up, down, reset):
 def loop_presets(setting):
     """Band search, Kvco count and presets on transistors, and the pump and filter figures at the preset."""
     band, f_vcm = search_band(setting)
-    code = NOMINAL_CODE
+    code = counted_code(setting, band, TARGET_N)[0]
     state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
     log(f"preset band {band}, cp_code {code}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider "
         f"edge of a restart expected at {first * 1e9:.2f} ns")
@@ -949,11 +949,6 @@ def held_levels(setting):
     return middle - setting.vdd / 6, middle, middle + setting.vdd / 6
 
 
-def pump_for(code):
-    """The pump code nearest to a logic code: the pump's unit, 1.25 uA, is twice the logic's."""
-    return min(max(round(code / 2), 1), 2 ** PUMP_BITS - 1)
-
-
 def counted_code(setting, band, n):
     """The pump code that the logic's Kvco count gives at a band, from the oscillator with vctrl held low
     and high."""
@@ -1030,23 +1025,22 @@ def model_bench(args):
         middle = oscillator_at_vcm(band)
         code, failed, low, high, counts = counted_code(setting, band, n)
         vctrl, kvco = lock_point(held, [low, middle, high], target)
-        # The pump's unit is twice the logic's, so the nearest pump code is measured and scaled.
-        pump = pump_for(code)
-        up, down = (current * code / (2 * pump) for current in pump_currents(setting, vctrl, pump))
+        up, down = pump_currents(setting, vctrl, code)
         points[n] = dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
                          failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down)
         log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
             f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
-    reset = detector_reset(setting, points[TARGET_N]["vctrl"], pump_for(points[TARGET_N]["code"]))
+    reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
 
     # bandwidth and peaking, with the count off by two either way
     loops, bandwidths, peakings = {}, [], []
     for n, point in points.items():
         for error in COUNT_ERRORS:
             code, _ = model.pump_code(point["counts"][0], point["counts"][1] + error)
-            scale = code / point["code"]
-            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=point["up"] * scale,
-                                    icp_down_a=point["down"] * scale, r_ohm=r, c1_f=c1, c2_f=c2, n=n,
+            up, down = (point["up"], point["down"]) if code == point["code"] else \
+                pump_currents(setting, point["vctrl"], code)
+            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=up, icp_down_a=down, r_ohm=r,
+                                    c1_f=c1, c2_f=c2, n=n,
                                     f_ref_hz=REFERENCE_HZ, reset_s=reset)
             bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
             bandwidths.append(bandwidth)
@@ -1067,8 +1061,7 @@ def model_bench(args):
     point = points[TARGET_N]
     state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
     import noise
-    pump = pump_for(point["code"])
-    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, pump)
+    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, point["code"])
     sources = []
     for item in measured:
         source = model.Source(item["name"], item["kind"], item["frequency_hz"], item["psd"])

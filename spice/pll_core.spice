@@ -2,7 +2,7 @@
 
 .subckt pll_core ref_clk enable hold hold_sel1 hold_sel0 trim_step sense_short sense_hold
 + band6 band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ cp4 cp3 cp2 cp1 cp0 n4 n3 n2 n1 n0
++ cp5 cp4 cp3 cp2 cp1 cp0 n4 n3 n2 n1 n0
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_clk vctrl_high vctrl_low vdd vss
 
 * bias and references
@@ -22,7 +22,7 @@ xdiv clk_div n4 n3 n2 n1 n0 div_clk vdd vss divider
 
 * detector, pump, filter and window monitor
 xpfd ref_clk div_clk up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp vctrl vdd vss charge_pump
+xcp up upb dn dnb cp5 cp4 cp3 cp2 cp1 cp0 enable icp vctrl vdd vss charge_pump
 xfilter hold hold_sel1 hold_sel0 vcm vcm_low vcm_high vctrl vdd vss loop_filter
 xmonitor ref_clk vctrl vctrl_high vctrl_low vdd vss vctrl_monitor
 

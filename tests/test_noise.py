@@ -264,7 +264,7 @@ def test_resistors_found_through_the_hierarchy():
 def test_pump_code_sets_its_bits():
     lines = noise.pump_lines(21)
     levels = {line.split()[1]: line.split()[3] for line in lines if line.startswith("vc_cp")}
-    assert levels == {"cp4": "{vdd}", "cp3": "0", "cp2": "{vdd}", "cp1": "0", "cp0": "{vdd}"}
+    assert levels == {"cp5": "0", "cp4": "{vdd}", "cp3": "0", "cp2": "{vdd}", "cp1": "0", "cp0": "{vdd}"}
     instance = [line for line in lines if line.startswith("xcp ")][0].split()
-    assert instance[1:10] == ["up", "upb", "dn", "dnb", "cp4", "cp3", "cp2", "cp1", "cp0"]
+    assert instance[1:11] == ["up", "upb", "dn", "dnb", "cp5", "cp4", "cp3", "cp2", "cp1", "cp0"]
     assert instance[-1] == "charge_pump"

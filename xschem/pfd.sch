@@ -150,23 +150,23 @@ C {devices/lab_pin.sym} 1320 570 0 0 {name=l101 lab=state_b_up}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l102 lab=state_up}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 600 0 0 {name=XU8P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {drives the pump's gate switches} 1600 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 600 0 0 {name=XU8P W=12.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {drives the pump's gate switches and twelve leg gates on each of upb and dnb} 1600 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1580 570 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l106 lab=upb}
-C {devices/lab_pin.sym} 1540 600 0 0 {name=l107 lab=state_up}
+C {devices/lab_pin.sym} 1540 600 0 0 {name=l107 lab=drive_up}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=XU8N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=XU8N W=6.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 570 0 0 {name=l109 lab=upb}
-C {devices/lab_pin.sym} 1800 600 0 0 {name=l110 lab=state_up}
+C {devices/lab_pin.sym} 1800 600 0 0 {name=l110 lab=drive_up}
 C {devices/lab_pin.sym} 1840 630 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1840 600 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 600 0 0 {name=XU9P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 600 0 0 {name=XU9P W=5.04 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l114 lab=up}
 C {devices/lab_pin.sym} 2060 600 0 0 {name=l115 lab=upb}
 C {devices/lab_pin.sym} 2100 600 0 0 {name=l116 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 600 0 0 {name=XU9N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 600 0 0 {name=XU9N W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 570 0 0 {name=l117 lab=up}
 C {devices/lab_pin.sym} 2320 600 0 0 {name=l118 lab=upb}
 C {devices/lab_pin.sym} 2360 630 0 0 {name=l119 lab=vss}
@@ -301,49 +301,49 @@ C {devices/lab_pin.sym} 1320 1470 0 0 {name=l221 lab=state_b_dn}
 C {devices/lab_pin.sym} 1280 1500 0 0 {name=l222 lab=state_dn}
 C {devices/lab_pin.sym} 1320 1530 0 0 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 1320 1500 0 0 {name=l224 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 1500 0 0 {name=XD8P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1500 0 0 {name=XD8P W=12.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 1470 0 0 {name=l225 lab=vdd}
 C {devices/lab_pin.sym} 1580 1530 0 0 {name=l226 lab=dnb}
-C {devices/lab_pin.sym} 1540 1500 0 0 {name=l227 lab=state_dn}
+C {devices/lab_pin.sym} 1540 1500 0 0 {name=l227 lab=drive_dn}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l228 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1500 0 0 {name=XD8N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1500 0 0 {name=XD8N W=6.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 1470 0 0 {name=l229 lab=dnb}
-C {devices/lab_pin.sym} 1800 1500 0 0 {name=l230 lab=state_dn}
+C {devices/lab_pin.sym} 1800 1500 0 0 {name=l230 lab=drive_dn}
 C {devices/lab_pin.sym} 1840 1530 0 0 {name=l231 lab=vss}
 C {devices/lab_pin.sym} 1840 1500 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1500 0 0 {name=XD9P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1500 0 0 {name=XD9P W=5.04 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1470 0 0 {name=l233 lab=vdd}
 C {devices/lab_pin.sym} 2100 1530 0 0 {name=l234 lab=dn}
 C {devices/lab_pin.sym} 2060 1500 0 0 {name=l235 lab=dnb}
 C {devices/lab_pin.sym} 2100 1500 0 0 {name=l236 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1500 0 0 {name=XD9N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1500 0 0 {name=XD9N W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2360 1470 0 0 {name=l237 lab=dn}
 C {devices/lab_pin.sym} 2320 1500 0 0 {name=l238 lab=dnb}
 C {devices/lab_pin.sym} 2360 1530 0 0 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 2360 1500 0 0 {name=l240 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=XR1PA W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {both high starts the reset} 40 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=XR1PA W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {NOR of the inverted states: both high starts the reset, and the gate's step stays off the flops' outputs} 40 1740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l241 lab=vdd}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l242 lab=reset_b0}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l243 lab=state_up}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l242 lab=xr1_stack}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l243 lab=reset_in_up}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l244 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1800 0 0 {name=XR1PB W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1770 0 0 {name=l245 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1800 0 0 {name=XR1PB W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1770 0 0 {name=l245 lab=xr1_stack}
 C {devices/lab_pin.sym} 280 1830 0 0 {name=l246 lab=reset_b0}
-C {devices/lab_pin.sym} 240 1800 0 0 {name=l247 lab=state_dn}
+C {devices/lab_pin.sym} 240 1800 0 0 {name=l247 lab=reset_in_dn}
 C {devices/lab_pin.sym} 280 1800 0 0 {name=l248 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1800 0 0 {name=XR1NA W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1770 0 0 {name=l249 lab=reset_b0}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l250 lab=state_up}
-C {devices/lab_pin.sym} 540 1830 0 0 {name=l251 lab=xr1_stack}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l250 lab=reset_in_up}
+C {devices/lab_pin.sym} 540 1830 0 0 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 540 1800 0 0 {name=l252 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1800 0 0 {name=XR1NB W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1770 0 0 {name=l253 lab=xr1_stack}
-C {devices/lab_pin.sym} 760 1800 0 0 {name=l254 lab=state_dn}
+C {devices/lab_pin.sym} 800 1770 0 0 {name=l253 lab=reset_b0}
+C {devices/lab_pin.sym} 760 1800 0 0 {name=l254 lab=reset_in_dn}
 C {devices/lab_pin.sym} 800 1830 0 0 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 800 1800 0 0 {name=l256 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=XR2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {delay stages set the overlap, about 280 ps at ff, so the pump settles at every corner} 1080 1740 0 0 0.15 0.15 {}
+T {five stages set the overlap, about 330 ps at ff and 590 ps at ss, so that both legs reach full current} 1080 1740 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 1770 0 0 {name=l257 lab=vdd}
 C {devices/lab_pin.sym} 1060 1830 0 0 {name=l258 lab=reset_d1}
 C {devices/lab_pin.sym} 1020 1800 0 0 {name=l259 lab=reset_b0}
@@ -393,24 +393,77 @@ C {devices/lab_pin.sym} 800 2070 0 0 {name=l293 lab=reset_d5}
 C {devices/lab_pin.sym} 760 2100 0 0 {name=l294 lab=reset_d4}
 C {devices/lab_pin.sym} 800 2130 0 0 {name=l295 lab=vss}
 C {devices/lab_pin.sym} 800 2100 0 0 {name=l296 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2100 0 0 {name=XR7P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 2070 0 0 {name=l297 lab=vdd}
-C {devices/lab_pin.sym} 1060 2130 0 0 {name=l298 lab=reset_d6}
-C {devices/lab_pin.sym} 1020 2100 0 0 {name=l299 lab=reset_d5}
-C {devices/lab_pin.sym} 1060 2100 0 0 {name=l300 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=XR7N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 2070 0 0 {name=l301 lab=reset_d6}
-C {devices/lab_pin.sym} 1280 2100 0 0 {name=l302 lab=reset_d5}
-C {devices/lab_pin.sym} 1320 2130 0 0 {name=l303 lab=vss}
-C {devices/lab_pin.sym} 1320 2100 0 0 {name=l304 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 2100 0 0 {name=XR8P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives both flops} 1600 2040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1580 2070 0 0 {name=l305 lab=vdd}
 C {devices/lab_pin.sym} 1580 2130 0 0 {name=l306 lab=reset}
-C {devices/lab_pin.sym} 1540 2100 0 0 {name=l307 lab=reset_d6}
+C {devices/lab_pin.sym} 1540 2100 0 0 {name=l307 lab=reset_d5}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l308 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 2100 0 0 {name=XR8N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 2070 0 0 {name=l309 lab=reset}
-C {devices/lab_pin.sym} 1800 2100 0 0 {name=l310 lab=reset_d6}
+C {devices/lab_pin.sym} 1800 2100 0 0 {name=l310 lab=reset_d5}
 C {devices/lab_pin.sym} 1840 2130 0 0 {name=l311 lab=vss}
 C {devices/lab_pin.sym} 1840 2100 0 0 {name=l312 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=XU10P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {buffers state_up from the heavy upb line, so the flop's edge does not follow the other flop's} 40 2340 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l313 lab=vdd}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l314 lab=state_up_b}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l315 lab=state_up}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l316 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2400 0 0 {name=XU10N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2370 0 0 {name=l317 lab=state_up_b}
+C {devices/lab_pin.sym} 240 2400 0 0 {name=l318 lab=state_up}
+C {devices/lab_pin.sym} 280 2430 0 0 {name=l319 lab=vss}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l320 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2400 0 0 {name=XU11P W=5.04 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 2370 0 0 {name=l321 lab=vdd}
+C {devices/lab_pin.sym} 540 2430 0 0 {name=l322 lab=drive_up}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l323 lab=state_up_b}
+C {devices/lab_pin.sym} 540 2400 0 0 {name=l324 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2400 0 0 {name=XU11N W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2370 0 0 {name=l325 lab=drive_up}
+C {devices/lab_pin.sym} 760 2400 0 0 {name=l326 lab=state_up_b}
+C {devices/lab_pin.sym} 800 2430 0 0 {name=l327 lab=vss}
+C {devices/lab_pin.sym} 800 2400 0 0 {name=l328 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2400 0 0 {name=XD10P W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {the same for dn} 1080 2340 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 2370 0 0 {name=l329 lab=vdd}
+C {devices/lab_pin.sym} 1060 2430 0 0 {name=l330 lab=state_dn_b}
+C {devices/lab_pin.sym} 1020 2400 0 0 {name=l331 lab=state_dn}
+C {devices/lab_pin.sym} 1060 2400 0 0 {name=l332 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2400 0 0 {name=XD10N W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 2370 0 0 {name=l333 lab=state_dn_b}
+C {devices/lab_pin.sym} 1280 2400 0 0 {name=l334 lab=state_dn}
+C {devices/lab_pin.sym} 1320 2430 0 0 {name=l335 lab=vss}
+C {devices/lab_pin.sym} 1320 2400 0 0 {name=l336 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 2400 0 0 {name=XD11P W=5.04 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 2370 0 0 {name=l337 lab=vdd}
+C {devices/lab_pin.sym} 1580 2430 0 0 {name=l338 lab=drive_dn}
+C {devices/lab_pin.sym} 1540 2400 0 0 {name=l339 lab=state_dn_b}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=l340 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2400 0 0 {name=XD11N W=2.52 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 2370 0 0 {name=l341 lab=drive_dn}
+C {devices/lab_pin.sym} 1800 2400 0 0 {name=l342 lab=state_dn_b}
+C {devices/lab_pin.sym} 1840 2430 0 0 {name=l343 lab=vss}
+C {devices/lab_pin.sym} 1840 2400 0 0 {name=l344 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 2400 0 0 {name=XU12P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inverts each state for the reset gate} 2120 2340 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2100 2370 0 0 {name=l401 lab=vdd}
+C {devices/lab_pin.sym} 2100 2430 0 0 {name=l402 lab=reset_in_up}
+C {devices/lab_pin.sym} 2060 2400 0 0 {name=l403 lab=state_up}
+C {devices/lab_pin.sym} 2100 2400 0 0 {name=l404 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2400 0 0 {name=XU12N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 2370 0 0 {name=l405 lab=reset_in_up}
+C {devices/lab_pin.sym} 2320 2400 0 0 {name=l406 lab=state_up}
+C {devices/lab_pin.sym} 2360 2430 0 0 {name=l407 lab=vss}
+C {devices/lab_pin.sym} 2360 2400 0 0 {name=l408 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=XD12P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l409 lab=vdd}
+C {devices/lab_pin.sym} 20 2730 0 0 {name=l410 lab=reset_in_dn}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l411 lab=state_dn}
+C {devices/lab_pin.sym} 20 2700 0 0 {name=l412 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2700 0 0 {name=XD12N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2670 0 0 {name=l413 lab=reset_in_dn}
+C {devices/lab_pin.sym} 240 2700 0 0 {name=l414 lab=state_dn}
+C {devices/lab_pin.sym} 280 2730 0 0 {name=l415 lab=vss}
+C {devices/lab_pin.sym} 280 2700 0 0 {name=l416 lab=vss}

@@ -2,7 +2,7 @@ pump current times filter resistance over temperature
 .include header.spice
 .include cells.spice
 
-* pump at code 16 with up held on, output at mid window
+* pump at code 32 with up held on, output at mid window
 vsupply vdd 0 {vdd}
 iref vdd icp 10u
 venable enable 0 {vdd}
@@ -11,12 +11,13 @@ vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-vcp4 cp4 0 {vdd}
+vcp5 cp5 0 {vdd}
+vcp4 cp4 0 0
 vcp3 cp3 0 0
 vcp2 cp2 0 0
 vcp1 cp1 0 0
 vcp0 cp0 0 0
-xpump up upb dn dnb cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
+xpump up upb dn dnb cp5 cp4 cp3 cp2 cp1 cp0 enable icp out vdd 0 charge_pump
 
 * filter driven alone for its series resistance
 vhold hold 0 0
