@@ -128,6 +128,8 @@ The figures below are from standalone runs of the loop bench on 2026-12-22 at co
      - 200, 490, 838 s
      - 206, 848, 1,339 s
 
+The pump now has six bits of 0.625 µA, and the loop bench sets the code that the Kvco count gives. A standalone loop bench run at ff with that pump (2026-12-23, schematic, counted code 21, 16.18 / 16.33 µA at the preset) gave a lock error of 59.6 ps in the settling run, 13.8 % against the model there, and in the transistor run a count error of 0, a correction sign of +1, 7.32 mW and a phase-step response within 17.1 % of the model's. Its detector reset in lock was 379 ps, and the bench took 1,311 CPU seconds (774 s for the transistor run). The lock error is larger than the 25.3 ps of the sign-off run, and most of it is the detector and pump's static phase offset (see the block table). The loop bench has not been rerun at tt or ss, nor the frequency-step bench at any corner, with this pump.
+
 The whole transistor loop was also run for 2.5 µs at tt from the presets with a 2 ns phase error (``make loop-transistors CORNER=tt`` at commit 94408c2, band 46, vctrl 0.9798 V, Kvco 187.2 MHz/V). It ended at 13.05 ps with a count error of 0 and 6.713 mW, and its response lay within 13.3 % of the model's (``doc/plots/lock_transistors_tt.png``). The 2.5 µs took 2,536 CPU seconds, and the bench 3,089. It has not been run at ss or ff in this release.
 
 Frequency step
@@ -138,7 +140,7 @@ The frequency-step bench makes the loop bench's presets and its transistor run, 
 Loop model
 ----------
 
-The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the five-bit code nearest to the counted code and scaled to it, and the filter is fitted to an .ac run. Bandwidth and peaking are taken with the count right and off by two either way. The lock time follows the logic's waits and windows from reset, with the search's own frequencies, and the loop's acquisition from vcm until four lock windows pass.
+The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the counted code, and again at the codes that the count gives when it is off by two, and the filter is fitted to an .ac run. Bandwidth and peaking are taken with the count right and off by two either way. The lock time follows the logic's waits and windows from reset, with the search's own frequencies, and the loop's acquisition from vcm until four lock windows pass.
 
 The figures below are from the sign-off run of a clean clone of commit 5282780 on 2026-12-23 (model with schematic parameters, one run a corner).
 
@@ -178,6 +180,8 @@ The figures below are from the sign-off run of a clean clone of commit 5282780 o
      - 406 s
      - 719 s
 
+
+A standalone model bench run at ss with the six-bit pump (2026-12-23, schematic) measured the pump at every counted code without scaling. It counted codes 29, 35, 42, 52 and 63 for N = 12 to 16 (cal_fail at N = 16 as before), and gave 1.714 to 1.986 MHz, 0.952 dB of peaking, 241.10 µs of lock time and 20.96 ps of jitter (pump 3.29 ps), with a detector reset of 591 ps. The bench took 469 CPU seconds.
 
 Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's reset width, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: band bank 14.9, ring 10.0, tune path 7.7, bias 6.8, pump 3.2, sensing 0.8, filter resistor 0.6, bank filter resistor 0.3, reference 0.2, divider 0.05 and header 0.06 (same run). ``doc/plots/phase_noise_ss.png`` shows each source's phase noise at the output, from a standalone model bench run at ss of the same design (``make phase-noise-plot``).
 
@@ -370,36 +374,60 @@ Detector, pump, filter and monitor (block benches):
      - 46.0 kΩ, 33.7 pF, 1.69 pF
      - 34.0 kΩ, 26.6 pF, 1.33 pF
      - filter_ac
-   * - Pump up / down at 0.9 V, code 16
+   * - Pump up / down at 0.9 V, code 32, 10 µA reference
      - 20.01 / 20.11 µA
      - 20.03 / 20.12 µA
      - 20.02 / 20.13 µA
      - cp_current
-   * - Up/down mismatch, codes 12 to 16, 0.5 V to vdd − 0.5 V
-     - −1.33 to +0.42 %
-     - −1.06 to +0.37 %
-     - −1.87 to +0.49 %
+   * - Up/down mismatch, codes 16, 19, 21, 29, 32, 45 and 63, 0.5 V to vdd − 0.5 V
+     - −1.35 to +0.42 %
+     - −1.08 to +0.39 %
+     - −1.99 to +0.49 %
      - cp_current
    * - Detector reset overlap
-     - 413 ps
-     - 560 ps
-     - 325 ps
+     - 426 ps
+     - 590 ps
+     - 334 ps
+     - pfd_charge
+   * - Late leg's current at the end of its reset-wide pulse, up / down, share of full current (limit 90 %)
+     - 94.5 / 107.0 %
+     - 90.3 / 107.5 %
+     - 98.4 / 103.3 %
+     - pfd_charge
+   * - Slope of charge against phase error over ±100 ps in 25 ps steps, as a share of Icp (limit 0.9 to 1.1, monotonic)
+     - 1.00 to 1.06
+     - 0.99 to 1.08
+     - 0.91 to 1.09
+     - pfd_charge
+   * - Up / down current in 4 ns pulses, code 32
+     - 20.91 / 20.72 µA
+     - 21.62 / 20.74 µA
+     - 20.59 / 20.84 µA
      - pfd_charge
    * - Detector and pump gain at ±1 ns
-     - 20.0 fC/ns
-     - 20.3 fC/ns
-     - 19.9 fC/ns
+     - 20.98 fC/ns
+     - 21.29 fC/ns
+     - 20.95 fC/ns
      - pfd_charge
    * - Static phase offset
-     - −39 ps
-     - −9 ps
-     - −20 ps
+     - −54 ps
+     - −60 ps
+     - −48 ps
+     - pfd_charge
+   * - First cycle's charge after the code turns on, against the later cycles
+     - −0.20 fC
+     - +0.36 fC
+     - +0.19 fC
      - pfd_charge
    * - Monitor comparator offset, high / low
      - −1.1 / −1.9 mV
      - −0.9 / −2.0 mV
      - −1.3 / −1.9 mV
      - monitor_threshold
+
+The pump has six binary legs in units of 0.625 µA (cp0 is a half unit of two unit devices in series), and the bias block's V/R current sets the unit. Every leg's source switches on each up or dn edge. Its cascode leads into out when cp_code selects the leg and into its own rail otherwise, so a leg that a new code selects starts with its inner node at the running level.
+
+pfd_charge drives the detector from 50 MHz clocks through 300 Ω, with the pump at code 32 and the filter as its load. It integrates the charge of the second reference cycle at each phase error with a 5 ps maximum step and reltol = 1e-4, since coarser steps move the charge near zero by a few tenths of a fC. The late leg's share is its current over the last 100 ps of its reset-wide pulse at ±1 ns of phase error, against the current of a 4 ns pulse. At the crossings (pfd_charge and cp_current), ff_hot meets every row: late legs 96.2 / 102.8 %, slope 0.98 to 1.07, offset −50 ps and overlap 397 ps. ss_cold misses two: the late up leg reaches 84.6 % (down 116.9 %) and the slope reaches 1.12, with an offset of −96 ps, an overlap of 566 ps and a first-cycle error of −1.08 fC. Up and down match within −1.4 to +0.8 % at ss_cold and −1.7 to +0.2 % at ff_hot at every listed code.
 
 Divider and phase buffer (block benches):
 

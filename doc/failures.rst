@@ -94,7 +94,8 @@ Six-bit pump upset the phase-step run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A six-bit pump of 0.625 uA units (the five legs of the first cut plus a 32-unit leg, and the reference and bias diodes doubled) matched within 2 % in cp_current, but the loop bench's transistor run at ff then differed from the model by 21.9 % with the code that the Kvco count gives (21) and by 30.1 % with code 32, against 16.2 % before, and its settling run by 21.6 %.
 The run switches the code on 18 ns before the 1 ns step, and the first reference edge moved vctrl 2.9 mV down instead of about 12 mV up, while the later edges moved it as the model does. A deselected leg leaves the node between its source and cascode floating, so its first pulse dumps that node's charge into the filter, and the 32-unit leg has twice the area of the first cut's largest leg for the same current.
-The six-bit pump was withdrawn. With the five-bit pump back at code 16 (20 uA), the loop bench at ff reads 17.0 % and the frequency-step bench 13.5 % at ss and 13.1 % at ff. The model bench measures the pump at the five-bit code nearest to the counted code and scales its current. A pump whose off legs keep their inner nodes at their working level, which the detector and pump repair (R11) needs as well, comes first.
+The six-bit pump was withdrawn. With the five-bit pump back at code 16 (20 uA), the loop bench at ff reads 17.0 % and the frequency-step bench 13.5 % at ss and 13.1 % at ff. The model bench measured the pump at the five-bit code nearest to the counted code and scaled its current.
+The pump that replaced it keeps every leg pulsing whatever the code (see `First pulse of a newly selected leg`_), and the benches run the counted code again.
 
 Band bank noise through the bias and its mirror
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -400,13 +401,54 @@ Flat spot near zero at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 With about 280 ps of overlap at ff, the net charge changed by only 0.08 fC between -20 ps and 0 ps, a local gain of 4 fC/ns against 20.
 Two more delay stages lengthen the overlap to 325 ps at ff, but the flat spot remains, at 2.6 fC/ns from -20 ps to 0 ps.
-The suspected cause is the cascode-gate feedthrough into out, whose up and down spikes overlap when the edges nearly coincide.
-This is open, and the static phase offset at ff (-20 ps) lies inside the flat spot.
+Most of it was the bench's own time step. The same circuit run with a 4 ps maximum step and reltol = 1e-4 gave 22.5 fC/ns from -20 to 0 ps and 20.5 fC/ns from 0 to 20 ps at ff, where a 10 ps step had given 25 and 18.5.
+The charge bench now takes 5 ps steps with reltol = 1e-4 and phase errors 25 ps apart, and prints the slope of each interval as a ratio to the measured Icp.
 
 Bench edge order at large phase error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At -8 ns the first fb edge fell before time zero, and at ff the detector paired the edges the wrong way round, reporting +237 fC instead of -160 fC.
 The clocks now start at 10 ns, so the first edge of either input is always inside the run.
+
+First pulse of a newly selected leg
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A run at ff that holds dn high for 40 ns with the code off, clears the detector, turns the code on and then pumps with the reference 0.5 ns late (as the loop bench's transistor run does) showed the first cycle 1.9 fC short of the later ones with the five-bit pump at code 16, and 3.2 fC short with the withdrawn six-bit pump at code 32.
+In both, a deselected leg's source still switched with the shared gate line while its cascode stayed off, so its inner node sat at a rail level that differs from the one a selected leg rests at.
+Every leg now has a second cascode into its rail (vdd for the down leg, vss for the up leg), which carries the pulse while the code leaves the leg off. A leg's inner node then runs the same whether or not it is selected, and the first cycle after the code turns on differs from the later ones by -0.20, +0.36 and +0.19 fC at tt, ss and ff (pfd_charge at code 32).
+
+Six-bit pump, slow gate line at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the rail cascodes added and the first cut's switches, the up leg reached only 53 % of full current by the end of its reset-wide pulse at ss, and the slope of charge against phase error was 1.23 to 1.70 times Icp over ±100 ps (1.08 to 1.41 at ff).
+The 4 µm up gate switch had both halves in weak inversion near vbp (0.86 V at ss), so the gate line was still 0.1 V above vbp 500 ps after the edge. The detector's 1.68 µm output drivers also drove 24 leg gates on each of upb and dnb, and their edges took about 200 ps.
+The switches now have LVT n halves and are 12 µm (up) and 6 µm (down) wide, and the detector's drivers are three times wider. The up leg then reached 97 % at ss.
+
+Inner nodes charged after the cascodes turned off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the faster switches, the static phase offset was -106 ps at ss and -91 ps at ff, and the slope 1.07 to 1.17 times Icp.
+The 1 µm devices that park the gate lines let the cascodes turn off first, and the sources kept charging their inner nodes (up_mid rested at 1.69 V at ss against 1.40 V while running). That charge came out through the cascode on the next pulse, 2.3 fC of net up charge per cycle.
+The park devices are now 6 µm (up) and 3 µm (down), so the sources turn off first. The offset fell to -25 ps at ss.
+
+Detector gain above one near zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The slope was still up to 1.10 times Icp at ss, while the gain over ±1 ns was 1.01.
+A run of the detector alone with capacitive loads showed the up output rising 5.4 ps later when both flops set together than when they set 100 ps apart, so the difference of the pulse widths was about 1.06 times the phase error. The reset gate's output step reached the flops' state nodes through its gate capacitance when both inputs rose together.
+Each state now drives the heavy upb and dnb drivers through two inverters, and the reset gate is a NOR of separately inverted states (with one delay stage fewer), which brought the slope at ss to 1.00 to 1.07.
+
+Up bias line left high by each up edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff the up leg then gave 18.3 µA in a 4 ns pulse against 20.1 µA from the down leg, while the two matched within 1 % at DC, and the slope fell to 0.84 times Icp between 75 and 100 ps.
+Each up edge left vbp 7 mV high, since the wider switch and park device return about 70 fC more to vbp than the balance device took back, and vbp recovers over about 25 ns.
+The up balance device is now 12 by 2 µm and the down one 1.4 by 1.5 µm, which gave 20.6 and 20.8 µA and a slope of 0.91 to 1.09 at ff.
+The balance device is a MOS capacitor, so it does not track the line's charge over the corners. At ss it now takes back too much, which leaves the up leg 4 % above the down leg in pulses (21.6 against 20.7 µA), and the static phase offset there grew from -25 to -60 ps. This is open.
+
+Half-unit leg of one long device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A half-unit leg (cp0) of single 0.42 by 0.6 µm devices left up and down 4.8 % apart at code 19 at ss, against at most 1.1 % at even codes, because the long PMOS gave well under half the unit's current.
+The half unit is now two unit devices in series in each leg, and every code from 16 to 63 is within -1.1 to +0.4 % at ss (cp_current).
+
+Slow-cold crossing (not fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_cold (ss, 1.71 V, -40 °C) the late up leg reaches only 84.6 % of full current by the end of its 566 ps reset-wide pulse, the slope reaches 1.12 times Icp between 50 and 75 ps, the static phase offset is -96 ps and the first cycle after the code turns on is 1.08 fC short, while tt, ss, ff and ff_hot meet every row (pfd_charge).
+The up leg's turn-on at that crossing has not been probed yet. A reset pulse that follows the pump's own turn-on, such as a replica of the switched up source, would serve it without lengthening the pulse at ff.
 
 Divider and phase buffer
 ------------------------

@@ -39,7 +39,6 @@ let half = high/2
 set high = "$&high"
 set half = "$&half"
 
-
 * phase error -4000 ps, second reference cycle
 alter @vfb_source[pulse] = [ 0 $high 6000p 60p 60p 9.94n 20n ]
 tran 2p 41n 0 5p
