@@ -445,10 +445,16 @@ Half-unit leg of one long device
 A half-unit leg (cp0) of single 0.42 by 0.6 µm devices left up and down 4.8 % apart at code 19 at ss, against at most 1.1 % at even codes, because the long PMOS gave well under half the unit's current.
 The half unit is now two unit devices in series in each leg, and every code from 16 to 63 is within -1.1 to +0.4 % at ss (cp_current).
 
+Late leg read through the early leg's turn-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_cold (ss, 1.71 V, -40 °C) the charge bench first read the late up leg at 84.6 % of full current, while a probe of the up cascode's own drain current showed the leg at full current before its pulse ended.
+The bench averaged the net current over the last 100 ps before the late leg's output fell, and at that crossing the early leg's output falls 16 ps sooner, so its turn-off burst lay inside the window.
+The window now ends 20 ps before the earlier of the two falling edges, which reads 94.3 % there.
+
 Slow-cold crossing (not fixed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At ss_cold (ss, 1.71 V, -40 °C) the late up leg reaches only 84.6 % of full current by the end of its 566 ps reset-wide pulse, the slope reaches 1.12 times Icp between 50 and 75 ps, the static phase offset is -96 ps and the first cycle after the code turns on is 1.08 fC short, while tt, ss, ff and ff_hot meet every row (pfd_charge).
-The up leg's turn-on at that crossing has not been probed yet. A reset pulse that follows the pump's own turn-on, such as a replica of the switched up source, would serve it without lengthening the pulse at ff.
+At ss_cold the slope of charge against phase error reaches 1.12 times Icp between 50 and 75 ps, the static phase offset is -96 ps and the first cycle after the code turns on is 1.08 fC short, while tt, ss, ff and ff_hot meet every row (pfd_charge).
+The cause has not been probed yet. The up balance device (see `Up bias line left high by each up edge`_) does not track the gate line's charge over the corners, and a balance that does, such as a copy of the switched up source, is the next step.
 
 Divider and phase buffer
 ------------------------

@@ -59,10 +59,12 @@ meas tran charge integ i(vsense) from=20n to=40n
 let charge_fc = charge*1e15
 set charge_m1000 = "$&charge_fc"
 echo "charge_fc_m1000 = $charge_m1000"
-* late up leg over the end of its reset-wide pulse
+* late up leg before either leg starts to turn off
 meas tran up_end when v(up)=$half fall=2
-let from = up_end - 120p
-let to = up_end - 20p
+meas tran dn_end when v(dn)=$half fall=2
+let first_end = (up_end lt dn_end)*up_end + (up_end ge dn_end)*dn_end
+let from = first_end - 120p
+let to = first_end - 20p
 set from = "$&from"
 set to = "$&to"
 meas tran late_up avg i(vsense) from=$from to=$to
@@ -152,10 +154,12 @@ meas tran charge integ i(vsense) from=20n to=40n
 let charge_fc = charge*1e15
 set charge_p1000 = "$&charge_fc"
 echo "charge_fc_p1000 = $charge_p1000"
-* late down leg over the end of its reset-wide pulse
+* late down leg before either leg starts to turn off
+meas tran up_end when v(up)=$half fall=2
 meas tran dn_end when v(dn)=$half fall=2
-let from = dn_end - 120p
-let to = dn_end - 20p
+let first_end = (up_end lt dn_end)*up_end + (up_end ge dn_end)*dn_end
+let from = first_end - 120p
+let to = first_end - 20p
 set from = "$&from"
 set to = "$&to"
 meas tran late_dn avg i(vsense) from=$from to=$to
