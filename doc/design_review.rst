@@ -120,7 +120,7 @@ Review of the first transistor cut
      - At ss the pump's down current reaches 44 % of full current 300 ps after its edge, and at ff the detector's gain near zero phase error falls to 2.6 fC/ns.
      - medium
      - The reset pulse lets both legs reach 90 % of full current, and the charge against phase error has a slope of 0.9 to 1.1 Icp over ±100 ps at every corner.
-     - The pfd_charge block bench at tt, ss and ff. Not fixed yet (pending ``pump_down_speed_ss`` and ``pump_flat_spot_ff``).
+     - The detector's reset gate is a NOR of separately buffered states, and the pump's gate switches are LVT and wider. In the pfd_charge block bench (5 ps steps, reltol 1e-4) the late leg reaches 94 % or more of full current before either detector output falls at tt, ss, ff, ss_cold and ff_hot, and the charge against phase error is monotonic with a slope of 0.91 to 1.09 Icp over ±100 ps at tt, ss, ff and ff_hot. The first cut's flat spot at ff was mostly the bench's 20 ps step. At ss_cold the slope reaches 1.12 Icp and the static phase offset −96 ps (pending ``pump_flat_spot_ff``).
    * - R12
      - A quarter-width unit leg leaves cp_code 16 untouched, and a ring that stops could crash the bench instead of failing a row.
      - medium
@@ -150,7 +150,7 @@ Review of the first transistor cut
      - With 256-cycle counts and a 0.5 µs wait, g spans 0.67 to 1.46 against the window's 0.63 to 1.52, before curvature and drift.
      - high
      - 512-cycle counts after a 4 µs wait, a pump of 0.625 µA units and a detector slope within ±10 %.
-     - The control logic counts 512 reference cycles after a 4 µs wait (logic bench), and the hold taps settle C1 within 3.1 µs at ss (filter_hold). The model bench evaluates g with the counts off by two at every N (1.71 to 2.06 MHz at tt and ss). A six-bit pump was drawn and withdrawn, and the detector slope is not changed yet (pending ``pump_code_range``, ``pump_flat_spot_ff``). The model bench also repeats the band search and the Kvco count for N = 12 and 16 at the end of the temperature range farther from the corner's own (−40 °C for ss, 125 °C for tt and ff) and evaluates the bandwidth with that code. In a standalone model bench run at ss (2026-12-23, schematic), the code counted cold at N = 16 is 54 against 63 counted hot, which gives 1.512 MHz. That cold count itself sets cal_fail, because the top coarse band reaches only 752 MHz with vctrl at vcm + vdd/6 at ss, 1.71 V and −40 °C (R13).
+     - The control logic counts 512 reference cycles after a 4 µs wait (logic bench), and the hold taps settle C1 within 3.1 µs at ss (filter_hold). The pump has six binary legs of 0.625 µA, and a deselected leg's cascode runs into its own rail so that a newly selected leg gives no first-pulse charge (pfd_charge, under 1.1 fC at every corner and crossing). The model bench measures the pump at the counted code and at the codes of a count off by two, at every N. It also repeats the band search and the Kvco count for N = 12 and 16 at the end of the temperature range farther from the corner's own (−40 °C for ss, 125 °C for tt and ff) and evaluates the bandwidth with that code. On the merged design the codes counted at ss reach 58 at N = 16 and 55 when counted cold, inside the six-bit range. The detector and pump slope lies within 0.91 to 1.09 Icp over ±100 ps at tt, ss, ff and ff_hot, and reaches 1.12 at ss_cold (pending ``pump_flat_spot_ff``).
    * - R18
      - A full period of 200 kHz on a third of the core takes over 25 minutes at ff.
      - medium
