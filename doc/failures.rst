@@ -549,6 +549,13 @@ Slow-cold crossing (not fixed)
 At ss_cold the slope of charge against phase error reaches 1.12 times Icp between 50 and 75 ps, the static phase offset is -96 ps and the first cycle after the code turns on is 1.08 fC short, while tt, ss, ff and ff_hot meet every row (pfd_charge).
 The cause has not been probed yet. The up balance device (see `Up bias line left high by each up edge`_) does not track the gate line's charge over the corners, and a balance that does, such as a copy of the switched up source, is the next step.
 
+Pump cascode bias pulled by the legs' switching
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop bench's settling run at tt on the merged design (six-bit pump, code 32) ended at 94.6 ps of lock error, and its phase offset was still growing by about 7 ps every 120 ns after 2 µs while vctrl stayed within 0.1 mV.
+The pump's cascode gate lines vcasn and vcasp, each set by a 286 kΩ resistor into a long diode (2.8 µA) with about 10 pF of decoupling, moved by 0.14 and 0.16 V over the whole 2.5 µs as the legs' switching pulled on them, and the up and down legs drifted apart in pulses, so the charge balance point moved and the loop followed it.
+A quarter of the resistor alone still left a drift, and a sixth of the decoupling made it larger.
+Ten copies of each resistor and diode (about 28 µA each, the same current density, so the same levels) hold both lines within 0.2 mV over the run, and the settling run's offset then follows the loop's own slow tail from the filter zero (R C1 = 1.2 µs).
+
 Divider and phase buffer
 ------------------------
 
