@@ -6,7 +6,7 @@ This is an integer-N clock PLL for the DRAM PHY of a SKY130 memory controller. I
 
 ```
  ref_clk -> pfd -> charge_pump -> loop_filter --vctrl--+--> vco_tune --vpd--> vco_stage x4 (ring on vddr) --> phase_buffer x8 --> clk_out[7:0]
-             ^       cp_code[4:0]    hold, hold_sel         |       ^      ^                  |
+             ^       cp_code[5:0]    hold, hold_sel         |       ^      ^                  |
              |                                         |  band_bank  vd, vf               +--> phase_buffer --> divider (N) --> div_clk
              |                        vctrl_monitor <--+  band[6:0]   ^
              |                                     sense_amp x2 (trim[3:0], trim_range) <-- supply_sense <-- vddr
