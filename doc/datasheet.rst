@@ -617,7 +617,7 @@ Detector, pump, filter and monitor (block benches):
      - −1.3 / −1.9 mV
      - monitor_threshold
 
-The pump has six binary legs in units of 0.625 µA (cp0 is a half unit of two unit devices in series), and the bias block's V/R current sets the unit. Every leg's source switches on each up or dn edge. Its cascode leads into out when cp_code selects the leg and into its own rail otherwise, so a leg that a new code selects starts with its inner node at the running level. The cascode gate lines vcasn and vcasp are each set by ten long diodes fed through a 1.41 µm wide xhigh_po resistor (about 28 µA), so that the legs' switching cannot pull them away from their levels while the loop runs. The table's pfd_charge and cp_current figures at tt, ss and ff were rerun with these lines (standalone runs of 2026-12-23) and agree with the earlier runs shown here within 1 ps of offset, 0.1 point of leg share and 0.01 µA of current, with the same slopes to two decimals; the ss_cold and ff_hot figures below are from the earlier runs.
+The pump has six binary legs in units of 0.625 µA (cp0 is a half unit of two unit devices in series), and the bias block's V/R current sets the unit. Every leg's source switches on each up or dn edge. Its cascode leads into out when cp_code selects the leg and into its own rail otherwise, so a leg that a new code selects starts with its inner node at the running level. The cascode gate lines vcasn and vcasp are each set by ten long diodes fed through a 1.41 µm wide xhigh_po resistor (about 28 µA), so that the legs' switching cannot pull them away from their levels while the loop runs. The table's pfd_charge and cp_current figures at tt, ss and ff were rerun with these lines (standalone runs of 2026-12-23) and agree with the earlier runs shown here within 1 ps of offset, 0.2 point of leg share and 0.02 µA of current, with the same slopes to two decimals; the ss_cold and ff_hot figures below are from the earlier runs.
 
 pfd_charge drives the detector from 50 MHz clocks through 300 Ω, with the pump at code 32 and the filter as its load. It integrates the charge of the second reference cycle at each phase error with a 5 ps maximum step and reltol = 1e-4, since coarser steps move the charge near zero by a few tenths of a fC. The late leg's share is its current at ±1 ns of phase error, averaged over 100 ps that end 20 ps before the earlier of the two outputs falls, against the current of a 4 ns pulse. At the crossings (pfd_charge and cp_current), ff_hot meets every row: late legs 102.2 / 102.8 %, slope 0.98 to 1.07, offset −50 ps and overlap 397 ps. ss_cold meets the late-leg row (94.3 / 116.9 %) but its slope reaches 1.12, with an offset of −96 ps, an overlap of 566 ps and a first-cycle error of −1.08 fC. Up and down match within −1.4 to +0.8 % at ss_cold and −1.7 to +0.2 % at ff_hot at every listed code.
 
