@@ -17,28 +17,28 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 5282780 (2026-12-23), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts from the presets with a 2 ns phase error and runs 2.5 µs. The transistor run has every block on transistors, starts in lock from a free-running state with a 1 ns phase step and runs 0.425 µs. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 945855a (2026-12-23), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts from the presets with a 2 ns phase error and runs 2.5 µs. The transistor run has every block on transistors, starts in lock from a free-running state with a 1 ns phase step and runs 0.425 µs. Both run the pump at the code that the Kvco count gives. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | at most 100 ps | 30.0 ps | 22.1 ps | 25.3 ps | schematic, loop bench, settling run |
+| lock_typical, lock_every_corner | at most 100 ps | 48.5 ps | 66.2 ps | 16.7 ps | schematic, loop bench, settling run |
 | lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run |
-| power | at most 14 mW at tt | 6.80 mW | 6.57 mW | 7.25 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
-| agreement_phase_step | at most 20 % | 17.3 % | 14.8 % | 17.0 % | model against the schematic, loop bench, transistor run |
-| agreement_frequency_step | at most 20 % | 13.6 % | 13.5 % | 13.1 % | model against the schematic, freqstep bench, 0.5 % reference step |
-| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.87 to 2.06 MHz | 1.71 to 1.99 MHz | 1.89 to 2.25 MHz | model with schematic parameters, model bench, every N, count right and off by two |
-| peaking | at most 1.5 dB | 0.86 dB | 0.95 dB | 1.00 dB | as above |
-| lock_time | at most 250 µs | 244.1 µs | 241.1 µs | 244.6 µs | model of the logic's sequence with schematic parameters, model bench, longest N |
-| jitter (at ss), an estimate | at most 12 ps | 22.5 ps | 20.9 ps (not met) | 20.5 ps | model with simulated sensitivities and device noise, model bench, N = 16 |
-| logic_bench | 0 failures | 0 of 37 cases | | | RTL (no corner), logic bench around the oscillator model, commit 240eb7a |
+| power | at most 14 mW at tt | 7.04 mW | 6.76 mW | 7.53 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
+| agreement_phase_step | at most 20 % | 16.7 % | 12.3 % | 20.15 % (not met) | model against the schematic, loop bench, transistor run |
+| agreement_frequency_step | at most 20 % | 11.2 % | 10.0 % | 19.8 % | model against the schematic, freqstep bench, 0.5 % reference step |
+| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.91 to 2.18 MHz | 1.79 to 2.00 MHz | 1.78 to 2.26 MHz | model with schematic parameters, model bench, every N, count right, off by two, and counted at the far end of the temperature range |
+| peaking | at most 1.5 dB | 0.85 dB | 0.96 dB | 1.04 dB | as above |
+| lock_time | at most 250 µs | 243.2 µs | 240.8 µs | 241.1 µs | model of the logic's sequence with schematic parameters, model bench, longest N |
+| jitter (at ss), an estimate | at most 12 ps | 16.9 ps | 16.7 ps (not met) | 15.2 ps | model with simulated sensitivities and device noise, model bench, N = 16 |
+| logic_bench | 0 failures | 0 of 45 cases | | | RTL (no corner), logic bench around the oscillator model |
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
 | range, overlap, supply, spur, quadrature, flow | see the specification | not built | | | |
 
-The model bench counts Kvco on transistors at every N as the control logic does and sets the pump from the count. At ss and N = 16 the oscillator's Kvco at the lock point is 83.8 MHz/V, so the count asks for 68 units of 0.625 µA and the logic would set cal_fail at code 63; the loop gain there is still inside the window (1.74 MHz). The pump has five bits of 1.25 µA, so the model bench measures the nearest five-bit code and scales it. The jitter estimate's largest sources at ss are the band bank (14.9 ps), the ring (10.0 ps) and the tune path (7.7 ps); its phase noise by source is in `doc/plots/phase_noise_ss.png`, written by `make phase-noise-plot` (a standalone run at ss on 2026-12-23 of the circuits of commit d177793, which are those of the sign-off run).
+The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. At ss and N = 16 the oscillator's Kvco at the lock point is 99.2 MHz/V and the count sets cp_code 58, inside the pump's range. The jitter estimate's largest sources at ss are the bias (10.8 ps), the tune path (7.6 ps), the ring (6.9 ps) and the band bank (6.4 ps). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
 
 The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank's filter and the bias string changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench).
 
-The control logic maps to 1,967 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library, commit 240eb7a). The trim stamps its count windows on both edges of ref_clk and keeps the nearer of the last two codes, so with the window edges at their worst phases it ends within one code of the model's best (see the datasheet).
+The control logic maps to 1,981 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library). The trim stamps its count windows on both edges of ref_clk, keeps the nearer of the last two codes, and chooses one of the amplifiers' two gain ranges from the band that its search keeps (see the datasheet).
 
 ## Running it
 
@@ -58,7 +58,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step and model benches at tt, ss and ff side by side with the logic bench, then the two faults. On a clean clone of commit 5282780 with an empty HOME, on an 8-core machine, its spec check took 1,899 seconds (13 of 30 items pass and the rest are pending), with the slowest benches at ff: loop 1,235, frequency step 1,243 and model 719 CPU seconds. That run's fault stage showed that the pump fault's copy kept the unpatched netlist, so the fault now rebuilds the netlists in its copy; the whole `.ci/run` was not repeated on the final commit.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step and model benches at tt, ss and ff side by side with the logic bench, then the two faults. On a clean clone of commit 945855a with an empty HOME, on an 8-core machine, its spec check took 1,713 seconds, with the slowest benches at ff: loop 1,316, frequency step 1,021 and model 948 CPU seconds. That run was stopped before its fault stage, after its spec check missed the phase-step agreement at ff, which now stands in the pending list.
 
 ## Layout of the repository
 
