@@ -65,7 +65,7 @@ Closed loop
 
 The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. It starts the pump with the reference 2 ns ahead of the feedback clock and runs 2.5 µs, and its last 20 reference cycles give the lock error. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl with the reference 1 ns ahead and runs 0.425 µs, and its last 20 reference cycles give the count and the power. The model columns come from the phase-domain model with the Kvco, pump currents, filter values and detector reset that the same bench measured.
 
-The figures below are from standalone runs of the loop bench on 2026-12-22 at commit d6d84e3, with the three corners side by side on one machine (schematic). Since then the bias string, the filter's hold gate and the band bank's filter have changed; the sign-off run of commit 5282780 gave the lock, count, power and agreement figures that the README lists.
+The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit 1cb622b (2026-12-23, empty HOME, the three corners side by side, schematic). The loop bench runs the six-bit pump at the code that the Kvco count gives.
 
 .. list-table::
    :header-rows: 1
@@ -74,42 +74,38 @@ The figures below are from standalone runs of the loop bench on 2026-12-22 at co
      - tt
      - ss
      - ff
-   * - Band code, preset vctrl
-     - 46, 1.0035 V
-     - 86, 1.0283 V
-     - 26, 1.0099 V
+   * - Band code, cp_code, preset vctrl
+     - 34, 32, 1.0177 V
+     - 66, 58, 1.0316 V
+     - 18, 23, 1.1210 V
    * - Kvco at the preset (free run and slope probe)
-     - 189.8 MHz/V
-     - 98.7 MHz/V
-     - 275.7 MHz/V
+     - 183.2 MHz/V
+     - 104.9 MHz/V
+     - 258.4 MHz/V
    * - Tune path lag, vctrl to vpd (transistor run)
-     - 0.80 ns
-     - 1.20 ns
-     - 0.60 ns
+     - 1.25 ns
+     - 1.35 ns
+     - 1.10 ns
    * - Pump up / down at the preset
      - 20.00 / 20.13 µA
-     - 16.49 / 16.60 µA
-     - 24.76 / 24.96 µA
-   * - Filter R, C1, C2 (fitted to an .ac run)
-     - 40.04 kΩ, 30.05 pF, 1.504 pF
-     - 45.99 kΩ, 33.72 pF, 1.688 pF
-     - 34.03 kΩ, 26.58 pF, 1.329 pF
+     - 29.90 / 30.08 µA
+     - 17.71 / 17.92 µA
    * - Detector reset in lock (settling run)
-     - 406 ps
-     - 555 ps
-     - 323 ps
+     - 425 ps
+     - 587 ps
+     - 342 ps
    * - Model bandwidth and peaking
-     - 2.13 MHz, 0.83 dB
-     - 1.06 MHz, 1.02 dB
-     - 3.20 MHz, 0.87 dB
+     - 2.06 MHz, 0.83 dB
+     - 1.96 MHz, 0.94 dB
+     - 2.22 MHz, 0.91 dB
    * - Lock error over the last 20 reference cycles (settling run, limit 100 ps)
-     - 38.9 ps
-     - 33.5 ps
-     - 33.3 ps
+     - 48.5 ps
+     - 66.2 ps
+     - 16.7 ps
    * - Settling run against the model
-     - 13.8 %
-     - 10.8 %
-     - 14.9 %
+     - 10.5 %
+     - 7.8 %
+     - 14.2 %
    * - Count error (transistor run, limit 0)
      - 0
      - 0
@@ -119,33 +115,33 @@ The figures below are from standalone runs of the loop bench on 2026-12-22 at co
      - +1
      - +1
    * - Power from vdd (transistor run, limit 14 mW at tt)
-     - 6.73 mW
-     - 6.51 mW
-     - 7.16 mW
+     - 7.04 mW
+     - 6.76 mW
+     - 7.53 mW
    * - Phase-step response against the model (transistor run, limit 20 %)
-     - 14.5 %
-     - 7.4 %
-     - 16.2 %
+     - 16.7 %
+     - 12.3 %
+     - 20.15 % (not met)
    * - CPU of the settling run, the transistor run and the whole bench
-     - 206, 565, 953 s
-     - 200, 490, 838 s
-     - 206, 848, 1,339 s
+     - 352, 644, 1,212 s
+     - 354, 490, 1,003 s
+     - 321, 894, 1,497 s
 
-The pump now has six bits of 0.625 µA, and the loop bench sets the code that the Kvco count gives. A standalone loop bench run at ff with that pump (2026-12-23, schematic, counted code 21, 16.18 / 16.33 µA at the preset) gave a lock error of 59.6 ps in the settling run, 13.8 % against the model there, and in the transistor run a count error of 0, a correction sign of +1, 7.32 mW and a phase-step response within 17.1 % of the model's. Its detector reset in lock was 379 ps, and the bench took 1,311 CPU seconds (774 s for the transistor run). The lock error is larger than the 25.3 ps of the sign-off run, and most of it is the detector and pump's static phase offset (see the block table). The loop bench has not been rerun at tt or ss, nor the frequency-step bench at any corner, with this pump.
+The phase-step agreement at ff misses its limit and stands in ``signoff/pending``. Its cause has not been probed. At ff the preset sits at vctrl 1.12 V, high in the window, where the tuning curve bends. The settling run's lock error at ss still follows the loop's slow tail from the filter zero at the end of its 2.5 µs (see the design failures). The ff bench took 1,497 CPU seconds against its 25-minute target of 1,500.
 
 The whole transistor loop was also run for 2.5 µs at tt from the presets with a 2 ns phase error (``make loop-transistors CORNER=tt`` at commit 94408c2, band 46, vctrl 0.9798 V, Kvco 187.2 MHz/V). It ended at 13.05 ps with a count error of 0 and 6.713 mW, and its response lay within 13.3 % of the model's (``doc/plots/lock_transistors_tt.png``). The 2.5 µs took 2,536 CPU seconds, and the bench 3,089. It has not been run at ss or ff in this release.
 
 Frequency step
 --------------
 
-The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for two cycles and then makes it 0.5 % faster for 0.4 µs. The model runs from the same first edge, starting frequency and reference edges. In the sign-off run of a clean clone of commit 5282780 (2026-12-23, schematic, pump code 16), the response differed from the model's by 13.6 % of its peak at tt, 13.5 % at ss and 13.1 % at ff, against a limit of 20 %. The bench took 660, 529 and 1,243 CPU seconds at tt, ss and ff.
+The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for two cycles and then makes it 0.5 % faster for 0.4 µs. The model runs from the same first edge, starting frequency and reference edges. In the sign-off run in ``.ci/run`` on a clean clone of commit 1cb622b (2026-12-23, empty HOME, the three corners side by side, schematic), with the pump at the counted code, the response differed from the model's by 11.2 % of its peak at tt, 10.0 % at ss and 19.8 % at ff, against a limit of 20 %. The bench took 949, 702 and 1,310 CPU seconds at tt, ss and ff.
 
 Loop model
 ----------
 
 The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the counted code, and again at the codes that the count gives when it is off by two, and the filter is fitted to an .ac run. Bandwidth and peaking are taken with the count right and off by two either way. The lock time follows the logic's waits and windows from reset, with the search's own frequencies, and the loop's acquisition from vcm until four lock windows pass.
 
-The figures below are from the sign-off run of a clean clone of commit 5282780 on 2026-12-23 (model with schematic parameters, one run a corner).
+The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit 1cb622b (2026-12-23, empty HOME, the three corners side by side, schematic) (model with schematic parameters, one run a corner). The code counted at the far end of the temperature range is counted at 125 °C for tt and ff and at −40 °C for ss.
 
 .. list-table::
    :header-rows: 1
@@ -155,38 +151,42 @@ The figures below are from the sign-off run of a clean clone of commit 5282780 o
      - ss
      - ff
    * - cp_code at N = 12 and 16
-     - 19, 32
-     - 29, 63 (the count asks for 68, which sets cal_fail)
-     - 16, 21
+     - 22, 32
+     - 30, 58
+     - 19, 23
+   * - cp_code at N = 12 and 16 counted at the far end of the temperature range
+     - 23, 32
+     - 30, 55
+     - 20, 25 (the count at N = 12 sets cal_fail, see below)
    * - Kvco at the lock point, N = 12 and 16
-     - 216.8, 170.6 MHz/V
-     - 154.3, 83.8 MHz/V
-     - 265.7, 252.4 MHz/V
-   * - Bandwidth over every N and count error (limit 1.2 to 2.8 MHz)
-     - 1.869 to 2.061 MHz
-     - 1.714 to 1.986 MHz
-     - 1.887 to 2.251 MHz
+     - 204.6, 175.0 MHz/V
+     - 149.8, 99.2 MHz/V
+     - 189.5, 243.0 MHz/V
+   * - Bandwidth over every N, count error and far-temperature code (limit 1.2 to 2.8 MHz)
+     - 1.911 to 2.183 MHz
+     - 1.787 to 1.999 MHz
+     - 1.784 to 2.264 MHz
    * - Largest peaking (limit 1.5 dB)
-     - 0.861 dB
-     - 0.952 dB
-     - 1.002 dB
+     - 0.853 dB
+     - 0.961 dB
+     - 1.037 dB
    * - Lock time from reset, the longest N (limit 250 µs)
-     - 244.08 µs (N = 13)
-     - 241.10 µs (N = 12)
-     - 244.58 µs (N = 12)
+     - 243.24 µs (N = 14)
+     - 240.82 µs (N = 14)
+     - 241.14 µs (N = 16)
    * - Random jitter at N = 16, 10 kHz to 25 MHz (limit 12 ps at ss), an estimate
-     - 22.5 ps
-     - 20.9 ps
-     - 20.5 ps
+     - 16.9 ps
+     - 16.7 ps
+     - 15.2 ps
    * - Bench CPU time
-     - 440 s
-     - 406 s
-     - 719 s
+     - 836 s
+     - 649 s
+     - 993 s
+
+At ff and 125 °C the lowest band runs at 667 MHz with vctrl held at vcm − vdd/6, so the count at N = 12 sets cal_fail there (pending ``range_low_ff_hot_high_supply``).
 
 
-A standalone model bench run at ss with the six-bit pump (2026-12-23, schematic) measured the pump at every counted code without scaling. It counted codes 29, 35, 42, 52 and 63 for N = 12 to 16 (cal_fail at N = 16 as before), and gave 1.714 to 1.986 MHz, 0.952 dB of peaking, 241.10 µs of lock time and 20.96 ps of jitter (pump 3.29 ps), with a detector reset of 591 ps. The bench took 469 CPU seconds.
-
-Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's reset width, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: band bank 14.9, ring 10.0, tune path 7.7, bias 6.8, pump 3.2, sensing 0.8, filter resistor 0.6, bank filter resistor 0.3, reference 0.2, divider 0.05 and header 0.06 (same run). ``doc/plots/phase_noise_ss.png`` shows each source's phase noise at the output, from a standalone model bench run at ss of the same design (``make phase-noise-plot``).
+Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's reset width, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: bias 10.8, tune path 7.6, ring 6.9, band bank 6.4, pump 3.4, bank filter resistor 1.6, sensing 1.0, filter resistor 0.7, reference 0.2, header 0.06 and divider 0.05 (same run). ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
 
 Control logic
 -------------

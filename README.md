@@ -17,7 +17,7 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 945855a (2026-12-23), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts from the presets with a 2 ns phase error and runs 2.5 µs. The transistor run has every block on transistors, starts in lock from a free-running state with a 1 ns phase step and runs 0.425 µs. Both run the pump at the code that the Kvco count gives. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 1cb622b (2026-12-23), with the three corners side by side. An earlier clean run of commit 945855a, which differs only in the pending list, gave the same figures. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts from the presets with a 2 ns phase error and runs 2.5 µs. The transistor run has every block on transistors, starts in lock from a free-running state with a 1 ns phase step and runs 0.425 µs. Both run the pump at the code that the Kvco count gives. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step and model benches at tt, ss and ff side by side with the logic bench, then the two faults. On a clean clone of commit 945855a with an empty HOME, on an 8-core machine, its spec check took 1,713 seconds, with the slowest benches at ff: loop 1,316, frequency step 1,021 and model 948 CPU seconds. That run was stopped before its fault stage, after its spec check missed the phase-step agreement at ff, which now stands in the pending list.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step and model benches at tt, ss and ff side by side with the logic bench, then the two faults. On a clean clone of commit 1cb622b with an empty HOME, on an 8-core machine, the whole `.ci/run` took 50.5 minutes: the spec check 1,974 seconds (SIGNOFF OPEN, 13 of 30 items pass and the rest are pending) and the two faults 1,043 seconds, both caught. The slowest benches were at ff: loop 1,497, frequency step 1,310 and model 993 CPU seconds, so the ff loop bench sits at its 25-minute target.
 
 ## Layout of the repository
 
