@@ -116,6 +116,19 @@ Model bench drove the pump with the logic's code
 Once the six-bit pump was withdrawn, the model bench stopped at tt and ss with "pump code 32 is outside the pump's 5 bits", because its detector-reset run took the counted code, in the logic's 0.625 uA units, as a pump code.
 Every pump run in the model bench now goes through one mapping to the nearest five-bit code.
 
+Operating point with the V-to-I off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench's band search at tt and 125 °C read band 34 at 690 MHz, the same as band 18, while the bands around it lay on a line. A rerun of that deck showed the V-to-I's source at 24.5 kV behind its poly resistor, so the V-to-I carried nothing, although the resistor had been lengthened against this trap.
+The benches now set a node set on that source near vctrl less 0.6 V (770 MHz at band 34), and the working-state check requires the source inside the rails, so that another operating-point method is tried where it is not.
+
+Working-state check at the lowest band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench stopped at ff when it counted Kvco at 125 °C, because the working-state check asked for the band bank's summing node above 0.4 V. The redesigned bank's degenerated LVT diode sits at 0.37 V at band 2 there, which is a working state, while a bank that does not conduct sits near 0 V. The check now asks for 0.2 V.
+
+Lowest band above 600 MHz at ff, 1.89 V and 125 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The same count found band 2 at 667 MHz with vctrl held at vcm − vdd/6, so 600 MHz is out of reach at that corner of the operating range, which the named crossings (ff hot only at 1.71 V) do not visit. It is not mended and stands in the pending list.
+
 Slow-path resistor noise read the sweep's scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The noise bench's reduced-core deck named the noiseless frequency output node ``frequency``, the name of the ac sweep's scale vector, so ``wrdata mag(v(frequency))`` wrote the sweep itself as the transfer from every injected resistor current.
@@ -555,6 +568,16 @@ The loop bench's settling run at tt on the merged design (six-bit pump, code 32)
 The pump's cascode gate lines vcasn and vcasp, each set by a 286 kΩ resistor into a long diode (2.8 µA) with about 10 pF of decoupling, moved by 0.14 and 0.16 V over the whole 2.5 µs as the legs' switching pulled on them, and the up and down legs drifted apart in pulses, so the charge balance point moved and the loop followed it.
 A quarter of the resistor alone still left a drift, and a sixth of the decoupling made it larger.
 Ten copies of each resistor and diode (about 28 µA each, the same current density, so the same levels) hold both lines within 0.2 mV over the run, and the settling run's offset then follows the loop's own slow tail from the filter zero (R C1 = 1.2 µs).
+
+Kit resistor ignored mult
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The first try at the pump's cascode lines set the xhigh_po resistors to mult=10 beside ten diodes. An operating point of the kit's xhigh_po_0p35 resistor alone gave the same 2.71 µA at 1 V with mult=1 and mult=10, so only the diodes grew, the lines moved, and the pump's up and down currents parted by 10 to 19 % (cp_current).
+The resistors are now single bodies of the wider xhigh_po_1p41 at a tenth of the old value. No resistor in the netlist carries mult above 1.
+
+Phase-step agreement missed at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the clean sign-off runs of commits 945855a and 1cb622b the transistor run's phase-step response at ff lay 20.15 % from the model's, against 20 %, while tt and ss gave 16.7 and 12.3 % and the frequency step 19.8 % at ff.
+Those runs were the first with the six-bit pump at the counted code (23) on the redesigned ring, whose preset at ff sits at vctrl 1.12 V with Kvco at 258 MHz/V. The cause has not been probed, and the row stands in the pending list.
 
 Divider and phase buffer
 ------------------------
