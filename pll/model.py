@@ -1,5 +1,6 @@
 """Phase-domain loop model"""
 import dataclasses
+import functools
 import math
 
 import numpy as np
@@ -15,7 +16,8 @@ class ModelError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Loop:
-    """A type-II charge-pump loop with a second-order passive filter."""
+    """A type-II charge-pump loop. vctrl sees C2, the filter's R in series with C1, and any further
+    series RC branches to ground, each given as (ohms, farads)."""
 
     kvco_hz_per_v: float
     icp_up_a: float
@@ -26,6 +28,7 @@ class Loop:
     n: int
     f_ref_hz: float = 50e6
     reset_s: float = 300e-12
+    branches: tuple = ()
 
     def __post_init__(self):
         for name in ("kvco_hz_per_v", "icp_up_a", "icp_down_a", "r_ohm", "c1_f", "c2_f", "f_ref_hz"):
@@ -34,6 +37,11 @@ class Loop:
                 raise ModelError(f"{name} must be positive and finite, got {value!r}")
         if self.n < 1:
             raise ModelError(f"n must be at least 1, got {self.n}")
+        branches = tuple(tuple(float(value) for value in branch) for branch in self.branches)
+        for branch in branches:
+            if len(branch) != 2 or not all(math.isfinite(value) and value > 0 for value in branch):
+                raise ModelError(f"a branch needs a positive resistance and capacitance, got {branch!r}")
+        object.__setattr__(self, "branches", branches)
 
     @property
     def icp_a(self):
@@ -43,14 +51,26 @@ class Loop:
     def f_out_hz(self):
         return self.n * self.f_ref_hz
 
+    def series(self):
+        """Every series RC branch at vctrl, the filter's own first."""
+        return ((self.r_ohm, self.c1_f), *self.branches)
+
     def open_loop(self):
         """Open-loop gain G(s) = Icp Kvco Z(s) / (N s), with Kvco in Hz/V, as polynomials in s."""
-        r, c1, c2 = self.r_ohm, self.c1_f, self.c2_f
-        # Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+        # Z(s) = prod(1 + s tau_k) / (s P(s)), P(s) = C2 prod(1 + s tau_k) + sum C_k prod_(j != k)(1 + s tau_j)
         gain = self.icp_a * self.kvco_hz_per_v / self.n
-        numerator = gain * np.array([r * c1, 1.0])
-        denominator = np.polymul([c1 + c2, 0.0, 0.0], [r * c1 * c2 / (c1 + c2), 1.0])
-        return numerator, denominator
+        factors = [np.array([r * c, 1.0]) for r, c in self.series()]
+        product = np.array([1.0])
+        for factor in factors:
+            product = np.polymul(product, factor)
+        total = self.c2_f * product
+        for index, (_, c) in enumerate(self.series()):
+            others = np.array([c])
+            for other, factor in enumerate(factors):
+                if other != index:
+                    others = np.polymul(others, factor)
+            total = np.polyadd(total, others)
+        return gain * product, np.polymul([1.0, 0.0, 0.0], total)
 
     def closed_loop(self):
         """Phase transfer from reference to output, divided by N: G / (1 + G)."""
@@ -58,24 +78,30 @@ class Loop:
         return numerator, np.polyadd(denominator, numerator)
 
     def impedance(self, frequencies):
-        """Filter impedance at vctrl, in ohms."""
-        s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-        r, c1, c2 = self.r_ohm, self.c1_f, self.c2_f
-        return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+        """Impedance at vctrl, in ohms."""
+        return network_impedance(frequencies, self.c2_f, self.series())
 
     def transfers(self, frequencies):
         """The closed loop H = G / (1 + G) and the error transfer E = 1 / (1 + G)."""
-        numerator, denominator = self.open_loop()
-        s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-        gain = np.polyval(numerator, s) / np.polyval(denominator, s)
+        frequencies = np.asarray(frequencies, dtype=float)
+        s = 2j * np.pi * frequencies
+        gain = self.icp_a * self.kvco_hz_per_v * self.impedance(frequencies) / (self.n * s)
         return gain / (1 + gain), 1 / (1 + gain)
+
+
+def network_impedance(frequencies, c2_f, series):
+    """Impedance of a capacitor to ground in parallel with series RC branches, in ohms."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    admittance = s * c2_f
+    for r, c in series:
+        admittance = admittance + s * c / (1 + s * r * c)
+    return 1 / admittance
 
 
 def bandwidth_and_peaking(loop, points=4000):
     """The -3 dB closed-loop bandwidth in Hz and the peaking in dB."""
-    numerator, denominator = loop.closed_loop()
     frequencies = np.logspace(3, 9, points)
-    _, response = signal.freqs(numerator, denominator, worN=2 * math.pi * frequencies)
+    response, _ = loop.transfers(frequencies)
     magnitude = 20 * np.log10(np.abs(response))
     below = np.nonzero(magnitude < -3.0)[0]
     if below.size == 0:
@@ -90,33 +116,115 @@ def bandwidth_and_peaking(loop, points=4000):
     return float(bandwidth), float(max(magnitude.max(), 0.0))
 
 
+# Impedance fit
+
+def fit_network(frequencies, impedance, extra=1, low_hz=10e3, high_hz=200e6, start=(40e3, 30e-12, 1.5e-12)):
+    """R, C1, C2 and extra series RC branches fitted by least squares to a measured impedance at vctrl.
+
+    Returns the keyword arguments of Loop that describe the impedance: r_ohm, c1_f, c2_f and branches,
+    the extra branches ordered by time constant.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequencies.shape != impedance.shape or frequencies.ndim != 1:
+        raise ModelError("the impedance table needs matching frequency and impedance arrays")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(impedance))):
+        raise ModelError("the impedance table holds a value that is not finite")
+    inside = (frequencies >= low_hz) & (frequencies <= high_hz)
+    if np.count_nonzero(inside) < 4 * (3 + 2 * extra):
+        raise ModelError(f"only {np.count_nonzero(inside)} points of the table lie in the fitted band")
+    omega, measured = frequencies[inside], impedance[inside]
+
+    def unpack(values):
+        values = np.exp(values)
+        return values[2], [(values[0], values[1]), *zip(values[3::2], values[4::2])]
+
+    def residual(values):
+        c2, series = unpack(values)
+        ratio = network_impedance(omega, c2, series) / measured
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    # Add one branch at a time, each started from a grid of time constants
+    best = np.log(np.asarray(start, dtype=float))
+    best = optimize.least_squares(residual, best).x
+    for _ in range(extra):
+        trials = []
+        for r in (3e3, 30e3, 300e3, 3e6):
+            for c in (0.1e-12, 1e-12):
+                trial = optimize.least_squares(residual, np.concatenate([best, np.log([r, c])]))
+                trials.append((trial.cost, trial.x))
+        best = min(trials, key=lambda item: item[0])[1]
+    c2, series = unpack(best)
+    (r, c1), *branches = series
+    branches = sorted(branches, key=lambda branch: branch[0] * branch[1])
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2),
+            "branches": tuple((float(rb), float(cb)) for rb, cb in branches)}
+
+
+def impedance_error_pct(loop, frequencies, impedance, low_hz=100e3, high_hz=20e6):
+    """Largest difference of the loop's impedance from a measured one over the band, as a share of the
+    measured magnitude."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    inside = (frequencies >= low_hz) & (frequencies <= high_hz)
+    if np.count_nonzero(inside) < 10 or frequencies[inside][0] > low_hz * 1.3 or frequencies[inside][-1] < high_hz / 1.3:
+        raise ModelError(f"the table does not cover {low_hz:.3g} to {high_hz:.3g} Hz")
+    difference = np.abs(loop.impedance(frequencies[inside]) - impedance[inside]) / np.abs(impedance[inside])
+    return float(100 * difference.max())
+
+
 # Time domain
+
+@functools.lru_cache(maxsize=64)
+def _modes(loop):
+    """Modes of the filter's node equations C dx/dt = -G x + e0 I, with x the voltages on C2 and on
+    each branch capacitor. Returns the rates and the weights of each mode in the pump current and in
+    vctrl, which are equal. The first mode is the integrator, at rate zero."""
+    series = loop.series()
+    capacitance = np.array([loop.c2_f, *[c for _, c in series]])
+    conductance = np.zeros((capacitance.size, capacitance.size))
+    for index, (r, _) in enumerate(series, start=1):
+        conductance[0, 0] += 1 / r
+        conductance[index, index] = 1 / r
+        conductance[0, index] = conductance[index, 0] = -1 / r
+    scale = 1 / np.sqrt(capacitance)
+    rates, vectors = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+    if abs(rates[0]) > 1e-9 * rates[-1]:
+        raise ModelError("the filter has no integrator")
+    weights = vectors[0] * scale[0]
+    return (0.0, *[float(rate) for rate in rates[1:]]), tuple(float(weight) for weight in weights)
+
 
 @dataclasses.dataclass
 class _Filter:
-    """Charge on C1 + C2 and voltage across R, as offsets from the preset control voltage."""
+    """Modal state of the filter, as offsets from the preset control voltage."""
 
-    charge: float = 0.0
-    across: float = 0.0
+    modes: tuple = ()
 
     def advance(self, loop, current, duration):
         """Phase gained in cycles over a stretch of constant pump current, and the state at its end.
 
-        With Q the charge on C1 + C2 and u the voltage across R, dQ/dt = I and du/dt = I/C2 - u/tau with
-        tau = R C1 C2 / (C1 + C2), and vctrl = (Q + C1 u) / (C1 + C2).
+        Each mode z obeys dz/dt = -a z + w I and adds w z to vctrl, so between edges it is solved exactly.
         """
-        r, c1, c2 = loop.r_ohm, loop.c1_f, loop.c2_f
-        tau = r * c1 * c2 / (c1 + c2)
-        final = current * r * c1 / (c1 + c2)
-        decay = math.exp(-duration / tau)
-        charge_integral = self.charge * duration + current * duration ** 2 / 2
-        across_integral = final * duration + (self.across - final) * tau * (1 - decay)
-        self.charge += current * duration
-        self.across = final + (self.across - final) * decay
-        return loop.kvco_hz_per_v * (charge_integral + c1 * across_integral) / (c1 + c2)
+        rates, weights = _modes(loop)
+        state = self.modes or (0.0,) * len(rates)
+        integral, moved = 0.0, []
+        for rate, weight, value in zip(rates, weights, state):
+            drive = weight * current
+            if rate == 0.0:
+                integral += weight * (value * duration + drive * duration ** 2 / 2)
+                moved.append(value + drive * duration)
+            else:
+                final = drive / rate
+                decay = -math.expm1(-rate * duration)
+                integral += weight * (final * duration + (value - final) * decay / rate)
+                moved.append(final + (value - final) * (1 - decay))
+        self.modes = tuple(moved)
+        return loop.kvco_hz_per_v * integral
 
     def vctrl(self, loop):
-        return (self.charge + loop.c1_f * self.across) / (loop.c1_f + loop.c2_f)
+        _, weights = _modes(loop)
+        return sum(weight * value for weight, value in zip(weights, self.modes or (0.0,) * len(weights)))
 
 
 def edges(loop, phase_error_s, frequency_error_hz, stop_s, reference_times=None):
