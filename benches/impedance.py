@@ -20,7 +20,7 @@ TRIM_CODE = 8
 TARGET_N = 16
 UPPER = ["vco_ring", "vco", "divider", "pll_core"]
 CORE = "pll_core_impedance"
-METHODS = ["", "gminsteps=0 srcsteps=20"]
+METHODS = ["", "rshunt=1e9", "rshunt=1e9 gminsteps=0 srcsteps=20"]
 PROBES = ["v(xcore.vctrl)", "v(xcore.vcm)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.xvco.vpd)",
           "v(xcore.xvco.xbank.bank_sum)", "v(xcore.xbias.gm_source)", "v(xcore.xvco.xtune.vtoi_source)",
           "v(xcore.xmonitor.vctrl_sample)"]
@@ -84,7 +84,8 @@ def deck(includes, core, band, code, vctrl, vdd, presets=(), method="", title="c
               f".nodeset v(xcore.vddr)={vdd - 0.05:.3f} v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.6, 0.1):.3f}",
               f".nodeset v(xcore.xfilter.zero)={vctrl:.5f} v(xcore.xmonitor.vctrl_sample)={vctrl:.5f}",
               *presets]
-    lines += ["", f".options rshunt=1e9 {method}", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+    # A 1 GOhm shunt on every node adds 30 nS at vctrl through the pump's inner nodes, so it is only a fallback
+    lines += ["", f".options {method}", ".control", "set wr_singlescale", "set wr_vecnames", "op",
               *[f"print {probe}" for probe in PROBES], f"ac {SWEEP}",
               "let zr = real(v(xcore.vctrl))", "let zi = imag(v(xcore.vctrl))", "wrdata impedance.txt zr zi",
               ".endc", ".end", ""]
