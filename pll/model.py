@@ -415,11 +415,34 @@ def jitter_rms_s(loop, sources, low_hz=10e3, high_hz=25e6, points=2000):
     return math.sqrt(sum(shares.values())), shares
 
 
-def gated(source, duty):
-    """A current source that flows only a share of each reference period, as the pump's noise does."""
+def gated(source, duty, flicker):
+    """A current source that flows only a share of each reference period, as the pump's noise does.
+
+    flicker is the part of the source's PSD that is flicker noise, on its frequencies. Gating by a window
+    of duty d passes white noise as d, but noise far below f_ref as d squared, since only the window's
+    mean d reaches baseband and its harmonics move the rest up to multiples of f_ref.
+    """
     if not 0 < duty <= 1:
         raise ModelError(f"a duty of {duty!r} is outside (0, 1]")
-    return dataclasses.replace(source, psd=source.psd * duty)
+    flicker = np.asarray(flicker, dtype=float)
+    if flicker.shape != source.psd.shape or not np.all(np.isfinite(flicker)):
+        raise ModelError(f"the flicker part of {source.name} does not match its PSD")
+    if np.any(flicker < 0) or np.any(flicker > source.psd * (1 + 1e-9)):
+        raise ModelError(f"the flicker part of {source.name} is negative or above the whole PSD")
+    white = np.clip(source.psd - flicker, 0, None)
+    return dataclasses.replace(source, psd=duty * white + duty ** 2 * flicker)
+
+
+def branch_sources(loop, temperature_c, frequencies):
+    """Thermal noise of each extra branch's resistor as a current into vctrl, one source a branch."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    kelvin = temperature_c + CELSIUS_ZERO
+    s = 2j * np.pi * frequencies
+    sources = []
+    for index, (r, c) in enumerate(loop.branches, start=1):
+        psd = 4 * BOLTZMANN * kelvin * r * np.abs(s * c / (1 + s * r * c)) ** 2
+        sources.append(Source(f"vctrl_branch{index}", "current", frequencies, psd))
+    return sources
 
 
 # Calibration and lock time, as the control logic runs them

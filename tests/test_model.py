@@ -1,12 +1,18 @@
 """Phase-domain model tests"""
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import integrate
 
-from pll.model import (Loop, ModelError, Sequence, Source, agreement_pct, band_search, bandwidth_and_peaking, gated,
-                       jitter_rms_s, kvco_counts, lock_time_s, output_phase_noise, phase_step, pump_code,
-                       reference_source, resistor_source)
+from pll.model import (Loop, ModelError, Sequence, Source, agreement_pct, band_search, bandwidth_and_peaking,
+                       branch_sources, fit_network, gated, impedance_error_pct, jitter_rms_s, kvco_counts, lock_time_s,
+                       nearest_offsets, output_phase_noise, phase_step, pump_code, reference_source, resistor_source)
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import impedance  # noqa: E402
 
 NOMINAL = dict(kvco_hz_per_v=170e6, icp_up_a=20e-6, icp_down_a=20e-6, r_ohm=40e3, c1_f=30e-12, c2_f=1.5e-12, n=16)
 
@@ -166,11 +172,47 @@ def test_filter_resistor_noise_at_high_frequency_is_4ktr_over_r_squared():
     assert source.psd[0] == pytest.approx(4 * 1.380649e-23 * 300.15 / loop.r_ohm, rel=0.01)
 
 
-def test_gated_noise_scales_by_the_duty():
-    source = Source("pump", "current", BAND, np.full(BAND.shape, 1e-24))
-    assert gated(source, 0.015).psd[0] == pytest.approx(1.5e-26)
+def test_gated_noise_scales_white_by_the_duty_and_flicker_by_its_square():
+    white = np.full(BAND.shape, 1e-24)
+    flicker = 1e-20 / BAND
+    source = Source("pump", "current", BAND, white + flicker)
+    passed = gated(source, 0.015, flicker)
+    assert passed.psd[0] == pytest.approx(0.015 * 1e-24 + 0.015 ** 2 * 1e-23)
+    assert gated(Source("pump", "current", BAND, white), 0.015, np.zeros(BAND.shape)).psd[0] == pytest.approx(1.5e-26)
     with pytest.raises(ModelError):
-        gated(source, 0.0)
+        gated(source, 0.0, flicker)
+    with pytest.raises(ModelError):
+        gated(source, 0.015, 2 * (white + flicker))
+    with pytest.raises(ModelError):
+        gated(source, 0.015, flicker[:-1])
+
+
+def test_a_gated_flicker_source_passes_as_the_duty_squared():
+    # Gate white and slow noise by a window of duty 0.1 every 20 samples and compare band powers far
+    # below the gate's rate with what gated() gives.
+    generator = np.random.default_rng(7)
+    count, period, duty = 2 ** 20, 20, 0.1
+    window = (np.arange(count) % period) < duty * period
+    spectrum = np.fft.rfftfreq(count)
+    shaped = np.zeros(spectrum.shape)
+    slow = (spectrum > 1e-5) & (spectrum < 2e-3)
+    shaped[slow] = 1 / np.sqrt(spectrum[slow])
+    flicker = np.fft.irfft(shaped * np.fft.rfft(generator.standard_normal(count)), count)
+    white = generator.standard_normal(count)
+    band = (spectrum > 1e-4) & (spectrum < 1e-3)
+
+    def band_power(signal):
+        return float(np.sum(np.abs(np.fft.rfft(signal)[band]) ** 2))
+
+    flicker_ratio = band_power(flicker * window) / band_power(flicker)
+    white_ratio = band_power(white * window) / band_power(white)
+    assert flicker_ratio == pytest.approx(duty ** 2, rel=0.1)
+    assert white_ratio == pytest.approx(duty, rel=0.1)
+    frequencies = np.array([1e4, 1e5])
+    source = Source("pump", "current", frequencies, np.array([2e-24, 1.1e-24]))
+    modelled = gated(source, duty, np.array([1e-24, 0.1e-24])).psd
+    assert modelled == pytest.approx([flicker_ratio * 1e-24 + white_ratio * 1e-24,
+                                      flicker_ratio * 0.1e-24 + white_ratio * 1e-24], rel=0.12)
 
 
 @pytest.mark.parametrize("frequencies, psd", [
@@ -245,3 +287,178 @@ def test_reference_frequency_step_is_tracked():
     tail = offsets[np.argmax(np.abs(offsets)):]
     assert np.all(np.diff(tail) < 0)
     assert offsets[-1] < 0.25 * peak
+
+
+# Impedance at vctrl
+
+CORE_TABLE = Path(__file__).resolve().parent / "cases" / "impedance_vctrl_tt.txt"
+# The filter cell alone at tt, from the loop bench's .ac fit
+FILTER_TT = dict(r_ohm=40.04e3, c1_f=30.06e-12, c2_f=1.5086e-12)
+MONITOR = ((100e3, 1.5e-12),)
+
+
+def test_fitted_impedance_follows_the_core_within_5_percent():
+    frequencies, measured = impedance.read_table(CORE_TABLE)
+    network = fit_network(frequencies, measured, extra=1)
+    fitted = Loop(**NOMINAL | network)
+    assert impedance_error_pct(fitted, frequencies, measured) < 5.0
+    # the filter cell alone misses the monitor's branch
+    assert impedance_error_pct(Loop(**NOMINAL | FILTER_TT), frequencies, measured) > 5.0
+    assert network["r_ohm"] == pytest.approx(FILTER_TT["r_ohm"], rel=0.02)
+    assert network["c1_f"] == pytest.approx(FILTER_TT["c1_f"], rel=0.02)
+
+
+def test_impedance_check_refuses_a_table_short_of_the_band():
+    frequencies = np.logspace(5, 6, 30)
+    loop = Loop(**NOMINAL)
+    with pytest.raises(ModelError):
+        impedance_error_pct(loop, frequencies, loop.impedance(frequencies))
+    with pytest.raises(ModelError):
+        fit_network(frequencies, np.full(frequencies.shape, np.nan + 0j))
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "# made here\nfrequency zr zi\n",
+    "frequency zi zr\n" + "".join(f"{10 ** (3 + k * 0.3):.3e} 1.0 -1.0\n" for k in range(25)),
+    "frequency zr zi\n" + "".join(f"{10 ** (3 + k * 0.3):.3e} 1.0 -1.0\n" for k in range(24)) + "1e9 1.0 oops\n",
+    "frequency zr zi\n" + "".join(f"{10 ** (9 - k * 0.3):.3e} 1.0 -1.0\n" for k in range(25)),
+    "frequency zr zi\n" + "".join(f"{10 ** (3 + k * 0.3):.3e} 1.0 1.0\n" for k in range(25)),
+    "frequency zr zi\n" + "".join(f"{10 ** (3 + k * 0.3):.3e} 1.0 -1.0\n" for k in range(12)),
+])
+def test_a_garbled_impedance_table_fails(tmp_path, text):
+    path = tmp_path / "table.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(impedance.ImpedanceError):
+        impedance.read_table(path)
+
+
+def test_an_impedance_table_reads_back(tmp_path):
+    assert CORE_TABLE.read_text().startswith("# benches/impedance.py")
+    frequencies = np.logspace(3, 9, 61)
+    loop = Loop(**NOMINAL, branches=MONITOR)
+    impedance.write_table(tmp_path / "table.txt", frequencies, loop.impedance(frequencies), "written by the test")
+    again, values = impedance.read_table(tmp_path / "table.txt")
+    assert again == pytest.approx(frequencies, rel=1e-6)
+    assert np.max(np.abs(values / loop.impedance(frequencies) - 1)) < 1e-5
+
+
+def direct_impedance(frequency, c2, series):
+    """Impedance at vctrl from the node equations of the network, solved at one frequency."""
+    s = 2j * math.pi * frequency
+    size = 1 + len(series)
+    admittance = np.zeros((size, size), dtype=complex)
+    admittance[0, 0] = s * c2
+    for index, (r, c) in enumerate(series, start=1):
+        admittance[0, 0] += 1 / r
+        admittance[index, index] = 1 / r + s * c
+        admittance[0, index] = admittance[index, 0] = -1 / r
+    current = np.zeros(size, dtype=complex)
+    current[0] = 1.0
+    return np.linalg.solve(admittance, current)[0]
+
+
+def direct_bandwidth(loop, c2, series):
+    k = loop.icp_a * loop.kvco_hz_per_v / loop.n
+
+    def magnitude(frequency):
+        gain = k * direct_impedance(frequency, c2, series) / (2j * math.pi * frequency)
+        return abs(gain / (1 + gain))
+
+    low, high = 1e5, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 10 ** (-3 / 20):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def test_a_branch_moves_the_bandwidth_as_the_network_does():
+    loop = Loop(**NOMINAL, branches=MONITOR)
+    series = [(NOMINAL["r_ohm"], NOMINAL["c1_f"]), *MONITOR]
+    bandwidth, _ = bandwidth_and_peaking(loop)
+    direct = direct_bandwidth(loop, NOMINAL["c2_f"], series)
+    assert bandwidth == pytest.approx(direct, rel=0.005)
+    doubled = direct_bandwidth(loop, NOMINAL["c2_f"], [series[0], (100e3, 3e-12)])
+    assert abs(doubled / direct - 1) > 0.03
+    assert bandwidth < 0.85 * bandwidth_and_peaking(Loop(**NOMINAL))[0]
+
+
+def direct_edges(loop, c2, series, phase_error_s, stop_s):
+    """Reference and feedback edges of the tristate loop, with the network's node equations and the
+    oscillator's phase integrated numerically and each feedback edge found as an event."""
+    period = 1 / loop.f_ref_hz
+    f0 = loop.n * loop.f_ref_hz
+    resistances = np.array([r for r, _ in series])
+    capacitances = np.array([c for _, c in series])
+
+    def slope(_, state, current):
+        v, held = state[0], state[1:-1]
+        through = (v - held) / resistances
+        return [(current - through.sum()) / c2, *(through / capacitances), f0 + loop.kvco_hz_per_v * v]
+
+    state = np.zeros(len(series) + 2)
+    time = min(0.0, phase_error_s)
+    next_feedback = (phase_error_s - time) * f0
+    next_reference, up, down, reset_at = 0.0, False, False, math.inf
+    references, feedbacks = [], []
+    while time < stop_s:
+        current = (loop.icp_up_a if up else 0.0) - (loop.icp_down_a if down else 0.0)
+        until = min(next_reference, reset_at, stop_s)
+        crossing = lambda _, y, *args: y[-1] - next_feedback  # noqa: E731
+        crossing.terminal, crossing.direction = True, 1
+        if until > time:
+            run = integrate.solve_ivp(slope, (time, until), state, args=(current,), events=crossing, rtol=1e-11,
+                                      atol=1e-14, method="DOP853")
+            state = run.y[:, -1]
+            if run.status == 1:
+                time = run.t_events[0][0]
+                state = run.y_events[0][0]
+                feedbacks.append(time)
+                next_feedback += loop.n
+                down = True
+                if up and down and reset_at == math.inf:
+                    reset_at = time + loop.reset_s
+                continue
+        time = until
+        if time >= next_reference:
+            references.append(next_reference)
+            next_reference += period
+            up = True
+        if time >= reset_at:
+            up = down = False
+            reset_at = math.inf
+        if up and down and reset_at == math.inf:
+            reset_at = time + loop.reset_s
+    return np.array(references), np.array(feedbacks)
+
+
+def test_a_branch_moves_the_phase_step_as_the_network_does():
+    loop = Loop(**NOMINAL, branches=MONITOR)
+    series = [(NOMINAL["r_ohm"], NOMINAL["c1_f"]), *MONITOR]
+    cycles = 30
+    stop = cycles / loop.f_ref_hz + 0.5 / loop.f_ref_hz
+    references, feedbacks = direct_edges(loop, NOMINAL["c2_f"], series, 2e-9, stop)
+    direct = nearest_offsets(references[:cycles], feedbacks)
+    modelled = phase_step(loop, 2e-9, 0.0, cycles)
+    assert agreement_pct(modelled, direct) < 0.5
+    # the filter alone answers differently
+    assert agreement_pct(phase_step(Loop(**NOMINAL), 2e-9, 0.0, cycles), direct) > 3.0
+
+
+def test_branch_resistor_noise_at_high_frequency_is_4kt_over_r():
+    loop = Loop(**NOMINAL, branches=MONITOR)
+    sources = branch_sources(loop, 27.0, np.array([1e10, 2e10]))
+    assert [source.name for source in sources] == ["vctrl_branch1"]
+    assert sources[0].psd[0] == pytest.approx(4 * 1.380649e-23 * 300.15 / 100e3, rel=0.01)
+    assert branch_sources(Loop(**NOMINAL), 27.0, np.array([1e10, 2e10])) == []
+
+
+def test_loop_refuses_a_bad_branch():
+    for branch in [(0.0, 1e-12), (1e5, -1e-12), (1e5,), (float("nan"), 1e-12)]:
+        with pytest.raises(ModelError):
+            Loop(**NOMINAL, branches=(branch,))
