@@ -49,7 +49,7 @@ def reduced_core(folder):
     return path
 
 
-def controls(band, code, vdd):
+def controls(band, code):
     """Static levels on the core's inputs in lock between detector pulses."""
     levels = {"ref_clk": 0, "div_clk": 0, "enable": 1, "hold": 0, "hold_sel1": 0, "hold_sel0": 0, "step_up": 0,
               "step_down": 0, "sense_short": 1, "sense_hold": 0, "trim_range": 0}
@@ -72,7 +72,7 @@ def deck(includes, core, band, code, vctrl, vdd, presets=(), method="", title="c
              "band6 band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 trim_range "
              "cp5 cp4 cp3 cp2 cp1 cp0 n4 n3 n2 n1 n0 "
              "clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_clk vctrl_high vctrl_low vdd 0")
-    lines = [title, *includes, f'.include "{core}"', "", "vdd vdd 0 {vdd}", *controls(band, code, vdd),
+    lines = [title, *includes, f'.include "{core}"', "", "vdd vdd 0 {vdd}", *controls(band, code),
              f"xcore {ports} {CORE}",
              *[f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 mult=1" for phase in range(8)]]
 
@@ -192,11 +192,16 @@ def core_impedance(includes, folder, vdd, band, code, vctrl, presets=()):
     return frequency, impedance
 
 
-def extra_capacitance(frequency, impedance, c2_f, at_hz=2e6):
-    """Capacitance at vctrl beyond C2 at a frequency: the imaginary part of the admittance over omega,
-    less C2 and less the C1 branch as seen through R. Returns farads."""
-    admittance = np.interp(at_hz, frequency, (1 / impedance).imag) / (2 * np.pi * at_hz)
-    return float(admittance - c2_f)
+def beyond_filter(frequency, impedance, r_ohm, c1_f, c2_f, at_hz=2e6):
+    """Admittance at vctrl beyond the filter cell's R, C1 and C2 at one frequency, as a capacitance in
+    farads and a conductance in siemens."""
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise ImpedanceError(f"the table does not reach {at_hz:.3g} Hz")
+    s = 2j * np.pi * frequency
+    beyond = 1 / impedance - s * c2_f - s * c1_f / (1 + s * r_ohm * c1_f)
+    scale = np.log(frequency)
+    beyond = np.interp(np.log(at_hz), scale, beyond.real) + 1j * np.interp(np.log(at_hz), scale, beyond.imag)
+    return float(beyond.imag / (2 * np.pi * at_hz)), float(beyond.real)
 
 
 def includes_standalone(corner, folder):
@@ -229,7 +234,7 @@ def main():
     vctrl = args.vctrl if args.vctrl is not None else vctrl
     if None in (band, code, vctrl):
         parser.error(f"no lock point is known at {args.corner}: give --band, --code and --vctrl")
-    folder = Path(args.out) if args.out else ROOT / "build" / "runs" / f"impedance-{args.corner}"
+    folder = Path(args.out).resolve() if args.out else ROOT / "build" / "runs" / f"impedance-{args.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     began = time.time()
     try:
@@ -239,8 +244,21 @@ def main():
         print(f"impedance bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     for hertz in (1e5, 1e6, 2e6, 1e7, 2e7):
-        value = np.interp(hertz, frequency, impedance.real) + 1j * np.interp(hertz, frequency, impedance.imag)
-        log(f"z_{hertz / 1e6:g}mhz_ohm = {abs(value):.1f} at {np.degrees(np.angle(value)):.1f} deg")
+        index = int(np.argmin(np.abs(np.log(frequency / hertz))))
+        log(f"z_{frequency[index] / 1e6:.3g}mhz_ohm = {abs(impedance[index]):.1f} at "
+            f"{np.degrees(np.angle(impedance[index])):.1f} deg")
+
+    # Fit R, C1, C2 and one more branch
+    from pll import model
+    network = model.fit_network(frequency, impedance, extra=1)
+    (branch_r, branch_c), = network["branches"]
+    error = model.impedance_error_pct(model.Loop(1.0, 1.0, 1.0, n=1, **network), frequency, impedance)
+    log(f"fit_r_kohm = {network['r_ohm'] / 1e3:.3f}")
+    log(f"fit_c1_pf = {network['c1_f'] * 1e12:.3f}")
+    log(f"fit_c2_pf = {network['c2_f'] * 1e12:.4f}")
+    log(f"fit_branch_r_kohm = {branch_r / 1e3:.2f}")
+    log(f"fit_branch_c_pf = {branch_c * 1e12:.4f}")
+    log(f"fit_error_pct = {error:.3f} (100 kHz to 20 MHz)")
     if args.table:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip() or "unknown"

@@ -462,3 +462,19 @@ def test_loop_refuses_a_bad_branch():
     for branch in [(0.0, 1e-12), (1e5, -1e-12), (1e5,), (float("nan"), 1e-12)]:
         with pytest.raises(ModelError):
             Loop(**NOMINAL, branches=(branch,))
+
+
+def test_admittance_beyond_the_filter_reads_the_added_branch():
+    frequencies = np.logspace(3, 9, 121)
+    loop = Loop(**NOMINAL, branches=MONITOR)
+    capacitance, conductance = impedance.beyond_filter(frequencies, loop.impedance(frequencies), NOMINAL["r_ohm"],
+                                                       NOMINAL["c1_f"], NOMINAL["c2_f"])
+    # 100 kOhm and 1.5 pF at 2 MHz: C / (1 + (w R C)^2) and w^2 R C^2 / (1 + (w R C)^2)
+    product = (2 * math.pi * 2e6 * 100e3 * 1.5e-12) ** 2
+    assert capacitance == pytest.approx(1.5e-12 / (1 + product), rel=0.01)
+    assert conductance == pytest.approx(product / (1 + product) / 100e3, rel=0.01)
+    alone = impedance.beyond_filter(frequencies, Loop(**NOMINAL).impedance(frequencies), NOMINAL["r_ohm"],
+                                    NOMINAL["c1_f"], NOMINAL["c2_f"])
+    assert abs(alone[0]) < 1e-16 and abs(alone[1]) < 1e-9
+    with pytest.raises(impedance.ImpedanceError):
+        impedance.beyond_filter(frequencies[:40], loop.impedance(frequencies[:40]), 40e3, 30e-12, 1.5e-12)
