@@ -278,7 +278,6 @@ module pll_ctrl #(
   logic [6:0]  kvco_quotient;
   logic [5:0]  cp_value;
   logic [3:0]  trim_mask;
-  logic        trim_check;
   logic [1:0]  trim_window;
   logic [12:0] trim_start;
   logic [12:0] trim_first;
@@ -307,6 +306,10 @@ module pll_ctrl #(
   logic signed [16:0] trim_high_count;
   logic signed [16:0] trim_count_sum;
   logic        trim_round_up;
+  logic signed [17:0] trim_code_1;
+  logic signed [17:0] trim_code_2;
+  logic        trim_bottom_up;
+  logic        trim_bottom_saturated;
   logic [4:0]  band_coarse;
   logic [3:0]  trim_kept;
   logic [4:0]  high_range_band;
@@ -359,11 +362,20 @@ module pll_ctrl #(
   always_comb begin
     trim_low_count  = trim_keep_count;
     trim_high_count = trim_clear_count;
-    if (trim_check || trim_measured < 0) trim_low_count = trim_measured;
-    else                                 trim_high_count = trim_measured;
+    if (trim_measured < 0) trim_low_count  = trim_measured;
+    else                   trim_high_count = trim_measured;
     trim_count_sum = trim_low_count + trim_high_count;
     trim_round_up  = trim_count_sum < 0;
   end
+
+  // Code 0 is never counted. When codes 8, 4, 2 and 1 all read over-compensated, its
+  // count is taken as c1 - (c2 - c1) from the last two trials, so that the search keeps
+  // to four windows. Code 0 reading over then saturates the trim, and code 1 is kept
+  // when c0 + c1 = 3 c1 - c2 is below zero.
+  assign trim_code_1           = trim_measured;
+  assign trim_code_2           = trim_clear_count;
+  assign trim_bottom_saturated = trim_code_1 + trim_code_1 > trim_code_2;
+  assign trim_bottom_up        = trim_code_1 + trim_code_1 + trim_code_1 < trim_code_2;
 
   // Clear the trial bit when the on window reads over-compensated
   always_comb begin
@@ -385,7 +397,6 @@ module pll_ctrl #(
       kvco_quotient     <= '0;
       cp_value          <= '0;
       trim_mask         <= '0;
-      trim_check        <= 1'b0;
       trim_window       <= '0;
       trim_start        <= '0;
       trim_first        <= '0;
@@ -512,7 +523,6 @@ module pll_ctrl #(
             step        <= STEP_TRIM_SETTLE;
             timer       <= '0;
             trim_mask   <= 4'b1000;
-            trim_check  <= 1'b0;
             trim        <= 4'b1000;
             trim_range  <= range_chosen;
             sense_short <= 1'b0;
@@ -573,7 +583,6 @@ module pll_ctrl #(
             step        <= STEP_TRIM_SETTLE;
             timer       <= '0;
             trim_mask   <= 4'b1000;
-            trim_check  <= 1'b0;
             trim        <= 4'b1000;
             trim_range  <= range_chosen;
             sense_short <= 1'b0;
@@ -624,36 +633,26 @@ module pll_ctrl #(
             timer <= '0;
             if (trim_measured < 0) trim_keep_count  <= trim_measured;
             else                   trim_clear_count <= trim_measured;
-            if (trim_check) begin
-              // A low end that still reads over-compensated is saturated; otherwise
-              // the nearer of codes 0 and 1 is kept
-              if (trim_measured > 0) trim_saturated <= 1'b1;
-              else                   trim <= {3'b000, trim_round_up};
+            if (trim_mask[0]) begin
+              // Keep the nearer of the last two codes and close the loop
+              if (trim_kept == 4'd15) begin
+                trim           <= trim_kept;
+                trim_saturated <= 1'b1;
+              end else if (trim_kept != 4'd0) begin
+                trim <= trim_kept + {3'b000, trim_round_up};
+              end else begin
+                trim           <= {3'b000, trim_bottom_up};
+                trim_saturated <= trim_bottom_saturated;
+              end
               step_down  <= 1'b0;
               step       <= STEP_ACQUIRE;
               sense_hold <= 1'b0;
               hold       <= 1'b0;
               cp_code    <= cp_value;
             end else begin
-              if (trim_mask[0]) begin
-                trim <= trim_kept;
-                if (trim_kept == 4'd15) trim_saturated <= 1'b1;
-                else if (trim_kept != 4'd0) trim <= trim_kept + {3'b000, trim_round_up};
-                if (trim_kept == 4'd0) begin
-                  trim_check <= 1'b1;
-                  step       <= STEP_TRIM_SETTLE;
-                end else begin
-                  step_down  <= 1'b0;
-                  step       <= STEP_ACQUIRE;
-                  sense_hold <= 1'b0;
-                  hold       <= 1'b0;
-                  cp_code    <= cp_value;
-                end
-              end else begin
-                trim      <= trim_kept | (trim_mask >> 1);
-                trim_mask <= trim_mask >> 1;
-                step      <= STEP_TRIM_SETTLE;
-              end
+              trim      <= trim_kept | (trim_mask >> 1);
+              trim_mask <= trim_mask >> 1;
+              step      <= STEP_TRIM_SETTLE;
             end
           end
         end

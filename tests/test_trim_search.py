@@ -52,6 +52,17 @@ def counts(model, code, ratio, grid, trim_range=oscillator.LOW):
     return exact, measured
 
 
+def bottom_choice(code_1, code_2):
+    """Code and trim_saturated after codes 8, 4, 2 and 1 all read over-compensated.
+
+    Code 0's count is taken as c1 - (c2 - c1). Over-compensated there, the trim is saturated at 0.
+    """
+    code_0 = 2 * code_1 - code_2
+    if code_0 > 0:
+        return 0, True
+    return (1 if code_0 + code_1 < 0 else 0), False
+
+
 def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
     """Every code the search can end on when each trial's phase is the worst for it."""
     def span(values):
@@ -61,9 +72,6 @@ def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
     for code in range(16):
         _, measured = counts(model, code, ratio, grid, trim_range)
         spans[code] = {"keep": span(measured[measured < 0]), "clear": span(measured[measured >= 0])}
-    _, low_end = counts(model, 0, ratio, grid, trim_range)
-    low_end_saturated = bool((low_end > 0).any())
-    low_end_inside = span(low_end[low_end <= 0])
     finals = set()
 
     # Keep c or c + 1, whichever count can be nearer zero
@@ -75,6 +83,15 @@ def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
             finals.add(code)
         if kept[0] + cleared[0] < 0:
             finals.add(code + 1)
+
+    # Choose code 0 or 1 from the counts at codes 1 and 2
+    def finish_bottom(code_1, code_2):
+        if not rounding:
+            finals.add(0)
+            return
+        for first in code_1:
+            for second in code_2:
+                finals.add(bottom_choice(first, second)[0])
 
     # Walk every branch that some phase allows
     def search(trial, mask, kept, cleared):
@@ -89,11 +106,7 @@ def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
             elif code > 0:
                 finish(code, next_kept, next_cleared)
             else:
-                # Count code 0 again; over-compensated there is saturated
-                if low_end_saturated:
-                    finals.add(0)
-                if low_end_inside is not None:
-                    finish(0, low_end_inside, next_cleared)
+                finish_bottom(span, cleared)
 
     search(8, 8, None, None)
     return finals

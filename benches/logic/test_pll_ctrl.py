@@ -52,6 +52,7 @@ TRIM_COUNT_ERROR = 1.5
 TRIM_COUNT_UNIT = 0.5
 TRIM_FIRST_EDGE = 1
 TRIM_WINDOWS = (512, 1536, 2048)
+TRIM_BITS = 4
 KVCO_WINDOW_S = 512 * REF_PERIOD
 
 with open(CASES_FILE, "rb") as handle:
@@ -285,6 +286,8 @@ class Bench:
         return (len(inside) - 1) / (inside[-1] - inside[0])
 
     def check_trim_counts(self):
+        trials = len(self.monitor.trim_counts)
+        self.check(trials == TRIM_BITS, f"the trim counted {trials} windows, not {TRIM_BITS}")
         worst = 0.0
         for trial, measured, exact in self.monitor.trim_counts:
             if exact is None:
@@ -445,6 +448,23 @@ async def scenario_trim_end(bench, case):
         return
     bench.check_range(model, trim_range)
     bench.check_trim(model)
+
+
+async def scenario_trim_bottom(bench, case):
+    model = bench.model
+    trim_range = RANGES[case["trim_range"]]
+    low, middle, _ = model.trim_gain(trim_range)
+    model = model.with_changes(null_gain=low + (middle - low) * case["null_code"] / 8)
+    model = trim_model(model, 1.0, model.residual(8, trim_range), model.band_anchor_code, trim_range=trim_range)
+    if not await run_trim_only(bench, model):
+        return
+    bench.check_range(model, trim_range)
+    bench.check_trim(model)
+    trim = bench.monitor.trim_result
+    bench.check(trim == case["trim"], f"trim ended at {trim}, not {case['trim']}")
+    if "saturated" in case:
+        saturated = bool(read(bench.dut.trim_saturated))
+        bench.check(saturated == case["saturated"], f"trim_saturated {int(saturated)}")
 
 
 async def scenario_slip(bench, case):
@@ -699,6 +719,7 @@ SCENARIOS = {
     "lock": scenario_lock,
     "trim": scenario_trim,
     "trim_end": scenario_trim_end,
+    "trim_bottom": scenario_trim_bottom,
     "slip": scenario_slip,
     "ramp": scenario_ramp,
     "c_avg": scenario_c_avg,

@@ -100,6 +100,27 @@ null_gain = 2.5
 scale = 0.88
 trim_range = "high"
 
+# A null just below code 1 of the high range, where the high range's thresholds still put a
+# part (a compensation gain of 2.2). The tt ring scaled 12 % slower searches bands 18 and 46 at
+# N = 12 and 16 and takes the high range, and the whole sequence must lock within 250 us.
+[[case]]
+name = "lock_null_below_code_1_n12"
+kind = "lock"
+corner = "tt"
+n = 12
+null_gain = 2.2
+scale = 0.88
+trim_range = "high"
+
+[[case]]
+name = "lock_null_below_code_1_n16"
+kind = "lock"
+corner = "tt"
+n = 16
+null_gain = 2.2
+scale = 0.88
+trim_range = "high"
+
 # Gain trim with f_div / f_ref off by a band step or less (design review, R2); residual is
 # the supply sensitivity left at trim code 8, in %/%
 [[case]]
@@ -270,6 +291,45 @@ name = "trim_end_low"
 kind = "trim_end"
 corner = "tt"
 null_factor = 0.6
+
+# Nulls near and below code 0, where code 0 is never counted and its count is taken from the
+# counts at codes 1 and 2. null_code is the null's place among the codes; trim and saturated are
+# the results due. The ss ring's band for 800 MHz (66) takes the high range at N = 16, the tt
+# ring's (34) the low range.
+[[case]]
+name = "trim_bottom_high_0p15"
+kind = "trim_bottom"
+corner = "ss"
+trim_range = "high"
+null_code = 0.15
+trim = 0
+
+[[case]]
+name = "trim_bottom_high_0p85"
+kind = "trim_bottom"
+corner = "ss"
+trim_range = "high"
+null_code = 0.85
+trim = 1
+saturated = false
+
+[[case]]
+name = "trim_bottom_low_0p85"
+kind = "trim_bottom"
+corner = "tt"
+trim_range = "low"
+null_code = 0.85
+trim = 1
+saturated = false
+
+[[case]]
+name = "trim_bottom_high_minus_1"
+kind = "trim_bottom"
+corner = "ss"
+trim_range = "high"
+null_code = -1.0
+trim = 0
+saturated = true
 
 # Null beyond the top of the high range. The ss ring's band for 800 MHz (66) takes the high
 # range at N = 16.
