@@ -320,6 +320,7 @@ def gated(source, duty):
 class Sequence:
     """Waits and windows of the control logic, in reference and divided cycles."""
 
+    start_edges: int = 3
     bias_wait: int = 250
     band_settle: int = 25
     band_window: int = 128
@@ -330,6 +331,7 @@ class Sequence:
     cp_limit: int = 63
     trim_bits: int = 4
     trim_settle: int = 100
+    trim_first_edge: int = 1
     trim_off: int = 512
     trim_on: int = 1024
     trim_timeout: int = 4095
@@ -371,25 +373,61 @@ def pump_code(count_low, count_high, sequence=Sequence()):
     return quotient, fail
 
 
-def lock_time_s(loop, trials_hz, band_hz, initial_phase_s, sequence=Sequence()):
-    """Time from reset to locked: bias wait, band search, Kvco count, gain trim, acquire and lock detect.
+def divide_cycles(count_low, count_high, sequence=Sequence()):
+    """Reference cycles of the pump code's division: one a unit of the quotient and one to leave.
+
+    The quotient stops one past cp_limit, and a count with no rise skips the division.
+    """
+    delta = count_high - count_low
+    if delta <= 0:
+        return 1
+    quotient = (32 * sequence.kvco_constant + delta) // (2 * delta)
+    return min(quotient, sequence.cp_limit + 1) + 1
+
+
+def calibration_steps(n, trials_hz, band_hz, counts=None, sequence=Sequence(), f_ref_hz=50e6):
+    """Reference cycles of each step from the release of reset to the loop's closing.
 
     trials_hz are the oscillator frequencies of the band search's trials and band_hz that of the chosen
-    band, all at vcm. The trim runs four bits at the chosen band. The loop closes from vcm, and lock is
-    declared after the given number of consecutive windows whose divided count is within one of the
-    window, from the loop's own edges. Step changes and the synchroniser's few cycles are left out.
+    band, all at vcm. A count of divided cycles ends on the first reference edge after its last divided
+    edge, or at its time-out. counts are the two Kvco counts; without them the division takes its
+    longest. Returns (name, cycles) pairs in the logic's order.
+    """
+    if len(trials_hz) != 5:
+        raise ModelError(f"the band search takes five trials, got {len(trials_hz)}")
+    if min(*trials_hz, band_hz) <= 0:
+        raise ModelError("every trial and the chosen band need a positive frequency")
+
+    def counted(divided, hertz, timeout):
+        return min(math.ceil(divided * n * f_ref_hz / hertz), timeout)
+
+    steps = [("reset release", sequence.start_edges), ("bias", sequence.bias_wait)]
+    for index, hertz in enumerate(trials_hz):
+        steps.append((f"band trial {index + 1}", sequence.band_settle
+                      + counted(sequence.band_window, hertz, sequence.band_timeout)))
+    steps.append(("Kvco count", 2 * (sequence.kvco_settle + sequence.kvco_window)))
+    if counts is None:
+        steps.append(("pump code", sequence.cp_limit + 2))
+    else:
+        steps.append(("pump code", divide_cycles(*counts, sequence)))
+    windows = sequence.trim_first_edge + 2 * sequence.trim_off + sequence.trim_on
+    for bit in range(sequence.trim_bits):
+        steps.append((f"trim bit {bit + 1}", sequence.trim_settle
+                      + counted(windows, band_hz, sequence.trim_timeout)))
+    steps.append(("acquire", sequence.acquire_wait))
+    return steps
+
+
+def lock_time_s(loop, trials_hz, band_hz, initial_phase_s, sequence=Sequence(), counts=None):
+    """Time from the release of reset to locked, with the steps of calibration_steps.
+
+    The loop closes from vcm, and lock is declared after the given number of consecutive windows whose
+    divided count is within one of the window, from the loop's own edges. The first reference edge is
+    taken a whole cycle after the release of reset, so the time is up to one cycle long.
     """
     period = 1 / loop.f_ref_hz
-    cycles = 1 + sequence.bias_wait
-    for hertz in trials_hz:
-        needed = math.ceil(sequence.band_window * loop.n * loop.f_ref_hz / hertz)
-        cycles += sequence.band_settle + min(needed, sequence.band_timeout)
-    cycles += 2 * (sequence.kvco_settle + sequence.kvco_window) + sequence.cp_limit
-    trim_window = 2 * sequence.trim_off + sequence.trim_on
-    needed = math.ceil(trim_window * loop.n * loop.f_ref_hz / band_hz)
-    cycles += sequence.trim_bits * (sequence.trim_settle + min(needed, sequence.trim_timeout))
-    cycles += sequence.acquire_wait
-    closed_at = cycles * period
+    steps = calibration_steps(loop.n, trials_hz, band_hz, counts, sequence, loop.f_ref_hz)
+    closed_at = sum(cycles for _, cycles in steps) * period
 
     # acquire from vcm, then windows of divided edges against reference cycles
     windows = 4 * sequence.lock_windows

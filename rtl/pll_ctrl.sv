@@ -285,6 +285,7 @@ module pll_ctrl #(
   logic signed [15:0] trim_difference;  // last trim count in half reference cycles, read by the testbench
   logic signed [15:0] trim_keep_count;  // count of the last trial code kept
   logic signed [15:0] trim_clear_count; // count of the last trial code cleared
+  logic signed [15:0] trim_second_count; // count of the second trial code
   logic [2:0]  lock_windows;
   logic signed [3:0] slip;
   logic [4:0]  high_run;
@@ -306,8 +307,8 @@ module pll_ctrl #(
   logic signed [16:0] trim_high_count;
   logic signed [16:0] trim_count_sum;
   logic        trim_round_up;
-  logic signed [17:0] trim_code_1;
-  logic signed [17:0] trim_code_2;
+  logic signed [19:0] trim_code_1;
+  logic signed [19:0] trim_code_4;
   logic        trim_bottom_up;
   logic        trim_bottom_saturated;
   logic [4:0]  band_coarse;
@@ -368,14 +369,15 @@ module pll_ctrl #(
     trim_round_up  = trim_count_sum < 0;
   end
 
-  // Code 0 is never counted. When codes 8, 4, 2 and 1 all read over-compensated, its
-  // count is taken as c1 - (c2 - c1) from the last two trials, so that the search keeps
-  // to four windows. Code 0 reading over then saturates the trim, and code 1 is kept
-  // when c0 + c1 = 3 c1 - c2 is below zero.
+  // Code 0 is never counted, so that the search keeps to four windows. When codes 8, 4,
+  // 2 and 1 all read over-compensated, its count is taken as c0 = c1 - (c4 - c1) / 3.
+  // The step over three codes carries a third of one count's error and little of the
+  // gain's bend. Code 0 reading over (4 c1 > c4) saturates the trim, and code 1 is kept
+  // when c0 + c1 is below zero (7 c1 < c4).
   assign trim_code_1           = trim_measured;
-  assign trim_code_2           = trim_clear_count;
-  assign trim_bottom_saturated = trim_code_1 + trim_code_1 > trim_code_2;
-  assign trim_bottom_up        = trim_code_1 + trim_code_1 + trim_code_1 < trim_code_2;
+  assign trim_code_4           = trim_second_count;
+  assign trim_bottom_saturated = (trim_code_1 <<< 2) > trim_code_4;
+  assign trim_bottom_up        = (trim_code_1 <<< 3) - trim_code_1 < trim_code_4;
 
   // Clear the trial bit when the on window reads over-compensated
   always_comb begin
@@ -404,6 +406,7 @@ module pll_ctrl #(
       trim_difference   <= '0;
       trim_keep_count   <= '0;
       trim_clear_count  <= '0;
+      trim_second_count <= '0;
       lock_windows      <= '0;
       slip              <= '0;
       high_run          <= '0;
@@ -633,6 +636,7 @@ module pll_ctrl #(
             timer <= '0;
             if (trim_measured < 0) trim_keep_count  <= trim_measured;
             else                   trim_clear_count <= trim_measured;
+            if (trim_mask == 4'b0100) trim_second_count <= trim_measured;
             if (trim_mask[0]) begin
               // Keep the nearer of the last two codes and close the loop
               if (trim_kept == 4'd15) begin

@@ -194,6 +194,9 @@ def test_a_source_outside_its_span_is_refused():
 
 # Calibration and lock time
 
+from pll.model import calibration_steps, divide_cycles  # noqa: E402
+
+
 def test_pump_code_rounds_as_the_logic_divides():
     assert pump_code(480, 545) == (32, False)
     assert pump_code(490, 526) == (58, False)
@@ -219,16 +222,66 @@ def test_band_search_keeps_bits_below_the_target():
     assert bands[band] <= 800e6 < bands[band + 4]
 
 
-def test_lock_time_adds_the_logic_steps():
+# Reference cycles of pll_ctrl from the release of reset, typed from its waits and windows for N = 16
+# with every trial at 800 MHz and Kvco counts of 480 and 545 (a pump code of 32)
+LOGIC_TIMELINE = [
+    ("synchroniser and idle", 2 + 1),
+    ("bias", 250),
+    ("band search", 5 * (25 + 128)),
+    ("Kvco count", 2 * (200 + 512)),
+    ("pump code division", 32 + 1),
+    ("gain trim", 4 * (100 + 1 + 512 + 1024 + 512)),
+    ("acquire", 500),
+    ("lock detect", 4 * 64),
+]
+
+
+def test_lock_time_follows_the_logic_timeline():
     loop = Loop(**NOMINAL)
     target = loop.f_out_hz
-    total = lock_time_s(loop, [target] * 5, target, 0.0)
-    sequence = Sequence()
-    cycles = (1 + sequence.bias_wait + 5 * (sequence.band_settle + 128) + 2 * (200 + 512) + 63
-              + 4 * (100 + 2048) + sequence.acquire_wait + 4 * 64)
-    assert total == pytest.approx(cycles / 50e6, abs=0.1e-6)
-    slow = lock_time_s(loop, [target] * 5, 0.99 * target, 5e-9)
-    assert slow > total
+    total = lock_time_s(loop, [target] * 5, target, 0.0, counts=(480, 545))
+    cycles = sum(count for _, count in LOGIC_TIMELINE)
+    assert cycles == 11827
+    assert total == pytest.approx(cycles / 50e6, abs=1e-9)
+
+
+def test_lock_time_steps_in_the_logic_order():
+    steps = calibration_steps(16, [800e6] * 5, 800e6, (480, 545))
+    names = [name for name, _ in steps]
+    assert names[:2] == ["reset release", "bias"]
+    assert names[-1] == "acquire"
+    assert sum(1 for name in names if name.startswith("trim bit")) == 4
+    assert sum(count for _, count in steps) == sum(count for _, count in LOGIC_TIMELINE[:-1])
+
+
+def test_lock_time_follows_slow_counts_and_their_time_outs():
+    loop = Loop(**NOMINAL)
+    target = loop.f_out_hz
+    base = lock_time_s(loop, [target] * 5, target, 0.0, counts=(480, 545))
+    # a trial 2 % slow counts ceil(128 / 0.98) = 131 cycles, and one at a tenth stops at 1,023
+    slow = lock_time_s(loop, [0.98 * target] + [target] * 4, target, 0.0, counts=(480, 545))
+    assert slow - base == pytest.approx(3 / 50e6, abs=1e-9)
+    stopped = calibration_steps(16, [0.1 * target] + [target] * 4, target, (480, 545))
+    assert stopped[2] == ("band trial 1", 25 + 1023)
+    # a trim at half speed stops at 4,095 cycles a bit
+    trim = calibration_steps(16, [target] * 5, 0.5 * target, (480, 545))
+    assert [count for name, count in trim if name.startswith("trim bit")] == [100 + 4095] * 4
+
+
+def test_divide_cycles_as_the_logic_divides():
+    assert divide_cycles(480, 545) == 33
+    assert divide_cycles(545, 480) == 1
+    assert divide_cycles(490, 523) == 65
+    assert divide_cycles(500, 500) == 1
+    assert divide_cycles(100, 4500) == 1
+    assert calibration_steps(16, [800e6] * 5, 800e6)[8] == ("pump code", 65)
+
+
+def test_lock_time_refuses_a_short_search_or_a_stopped_ring():
+    with pytest.raises(ModelError):
+        calibration_steps(16, [800e6] * 4, 800e6)
+    with pytest.raises(ModelError):
+        calibration_steps(16, [800e6] * 5, 0.0)
 
 
 def test_reference_frequency_step_is_tracked():

@@ -52,15 +52,14 @@ def counts(model, code, ratio, grid, trim_range=oscillator.LOW):
     return exact, measured
 
 
-def bottom_choice(code_1, code_2):
+def bottom_choice(code_1, code_4):
     """Code and trim_saturated after codes 8, 4, 2 and 1 all read over-compensated.
 
-    Code 0's count is taken as c1 - (c2 - c1). Over-compensated there, the trim is saturated at 0.
+    Code 0's count is taken as c1 - (c4 - c1) / 3. Over-compensated there, the trim is saturated at 0.
     """
-    code_0 = 2 * code_1 - code_2
-    if code_0 > 0:
+    if 4 * code_1 > code_4:
         return 0, True
-    return (1 if code_0 + code_1 < 0 else 0), False
+    return (1 if 7 * code_1 < code_4 else 0), False
 
 
 def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
@@ -84,14 +83,14 @@ def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
         if kept[0] + cleared[0] < 0:
             finals.add(code + 1)
 
-    # Choose code 0 or 1 from the counts at codes 1 and 2
-    def finish_bottom(code_1, code_2):
+    # Choose code 0 or 1 from the counts at codes 1 and 4
+    def finish_bottom(code_1, code_4):
         if not rounding:
             finals.add(0)
             return
         for first in code_1:
-            for second in code_2:
-                finals.add(bottom_choice(first, second)[0])
+            for fourth in code_4:
+                finals.add(bottom_choice(first, fourth)[0])
 
     # Walk every branch that some phase allows
     def search(trial, mask, kept, cleared):
@@ -106,7 +105,7 @@ def final_codes(model, ratio, grid, rounding, trim_range=oscillator.LOW):
             elif code > 0:
                 finish(code, next_kept, next_cleared)
             else:
-                finish_bottom(span, cleared)
+                finish_bottom(span, spans[4]["clear"])
 
     search(8, 8, None, None)
     return finals
@@ -161,3 +160,33 @@ def test_exact_count_follows_the_residual():
     expected = -2 * ON_WINDOW * model.residual(8) * oscillator.STEP_PCT / 100
     assert exact.mean() == pytest.approx(expected, rel=0.01)
     assert math.copysign(1, exact.mean()) == -math.copysign(1, model.residual(8))
+
+
+def test_bottom_choice_known_answers():
+    # counts in reference cycles at codes 1 and 4
+    assert bottom_choice(1.0, 10.0) == (1, False)
+    assert bottom_choice(10.0, 1.0) == (0, True)
+    assert bottom_choice(2.0, 10.0) == (0, False)
+    assert bottom_choice(3.0, 10.0) == (0, True)
+    assert bottom_choice(0.0, 0.0) == (0, False)
+
+
+@pytest.mark.parametrize("null, code, saturated", [(-0.3, 0, True), (0.2, 0, False), (0.45, 0, False),
+                                                   (0.55, 1, False), (0.8, 1, False)])
+def test_bottom_choice_with_exact_counts(null, code, saturated):
+    model = with_null(corner_model("tt"), null, oscillator.HIGH)
+    first, _ = counts(model, 1, 1.0, 0.5, oscillator.HIGH)
+    fourth, _ = counts(model, 4, 1.0, 0.5, oscillator.HIGH)
+    assert bottom_choice(first.mean(), fourth.mean()) == (code, saturated)
+
+
+@pytest.mark.parametrize("trim_range", [oscillator.LOW, oscillator.HIGH])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_bottom_ends_on_the_nearer_code_outside_the_count_error(corner, trim_range):
+    # At the worst phases either of codes 0 and 1 can be kept for nulls from 0.15 to 0.8
+    base = corner_model(corner)
+    for null, code in ((-0.3, 0), (0.0, 0), (1.0, 1), (1.3, 1)):
+        finals = set()
+        for ratio in RATIOS:
+            finals |= final_codes(with_null(base, null, trim_range), ratio, 0.5, rounding=True, trim_range=trim_range)
+        assert finals == {code}, f"null {null}: ends on {sorted(finals)}"
