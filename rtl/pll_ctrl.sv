@@ -371,9 +371,9 @@ module pll_ctrl #(
 
   // Code 0 is never counted, so that the search keeps to four windows. When codes 8, 4,
   // 2 and 1 all read over-compensated, its count is taken as c0 = c1 - (c4 - c1) / 3.
-  // The step over three codes carries a third of one count's error and little of the
-  // gain's bend. Code 0 reading over (4 c1 > c4) saturates the trim, and code 1 is kept
-  // when c0 + c1 is below zero (7 c1 < c4).
+  // The step is taken over three codes to divide its count error by three while staying
+  // near the bottom of the gain curve. Code 0 reading over (4 c1 > c4) saturates the
+  // trim, and code 1 is kept when c0 + c1 is below zero (7 c1 < c4).
   assign trim_code_1           = trim_measured;
   assign trim_code_4           = trim_second_count;
   assign trim_bottom_saturated = (trim_code_1 <<< 2) > trim_code_4;

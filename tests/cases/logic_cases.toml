@@ -100,9 +100,9 @@ null_gain = 2.5
 scale = 0.88
 trim_range = "high"
 
-# A null just below code 1 of the high range, where the high range's thresholds still put a
-# part (a compensation gain of 2.2). The tt ring scaled 12 % slower searches bands 18 and 46 at
-# N = 12 and 16 and takes the high range, and the whole sequence must lock within 250 us.
+# A null gain of 2.2, the least that the high range's thresholds allow a part, lies at code 0.73
+# of the tt high range. The tt ring scaled 12 % slower searches bands 18 and 46 at N = 12 and 16
+# and takes the high range, and the whole sequence must lock within 250 us.
 [[case]]
 name = "lock_null_below_code_1_n12"
 kind = "lock"
