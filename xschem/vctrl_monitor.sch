@@ -52,63 +52,63 @@ C {devices/lab_pin.sym} 1580 -30 0 0 {name=l22 lab=ref_b}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l23 lab=ref}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1820 0 0 0 {name=RFL1 L=64 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-T {about 2 uA at 0.45 V drop, equal in both followers near the trip} 1860 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1820 0 0 0 {name=RFL1 L=32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {about 4 uA: enough gm that the follower lag leaves under 10 nS of negative conductance on vctrl at 2 MHz} 1860 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=follow_vctrl_low}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MFL1 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {L = 1 um for matching at a few fF; lvt and its own well keep the source below vdd at ss, -40 C} 2120 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MFL1 W=1.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {1.5 by 1 um: a few fF of gate, fair matching; lvt keeps the source 0.24 V below vdd at ss, -40 C} 2120 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l29 lab=follow_vctrl_low}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l30 lab=vctrl}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l32 lab=follow_vctrl_low}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2340 0 0 0 {name=RFL2 L=64 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 0 0 0 {name=l32 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2340 0 0 0 {name=RFL2 L=32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 T {as RFL1} 2380 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2340 -30 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 2340 30 0 0 {name=l34 lab=follow_threshold_low}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MFL2 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MFL2 W=1.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {equal to MFL1 so the level shift cancels} 40 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l36 lab=follow_threshold_low}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l37 lab=threshold_low}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l39 lab=follow_threshold_low}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 260 300 0 0 {name=RFH1 L=96 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-T {about 2 uA at 0.5 V on the source} 300 240 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l39 lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 260 300 0 0 {name=RFH1 L=48 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {about 4 uA at 0.45 V on the source, for the same gm as RFL1} 300 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 260 270 0 0 {name=l40 lab=follow_vctrl_high}
 C {devices/lab_pin.sym} 260 330 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 240 300 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=MFH1 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {L = 1 um for matching at a few fF of gate} 560 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 0 {name=MFH1 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.5 by 1 um: a few fF of gate, fair matching} 560 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l44 lab=vctrl}
 C {devices/lab_pin.sym} 540 330 0 0 {name=l45 lab=follow_vctrl_high}
 C {devices/lab_pin.sym} 540 300 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 780 300 0 0 {name=RFH2 L=96 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 780 300 0 0 {name=RFH2 L=48 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 T {as RFH1} 820 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 780 270 0 0 {name=l47 lab=follow_threshold_high}
 C {devices/lab_pin.sym} 780 330 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 760 300 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 300 0 0 {name=MFH2 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 300 0 0 {name=MFH2 W=1.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {equal to MFH1 so the level shift cancels} 1080 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l51 lab=threshold_high}
 C {devices/lab_pin.sym} 1060 330 0 0 {name=l52 lab=follow_threshold_high}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CFL1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-T {about 130 fF absorbs the latch kick, which without it swung this node by 280 mV and vctrl by 3 mV through Cgs} 1340 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CFL1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {100 fF absorbs the latch kick, which without it swung this node by 280 mV and vctrl by 3 mV through Cgs} 1340 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l54 lab=follow_vctrl_low}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l55 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=CFL2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 300 0 0 {name=CFL2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {as CFL1, keeps both inputs alike} 1600 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1560 270 0 0 {name=l56 lab=follow_threshold_low}
 C {devices/lab_pin.sym} 1560 330 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 300 0 0 {name=CFH1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 300 0 0 {name=CFH1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {as CFL1} 1860 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l58 lab=follow_vctrl_high}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 300 0 0 {name=CFH2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 300 0 0 {name=CFH2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {as CFL1} 2120 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2080 270 0 0 {name=l60 lab=follow_threshold_high}
 C {devices/lab_pin.sym} 2080 330 0 0 {name=l61 lab=vss}

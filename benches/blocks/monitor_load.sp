@@ -85,6 +85,9 @@ let sweep_max = sweep_max + (c_high_max - sweep_max)*(c_high_max gt sweep_max)
 let c_all_min = vecmin(c_low + 1*(1 - in_band))
 let c_mid_min = vecmin(c_mid + 1*(1 - in_band))
 let c_high_min = vecmin(c_high + 1*(1 - in_band))
+let sweep_max = sweep_max + (c_20m_0p6 - sweep_max)*(c_20m_0p6 gt sweep_max)
+let sweep_max = sweep_max + (c_20m_0p9 - sweep_max)*(c_20m_0p9 gt sweep_max)
+let sweep_max = sweep_max + (c_20m_1p2 - sweep_max)*(c_20m_1p2 gt sweep_max)
 let sweep_min = c_all_min
 let sweep_min = sweep_min + (c_mid_min - sweep_min)*(c_mid_min lt sweep_min)
 let sweep_min = sweep_min + (c_high_min - sweep_min)*(c_high_min lt sweep_min)
