@@ -63,6 +63,10 @@ let kickback_mv = kickback_top_mv
 let kickback_mv = kickback_mv + (kickback_mid_mv - kickback_mv)*(kickback_mid_mv gt kickback_mv)
 let kickback_mv = kickback_mv + (kickback_bottom_mv - kickback_mv)*(kickback_bottom_mv gt kickback_mv)
 print kickback_mv
+let drift_uv = abs(drift_top_uv)
+let drift_uv = drift_uv + (abs(drift_mid_uv) - drift_uv)*(abs(drift_mid_uv) gt drift_uv)
+let drift_uv = drift_uv + (abs(drift_bottom_uv) - drift_uv)*(abs(drift_bottom_uv) gt drift_uv)
+print drift_uv
 
 * decisions held at each level
 meas tran top_high_out find v(high_top) at=595n
