@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 1540 0 0 0 {name=l23 lab=ref}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l25 lab=vss}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1820 0 0 0 {name=RFL1 L=32 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-T {about 4 uA: enough gm that the follower lag leaves under 10 nS of negative conductance on vctrl at 2 MHz} 1860 -60 0 0 0.15 0.15 {}
+T {2.2 to 5 uA: enough gm that the follower lag leaves under 10 nS of negative conductance on vctrl at 2 MHz} 1860 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l27 lab=follow_vctrl_low}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l28 lab=vss}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l37 lab=threshold_low}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l39 lab=vdd}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 260 300 0 0 {name=RFH1 L=48 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-T {about 4 uA at 0.45 V on the source, for the same gm as RFL1} 300 240 0 0 0.15 0.15 {}
+T {2.2 to 3.5 uA with 0.33 to 0.45 V on the source, near the gm of MFL1} 300 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 260 270 0 0 {name=l40 lab=follow_vctrl_high}
 C {devices/lab_pin.sym} 260 330 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 240 300 0 0 {name=l42 lab=vss}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 2320 300 0 0 {name=l63 lab=ref_b}
 C {devices/lab_pin.sym} 2360 330 0 0 {name=l64 lab=tail_h}
 C {devices/lab_pin.sym} 2360 300 0 0 {name=l65 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MH2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {PMOS pair takes inputs down to 0.3 V; L = 0.5 um for matching} 40 540 0 0 0.15 0.15 {}
+T {PMOS pair takes the NMOS followers near 0.33 to 0.45 V; L = 0.5 um for matching} 40 540 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l66 lab=tail_h}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l67 lab=follow_threshold_high}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l68 lab=left_h}
