@@ -40,15 +40,15 @@ check: test
 	signoff run signoff/pll.toml
 
 lock-plot: netlist
-	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
 # Model bench at ss with the phase noise of each source
 phase-noise-plot: netlist
-	$(PYTHON) benches/pll_bench.py model --corner ss --plot doc/plots/phase_noise_ss.png
+	$(PYTHON) benches/model_bench.py --corner ss --plot doc/plots/phase_noise_ss.png
 
 # Whole loop on transistors from the presets, 2.5 us, one corner
 loop-transistors: netlist
-	$(PYTHON) benches/pll_bench.py transistors --corner $(CORNER) --out build/runs/transistors-$(CORNER) \
+	$(PYTHON) benches/transistor_bench.py --corner $(CORNER) --out build/runs/transistors-$(CORNER) \
 		--plot build/runs/transistors-$(CORNER)/lock.png
 
 clean:

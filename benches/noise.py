@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import pll_bench  # noqa: E402
+import core_runs  # noqa: E402
 from pll import measure as waveform  # noqa: E402
-from pll_bench import BenchError, log  # noqa: E402
+from core_runs import BenchError, log  # noqa: E402
 
 FREQUENCY_HZ = np.logspace(3, 8, 51)
 SWEEP = "dec 10 1k 100meg"
@@ -57,8 +57,8 @@ DIVIDER_STEP_S = 2e-12
 
 def pump_lines(code):
     """The pump with its code inputs, both switches on as in the detector's reset overlap."""
-    return [*pll_bench.pump_code_sources(code), "vc_up up 0 {vdd}", "vc_upb upb 0 0", "vc_dn dn 0 {vdd}",
-            "vc_dnb dnb 0 0", f"xcp up upb dn dnb {pll_bench.pump_code_nets()} enable icp out vdd 0 charge_pump"]
+    return [*core_runs.pump_code_sources(code), "vc_up up 0 {vdd}", "vc_upb upb 0 0", "vc_dn dn 0 {vdd}",
+            "vc_dnb dnb 0 0", f"xcp up upb dn dnb {core_runs.pump_code_nets()} enable icp out vdd 0 charge_pump"]
 
 
 # Netlist text
@@ -75,7 +75,7 @@ def subcircuits(text):
 
 
 def netlist_cells(setting, extra=""):
-    text = setting.netlist.read_text() + "\n" + "\n".join(upper_text(level) for level in pll_bench.UPPER)
+    text = setting.netlist.read_text() + "\n" + "\n".join(upper_text(level) for level in core_runs.UPPER)
     return subcircuits(text + "\n" + extra)
 
 
@@ -390,8 +390,8 @@ def kick_run(runs, name, band, vctrl, state, period, charge):
     times = kick_times(period)
     stop = times[-1] + (KICK_GUARD + 3) * period
     saves = ["v(clk0)", *[f"v(xcore.xvco.p{node})" for node in range(8)], "v(xcore.xvco.vpd)", "v(xcore.vddr)"]
-    text = pll_bench.deck(setting, name, band, vctrl, 0, None, [], stop, saves=saves, state=state,
-                          short_until=None, without=pll_bench.RING_ONLY)
+    text = core_runs.deck(setting, name, band, vctrl, 0, None, [], stop, saves=saves, state=state,
+                          short_until=None, without=core_runs.RING_ONLY)
 
     # Take 100 steps a cycle instead of the deck's 50, since a kick moves the edges by a few ps only.
     step = period / KICK_STEPS
@@ -399,7 +399,7 @@ def kick_run(runs, name, band, vctrl, state, period, charge):
     text, sources = re.subn(r"(?m)^\.options ", f"{kick_source(times, charge)}\nvlock xcore.vctrl 0 "
                             f"dc {vctrl:.5f}\n.options ", text, count=1)
     if (steps, sources) != (1, 1):
-        raise BenchError("pll_bench.deck no longer writes the .tran and .options lines that the kick run edits")
+        raise BenchError("core_runs.deck no longer writes the .tran and .options lines that the kick run edits")
     runs.run("kicks", name, text)
     return read_waves(setting.folder / f"{name}.txt", saves), times
 
@@ -514,7 +514,7 @@ def ring_alone(setting, vpd, vddr, node_voltages):
     ports, body = subcircuits(cells)["vco_ring_buffers"]
     used = {word.lower() for words in body if not words[0].lower().startswith("c") for word in words[1:]}
     nets = [port if port in used and port != "vss" else "0" for port in ports]
-    divide = {f"n{bit}": (pll_bench.TARGET_N >> bit) & 1 for bit in range(5)}
+    divide = {f"n{bit}": (core_runs.TARGET_N >> bit) & 1 for bit in range(5)}
     step = 1 / (50 * 800e6)
     lines = [f"ring and buffers at {setting.corner}", f'.include "{setting.header}"', f'.include "{setting.netlist}"',
              *[f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in ("vco_ring", "divider")],
@@ -522,7 +522,7 @@ def ring_alone(setting, vpd, vddr, node_voltages):
              "vdd vdd 0 {vdd}", f"vpd xvco.vpd 0 dc {vpd[0]:.5f}", f"vring vddr 0 dc {vddr[0]:.5f}",
              *[f"vc_{net} {net} 0 {'{vdd}' if level else 0}" for net, level in divide.items()],
              f"xvco {' '.join(nets)} vco_ring_buffers",
-             *[f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 {pll_bench.LOAD_FARAD} mult=1"
+             *[f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 {core_runs.LOAD_FARAD} mult=1"
                for phase in range(8)],
              "xdiv clk_div n4 n3 n2 n1 n0 div_clk vdd 0 divider", f"cw_div_clk div_clk 0 {DIVIDER_WIRE_F:.3e}",
              ".ic " + " ".join(f"v(xvco.p{node})={value:.4f}" for node, value in enumerate(node_voltages)), "",
@@ -618,7 +618,7 @@ def core_controls(ports, band):
               "sense_short": 0, "ref_clk": 0}
     levels |= {f"band{bit}": (band >> bit) & 1 for bit in range(7)}
     levels |= {f"trim{bit}": (TRIM_CODE >> bit) & 1 for bit in range(4)} | {"trim_range": TRIM_RANGE}
-    levels |= {f"n{bit}": (pll_bench.TARGET_N >> bit) & 1 for bit in range(5)}
+    levels |= {f"n{bit}": (core_runs.TARGET_N >> bit) & 1 for bit in range(5)}
     levels |= {f"cp{bit}": 0 for bit in range(6)}
     return [f"vc_{port} {port} 0 {'{vdd}' if levels[port] else 0}" for port in ports if port in levels]
 
@@ -641,7 +641,7 @@ def slow_noise(runs, band, vctrl, state, gains, running):
     # The reduced core of the band search, whose ring sits at its balanced operating point. The ring's
     # own devices are left out of the sums, since the impulse sensitivity counts them. At its balanced
     # point the ring moves vpd and vddr by about 10 mV from their running values.
-    path = pll_bench.core_without(setting, pll_bench.RING_ONLY)
+    path = core_runs.core_without(setting, core_runs.RING_ONLY)
     text, core = path.read_text(), path.stem
     cells = netlist_cells(setting, text)
     ports, _ = cells[core]
@@ -652,14 +652,14 @@ def slow_noise(runs, band, vctrl, state, gains, running):
         raise BenchError("the band bank's filtered-gate resistor xrf was not found")
 
     # Try the operating-point methods until the core is in its working state
-    probes = ["v(xcore.xvco.vpd)", "v(xcore.vddr)", *pll_bench.OP_PROBES]
+    probes = ["v(xcore.xvco.vpd)", "v(xcore.vddr)", *core_runs.OP_PROBES]
     methods = sorted(["", "gminsteps=0 srcsteps=20"], key=lambda method: method != setting.op_chosen.get(band, ""))
     for method in methods:
         lines = [f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
                  "vdd vdd 0 {vdd}", *core_controls(ports, band), top, f"vlock xcore.vctrl 0 dc {vctrl:.5f} ac 1",
                  f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
                  f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
-                 *resistor_lines(resistors), *thermal_lines(), *slow_nodesets(state), pll_bench.tune_nodeset(vctrl), "",
+                 *resistor_lines(resistors), *thermal_lines(), *slow_nodesets(state), core_runs.tune_nodeset(vctrl), "",
                  f".options rshunt=1e9 {method}", ".control", "set filetype=ascii", "set wr_singlescale",
                  "set wr_vecnames", "op", *[f"print {probe}" for probe in probes],
                  f"noise v(shift) vlock {SWEEP} 1", "setplot previous", "write noise_slow.raw",
@@ -668,7 +668,7 @@ def slow_noise(runs, band, vctrl, state, gains, running):
         (setting.folder / "noise_slow_resistors.txt").unlink(missing_ok=True)
         output = runs.run("slow", "noise_slow", "\n".join(lines))
         values = {probe: printed(output, probe) for probe in probes}
-        if pll_bench.working_state(values, setting.vdd, sensing=False):
+        if core_runs.working_state(values, setting.vdd, sensing=False):
             break
         log(f"  noise_slow: operating point with '{method or 'defaults'}' is not the working state")
     else:
@@ -757,7 +757,7 @@ def divider_noise(runs):
              "dc vin $&low $&high 20u", f"meas dc threshold when v(div_clk)={half:.4f}",
              "alter vin dc = $&threshold", "op", "print v(div_clk)",
              "noise v(div_clk) vin dec 20 1k 100g", "print onoise_total",
-             f"noise v(div_clk) vin dec 20 {pll_bench.REFERENCE_HZ / 2:.4e} 100g", "print onoise_total",
+             f"noise v(div_clk) vin dec 20 {core_runs.REFERENCE_HZ / 2:.4e} 100g", "print onoise_total",
              ".endc", ".end", ""]
     output = runs.run("divider", "noise_divider", "\n".join(lines))
     totals = [float(value) for value in re.findall(r"(?m)^onoise_total\s*=\s*(\S+)", output)]
@@ -786,7 +786,7 @@ def divider_noise(runs):
         raise BenchError(f"the divider edge run gave {len(slopes)} usable rising edges of div_clk")
     slew = float(np.mean(slopes))
     sigma = totals[0] / slew
-    return 2 * sigma ** 2 / pll_bench.REFERENCE_HZ, {
+    return 2 * sigma ** 2 / core_runs.REFERENCE_HZ, {
         "divider_threshold_v": printed(output, "threshold"), "divider_noise_v": totals[0],
         "divider_noise_above_25m_v": totals[1], "divider_slew_v_per_s": slew, "divider_sigma_s": sigma}
 
@@ -803,8 +803,8 @@ def source(name, kind, psd, frequency_hz=FREQUENCY_HZ):
 def measure(setting, band, vctrl, state, frequency_hz, code, linearity=False):
     """Noise sources of the PLL at one corner and lock point, each in a form that the loop model shapes.
 
-    setting is a pll_bench.Setting, band the searched band code, vctrl the lock point's control voltage,
-    state the .ic lines of a free run of the whole core at vctrl (pll_bench.settle) and frequency_hz its
+    setting is a core_runs.Setting, band the searched band code, vctrl the lock point's control voltage,
+    state the .ic lines of a free run of the whole core at vctrl (core_runs.settle) and frequency_hz its
     frequency. With linearity, the kicks are repeated at twice the charge. Returns the sources (dicts of
     name, kind, frequency_hz and psd) and the supporting figures.
     """
@@ -895,13 +895,13 @@ def main():
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
     began = time.time()
-    setting = pll_bench.Setting(args.corner, [], args.out or ROOT / "build" / "runs" / f"noise-{args.corner}")
+    setting = core_runs.Setting(args.corner, [], args.out or ROOT / "build" / "runs" / f"noise-{args.corner}")
     log(f"noise bench at {setting.corner}, runs in {setting.folder}")
     try:
-        band, f_vcm = pll_bench.search_band(setting)
-        code = pll_bench.counted_code(setting, band, pll_bench.TARGET_N)[0]
-        _, vctrl, _, _, _ = pll_bench.preset(setting, band, f_vcm)
-        state, hertz, _, _ = pll_bench.settle(setting, band, vctrl)
+        band, f_vcm = core_runs.search_band(setting)
+        code = core_runs.counted_code(setting, band, core_runs.TARGET_N)[0]
+        _, vctrl, _, _, _ = core_runs.preset(setting, band, f_vcm)
+        state, hertz, _, _ = core_runs.settle(setting, band, vctrl)
         log(f"lock point: band {band}, vctrl {vctrl:.4f} V, free-running at {hertz / 1e6:.3f} MHz")
         before = setting.cpu_s
         sources, figures = measure(setting, band, vctrl, state, hertz, code, linearity=setting.corner == "tt")

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import noise  # noqa: E402
-from pll_bench import BenchError  # noqa: E402
+from core_runs import BenchError  # noqa: E402
 
 PERIOD = 1.25e-9
 CHARGE = 1.5e-15

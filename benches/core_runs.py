@@ -1,7 +1,5 @@
-"""PLL loop bench"""
+"""Core runs shared by the PLL benches"""
 import argparse
-import copy
-import math
 import os
 import re
 import subprocess
@@ -20,38 +18,21 @@ from pll import measure, model  # noqa: E402
 REFERENCE_HZ = 50e6
 TARGET_N = 16
 PHASE_ERROR_S = 2e-9
-PHASE_STEP_S = 1e-9
-SETTLE_S = 2.5e-6
-FITTED_SETTLE_S = 2.5e-6
-TRANSISTOR_RUN_S = 0.425e-6
-FREQSTEP_RUN_S = 0.4e-6
-FREQUENCY_STEP = 0.005
 PROBE_S = 100e-9
 LOOP_PROBE_S = 30e-9
 TUNE_STEP_V = 0.04
 NOMINAL_KVCO = 190e6
-LAGS = np.arange(0, 10e-9, 0.05e-9)
 FREE_S = 60e-9
-TRANSISTORS_FREE_S = 300e-9
-TRANSISTORS_SHORT_S = 200e-9
 FOLLOW_VCTRL = ("xcore.xfilter.", "xcore.xmonitor.", "xcore.xvco.xtune.")
 CORE_OUTPUTS = {f"clk{phase}" for phase in range(8)} | {"div_clk", "vctrl_high", "vctrl_low"}
 NOT_IN_FITTED = ("xcore.xdiv.", "xcore.xvco.xring.", "xcore.xvco.xbuffer", "xcore.xvco.xdummy", "xcore.xvco.p",
                  "xcore.xvco.vpd", "xcore.clk_div")
-PRESET_TRIMS = 2
-PRESET_TOLERANCE = 0.0005
 SEARCH_S = 25e-9
 SEARCH_FROM_S = 12e-9
 LOAD_FARAD = "W=6.9 L=6.9"
 PUMP_BITS = 6
 NOMINAL_CODE = 32
-MODEL_N = range(12, 17)
-OPPOSITE_N = (12, 16)
-TEMPERATURE_RANGE = (-40.0, 125.0)
-COUNT_ERRORS = (-2, 0, 2)
-REFERENCE_FLOOR_DBC = -150.0
-NOISE_BAND = np.logspace(3, 8, 51)
-ACQUIRE_PHASES = (0.0, 0.25, 0.5, 0.75)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # Upper levels, lowest first, and the stand-in that replaces each block
 UPPER = ["vco_ring", "vco", "divider", "pll_core"]
@@ -93,8 +74,12 @@ class Setting:
             self.corner = corner
             self.vdd = float(table["vdd"])
             self.temperature = float(table["temp"])
-            (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+            (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.cpu_s = 0.0
+        self.forget()
+
+    def forget(self):
+        """Drop what earlier runs found: the bias presets and the operating-point methods and vn by band."""
         self.bias_nodes = None
         self.op_options = ""
         self.op_chosen = {}
@@ -438,28 +423,6 @@ def frequency(setting, name, band, vctrl, without=(), hold=None):
     return hertz
 
 
-def search(setting):
-    """Binary search of band[6:2] at vcm, then a preset vctrl for N x 50 MHz."""
-    target = TARGET_N * REFERENCE_HZ
-    middle = setting.vdd / 2
-    band = 0b10
-    log(f"searching band for {target / 1e6:.0f} MHz at vctrl {middle:.3f} V")
-    for bit in range(6, 1, -1):
-        trial = band | (1 << bit)
-        if frequency(setting, f"search_b{bit}", trial, middle) <= target:
-            band = trial
-    low = frequency(setting, "search_low", band, middle - 0.15)
-    high = frequency(setting, "search_high", band, middle + 0.15)
-    if high <= low:
-        raise BenchError(f"the oscillator does not tune at band {band}: {low / 1e6:.1f} and {high / 1e6:.1f} MHz")
-    gain = (high - low) / 0.3
-    vctrl = middle - 0.15 + (target - low) / gain
-    if not 0.5 <= vctrl <= setting.vdd - 0.5:
-        raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V for {target / 1e6:.0f} MHz, outside the window")
-    log(f"preset band {band}, vctrl {vctrl:.3f} V, Kvco {gain / 1e6:.1f} MHz/V")
-    return band, vctrl, gain
-
-
 def search_band(setting):
     """Binary search of band[6:2] at vcm. Returns the band and its frequency at vcm."""
     target = TARGET_N * REFERENCE_HZ
@@ -597,97 +560,6 @@ def filter_values(setting):
     return r, c1, c2
 
 
-def transistors(args):
-    """The whole loop on transistors from the presets, settled over 2.5 us."""
-    setting = Setting(args.corner, args.standin, args.out)
-    log(f"loop bench at {setting.corner}, stand-ins: {', '.join(setting.standins) or 'none'}")
-    began = time.time()
-
-    # preset codes and vctrl
-    if args.band is not None:
-        band, vctrl = args.band, args.vctrl
-        low = frequency(setting, "gain_low", band, vctrl - 0.1)
-        high = frequency(setting, "gain_high", band, vctrl + 0.1)
-        kvco = (high - low) / 0.2
-        if kvco <= 0:
-            raise BenchError(f"the oscillator does not tune at band {band}: {low / 1e6:.1f} and {high / 1e6:.1f} MHz")
-    else:
-        band, vctrl, kvco = search(setting)
-    code = counted_code(setting, band, TARGET_N)[0]
-
-    # block figures for the model
-    up, down = pump_currents(setting, vctrl, code)
-    r, c1, c2 = filter_values(setting)
-
-    # Start the reference 2 ns ahead of a feedback edge. Until then the reference is held low, so the
-    # detector only sees feedback edges and waits with dn set; one early reference edge, while the pump
-    # is still off, clears it so that each later reference edge pairs with the feedback edge after it.
-    # The probes and the loop start from the state at the end of a free run. The preset vctrl is trimmed
-    # until the free-running oscillator is within 0.05 % of N x 50 MHz, with at most two more probes:
-    # the settling tail left after 2.5 us grows by about 25 ps at tt for each MHz of preset error.
-    target = TARGET_N * REFERENCE_HZ
-    state, free_hz, _, probe_cpu = settle(setting, band, vctrl, TRANSISTORS_FREE_S, TRANSISTORS_SHORT_S)
-    if abs(free_hz / target - 1) > PRESET_TOLERANCE:
-        vctrl += (target - free_hz) / kvco
-        log(f"free-running at {free_hz / 1e6:.3f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
-    edges, preset_hz, more_cpu = probe(setting, band, vctrl, state)
-    probe_cpu += more_cpu
-    for _ in range(PRESET_TRIMS):
-        if abs(preset_hz / target - 1) <= PRESET_TOLERANCE:
-            break
-        vctrl += (target - preset_hz) / kvco
-        log(f"free-running at {preset_hz / 1e6:.3f} MHz; preset vctrl trimmed to {vctrl:.4f} V")
-        edges, preset_hz, more_cpu = probe(setting, band, vctrl, state)
-        probe_cpu += more_cpu
-    late = edges[edges > PROBE_S / 2]
-    clear_at = late[0] + 0.3e-9
-    enable_at = late[0] + 1e-9
-    stop = enable_at + SETTLE_S
-    period = 1 / REFERENCE_HZ
-    regular = np.arange(late[1] - PHASE_ERROR_S, stop + period, period)
-    ref_edges = [clear_at, *regular]
-    log(f"preset frequency {preset_hz / 1e6:.2f} MHz; pump on at {enable_at * 1e9:.2f} ns, "
-        f"reference edges from {regular[0] * 1e9:.2f} ns, run to {stop * 1e6:.3f} us")
-
-    # whole loop from the presets
-    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "i(vdd)"]
-    text = deck(setting, "loop", band, vctrl, code, enable_at, ref_edges, stop, saves=saves, state=state,
-                short_until=None)
-    data, ref, feedback, after, offsets, loop_cpu = run_loop(setting, "loop", text, saves, enable_at)
-    level = setting.vdd / 2
-    oscillator = measure.edge_times(data["time"], data["v(clk0)"], level)
-    lock_error = measure.lock_error_ps(ref, feedback)
-    count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
-    window_end = ref[-1]
-    window_start = window_end - 20 / REFERENCE_HZ
-    power = measure.power_mw(data["time"], data["i(vdd)"], setting.vdd, window_start, window_end)
-
-    # model against the transistor response
-    reset = reset_width(data, level, window_start)
-    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
-                            n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
-    predicted = model.phase_step(loop_model, offsets[0], preset_hz - TARGET_N * REFERENCE_HZ, len(offsets))
-    agreement = model.agreement_pct(predicted, offsets)
-    bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
-
-    # figures
-    simulated_us = stop * 1e6
-    log_presets(band, code, vctrl, kvco, up, down, reset)
-    log(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
-    log(f"loop_peaking_db = {peaking:.3f}")
-    log(f"lock_error_ps = {lock_error:.2f}")
-    log(f"count_error = {count_error:d}")
-    log(f"power_mw = {power:.3f}")
-    log(f"phase_step_error_pct = {agreement:.2f}")
-    log(f"loop_cpu_s = {loop_cpu:.1f}")
-    log(f"cpu_s_per_us = {loop_cpu / simulated_us:.1f}")
-    log(f"probe_cpu_s = {probe_cpu:.1f}")
-    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
-    log(f"bench_wall_s = {time.time() - began:.1f}")
-    if args.plot:
-        plot_lock(data, after, offsets, predicted, Path(args.plot), setting)
-
-
 def preset(setting, band, f_vcm):
     """Free run, then a probe at a second control voltage from the free-running state.
 
@@ -719,244 +591,6 @@ def preset(setting, band, f_vcm):
     return state, vctrl, kvco, first, cpu
 
 
-def run_loop(setting, name, text, saves, enable_at):
-    """Run a closed-loop deck and pair each reference edge after the pump starts with its nearest
-    feedback edge."""
-    waves, used = setting.simulate(name, text)
-    data = measure.read_wrdata(waves, ["time", *saves])
-    level = setting.vdd / 2
-    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
-    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
-    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
-    if len(after) < 2:
-        raise BenchError(f"the {name} run has {len(after)} reference edges after the pump starts")
-    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
-    log(f"{name} run: {len(after)} reference cycles, phase error {offsets[0] * 1e12:.0f} ps at the first "
-        f"and {offsets[-1] * 1e12:.1f} ps at the last ({used:.0f} s)")
-    return data, ref, feedback, after, offsets, used
-
-
-def settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state):
-    """The settling run: transistor bias, detector, pump, filter and monitor around the fitted oscillator
-    and divider, from the presets with a 2 ns phase error."""
-    first_feedback = 10e-9
-    divided_hz = preset_hz / TARGET_N
-    fitted = {"f_preset": preset_hz, "v_preset": vctrl, "kvco": kvco, "lag": max(lag, 1e-12),
-              "n_divide": TARGET_N, "phase": 1 - divided_hz * first_feedback}
-    clear_at = first_feedback + 0.3e-9
-    enable_at = first_feedback + 1e-9
-    stop = enable_at + FITTED_SETTLE_S
-    period = 1 / REFERENCE_HZ
-    regular = np.arange(first_feedback + 1 / divided_hz - PHASE_ERROR_S, stop + period, period)
-    saves = ["v(ref_clk)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.up)"]
-    text = deck(setting, "settling", band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
-                state=fitted_state(state), short_until=None, fitted=fitted)
-    data, ref, feedback, after, offsets, used = run_loop(setting, "settling", text, saves, enable_at)
-    return data, ref, feedback, after, offsets, enable_at, used
-
-
-def transistor_run(setting, band, vctrl, code, first, state, references, name="transistor"):
-    """The transistor run: every block on transistors, started in lock from the free-running state, with
-    the given reference edges after the expected first divider edge, first, and to the last of them."""
-    clear_at = first + 0.5e-9
-    enable_at = first + 1e-9
-    stop = references[-1] + 0.5 / REFERENCE_HZ
-    regular = references
-    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "v(xcore.xvco.vpd)", "i(vdd)"]
-    text = deck(setting, name, band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
-                state=state, short_until=None)
-    data, ref, feedback, after, offsets, used = run_loop(setting, name, text, saves, enable_at)
-    oscillator = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
-    return data, ref, feedback, oscillator, after, offsets, enable_at, used
-
-
-def correction_sign(data, after, offsets, kvco):
-    """+1 when the pump first moves vctrl the way that closes the phase step and the error ends smaller
-    than it began, -1 otherwise."""
-    before = data["time"] < after[0]
-    early = (data["time"] > after[0]) & (data["time"] < after[min(4, len(after) - 1)])
-    if not (np.any(before) and np.any(early)):
-        raise BenchError("no samples around the first reference cycles of the transistor run")
-    moved = float(np.mean(data["v(xcore.vctrl)"][early]) - data["v(xcore.vctrl)"][before][-1])
-    # A lagging feedback edge (positive offset) needs a faster oscillator.
-    needed = np.sign(offsets[0]) * np.sign(kvco)
-    return 1 if (np.sign(moved) == needed and abs(offsets[-1]) < abs(offsets[0])) else -1
-
-
-def starting_frequency(oscillator, enable_at, first_reference):
-    """The oscillator's frequency in the transistor run before the first reference edge acts."""
-    edges = oscillator[(oscillator > enable_at) & (oscillator < first_reference)]
-    if len(edges) < 8:
-        raise BenchError(f"only {len(edges)} oscillator edges before the first reference edge")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def log_presets(band, code, vctrl, kvco, up, down, reset):
-    """The presets and block figures that a transistor run starts from."""
-    log(f"preset_band = {band}")
-    log(f"cp_code = {code}")
-    log(f"preset_vctrl = {vctrl:.4f}")
-    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    log(f"icp_up_ua = {up * 1e6:.3f}")
-    log(f"icp_down_ua = {down * 1e6:.3f}")
-    log(f"reset_ps = {reset * 1e12:.1f}")
-
-
-def loop_presets(setting):
-    """Band search, Kvco count and presets on transistors, and the pump and filter figures at the preset."""
-    band, f_vcm = search_band(setting)
-    code = counted_code(setting, band, TARGET_N)[0]
-    state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
-    log(f"preset band {band}, cp_code {code}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider "
-        f"edge of a restart expected at {first * 1e9:.2f} ns")
-    up, down = pump_currents(setting, vctrl, code)
-    r, c1, c2 = filter_values(setting)
-    return band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2
-
-
-def freqstep(args):
-    """The transistor run started in lock, with the reference 0.5 % faster from its third edge, against
-    the model."""
-    setting = Setting(args.corner, [], args.out)
-    log(f"frequency step bench at {setting.corner}")
-    began = time.time()
-    target = TARGET_N * REFERENCE_HZ
-    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
-    reset = detector_reset(setting, vctrl, code)
-
-    # reference in step with the expected feedback edges for two cycles, then 0.5 % faster
-    period = 1 / REFERENCE_HZ
-    before = first + period * np.arange(1, 3)
-    after_step = before[-1] + np.arange(1, int(FREQSTEP_RUN_S / period) + 1) * period / (1 + FREQUENCY_STEP)
-    references = np.concatenate([before, after_step])
-    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
-        transistor_run(setting, band, vctrl, code, first, state, references, "freqstep")
-    start_hz = starting_frequency(oscillator, enable_at, after[0])
-
-    # model from the same first edge and starting frequency, with the same reference edges
-    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
-                            n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
-    model_references, model_feedbacks = model.edges(loop_model, offsets[0], start_hz - target,
-                                                    after[-1] - after[0] + period / 2, after - after[0])
-    predicted = model.nearest_offsets(model_references, model_feedbacks)
-    agreement = model.agreement_pct(predicted, offsets)
-
-    log("presets (transistor search and probes)")
-    log_presets(band, code, vctrl, kvco, up, down, reset)
-    log("frequency step run (every block on transistors, started in lock, reference 0.5 % faster)")
-    log(f"start_mhz = {start_hz / 1e6:.3f}")
-    log(f"peak_error_ps = {np.max(np.abs(offsets)) * 1e12:.1f}")
-    log(f"final_error_ps = {offsets[-1] * 1e12:.1f}")
-    log(f"frequency_step_error_pct = {agreement:.2f}")
-    log(f"freqstep_cpu_s = {transistor_cpu:.1f}")
-    log(f"probe_cpu_s = {probe_cpu:.1f}")
-    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
-    log(f"bench_wall_s = {time.time() - began:.1f}")
-    if args.plot:
-        plot_step(after, offsets, predicted, Path(args.plot), setting)
-
-
-def plot_step(after, offsets, predicted, path, setting):
-    """Phase error of the frequency step run against the model."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot((after - after[0]) * 1e9, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
-    axis.plot((after - after[0]) * 1e9, predicted * 1e12, "--", linewidth=0.8, label="model")
-    axis.set_title(f"Reference 0.5 % faster, N = {TARGET_N}, {setting.corner}, every block on transistors",
-                   fontsize=9)
-    axis.set_xlabel("time from the first reference edge (ns)")
-    axis.set_ylabel("feedback - reference (ps)")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    log(f"plot written to {path}")
-
-
-def loop(args):
-    """Band search and presets on transistors, the settling run with the fitted oscillator, then the
-    transistor run started in lock, each compared with the model."""
-    setting = Setting(args.corner, [], args.out)
-    log(f"loop bench at {setting.corner}")
-    began = time.time()
-    target = TARGET_N * REFERENCE_HZ
-
-    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
-    preset_hz = target
-
-    # transistor run, started in lock with a 1 ns step
-    references = np.arange(first + 1 / REFERENCE_HZ - PHASE_STEP_S, first + 1e-9 + TRANSISTOR_RUN_S,
-                           1 / REFERENCE_HZ)
-    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
-        transistor_run(setting, band, vctrl, code, first, state, references)
-    count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
-    window_end = ref[-1]
-    window_start = window_end - 20 / REFERENCE_HZ
-    level = setting.vdd / 2
-    power = measure.power_mw(data["time"], data["i(vdd)"], setting.vdd, window_start, window_end)
-    sign = correction_sign(data, after, offsets, kvco)
-    start_hz = starting_frequency(oscillator, enable_at, after[0])
-
-    # tune path lag, vctrl to the starving line, from the transistor run
-    lag, vpd_gain = measure.follower_lag(data["time"], data["v(xcore.vctrl)"], data["v(xcore.xvco.vpd)"], LAGS,
-                                         start=enable_at)
-    log(f"tune path: vpd follows vctrl with a lag of {lag * 1e9:.2f} ns and a gain of {vpd_gain:.3f}")
-
-    # settling run, fitted oscillator and divider
-    settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
-        settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state)
-    lock_error = measure.lock_error_ps(settling_ref, settling_fb)
-    settling_reset = reset_width(settling_data, level, settling_ref[-1] - 20 / REFERENCE_HZ)
-
-    # model against both runs, with the detector's reset measured in lock in the settling run
-    def response(first, error_hz, cycles):
-        loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
-                                n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=settling_reset)
-        return loop_model, model.phase_step(loop_model, first, error_hz, cycles)
-
-    loop_model, predicted = response(offsets[0], start_hz - target, len(offsets))
-    agreement = model.agreement_pct(predicted, offsets)
-    _, settling_predicted = response(settling_offsets[0], preset_hz - target, len(settling_offsets))
-    settling_agreement = model.agreement_pct(settling_predicted, settling_offsets)
-    bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
-
-    # figures, each with its run
-    log("presets (transistor search and probes)")
-    log(f"preset_band = {band}")
-    log(f"cp_code = {code}")
-    log(f"preset_vctrl = {vctrl:.4f}")
-    log(f"preset_mhz = {preset_hz / 1e6:.3f}")
-    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    log(f"icp_up_ua = {up * 1e6:.3f}")
-    log(f"icp_down_ua = {down * 1e6:.3f}")
-    log(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
-    log(f"loop_peaking_db = {peaking:.3f}")
-    log("settling run (fitted oscillator and divider, transistor bias, detector, pump, filter and monitor)")
-    log(f"lock_error_ps = {lock_error:.2f}")
-    log(f"reset_ps = {settling_reset * 1e12:.1f}")
-    log(f"settling_model_error_pct = {settling_agreement:.2f}")
-    log(f"tune_lag_ns = {lag * 1e9:.2f}")
-    log(f"settling_cpu_s = {settling_cpu:.1f}")
-    log("transistor run (every block on transistors, started in lock, 1 ns phase step)")
-    log(f"count_error = {count_error:d}")
-    log(f"correction_sign = {sign:d}")
-    log(f"power_mw = {power:.3f}")
-    log(f"start_mhz = {start_hz / 1e6:.3f}")
-    log(f"phase_step_error_pct = {agreement:.2f}")
-    log(f"transistor_cpu_s = {transistor_cpu:.1f}")
-    log(f"cpu_s_per_us = {transistor_cpu / (TRANSISTOR_RUN_S * 1e6 + enable_at * 1e6):.1f}")
-    log(f"probe_cpu_s = {probe_cpu:.1f}")
-    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
-    log(f"bench_wall_s = {time.time() - began:.1f}")
-    if args.plot:
-        plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted,
-                  Path(args.plot), setting)
-
-
 def held_levels(setting):
     """vcm and the two levels that the filter's hold gate takes for the Kvco count, from the bias string."""
     middle = setting.vdd / 2
@@ -976,59 +610,27 @@ def counted_code(setting, band, n):
     return code, failed, low, high, counts
 
 
-def at_opposite_temperature(setting):
-    """The same process and supply at the end of the temperature range farther from the corner's own."""
-    low, high = TEMPERATURE_RANGE
-    temperature = low if setting.temperature - low > high - setting.temperature else high
-    text, lines = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature:g}", setting.header.read_text())
-    if lines != 1:
-        raise BenchError(f"the corner's header has {lines} .temp lines, so its temperature can't be swapped")
-    other = copy.copy(setting)
-    other.folder = setting.folder / f"at_{temperature:g}C"
-    other.folder.mkdir(exist_ok=True)
-    other.header = other.folder / "header.spice"
-    other.header.write_text(text)
-    (other.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    other.temperature = temperature
-    other.cpu_s = 0.0
-    other.bias_nodes = None
-    other.op_options = ""
-    other.op_chosen = {}
-    other.running_vn = {}
-    return other
+def loop_presets(setting):
+    """Band search, Kvco count and presets on transistors, and the pump and filter figures at the preset."""
+    band, f_vcm = search_band(setting)
+    code = counted_code(setting, band, TARGET_N)[0]
+    state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
+    log(f"preset band {band}, cp_code {code}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V; first divider "
+        f"edge of a restart expected at {first * 1e9:.2f} ns")
+    up, down = pump_currents(setting, vctrl, code)
+    r, c1, c2 = filter_values(setting)
+    return band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2
 
 
-def opposite_codes(setting):
-    """cp_code counted after band search at the other end of the temperature range, for the lowest and
-    highest N."""
-    other = at_opposite_temperature(setting)
-    middle = held_levels(other)[1]
-    at_vcm = {}
-
-    def oscillator_at_vcm(band):
-        if band not in at_vcm:
-            at_vcm[band] = frequency(other, f"vcm_b{band}", band, middle, RING_ONLY, "middle")
-        return at_vcm[band]
-
-    codes = {}
-    for n in OPPOSITE_N:
-        log(f"N = {n}: band search and Kvco count at {other.temperature:g} C")
-        band, _ = model.band_search(oscillator_at_vcm, n * REFERENCE_HZ)
-        code, failed, _, _, _ = counted_code(other, band, n)
-        codes[n] = (code, failed)
-    setting.cpu_s += other.cpu_s
-    return other.temperature, codes
-
-
-def lock_point(held, frequencies, target):
-    """Control voltage for the target on the parabola through the held points, and the slope there."""
-    curve = np.polyfit(held, frequencies, 2)
-    roots = np.roots(np.polysub(curve, [0, 0, target]))
-    real = [root.real for root in roots if abs(root.imag) < 1e-9 and held[0] - 0.3 <= root.real <= held[-1] + 0.3]
-    if not real:
-        raise BenchError(f"no control voltage near the held range reaches {target / 1e6:.0f} MHz")
-    vctrl = min(real, key=lambda root: abs(root - held[1]))
-    return float(vctrl), float(np.polyval(np.polyder(curve), vctrl))
+def log_presets(band, code, vctrl, kvco, up, down, reset):
+    """The presets and block figures that a transistor run starts from."""
+    log(f"preset_band = {band}")
+    log(f"cp_code = {code}")
+    log(f"preset_vctrl = {vctrl:.4f}")
+    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    log(f"icp_up_ua = {up * 1e6:.3f}")
+    log(f"icp_down_ua = {down * 1e6:.3f}")
+    log(f"reset_ps = {reset * 1e12:.1f}")
 
 
 def detector_reset(setting, vctrl, code):
@@ -1057,198 +659,6 @@ def detector_reset(setting, vctrl, code):
     return width
 
 
-def model_bench(args):
-    """Every block measured at the corner, then the model: bandwidth and peaking over every N with the
-    pump code that the Kvco count gives, random jitter from the measured noise, and lock time."""
-    setting = Setting(args.corner, [], args.out)
-    log(f"model bench at {setting.corner}")
-    began = time.time()
-    held = held_levels(setting)
-    at_vcm = {}
-
-    def oscillator_at_vcm(band):
-        if band not in at_vcm:
-            at_vcm[band] = frequency(setting, f"vcm_b{band}", band, held[1], RING_ONLY, "middle")
-        return at_vcm[band]
-
-    # filter and detector
-    r, c1, c2 = filter_values(setting)
-
-    # band search, Kvco count and pump code at every N
-    points = {}
-    for n in MODEL_N:
-        target = n * REFERENCE_HZ
-        log(f"N = {n}: band search for {target / 1e6:.0f} MHz")
-        band, trials = model.band_search(oscillator_at_vcm, target)
-        middle = oscillator_at_vcm(band)
-        code, failed, low, high, counts = counted_code(setting, band, n)
-        vctrl, kvco = lock_point(held, [low, middle, high], target)
-        up, down = pump_currents(setting, vctrl, code)
-        points[n] = dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
-                         failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down)
-        log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
-            f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
-    reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
-    opposite, opposite_codes_by_n = opposite_codes(setting)
-
-    # bandwidth and peaking, with the count off by two either way and with the code counted at the
-    # other end of the temperature range
-    loops, bandwidths, peakings = {}, [], []
-    for n, point in points.items():
-        cases = [(f"count error {error:+d}", model.pump_code(point["counts"][0], point["counts"][1] + error)[0])
-                 for error in COUNT_ERRORS]
-        if n in opposite_codes_by_n:
-            cases.append((f"code counted at {opposite:g} C", opposite_codes_by_n[n][0]))
-        for case, code in cases:
-            up, down = (point["up"], point["down"]) if code == point["code"] else \
-                pump_currents(setting, point["vctrl"], code)
-            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=up, icp_down_a=down, r_ohm=r,
-                                    c1_f=c1, c2_f=c2, n=n,
-                                    f_ref_hz=REFERENCE_HZ, reset_s=reset)
-            bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
-            bandwidths.append(bandwidth)
-            peakings.append(peaking)
-            if case == "count error +0":
-                loops[n] = loop_model
-                point.update(bandwidth=bandwidth, peaking=peaking)
-            log(f"N = {n}, {case}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
-
-    # lock time from reset, over every N and a few phases at the loop's closing
-    for n, point in points.items():
-        times = [model.lock_time_s(loops[n], point["trials"], point["middle"], share / REFERENCE_HZ)
-                 for share in ACQUIRE_PHASES]
-        point["lock_time"] = max(times)
-
-    # noise at N = 16, from the free-running state at the lock point
-    point = points[TARGET_N]
-    state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
-    import noise
-    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, point["code"])
-    sources = []
-    for item in measured:
-        source = model.Source(item["name"], item["kind"], item["frequency_hz"], item["psd"])
-        if item["name"] == "pump":
-            source = model.gated(source, reset * REFERENCE_HZ)
-        sources.append(source)
-    loop16 = loops[TARGET_N]
-    sources.append(model.resistor_source(loop16, setting.temperature, NOISE_BAND))
-    sources.append(model.reference_source(REFERENCE_FLOOR_DBC, NOISE_BAND))
-    jitter, shares = model.jitter_rms_s(loop16, sources)
-
-    # figures, each with its source
-    log("blocks (schematic, this corner)")
-    log(f"filter_r_kohm = {r / 1e3:.3f}")
-    log(f"filter_c1_pf = {c1 * 1e12:.3f}")
-    log(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    log(f"reset_ps = {reset * 1e12:.1f}")
-    for n, point in points.items():
-        log(f"band_n{n} = {point['band']}")
-        log(f"cp_code_n{n} = {point['code']}")
-        log(f"kvco_n{n}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
-        log(f"icp_n{n}_ua = {(point['up'] + point['down']) / 2 * 1e6:.3f}")
-    for name, value in noise_figures.items():
-        log(f"noise_{name} = {value:.6g}")
-    log("model (phase-domain, with the figures above)")
-    for n, point in points.items():
-        log(f"bandwidth_n{n}_mhz = {point['bandwidth'] / 1e6:.3f}")
-        log(f"peaking_n{n}_db = {point['peaking']:.3f}")
-        log(f"lock_time_n{n}_us = {point['lock_time'] * 1e6:.2f}")
-    end = "cold" if opposite < 0 else "hot"
-    for n, (code, failed) in opposite_codes_by_n.items():
-        log(f"cp_code_n{n}_counted_{end} = {code}")
-    log(f"cal_fail_count = {sum(point['failed'] for point in points.values())}")
-    log(f"cal_fail_counted_{end}_count = {sum(failed for _, failed in opposite_codes_by_n.values())}")
-    log(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
-    log(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
-    log(f"peaking_max_db = {max(peakings):.3f}")
-    log("random jitter at N = 16, 10 kHz to 25 MHz: an estimate from simulated sensitivities and device noise")
-    for name, share in shares.items():
-        log(f"jitter_{name}_ps = {math.sqrt(share) * 1e12:.3f}")
-    log(f"jitter_rms_ps = {jitter * 1e12:.3f}")
-    log(f"lock_time_us = {max(point['lock_time'] for point in points.values()) * 1e6:.2f}")
-    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
-    log(f"bench_wall_s = {time.time() - began:.1f}")
-    if args.plot:
-        plot_phase_noise(loop16, sources, Path(args.plot), setting)
-
-
-def plot_phase_noise(loop, sources, path, setting):
-    """Output phase noise by source at N = 16."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    frequencies = np.logspace(4, np.log10(25e6), 300)
-    figure, axis = plt.subplots(figsize=(6, 4))
-    total = np.zeros(frequencies.shape)
-    colours = plt.cm.tab20(np.linspace(0, 1, 20))
-    for index, source in enumerate(sources):
-        density = model.output_phase_noise(loop, source, frequencies)
-        total += density
-        axis.semilogx(frequencies, 10 * np.log10(density / 2), linewidth=0.9, color=colours[(2 * index) % 20 + index // 10],
-                      linestyle="-" if index < 10 else "--", label=source.name)
-    axis.semilogx(frequencies, 10 * np.log10(total / 2), "k", linewidth=1.4, label="total")
-    axis.set_xlabel("offset from 800 MHz (Hz)")
-    axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(f"Phase noise by source, N = {loop.n}, {setting.corner}: model estimate from simulated "
-                   "sensitivities and device noise", fontsize=8)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    log(f"plot written to {path}")
-
-
-def plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted, path,
-              setting):
-    """Control voltage and phase error of the settling run, and the transistor run's phase error, each
-    against the model."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 6.5))
-    upper.plot(settling_data["time"] * 1e6, settling_data["v(xcore.vctrl)"], linewidth=0.8)
-    upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"Settling run, N = {TARGET_N}, {setting.corner}, schematic with the fitted oscillator",
-                    fontsize=9)
-    middle.plot(settling_after * 1e6, settling_offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
-    middle.plot(settling_after * 1e6, settling_predicted[:len(settling_after)] * 1e12, "--", linewidth=0.8,
-                label="model")
-    middle.set_ylabel("feedback - reference (ps)")
-    middle.set_xlabel("time (us)")
-    lower.plot((after - after[0]) * 1e9, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
-    lower.plot((after - after[0]) * 1e9, predicted[:len(after)] * 1e12, "--", linewidth=0.8, label="model")
-    lower.set_title("Transistor run, every block on transistors, 1 ns phase step", fontsize=9)
-    lower.set_ylabel("feedback - reference (ps)")
-    lower.set_xlabel("time after the step (ns)")
-    for axis in (middle, lower):
-        axis.axhline(100, color="grey", linewidth=0.5, linestyle=":")
-        axis.axhline(-100, color="grey", linewidth=0.5, linestyle=":")
-        axis.legend(fontsize=8)
-    for axis in (upper, middle, lower):
-        axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    log(f"plot written to {path}")
-
-
-def blocks(args):
-    """Pump currents and filter values at the corner, the block figures that the model takes."""
-    setting = Setting(args.corner, args.standin, args.out)
-    log(f"block figures at {setting.corner}")
-    up, down = pump_currents(setting, setting.vdd / 2)
-    r, c1, c2 = filter_values(setting)
-    log(f"icp_up_ua = {up * 1e6:.3f}")
-    log(f"icp_down_ua = {down * 1e6:.3f}")
-    log(f"filter_r_kohm = {r / 1e3:.3f}")
-    log(f"filter_c1_pf = {c1 * 1e12:.3f}")
-    log(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
-
-
 def reset_width(data, level, start):
     """Median width of the detector's up pulses in the window, which is its reset delay in lock."""
     rises = measure.edge_times(data["time"], data["v(xcore.up)"], level)
@@ -1259,53 +669,82 @@ def reset_width(data, level, start):
     return float(np.median(widths))
 
 
-def plot_lock(data, references, offsets, predicted, path, setting):
-    """Control voltage, and phase error against the model's."""
+def run_loop(setting, name, text, saves, enable_at):
+    """Run a closed-loop deck and pair each reference edge after the pump starts with its nearest
+    feedback edge."""
+    waves, used = setting.simulate(name, text)
+    data = measure.read_wrdata(waves, ["time", *saves])
+    level = setting.vdd / 2
+    ref = measure.edge_times(data["time"], data["v(ref_clk)"], level)
+    feedback = measure.edge_times(data["time"], data["v(div_clk)"], level)
+    after = ref[(ref > enable_at + 0.1e-9) & (ref < feedback[-1])]
+    if len(after) < 2:
+        raise BenchError(f"the {name} run has {len(after)} reference edges after the pump starts")
+    offsets = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in after])
+    log(f"{name} run: {len(after)} reference cycles, phase error {offsets[0] * 1e12:.0f} ps at the first "
+        f"and {offsets[-1] * 1e12:.1f} ps at the last ({used:.0f} s)")
+    return data, ref, feedback, after, offsets, used
+
+
+def transistor_run(setting, band, vctrl, code, first, state, references, name="transistor"):
+    """The transistor run: every block on transistors, started in lock from the free-running state, with
+    the given reference edges after the expected first divider edge, first, and to the last of them."""
+    clear_at = first + 0.5e-9
+    enable_at = first + 1e-9
+    stop = references[-1] + 0.5 / REFERENCE_HZ
+    regular = references
+    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "v(xcore.xvco.vpd)", "i(vdd)"]
+    text = deck(setting, name, band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
+                state=state, short_until=None)
+    data, ref, feedback, after, offsets, used = run_loop(setting, name, text, saves, enable_at)
+    oscillator = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
+    return data, ref, feedback, oscillator, after, offsets, enable_at, used
+
+
+def starting_frequency(oscillator, enable_at, first_reference):
+    """The oscillator's frequency in the transistor run before the first reference edge acts."""
+    edges = oscillator[(oscillator > enable_at) & (oscillator < first_reference)]
+    if len(edges) < 8:
+        raise BenchError(f"only {len(edges)} oscillator edges before the first reference edge")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def pyplot():
+    """matplotlib's pyplot, drawing to files only."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    upper.plot(data["time"] * 1e6, data["v(xcore.vctrl)"], linewidth=0.8)
-    upper.set_ylabel("vctrl (V)")
-    source = f"stand-ins: {', '.join(setting.standins)}" if setting.standins else "all transistors"
-    upper.set_title(f"Lock transient, N = {TARGET_N}, {setting.corner}, {source}", fontsize=9)
-    lower.plot(references * 1e6, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
-    lower.plot(references * 1e6, predicted[:len(references)] * 1e12, "--", linewidth=0.8, label="model")
-    lower.axhline(100, color="grey", linewidth=0.5, linestyle=":")
-    lower.axhline(-100, color="grey", linewidth=0.5, linestyle=":")
-    lower.set_ylabel("feedback - reference (ps)")
-    lower.set_xlabel("time (us)")
-    lower.legend(fontsize=8)
-    for axis in (upper, lower):
-        axis.grid(True, linewidth=0.3)
+
+def save_plot(figure, path):
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)
     log(f"plot written to {path}")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Closed-loop PLL bench on transistors")
-    parser.add_argument("mode", choices=["loop", "freqstep", "model", "transistors", "blocks"])
+def command(description, bench, options=None):
+    """Parse a bench's command line, run it and print its CPU time, its own and its simulators'.
+
+    bench takes the parsed arguments and returns its Setting. A failed simulation or measurement ends the
+    bench with status 1."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
-    parser.add_argument("--band", type=int, default=None, help="skip the search and use this band code")
-    parser.add_argument("--vctrl", type=float, default=0.9, help="preset vctrl with --band")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--out", default=None)
+    if options:
+        options(parser)
     args = parser.parse_args()
-    args.standin = [name for name in args.standin.split(",") if name]
-    unknown = [name for name in args.standin if name not in STANDINS]
-    if unknown:
-        parser.error(f"no stand-in for {', '.join(unknown)}")
+    began = time.time()
+    status = 0
     try:
-        {"loop": loop, "freqstep": freqstep, "model": model_bench, "transistors": transistors,
-         "blocks": blocks}[args.mode](args)
+        setting = bench(args)
+        log(f"bench_cpu_s = {setting.cpu_s:.1f}")
     except (BenchError, measure.MeasureError, model.ModelError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
-if __name__ == "__main__":
-    main()
+        print(f"{parser.prog} failed: {error}", file=sys.stderr)
+        status = 1
+    used = os.times()
+    log(f"cpu_s = {used.user + used.system + used.children_user + used.children_system:.1f}")
+    log(f"bench_wall_s = {time.time() - began:.1f}")
+    sys.exit(status)

@@ -1,0 +1,72 @@
+"""Frequency-step bench"""
+from pathlib import Path
+
+import numpy as np
+
+from core_runs import (
+    REFERENCE_HZ, Setting, TARGET_N, command, detector_reset, log, log_presets, loop_presets, pyplot, save_plot,
+    starting_frequency, transistor_run)
+from pll import measure, model
+
+FREQSTEP_RUN_S = 0.4e-6
+FREQUENCY_STEP = 0.005
+
+
+def freqstep(args):
+    """The transistor run started in lock, with the reference 0.5 % faster from its third edge, against
+    the model."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"frequency step bench at {setting.corner}")
+    target = TARGET_N * REFERENCE_HZ
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
+    reset = detector_reset(setting, vctrl, code)
+
+    # reference in step with the expected feedback edges for two cycles, then 0.5 % faster
+    period = 1 / REFERENCE_HZ
+    before = first + period * np.arange(1, 3)
+    after_step = before[-1] + np.arange(1, int(FREQSTEP_RUN_S / period) + 1) * period / (1 + FREQUENCY_STEP)
+    references = np.concatenate([before, after_step])
+    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
+        transistor_run(setting, band, vctrl, code, first, state, references, "freqstep")
+    start_hz = starting_frequency(oscillator, enable_at, after[0])
+
+    # model from the same first edge and starting frequency, with the same reference edges
+    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
+                            n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
+    model_references, model_feedbacks = model.edges(loop_model, offsets[0], start_hz - target,
+                                                    after[-1] - after[0] + period / 2, after - after[0])
+    predicted = model.nearest_offsets(model_references, model_feedbacks)
+    agreement = model.agreement_pct(predicted, offsets)
+
+    log("presets (transistor search and probes)")
+    log_presets(band, code, vctrl, kvco, up, down, reset)
+    log("frequency step run (every block on transistors, started in lock, reference 0.5 % faster)")
+    log(f"start_mhz = {start_hz / 1e6:.3f}")
+    log(f"peak_error_ps = {np.max(np.abs(offsets)) * 1e12:.1f}")
+    log(f"final_error_ps = {offsets[-1] * 1e12:.1f}")
+    log(f"frequency_step_error_pct = {agreement:.2f}")
+    log(f"freqstep_cpu_s = {transistor_cpu:.1f}")
+    log(f"probe_cpu_s = {probe_cpu:.1f}")
+    if args.plot:
+        plot_step(after, offsets, predicted, Path(args.plot), setting)
+    return setting
+
+
+def plot_step(after, offsets, predicted, path, setting):
+    """Phase error of the frequency step run against the model."""
+    plt = pyplot()
+
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot((after - after[0]) * 1e9, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
+    axis.plot((after - after[0]) * 1e9, predicted * 1e12, "--", linewidth=0.8, label="model")
+    axis.set_title(f"Reference 0.5 % faster, N = {TARGET_N}, {setting.corner}, every block on transistors",
+                   fontsize=9)
+    axis.set_xlabel("time from the first reference edge (ns)")
+    axis.set_ylabel("feedback - reference (ps)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    save_plot(figure, path)
+
+
+if __name__ == "__main__":
+    command("Frequency-step bench: the transistor run with the reference stepped 0.5 % faster", freqstep)

@@ -1,0 +1,158 @@
+"""Loop bench"""
+from pathlib import Path
+
+import numpy as np
+
+from core_runs import (
+    BenchError, PHASE_ERROR_S, REFERENCE_HZ, Setting, TARGET_N, command, deck, fitted_state, log, loop_presets,
+    pyplot, reset_width, run_loop, save_plot, starting_frequency, transistor_run)
+from pll import measure, model
+
+PHASE_STEP_S = 1e-9
+FITTED_SETTLE_S = 2.5e-6
+TRANSISTOR_RUN_S = 0.425e-6
+LAGS = np.arange(0, 10e-9, 0.05e-9)
+
+
+def settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state):
+    """The settling run: transistor bias, detector, pump, filter and monitor around the fitted oscillator
+    and divider, from the presets with a 2 ns phase error."""
+    first_feedback = 10e-9
+    divided_hz = preset_hz / TARGET_N
+    fitted = {"f_preset": preset_hz, "v_preset": vctrl, "kvco": kvco, "lag": max(lag, 1e-12),
+              "n_divide": TARGET_N, "phase": 1 - divided_hz * first_feedback}
+    clear_at = first_feedback + 0.3e-9
+    enable_at = first_feedback + 1e-9
+    stop = enable_at + FITTED_SETTLE_S
+    period = 1 / REFERENCE_HZ
+    regular = np.arange(first_feedback + 1 / divided_hz - PHASE_ERROR_S, stop + period, period)
+    saves = ["v(ref_clk)", "v(div_clk)", "v(xcore.vctrl)", "v(xcore.up)"]
+    text = deck(setting, "settling", band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
+                state=fitted_state(state), short_until=None, fitted=fitted)
+    data, ref, feedback, after, offsets, used = run_loop(setting, "settling", text, saves, enable_at)
+    return data, ref, feedback, after, offsets, enable_at, used
+
+
+def correction_sign(data, after, offsets, kvco):
+    """+1 when the pump first moves vctrl the way that closes the phase step and the error ends smaller
+    than it began, -1 otherwise."""
+    before = data["time"] < after[0]
+    early = (data["time"] > after[0]) & (data["time"] < after[min(4, len(after) - 1)])
+    if not (np.any(before) and np.any(early)):
+        raise BenchError("no samples around the first reference cycles of the transistor run")
+    moved = float(np.mean(data["v(xcore.vctrl)"][early]) - data["v(xcore.vctrl)"][before][-1])
+    # A lagging feedback edge (positive offset) needs a faster oscillator.
+    needed = np.sign(offsets[0]) * np.sign(kvco)
+    return 1 if (np.sign(moved) == needed and abs(offsets[-1]) < abs(offsets[0])) else -1
+
+
+def loop(args):
+    """Band search and presets on transistors, the settling run with the fitted oscillator, then the
+    transistor run started in lock, each compared with the model."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"loop bench at {setting.corner}")
+    target = TARGET_N * REFERENCE_HZ
+
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
+    preset_hz = target
+
+    # transistor run, started in lock with a 1 ns step
+    references = np.arange(first + 1 / REFERENCE_HZ - PHASE_STEP_S, first + 1e-9 + TRANSISTOR_RUN_S,
+                           1 / REFERENCE_HZ)
+    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
+        transistor_run(setting, band, vctrl, code, first, state, references)
+    count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
+    window_end = ref[-1]
+    window_start = window_end - 20 / REFERENCE_HZ
+    level = setting.vdd / 2
+    power = measure.power_mw(data["time"], data["i(vdd)"], setting.vdd, window_start, window_end)
+    sign = correction_sign(data, after, offsets, kvco)
+    start_hz = starting_frequency(oscillator, enable_at, after[0])
+
+    # tune path lag, vctrl to the starving line, from the transistor run
+    lag, vpd_gain = measure.follower_lag(data["time"], data["v(xcore.vctrl)"], data["v(xcore.xvco.vpd)"], LAGS,
+                                         start=enable_at)
+    log(f"tune path: vpd follows vctrl with a lag of {lag * 1e9:.2f} ns and a gain of {vpd_gain:.3f}")
+
+    # settling run, fitted oscillator and divider
+    settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
+        settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state)
+    lock_error = measure.lock_error_ps(settling_ref, settling_fb)
+    settling_reset = reset_width(settling_data, level, settling_ref[-1] - 20 / REFERENCE_HZ)
+
+    # model against both runs, with the detector's reset measured in lock in the settling run
+    def response(first, error_hz, cycles):
+        loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
+                                n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=settling_reset)
+        return loop_model, model.phase_step(loop_model, first, error_hz, cycles)
+
+    loop_model, predicted = response(offsets[0], start_hz - target, len(offsets))
+    agreement = model.agreement_pct(predicted, offsets)
+    _, settling_predicted = response(settling_offsets[0], preset_hz - target, len(settling_offsets))
+    settling_agreement = model.agreement_pct(settling_predicted, settling_offsets)
+    bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
+
+    # figures, each with its run
+    log("presets (transistor search and probes)")
+    log(f"preset_band = {band}")
+    log(f"cp_code = {code}")
+    log(f"preset_vctrl = {vctrl:.4f}")
+    log(f"preset_mhz = {preset_hz / 1e6:.3f}")
+    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    log(f"icp_up_ua = {up * 1e6:.3f}")
+    log(f"icp_down_ua = {down * 1e6:.3f}")
+    log(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    log(f"loop_peaking_db = {peaking:.3f}")
+    log("settling run (fitted oscillator and divider, transistor bias, detector, pump, filter and monitor)")
+    log(f"lock_error_ps = {lock_error:.2f}")
+    log(f"reset_ps = {settling_reset * 1e12:.1f}")
+    log(f"settling_model_error_pct = {settling_agreement:.2f}")
+    log(f"tune_lag_ns = {lag * 1e9:.2f}")
+    log(f"settling_cpu_s = {settling_cpu:.1f}")
+    log("transistor run (every block on transistors, started in lock, 1 ns phase step)")
+    log(f"count_error = {count_error:d}")
+    log(f"correction_sign = {sign:d}")
+    log(f"power_mw = {power:.3f}")
+    log(f"start_mhz = {start_hz / 1e6:.3f}")
+    log(f"phase_step_error_pct = {agreement:.2f}")
+    log(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    log(f"cpu_s_per_us = {transistor_cpu / (TRANSISTOR_RUN_S * 1e6 + enable_at * 1e6):.1f}")
+    log(f"probe_cpu_s = {probe_cpu:.1f}")
+    if args.plot:
+        plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted,
+                  Path(args.plot), setting)
+    return setting
+
+
+def plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted, path,
+              setting):
+    """Control voltage and phase error of the settling run, and the transistor run's phase error, each
+    against the model."""
+    plt = pyplot()
+
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 6.5))
+    upper.plot(settling_data["time"] * 1e6, settling_data["v(xcore.vctrl)"], linewidth=0.8)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(f"Settling run, N = {TARGET_N}, {setting.corner}, schematic with the fitted oscillator",
+                    fontsize=9)
+    middle.plot(settling_after * 1e6, settling_offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
+    middle.plot(settling_after * 1e6, settling_predicted[:len(settling_after)] * 1e12, "--", linewidth=0.8,
+                label="model")
+    middle.set_ylabel("feedback - reference (ps)")
+    middle.set_xlabel("time (us)")
+    lower.plot((after - after[0]) * 1e9, offsets * 1e12, ".-", markersize=3, linewidth=0.8, label="ngspice")
+    lower.plot((after - after[0]) * 1e9, predicted[:len(after)] * 1e12, "--", linewidth=0.8, label="model")
+    lower.set_title("Transistor run, every block on transistors, 1 ns phase step", fontsize=9)
+    lower.set_ylabel("feedback - reference (ps)")
+    lower.set_xlabel("time after the step (ns)")
+    for axis in (middle, lower):
+        axis.axhline(100, color="grey", linewidth=0.5, linestyle=":")
+        axis.axhline(-100, color="grey", linewidth=0.5, linestyle=":")
+        axis.legend(fontsize=8)
+    for axis in (upper, middle, lower):
+        axis.grid(True, linewidth=0.3)
+    save_plot(figure, path)
+
+
+if __name__ == "__main__":
+    command("Loop bench: presets on transistors, the settling run and the transistor run against the model", loop)

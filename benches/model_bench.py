@@ -1,0 +1,212 @@
+"""Model bench"""
+import copy
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from core_runs import (
+    BenchError, REFERENCE_HZ, RING_ONLY, SPICEINIT, Setting, TARGET_N, command, counted_code, detector_reset,
+    filter_values, frequency, held_levels, log, pump_currents, pyplot, save_plot, settle)
+import noise
+from pll import model
+
+MODEL_N = range(12, 17)
+OPPOSITE_N = (12, 16)
+TEMPERATURE_RANGE = (-40.0, 125.0)
+COUNT_ERRORS = (-2, 0, 2)
+REFERENCE_FLOOR_DBC = -150.0
+NOISE_BAND = np.logspace(3, 8, 51)
+ACQUIRE_PHASES = (0.0, 0.25, 0.5, 0.75)
+
+
+def at_opposite_temperature(setting):
+    """The same process and supply at the end of the temperature range farther from the corner's own."""
+    low, high = TEMPERATURE_RANGE
+    temperature = low if setting.temperature - low > high - setting.temperature else high
+    text, lines = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature:g}", setting.header.read_text())
+    if lines != 1:
+        raise BenchError(f"the corner's header has {lines} .temp lines, so its temperature can't be swapped")
+    other = copy.copy(setting)
+    other.folder = setting.folder / f"at_{temperature:g}C"
+    other.folder.mkdir(exist_ok=True)
+    other.header = other.folder / "header.spice"
+    other.header.write_text(text)
+    (other.folder / ".spiceinit").write_text(SPICEINIT)
+    other.temperature = temperature
+    other.cpu_s = 0.0
+    other.forget()
+    return other
+
+
+def opposite_codes(setting):
+    """cp_code counted after band search at the other end of the temperature range, for the lowest and
+    highest N."""
+    other = at_opposite_temperature(setting)
+    middle = held_levels(other)[1]
+    at_vcm = {}
+
+    def oscillator_at_vcm(band):
+        if band not in at_vcm:
+            at_vcm[band] = frequency(other, f"vcm_b{band}", band, middle, RING_ONLY, "middle")
+        return at_vcm[band]
+
+    codes = {}
+    for n in OPPOSITE_N:
+        log(f"N = {n}: band search and Kvco count at {other.temperature:g} C")
+        band, _ = model.band_search(oscillator_at_vcm, n * REFERENCE_HZ)
+        code, failed, _, _, _ = counted_code(other, band, n)
+        codes[n] = (code, failed)
+    setting.cpu_s += other.cpu_s
+    return other.temperature, codes
+
+
+def lock_point(held, frequencies, target):
+    """Control voltage for the target on the parabola through the held points, and the slope there."""
+    curve = np.polyfit(held, frequencies, 2)
+    roots = np.roots(np.polysub(curve, [0, 0, target]))
+    real = [root.real for root in roots if abs(root.imag) < 1e-9 and held[0] - 0.3 <= root.real <= held[-1] + 0.3]
+    if not real:
+        raise BenchError(f"no control voltage near the held range reaches {target / 1e6:.0f} MHz")
+    vctrl = min(real, key=lambda root: abs(root - held[1]))
+    return float(vctrl), float(np.polyval(np.polyder(curve), vctrl))
+
+
+def model_bench(args):
+    """Every block measured at the corner, then the model: bandwidth and peaking over every N with the
+    pump code that the Kvco count gives, random jitter from the measured noise, and lock time."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"model bench at {setting.corner}")
+    held = held_levels(setting)
+    at_vcm = {}
+
+    def oscillator_at_vcm(band):
+        if band not in at_vcm:
+            at_vcm[band] = frequency(setting, f"vcm_b{band}", band, held[1], RING_ONLY, "middle")
+        return at_vcm[band]
+
+    # filter and detector
+    r, c1, c2 = filter_values(setting)
+
+    # band search, Kvco count and pump code at every N
+    points = {}
+    for n in MODEL_N:
+        target = n * REFERENCE_HZ
+        log(f"N = {n}: band search for {target / 1e6:.0f} MHz")
+        band, trials = model.band_search(oscillator_at_vcm, target)
+        middle = oscillator_at_vcm(band)
+        code, failed, low, high, counts = counted_code(setting, band, n)
+        vctrl, kvco = lock_point(held, [low, middle, high], target)
+        up, down = pump_currents(setting, vctrl, code)
+        points[n] = dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
+                         failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down)
+        log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
+            f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
+    reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
+    opposite, opposite_codes_by_n = opposite_codes(setting)
+
+    # bandwidth and peaking, with the count off by two either way and with the code counted at the
+    # other end of the temperature range
+    loops, bandwidths, peakings = {}, [], []
+    for n, point in points.items():
+        cases = [(f"count error {error:+d}", model.pump_code(point["counts"][0], point["counts"][1] + error)[0])
+                 for error in COUNT_ERRORS]
+        if n in opposite_codes_by_n:
+            cases.append((f"code counted at {opposite:g} C", opposite_codes_by_n[n][0]))
+        for case, code in cases:
+            up, down = (point["up"], point["down"]) if code == point["code"] else \
+                pump_currents(setting, point["vctrl"], code)
+            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=up, icp_down_a=down, r_ohm=r,
+                                    c1_f=c1, c2_f=c2, n=n,
+                                    f_ref_hz=REFERENCE_HZ, reset_s=reset)
+            bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
+            bandwidths.append(bandwidth)
+            peakings.append(peaking)
+            if case == "count error +0":
+                loops[n] = loop_model
+                point.update(bandwidth=bandwidth, peaking=peaking)
+            log(f"N = {n}, {case}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
+
+    # lock time from reset, over every N and a few phases at the loop's closing
+    for n, point in points.items():
+        times = [model.lock_time_s(loops[n], point["trials"], point["middle"], share / REFERENCE_HZ)
+                 for share in ACQUIRE_PHASES]
+        point["lock_time"] = max(times)
+
+    # noise at N = 16, from the free-running state at the lock point
+    point = points[TARGET_N]
+    state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
+    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, point["code"])
+    sources = []
+    for item in measured:
+        source = model.Source(item["name"], item["kind"], item["frequency_hz"], item["psd"])
+        if item["name"] == "pump":
+            source = model.gated(source, reset * REFERENCE_HZ)
+        sources.append(source)
+    loop16 = loops[TARGET_N]
+    sources.append(model.resistor_source(loop16, setting.temperature, NOISE_BAND))
+    sources.append(model.reference_source(REFERENCE_FLOOR_DBC, NOISE_BAND))
+    jitter, shares = model.jitter_rms_s(loop16, sources)
+
+    # figures, each with its source
+    log("blocks (schematic, this corner)")
+    log(f"filter_r_kohm = {r / 1e3:.3f}")
+    log(f"filter_c1_pf = {c1 * 1e12:.3f}")
+    log(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    log(f"reset_ps = {reset * 1e12:.1f}")
+    for n, point in points.items():
+        log(f"band_n{n} = {point['band']}")
+        log(f"cp_code_n{n} = {point['code']}")
+        log(f"kvco_n{n}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+        log(f"icp_n{n}_ua = {(point['up'] + point['down']) / 2 * 1e6:.3f}")
+    for name, value in noise_figures.items():
+        log(f"noise_{name} = {value:.6g}")
+    log("model (phase-domain, with the figures above)")
+    for n, point in points.items():
+        log(f"bandwidth_n{n}_mhz = {point['bandwidth'] / 1e6:.3f}")
+        log(f"peaking_n{n}_db = {point['peaking']:.3f}")
+        log(f"lock_time_n{n}_us = {point['lock_time'] * 1e6:.2f}")
+    end = "cold" if opposite < 0 else "hot"
+    for n, (code, failed) in opposite_codes_by_n.items():
+        log(f"cp_code_n{n}_counted_{end} = {code}")
+    log(f"cal_fail_count = {sum(point['failed'] for point in points.values())}")
+    log(f"cal_fail_counted_{end}_count = {sum(failed for _, failed in opposite_codes_by_n.values())}")
+    log(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
+    log(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
+    log(f"peaking_max_db = {max(peakings):.3f}")
+    log("random jitter at N = 16, 10 kHz to 25 MHz: an estimate from simulated sensitivities and device noise")
+    for name, share in shares.items():
+        log(f"jitter_{name}_ps = {math.sqrt(share) * 1e12:.3f}")
+    log(f"jitter_rms_ps = {jitter * 1e12:.3f}")
+    log(f"lock_time_us = {max(point['lock_time'] for point in points.values()) * 1e6:.2f}")
+    if args.plot:
+        plot_phase_noise(loop16, sources, Path(args.plot), setting)
+    return setting
+
+
+def plot_phase_noise(loop, sources, path, setting):
+    """Output phase noise by source at N = 16."""
+    plt = pyplot()
+
+    frequencies = np.logspace(4, np.log10(25e6), 300)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    total = np.zeros(frequencies.shape)
+    colours = plt.cm.tab20(np.linspace(0, 1, 20))
+    for index, source in enumerate(sources):
+        density = model.output_phase_noise(loop, source, frequencies)
+        total += density
+        axis.semilogx(frequencies, 10 * np.log10(density / 2), linewidth=0.9, color=colours[(2 * index) % 20 + index // 10],
+                      linestyle="-" if index < 10 else "--", label=source.name)
+    axis.semilogx(frequencies, 10 * np.log10(total / 2), "k", linewidth=1.4, label="total")
+    axis.set_xlabel("offset from 800 MHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, N = {loop.n}, {setting.corner}: model estimate from simulated "
+                   "sensitivities and device noise", fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    save_plot(figure, path)
+
+
+if __name__ == "__main__":
+    command("Model bench: every block at the corner, the Kvco count, noise and the loop model", model_bench)
