@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing clean
 
 all: netlist
 
@@ -50,6 +50,13 @@ phase-noise-plot: netlist
 loop-transistors: netlist
 	$(PYTHON) benches/transistor_bench.py --corner $(CORNER) --out build/runs/transistors-$(CORNER) \
 		--plot build/runs/transistors-$(CORNER)/lock.png
+
+# Loop bench at one of the crossings, which sign-off does not run (CORNER=ss_cold, for example)
+loop-crossing: netlist
+	@$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import run_deck; \
+		sys.exit(0 if '$(CORNER)' in [row['name'] for row in run_deck.CROSSINGS] else \
+		'CORNER=$(CORNER) is not a crossing: ' + ', '.join(row['name'] for row in run_deck.CROSSINGS))"
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --out build/runs/loop-$(CORNER)
 
 clean:
 	rm -rf build

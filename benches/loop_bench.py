@@ -9,7 +9,9 @@ from core_runs import (
 from pll import measure, model
 
 PHASE_STEP_S = 1e-9
-FITTED_SETTLE_S = 2.5e-6
+FITTED_SETTLE_S = 3e-6
+FIT_SPAN_S = 1e-6
+LOCK_CYCLES = 20
 TRANSISTOR_RUN_S = 0.425e-6
 LAGS = np.arange(0, 10e-9, 0.05e-9)
 
@@ -77,8 +79,8 @@ def loop(args):
     # settling run, fitted oscillator and divider
     settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
         settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state)
-    lock_error = measure.lock_error_ps(settling_ref, settling_fb)
-    settling_reset = reset_width(settling_data, level, settling_ref[-1] - 20 / REFERENCE_HZ)
+    lock_error_raw = measure.lock_error_ps(settling_ref, settling_fb, LOCK_CYCLES)
+    settling_reset = reset_width(settling_data, level, settling_ref[-1] - LOCK_CYCLES / REFERENCE_HZ)
 
     # model against both runs, with the detector's reset measured in lock in the settling run
     def response(first, error_hz, cycles):
@@ -92,36 +94,48 @@ def loop(args):
     settling_agreement = model.agreement_pct(settling_predicted, settling_offsets)
     bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
 
+    # Settled error: the slow tail fitted away with the model's time constant
+    tau = measure.slow_time_constant(*loop_model.closed_loop())
+    settled = measure.settled_lock(settling_after, settling_offsets, tau, FIT_SPAN_S, LOCK_CYCLES)
+
     # figures, each with its run
-    log("presets (transistor search and probes)")
-    log(f"preset_band = {band}")
-    log(f"cp_code = {code}")
-    log(f"preset_vctrl = {vctrl:.4f}")
-    log(f"preset_mhz = {preset_hz / 1e6:.3f}")
-    log(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    log(f"icp_up_ua = {up * 1e6:.3f}")
-    log(f"icp_down_ua = {down * 1e6:.3f}")
-    log(f"loop_bandwidth_mhz = {bandwidth / 1e6:.3f}")
-    log(f"loop_peaking_db = {peaking:.3f}")
-    log("settling run (fitted oscillator and divider, transistor bias, detector, pump, filter and monitor)")
-    log(f"lock_error_ps = {lock_error:.2f}")
-    log(f"reset_ps = {settling_reset * 1e12:.1f}")
-    log(f"settling_model_error_pct = {settling_agreement:.2f}")
-    log(f"tune_lag_ns = {lag * 1e9:.2f}")
-    log(f"settling_cpu_s = {settling_cpu:.1f}")
-    log("transistor run (every block on transistors, started in lock, 1 ns phase step)")
-    log(f"count_error = {count_error:d}")
-    log(f"correction_sign = {sign:d}")
-    log(f"power_mw = {power:.3f}")
-    log(f"start_mhz = {start_hz / 1e6:.3f}")
-    log(f"phase_step_error_pct = {agreement:.2f}")
-    log(f"transistor_cpu_s = {transistor_cpu:.1f}")
-    log(f"cpu_s_per_us = {transistor_cpu / (TRANSISTOR_RUN_S * 1e6 + enable_at * 1e6):.1f}")
-    log(f"probe_cpu_s = {probe_cpu:.1f}")
+    presets = "presets"
+    log("presets: band search, Kvco count and probes on transistors; the loop model from their figures")
+    figures(presets, [("preset_band", band), ("cp_code", code), ("preset_vctrl", f"{vctrl:.4f}"),
+                      ("preset_mhz", f"{preset_hz / 1e6:.3f}"), ("kvco_mhz_per_v", f"{kvco / 1e6:.2f}"),
+                      ("icp_up_ua", f"{up * 1e6:.3f}"), ("icp_down_ua", f"{down * 1e6:.3f}")])
+    figures("loop model", [("loop_bandwidth_mhz", f"{bandwidth / 1e6:.3f}"), ("loop_peaking_db", f"{peaking:.3f}"),
+                           ("settling_tau_us", f"{tau * 1e6:.3f}")])
+    log(f"settling run: fitted oscillator and divider, transistor bias, detector, pump, filter and monitor, "
+        f"started at the target frequency with a {PHASE_ERROR_S * 1e9:g} ns phase error and run for "
+        f"{FITTED_SETTLE_S * 1e6:g} us; its last {FIT_SPAN_S * 1e6:g} us ({settled.edges} edges) fitted by "
+        f"A + B exp(-t/tau) with tau from the loop model")
+    figures("settling run", [("lock_error_ps", f"{settled.error_s * 1e12:.2f}"),
+                             ("static_offset_ps", f"{settled.static_s * 1e12:.2f}"),
+                             ("lock_fit_residual_ps", f"{settled.residual_s * 1e12:.2f}"),
+                             ("lock_tail_ps", f"{settled.tail_s * 1e12:.2f}"),
+                             ("lock_error_raw_ps", f"{lock_error_raw:.2f}"),
+                             ("reset_ps", f"{settling_reset * 1e12:.1f}"),
+                             ("settling_model_error_pct", f"{settling_agreement:.2f}"),
+                             ("settling_cpu_s", f"{settling_cpu:.1f}")])
+    log("transistor run: every block on transistors, started in lock, 1 ns phase step")
+    figures("transistor run", [("count_error", f"{count_error:d}"), ("correction_sign", f"{sign:d}"),
+                               ("power_mw", f"{power:.3f}"), ("start_mhz", f"{start_hz / 1e6:.3f}"),
+                               ("phase_step_error_pct", f"{agreement:.2f}"), ("tune_lag_ns", f"{lag * 1e9:.2f}"),
+                               ("transistor_cpu_s", f"{transistor_cpu:.1f}"),
+                               ("cpu_s_per_us",
+                                f"{transistor_cpu / (TRANSISTOR_RUN_S * 1e6 + enable_at * 1e6):.1f}")])
+    figures(presets, [("probe_cpu_s", f"{probe_cpu:.1f}")])
     if args.plot:
         plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted,
                   Path(args.plot), setting)
     return setting
+
+
+def figures(run, values):
+    """Figure lines, each followed by the run that gave it."""
+    for name, value in values:
+        log(f"{name} = {value} ({run})")
 
 
 def plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted, path,

@@ -1,5 +1,6 @@
 """Loop bench measurements."""
 
+import dataclasses
 import math
 import numbers
 from pathlib import Path
@@ -204,6 +205,87 @@ def lock_error_ps(ref_edges, fb_edges, cycles=20):
             f"edge at {edge:.6g} s"
         )
     return float(np.max(np.abs(offsets)) * 1e12)
+
+
+@dataclasses.dataclass(frozen=True)
+class SettledLock:
+    """A lock transient's settled offset, with its exponential tail removed (every time in s)."""
+
+    static_s: float
+    tail_s: float
+    residual_s: float
+    error_s: float
+    raw_s: float
+    edges: int
+
+
+def slow_time_constant(numerator, denominator):
+    """Time constant in s of the closed loop's real pole nearest its real zero.
+
+    numerator and denominator are the closed loop's polynomials in s, highest power first. In a type-II
+    loop the filter's zero at -1/(R C1) leaves a real pole near it, and that pole's tail settles last.
+    """
+    numerator = _series("numerator", numerator)
+    denominator = _series("denominator", denominator, minimum=3)
+
+    def real(roots):
+        return [root.real for root in roots if abs(root.imag) <= 1e-6 * abs(root) and root.real < 0]
+
+    zeros = real(np.roots(numerator))
+    poles = real(np.roots(denominator))
+    if not zeros:
+        raise MeasureError("the closed loop has no real zero in the left half-plane")
+    if not poles:
+        raise MeasureError("the closed loop has no real stable pole")
+    zero = max(zeros)
+    pole = min(poles, key=lambda root: abs(root - zero))
+    return float(-1 / pole)
+
+
+def settled_lock(times, offsets, tau, span=1e-6, cycles=20):
+    """Settled offset of a lock transient whose last tail decays with a known time constant.
+
+    offsets (feedback less reference, in s) at the reference edge times are fitted over the last span
+    seconds by A + B exp(-(t - t0) / tau), with t0 the first edge in the span and tau fixed, since a free
+    tau scatters far more than A does. Returns A, B, the rms residual, the largest |A + residual| over the
+    last `cycles` edges and the largest |offset| over the same edges. Every offset in the span must lie
+    within half a reference period.
+    """
+    cycles = _count("cycles", cycles)
+    times = _increasing("edge times", times, minimum=cycles + 1)
+    offsets = _series("offsets", offsets)
+    if offsets.size != times.size:
+        raise MeasureError(f"offsets has {offsets.size} values, edge times has {times.size}")
+    tau = _number("tau", tau)
+    span = _number("span", span)
+    if tau <= 0 or span <= 0:
+        raise MeasureError(f"tau {tau:.6g} s and span {span:.6g} s must be positive")
+
+    # Take the edges of the span
+    if times[-1] - times[0] < span:
+        raise MeasureError(f"the edges cover {times[-1] - times[0]:.6g} s, less than the fit's span {span:.6g} s")
+    inside = times >= times[-1] - span
+    if np.sum(inside) < max(cycles, 10):
+        raise MeasureError(f"{int(np.sum(inside))} edges in the fit's span, at least {max(cycles, 10)} needed")
+    times, offsets = times[inside], offsets[inside]
+    period = float(np.median(np.diff(times)))
+    if np.any(np.abs(offsets) > period / 2):
+        raise MeasureError("an offset in the fit's span exceeds half a reference period")
+
+    # Fit the settled value and the tail
+    decay = np.exp(-(times - times[0]) / tau)
+    design = np.column_stack([np.ones(times.size), decay])
+    solution, _, rank, _ = np.linalg.lstsq(design, offsets, rcond=None)
+    if rank < 2:
+        raise MeasureError("the settled value and the tail cannot be told apart")
+    static, tail = (float(value) for value in solution)
+    residual = offsets - design @ solution
+
+    # Read the last cycles with the tail removed
+    settled = static + residual[-cycles:]
+    return SettledLock(static_s=static, tail_s=tail, residual_s=float(np.sqrt(np.mean(residual ** 2))),
+                       error_s=float(np.max(np.abs(settled))), raw_s=float(np.max(np.abs(offsets[-cycles:]))),
+                       edges=int(times.size))
 
 
 def count_error(osc_edges, ref_edges, fb_edges, n, cycles=20):

@@ -16,6 +16,8 @@ from pll.measure import (  # noqa: E402
     power_mw,
     read_wrdata,
     follower_lag,
+    settled_lock,
+    slow_time_constant,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -163,6 +165,135 @@ def test_lock_error_fails_without_nearby_feedback_edge():
         lock_error_ps(ref, np.where(np.arange(30) == 29, fb + 0.55 * REF_PERIOD, fb))
     with pytest.raises(MeasureError):
         lock_error_ps(ref, np.array([]))
+
+
+# Settled lock
+
+TAU = 1.07e-6
+STATIC = -50e-12
+FIT_TOLERANCE = 3e-12
+
+
+def decaying_offsets(static=STATIC, tail_at_2us=60e-12, jitter=2e-12, seed=7):
+    """Reference edges over 3 us and their offsets: a settled value, a tail with time constant TAU, and
+    seeded edge noise."""
+    times = 10e-9 + REF_PERIOD * np.arange(150)
+    tail = tail_at_2us * np.exp((2e-6 - times) / TAU)
+    noise = np.random.default_rng(seed).normal(0, jitter, times.size)
+    return times, static + tail + noise
+
+
+def test_settled_lock_recovers_the_static_offset():
+    times, offsets = decaying_offsets()
+    found = settled_lock(times, offsets, TAU)
+
+    assert found.static_s == pytest.approx(STATIC, abs=FIT_TOLERANCE)
+    assert found.residual_s == pytest.approx(2e-12, rel=0.3)
+    assert found.edges in (50, 51)
+    start = times[-found.edges]
+    assert found.error_s == pytest.approx(np.max(np.abs(offsets[-20:] - found.tail_s
+                                                        * np.exp(-(times[-20:] - start) / TAU))))
+
+    # The raw reading mixes the tail with the offset, so it lies far from the settled one
+    assert found.raw_s == pytest.approx(np.max(np.abs(offsets[-20:])))
+    assert found.raw_s < found.error_s - 15e-12
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5], ids=["tau twice", "tau half"])
+def test_settled_lock_with_a_wrong_tau_misses(factor):
+    times, offsets = decaying_offsets()
+    found = settled_lock(times, offsets, TAU * factor)
+
+    assert abs(found.static_s - STATIC) > 4 * FIT_TOLERANCE
+
+
+def test_settled_lock_follows_the_sign_of_the_offset():
+    times, offsets = decaying_offsets()
+    found = settled_lock(times, -offsets, TAU)
+
+    assert found.static_s == pytest.approx(-STATIC, abs=FIT_TOLERANCE)
+    assert abs(found.static_s - STATIC) > 30 * FIT_TOLERANCE
+
+
+def test_settled_lock_without_noise_is_exact():
+    times, offsets = decaying_offsets(jitter=0.0)
+    found = settled_lock(times, offsets, TAU)
+
+    assert found.static_s == pytest.approx(STATIC, abs=1e-15)
+    assert found.residual_s == pytest.approx(0, abs=1e-15)
+    assert found.error_s == pytest.approx(-STATIC, abs=1e-15)
+
+
+@pytest.mark.parametrize("larger_first", [True, False], ids=["larger first", "larger last"])
+def test_settled_lock_error_picks_the_largest_edge(larger_first):
+    times, offsets = decaying_offsets(jitter=0.0)
+    larger, smaller = (-15, -3) if larger_first else (-3, -15)
+    offsets[larger] -= 25e-12
+    offsets[smaller] -= 15e-12
+    found = settled_lock(times, offsets, TAU)
+
+    # The fit takes up a little of each step, so the larger edge reads near 75 ps and the smaller near 65
+    assert found.error_s == pytest.approx(77e-12, abs=1.5e-12)
+
+
+def test_settled_lock_window_follows_cycles():
+    times, offsets = decaying_offsets(jitter=0.0)
+    offsets[-12] -= 40e-12
+
+    assert settled_lock(times, offsets, TAU, cycles=12).error_s > 85e-12
+    assert settled_lock(times, offsets, TAU, cycles=11).error_s < 55e-12
+
+
+def test_settled_lock_refuses_short_or_garbled_input():
+    times, offsets = decaying_offsets()
+    with pytest.raises(MeasureError):
+        settled_lock(times[-40:], offsets[-40:], TAU)
+    with pytest.raises(MeasureError):
+        settled_lock(times[::8], offsets[::8], TAU)
+    with pytest.raises(MeasureError):
+        settled_lock(times, offsets[:-1], TAU)
+    with pytest.raises(MeasureError):
+        settled_lock(times[::-1], offsets, TAU)
+    with pytest.raises(MeasureError):
+        settled_lock(times, np.where(np.arange(times.size) == 140, np.nan, offsets), TAU)
+    with pytest.raises(MeasureError):
+        settled_lock(times, np.where(np.arange(times.size) == 140, 0.6 * REF_PERIOD, offsets), TAU)
+    with pytest.raises(MeasureError):
+        settled_lock(times, offsets, 0.0)
+    with pytest.raises(MeasureError):
+        settled_lock(times, offsets, float("nan"))
+    with pytest.raises(MeasureError):
+        settled_lock(times, offsets, "1e-6")
+    with pytest.raises(MeasureError):
+        settled_lock(times, offsets, TAU, span=1e-9)
+
+
+def test_slow_time_constant_is_the_real_pole_nearest_the_zero():
+    # Poles at -1/TAU and a complex pair, zero just above the slow pole
+    slow = -1 / TAU
+    pair = np.poly([-11e6 + 8e6j, -11e6 - 8e6j]).real
+    denominator = np.polymul(pair, [1, -slow])
+    numerator = [1 / 1.3e6, 1.0]
+
+    assert slow_time_constant(numerator, denominator) == pytest.approx(TAU, rel=1e-9)
+
+    # With three real poles, the one nearest the zero wins whether it is the faster or the slower neighbour
+    zero = -1.1e6
+    for poles in ([-0.9e6, -2.0e6, -30e6], [-0.4e6, -1.25e6, -30e6]):
+        nearest = min(poles, key=lambda pole: abs(pole - zero))
+        assert slow_time_constant([-1 / zero, 1.0], np.poly(poles)) == pytest.approx(-1 / nearest, rel=1e-9)
+
+
+def test_slow_time_constant_refuses_a_loop_without_a_real_zero_or_pole():
+    pair = np.poly([-11e6 + 8e6j, -11e6 - 8e6j]).real
+    with pytest.raises(MeasureError):
+        slow_time_constant([1.0, 1e6], pair)
+    with pytest.raises(MeasureError):
+        slow_time_constant([1.0, 1e6], np.poly([0.9e6, 2e6, 3e6]))
+    with pytest.raises(MeasureError):
+        slow_time_constant([1.0, 1e6, 1e13], np.poly([-1e6, -2e6, -3e6]))
+    with pytest.raises(MeasureError):
+        slow_time_constant([1.0, float("nan")], np.poly([-1e6, -2e6, -3e6]))
 
 
 # Count error
