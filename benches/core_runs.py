@@ -691,7 +691,9 @@ def transistor_run(setting, band, vctrl, code, first, state, references, name="t
     the given reference edges after the expected first divider edge, first, and to the last of them."""
     clear_at = first + 0.5e-9
     enable_at = first + 1e-9
-    stop = references[-1] + 0.5 / REFERENCE_HZ
+    # End 3 ns after the last reference edge, which leaves room for its feedback edge and the oscillator
+    # edges behind it, instead of half a period of the costliest run
+    stop = references[-1] + 3e-9
     regular = references
     saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "v(xcore.xvco.vpd)", "i(vdd)"]
     text = deck(setting, name, band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
