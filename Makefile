@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing clean
 
 all: netlist
 
@@ -40,16 +40,23 @@ check: test
 	signoff run signoff/pll.toml
 
 lock-plot: netlist
-	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
 
 # Model bench at ss with the phase noise of each source
 phase-noise-plot: netlist
-	$(PYTHON) benches/pll_bench.py model --corner ss --plot doc/plots/phase_noise_ss.png
+	$(PYTHON) benches/model_bench.py --corner ss --plot doc/plots/phase_noise_ss.png
 
 # Whole loop on transistors from the presets, 2.5 us, one corner
 loop-transistors: netlist
-	$(PYTHON) benches/pll_bench.py transistors --corner $(CORNER) --out build/runs/transistors-$(CORNER) \
+	$(PYTHON) benches/transistor_bench.py --corner $(CORNER) --out build/runs/transistors-$(CORNER) \
 		--plot build/runs/transistors-$(CORNER)/lock.png
+
+# Loop bench at one of the crossings, which sign-off does not run (CORNER=ss_cold, for example)
+loop-crossing: netlist
+	@$(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import run_deck; \
+		sys.exit(0 if '$(CORNER)' in [row['name'] for row in run_deck.CROSSINGS] else \
+		'CORNER=$(CORNER) is not a crossing: ' + ', '.join(row['name'] for row in run_deck.CROSSINGS))"
+	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --out build/runs/loop-$(CORNER)
 
 clean:
 	rm -rf build
