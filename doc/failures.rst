@@ -503,6 +503,24 @@ With the comparator inputs on vctrl, every ref edge stepped vctrl by 7 mV, a squ
 A 100 kOhm poly resistor and 1.5 pF now isolate the comparators, and the ripple is below 0.4 mV.
 The filter delays the trip by about 11 mV on a 25 mV/us ramp.
 
+Monitor's input branch inside the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 100 kOhm and 1.5 pF that isolated the comparators hung a branch as large as C2 on vctrl, with its pole near 1 MHz, inside the loop's bandwidth, while the model read R, C1 and C2 from the filter cell alone.
+An .ac run of the core at vctrl with the pump idle (``benches/impedance.py`` at commit 0f7a030, schematic) fitted the branch at 100.9 kOhm and 1.49 pF at tt, and put 399 fF beyond the filter at 2 MHz (26.5 % of C2) at tt, 338 fF at ss and 484 fF at ff.
+With it the model's bandwidth at N = 16 fell from 2.06 to 1.63 MHz at tt, 1.96 to 1.57 MHz at ss and 2.22 to 1.75 MHz at ff, its peaking rose to 1.30 to 1.34 dB, and its 1 ns phase step moved by 10.6 % of its peak at each corner.
+The comparators now sit behind followers, so vctrl sees only two gates, and the model takes the impedance at vctrl from the core's own .ac run at each corner (see `Follower outputs kicked vctrl`_ and `Negative input conductance of the followers`_).
+
+Follower outputs kicked vctrl
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first follower monitor left 2.4 to 3.6 mV peak to peak on vctrl at tt (monitor_kickback, commit dd724d4 before its output capacitors).
+The latch's kick at each rising ref edge swung each follower's output by about 280 mV, and that reached vctrl through the follower's gate-source capacitance.
+A 100 fF MIM capacitor on each follower output holds the kick to 0.10 to 0.50 mV at tt, ss, ff and the four crossings.
+
+Negative input conductance of the followers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 130 fF on the follower outputs and about 2 uA in each follower (commit dd724d4), the monitor's input read -56 MOhm at 2 MHz at ss and -72 MOhm at tt (monitor_load), because a follower that lags its gate turns its gate-source capacitance into a negative conductance.
+Twice the follower current, 1.5 um wide followers, 100 fF outputs and the PMOS followers' wells on vdd (so that their gate-to-well capacitance no longer rides on the output) bring the smallest magnitude to 174 MOhm, at ss and 0.6 V, with 9.3 to 10.0 fF of input capacitance at every corner and crossing.
+
 Flat spot near zero at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 With about 280 ps of overlap at ff, the net charge changed by only 0.08 fC between -20 ps and 0 ps, a local gain of 4 fC/ns against 20.
@@ -643,6 +661,15 @@ The divided count is also sampled on the falling edge of ref_clk, so each window
 The search ends on a code c that read under-compensated next to a code c + 1 that read over-compensated, both already counted on the way, and the one whose count is nearer zero is kept.
 The same model then ends within one code of the best code everywhere, and in the logic bench trim_worst_phase ends at code 8 with a count error of 1.19.
 A second case, trim_worst_phase_both_edges, puts the edges at the worst phases of the two-edge sampling (count error 1.44 at code 8), where the top bit goes the wrong way and the rounding still ends on the best code.
+
+Lock time past its limit when the trim ended at code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+When the four-bit search ended at code 0, pll_ctrl counted a fifth window of about 43 us to choose between codes 0 and 1.
+A logic bench case with a null at code 0.73 of the tt high range locked at 282.1 us at N = 12 and 284.0 us at N = 16 on the RTL of commit 41e0b51, against 250 us, while the model, which counted four windows, gave about 239 us.
+Code 0 was the only code that the search never counted, and the model's lock-time test added up the model's own steps, so it could not see a step left out.
+Code 0's count is now taken from the counts at codes 1 and 4, c0 = c1 - (c4 - c1)/3, so the search always takes four windows, and the same case locks at 238.3 and 240.2 us.
+Codes 1 and 2 would have given a shorter lever, over which either code could win for nulls from about 0.05 to 0.95 of a code at the worst window phases, against 0.15 to 0.8 with codes 1 and 4.
+The model now times the logic step by step, and its tests hold it against a timeline typed from the RTL's waits and windows and against the RTL's own run within 0.3 us.
 
 Oscillator stand-in lost its rounding to 1 ps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
