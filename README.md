@@ -67,7 +67,9 @@ CI runs `.ci/run`, which installs the packages, builds every netlist from its sc
 | `xschem/` | Leaf cells as xschem schematics, with the reason for each device size beside it |
 | `spice/` | Upper levels, with estimated wire loads between blocks |
 | `benches/blocks/` | Block testbenches, run with `python3 benches/run_deck.py DECK --corner tt` after `make netlist` |
-| `benches/pll_bench.py` | The loop, frequency-step and model benches: band search, Kvco count, presets, the settling run, the transistor runs and the model |
+| `benches/core_runs.py` | What the loop, frequency-step, model and noise benches share: settings, deck writing, the reduced core, band search, Kvco count, presets and probes |
+| `benches/loop_bench.py`, `benches/freqstep_bench.py`, `benches/model_bench.py`, `benches/transistor_bench.py` | One script for each command bench and for `make loop-transistors` |
+| `benches/impedance.py` | The .ac run of the core's impedance at vctrl that the loop model takes |
 | `benches/noise.py` | The noise sources of the jitter estimate, measured at the corner |
 | `benches/standins/` | Behavioural stand-ins, among them the fitted oscillator and divider of the settling run; never part of the IP netlist |
 | `rtl/` | The control logic pll_ctrl |
