@@ -33,6 +33,7 @@ xfilter hold 0 0 vcm vcm vcm vctrl vdd 0 loop_filter
 
 .control
 option reltol=1e-4
+save all @m.xpump.xmupc5.msky130_fd_pr__pfet_01v8[id] @m.xpump.xmdownc5.msky130_fd_pr__nfet_01v8[id]
 op
 let high = @vsupply[dc]
 let half = high/2
@@ -114,6 +115,13 @@ meas tran up_width trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
 meas tran dn_width trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
 let overlap_ps = 0.5*(up_width + dn_width)*1e12
 print overlap_ps
+* charge of each selected leg's output cascode over the cycle
+meas tran up_charge integ @m.xpump.xmupc5.msky130_fd_pr__pfet_01v8[id] from=20n to=40n
+meas tran down_charge integ @m.xpump.xmdownc5.msky130_fd_pr__nfet_01v8[id] from=20n to=40n
+let up_pulse_fc = abs(up_charge)*1e15
+let down_pulse_fc = abs(down_charge)*1e15
+let pulse_mismatch_pct = 200*(up_pulse_fc - down_pulse_fc)/(up_pulse_fc + down_pulse_fc)
+print up_pulse_fc down_pulse_fc pulse_mismatch_pct
 
 * phase error 25 ps, second reference cycle
 alter @vfb_source[pulse] = [ 0 $high 10025p 60p 60p 9.94n 20n ]
@@ -232,8 +240,50 @@ print pfd_slope_ratio_min pfd_slope_ratio_max pfd_monotonic
 let gain_fc_per_ns = ($charge_p100 - $charge_m100)/0.2
 let gain_1ns = ($charge_p1000 - $charge_m1000)/2
 let gain_4ns = ($charge_p4000 - $charge_m4000)/8
-let offset_ps = -$charge_p0/gain_fc_per_ns*1000
-print gain_fc_per_ns gain_1ns gain_4ns offset_ps
+print gain_fc_per_ns gain_1ns gain_4ns
+
+* static phase offset where the net charge crosses zero, between neighbouring runs
+let errors = vector(11)
+let charges = vector(11)
+let errors[0] = -1000
+let errors[1] = -100
+let errors[2] = -75
+let errors[3] = -50
+let errors[4] = -25
+let errors[5] = 0
+let errors[6] = 25
+let errors[7] = 50
+let errors[8] = 75
+let errors[9] = 100
+let errors[10] = 1000
+let charges[0] = $charge_m1000
+let charges[1] = $charge_m100
+let charges[2] = $charge_m75
+let charges[3] = $charge_m50
+let charges[4] = $charge_m25
+let charges[5] = $charge_p0
+let charges[6] = $charge_p25
+let charges[7] = $charge_p50
+let charges[8] = $charge_p75
+let charges[9] = $charge_p100
+let charges[10] = $charge_p1000
+let crossings = 0
+let index = 0
+while index lt 10
+  let next = index + 1
+  if (charges[index] le 0) & (charges[next] gt 0)
+    let static_offset_ps = errors[index] - charges[index]*(errors[next] - errors[index])/(charges[next] - charges[index])
+    let crossings = crossings + 1
+  end
+  let index = index + 1
+end
+
+* A charge that never crosses zero, or crosses more than once, leaves no offset to read.
+if crossings eq 1
+  print static_offset_ps
+else
+  echo "error: the net charge crosses zero $&crossings times between -1000 and 1000 ps"
+end
 .endc
 .end
 
