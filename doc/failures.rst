@@ -44,6 +44,19 @@ With bypass=0 the gate stays within 0.3 mV, and the same 2.5 us run from a free-
 Every bench that runs the oscillator now sets bypass=0, which costs about 24 % more CPU time.
 The gate's steep sensitivity is real and turns its resistor's noise into jitter, so it stays open as a design item.
 
+Settling run's tail read as lock error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run read the largest offset over its last 20 reference cycles after 2.5 us, but the loop's slow pole near 1/(R C1) has a time constant of 0.75 to 1.45 us, so that reading still carried 28 to 37 ps of tail on top of the static offset, and the two could not be told apart.
+The run now lasts a fixed 3 us, and a fit of A + B exp(-t/tau) over its last microsecond, with tau fixed at the model's slow pole, takes the tail away. lock_error_ps is the largest offset that remains, and the static offset A and the fit's residual are printed beside it.
+At ff (commit 4098c2c, schematic) the fit gave A = 29.2 ps with a residual of 0.39 ps and a tail of -22.6 ps, and the settled error read 30.1 ps where the raw reading was 23.7 ps. A fit over 1.5 to 2.5 us of the same run agreed within 2.9 ps.
+A free tau was not used, because it scatters A by about 10 ps rms at ss.
+A coarser step for the longer run did not pay: a 750 ps limit took more CPU time than 500 ps (552 against 367 s at ff) and broke the divided clock's edges, and device bypass saved 2 % while it scattered the offsets (residual 7.8 ps), so the run keeps its 500 ps limit, trtol = 1 and bypass=0.
+
+Working-state check at the slow-cold crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_cold the band search stopped in its first step because vn sat 5.04 mV above vn_avg through the closed sense_short, against a 5 mV bound in the working-state check, with every other probe in range.
+The switch's resistance is highest when cold and carries the copy's current, so the bound is now 10 mV, which still rejects the false operating points that the check was written for (vn_avg tens of millivolts off, or the bias off).
+
 Loop bench at ff past its time limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the sign-off run of 2026-12-22 the ff loop bench had not finished after its 110-minute limit, so its rows gave no value there, and the whole CI run took 106 of its 120 minutes.
@@ -586,6 +599,15 @@ The loop bench's settling run at tt on the merged design (six-bit pump, code 32)
 The pump's cascode gate lines vcasn and vcasp, each set by a 286 kΩ resistor into a long diode (2.8 µA) with about 10 pF of decoupling, moved by 0.14 and 0.16 V over the whole 2.5 µs as the legs' switching pulled on them, and the up and down legs drifted apart in pulses, so the charge balance point moved and the loop followed it.
 A quarter of the resistor alone still left a drift, and a sixth of the decoupling made it larger.
 Ten copies of each resistor and diode (about 28 µA each, the same current density, so the same levels) hold both lines within 0.2 mV over the run, and the settling run's offset then follows the loop's own slow tail from the filter zero (R C1 = 1.2 µs).
+
+Pulsed charges parted by the legs' edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The detector and pump hold a static phase offset of -54 ps at tt, -62 ps at ss, -47 ps at ff and -99 ps at ss_cold, where the net charge per cycle crosses zero (pfd_charge on the schematic of commit 41e0b51).
+Integrating each selected leg's cascode current over the zero-error cycle gave the up pulse 14.5 % more charge than the down pulse at tt and 21 % more at ss_cold, while in 4 ns pulses the down leg is the larger (19.53 against 18.90 uA at ss_cold), the detector's two widths agree within 2 ps and vbp and vbn move by under 5 mV.
+So the offset does not come from the balance devices on the gate lines, as first thought, but from the legs' edges.
+Between pulses the up leg's inner node rests near vdd (1.75 V at ss_cold against 1.53 V while running), so each up pulse starts with an overshoot to 27 to 31 uA.
+The down leg reaches 10 uA about 105 ps later after its edge than the up leg at ss_cold, because its cascode gate creeps from 0.85 to 0.93 V through an NMOS pass gate that has little drive near vcasn.
+A trial with static sources and antiphase output and rail cascodes matched 4 ns pulses within 0.5 %, but left +18 % at ss_cold and -19 % at tt from the cascode gates' timing alone, and it was not kept.
 
 Kit resistor ignored mult
 ~~~~~~~~~~~~~~~~~~~~~~~~~
