@@ -609,6 +609,15 @@ Between pulses the up leg's inner node rests near vdd (1.75 V at ss_cold against
 The down leg reaches 10 uA about 105 ps later after its edge than the up leg at ss_cold, because its cascode gate creeps from 0.85 to 0.93 V through an NMOS pass gate that has little drive near vcasn.
 A trial with static sources and antiphase output and rail cascodes matched 4 ns pulses within 0.5 %, but left +18 % at ss_cold and -19 % at tt from the cascode gates' timing alone, and it was not kept.
 
+Inner nodes parked at a replica's level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A second attempt parked each leg's inner nodes between pulses at the inner node of a four-unit replica stack, through minimum-size devices gated by up and dnb.
+It moved the static offset from -99 to -43 ps at ss_cold, but from -54 to +64 ps at tt, and the late up leg reached only 56 % of full current at tt (81 % at ss_cold), against 90 % (pfd_charge, commit b46dcd6).
+The up leg's charge follows almost linearly where its inner node rests (1.3, 3.5 and 8.8 fC for 1.35, 1.49 and 1.74 V at tt, against 7.6 fC for the down leg), and the charge held near vdd is what carries the up leg through the kick of its cascode gate's fall, so without it the leg needs about 250 ps to recover.
+A replica whose drain sits at a rail also parks at the wrong level (0.358 V against 0.26 V running for the down leg at tt).
+Wider pass devices on the down cascode gate changed nothing, and an LVT PMOS pass (the kit models it from L = 0.35 um) balanced ss_cold only by turning off late, which put tt at -24 %.
+The change was withdrawn. The data point to parking the up node about 0.07 to 0.1 V below vdd from a replica with its drain near mid-rail and leaving the down node as it is.
+
 Kit resistor ignored mult
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 The first try at the pump's cascode lines set the xhigh_po resistors to mult=10 beside ten diodes. An operating point of the kit's xhigh_po_0p35 resistor alone gave the same 2.71 µA at 1 V with mult=1 and mult=10, so only the diodes grew, the lines moved, and the pump's up and down currents parted by 10 to 19 % (cp_current).
