@@ -222,6 +222,8 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
         lines += bias_state(setting)
         if fitted is None:
             lines.append(tune_nodeset(vctrl))
+            if "pfd" not in without:
+                lines += cleared_detector(setting)
     else:
         lines += [line for line in state if not line.startswith(tuple(f".ic v(xcore.x{name}." for name in without))]
 
@@ -363,6 +365,22 @@ def kicks(setting):
     levels = [high, 0, 0, 0, 0, high, high, high]
     nodes = " ".join(f"v(xcore.xvco.p{phase})={level:.3f}" for phase, level in enumerate(levels))
     return [f".ic v(xcore.vddr)={high:.3f} {nodes}"]
+
+
+def cleared_detector(setting):
+    """Node sets that start the detector's latches as its reset leaves them, with both outputs low.
+
+    The detector's two slave latches, and the feedback master while div_clk is high, have no single DC
+    solution. Left alone, the operating point starts them at mid-rail, where at ss, 1.71 V and -40 C
+    gmin and source stepping both failed with the pump loading up and dn. The reference is low in every
+    deck's operating point, so the reference master is set high.
+    """
+    if "pfd" in setting.standins:
+        return []
+    high = setting.vdd
+    levels = {"master_up": high, "master_b_up": 0, "state_up": 0, "state_b_up": high,
+              "master_dn": 0, "master_b_dn": high, "state_dn": 0, "state_b_dn": high}
+    return [".nodeset " + " ".join(f"v(xcore.xpfd.{node})={level:.3f}" for node, level in levels.items())]
 
 
 OP_PROBES = ["v(xcore.vcm)", "v(xcore.vn)", "v(xcore.vn_avg)", "v(xcore.xvco.xbank.bank_sum)",
