@@ -52,6 +52,13 @@ At ff (commit 4098c2c, schematic) the fit gave A = 29.2 ps with a residual of 0.
 A free tau was not used, because it scatters A by about 10 ps rms at ss.
 A coarser step for the longer run did not pay: a 750 ps limit took more CPU time than 500 ps (552 against 367 s at ff) and broke the divided clock's edges, and device bypass saved 2 % while it scattered the offsets (residual 7.8 ps), so the run keeps its 500 ps limit, trtol = 1 and bypass=0.
 
+Detector latches at mid-rail in the free run's operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_cold the free run's operating point failed gmin and source stepping with both methods, and ngspice's transient operating point then ran for over 22 minutes.
+The same deck converged without the detector, the pump or the divider, and the solution that was found held the detector's up slave latch and its feedback master near 0.83 V, at their metastable points. With the reference low those latches have two DC states, and the pump loads their outputs.
+Every whole-core deck that solves its own operating point now sets the detector's latches as its reset leaves them, with up and dn low. At ss_cold the operating point then converges on its first iteration, and at tt the band search, free run and presets came out as before, to the last printed digit.
+At tt the free run's operating point still fails gmin stepping and converges by source stepping, and taking out the divider lets gmin converge, so its flops are the likely cause there.
+
 Working-state check at the slow-cold crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss_cold the band search stopped in its first step because vn sat 5.04 mV above vn_avg through the closed sense_short, against a 5 mV bound in the working-state check, with every other probe in range.
