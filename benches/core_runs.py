@@ -613,7 +613,10 @@ def counted_code(setting, band, n):
 
 
 def loop_presets(setting):
-    """Band search, Kvco count and presets on transistors, and the pump and filter figures at the preset."""
+    """Band search, Kvco count and presets on transistors, and the pump, filter and vctrl impedance figures
+    at the preset. The impedance comes as the keyword arguments of model.Loop (impedance.loop_network)."""
+    import impedance
+
     band, f_vcm = search_band(setting)
     code = counted_code(setting, band, TARGET_N)[0]
     state, vctrl, kvco, first, probe_cpu = preset(setting, band, f_vcm)
@@ -621,7 +624,8 @@ def loop_presets(setting):
         f"edge of a restart expected at {first * 1e9:.2f} ns")
     up, down = pump_currents(setting, vctrl, code)
     r, c1, c2 = filter_values(setting)
-    return band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2
+    network = impedance.loop_network(setting, band, code, vctrl, (r, c1, c2))
+    return band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2, network
 
 
 def log_presets(band, code, vctrl, kvco, up, down, reset):

@@ -18,7 +18,7 @@ def freqstep(args):
     setting = Setting(args.corner, [], args.out)
     log(f"frequency step bench at {setting.corner}")
     target = TARGET_N * REFERENCE_HZ
-    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = loop_presets(setting)
     reset = detector_reset(setting, vctrl, code)
 
     # reference in step with the expected feedback edges for two cycles, then 0.5 % faster
@@ -31,8 +31,8 @@ def freqstep(args):
     start_hz = starting_frequency(oscillator, enable_at, after[0])
 
     # model from the same first edge and starting frequency, with the same reference edges
-    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
-                            n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
+    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, n=TARGET_N, f_ref_hz=REFERENCE_HZ,
+                            reset_s=reset, **network)
     model_references, model_feedbacks = model.edges(loop_model, offsets[0], start_hz - target,
                                                     after[-1] - after[0] + period / 2, after - after[0])
     predicted = model.nearest_offsets(model_references, model_feedbacks)

@@ -1,6 +1,5 @@
 """Impedance at vctrl"""
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -13,28 +12,24 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-PUMP_BITS = 6
+from core_runs import (  # noqa: E402
+    LOAD_FARAD, PUMP_BITS, TARGET_N, BenchError, Setting, bias_state, log, pump_code_nets)
+from pll import model  # noqa: E402
+
 FEED_HENRY = 1e6
 SWEEP = "dec 20 1k 1g"
 TRIM_CODE = 8
-TARGET_N = 16
-UPPER = ["vco_ring", "vco", "divider", "pll_core"]
 CORE = "pll_core_impedance"
 METHODS = ["", "rshunt=1e9", "rshunt=1e9 gminsteps=0 srcsteps=20"]
 PROBES = ["v(xcore.vctrl)", "v(xcore.vcm)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.xvco.vpd)",
           "v(xcore.xvco.xbank.bank_sum)", "v(xcore.xbias.gm_source)", "v(xcore.xvco.xtune.vtoi_source)",
-          "v(xcore.xmonitor.vctrl_sample)"]
+          "v(xcore.xmonitor.follow_vctrl_low)", "v(xcore.xmonitor.follow_vctrl_high)"]
+FIT_LIMIT_PCT = 5.0
+FOLLOWER_VGS_V = 0.1
 
-# Lock points of the loop bench at N = 16, schematic, sign-off run of commit 1cb622b
-LOCK_POINTS = {"tt": (34, 32, 1.0177), "ss": (66, 58, 1.0316), "ff": (18, 23, 1.1210)}
 
-
-class ImpedanceError(RuntimeError):
+class ImpedanceError(BenchError):
     """A run or a table that gives no usable impedance."""
-
-
-def log(text):
-    print(text, flush=True)
 
 
 def reduced_core(folder):
@@ -70,11 +65,11 @@ def deck(includes, core, band, code, vctrl, vdd, presets=(), method="", title="c
         raise ImpedanceError(f"band {band} or pump code {code} is out of range")
     ports = ("ref_clk enable hold hold_sel1 hold_sel0 step_up step_down sense_short sense_hold "
              "band6 band5 band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 trim_range "
-             "cp5 cp4 cp3 cp2 cp1 cp0 n4 n3 n2 n1 n0 "
+             f"{pump_code_nets()} n4 n3 n2 n1 n0 "
              "clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 div_clk vctrl_high vctrl_low vdd 0")
     lines = [title, *includes, f'.include "{core}"', "", "vdd vdd 0 {vdd}", *controls(band, code),
              f"xcore {ports} {CORE}",
-             *[f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 mult=1" for phase in range(8)]]
+             *[f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 {LOAD_FARAD} mult=1" for phase in range(8)]]
 
     # DC level through the feed inductor, probe current on top
     lines += [f"vfeed feed 0 {vctrl:.5f}", f"lfeed feed xcore.vctrl {FEED_HENRY:.3e}", "iprobe 0 xcore.vctrl dc 0 ac 1"]
@@ -82,7 +77,7 @@ def deck(includes, core, band, code, vctrl, vdd, presets=(), method="", title="c
     # Steer the operating point to the working state and the idle detector
     lines += [".nodeset v(xcore.xpfd.state_up)=0 v(xcore.xpfd.state_dn)=0 v(xcore.up)=0 v(xcore.dn)=0",
               f".nodeset v(xcore.vddr)={vdd - 0.05:.3f} v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.6, 0.1):.3f}",
-              f".nodeset v(xcore.xfilter.zero)={vctrl:.5f} v(xcore.xmonitor.vctrl_sample)={vctrl:.5f}",
+              f".nodeset v(xcore.xfilter.zero)={vctrl:.5f}",
               *presets]
     # A 1 GOhm shunt on every node adds 30 nS at vctrl through the pump's inner nodes, so it is only a fallback
     lines += ["", f".options {method}", ".control", "set wr_singlescale", "set wr_vecnames", "op",
@@ -112,8 +107,10 @@ def working(values, vctrl, vdd):
         reasons.append("the band bank or the constant-gm core is off")
     if not 0 < values["v(xcore.xvco.xtune.vtoi_source)"] < vctrl:
         reasons.append("the V-to-I is off")
-    if abs(values["v(xcore.xmonitor.vctrl_sample)"] - vctrl) > 0.01:
-        reasons.append("the monitor's sample node is away from vctrl")
+    # The window monitor's source followers sit a Vgs above and below vctrl while they conduct
+    if not (values["v(xcore.xmonitor.follow_vctrl_low)"] - vctrl > FOLLOWER_VGS_V
+            and vctrl - values["v(xcore.xmonitor.follow_vctrl_high)"] > FOLLOWER_VGS_V):
+        reasons.append("the monitor's followers are off")
     return reasons
 
 
@@ -147,34 +144,22 @@ def write_table(path, frequency, impedance, title):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def run(folder, name, text):
-    """Run one deck in its folder and return its output."""
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | ({} if os.environ.get("SIGNOFF_DIR") else {"SPICE_USERINIT_DIR": str(folder)}))
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    bad = [line for line in output.split("\n")
-           if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line.lower()]
-    if done.returncode or bad:
-        raise ImpedanceError(f"ngspice failed on {name}: {(bad or [output[-400:]])[0].strip()}")
-    return output
-
-
-def core_impedance(includes, folder, vdd, band, code, vctrl, presets=()):
+def core_impedance(setting, band, code, vctrl, presets=()):
     """Frequencies and complex impedance at vctrl of the core less its divider, at a lock point.
 
-    includes are the .include lines of the models, the leaf cells and the upper levels; presets are more
-    .nodeset lines for the operating point. The feed inductor is removed from the result.
+    The deck runs in the setting's folder with its includes. presets are more .nodeset lines for the
+    operating point, after the bias cell's own. The feed inductor is removed from the result.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    core = reduced_core(folder)
-    (folder / "impedance.txt").unlink(missing_ok=True)
+    core = reduced_core(setting.folder)
+    path = setting.folder / "impedance.txt"
+    presets = [*bias_state(setting), *presets]
     for method in METHODS:
-        output = run(folder, "impedance", deck(includes, core, band, code, vctrl, vdd, presets, method))
+        path.unlink(missing_ok=True)
+        (setting.folder / "impedance.sp").write_text(deck(setting.includes(), core, band, code, vctrl, setting.vdd,
+                                                          presets, method))
+        output, _ = setting.run_text("impedance")
         values = {probe: printed(output, probe) for probe in PROBES}
-        reasons = working(values, vctrl, vdd)
+        reasons = working(values, vctrl, setting.vdd)
         if not reasons:
             break
         log(f"  impedance: operating point with '{method or 'defaults'}' is off: {', '.join(reasons)}")
@@ -183,7 +168,6 @@ def core_impedance(includes, folder, vdd, band, code, vctrl, presets=()):
     log("operating point: " + ", ".join(f"{probe} {value:.4f}" for probe, value in values.items()))
 
     # Remove the feed inductor
-    path = folder / "impedance.txt"
     if not path.exists():
         raise ImpedanceError("ngspice wrote no impedance table")
     frequency, measured = read_table(path)
@@ -204,43 +188,59 @@ def beyond_filter(frequency, impedance, r_ohm, c1_f, c2_f, at_hz=2e6):
     return float(beyond.imag / (2 * np.pi * at_hz)), float(beyond.real)
 
 
-def includes_standalone(corner, folder):
-    """The include lines of a standalone run at a corner, as the loop bench writes them."""
-    import run_deck
-    table = run_deck.corners()[corner]
-    header = Path(folder) / "header.spice"
-    header.write_text(run_deck.header(table))
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    netlist = ROOT / "build" / "leaf_cells.spice"
-    if not netlist.exists():
-        raise ImpedanceError("build/leaf_cells.spice is missing: run make netlist first")
-    lines = [f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in UPPER]
-    return lines, float(table["vdd"])
+def fitted(frequency, impedance, low_hz=10e3, high_hz=200e6):
+    """The filter's R, C1 and C2 and one more RC branch fitted to the impedance, or the three alone when the
+    branch's corner falls outside the fitted band.
+
+    Such a branch is either a plain capacitance, which C2 takes up, or a conductance too small to matter,
+    and its time constant (up to 1e10 s) leaves the loop model's time-domain modes ill-conditioned.
+    """
+    network = model.fit_network(frequency, impedance, extra=1, low_hz=low_hz, high_hz=high_hz)
+    (r, c), = network["branches"]
+    corner = 1 / (2 * np.pi * r * c)
+    if low_hz <= corner <= high_hz:
+        return network
+    log(f"impedance fit: the extra branch ({r:.3g} Ohm, {c:.3g} F) has its corner at {corner:.3g} Hz, outside "
+        f"the fitted band, so it is left out")
+    return model.fit_network(frequency, impedance, extra=0, low_hz=low_hz, high_hz=high_hz)
+
+
+def loop_network(setting, band, code, vctrl, filter_rc):
+    """The impedance at vctrl at a lock point, fitted as the filter cell's R, C1 and C2 and one more RC
+    branch, as keyword arguments of model.Loop. filter_rc holds R, C1 and C2 of the filter cell alone.
+    Prints the capacitance beyond the filter cell at 2 MHz and the fit's worst misfit, which must stay
+    under 5 % from 100 kHz to 20 MHz."""
+    log(f"impedance at vctrl: band {band}, cp_code {code}, vctrl {vctrl:.4f} V")
+    frequency, impedance = core_impedance(setting, band, code, vctrl)
+    network = fitted(frequency, impedance)
+    error = model.impedance_error_pct(model.Loop(1.0, 1.0, 1.0, n=1, **network), frequency, impedance)
+    extra_f, extra_s = beyond_filter(frequency, impedance, *filter_rc)
+    branches = ", ".join(f"{r / 1e3:.2f} kOhm and {c * 1e12:.4f} pF" for r, c in network["branches"]) or "none"
+    log(f"impedance fit: R {network['r_ohm'] / 1e3:.3f} kOhm, C1 {network['c1_f'] * 1e12:.3f} pF, "
+        f"C2 {network['c2_f'] * 1e12:.4f} pF, extra branch {branches}; "
+        f"{extra_s * 1e6:.3f} uS beyond the filter cell at 2 MHz")
+    log(f"impedance_c2_extra_ff = {extra_f * 1e15:.1f}")
+    log(f"impedance_fit_error_pct = {error:.3f}")
+    if not error < FIT_LIMIT_PCT:
+        raise ImpedanceError(f"the fitted network misses the impedance at vctrl by {error:.2f} %, "
+                             f"{FIT_LIMIT_PCT:g} % allowed")
+    return network
 
 
 def main():
     parser = argparse.ArgumentParser(description="Impedance at vctrl of the core at a lock point")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--band", type=int, default=None)
-    parser.add_argument("--code", type=int, default=None)
-    parser.add_argument("--vctrl", type=float, default=None)
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--out", default=None)
     parser.add_argument("--table", default=None, help="also write the table here")
     args = parser.parse_args()
-    band, code, vctrl = LOCK_POINTS.get(args.corner, (None, None, None))
-    band = args.band if args.band is not None else band
-    code = args.code if args.code is not None else code
-    vctrl = args.vctrl if args.vctrl is not None else vctrl
-    if None in (band, code, vctrl):
-        parser.error(f"no lock point is known at {args.corner}: give --band, --code and --vctrl")
-    folder = Path(args.out).resolve() if args.out else ROOT / "build" / "runs" / f"impedance-{args.corner}"
-    folder.mkdir(parents=True, exist_ok=True)
     began = time.time()
     try:
-        includes, vdd = includes_standalone(args.corner, folder)
-        frequency, impedance = core_impedance(includes, folder, vdd, band, code, vctrl)
-    except ImpedanceError as error:
+        setting = Setting(args.corner, [], args.out or ROOT / "build" / "runs" / f"impedance-{args.corner}")
+        frequency, impedance = core_impedance(setting, args.band, args.code, args.vctrl)
+    except BenchError as error:
         print(f"impedance bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     for hertz in (1e5, 1e6, 2e6, 1e7, 2e7):
@@ -249,23 +249,23 @@ def main():
             f"{np.degrees(np.angle(impedance[index])):.1f} deg")
 
     # Fit R, C1, C2 and one more branch
-    from pll import model
-    network = model.fit_network(frequency, impedance, extra=1)
-    (branch_r, branch_c), = network["branches"]
+    network = fitted(frequency, impedance)
     error = model.impedance_error_pct(model.Loop(1.0, 1.0, 1.0, n=1, **network), frequency, impedance)
     log(f"fit_r_kohm = {network['r_ohm'] / 1e3:.3f}")
     log(f"fit_c1_pf = {network['c1_f'] * 1e12:.3f}")
     log(f"fit_c2_pf = {network['c2_f'] * 1e12:.4f}")
-    log(f"fit_branch_r_kohm = {branch_r / 1e3:.2f}")
-    log(f"fit_branch_c_pf = {branch_c * 1e12:.4f}")
+    for number, (branch_r, branch_c) in enumerate(network["branches"], start=1):
+        log(f"fit_branch{number}_r_kohm = {branch_r / 1e3:.2f}")
+        log(f"fit_branch{number}_c_pf = {branch_c * 1e12:.4f}")
     log(f"fit_error_pct = {error:.3f} (100 kHz to 20 MHz)")
     if args.table:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip() or "unknown"
         write_table(args.table, frequency, impedance,
-                    f"benches/impedance.py --corner {args.corner} on commit {commit}, schematic, band {band}, "
-                    f"cp_code {code}, vctrl {vctrl:.4f} V, pump enabled and idle, hold low, ref_clk low")
+                    f"benches/impedance.py --corner {args.corner} on commit {commit}, schematic, band {args.band}, "
+                    f"cp_code {args.code}, vctrl {args.vctrl:.4f} V, pump enabled and idle, hold low, ref_clk low")
         log(f"table written to {args.table}")
+    log(f"bench_cpu_s = {setting.cpu_s:.1f}")
     log(f"bench_wall_s = {time.time() - began:.1f}")
 
 

@@ -55,7 +55,7 @@ def loop(args):
     log(f"loop bench at {setting.corner}")
     target = TARGET_N * REFERENCE_HZ
 
-    band, code, state, vctrl, kvco, first, probe_cpu, up, down, r, c1, c2 = loop_presets(setting)
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = loop_presets(setting)
     preset_hz = target
 
     # transistor run, started in lock with a 1 ns step
@@ -84,8 +84,8 @@ def loop(args):
 
     # model against both runs, with the detector's reset measured in lock in the settling run
     def response(first, error_hz, cycles):
-        loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
-                                n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=settling_reset)
+        loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, n=TARGET_N,
+                                f_ref_hz=REFERENCE_HZ, reset_s=settling_reset, **network)
         return loop_model, model.phase_step(loop_model, first, error_hz, cycles)
 
     loop_model, predicted = response(offsets[0], start_hz - target, len(offsets))

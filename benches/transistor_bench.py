@@ -8,6 +8,7 @@ from core_runs import (
     BenchError, PHASE_ERROR_S, PROBE_S, REFERENCE_HZ, STANDINS, Setting, TARGET_N, command, counted_code, deck,
     filter_values, frequency, log, log_presets, probe, pump_currents, pyplot, reset_width, run_loop, save_plot,
     settle)
+import impedance
 from pll import measure, model
 
 SETTLE_S = 2.5e-6
@@ -59,6 +60,7 @@ def transistors(args):
     # block figures for the model
     up, down = pump_currents(setting, vctrl, code)
     r, c1, c2 = filter_values(setting)
+    network = impedance.loop_network(setting, band, code, vctrl, (r, c1, c2))
 
     # Start the reference 2 ns ahead of a feedback edge. Until then the reference is held low, so the
     # detector only sees feedback edges and waits with dn set; one early reference edge, while the pump
@@ -105,8 +107,8 @@ def transistors(args):
 
     # model against the transistor response
     reset = reset_width(data, level, window_start)
-    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, r_ohm=r, c1_f=c1, c2_f=c2,
-                            n=TARGET_N, f_ref_hz=REFERENCE_HZ, reset_s=reset)
+    loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, n=TARGET_N, f_ref_hz=REFERENCE_HZ,
+                            reset_s=reset, **network)
     predicted = model.phase_step(loop_model, offsets[0], preset_hz - TARGET_N * REFERENCE_HZ, len(offsets))
     agreement = model.agreement_pct(predicted, offsets)
     bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
