@@ -2,15 +2,21 @@
 import copy
 import math
 import re
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from core_runs import (
-    BenchError, REFERENCE_HZ, RING_ONLY, SPICEINIT, Setting, TARGET_N, command, counted_code, detector_reset,
+    ROOT, BenchError, REFERENCE_HZ, RING_ONLY, SPICEINIT, Setting, TARGET_N, command, counted_code, detector_reset,
     filter_values, frequency, held_levels, log, pump_currents, pyplot, save_plot, settle)
+import impedance
 import noise
-from pll import model
+from pll import model, oscillator
+
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+import sequence  # noqa: E402
 
 MODEL_N = range(12, 17)
 OPPOSITE_N = (12, 16)
@@ -19,6 +25,15 @@ COUNT_ERRORS = (-2, 0, 2)
 REFERENCE_FLOOR_DBC = -150.0
 NOISE_BAND = np.logspace(3, 8, 51)
 ACQUIRE_PHASES = (0.0, 0.25, 0.5, 0.75)
+SEQUENCE_N = (12, 16)
+COUNT_SWING_V = 0.6
+TRIM_FIT_LIMIT = 0.10
+
+# Sensing time constants and the supply error read at enable are the logic bench's assumed values.
+# Sequence runs with other values moved the lock time by under 0.06 us and kept the trim code.
+SENSE_INITIAL_PCT = 5.0
+SENSE_SHORT_US = 0.2
+SENSE_AVERAGE_US = 34.8
 
 
 def at_opposite_temperature(setting):
@@ -73,6 +88,62 @@ def lock_point(held, frequencies, target):
     return float(vctrl), float(np.polyval(np.polyder(curve), vctrl))
 
 
+def oscillator_model(setting, points, held, sensitivity, null_gain, trims):
+    """The logic bench's oscillator model from this bench's own figures at its corner."""
+    low, high = points[SEQUENCE_N[0]], points[SEQUENCE_N[-1]]
+    if high["band"] == low["band"]:
+        raise BenchError(f"the band search keeps band {low['band']} at both N = {SEQUENCE_N[0]} and "
+                         f"{SEQUENCE_N[-1]}, so it gives no band law")
+    step = (high["middle"] - low["middle"]) / (high["band"] - low["band"])
+
+    # The logic bench holds vctrl 0.3 V either side of vcm for its count, so the chord over the held
+    # levels is taken per 0.6 V to give the model the count that this corner's oscillator gives.
+    kvco = (high["high"] - high["low"]) / COUNT_SWING_V
+    gains = {(code, trim_range): gain for code, trim_range, _, gain in trims}
+    values = dict(
+        corner=setting.corner, band_anchor_code=high["band"], band_anchor_mhz=high["middle"] / 1e6,
+        band_step_mhz=step / 1e6, kvco_mhz_per_v=kvco / 1e6, vcm=held[1], sensitivity=sensitivity,
+        null_gain=null_gain, trim_gain_low=tuple(gains[(code, 0)] for code in (0, 8, 15)),
+        trim_gain_high=tuple(gains[(code, 1)] for code in (0, 8, 15)),
+        # The bands were searched at this corner's temperature and supply, so the runs take no drift
+        # on top (they run at 27 C, where the model's drift is zero whatever its two figures)
+        drift_cold_pct=0.0, drift_hot_pct=0.0,
+        sense_initial_pct=SENSE_INITIAL_PCT, sense_short_us=SENSE_SHORT_US, sense_average_us=SENSE_AVERAGE_US)
+    try:
+        ring = oscillator.Oscillator(**values)
+    except ValueError as error:
+        raise BenchError(f"the measured figures make no oscillator model: {error}") from None
+    log("oscillator model: " + ", ".join(f"{name} {value:.4g}" if isinstance(value, float) else f"{name} {value}"
+                                         for name, value in values.items()))
+    return ring
+
+
+def sequence_runs(setting, ring, r, c1, points):
+    """pll_ctrl from reset to lock around the oscillator model at each N of SEQUENCE_N, with the filter's
+    measured R and C1. A run that does not lock is logged and left without a lock time; one that cannot
+    finish ends the bench."""
+    found = {}
+    for n in SEQUENCE_N:
+        began = time.time()
+        try:
+            result = sequence.run_sequence(ring, n, setting.folder / f"sequence_n{n}",
+                                           loop={"resistance": r, "c1": c1}, temperature=oscillator.ROOM)
+        except sequence.SequenceError as error:
+            if not str(error).startswith("no lock within"):
+                raise BenchError(f"the sequence run at N = {n} did not finish: {error}") from None
+            log(f"sequence run at N = {n}: does not lock: {error}")
+            found[n] = {"locked": False}
+            continue
+        result["locked"] = True
+        flags = [name for name in ("cal_fail", "trim_saturated") if result[name]]
+        log(f"sequence run at N = {n}: locked {result['lock_time_us']:.2f} us after reset release, band "
+            f"{result['band']} (the bench's search kept {points[n]['band']}), cp_code {result['cp_code']} "
+            f"(counted {points[n]['code']}), trim {result['trim']}, trim_range {result['trim_range']}"
+            f"{', with ' + ' and '.join(flags) + ' set' if flags else ''} ({time.time() - began:.1f} s)")
+        found[n] = result
+    return found
+
+
 def model_bench(args):
     """Every block measured at the corner, then the model: bandwidth and peaking over every N with the
     pump code that the Kvco count gives, random jitter from the measured noise, and lock time."""
@@ -100,11 +171,16 @@ def model_bench(args):
         vctrl, kvco = lock_point(held, [low, middle, high], target)
         up, down = pump_currents(setting, vctrl, code)
         points[n] = dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
-                         failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down)
+                         failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down, low=low, high=high)
         log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
             f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
     reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
     opposite, opposite_codes_by_n = opposite_codes(setting)
+
+    # Fit the impedance at vctrl at the N = 16 lock point. The impedance deck leaves out the divider,
+    # the only block that N reaches, so one run serves every N.
+    point = points[TARGET_N]
+    network = impedance.loop_network(setting, point["band"], point["code"], point["vctrl"], (r, c1, c2))
 
     # bandwidth and peaking, with the count off by two either way and with the code counted at the
     # other end of the temperature range
@@ -117,9 +193,8 @@ def model_bench(args):
         for case, code in cases:
             up, down = (point["up"], point["down"]) if code == point["code"] else \
                 pump_currents(setting, point["vctrl"], code)
-            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=up, icp_down_a=down, r_ohm=r,
-                                    c1_f=c1, c2_f=c2, n=n,
-                                    f_ref_hz=REFERENCE_HZ, reset_s=reset)
+            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=up, icp_down_a=down, n=n,
+                                    f_ref_hz=REFERENCE_HZ, reset_s=reset, **network)
             bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
             bandwidths.append(bandwidth)
             peakings.append(peaking)
@@ -128,24 +203,50 @@ def model_bench(args):
                 point.update(bandwidth=bandwidth, peaking=peaking)
             log(f"N = {n}, {case}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
 
-    # lock time from reset, over every N and a few phases at the loop's closing
+    # Keep the model's lock time from reset, over every N and a few phases at the loop's closing, as a
+    # cross-check of the sequence runs
     for n, point in points.items():
         times = [model.lock_time_s(loops[n], point["trials"], point["middle"], share / REFERENCE_HZ)
                  for share in ACQUIRE_PHASES]
         point["lock_time"] = max(times)
 
-    # noise at N = 16, from the free-running state at the lock point
+    # Free run at the N = 16 lock point, then the ring's gains and the trim response from its state
     point = points[TARGET_N]
     state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
-    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, point["code"])
+    runs = noise.Runs(setting)
+    vpd, vddr, nodes = noise.running_point(state)
+    gains = noise.ring_gains(runs, vpd, vddr, nodes, free_hz)
+    trims, trim_phase = noise.trim_response(runs, point["band"], point["vctrl"], state, gains)
+    sensitivity, null_gain, trim_residual = noise.null_fit([(gain, ratio) for _, _, ratio, gain in trims])
+    log(f"trim fit: r = {sensitivity:.4f} - {sensitivity / null_gain:.4f} g, worst residual "
+        f"{trim_residual * 100:.2f} % of the sensitivity, ratios within {trim_phase:.1f} deg of the real axis "
+        f"({sum(runs.cpu.values()):.1f} CPU s)")
+    if trim_residual > TRIM_FIT_LIMIT:
+        raise BenchError(f"the trim response departs from r = S - k g by {trim_residual * 100:.1f} % of S, "
+                         f"{TRIM_FIT_LIMIT * 100:g} % allowed")
+
+    # Control logic from reset to lock around an oscillator model of these measurements
+    ring = oscillator_model(setting, points, held, sensitivity, null_gain, trims)
+    runs_by_n = sequence_runs(setting, ring, r, c1, points)
+    sequence_trim = runs_by_n[TARGET_N]
+    trim_state = (sequence_trim["trim"], sequence_trim["trim_range"]) if sequence_trim["locked"] else \
+        (noise.TRIM_CODE, noise.TRIM_RANGE)
+    if not sequence_trim["locked"]:
+        log(f"the sensing chain's noise is taken at trim {trim_state[0]}, range {trim_state[1]}, since the "
+            f"N = {TARGET_N} sequence run gave no trim code")
+
+    # noise at N = 16, from the free-running state at the lock point and the logic's trim state
+    measured, noise_figures = noise.measure(setting, point["band"], point["vctrl"], state, free_hz, point["code"],
+                                            trim_code=trim_state[0], trim_range=trim_state[1], gains=gains)
     sources = []
     for item in measured:
         source = model.Source(item["name"], item["kind"], item["frequency_hz"], item["psd"])
         if item["name"] == "pump":
-            source = model.gated(source, reset * REFERENCE_HZ)
+            source = model.gated(source, reset * REFERENCE_HZ, item["flicker"])
         sources.append(source)
     loop16 = loops[TARGET_N]
     sources.append(model.resistor_source(loop16, setting.temperature, NOISE_BAND))
+    sources += model.branch_sources(loop16, setting.temperature, NOISE_BAND)
     sources.append(model.reference_source(REFERENCE_FLOOR_DBC, NOISE_BAND))
     jitter, shares = model.jitter_rms_s(loop16, sources)
 
@@ -166,7 +267,8 @@ def model_bench(args):
     for n, point in points.items():
         log(f"bandwidth_n{n}_mhz = {point['bandwidth'] / 1e6:.3f}")
         log(f"peaking_n{n}_db = {point['peaking']:.3f}")
-        log(f"lock_time_n{n}_us = {point['lock_time'] * 1e6:.2f}")
+    log("model lock time from reset, a cross-check of the sequence runs: "
+        + ", ".join(f"{point['lock_time'] * 1e6:.2f} us at N = {n}" for n, point in points.items()))
     end = "cold" if opposite < 0 else "hot"
     for n, (code, failed) in opposite_codes_by_n.items():
         log(f"cp_code_n{n}_counted_{end} = {code}")
@@ -179,7 +281,15 @@ def model_bench(args):
     for name, share in shares.items():
         log(f"jitter_{name}_ps = {math.sqrt(share) * 1e12:.3f}")
     log(f"jitter_rms_ps = {jitter * 1e12:.3f}")
-    log(f"lock_time_us = {max(point['lock_time'] for point in points.values()) * 1e6:.2f}")
+    log(f"trim_sensitivity = {sensitivity:.4f}")
+    log(f"trim_null_gain = {null_gain:.3f}")
+    log(f"trim_fit_residual_pct = {trim_residual * 100:.2f}")
+    log("pll_ctrl from reset to lock in Icarus around the oscillator model of this corner's figures")
+    if all(result["locked"] for result in runs_by_n.values()):
+        log(f"lock_time_us = {max(result['lock_time_us'] for result in runs_by_n.values()):.2f}")
+    if sequence_trim["locked"]:
+        log(f"sequence_trim_code = {sequence_trim['trim']}")
+        log(f"sequence_trim_range = {sequence_trim['trim_range']}")
     if args.plot:
         plot_phase_noise(loop16, sources, Path(args.plot), setting)
     return setting

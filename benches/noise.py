@@ -46,6 +46,7 @@ SLOW_NETS = ("xcore.vcm", "xcore.icp", "xcore.ivr_band", "xcore.igm_band", "xcor
 RING_PARTS = ("xring", "xbuffer", "xdummy")
 TRIM_CODE = 8
 TRIM_RANGE = 0
+TRIM_STATES = [(code, trim_range) for trim_range in (0, 1) for code in (0, 8, 15)]
 OP_DRIFT_V = 0.025
 
 # Pump and divider
@@ -612,12 +613,14 @@ def resistor_noise(output, resistors, name, folder, frequency_hz=FREQUENCY_HZ):
     return found, fourkt
 
 
-def core_controls(ports, band):
+def core_controls(ports, band, trim_code=TRIM_CODE, trim_range=TRIM_RANGE):
     """Sources for the core's inputs: enabled, sense_short open, pump off and no reference."""
     levels = {"enable": 1, "hold": 0, "hold_sel1": 0, "hold_sel0": 0, "step_up": 0, "step_down": 0, "sense_hold": 0,
               "sense_short": 0, "ref_clk": 0}
     levels |= {f"band{bit}": (band >> bit) & 1 for bit in range(7)}
-    levels |= {f"trim{bit}": (TRIM_CODE >> bit) & 1 for bit in range(4)} | {"trim_range": TRIM_RANGE}
+    if not (0 <= trim_code <= 15 and trim_range in (0, 1)):
+        raise BenchError(f"trim code {trim_code} or range {trim_range} is out of range")
+    levels |= {f"trim{bit}": (trim_code >> bit) & 1 for bit in range(4)} | {"trim_range": trim_range}
     levels |= {f"n{bit}": (core_runs.TARGET_N >> bit) & 1 for bit in range(5)}
     levels |= {f"cp{bit}": 0 for bit in range(6)}
     return [f"vc_{port} {port} 0 {'{vdd}' if levels[port] else 0}" for port in ports if port in levels]
@@ -634,9 +637,9 @@ def slow_nodesets(state):
     return [".nodeset " + " ".join(kept[start:start + 8]) for start in range(0, len(kept), 8)]
 
 
-def slow_noise(runs, band, vctrl, state, gains, running):
+def slow_noise(runs, band, vctrl, state, gains, running, trim_code=TRIM_CODE, trim_range=TRIM_RANGE):
     """Frequency noise of every slow path into the ring, grouped by block, from one .noise of the reduced
-    core at its operating point with a noiseless output Kpd*v(vpd) + Kdd*v(vddr)."""
+    core at its operating point with a noiseless output Kpd*v(vpd) + Kdd*v(vddr), at a trim state."""
     setting = runs.setting
     # The reduced core of the band search, whose ring sits at its balanced operating point. The ring's
     # own devices are left out of the sums, since the impulse sensitivity counts them. At its balanced
@@ -656,7 +659,8 @@ def slow_noise(runs, band, vctrl, state, gains, running):
     methods = sorted(["", "gminsteps=0 srcsteps=20"], key=lambda method: method != setting.op_chosen.get(band, ""))
     for method in methods:
         lines = [f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
-                 "vdd vdd 0 {vdd}", *core_controls(ports, band), top, f"vlock xcore.vctrl 0 dc {vctrl:.5f} ac 1",
+                 "vdd vdd 0 {vdd}", *core_controls(ports, band, trim_code, trim_range), top,
+                 f"vlock xcore.vctrl 0 dc {vctrl:.5f} ac 1",
                  f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
                  f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
                  *resistor_lines(resistors), *thermal_lines(), *slow_nodesets(state), core_runs.tune_nodeset(vctrl), "",
@@ -696,6 +700,102 @@ def slow_noise(runs, band, vctrl, state, gains, running):
     return sums, figures
 
 
+def running_point(state):
+    """vpd, vddr and the eight ring nodes of the core in a free-running state (.ic lines)."""
+    values = dict(re.match(r"\.ic v\(([^)]+)\)=(\S+)", line).groups() for line in state)
+    names = ["xcore.xvco.vpd", "xcore.vddr", *[f"xcore.xvco.p{node}" for node in range(RING_NODES)]]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"the free-running state has no {', '.join(missing)}")
+    vpd, vddr, *nodes = (float(values[name]) for name in names)
+    return vpd, vddr, nodes
+
+
+def trim_response(runs, band, vctrl, state, gains):
+    """The ring's relative frequency change per relative change of vddr, and the gain of one sensing
+    amplifier, at trim codes 0, 8 and 15 of both ranges, from .ac runs of the reduced core at 1 MHz.
+
+    The supply is driven with sense_short open and sense_hold low, so that at 1 MHz, above the sensing
+    chain's high-pass corner, the held trim step and the supply ripple take the same path. Returns a
+    list of (code, range, ratio, gain) and the largest phase of a ratio from the real axis in degrees.
+    """
+    setting = runs.setting
+    path = core_runs.core_without(setting, core_runs.RING_ONLY)
+    core = path.stem
+    ports, _ = subcircuits(path.read_text())[core]
+    top = f"xcore {' '.join('0' if port == 'vss' else port for port in ports)} {core}"
+    f0 = gains["gain_ring_alone_hz"]
+    probes = ["v(xcore.xvco.vpd)", "v(xcore.vddr)", *core_runs.OP_PROBES]
+    readings = ["shift_re", "shift_im", "vddr_re", "vddr_im", "amp_gain"]
+    methods = sorted(["", "gminsteps=0 srcsteps=20"], key=lambda method: method != setting.op_chosen.get(band, ""))
+    for method in methods:
+        lines = [f"trim response at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
+                 "vdd vdd 0 dc {vdd} ac 1", *core_controls(ports, band), top, f"vlock xcore.vctrl 0 dc {vctrl:.5f}",
+                 f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
+                 f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
+                 *slow_nodesets(state), core_runs.tune_nodeset(vctrl), "",
+                 f".options rshunt=1e9 {method}", ".control"]
+        for code, trim_range in TRIM_STATES:
+            lines += [f"alter vc_trim{bit} {setting.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+            lines += [f"alter vc_trim_range {setting.vdd if trim_range else 0}", "op",
+                      *[f"print {probe}" for probe in probes], "ac lin 1 1meg 1meg",
+                      "let shift_re = real(v(shift))", "let shift_im = imag(v(shift))",
+                      "let vddr_re = real(v(xcore.vddr))", "let vddr_im = imag(v(xcore.vddr))",
+                      "let amp_gain = mag((v(xcore.vd) - v(xcore.vf))/(v(xcore.vn) - v(xcore.vn_avg)))/2",
+                      *[f"print {name}" for name in readings]]
+        lines += [".endc", ".end", ""]
+        output = runs.run("trim", "trim_response", "\n".join(lines))
+        values = {name: every_printed(output, name, len(TRIM_STATES)) for name in [*probes, *readings]}
+        states = [{probe: values[probe][number] for probe in probes} for number in range(len(TRIM_STATES))]
+        if all(core_runs.working_state(point, setting.vdd, sensing=False) for point in states):
+            break
+        log(f"  trim_response: operating point with '{method or 'defaults'}' is not the working state")
+    else:
+        raise BenchError("no operating-point method reached the working state of the reduced core at every trim")
+
+    # Relative frequency change per relative supply change
+    found, worst_phase = [], 0.0
+    for number, (code, trim_range) in enumerate(TRIM_STATES):
+        shift = values["shift_re"][number] + 1j * values["shift_im"][number]
+        ripple = values["vddr_re"][number] + 1j * values["vddr_im"][number]
+        if abs(ripple) == 0:
+            raise BenchError("the supply source moves no vddr in the trim run")
+        ratio = (shift / f0) / (ripple / values["v(xcore.vddr)"][number])
+        worst_phase = max(worst_phase, abs(np.degrees(np.angle(ratio * np.sign(ratio.real or 1)))))
+        found.append((code, trim_range, float(ratio.real), values["amp_gain"][number]))
+        log(f"  trim {code:2d} range {trim_range}: {ratio.real:.4f} %/% ({abs(ratio):.4f} at "
+            f"{np.degrees(np.angle(ratio)):.1f} deg), amplifier gain {values['amp_gain'][number]:.3f}")
+    return found, worst_phase
+
+
+def every_printed(output, name, count):
+    """Each value that ngspice printed as name = value, which must appear count times."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
+    if len(found) != count:
+        raise BenchError(f"ngspice printed {name} {len(found)} times, {count} expected")
+    try:
+        values = [float(value) for value in found]
+    except ValueError:
+        raise BenchError(f"ngspice printed {name} as {found}") from None
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"ngspice printed {name} = {values}")
+    return values
+
+
+def null_fit(points):
+    """Fit r = S - k g to (gain, ratio) points: the sensitivity without compensation S, the gain that
+    nulls it S / k and the largest residual as a share of S."""
+    gains, ratios = (np.asarray(values, dtype=float) for values in zip(*points))
+    if gains.size < 3 or np.ptp(gains) <= 0 or not (np.all(np.isfinite(gains)) and np.all(np.isfinite(ratios))):
+        raise BenchError("the trim fit needs three or more finite points with different gains")
+    slope, intercept = np.polyfit(gains, ratios, 1)
+    if not (intercept > 0 and slope < 0):
+        raise BenchError(f"the trim fit gives a sensitivity of {intercept:.4f} falling by {-slope:.4f} per unit "
+                         "gain, so the amplifiers do not compensate")
+    residual = float(np.max(np.abs(ratios - (intercept + slope * gains))) / intercept)
+    return float(intercept), float(intercept / -slope), residual
+
+
 def pump_noise(runs, vctrl, code):
     """Noise current of the pump into vctrl with both switches on, fed by the bias block's icp."""
     setting = runs.setting
@@ -716,16 +816,28 @@ def pump_noise(runs, vctrl, code):
              *thermal_commands(), ".endc", ".end", ""]
     (setting.folder / "noise_pump_resistors.txt").unlink(missing_ok=True)
     output = runs.run("pump", "noise_pump", "\n".join(lines))
-    _, devices, _ = noise_spectra(parse_raw(setting.folder / "noise_pump.raw"))
+    _, devices, flicker = noise_spectra(parse_raw(setting.folder / "noise_pump.raw"))
     sums = group_noise(devices, PUMP_GROUPS)
     powers, _ = resistor_noise(output, resistors, "noise_pump_resistors.txt", setting.folder)
     for name, (_, power) in powers.items():
         for key, added in group_noise({f"r.{name}": power}, PUMP_GROUPS).items():
             sums[key] = sums.get(key, 0) + added
     psd = sum(sums.values())
+    flicker = flicker_part(flicker, psd)
     at_1m = np.argmin(np.abs(FREQUENCY_HZ - 1e6))
-    return psd, {"pump_net_current_a": printed(output, "i(vsense)"),
-                 "pump_bias_share_1m": float(sums.get("bias", np.zeros_like(psd))[at_1m] / psd[at_1m])}
+    return psd, flicker, {"pump_net_current_a": printed(output, "i(vsense)"),
+                          "pump_bias_share_1m": float(sums.get("bias", np.zeros_like(psd))[at_1m] / psd[at_1m]),
+                          "pump_flicker_share_1m": float(flicker[at_1m] / psd[at_1m])}
+
+
+def flicker_part(flicker, total):
+    """The devices' flicker parts summed, checked against the whole PSD that holds them."""
+    if not flicker:
+        raise BenchError("the noise plot holds no flicker part")
+    summed = np.sum(list(flicker.values()), axis=0)
+    if summed.shape != np.shape(total) or np.any(summed < 0) or np.any(summed > np.asarray(total) * (1 + 1e-6)):
+        raise BenchError("the flicker parts are negative, of another sweep or above the whole PSD")
+    return summed
 
 
 def divider_noise(runs):
@@ -800,13 +912,16 @@ def source(name, kind, psd, frequency_hz=FREQUENCY_HZ):
     return {"name": name, "kind": kind, "frequency_hz": frequency_hz.copy(), "psd": psd}
 
 
-def measure(setting, band, vctrl, state, frequency_hz, code, linearity=False):
+def measure(setting, band, vctrl, state, frequency_hz, code, linearity=False, trim_code=TRIM_CODE,
+            trim_range=TRIM_RANGE, gains=None):
     """Noise sources of the PLL at one corner and lock point, each in a form that the loop model shapes.
 
     setting is a core_runs.Setting, band the searched band code, vctrl the lock point's control voltage,
     state the .ic lines of a free run of the whole core at vctrl (core_runs.settle) and frequency_hz its
-    frequency. With linearity, the kicks are repeated at twice the charge. Returns the sources (dicts of
-    name, kind, frequency_hz and psd) and the supporting figures.
+    frequency. With linearity, the kicks are repeated at twice the charge. The sensing chain runs at the
+    trim code and range given. gains are the ring's gains (ring_gains) if already measured near this
+    state. Returns the sources (dicts of name, kind, frequency_hz and psd, and for the pump its flicker
+    part) and the supporting figures.
     """
     runs = Runs(setting)
     figures = {}
@@ -838,9 +953,13 @@ def measure(setting, band, vctrl, state, frequency_hz, code, linearity=False):
     # Measure the slow paths through vpd and vddr
     log("ring gains and the slow paths through vpd and vddr")
     running = {"vpd": figures["kick_vpd_v"], "vddr": figures["kick_vddr_v"]}
-    gains = ring_gains(runs, running["vpd"], running["vddr"], bias[0][:8], figures["kick_mean_hz"])
+    if gains is None:
+        gains = ring_gains(runs, running["vpd"], running["vddr"], bias[0][:8], figures["kick_mean_hz"])
+    elif abs(gains["gain_ring_alone_hz"] / figures["kick_mean_hz"] - 1) > RING_TOLERANCE:
+        raise BenchError(f"the ring gains were taken at {gains['gain_ring_alone_hz'] / 1e6:.1f} MHz, the kick "
+                         f"runs ran at {figures['kick_mean_hz'] / 1e6:.1f} MHz")
     figures |= gains
-    sums, slow_figures = slow_noise(runs, band, vctrl, state, gains, running)
+    sums, slow_figures = slow_noise(runs, band, vctrl, state, gains, running, trim_code, trim_range)
     figures |= slow_figures
     missing = [name for name in GROUPS if name not in sums]
     if missing:
@@ -850,8 +969,8 @@ def measure(setting, band, vctrl, state, frequency_hz, code, linearity=False):
 
     # Measure the pump and the divider
     log("pump noise current into vctrl")
-    psd, pump_figures = pump_noise(runs, vctrl, code)
-    sources.append(source("pump", "current", psd))
+    psd, flicker, pump_figures = pump_noise(runs, vctrl, code)
+    sources.append(source("pump", "current", psd) | {"flicker": source("pump", "current", flicker)["psd"]})
     figures |= pump_figures
     log("divider output stage at its switching point")
     psd, divider_figures = divider_noise(runs)
