@@ -785,7 +785,10 @@ def every_printed(output, name, count):
 def null_fit(points):
     """Fit r = S - k g to (gain, ratio) points: the sensitivity without compensation S, the gain that
     nulls it S / k and the largest residual as a share of S."""
-    gains, ratios = (np.asarray(values, dtype=float) for values in zip(*points))
+    table = np.asarray(points, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise BenchError("the trim fit needs (gain, ratio) points")
+    gains, ratios = table.T
     if gains.size < 3 or np.ptp(gains) <= 0 or not (np.all(np.isfinite(gains)) and np.all(np.isfinite(ratios))):
         raise BenchError("the trim fit needs three or more finite points with different gains")
     slope, intercept = np.polyfit(gains, ratios, 1)
