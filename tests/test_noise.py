@@ -280,3 +280,17 @@ def test_pump_code_sets_its_bits():
     instance = [line for line in lines if line.startswith("xcp ")][0].split()
     assert instance[1:11] == ["up", "upb", "dn", "dnb", "cp5", "cp4", "cp3", "cp2", "cp1", "cp0"]
     assert instance[-1] == "charge_pump"
+
+
+# Pump flicker
+
+def test_flicker_parts_add_and_stay_under_the_total():
+    total = np.array([4.0, 3.0, 2.0])
+    summed = noise.flicker_part({"m.a": np.array([1.0, 0.5, 0.1]), "m.b": np.array([2.0, 0.5, 0.1])}, total)
+    assert summed == pytest.approx([3.0, 1.0, 0.2])
+    with pytest.raises(BenchError):
+        noise.flicker_part({}, total)
+    with pytest.raises(BenchError):
+        noise.flicker_part({"m.a": np.array([5.0, 0.5, 0.1])}, total)
+    with pytest.raises(BenchError):
+        noise.flicker_part({"m.a": np.array([1.0, 0.5])}, total)

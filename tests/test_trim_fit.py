@@ -76,20 +76,6 @@ def test_running_point_reads_the_state_and_refuses_a_missing_node():
         noise.running_point(state[1:])
 
 
-# Pump flicker
-
-def test_flicker_parts_add_and_stay_under_the_total():
-    total = np.array([4.0, 3.0, 2.0])
-    summed = noise.flicker_part({"m.a": np.array([1.0, 0.5, 0.1]), "m.b": np.array([2.0, 0.5, 0.1])}, total)
-    assert summed == pytest.approx([3.0, 1.0, 0.2])
-    with pytest.raises(BenchError):
-        noise.flicker_part({}, total)
-    with pytest.raises(BenchError):
-        noise.flicker_part({"m.a": np.array([5.0, 0.5, 0.1])}, total)
-    with pytest.raises(BenchError):
-        noise.flicker_part({"m.a": np.array([1.0, 0.5])}, total)
-
-
 # Oscillator model from the bench's figures
 
 TRIMS = [(0, 0, 0.67, 1.09), (8, 0, 0.02, 2.14), (15, 0, -0.37, 2.96),
