@@ -47,6 +47,9 @@ RING_PARTS = ("xring", "xbuffer", "xdummy")
 TRIM_CODE = 8
 TRIM_RANGE = 0
 TRIM_STATES = [(code, trim_range) for trim_range in (0, 1) for code in (0, 8, 15)]
+SENSE_OFFSET_V = 0.05
+AMPLIFIER_MARGIN_V = 0.1
+TRIM_METHODS = ["rshunt=1e10", "rshunt=1e9", "rshunt=1e12", "rshunt=1e9 gminsteps=0 srcsteps=20"]
 OP_DRIFT_V = 0.025
 
 # Pump and divider
@@ -713,7 +716,8 @@ def running_point(state):
 
 def trim_response(runs, band, vctrl, state, gains):
     """The ring's relative frequency change per relative change of vddr, and the gain of one sensing
-    amplifier, at trim codes 0, 8 and 15 of both ranges, from .ac runs of the reduced core at 1 MHz.
+    amplifier, at trim codes 0, 8 and 15 of both ranges, from one .ac run of the reduced core at 1 MHz
+    for each.
 
     The supply is driven with sense_short open and sense_hold low, so that at 1 MHz, above the sensing
     chain's high-pass corner, the held trim step and the supply ripple take the same path. Returns a
@@ -725,33 +729,44 @@ def trim_response(runs, band, vctrl, state, gains):
     ports, _ = subcircuits(path.read_text())[core]
     top = f"xcore {' '.join('0' if port == 'vss' else port for port in ports)} {core}"
     f0 = gains["gain_ring_alone_hz"]
-    probes = ["v(xcore.xvco.vpd)", "v(xcore.vddr)", *core_runs.OP_PROBES]
+    probes = ["v(xcore.xvco.vpd)", "v(xcore.vddr)", "v(xcore.vd)", "v(xcore.vf)", *core_runs.OP_PROBES]
     readings = ["shift_re", "shift_im", "vddr_re", "vddr_im", "amp_gain"]
-    methods = sorted(["", "gminsteps=0 srcsteps=20"], key=lambda method: method != setting.op_chosen.get(band, ""))
-    for method in methods:
-        lines = [f"trim response at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
-                 "vdd vdd 0 dc {vdd} ac 1", *core_controls(ports, band), top, f"vlock xcore.vctrl 0 dc {vctrl:.5f}",
-                 f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
-                 f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
-                 *slow_nodesets(state), core_runs.tune_nodeset(vctrl), "",
-                 f".options rshunt=1e9 {method}", ".control"]
-        for code, trim_range in TRIM_STATES:
-            lines += [f"alter vc_trim{bit} {setting.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
-            lines += [f"alter vc_trim_range {setting.vdd if trim_range else 0}", "op",
-                      *[f"print {probe}" for probe in probes], "ac lin 1 1meg 1meg",
-                      "let shift_re = real(v(shift))", "let shift_im = imag(v(shift))",
-                      "let vddr_re = real(v(xcore.vddr))", "let vddr_im = imag(v(xcore.vddr))",
-                      "let amp_gain = mag((v(xcore.vd) - v(xcore.vf))/(v(xcore.vn) - v(xcore.vn_avg)))/2",
-                      *[f"print {name}" for name in readings]]
-        lines += [".endc", ".end", ""]
-        output = runs.run("trim", "trim_response", "\n".join(lines))
-        values = {name: every_printed(output, name, len(TRIM_STATES)) for name in [*probes, *readings]}
-        states = [{probe: values[probe][number] for probe in probes} for number in range(len(TRIM_STATES))]
-        if all(core_runs.working_state(point, setting.vdd, sensing=False) for point in states):
-            break
-        log(f"  trim_response: operating point with '{method or 'defaults'}' is not the working state")
-    else:
-        raise BenchError("no operating-point method reached the working state of the reduced core at every trim")
+    # Each trim state takes its own operating point, trying each shunt in turn, since one shunt does not
+    # suit every state: with 1 GOhm on every node trim 0 left vd at 7.4 V and with 10 GOhm trim 15 left it
+    # at 4.8 V (tt, band 34), each with every probe of the core's working state in range. Without a
+    # shunt, vn_avg sat 1.25 V below vn or the operating point ran for minutes.
+    values = {name: [] for name in [*probes, *readings]}
+    for code, trim_range in TRIM_STATES:
+        for method in TRIM_METHODS:
+            lines = [f"trim response at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
+                     "vdd vdd 0 dc {vdd} ac 1", *core_controls(ports, band, code, trim_range), top,
+                     f"vlock xcore.vctrl 0 dc {vctrl:.5f}",
+                     f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
+                     f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
+                     *slow_nodesets(state), core_runs.tune_nodeset(vctrl), "",
+                     f".options {method}", ".control", "op", *[f"print {probe}" for probe in probes],
+                     "ac lin 1 1meg 1meg",
+                     "let shift_re = real(v(shift))", "let shift_im = imag(v(shift))",
+                     "let vddr_re = real(v(xcore.vddr))", "let vddr_im = imag(v(xcore.vddr))",
+                     "let amp_gain = mag((v(xcore.vd) - v(xcore.vf))/(v(xcore.vn) - v(xcore.vn_avg)))/2",
+                     *[f"print {name}" for name in readings], ".endc", ".end", ""]
+            name = f"trim_response_{code}_{trim_range}"
+            output = runs.run("trim", name, "\n".join(lines))
+            point = {probe: every_printed(output, probe, 1)[0] for probe in probes}
+
+            # An operating point can leave an amplifier output outside the rails with every probe of the
+            # core's working state in range, so the outputs and the sensing average are checked too.
+            if (core_runs.working_state(point, setting.vdd, sensing=False)
+                    and abs(point["v(xcore.vn)"] - point["v(xcore.vn_avg)"]) < SENSE_OFFSET_V
+                    and all(AMPLIFIER_MARGIN_V < point[net] < setting.vdd - AMPLIFIER_MARGIN_V
+                            for net in ("v(xcore.vd)", "v(xcore.vf)"))):
+                break
+            log(f"  {name}: operating point with '{method}' is not the working state")
+        else:
+            raise BenchError(f"no operating point of the reduced core at trim {code}, range {trim_range} is its "
+                             "working state")
+        for name in [*probes, *readings]:
+            values[name].append(every_printed(output, name, 1)[0] if name in readings else point[name])
 
     # Relative frequency change per relative supply change
     found, worst_phase = [], 0.0
