@@ -601,23 +601,57 @@ Detector, pump, filter and monitor (block benches):
      - 21.29 fC/ns
      - 20.95 fC/ns
      - pfd_charge
-   * - Static phase offset
-     - −54 ps
-     - −60 ps
-     - −48 ps
+   * - Static phase offset, where the net charge per cycle crosses zero (target under 30 ps)
+     - −54.4 ps
+     - −61.6 ps
+     - −46.8 ps
+     - pfd_charge
+   * - Up against down charge of the selected leg in the zero-error cycle (target within 1.5 %)
+     - +14.5 %
+     - +12.0 %
+     - +15.8 %
      - pfd_charge
    * - First cycle's charge after the code turns on, against the later cycles
      - −0.20 fC
      - +0.36 fC
      - +0.19 fC
      - pfd_charge
-   * - Monitor comparator offset, high / low
-     - −1.1 / −1.9 mV
-     - −0.9 / −2.0 mV
-     - −1.3 / −1.9 mV
+   * - Monitor trip against its tap, high / low (±1 mV steps)
+     - 0.31 / 0.30 mV
+     - 0.33 / 0.31 mV
+     - 0.29 / −0.71 mV
      - monitor_threshold
+   * - Monitor trip against 0.6 V and vdd − 0.6 V, high / low (target 20 mV)
+     - 0.6 / 1.4 mV
+     - 30.6 / 30.4 mV
+     - 29.6 / 29.6 mV
+     - monitor_threshold
+   * - Monitor decision after the ref edge, high / low
+     - 1.06 / 0.47 ns
+     - 1.22 / 0.65 ns
+     - 0.87 / 0.40 ns
+     - monitor_threshold
+   * - Monitor load on vctrl, largest from 100 kHz to 20 MHz at 0.6, 0.9 and 1.2 V (target 5 % of C2)
+     - 9.7 fF (0.64 %)
+     - 10.0 fF (0.66 %)
+     - 9.6 fF (0.64 %)
+     - monitor_load
+   * - Monitor kickback on vctrl on the loop filter, worst of the high tap, mid-window and the low tap (target 1 mV)
+     - 0.36 mV
+     - 0.24 mV
+     - 0.50 mV
+     - monitor_kickback
+   * - Pump current per code against a sixteenth of the bias block's icp, codes 16, 19, 32, 58 and 63, both legs
+     - 0.997 to 1.005
+     - 1.000 to 1.006
+     - 0.995 to 1.006
+     - pump_unit (sign-off bench pump)
 
 The pump has six binary legs in units of 0.625 µA (cp0 is a half unit of two unit devices in series), and the bias block's V/R current sets the unit. Every leg's source switches on each up or dn edge. Its cascode leads into out when cp_code selects the leg and into its own rail otherwise, so a leg that a new code selects starts with its inner node at the running level. The cascode gate lines vcasn and vcasp are each set by ten long diodes fed through a 1.41 µm wide xhigh_po resistor (about 28 µA), so that the legs' switching cannot pull them away from their levels while the loop runs. The table's pfd_charge and cp_current figures at tt, ss and ff were rerun with these lines (standalone runs of 2026-12-23) and agree with the earlier runs shown here within 1 ps of offset, 0.2 point of leg share and 0.02 µA of current, with the same slopes to two decimals; the ss_cold and ff_hot figures below are from the earlier runs.
+
+The window monitor keeps vctrl off its comparators. vctrl drives only the gates of two followers, an LVT PMOS follower for the low comparator and an NMOS follower for the high one, each fed through a kit xhigh_po resistor, and each comparator compares its vctrl follower with an equal follower of its tap, so the followers' level shift cancels. The taps are vdd/3 and 2 vdd/3 of a poly divider, so they miss 0.6 V and vdd − 0.6 V by about 30 mV at 1.71 and 1.89 V (pending ``monitor_thresholds``). A 100 fF capacitor on each follower output holds the comparators' kick, and the monitor draws 14 to 22 µA. Every monitor figure above is from the schematic at commit 5b46dda or its netlist twin 7fdaacf (standalone block runs of 2026-12-23). At the crossings ss_cold, ff_hot, ss_passive_low and ff_passive_high the load is at most 10.0 fF, the kickback at most 0.41 mV and the decision within 1.93 ns.
+
+The pfd_charge figures at tt, ss and ff come from standalone runs of 2026-12-23 on the schematic of commit 41e0b51 with the bench of commit 6843004, which interpolates the static offset between the runs of known error where the net charge crosses zero and integrates each selected leg's cascode current over the zero-error cycle for the charge mismatch. At the crossings the static offset is −98.5 ps at ss_cold, −50.5 at ff_hot, −66.9 at ss_passive_low and −44.4 at ff_passive_high, with charge mismatches of 21.0, 14.4, 13.0 and 14.8 %. The offset comes from the legs' edges (see the design failures) and is open as ``pump_static_offset``. The pump bench reads the pump's up and down currents by operating point at five codes with its reference from the bias block, as in the core, and takes the unit as a sixteenth of the bias block's icp in the same run, since that V/R current follows the poly resistor's corner by design (the unit is 0.515 µA at ss and 0.774 µA at ff). Its rows pump_unit_low and pump_unit_high (0.9 to 1.1) are the project's own and catch the pump_reference_width fault, which reads 0.250 to 0.253 at tt, ss and ff.
 
 pfd_charge drives the detector from 50 MHz clocks through 300 Ω, with the pump at code 32 and the filter as its load. It integrates the charge of the second reference cycle at each phase error with a 5 ps maximum step and reltol = 1e-4, since coarser steps move the charge near zero by a few tenths of a fC. The late leg's share is its current at ±1 ns of phase error, averaged over 100 ps that end 20 ps before the earlier of the two outputs falls, against the current of a 4 ns pulse. At the crossings (pfd_charge and cp_current), ff_hot meets every row: late legs 102.2 / 102.8 %, slope 0.98 to 1.07, offset −50 ps and overlap 397 ps. ss_cold meets the late-leg row (94.3 / 116.9 %) but its slope reaches 1.12, with an offset of −96 ps, an overlap of 566 ps and a first-cycle error of −1.08 fC. Up and down match within −1.4 to +0.8 % at ss_cold and −1.7 to +0.2 % at ff_hot at every listed code.
 
