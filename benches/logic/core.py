@@ -2,6 +2,7 @@
 
 import math
 
+from cocotb.clock import Clock
 from cocotb.triggers import First, Timer
 from cocotb.utils import get_sim_time
 
@@ -14,6 +15,19 @@ HOLD_OFFSET = {0: 0.0, 1: -0.3, 2: 0.3}
 HOLD_HIGH = 2
 PUMP_UNIT = 0.625e-6
 KVCO_WINDOW = 512
+
+
+async def start_reference(dut):
+    """Hold reset and the core's returns low, then start the 50 MHz reference."""
+    dut.rst_n.value = 0
+    dut.cfg_we.value = 0
+    dut.cfg_addr.value = 0
+    dut.cfg_wdata.value = 0
+    dut.vctrl_high.value = 0
+    dut.vctrl_low.value = 0
+    dut.div_clk.value = 0
+    await Timer(1, "ns")
+    Clock(dut.ref_clk, 20, unit="ns").start()
 
 
 def now_seconds():

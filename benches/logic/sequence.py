@@ -11,7 +11,6 @@ import tomllib
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 HERE = Path(__file__).resolve().parent
@@ -20,7 +19,7 @@ for folder in (str(HERE), str(ROOT)):
     if folder not in sys.path:
         sys.path.insert(0, folder)
 
-from core import Core, now_seconds, read, wait_for  # noqa: E402
+from core import Core, now_seconds, read, start_reference, wait_for  # noqa: E402
 from pll import oscillator  # noqa: E402
 
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
@@ -130,15 +129,7 @@ async def run_in_simulator(dut, setup):
     wall = time.monotonic()
 
     # Start the reference and the core with reset low
-    dut.rst_n.value = 0
-    dut.cfg_we.value = 0
-    dut.cfg_addr.value = 0
-    dut.cfg_wdata.value = 0
-    dut.vctrl_high.value = 0
-    dut.vctrl_low.value = 0
-    dut.div_clk.value = 0
-    await Timer(1, "ns")
-    Clock(dut.ref_clk, 20, unit="ns").start()
+    await start_reference(dut)
     core = Core(dut, model, setup["loop"], now_seconds(), setup["temperature"])
     cocotb.start_soon(core.run())
     await Timer(105, "ns")

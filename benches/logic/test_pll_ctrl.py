@@ -9,14 +9,13 @@ import tomllib
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from core import REF_HZ, REF_PERIOD, VCTRL_HIGH, VCTRL_LOW, Core, now_seconds, read, wait_for  # noqa: E402
+from core import REF_HZ, REF_PERIOD, VCTRL_HIGH, VCTRL_LOW, Core, now_seconds, read, start_reference, wait_for  # noqa: E402
 from pll import oscillator  # noqa: E402
 
 CASES_FILE = ROOT / "tests" / "cases" / "logic_cases.toml"
@@ -232,15 +231,7 @@ class Bench:
 
     async def start(self, temperature=27.0, worst_phase=None):
         dut = self.dut
-        dut.rst_n.value = 0
-        dut.cfg_we.value = 0
-        dut.cfg_addr.value = 0
-        dut.cfg_wdata.value = 0
-        dut.vctrl_high.value = 0
-        dut.vctrl_low.value = 0
-        dut.div_clk.value = 0
-        await Timer(1, "ns")
-        Clock(dut.ref_clk, 20, unit="ns").start()
+        await start_reference(dut)
         ref_start = now_seconds()
         self.core = Core(dut, self.model, LOOP, ref_start, temperature)
         self.monitor = Monitor(dut, self.core, worst_phase)
