@@ -52,6 +52,11 @@ At ff (commit 4098c2c, schematic) the fit gave A = 29.2 ps with a residual of 0.
 A free tau was not used, because it scatters A by about 10 ps rms at ss.
 A coarser step for the longer run did not pay: a 750 ps limit took more CPU time than 500 ps (552 against 367 s at ff) and broke the divided clock's edges, and device bypass saved 2 % while it scattered the offsets (residual 7.8 ps), so the run keeps its 500 ps limit, trtol = 1 and bypass=0.
 
+Benches past their time-outs at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the clean run of commit 014c553, with ten benches on eight cores, the loop bench at ff ran past its 30-minute time-out during its settling run, after 1,163 CPU seconds in the transistor run, and the model bench at ff past its 25-minute time-out in its last noise runs, so neither gave figures there. The loop bench at tt took 1,705 CPU seconds and the frequency step 1,315, against the 25-minute target, where the run of commit 1cb622b took 1,212 and 949.
+The settling run's extra 0.5 us costs about 100 to 190 CPU seconds, and the transistor run took 2,025 CPU seconds per simulated us at tt under that load, against about 1,300 before. The time-outs are now 45 minutes for the loop and frequency-step benches and 40 for the model bench, and the 25-minute target stays open.
+
 Detector latches at mid-rail in the free run's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss_cold the free run's operating point failed gmin and source stepping with both methods, and ngspice's transient operating point then ran for over 22 minutes.
@@ -634,6 +639,12 @@ Phase-step agreement missed at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the clean sign-off runs of commits 945855a and 1cb622b the transistor run's phase-step response at ff lay 20.15 % from the model's, against 20 %, while tt and ss gave 16.7 and 12.3 % and the frequency step 19.8 % at ff.
 Those runs were the first with the six-bit pump at the counted code (23) on the redesigned ring, whose preset at ff sits at vctrl 1.12 V with Kvco at 258 MHz/V. The cause has not been probed, and the row stands in the pending list.
+
+Agreement at ss after the monitor and impedance changes (not fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the clean run of commit 014c553 the transistor run's phase-step response at ss lay 22.87 % from the model's and the frequency step 41.19 %, where the clean run of commit 1cb622b gave 12.30 and 10.0 %, while tt gave 11.41 and 15.52 % against 16.69 and 11.2 %.
+Between those runs the window monitor moved behind followers, the model took the core's impedance at vctrl (77 to 81 fF beyond the filter cell, no branch inside the loop's band), the free run's operating point started the detector cleared and the settling run grew to 3 us. The settling run at ss still agrees with the model within 8.15 %.
+In the ss transistor run the first feedback edge comes about 205 ps before the one that the free run predicts, since the preset runs the ring about 2 % faster than the free run did, and vctrl falls 6 mV when the pump code turns on, before the first compared edge. The frequency-step run starts 253 ps off where the bench means to start in step. Which change moved ss has not been probed, and both rows stand in the pending list.
 
 Divider and phase buffer
 ------------------------
