@@ -63,9 +63,9 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
 Closed loop
 -----------
 
-The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. It starts the pump with the reference 2 ns ahead of the feedback clock and runs 2.5 µs, and its last 20 reference cycles give the lock error. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl with the reference 1 ns ahead and runs 0.425 µs, and its last 20 reference cycles give the count and the power. The model columns come from the phase-domain model with the Kvco, pump currents, filter values and detector reset that the same bench measured.
+The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl with the reference 1 ns ahead and runs 0.425 µs, and its last 20 reference cycles give the count and the power. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
 
-The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit 1cb622b (2026-12-23, empty HOME, the three corners side by side, schematic). The loop bench runs the six-bit pump at the code that the Kvco count gives.
+The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic). Both runs use the pump at the code that the Kvco count gives.
 
 .. list-table::
    :header-rows: 1
@@ -75,37 +75,49 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - ss
      - ff
    * - Band code, cp_code, preset vctrl
-     - 34, 32, 1.0177 V
-     - 66, 58, 1.0316 V
-     - 18, 23, 1.1210 V
+     - 34, 32, 1.0175 V
+     - 66, 58, 1.0318 V
+     - 18, 23, 1.1209 V
    * - Kvco at the preset (free run and slope probe)
-     - 183.2 MHz/V
-     - 104.9 MHz/V
-     - 258.4 MHz/V
-   * - Tune path lag, vctrl to vpd (transistor run)
-     - 1.25 ns
-     - 1.35 ns
-     - 1.10 ns
+     - 183.7 MHz/V
+     - 104.7 MHz/V
+     - 259.5 MHz/V
    * - Pump up / down at the preset
      - 20.00 / 20.13 µA
-     - 29.90 / 30.08 µA
+     - 29.89 / 30.08 µA
      - 17.71 / 17.92 µA
-   * - Detector reset in lock (settling run)
-     - 425 ps
-     - 587 ps
-     - 342 ps
+   * - Capacitance beyond the filter cell at vctrl, 2 MHz (core .ac)
+     - 79.4 fF
+     - 81.0 fF
+     - 76.8 fF
    * - Model bandwidth and peaking
-     - 2.06 MHz, 0.83 dB
-     - 1.96 MHz, 0.94 dB
-     - 2.22 MHz, 0.91 dB
-   * - Lock error over the last 20 reference cycles (settling run, limit 100 ps)
-     - 48.5 ps
-     - 66.2 ps
-     - 16.7 ps
+     - 2.05 MHz, 0.87 dB
+     - 1.94 MHz, 1.02 dB
+     - 2.22 MHz, 0.94 dB
+   * - Detector reset in lock (settling run)
+     - 424 ps
+     - 586 ps
+     - 344 ps
+   * - Settled lock error, tail fitted away (settling run, limit 100 ps)
+     - 20.93 ps
+     - 26.42 ps
+     - 26.94 ps
+   * - Static phase offset A (settling run)
+     - -20.57 ps
+     - -25.82 ps
+     - 26.29 ps
+   * - Fit residual, rms (settling run)
+     - 0.14 ps
+     - 2.97 ps
+     - 0.38 ps
+   * - Largest offset over the last 20 cycles, tail included (settling run)
+     - 39.63 ps
+     - 52.12 ps
+     - 19.95 ps
    * - Settling run against the model
-     - 10.5 %
-     - 7.8 %
-     - 14.2 %
+     - 3.61 %
+     - 8.15 %
+     - 4.78 %
    * - Count error (transistor run, limit 0)
      - 0
      - 0
@@ -115,33 +127,45 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - +1
      - +1
    * - Power from vdd (transistor run, limit 14 mW at tt)
-     - 7.04 mW
-     - 6.76 mW
-     - 7.53 mW
+     - 7.060 mW
+     - 6.772 mW
+     - 7.555 mW
    * - Phase-step response against the model (transistor run, limit 20 %)
-     - 16.7 %
-     - 12.3 %
-     - 20.15 % (not met)
-   * - CPU of the settling run, the transistor run and the whole bench
-     - 352, 644, 1,212 s
-     - 354, 490, 1,003 s
-     - 321, 894, 1,497 s
+     - 11.41 %
+     - 22.87 %
+     - 13.33 %
+   * - CPU of the settling run
+     - 514 s
+     - 496 s
+     - 440 s
+   * - CPU of the transistor run
+     - 727 s
+     - 595 s
+     - 1086 s
+   * - CPU of the whole bench
+     - 1,570 s
+     - 1,329 s
+     - 1,958 s
 
-The phase-step agreement at ff misses its limit and stands in ``signoff/pending``. Its cause has not been probed. At ff the preset sits at vctrl 1.12 V, high in the window, where the tuning curve bends. The settling run's lock error at ss still follows the loop's slow tail from the filter zero at the end of its 2.5 µs (see the design failures). The ff bench took 1,497 CPU seconds against its 25-minute target of 1,500.
+The phase-step agreement at ss misses its limit and stands in ``signoff/pending`` with the frequency-step agreement there (see the design failures), and the CPU times are over the 25-minute target under CI's load. The lock error at ss, 1.71 V, −40 °C is in the crossings below.
 
-The whole transistor loop was also run for 2.5 µs at tt from the presets with a 2 ns phase error (``make loop-transistors CORNER=tt`` at commit 94408c2, band 46, vctrl 0.9798 V, Kvco 187.2 MHz/V). It ended at 13.05 ps with a count error of 0 and 6.713 mW, and its response lay within 13.3 % of the model's (``doc/plots/lock_transistors_tt.png``). The 2.5 µs took 2,536 CPU seconds, and the bench 3,089. It has not been run at ss or ff in this release.
+The whole transistor loop was also run for 2.5 µs at tt from the presets with a 2 ns phase error (``make loop-transistors CORNER=tt`` at commit 94408c2, band 46, vctrl 0.9798 V, Kvco 187.2 MHz/V). It ended at 13.05 ps with a count error of 0 and 6.713 mW, and its response lay within 13.3 % of the model's (``doc/plots/lock_transistors_tt.png``). The 2.5 µs took 2,536 CPU seconds, and the bench 3,089. It has not been run at ss or ff in this release, nor since the monitor and the settled reading changed.
+
+At the slow and cold crossing (ss, 1.71 V, −40 °C), ``make loop-crossing CORNER=ss_cold`` at commit 4f7ba0b (standalone, with the model then still reading the filter cell) presets band 54, cp_code 50 and vctrl 0.9407 V with Kvco 128.2 MHz/V. Its settling run settles to 104.16 ps, with a static offset of −82.0 ps and a residual of 3.73 ps, its transistor run counts 0 with the right sign and 6.172 mW, and the phase step agrees within 21.25 %. The offset is the pump's, which stands open as ``pump_static_offset``, and the crossing as ``loop_ss_cold``. The bench took 1,328 CPU seconds.
 
 Frequency step
 --------------
 
-The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for two cycles and then makes it 0.5 % faster for 0.4 µs. The model runs from the same first edge, starting frequency and reference edges. In the sign-off run in ``.ci/run`` on a clean clone of commit 1cb622b (2026-12-23, empty HOME, the three corners side by side, schematic), with the pump at the counted code, the response differed from the model's by 11.2 % of its peak at tt, 10.0 % at ss and 19.8 % at ff, against a limit of 20 %. The bench took 949, 702 and 1,310 CPU seconds at tt, ss and ff.
+The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for two cycles and then makes it 0.5 % faster for 0.4 µs. The model runs from the same first edge, starting frequency and reference edges, with the impedance at vctrl from the core's .ac run. In the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic), with the pump at the counted code, the response differed from the model's by frequency_step_error_pct 15.52, cpu_s 1215.9 at tt, frequency_step_error_pct 41.19, cpu_s 923.1 at ss and frequency_step_error_pct 16.38, cpu_s 1438.2 at ff, against a limit of 20 %. At ss the transistor run starts 253 ps from the expected feedback edge, and that row stands in ``signoff/pending``.
 
 Loop model
 ----------
 
-The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the counted code, and again at the codes that the count gives when it is off by two, and the filter is fitted to an .ac run. Bandwidth and peaking are taken with the count right and off by two either way. The lock time follows the logic's waits and windows from reset, with the search's own frequencies, and the loop's acquisition from vcm until four lock windows pass.
+The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the counted code, and again at the codes that the count gives when it is off by two. The loop's impedance at vctrl comes from an .ac run of the core at the N = 16 lock point, which serves every N, since the divider is the only block that N reaches. Bandwidth and peaking are taken with the count right and off by two either way, and with the code counted at the far end of the temperature range (125 °C for tt and ff, −40 °C for ss).
 
-The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit 1cb622b (2026-12-23, empty HOME, the three corners side by side, schematic) (model with schematic parameters, one run a corner). The code counted at the far end of the temperature range is counted at 125 °C for tt and ff and at −40 °C for ss.
+The lock time comes from ``pll_ctrl`` itself. The bench builds the logic bench's oscillator model from its own figures: a band law through the bands that its search keeps at N = 12 and 16, the Kvco chord between the held points, and the trim response from .ac runs of the reduced core at trim codes 0, 8 and 15 in both ranges, whose relative frequency change per relative change of vddr at 1 MHz is fitted as S − k·g against the amplifiers' gain g. It then runs ``pll_ctrl`` in Icarus from reset to lock at N = 12 and 16 and prints the longer time, with the trim code and range of the N = 16 run, at which the sensing chain's noise is measured. The sensing chain's time constants in that model are the logic bench's assumed values, which moved the lock time by under 0.06 µs in the runs that varied them.
+
+The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic) (model with schematic parameters, one run a corner).
 
 .. list-table::
    :header-rows: 1
@@ -154,39 +178,44 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - 22, 32
      - 30, 58
      - 19, 23
-   * - cp_code at N = 12 and 16 counted at the far end of the temperature range
-     - 23, 32
-     - 30, 55
-     - 20, 25 (the count at N = 12 sets cal_fail, see below)
    * - Kvco at the lock point, N = 12 and 16
      - 204.6, 175.0 MHz/V
      - 149.8, 99.2 MHz/V
      - 189.5, 243.0 MHz/V
    * - Bandwidth over every N, count error and far-temperature code (limit 1.2 to 2.8 MHz)
-     - 1.911 to 2.183 MHz
-     - 1.787 to 1.999 MHz
-     - 1.784 to 2.264 MHz
+     - 1.905 to 2.169 MHz
+     - 1.775 to 1.981 MHz
+     - 1.790 to 2.261 MHz
    * - Largest peaking (limit 1.5 dB)
-     - 0.853 dB
-     - 0.961 dB
-     - 1.037 dB
-   * - Lock time from reset, the longest N (limit 250 µs)
-     - 243.24 µs (N = 14)
-     - 240.82 µs (N = 14)
-     - 241.14 µs (N = 16)
+     - 0.886 dB
+     - 1.054 dB
+     - 1.057 dB
+   * - Lock time from reset release, pll_ctrl in Icarus, longer of N = 12 and 16 (limit 250 µs)
+     - 242.28 µs
+     - 242.88 µs
+     - 240.44 µs
+   * - Trim code and range from that run at N = 16
+     - 7, low
+     - 4, high
+     - 6, low
+   * - Ring sensitivity without compensation, and the gain that nulls it (.ac of the reduced core)
+     - 1.077 %/%
+     - 0.991 %/%
+     - 1.255 %/%
+   * - Gain that nulls it
+     - 2.11
+     - 3.06
+     - 1.84
    * - Random jitter at N = 16, 10 kHz to 25 MHz (limit 12 ps at ss), an estimate
-     - 16.9 ps
-     - 16.7 ps
-     - 15.2 ps
+     - 16.61 ps
+     - 16.47 ps
+     - 14.69 ps
    * - Bench CPU time
-     - 836 s
-     - 649 s
-     - 993 s
+     - 1,052 s
+     - 973 s
+     - 1,407 s
 
-At ff and 125 °C the lowest band runs at 667 MHz with vctrl held at vcm − vdd/6, so the count at N = 12 sets cal_fail there (pending ``range_low_ff_hot_high_supply``).
-
-
-Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's reset width, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: bias 10.8, tune path 7.6, ring 6.9, band bank 6.4, pump 3.4, bank filter resistor 1.6, sensing 1.0, filter resistor 0.7, reference 0.2, header 0.06 and divider 0.05 (same run). ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
+Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's duty d for its white part and by d² for its flicker part, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: bias 10.78, tune path 7.65, ring 6.96, band bank 6.39, bank filter resistor 1.61, sensing 1.50, pump 1.30, filter resistor 0.67, reference 0.22, divider 0.05 and header 0.02 (same run). ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
 
 Control logic
 -------------
