@@ -215,6 +215,8 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - 973 s
      - 1,407 s
 
+At ff and 125 °C the lowest band runs above 600 MHz with vctrl held at vcm − vdd/6, so the count at N = 12 sets cal_fail there (pending ``range_low_ff_hot_high_supply``).
+
 Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's duty d for its white part and by d² for its flicker part, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: bias 10.78, tune path 7.65, ring 6.96, band bank 6.39, bank filter resistor 1.61, sensing 1.50, pump 1.30, filter resistor 0.67, reference 0.22, divider 0.05 and header 0.02 (same run). ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
 
 Control logic

@@ -644,7 +644,7 @@ Agreement at ss after the monitor and impedance changes (not fixed)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the clean run of commit 014c553 the transistor run's phase-step response at ss lay 22.87 % from the model's and the frequency step 41.19 %, where the clean run of commit 1cb622b gave 12.30 and 10.0 %, while tt gave 11.41 and 15.52 % against 16.69 and 11.2 %.
 Between those runs the window monitor moved behind followers, the model took the core's impedance at vctrl (77 to 81 fF beyond the filter cell, no branch inside the loop's band), the free run's operating point started the detector cleared and the settling run grew to 3 us. The settling run at ss still agrees with the model within 8.15 %.
-In the ss transistor run the first feedback edge comes about 205 ps before the one that the free run predicts, since the preset runs the ring about 2 % faster than the free run did, and vctrl falls 6 mV when the pump code turns on, before the first compared edge. The frequency-step run starts 253 ps off where the bench means to start in step. Which change moved ss has not been probed, and both rows stand in the pending list.
+In the ss transistor run the first feedback edge comes about 205 ps before the one that the free run predicts, since the preset runs the ring about 2 % faster than the free run did, and vctrl falls 6 mV when the pump code turns on, before the first compared edge. The frequency-step run starts 253 ps off where the bench means to start in step. The clean run of commit a0e1bd1 gave the same figures, with ff at 13.33 and 16.38 % (20.15 and 19.8 % before). Recomputing the ss phase step with the filter cell's values alone gives 23.09 %, so the model's impedance is not the cause. A standalone loop bench at ss with the detector left to the free run's operating point, rather than started cleared, gave 19.29 %, so the free run's start state moves the transistor run, and the free run's state needs a start that holds at every corner without moving the comparison. Both rows stand in the pending list.
 
 Divider and phase buffer
 ------------------------
