@@ -646,6 +646,16 @@ In the clean run of commit 014c553 the transistor run's phase-step response at s
 Between those runs the window monitor moved behind followers, the model took the core's impedance at vctrl (77 to 81 fF beyond the filter cell, no branch inside the loop's band), the free run's operating point started the detector cleared and the settling run grew to 3 us. The settling run at ss still agrees with the model within 8.15 %.
 In the ss transistor run the first feedback edge comes about 205 ps before the one that the free run predicts, since the preset runs the ring about 2 % faster than the free run did, and vctrl falls 6 mV when the pump code turns on, before the first compared edge. The frequency-step run starts 253 ps off where the bench means to start in step. The clean run of commit a0e1bd1 gave the same figures, with ff at 13.33 and 16.38 % (20.15 and 19.8 % before). Recomputing the ss phase step with the filter cell's values alone gives 23.09 %, so the model's impedance is not the cause. A standalone loop bench at ss with the detector left to the free run's operating point, rather than started cleared, gave 19.29 %, so the free run's start state moves the transistor run, and the free run's state needs a start that holds at every corner without moving the comparison. Both rows stand in the pending list.
 
+Trim response at a false operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first .ac runs of the reduced core for the trim response changed the trim state by alter in one deck. With a 1 GOhm shunt on every node the operating point at trim 0 left vd at 7.4 V, with 10 GOhm trim 15 left it at 4.8 V, and without a shunt vn_avg sat 1.25 V below vn, while every usual probe of the core's working state was in range (tt, band 34).
+Each trim state now runs alone and takes the first of four operating-point methods that keeps vd and vf more than 0.1 V inside the rails and vn_avg within 50 mV of vn. The measured gains then agree with the sense_ac bench within 2 %.
+
+Impedance fit with no branch to find
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the follower monitor, the fit of R, C1, C2 and one RC branch to the core's impedance at vctrl returned a branch of 2.3e22 Ohm and 446 pF at tt, which left the frequency response unchanged but moved the model's first phase-step sample by 10 ps.
+A branch whose corner lies outside 10 kHz to 200 MHz is now dropped and the fit is repeated without it.
+
 Divider and phase buffer
 ------------------------
 
