@@ -143,6 +143,25 @@ class Oscillator:
         return Oscillator(**values)
 
 
+def lagged_band(level, band, span_s, tau_s, held):
+    """Band code that the ring runs on after span_s, starting from level.
+
+    The band bank's gate filter passes a new code as a first-order lag with time constant tau_s. Its
+    resistor is shorted while hold is high, so the code then applies at once.
+    """
+    if not 0 <= band <= 127:
+        raise ValueError(f"band {band} is outside 0 to 127")
+    if not (math.isfinite(level) and 0 <= level <= 127):
+        raise ValueError(f"band level {level} is outside 0 to 127")
+    if not (math.isfinite(tau_s) and tau_s > 0):
+        raise ValueError(f"filter time constant must be positive, got {tau_s}")
+    if not (math.isfinite(span_s) and span_s >= 0):
+        raise ValueError(f"time span must not be negative, got {span_s}")
+    if held:
+        return float(band)
+    return band + (level - band) * math.exp(-span_s / tau_s)
+
+
 def load(path):
     """Read one corner's parameters from a TOML file."""
     path = Path(path)

@@ -10,7 +10,12 @@ module pll_ctrl #(
     parameter logic [4:0] HIGH_RANGE_BAND_N13 = 5'd5,
     parameter logic [4:0] HIGH_RANGE_BAND_N14 = 5'd6,
     parameter logic [4:0] HIGH_RANGE_BAND_N15 = 5'd9,
-    parameter logic [4:0] HIGH_RANGE_BAND_N16 = 5'd11
+    parameter logic [4:0] HIGH_RANGE_BAND_N16 = 5'd11,
+
+    // Reference cycles between band tracking steps. In lock the band bank's gate filter is not
+    // shorted, so a step reaches the ring as a ramp with the filter's time constant (16 us, 800
+    // cycles). Five time constants let each step settle within 1 % before the next one.
+    parameter int TRACK_HOLDOFF = 4000
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -50,7 +55,7 @@ module pll_ctrl #(
   localparam int ACQUIRE_WAIT   = 500;
   localparam int LOCK_WINDOW    = 64;
   localparam int TRACK_QUALIFY  = 16;
-  localparam int TRACK_HOLDOFF  = 500;
+  localparam int HOLDOFF_BITS   = $clog2(TRACK_HOLDOFF + 1);
 
   // Windows in divided cycles, the trim's counted from the first edge after it is armed
   localparam int BAND_WINDOW    = 128;
@@ -290,7 +295,7 @@ module pll_ctrl #(
   logic signed [3:0] slip;
   logic [4:0]  high_run;
   logic [4:0]  low_run;
-  logic [8:0]  track_holdoff;
+  logic [HOLDOFF_BITS-1:0] track_holdoff;
 
   // Counts and decisions
   logic [11:0] band_count;
@@ -686,7 +691,10 @@ module pll_ctrl #(
                 slip          <= '0;
                 high_run      <= '0;
                 low_run       <= '0;
-                track_holdoff <= '0;
+
+                // Restart the holdoff at every lock. The hold switch let go of the gate filter
+                // only at acquire, and its release has not settled yet.
+                track_holdoff <= HOLDOFF_BITS'(TRACK_HOLDOFF);
               end
             end else begin
               lock_windows <= '0;
@@ -700,7 +708,7 @@ module pll_ctrl #(
 
           high_run <= high_sync[1] ? (high_run == TRACK_QUALIFY ? high_run : high_run + 5'd1) : '0;
           low_run  <= low_sync[1]  ? (low_run  == TRACK_QUALIFY ? low_run  : low_run  + 5'd1) : '0;
-          if (track_holdoff != 0) track_holdoff <= track_holdoff - 9'd1;
+          if (track_holdoff != 0) track_holdoff <= track_holdoff - 1'b1;
 
           if (track_enable && !band_override && track_holdoff == 0) begin
             if (high_run == TRACK_QUALIFY) begin
@@ -708,14 +716,14 @@ module pll_ctrl #(
               if (band == 7'd127) track_limit <= 1'b1;
               else begin
                 band          <= band + 7'd1;
-                track_holdoff <= 9'(TRACK_HOLDOFF);
+                track_holdoff <= HOLDOFF_BITS'(TRACK_HOLDOFF);
               end
             end else if (low_run == TRACK_QUALIFY) begin
               low_run <= '0;
               if (band == 7'd0) track_limit <= 1'b1;
               else begin
                 band          <= band - 7'd1;
-                track_holdoff <= 9'(TRACK_HOLDOFF);
+                track_holdoff <= HOLDOFF_BITS'(TRACK_HOLDOFF);
               end
             end
           end

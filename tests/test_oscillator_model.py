@@ -181,3 +181,26 @@ def test_codes_out_of_range_fail(model):
         model.residual(8, -1)
     with pytest.raises(ValueError):
         model.frequency_mhz(46, 0.9, step=2)
+
+
+def test_band_change_lags_through_the_gate_filter():
+    # 63 % of a rising step after one time constant, 86 % after two, and the same share falling
+    assert oscillator.lagged_band(40.0, 41, 16e-6, 16e-6, held=False) == pytest.approx(40.632, abs=1e-3)
+    assert oscillator.lagged_band(40.0, 41, 32e-6, 16e-6, held=False) == pytest.approx(40.865, abs=1e-3)
+    assert oscillator.lagged_band(41.0, 40, 16e-6, 16e-6, held=False) == pytest.approx(40.368, abs=1e-3)
+    # five time constants leave under 1 %
+    assert oscillator.lagged_band(40.0, 41, 80e-6, 16e-6, held=False) == pytest.approx(40.993, abs=1e-3)
+    assert oscillator.lagged_band(40.0, 41, 0.0, 16e-6, held=False) == 40.0
+
+
+def test_band_change_applies_at_once_while_held():
+    assert oscillator.lagged_band(40.0, 66, 20e-9, 16e-6, held=True) == 66.0
+    assert oscillator.lagged_band(66.0, 2, 0.0, 16e-6, held=True) == 2.0
+
+
+def test_lag_refuses_bad_inputs():
+    for level, band, span, tau in ((40.0, 41, 1e-6, 0.0), (40.0, 41, 1e-6, -16e-6),
+                                   (40.0, 41, -1e-6, 16e-6), (40.0, 128, 1e-6, 16e-6),
+                                   (float("nan"), 41, 1e-6, 16e-6), (40.0, 41, 1e-6, float("nan"))):
+        with pytest.raises(ValueError):
+            oscillator.lagged_band(level, band, span, tau, held=False)

@@ -91,3 +91,15 @@ def test_bad_inputs_are_refused(tmp_path):
         sequence.run_sequence(ring, 17, tmp_path)
     with pytest.raises(sequence.SequenceError):
         sequence.run_sequence(ring, 16, tmp_path, loop={"resistor": 40e3})
+    for tau in (0.0, -16e-6, float("nan"), "16us"):
+        with pytest.raises(sequence.SequenceError, match="bank_filter_tau"):
+            sequence.run_sequence(ring, 16, tmp_path, loop={"bank_filter_tau": tau})
+
+
+def test_lock_time_does_not_wait_for_the_bank_filter(tmp_path):
+    # hold is high through every band change before lock, so the filter's lag never acts there
+    ring = corner_model("tt")
+    quick = sequence.run_sequence(ring, 16, tmp_path / "quick", loop={"bank_filter_tau": 16e-6})
+    slow = sequence.run_sequence(ring, 16, tmp_path / "slow", loop={"bank_filter_tau": 1.6e-3})
+    assert slow["lock_time_us"] == quick["lock_time_us"]
+    assert (slow["band"], slow["cp_code"], slow["trim"]) == (quick["band"], quick["cp_code"], quick["trim"])

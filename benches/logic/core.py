@@ -6,6 +6,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import First, Timer
 from cocotb.utils import get_sim_time
 
+from pll import oscillator
+
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
 VDD = 1.8
@@ -49,7 +51,8 @@ class Core:
     The oscillator's phase is integrated in divided cycles and each half cycle becomes one
     edge of div_clk at its own time. With hold set, vctrl follows the selected level and C1
     follows it through R. With hold clear and a pump code, the detector's mean current
-    drives the filter.
+    drives the filter. The ring sees the band code through the band bank's gate filter, at
+    once while hold is set and with the filter's time constant while it is clear.
     """
 
     def __init__(self, dut, model, loop, ref_start, temperature=27.0):
@@ -59,6 +62,9 @@ class Core:
         self.capacitance = loop["c1"]
         self.gate_share = loop["gate_share"]
         self.phase_offset = loop["phase_offset"]
+        self.bank_filter_tau = loop["bank_filter_tau"]
+        if not (math.isfinite(self.bank_filter_tau) and self.bank_filter_tau > 0):
+            raise ValueError(f"bank_filter_tau must be positive, got {self.bank_filter_tau}")
         self.ref_start = ref_start
         self.temperature = temperature
         self.vctrl = model.vcm
@@ -75,6 +81,8 @@ class Core:
         self.count_offset = 0
         self.drift_start = None
         self.drift_pct_per_us = 0.0
+        self.drift_offset_pct = 0.0
+        self.band_level = None
         self.ramp = None
         self.phase_target = None
         self.vctrl_range = [VDD, 0.0]
@@ -82,6 +90,17 @@ class Core:
 
     def clear_edges(self):
         self.edges = []
+
+    def drift_now_pct(self, now):
+        if self.drift_start is None:
+            return 0.0
+        return self.drift_offset_pct + self.drift_pct_per_us * max(now - self.drift_start, 0.0) * 1e6
+
+    def set_drift_rate(self, now, pct_per_us):
+        """Change the imposed drift's rate from now on, keeping the drift reached so far."""
+        self.drift_offset_pct = self.drift_now_pct(now)
+        self.drift_start = now
+        self.drift_pct_per_us = pct_per_us
 
     def temperature_now(self, now):
         if self.ramp is None:
@@ -105,12 +124,11 @@ class Core:
             self.illegal.append("step_up and step_down together")
             step = 0
         compensated = bool(controls["sense_hold"]) and not controls["sense_short"]
+        band = controls["band"] if self.band_level is None else self.band_level
         frequency = self.model.frequency_mhz(
-            controls["band"], self.vctrl, controls["trim"], step,
+            band, self.vctrl, controls["trim"], step,
             self.temperature_now(now), compensated, self.sensed, controls["trim_range"])
-        if self.drift_start is not None and now > self.drift_start:
-            frequency *= 1 + self.drift_pct_per_us * (now - self.drift_start) * 1e6 / 100
-        return frequency
+        return frequency * (1 + self.drift_now_pct(now) / 100)
 
     def divided_hz(self, controls, now):
         if self.forced_div_hz is not None:
@@ -140,6 +158,12 @@ class Core:
         # Advance the oscillator
         if self.enabled:
             self.phase += self.divided_hz(controls, now - span) * span
+
+        # Pass the band through the gate filter
+        if self.band_level is None:
+            self.band_level = float(controls["band"])
+        self.band_level = oscillator.lagged_band(self.band_level, controls["band"], span,
+                                                 self.bank_filter_tau, controls["hold"])
 
         # Hold or pump the filter
         if controls["hold"]:
@@ -192,6 +216,7 @@ class Core:
             self.controls = controls
             if controls and controls["hold"]:
                 self.hold_vctrl(controls)
+                self.band_level = float(controls["band"])
             enabled = bool(controls and controls["enable"] and controls["div_n"])
             if enabled and not self.enabled:
                 self.sensed = self.model.sense_initial_pct

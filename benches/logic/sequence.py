@@ -4,6 +4,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import os
 import sys
 import time
@@ -48,7 +49,7 @@ def run_sequence(model, n, folder, loop=None, temperature=oscillator.ROOM, limit
     """Run pll_ctrl from reset to locked around an oscillator model in Icarus.
 
     model is a pll.oscillator.Oscillator and n the divide ratio. loop overrides entries of the logic
-    bench's loop table (resistance, c1, gate_share, phase_offset). The run builds and simulates in
+    bench's loop table (resistance, c1, gate_share, phase_offset, bank_filter_tau). The run builds and simulates in
     folder. Returns the time from the release of reset to locked in microseconds with the codes in
     force then, and the time each step began. Raises SequenceError when the run cannot finish or does
     not lock within limit_us.
@@ -64,6 +65,9 @@ def run_sequence(model, n, folder, loop=None, temperature=oscillator.ROOM, limit
     if unknown:
         raise SequenceError(f"unknown loop entries {sorted(unknown)}")
     settings.update(loop or {})
+    tau = settings["bank_filter_tau"]
+    if not (isinstance(tau, (int, float)) and math.isfinite(tau) and tau > 0):
+        raise SequenceError(f"bank_filter_tau must be a positive time in seconds, got {tau!r}")
 
     # Hand the run its oscillator and loop through a file
     folder = Path(folder).resolve()

@@ -53,6 +53,12 @@ TRIM_FIRST_EDGE = 1
 TRIM_WINDOWS = (512, 1536, 2048)
 TRIM_BITS = 4
 KVCO_WINDOW_S = 512 * REF_PERIOD
+# Band tracking waits five time constants of the gate filter between steps. Once the holdoff
+# ends, a step follows within a few cycles if the monitor's output has been held for 16 cycles
+# behind its two-stage synchroniser.
+FILTER_SETTLE_TIME_CONSTANTS = 5
+TRACK_QUALIFY = 16
+TRACK_LATENCY = TRACK_QUALIFY + 4
 
 with open(CASES_FILE, "rb") as handle:
     _DATA = tomllib.load(handle)
@@ -151,7 +157,7 @@ class Monitor:
         self.trim_counts = []
         self.lock_times = []
         self.unlock_times = []
-        self.band_changes_in_lock = 0
+        self.band_steps = []
         self.step = None
 
     async def watch_steps(self):
@@ -210,7 +216,10 @@ class Monitor:
             await dut.band.value_change
             await ReadOnly()
             if read(dut.locked):
-                self.band_changes_in_lock += 1
+                self.band_steps.append((now_seconds(), read(dut.band)))
+
+    def steps_since(self, start):
+        return [time for time, _ in self.band_steps if time > start]
 
 
 class Bench:
@@ -352,6 +361,28 @@ class Bench:
             self.check(expected["low"] <= code <= expected["high"],
                        f"cp_code {code} outside {expected['low']} to {expected['high']}")
 
+    def check_pacing(self):
+        """Check the holdoff against the gate filter, and that no tracking step comes within the
+        holdoff of the step or lock before it. Returns each step's distance from that event in
+        reference cycles, or None when the holdoff cannot be read."""
+        holdoff = read_holdoff(self.dut)
+        if not self.check(holdoff is not None, "TRACK_HOLDOFF cannot be read from the logic"):
+            return None
+        needed = math.ceil(FILTER_SETTLE_TIME_CONSTANTS * LOOP["bank_filter_tau"] * REF_HZ - 1e-6)
+        self.check(holdoff >= needed, f"TRACK_HOLDOFF is {holdoff} cycles, under the {needed} that "
+                                      f"{FILTER_SETTLE_TIME_CONSTANTS} time constants of the gate filter need")
+        events = sorted([(time, "lock") for time in self.monitor.lock_times]
+                        + [(time, "step") for time, _ in self.monitor.band_steps])
+        gaps = []
+        for (before, cause), (time, kind) in zip(events, events[1:]):
+            if kind != "step":
+                continue
+            gap = (time - before) / REF_PERIOD
+            gaps.append(gap)
+            self.check(gap >= holdoff - 0.01, f"tracking step at {time * 1e6:.2f} us comes {gap:.1f} cycles "
+                                              f"after the last {cause}, within the holdoff of {holdoff}")
+        return gaps
+
     def check_controls(self):
         self.check(not self.core.illegal, "step_up and step_down asserted together")
 
@@ -368,6 +399,18 @@ class Bench:
     async def wait_lock(self, limit_us):
         remaining = limit_us - self.since_release_us()
         return await wait_for(self.dut.locked, 1, max(remaining, 0.01))
+
+
+def read_holdoff(dut):
+    """TRACK_HOLDOFF as the logic was built, or None when the simulator does not expose it."""
+    try:
+        value = dut.TRACK_HOLDOFF.value
+    except AttributeError:
+        return None
+    try:
+        return int(value)
+    except (TypeError, ValueError):
+        return None
 
 
 # Scenarios
@@ -482,18 +525,30 @@ async def scenario_ramp(bench, case):
         return
     start_band = read(bench.dut.band)
     start_range = read(bench.dut.trim_range)
-    bench.core.ramp = (now_seconds(), case["ramp_us"] * 1e-6, case["cold"], case["hot"])
     bench.core.vctrl_range = [2.0, 0.0]
-    for tenth in range(10):
-        await Timer(case["ramp_us"] / 10, "us")
-        print(f"  {bench.case['name']}: {bench.core.temperature_now(now_seconds()):.0f} C, "
-              f"band {read(bench.dut.band)}, vctrl {bench.core.vctrl:.3f} V", flush=True)
+    ramp_start = now_seconds()
+    rate = (case["hot"] - case["cold"]) / case["ramp_us"]
+    legs = [(case["cold"], case["hot"])]
+    if case.get("back"):
+        legs.append((case["hot"], case["cold"]))
+    for begin, end in legs:
+        print(f"  {bench.case['name']}: ramp of {rate:.4f} C/us from {begin:.0f} to {end:.0f} C", flush=True)
+        bench.core.ramp = (now_seconds(), case["ramp_us"] * 1e-6, begin, end)
+        for tenth in range(10):
+            await Timer(case["ramp_us"] / 10, "us")
+            print(f"  {bench.case['name']}: {bench.core.temperature_now(now_seconds()):.0f} C, "
+                  f"band {read(bench.dut.band)}, vctrl {bench.core.vctrl:.3f} V", flush=True)
     await Timer(20, "us")
     end_band = read(bench.dut.band)
-    bench.notes.append(f"band {start_band} to {end_band}, vctrl {bench.core.vctrl_range[0]:.3f} "
+    steps = [(time - ramp_start) * 1e6 for time, _ in bench.monitor.band_steps]
+    spacing = [later - earlier for earlier, later in zip(steps, steps[1:])]
+    bench.notes.append(f"{rate:.4f} C/us, band {start_band} to {end_band}, vctrl {bench.core.vctrl_range[0]:.3f} "
                        f"to {bench.core.vctrl_range[1]:.3f} V")
+    bench.notes.append("steps at " + " ".join(f"{time:.1f}" for time in steps) + " us into the ramp"
+                       + (f", closest {min(spacing):.1f} us apart" if spacing else ""))
     bench.check(not bench.monitor.unlock_times, "lock lost during the ramp")
-    bench.check(bench.monitor.band_changes_in_lock > 0, "band tracking never stepped")
+    bench.check(bench.monitor.band_steps, "band tracking never stepped")
+    bench.check_pacing()
     bench.check(not read(bench.dut.track_limit), "track_limit set during the ramp")
     bench.check(read(bench.dut.trim_range) == start_range, "band tracking changed trim_range")
     bench.check(VCTRL_LOW - 0.1 <= bench.core.vctrl_range[0] and bench.core.vctrl_range[1] <= VCTRL_HIGH + 0.1,
@@ -545,12 +600,12 @@ async def scenario_track_end(bench, case):
     if not bench.check(await bench.wait_lock(150), "no lock within 150 us"):
         return
     bench.notes.append(f"locked on band {read(bench.dut.band)}")
-    bench.core.drift_start = now_seconds()
-    bench.core.drift_pct_per_us = case["drift_pct_per_us"]
-    reached = await wait_for(bench.dut.track_limit, 1, 200)
+    bench.core.set_drift_rate(now_seconds(), case["drift_pct_per_us"])
+    reached = await wait_for(bench.dut.track_limit, 1, case["limit_us"])
     end = 127 if case["end"] == "top" else 0
-    if bench.check(reached, "track_limit not set within 200 us of drift"):
+    if bench.check(reached, f"track_limit not set within {case['limit_us']:.0f} us of drift"):
         bench.check(read(bench.dut.band) == end, f"band {read(bench.dut.band)} at track_limit, not {end}")
+    bench.check_pacing()
 
 
 async def scenario_kvco(bench, case):
@@ -602,6 +657,9 @@ async def scenario_range_override(bench, case):
 
 
 async def scenario_relock(bench, case):
+    if "drift_pct_per_us" in case:
+        await scenario_relock_tracking(bench, case)
+        return
     n = case["n"]
     new_n = case["new_n"]
     await bench.start()
@@ -625,6 +683,59 @@ async def scenario_relock(bench, case):
     bench.check(read(bench.dut.div_n) == new_n, f"div_n {read(bench.dut.div_n)}")
     bench.check_frequency(new_n)
     bench.check_band(bench.model, new_n)
+
+
+async def scenario_relock_tracking(bench, case):
+    """Drift faster than tracking can follow, before and after a relock, so that the holdoff alone
+    spaces the steps. After each lock a fast push takes vctrl past the window's edge well inside the
+    holdoff, and the drift then goes on at the case's rate."""
+    dut = bench.dut
+    holdoff = read_holdoff(dut)
+    if not bench.check(holdoff is not None, "TRACK_HOLDOFF cannot be read from the logic"):
+        return
+    await bench.start()
+    await bench.setup_divider(case["n"])
+    for n in (case["n"], case["new_n"]):
+        if n != case["n"]:
+            await bench.write(ADDR_DIVIDE, n)
+            await Timer(100, "ns")
+        if not bench.check(await wait_for(dut.locked, 1, LOCK_TIME_US + 50), f"no lock at N = {n}"):
+            return
+        locked_at = now_seconds()
+
+        # Push vctrl past the edge, then drift at the case's rate
+        edge = dut.vctrl_high if case["drift_pct_per_us"] < 0 else dut.vctrl_low
+        bench.core.set_drift_rate(locked_at, case["push_pct_per_us"])
+        pushed = await wait_for(edge, 1, holdoff * REF_PERIOD * 1e6)
+        bench.core.set_drift_rate(now_seconds(), case["drift_pct_per_us"])
+        reached_cycles = (now_seconds() - locked_at) / REF_PERIOD
+        bench.notes.append(f"N = {n}: vctrl past the edge {reached_cycles:.0f} cycles after lock")
+        if not bench.check(pushed and reached_cycles < holdoff - TRACK_LATENCY,
+                           f"vctrl not past the edge within the holdoff after lock at N = {n}"):
+            return
+
+        # Take the case's number of steps
+        deadline = locked_at + (case["steps"] + 1) * (holdoff + TRACK_LATENCY) * REF_PERIOD
+        while len(bench.monitor.steps_since(locked_at)) < case["steps"] and now_seconds() < deadline:
+            await Timer(1, "us")
+        taken = len(bench.monitor.steps_since(locked_at))
+        if not bench.check(taken >= case["steps"], f"{taken} tracking steps at N = {n}, not {case['steps']}"):
+            return
+
+    # Every step follows the last step or lock by the holdoff and the qualifying run, no more
+    gaps = bench.check_pacing()
+    if gaps is None:
+        return
+    bench.notes.append(f"steps {min(gaps):.0f} to {max(gaps):.0f} cycles after the step or lock before")
+    bench.check(len(gaps) >= 2 * case["steps"], f"{len(gaps)} tracking steps in all")
+    for gap in gaps:
+        bench.check(gap <= holdoff + TRACK_LATENCY,
+                    f"tracking step {gap:.0f} cycles after the step or lock before, past the holdoff of "
+                    f"{holdoff} and {TRACK_LATENCY} cycles of qualifying")
+    bench.check(len(bench.monitor.unlock_times) == 1, f"lock dropped {len(bench.monitor.unlock_times)} times, "
+                                                       "not once for the write of N")
+    bench.check(read(dut.locked) == 1, "not locked at the end")
+    bench.check(not read(dut.track_limit), "track_limit set")
 
 
 async def scenario_registers(bench, case):

@@ -3,13 +3,15 @@
 # Filter R and C1 at tt (datasheet, filter_ac bench) and the detector's static phase offset
 # at tt (datasheet, pfd_charge bench) serve at every corner. gate_share is assumed: the share
 # of C1's pull through R that still reaches vctrl through the closed hold gate.
-# kvco_constant is the reset value of the Kvco register (131 x 16).
+# kvco_constant is the reset value of the Kvco register (131 x 16). bank_filter_tau is the
+# band bank's gate filter at its design corner of 10 kHz, which delays a band step in lock.
 [loop]
 resistance = 40.05e3
 c1 = 30.05e-12
 phase_offset = -39e-12
 gate_share = 0.05
 kvco_constant = 2096
+bank_filter_tau = 16e-6
 
 # Lock from reset at both ends of N
 [[case]]
@@ -254,6 +256,22 @@ ramp_us = 400.0
 drift_cold_pct = -5.0
 drift_hot_pct = 7.0
 
+# The same drift at ss, to 125 C and back. The ss ring has the smallest band step (0.55 % at
+# 800 MHz) and window, so tracking needs the most steps there and the holdoff paces them most
+# tightly. One step a holdoff follows at most about 90 C/ms of this drift, and the ramp runs at
+# 82.5 C/ms. Tracking lost the window at 165 and 412 C/ms.
+[[case]]
+name = "temperature_ramp_tracking_ss"
+kind = "ramp"
+corner = "ss"
+n = 16
+cold = -40.0
+hot = 125.0
+ramp_us = 2000.0
+back = true
+drift_cold_pct = -5.0
+drift_hot_pct = 7.0
+
 # C_avg discharged at enable with the target within 1 % of the top bit's boundary
 # (design review, R4)
 [[case]]
@@ -340,14 +358,18 @@ corner = "ss"
 null_factor = 1.5
 trim_range = "high"
 
-# Tracking runs into an end of band[6:0]; the drift is imposed by the bench after lock
+# Tracking runs into an end of band[6:0]; the drift is imposed by the bench after lock. Each
+# drift runs a little faster than one band step a holdoff (1.0 % at N = 16 and 1.3 % at N = 12
+# over 80 us). limit_us covers the drift across the window, one holdoff for each step to the
+# end of band[6:0] and one holdoff to spare.
 [[case]]
 name = "track_limit_top"
 kind = "track_end"
 corner = "tt"
 n = 16
 end = "top"
-drift_pct_per_us = -0.1
+drift_pct_per_us = -0.02
+limit_us = 550.0
 
 [[case]]
 name = "track_limit_bottom"
@@ -355,7 +377,8 @@ kind = "track_end"
 corner = "tt"
 n = 12
 end = "bottom"
-drift_pct_per_us = 0.1
+drift_pct_per_us = 0.02
+limit_us = 800.0
 
 # Kvco at both ends of the range in the plan's Blocks section (90 to 300 MHz/V), and below it
 [[case]]
@@ -401,6 +424,19 @@ kind = "relock"
 corner = "tt"
 n = 12
 new_n = 16
+
+# Tracking paced by the holdoff alone, before and after a relock. The drift outruns one band
+# step a holdoff at both N, so each step must come exactly one holdoff and the qualifying run
+# after the step or lock before it.
+[[case]]
+name = "track_pacing_relock"
+kind = "relock"
+corner = "tt"
+n = 16
+new_n = 12
+push_pct_per_us = -0.15
+drift_pct_per_us = -0.02
+steps = 3
 
 # trim_range written with the trim override on a tt part, whose band takes the low range
 [[case]]
