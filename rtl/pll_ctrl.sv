@@ -692,8 +692,8 @@ module pll_ctrl #(
                 high_run      <= '0;
                 low_run       <= '0;
 
-                // Restart the holdoff at every lock. The hold switch let go of the gate filter
-                // only at acquire, and its release has not settled yet.
+                // Restart the holdoff at every lock. The hold switch released the gate filter
+                // only at acquire, well under one holdoff before.
                 track_holdoff <= HOLDOFF_BITS'(TRACK_HOLDOFF);
               end
             end else begin

@@ -244,7 +244,8 @@ n = 16
 frequency_error = -0.004
 
 # Lock at -40 C and ramp to 125 C. The drift is the design review's R3 failing case (+12 %
-# over the ramp), far above the first cut's own, so that band tracking has to act.
+# over the ramp), far above the first cut's own, so that band tracking has to act. At tt the
+# control window takes most of it, so two steps suffice even at this ramp's 412 C/ms.
 [[case]]
 name = "temperature_ramp_tracking"
 kind = "ramp"
@@ -259,7 +260,8 @@ drift_hot_pct = 7.0
 # The same drift at ss, to 125 C and back. The ss ring has the smallest band step (0.55 % at
 # 800 MHz) and window, so tracking needs the most steps there and the holdoff paces them most
 # tightly. One step a holdoff follows at most about 90 C/ms of this drift, and the ramp runs at
-# 82.5 C/ms. Tracking lost the window at 165 and 412 C/ms.
+# 82.5 C/ms. Ramps of 1,000 and 400 us (165 and 412 C/ms) took vctrl 0.22 and 0.41 V past the
+# window's edge, with lock held.
 [[case]]
 name = "temperature_ramp_tracking_ss"
 kind = "ramp"
