@@ -196,12 +196,14 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
         lines.append(f"vc_sense_short sense_short 0 pwl(0 {{vdd}} {short_until:.6e} {{vdd}} "
                      f"{short_until + 100e-12:.6e} 0)")
 
-    # pump code switched on at enable_at, off before
+    # pump code switched on at enable_at, off before, or on throughout with enable_at at zero
     for bit in range(PUMP_BITS):
-        if (code_after >> bit) & 1 and enable_at is not None:
-            lines.append(f"vc_cp{bit} cp{bit} 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {{vdd}})")
-        else:
+        if not (code_after >> bit) & 1 or enable_at is None:
             lines.append(f"vc_cp{bit} cp{bit} 0 0")
+        elif enable_at <= 0:
+            lines.append(f"vc_cp{bit} cp{bit} 0 {{vdd}}")
+        else:
+            lines.append(f"vc_cp{bit} cp{bit} 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 100e-12:.6e} {{vdd}})")
 
     # core with every phase buffer loaded by 100 fF
     ports = ("ref_clk enable hold hold_sel1 hold_sel0 step_up step_down sense_short sense_hold band6 band5 band4 band3 band2 band1 band0 "
@@ -608,6 +610,9 @@ def preset(setting, band, f_vcm):
     first = last_divided - FREE_S
     while first < 5e-9:
         first += period
+    # The restart runs at the target, not at the free run's frequency, so the ring cycles left before
+    # its first divider edge pass faster or slower. At ss, 784 against 800 MHz put that edge 255 ps early.
+    first *= free_hz / target
     return state, vctrl, kvco, first, cpu
 
 
@@ -710,29 +715,70 @@ def run_loop(setting, name, text, saves, enable_at):
     return data, ref, feedback, after, offsets, used
 
 
+# Nodes that a transistor run solves anew at its own operating point: the free run leaves the detector
+# with dn high and the pump at code 0
+RESOLVED = tuple(f".ic v(xcore.{node}" for node in ("xcp.", "xpfd.", "up)", "upb)", "dn)", "dnb)"))
+
+# In-lock reference cycles ahead of the compared ones. Started from its operating point at ss and code 58,
+# the pump's first three pulses near zero phase error lost 21, 15 and 7 fC before its pulses settled.
+WARM_CYCLES = 4
+# lags tried between vctrl and the starving line
+LAGS = np.arange(0, 10e-9, 0.05e-9)
+
+
 def transistor_run(setting, band, vctrl, code, first, state, references, name="transistor"):
-    """The transistor run: every block on transistors, started in lock from the free-running state, with
-    the given reference edges after the expected first divider edge, first, and to the last of them."""
-    clear_at = first + 0.5e-9
-    enable_at = first + 1e-9
+    """The transistor run: every block on transistors, started in lock from the free-running state.
+
+    Reference edges come in step with the expected divider edges from the first one, first, for
+    WARM_CYCLES cycles, then at the given times, which are the compared ones. The pump code is on from
+    the start and the detector starts cleared, both solved at the preset vctrl: switched on in the run,
+    the code pulled vctrl down by 6 mV at ss.
+    """
+    period = 1 / REFERENCE_HZ
+    warm = first + period * np.arange(WARM_CYCLES)
+    compare_from = warm[-1] + 1e-9
     # End 3 ns after the last reference edge, which leaves room for its feedback edge and the oscillator
     # edges behind it, instead of half a period of the costliest run
     stop = references[-1] + 3e-9
-    regular = references
-    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.up)", "v(xcore.xvco.vpd)", "i(vdd)"]
-    text = deck(setting, name, band, vctrl, code, enable_at, [clear_at, *regular], stop, saves=saves,
-                state=state, short_until=None)
-    data, ref, feedback, after, offsets, used = run_loop(setting, name, text, saves, enable_at)
+    restarted = [line for line in state if not line.startswith(RESOLVED)]
+    saves = ["v(ref_clk)", "v(div_clk)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.xfilter.zero)", "v(xcore.up)",
+             "v(xcore.xvco.vpd)", "i(vdd)"]
+    # Hold the cleared state at the operating point: as node sets, the latches that div_clk holds came up
+    # with dn high and the pump ran vctrl down by 0.2 V before the first edge (ss)
+    cleared = [line.replace(".nodeset", ".ic", 1) for line in cleared_detector(setting)]
+    cleared.append(f".ic v(xcore.up)=0 v(xcore.dn)=0 v(xcore.upb)={setting.vdd:.3f} v(xcore.dnb)={setting.vdd:.3f}")
+    text = deck(setting, name, band, vctrl, code, 0.0, [*warm, *references], stop, saves=saves,
+                state=restarted, short_until=None, presets=cleared)
+    data, ref, feedback, after, offsets, used = run_loop(setting, name, text, saves, compare_from)
+    warm_offsets = [feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in ref[:WARM_CYCLES]]
+    listed = ", ".join(f"{offset * 1e12:.0f}" for offset in warm_offsets)
+    log(f"{name} run: phase error of the in-lock cycles before the compared ones {listed} ps")
     oscillator = measure.edge_times(data["time"], data["v(clk0)"], setting.vdd / 2)
-    return data, ref, feedback, oscillator, after, offsets, enable_at, used
+    return data, ref, feedback, oscillator, after, offsets, compare_from, used
 
 
-def starting_frequency(oscillator, enable_at, first_reference):
-    """The oscillator's frequency in the transistor run before the first reference edge acts."""
-    edges = oscillator[(oscillator > enable_at) & (oscillator < first_reference)]
+def start_state(data, oscillator, after, offsets, preset_vctrl, kvco, network, lag):
+    """The loop's state at the first compared reference edge, for the model: the oscillator's frequency at
+    the preset vctrl, and the voltage of C2 and of each series capacitor from the preset vctrl.
+
+    The frequency comes from the last in-lock cycle, less Kvco times the mean of vctrl, taken lag
+    earlier, from its preset. C1 is read at the filter's zero node; a further branch of the impedance fit
+    is taken at vctrl.
+    """
+    time = data["time"]
+    edges = oscillator[(oscillator > after[0] - 1 / REFERENCE_HZ + 2e-9) & (oscillator < after[0])]
     if len(edges) < 8:
-        raise BenchError(f"only {len(edges)} oscillator edges before the first reference edge")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+        raise BenchError(f"only {len(edges)} oscillator edges in the last in-lock cycle")
+    window = (time > edges[0] - lag) & (time < edges[-1] - lag)
+    measured = (len(edges) - 1) / (edges[-1] - edges[0])
+    hertz = measured - kvco * (float(np.mean(data["v(xcore.vctrl)"][window])) - preset_vctrl)
+    at = min(after[0], after[0] + offsets[0]) - 50e-12
+    c2 = float(np.interp(at, time, data["v(xcore.vctrl)"])) - preset_vctrl
+    c1 = float(np.interp(at, time, data["v(xcore.xfilter.zero)"])) - preset_vctrl
+    capacitors = [c2, c1, *[c2] * len(network.get("branches", ()))]
+    log(f"start of the compared cycles: {hertz / 1e6:.3f} MHz at the preset vctrl, C2 {c2 * 1e3:+.2f} mV and "
+        f"C1 {c1 * 1e3:+.2f} mV from it")
+    return hertz, capacitors
 
 
 def pyplot():

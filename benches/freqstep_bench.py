@@ -4,11 +4,12 @@ from pathlib import Path
 import numpy as np
 
 from core_runs import (
-    REFERENCE_HZ, Setting, TARGET_N, command, detector_reset, log, log_presets, loop_presets, pyplot, save_plot,
-    starting_frequency, transistor_run)
+    LAGS, REFERENCE_HZ, Setting, TARGET_N, WARM_CYCLES, command, detector_reset, log, log_presets, loop_presets,
+    pyplot, save_plot, start_state, transistor_run)
 from pll import measure, model
 
-FREQSTEP_RUN_S = 0.4e-6
+# the in-lock cycles ahead of the step paid for by a shorter run after it
+FREQSTEP_RUN_S = 0.34e-6
 FREQUENCY_STEP = 0.005
 
 
@@ -21,20 +22,23 @@ def freqstep(args):
     band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = loop_presets(setting)
     reset = detector_reset(setting, vctrl, code)
 
-    # reference in step with the expected feedback edges for two cycles, then 0.5 % faster
+    # reference in step with the expected feedback edges for two compared cycles, then 0.5 % faster
     period = 1 / REFERENCE_HZ
-    before = first + period * np.arange(1, 3)
+    before = first + period * np.arange(WARM_CYCLES, WARM_CYCLES + 2)
     after_step = before[-1] + np.arange(1, int(FREQSTEP_RUN_S / period) + 1) * period / (1 + FREQUENCY_STEP)
     references = np.concatenate([before, after_step])
-    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
+    data, ref, feedback, oscillator, after, offsets, compare_from, transistor_cpu = \
         transistor_run(setting, band, vctrl, code, first, state, references, "freqstep")
-    start_hz = starting_frequency(oscillator, enable_at, after[0])
+    lag, _ = measure.follower_lag(data["time"], data["v(xcore.vctrl)"], data["v(xcore.xvco.vpd)"], LAGS,
+                                  start=compare_from)
+    start_hz, capacitors = start_state(data, oscillator, after, offsets, vctrl, kvco, network, lag)
 
     # model from the same first edge and starting frequency, with the same reference edges
     loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, n=TARGET_N, f_ref_hz=REFERENCE_HZ,
                             reset_s=reset, **network)
     model_references, model_feedbacks = model.edges(loop_model, offsets[0], start_hz - target,
-                                                    after[-1] - after[0] + period / 2, after - after[0])
+                                                    after[-1] - after[0] + period / 2, after - after[0],
+                                                    capacitors)
     predicted = model.nearest_offsets(model_references, model_feedbacks)
     agreement = model.agreement_pct(predicted, offsets)
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from core_runs import (
-    BenchError, PHASE_ERROR_S, REFERENCE_HZ, Setting, TARGET_N, command, deck, fitted_state, log, loop_presets,
-    pyplot, reset_width, run_loop, save_plot, starting_frequency, transistor_run)
+    LAGS, BenchError, PHASE_ERROR_S, REFERENCE_HZ, Setting, TARGET_N, WARM_CYCLES, command, deck, fitted_state, log,
+    loop_presets, pyplot, reset_width, run_loop, save_plot, start_state, transistor_run)
 from pll import measure, model
 
 PHASE_STEP_S = 1e-9
@@ -13,7 +13,6 @@ FITTED_SETTLE_S = 3e-6
 FIT_SPAN_S = 1e-6
 LOCK_CYCLES = 20
 TRANSISTOR_RUN_S = 0.425e-6
-LAGS = np.arange(0, 10e-9, 0.05e-9)
 
 
 def settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state):
@@ -59,9 +58,9 @@ def loop(args):
     preset_hz = target
 
     # transistor run, started in lock with a 1 ns step
-    references = np.arange(first + 1 / REFERENCE_HZ - PHASE_STEP_S, first + 1e-9 + TRANSISTOR_RUN_S,
+    references = np.arange(first + WARM_CYCLES / REFERENCE_HZ - PHASE_STEP_S, first + 1e-9 + TRANSISTOR_RUN_S,
                            1 / REFERENCE_HZ)
-    data, ref, feedback, oscillator, after, offsets, enable_at, transistor_cpu = \
+    data, ref, feedback, oscillator, after, offsets, compare_from, transistor_cpu = \
         transistor_run(setting, band, vctrl, code, first, state, references)
     count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
     window_end = ref[-1]
@@ -69,12 +68,12 @@ def loop(args):
     level = setting.vdd / 2
     power = measure.power_mw(data["time"], data["i(vdd)"], setting.vdd, window_start, window_end)
     sign = correction_sign(data, after, offsets, kvco)
-    start_hz = starting_frequency(oscillator, enable_at, after[0])
 
     # tune path lag, vctrl to the starving line, from the transistor run
     lag, vpd_gain = measure.follower_lag(data["time"], data["v(xcore.vctrl)"], data["v(xcore.xvco.vpd)"], LAGS,
-                                         start=enable_at)
+                                         start=compare_from)
     log(f"tune path: vpd follows vctrl with a lag of {lag * 1e9:.2f} ns and a gain of {vpd_gain:.3f}")
+    start_hz, capacitors = start_state(data, oscillator, after, offsets, vctrl, kvco, network, lag)
 
     # settling run, fitted oscillator and divider
     settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
@@ -83,12 +82,12 @@ def loop(args):
     settling_reset = reset_width(settling_data, level, settling_ref[-1] - LOCK_CYCLES / REFERENCE_HZ)
 
     # model against both runs, with the detector's reset measured in lock in the settling run
-    def response(first, error_hz, cycles):
+    def response(first, error_hz, cycles, capacitors=None):
         loop_model = model.Loop(kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down, n=TARGET_N,
                                 f_ref_hz=REFERENCE_HZ, reset_s=settling_reset, **network)
-        return loop_model, model.phase_step(loop_model, first, error_hz, cycles)
+        return loop_model, model.phase_step(loop_model, first, error_hz, cycles, capacitors)
 
-    loop_model, predicted = response(offsets[0], start_hz - target, len(offsets))
+    loop_model, predicted = response(offsets[0], start_hz - target, len(offsets), capacitors)
     agreement = model.agreement_pct(predicted, offsets)
     _, settling_predicted = response(settling_offsets[0], preset_hz - target, len(settling_offsets))
     settling_agreement = model.agreement_pct(settling_predicted, settling_offsets)
@@ -124,7 +123,7 @@ def loop(args):
                                ("phase_step_error_pct", f"{agreement:.2f}"), ("tune_lag_ns", f"{lag * 1e9:.2f}"),
                                ("transistor_cpu_s", f"{transistor_cpu:.1f}"),
                                ("cpu_s_per_us",
-                                f"{transistor_cpu / (TRANSISTOR_RUN_S * 1e6 + enable_at * 1e6):.1f}")])
+                                f"{transistor_cpu / (data['time'][-1] * 1e6):.1f}")])
     figures(presets, [("probe_cpu_s", f"{probe_cpu:.1f}")])
     if args.plot:
         plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted,

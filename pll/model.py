@@ -227,12 +227,30 @@ class _Filter:
         return sum(weight * value for weight, value in zip(weights, self.modes or (0.0,) * len(weights)))
 
 
-def edges(loop, phase_error_s, frequency_error_hz, stop_s, reference_times=None):
+def filter_state(loop, capacitor_offsets_v):
+    """Modal state of the filter with each capacitor's voltage offset from the preset control voltage:
+    C2 first, then the capacitor of each series branch in the order of Loop.series()."""
+    offsets = np.asarray(capacitor_offsets_v, dtype=float)
+    capacitance = np.array([loop.c2_f, *[c for _, c in loop.series()]])
+    if offsets.shape != capacitance.shape or not np.all(np.isfinite(offsets)):
+        raise ModelError(f"{capacitance.size} finite capacitor voltages are needed, got {capacitor_offsets_v!r}")
+    scale = 1 / np.sqrt(capacitance)
+    conductance = np.zeros((capacitance.size, capacitance.size))
+    for index, (r, _) in enumerate(loop.series(), start=1):
+        conductance[0, 0] += 1 / r
+        conductance[index, index] = 1 / r
+        conductance[0, index] = conductance[index, 0] = -1 / r
+    _, vectors = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+    return _Filter(tuple(float(value) for value in vectors.T @ (offsets / scale)))
+
+
+def edges(loop, phase_error_s, frequency_error_hz, stop_s, reference_times=None, capacitor_offsets_v=None):
     """Reference and feedback edge times of the loop, closed at time zero by a tristate detector.
 
     The first reference edge is at time zero, the later ones every reference period or at the given
     reference_times, and the first feedback edge at phase_error_s. The oscillator
-    runs frequency_error_hz away from N f_ref at the preset control voltage. The detector's reset follows
+    runs frequency_error_hz away from N f_ref at the preset control voltage, from which the filter's
+    capacitors start at capacitor_offsets_v (see filter_state), or all at zero. The detector's reset follows
     the later of its two edges by reset_s. Between edges the pump current is constant, so the filter and
     the phase are integrated exactly.
     """
@@ -240,10 +258,10 @@ def edges(loop, phase_error_s, frequency_error_hz, stop_s, reference_times=None)
     f0 = loop.n * loop.f_ref_hz + frequency_error_hz
     if f0 <= 0:
         raise ModelError("the preset frequency must be positive")
-    state = _Filter()
+    state = _Filter() if capacitor_offsets_v is None else filter_state(loop, capacitor_offsets_v)
     time = min(0.0, phase_error_s)
     phase = 0.0
-    next_feedback = (phase_error_s - time) * f0
+    next_feedback = (phase_error_s - time) * (f0 + loop.kvco_hz_per_v * state.vctrl(loop))
     if reference_times is None:
         reference_times = np.arange(0.0, stop_s + period, period)
     reference_times = np.asarray(reference_times, dtype=float)
@@ -289,7 +307,7 @@ def edges(loop, phase_error_s, frequency_error_hz, stop_s, reference_times=None)
     return np.array(references), np.array(feedbacks)
 
 
-def phase_step(loop, phase_error_s, frequency_error_hz, cycles):
+def phase_step(loop, phase_error_s, frequency_error_hz, cycles, capacitor_offsets_v=None):
     """Feedback minus reference edge time at each reference edge after a phase and frequency error.
 
     Returns the offsets in seconds, one per reference edge, starting with the first.
@@ -297,7 +315,8 @@ def phase_step(loop, phase_error_s, frequency_error_hz, cycles):
     if cycles < 2:
         raise ModelError("at least two reference cycles are needed")
     period = 1 / loop.f_ref_hz
-    references, feedbacks = edges(loop, phase_error_s, frequency_error_hz, cycles * period + period / 2)
+    references, feedbacks = edges(loop, phase_error_s, frequency_error_hz, cycles * period + period / 2,
+                                  capacitor_offsets_v=capacitor_offsets_v)
     return nearest_offsets(references[:cycles], feedbacks)
 
 

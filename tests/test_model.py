@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy import integrate
+from scipy import integrate, optimize
 
 from pll.model import (Loop, ModelError, Sequence, Source, agreement_pct, band_search, bandwidth_and_peaking,
-                       branch_sources, fit_network, gated, impedance_error_pct, jitter_rms_s, kvco_counts, lock_time_s,
+                       branch_sources, edges, fit_network, gated, impedance_error_pct, jitter_rms_s, kvco_counts, lock_time_s,
                        nearest_offsets, output_phase_noise, phase_step, pump_code, reference_source, resistor_source)
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -87,6 +87,42 @@ def test_frequency_error_pulls_the_phase():
     slow = phase_step(Loop(**NOMINAL), 0.0, -4e6, 40)
     assert fast[3] < -50e-12
     assert slow[3] > 50e-12
+
+
+def test_equal_capacitor_offsets_act_as_a_frequency_error():
+    loop = Loop(**NOMINAL)
+    offset = 4e-3
+    charged = phase_step(loop, 0.3e-9, 0.0, 20, capacitor_offsets_v=[offset, offset])
+    pulled = phase_step(loop, 0.3e-9, loop.kvco_hz_per_v * offset, 20)
+    assert np.max(np.abs(charged - pulled)) < 1e-15
+
+
+def test_charge_on_c2_alone_shares_into_c1_with_the_filter_time_constant():
+    # With the pump all but off, the oscillator follows vctrl as C2 shares its charge with C1 through R
+    loop = Loop(**{**NOMINAL, "icp_up_a": 1e-18, "icp_down_a": 1e-18})
+    offset = 10e-3
+    c1, c2, r = loop.c1_f, loop.c2_f, loop.r_ohm
+    settled = offset * c2 / (c1 + c2)
+    tau = r * c1 * c2 / (c1 + c2)
+    f0 = loop.n * loop.f_ref_hz
+
+    def cycles(time):
+        return f0 * time + loop.kvco_hz_per_v * (settled * time + (offset - settled) * tau * -math.expm1(-time / tau))
+
+    _, feedbacks = edges(loop, 0.1e-9, 0.0, 200e-9, capacitor_offsets_v=[offset, 0.0])
+    start = cycles(feedbacks[0])
+    for index, edge in enumerate(feedbacks[1:6], start=1):
+        expected = optimize.brentq(lambda time: cycles(time) - start - index * loop.n, feedbacks[0], 400e-9)
+        assert abs(edge - expected) < 0.1e-12
+    _, unmoved = edges(loop, 0.1e-9, 0.0, 200e-9)
+    assert feedbacks[3] < unmoved[3] - 2e-12
+
+
+def test_capacitor_offsets_must_name_every_capacitor():
+    with pytest.raises(ModelError):
+        phase_step(Loop(**NOMINAL), 0.0, 0.0, 20, capacitor_offsets_v=[1e-3])
+    with pytest.raises(ModelError):
+        phase_step(Loop(**NOMINAL), 0.0, 0.0, 20, capacitor_offsets_v=[1e-3, float("nan")])
 
 
 def test_agreement_known_answers():
