@@ -630,6 +630,14 @@ A replica whose drain sits at a rail also parks at the wrong level (0.358 V agai
 Wider pass devices on the down cascode gate changed nothing, and an LVT PMOS pass (the kit models it from L = 0.35 um) balanced ss_cold only by turning off late, which put tt at -24 %.
 The change was withdrawn. The data point to parking the up node about 0.07 to 0.1 V below vdd from a replica with its drain near mid-rail and leaving the down node as it is.
 
+Up gate line pulled past vbp by its pass gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A probe of the zero-error cycle at code 32 showed the up sources drawing up to 50 uA for about 40 ps at the end of each up pulse at tt, about 1 fC of the 1.17 fC net charge behind the -54 ps offset.
+The up line's park device and the n half of its pass gate both switched on up, one stage after upb, and as up fell the pass gate's channel charge pulled the line 0.11 V below vbp. The down line parks on dnb and had no such dip.
+A 3 um LVT NMOS from vdd on upb now lifts the line as upb rises, and a 6 um LVT dummy on upb takes back the pass gate's charge. At ss_cold the down cascode gate stayed 0.14 V below vcasn through the pulse, because the wells of the p pass devices on vdd raised their threshold near vcasn, so the down source ran 5 to 10 % low. Those wells now sit on vcasn.
+With the three changes the static offset is +5.9, +3.7 and +11.2 ps at tt, ss and ff and -13.1 ps at ss_cold (pfd_charge, commit 28b8258), but the pulsed charges still differ by up to 4.5 % at ff and ff_passive_high, where the down cascode conducts about 60 ps after its source turns off.
+An early pull-down of every cascode gate line on dnb removed that tail and gave -0.8 % at ff, but +8.9 % at ss_cold, so it was not kept.
+
 Kit resistor ignored mult
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 The first try at the pump's cascode lines set the xhigh_po resistors to mult=10 beside ten diodes. An operating point of the kit's xhigh_po_0p35 resistor alone gave the same 2.71 µA at 1 V with mult=1 and mult=10, so only the diodes grew, the lines moved, and the pump's up and down currents parted by 10 to 19 % (cp_current).
