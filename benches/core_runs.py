@@ -322,36 +322,48 @@ def fitted_state(state):
 
 
 def bias_state(setting):
-    """Inner node voltages of the bias cell and the band reference alone, to preset the core's operating point.
+    """Inner node voltages of the bias cell, the band reference and the idle pump alone, to preset the
+    core's operating point.
 
     In the whole core, gmin stepping can stop in a state where the constant-gm core runs at a few
     percent of its current while its start-up reads it as running, or where the band bank's unit
     mirror is off. The bias cell with the band bank alone converges to the working state, whose
     inner nodes then guide the operating point of each core deck. They are node sets, not initial
     conditions: held by .ic, the bias core's slow nodes sprang back after time zero and moved the
-    ring by 1 % over 200 ns at ff.
+    ring by 1 % over 200 ns at ff. With the pump's early pull-up and charge dummy on its up gate line,
+    the whole core's operating point at ss, 1.71 V and -40 C failed by every method until the pump's
+    inner nodes were preset too.
     """
     if "bias" in setting.standins:
         return []
+    pump = "charge_pump" not in setting.standins
     if setting.bias_nodes is None:
         lines = [f"bias operating point at {setting.corner}", *setting.includes(), "",
                  "vdd vdd 0 {vdd}", "venable enable 0 {vdd}",
                  "xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
                  *[f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
-                   for net in ("icp", "isense", "iamp_d", "iamp_f")],
+                   for net in ("isense", "iamp_d", "iamp_f")],
                  "xbank 0 0 0 0 0 0 0 ivr_band igm_band enable 0 vpd vdd 0 band_bank",
-                 "vpd vpd 0 0.6",
-                 ".op", ".control", "run", "print all", ".endc", ".end", ""]
+                 "vpd vpd 0 0.6"]
+        if pump:
+            lines += [f"xcp 0 vdd 0 vdd {pump_code_nets()} enable icp vctrl vdd 0 charge_pump",
+                      *pump_code_sources(0), "vctrl vctrl 0 {vdd/2}"]
+        else:
+            lines.append("xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
+        lines += [".op", ".control", "run", "print all", ".endc", ".end", ""]
         (setting.folder / "bias_op.sp").write_text("\n".join(lines))
         output, _ = setting.run_text("bias_op")
         nodes = [(f"xbias.{name}", value) for name, value in re.findall(r"(?m)^xbias\.(\w+)\s*=\s*(\S+)", output)]
         nodes += [(f"xvco.xbank.{name}", value) for name, value
                   in re.findall(r"(?m)^xbank\.(unit_gate|subtract_gate)\s*=\s*(\S+)", output)]
-        if len(nodes) < 7:
+        inner = [(f"xcp.{name}", value) for name, value in re.findall(r"(?m)^xcp\.(\w+)\s*=\s*(\S+)", output)]
+        if len(nodes) < 7 or (pump and len(inner) < 10):
             raise BenchError("the bias operating point printed too few inner nodes")
+        nodes += inner
         setting.bias_nodes = [(name, float(value)) for name, value in nodes]
         log(f"bias preset from its own operating point: {len(nodes)} inner nodes")
-    return [".nodeset " + " ".join(f"v(xcore.{name})={value:.5f}" for name, value in setting.bias_nodes)]
+    nodes = [f"v(xcore.{name})={value:.5f}" for name, value in setting.bias_nodes]
+    return [".nodeset " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
 
 
 def kicks(setting):

@@ -648,11 +648,16 @@ Phase-step agreement missed at ff
 In the clean sign-off runs of commits 945855a and 1cb622b the transistor run's phase-step response at ff lay 20.15 % from the model's, against 20 %, while tt and ss gave 16.7 and 12.3 % and the frequency step 19.8 % at ff.
 Those runs were the first with the six-bit pump at the counted code (23) on the redesigned ring, whose preset at ff sits at vctrl 1.12 V with Kvco at 258 MHz/V. The cause has not been probed, and the row stands in the pending list.
 
-Agreement at ss after the monitor and impedance changes (not fixed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-In the clean run of commit 014c553 the transistor run's phase-step response at ss lay 22.87 % from the model's and the frequency step 41.19 %, where the clean run of commit 1cb622b gave 12.30 and 10.0 %, while tt gave 11.41 and 15.52 % against 16.69 and 11.2 %.
-Between those runs the window monitor moved behind followers, the model took the core's impedance at vctrl (77 to 81 fF beyond the filter cell, no branch inside the loop's band), the free run's operating point started the detector cleared and the settling run grew to 3 us. The settling run at ss still agrees with the model within 8.15 %.
-In the ss transistor run the first feedback edge comes about 205 ps before the one that the free run predicts, since the preset runs the ring about 2 % faster than the free run did, and vctrl falls 6 mV when the pump code turns on, before the first compared edge. The frequency-step run starts 253 ps off where the bench means to start in step. The clean run of commit a0e1bd1 gave the same figures, with ff at 13.33 and 16.38 % (20.15 and 19.8 % before). Recomputing the ss phase step with the filter cell's values alone gives 23.09 %, so the model's impedance is not the cause. A standalone loop bench at ss with the detector left to the free run's operating point, rather than started cleared, gave 19.29 %, so the free run's start state moves the transistor run, and the free run's state needs a start that holds at every corner without moving the comparison. Both rows stand in the pending list.
+Agreement at ss after the monitor and impedance changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the clean runs of commits 014c553 and a0e1bd1 the transistor run's phase-step response at ss lay 22.87 % from the model's and the frequency step 41.19 %, where the clean run of commit 1cb622b gave 12.30 and 10.0 %. The settling run at ss still agreed with the model within 8.15 %, and the model's impedance moved the figure by 0.2 point, so the transistor run itself was probed (loop and freqstep benches at ss, standalone, 2026-12-24).
+Three faults of the run's start were found:
+
+- The restart's first divider edge was placed from the free run's last one at the free run's frequency (784 MHz at ss), but the restart runs at 800 MHz, so the edge came 255 ps early and the 1 ns step started at 745 ps. The edge is now placed at the preset's speed, and it comes within 30 ps.
+- The pump code was switched on in the run, 18 ns before the first compared edge. That pulled vctrl down by 6 mV, and the pump's first pulse after it delivered almost nothing: vctrl moved 0.2 mV for a 745 ps up pulse at code 58, against 13 mV a cycle later.
+- With the code on from the start and the pump solved at its operating point, the first three pulses near zero phase error still took 21, 15 and 7 fC off vctrl before the pump's pulses settled. The detector's cleared state, given as node sets, also came up with dn high once, which ran vctrl 0.2 V down before the first edge. It is now held by initial conditions.
+
+The transistor run now starts with the code on and the detector and pump solved at the preset, runs four cycles in step with the expected divider edges, and compares from the fifth reference edge. The model starts from the state measured there: the phase error, the oscillator's frequency at the preset vctrl from the last in-lock cycle, and the voltages of C2 and C1 (the filter's zero node), which sat 10.2 and 0.7 mV below the preset. Both runs keep their length, so 17 cycles are compared after the phase step and 19 in the frequency step. With the earlier pump the phase step at ss then agreed within 14.11 %, but the frequency step still missed at 29.55 %: after the warm-up the up pulses carried about 34 uA times the phase error plus 1.4 fC, against the 29.9 uA of the pump's DC current that the model takes, so the transistor loop answered faster than the model (peak 559 against 668 ps). With the pump whose pulsed charges match (see `Up gate line pulled past vbp by its pass gate`_) the frequency step at ss agrees within 11.03 % (freqstep bench at ss, standalone, 2026-12-24).
 
 Trim response at a false operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
