@@ -195,18 +195,18 @@ C {devices/lab_pin.sym} 1060 990 0 0 {name=l114 lab=unit_gate}
 C {devices/lab_pin.sym} 1020 960 0 0 {name=l115 lab=unit_gate}
 C {devices/lab_pin.sym} 1060 960 0 0 {name=l116 lab=vdd}
 T {reference diode, a unit is a fifth of the sum, about 4.6 uA} 1080 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 960 0 0 {name=MSbase W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 960 0 0 {name=MSbase W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 930 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 1320 990 0 0 {name=l118 lab=source_base}
 C {devices/lab_pin.sym} 1280 960 0 0 {name=l119 lab=enable_b}
 C {devices/lab_pin.sym} 1320 960 0 0 {name=l120 lab=vdd}
-T {base leg switch, on while enabled} 1340 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MLbase W=4.0 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {base leg switch, on while enabled, scaled with the leg} 1340 870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MLbase W=2.0 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l121 lab=source_base}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l122 lab=bank_sum}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l123 lab=unit_gate}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l124 lab=vdd}
-T {base leg, keeps the ring running at code 0} 40 1110 0 0 0.15 0.15 {}
+T {base leg, a quarter unit, keeps the bank conducting at code 0 while the lowest codes still reach under 600 MHz at ff, 1.89 V and 125 C} 40 1110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=MS16 W=1.0 L=0.15 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1170 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 280 1230 0 0 {name=l126 lab=source_16}
@@ -291,35 +291,35 @@ C {devices/lab_pin.sym} 540 1710 0 0 {name=l178 lab=bank_sum}
 C {devices/lab_pin.sym} 500 1680 0 0 {name=l179 lab=unit_gate}
 C {devices/lab_pin.sym} 540 1680 0 0 {name=l180 lab=vdd}
 T {quarter unit by width and length} 560 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1680 0 0 {name=MB W=8.0 L=3 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1680 0 0 {name=MB W=8.0 L=3 nf=1 mult=40 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 1650 0 0 {name=l181 lab=bank_sum}
 C {devices/lab_pin.sym} 800 1710 0 0 {name=l182 lab=sum_source}
 C {devices/lab_pin.sym} 760 1680 0 0 {name=l183 lab=bank_sum}
 C {devices/lab_pin.sym} 800 1680 0 0 {name=l184 lab=vss}
-T {summing diode, L = 3 for flicker, LVT so that the legs keep their headroom above its degeneration} 820 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1680 0 0 {name=RF L=54 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {summing diode, L = 3 for flicker, LVT and wide (Vdsat near 0.1 V at the top codes) so that the legs keep their headroom above its degeneration at ss and -40 C} 820 1590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1680 0 0 {name=RF L=320 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1650 0 0 {name=l185 lab=bank_sum}
 C {devices/lab_pin.sym} 1040 1710 0 0 {name=l186 lab=bank_filter}
 C {devices/lab_pin.sym} 1020 1680 0 0 {name=l187 lab=vss}
-T {about 400 kohm, three times the first cut, since the jitter of its own noise falls as the square root of its value at a fixed capacitor} 1080 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1680 0 0 {name=MC W=10 L=10 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+T {about 2.3 Mohm, which with MC and the output gate puts the corner near 7.5 kHz and under 10 kHz at every corner and 125 C, so that the loop suppresses the bias noise that it passes} 1080 1590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1680 0 0 {name=MC W=10 L=10 nf=1 mult=10 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1650 0 0 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 1320 1710 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 1280 1680 0 0 {name=l190 lab=bank_filter}
 C {devices/lab_pin.sym} 1320 1680 0 0 {name=l191 lab=vss}
-T {filter capacitor, about 5.4 pF, so that with RF the corner in lock is near 75 kHz, well under the loop bandwidth} 1340 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1920 0 0 {name=MO W=8.0 L=3 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+T {filter capacitor, LVT so that it stays inverted at the lowest codes, small enough that a band step settles within the search's 0.5 us wait while hold shorts RF} 1340 1590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1920 0 0 {name=MO W=8.0 L=3 nf=1 mult=40 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1890 0 0 {name=l192 lab=vpd}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l193 lab=out_source}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l194 lab=bank_filter}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l195 lab=vss}
-T {output, one to one with MB} 40 1830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 1920 0 0 {name=RSB L=16.6 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+T {output, one to one with MB, saturated at the highest code in use at ss, 1.71 V and -40 C with vpd near 0.7 V} 40 1830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 1920 0 0 {name=RSB L=9 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 1890 0 0 {name=l196 lab=sum_source}
 C {devices/lab_pin.sym} 260 1950 0 0 {name=l197 lab=vss}
 C {devices/lab_pin.sym} 240 1920 0 0 {name=l198 lab=vss}
-T {about 5.8 kohm, so that a mV on the filtered gate moves the ring less, wide and long against the short-resistor operating point} 300 1830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 1920 0 0 {name=RSO L=16.6 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+T {about 3.3 kohm, the most that leaves the output device 50 mV above saturation at the top codes at ss and -40 C, wide against the short-resistor operating point} 300 1830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 1920 0 0 {name=RSO L=9 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1890 0 0 {name=l199 lab=out_source}
 C {devices/lab_pin.sym} 520 1950 0 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 500 1920 0 0 {name=l201 lab=vss}
