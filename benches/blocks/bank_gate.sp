@@ -65,7 +65,7 @@ let supply = @vdd[dc]
 let vcm_now = supply/2
 let level = supply/2
 set threshold = "$&level"
-let step = 10n
+let step = 3n
 let f_now = 0
 let lock_code = 0
 let f_probe = vector(2)
