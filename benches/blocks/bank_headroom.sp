@@ -160,11 +160,12 @@ let vds_minus_vdsat_v = headroom[1]
 let vds_minus_vdsat_above_v = headroom[2]
 * Offset that junction leakage leaves across the filter resistor at 125 C with hold low, since
 * no other DC current flows there
+let leak_offset_hot_uv = vector(1)
 option temp = 125
 alterparam code = $&top_code
 reset
 op
-let leak_offset_hot_uv = (v(xvco.xbank.bank_filter) - v(xvco.xbank.bank_sum))*1e6
+let leak_offset_hot_uv[0] = (v(xvco.xbank.bank_filter) - v(xvco.xbank.bank_sum))*1e6
 setplot const
 
 foreach name leak_offset_hot_uv headroom_code headroom_freq_mhz vds_minus_vdsat_v vds_minus_vdsat_above_v vds_minus_vdsat_code110_v vpd_code110_v step_nominal_ua step_below_ua step_above_ua step_below_ratio step_above_ratio
