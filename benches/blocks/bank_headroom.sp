@@ -52,7 +52,7 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * Device bypass lets the band bank's filtered gate drift, so it stays off
 .options bypass=0 method=trap
 
-.save v(clk0) v(xvco.vpd) v(xvco.xbank.out_source)
+.save v(clk0) v(xvco.vpd) v(xvco.xbank.out_source) v(xvco.xbank.bank_sum) v(xvco.xbank.bank_filter)
 .save @m.xvco.xbank.xmo.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xvco.xbank.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xvco.xbank.xmwv.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -138,14 +138,16 @@ end
 
 * Measure code 110 as well, which the ring needs for 840 MHz at this crossing once the V-to-I
 * carries nothing at the bottom of the window
+let vds_minus_vdsat_code110_v = vector(1)
+let vpd_code110_v = vector(1)
 alterparam code = 110
 reset
 tran 20p 30n 0 20p
 let excess = v(xvco.vpd) - v(xvco.xbank.out_source) - @m.xvco.xbank.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 meas tran excess_avg avg excess from=10n to=30n
 meas tran vpd_avg avg v(xvco.vpd) from=10n to=30n
-let vds_minus_vdsat_code110_v = excess_avg
-let vpd_code110_v = vpd_avg
+let vds_minus_vdsat_code110_v[0] = excess_avg
+let vpd_code110_v[0] = vpd_avg
 setplot const
 
 * A code is a quarter of a unit, and a unit is a fifth of the reference diode's current
