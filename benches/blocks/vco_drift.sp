@@ -49,6 +49,10 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 * Kick the ring off its balanced point
 .ic v(xvco.p0)=0 v(xvco.p4)=1.8
 
+* Guide the bias string, whose poly body expression overflowed in the operating point at ss
+.nodeset v(vcm)={vdd/2} v(xbias.vr_sense)={vdd/2} v(xbias.vr_resistor1)={0.375*vdd}
+.nodeset v(xbias.vr_resistor2)={0.25*vdd} v(xbias.vr_resistor3)={0.125*vdd}
+
 * Device bypass lets the band bank's filtered gate drift, so it stays off
 .options bypass=0 method=trap
 
