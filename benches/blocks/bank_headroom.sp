@@ -161,11 +161,11 @@ let headroom_freq_mhz = frequency[1]
 let vds_minus_vdsat_v = headroom[1]
 let vds_minus_vdsat_above_v = headroom[2]
 * Offset that junction leakage leaves across the filter resistor at 125 C with hold low, since
-* no other DC current flows there
+* no other DC current flows there. The temperature is set after reset, which reloads the deck's own.
 let leak_offset_hot_uv = vector(1)
-option temp = 125
 alterparam code = $&top_code
 reset
+option temp = 125
 op
 let leak_offset_hot_uv[0] = (v(xvco.xbank.bank_filter) - v(xvco.xbank.bank_sum))*1e6
 setplot const
