@@ -6,7 +6,7 @@ S {}
 E {}
 T {band bank} -160 -260 0 0 0.4 0.4 {}
 T {binary starving-current legs summed into a filtered NMOS mirror that sinks from vpd} -160 -220 0 0 0.2 0.2 {}
-T {the filter keeps a binary carry from kicking the live clock} -160 -200 0 0 0.2 0.2 {}
+T {the gate filter keeps the bias noise and a binary carry off the ring, and hold shorts it while the logic holds vctrl} -160 -200 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 40 0 0 {name=p1 lab=band6}
 C {devices/ipin.sym} -400 80 0 0 {name=p2 lab=band5}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=band4}
@@ -314,16 +314,16 @@ C {devices/lab_pin.sym} 20 1950 0 0 {name=l193 lab=out_source}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l194 lab=bank_filter}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l195 lab=vss}
 T {output, one to one with MB, saturated at the highest code in use at ss, 1.71 V and -40 C with vpd near 0.7 V} 40 1830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 1920 0 0 {name=RSB L=9 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 1920 0 0 {name=RSB L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 1890 0 0 {name=l196 lab=sum_source}
 C {devices/lab_pin.sym} 260 1950 0 0 {name=l197 lab=vss}
 C {devices/lab_pin.sym} 240 1920 0 0 {name=l198 lab=vss}
-T {about 3.3 kohm, the most that leaves the output device 50 mV above saturation at the top codes at ss and -40 C, wide against the short-resistor operating point} 300 1830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 1920 0 0 {name=RSO L=9 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+T {with RSB2 about 3.3 kohm, the most that leaves the output device 50 mV above saturation at the top codes at ss and -40 C, two long bodies in parallel because a single 9 um body let a transient operating point sit at tens of volts} 300 1830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 1920 0 0 {name=RSO L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1890 0 0 {name=l199 lab=out_source}
 C {devices/lab_pin.sym} 520 1950 0 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 500 1920 0 0 {name=l201 lab=vss}
-T {matches RSB} 560 1830 0 0 0.15 0.15 {}
+T {matches RSB, with RSO2} 560 1830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1920 0 0 {name=MBN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1890 0 0 {name=l202 lab=bank_filter}
 C {devices/lab_pin.sym} 800 1950 0 0 {name=l203 lab=bank_sum}
@@ -336,3 +336,13 @@ C {devices/lab_pin.sym} 1060 1950 0 0 {name=l207 lab=bank_filter}
 C {devices/lab_pin.sym} 1020 1920 0 0 {name=l208 lab=hold_b}
 C {devices/lab_pin.sym} 1060 1920 0 0 {name=l209 lab=vdd}
 T {p half of the bypass} 1080 1830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 2160 0 0 {name=RSB2 L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 2130 0 0 {name=l210 lab=sum_source}
+C {devices/lab_pin.sym} 260 2190 0 0 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 240 2160 0 0 {name=l212 lab=vss}
+T {second half of RSB} 300 2070 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 2160 0 0 {name=RSO2 L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 2130 0 0 {name=l213 lab=out_source}
+C {devices/lab_pin.sym} 520 2190 0 0 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 500 2160 0 0 {name=l215 lab=vss}
+T {second half of RSO} 560 2070 0 0 0.15 0.15 {}
