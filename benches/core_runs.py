@@ -404,13 +404,13 @@ OP_PROBES = ["v(xcore.vcm)", "v(xcore.vn)", "v(xcore.vn_avg)", "v(xcore.xvco.xba
 def working_state(values, vdd, sensing=True):
     """True when an operating point is the working state of the core: vcm at vdd/2, vn_avg on vn (unless
     vn_avg is preset), the band bank conducting, the constant-gm core running and the V-to-I's source inside
-    the rails. The bank's degenerated
-    LVT diode sits near 0.37 V at band 2 at ff and 125 C, and near 0 V when the bank does not conduct.
+    the rails. The bank's degenerated wide LVT diode sits near 0.24 V at band 2 at ff, 1.89 V and 125 C,
+    and near 0 V when the bank does not conduct.
     At ss, 1.71 V and -40 C both methods give vn 5.04 mV above vn_avg through the closed sense_short, with
     every other probe in its working range, so vn_avg may sit up to 10 mV off vn."""
     return (abs(values["v(xcore.vcm)"] - vdd / 2) < 0.02
             and (not sensing or abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < 0.01)
-            and values["v(xcore.xvco.xbank.bank_sum)"] > 0.2
+            and values["v(xcore.xvco.xbank.bank_sum)"] > 0.1
             and values["v(xcore.xbias.gm_source)"] > 0.03
             and 0 < values["v(xcore.xvco.xtune.vtoi_source)"] < vdd)
 
