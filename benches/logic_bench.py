@@ -24,8 +24,8 @@ SEED = 20261222
 
 # Simulated time of each kind of case in microseconds, to share the cases between workers
 WEIGHT_US = {
-    "lock": 260, "trim": 180, "trim_end": 180, "trim_bottom": 180, "slip": 250, "ramp": 2300, "c_avg": 21,
-    "no_band": 77, "track_end": 580, "kvco": 60, "relock": 700, "registers": 2,
+    "lock": 260, "trim": 180, "trim_end": 180, "trim_bottom": 180, "slip": 250, "ramp": 3300, "c_avg": 21,
+    "no_band": 77, "track_end": 820, "kvco": 60, "relock": 700, "registers": 2,
     "reset_steps": 1150, "range": 260, "range_override": 80,
 }
 
