@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings clean
 
 all: netlist
 
@@ -57,6 +57,21 @@ loop-crossing: netlist
 		sys.exit(0 if '$(CORNER)' in [row['name'] for row in run_deck.CROSSINGS] else \
 		'CORNER=$(CORNER) is not a crossing: ' + ', '.join(row['name'] for row in run_deck.CROSSINGS))"
 	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --out build/runs/loop-$(CORNER)
+
+# Block benches at every crossing, one run folder each (CROSSING_BENCHES="vco_bands bias_static", for example)
+CROSSING_BENCHES ?= vco_bands
+crossings: netlist
+	@mkdir -p build/runs
+	@failed=""; \
+	for corner in $$($(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); import run_deck; \
+			print(' '.join(row['name'] for row in run_deck.CROSSINGS))"); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "$$bench at $$corner"; \
+			$(PYTHON) benches/run_deck.py benches/blocks/$$bench.sp --corner $$corner \
+				>build/runs/$$bench-$$corner.log 2>&1 || failed="$$failed $$bench-$$corner"; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -15,6 +15,7 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 CROSSINGS = [
     {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40},
     {"name": "ff_hot", "process": "ff", "vdd": 1.71, "temp": 125},
+    {"name": "ff_hot_high", "process": "ff", "vdd": 1.89, "temp": 125},
     {"name": "ss_passive_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     {"name": "ff_passive_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 ]

@@ -11,7 +11,6 @@ venable enable 0 {vdd}
 vhold hold 0 0
 vstep_up step_up 0 0
 vstep_down step_down 0 0
-vctrl vctrl 0 {vdd/2}
 vd vd 0 {0.52*vdd}
 vf vf 0 {0.52*vdd}
 
@@ -25,6 +24,11 @@ vb1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb0 band0 0 {vdd*(code-2*floor(code/2))}
 
 xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd_bias 0 bias
+
+* vctrl rests on the loop filter's capacitors with the hold gate open, as in lock with the pump idle
+vhold_sel1 hold_sel1 0 0
+vhold_sel0 hold_sel0 0 0
+xfilter hold hold_sel1 hold_sel0 vcm vcm_low vcm_high vctrl vdd 0 loop_filter
 vm_ivr ivr_band ivr_ring 0
 vm_igm igm_band igm_ring 0
 xvco vctrl vd vf ivr_ring igm_ring band6 band5 band4 band3 band2 band1 band0 step_up step_down enable hold
@@ -50,6 +54,9 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 
 * Kick the ring off its balanced point
 .ic v(xvco.p0)=0 v(xvco.p4)=1.8
+
+* Start vctrl and the filter's zero at mid-supply
+.ic v(vctrl)={vdd/2} v(xfilter.zero)={vdd/2}
 
 * Steer the V/R string off the overflow of its xhigh_po body at ff
 .nodeset v(vcm)={vdd/2} v(xbias.vr_sense)={vdd/2} v(xbias.vr_resistor1)={0.375*vdd}
@@ -91,6 +98,8 @@ let ivr_level = vector(3)
 let igm_level = vector(3)
 let icp_level = vector(3)
 let supply = vector(2)
+let vctrl_level = vector(3)
+let reference_level = vector(3)
 let k = 0
 while k < 3
   let r_now = 0.02*k-0.02
@@ -103,11 +112,15 @@ while k < 3
   meas tran igm_now avg i(vm_igm) from=10n to=60n
   meas tran icp_now avg i(vm_icp) from=10n to=60n
   meas tran supply_now avg v(vdd) from=10n to=60n
+  meas tran vctrl_now avg v(vctrl) from=10n to=60n
+  meas tran reference_now avg v(xvco.xtune.ref_filtered) from=10n to=60n
   let f_bias[k] = 30/(t_stop-t_start)/1e6
   let ivr_level[k] = abs(ivr_now)
   let igm_level[k] = abs(igm_now)
   let icp_level[k] = abs(icp_now)
   let supply[0] = supply_now
+  let vctrl_level[k] = vctrl_now
+  let reference_level[k] = reference_now
   let k = k + 1
 end
 setplot const
@@ -119,7 +132,10 @@ let ivr_band_pct_per_pct = (ivr_level[2]-ivr_level[0])/ivr_level[1]/span
 let igm_band_pct_per_pct = (igm_level[2]-igm_level[0])/igm_level[1]/span
 let icp_pct_per_pct = (icp_level[2]-icp_level[0])/icp_level[1]/span
 let freq_mhz = f_bias[1]
-foreach name lock_code freq_mhz ring_pct_per_pct ivr_band_pct_per_pct igm_band_pct_per_pct icp_pct_per_pct
+let vctrl_mv_per_pct = (vctrl_level[2]-vctrl_level[0])*1000/(span*100)
+let tune_reference_mv_per_pct = (reference_level[2]-reference_level[0])*1000/(span*100)
+let vctrl_mv = vctrl_level[1]*1000
+foreach name lock_code freq_mhz vctrl_mv ring_pct_per_pct ivr_band_pct_per_pct igm_band_pct_per_pct icp_pct_per_pct vctrl_mv_per_pct tune_reference_mv_per_pct
   let value = $name
   echo "$name = $&value"
 end

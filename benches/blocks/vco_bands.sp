@@ -122,6 +122,8 @@ while coarse < 33
   let coarse = coarse + 1
 end
 
+setplot const
+
 * Coverage of the window
 let coverage_low_mhz = f_low[0]
 let coverage_high_mhz = vecmax(f_high)
@@ -186,9 +188,15 @@ foreach target 600 650 700 750 800
   echo "kvco_$target = $&kvco_now"
   if $target = 600
     let kvco_600_mhz_per_v = kvco_now
+    let lock_band_600 = chosen
+    let lock_v_600 = window[1] + x
+    let lock_found_600 = kvco_now gt 0
   end
   if $target = 800
     let kvco_800_mhz_per_v = kvco_now
+    let lock_band_800 = chosen
+    let lock_v_800 = window[1] + x
+    let lock_found_800 = kvco_now gt 0
   end
   if kvco_now < kvco_min_mhz_per_v
     let kvco_min_mhz_per_v = kvco_now
@@ -198,7 +206,91 @@ foreach target 600 650 700 750 800
   end
 end
 
-foreach name kvco_600_mhz_per_v kvco_800_mhz_per_v kvco_min_mhz_per_v kvco_max_mhz_per_v coverage_low_mhz coverage_high_mhz overlap_min_pct overlap_all_min_pct overlap_carry_31_32_pct overlap_carry_63_64_pct top_band_mhz
+* Tuning slope at the Kvco count's hold points against the lock point's, from chords of 0.1 V, at the
+* bands for 600 and 800 MHz, and the pump code that the logic's count gives there
+let hold_low = supply/2 - supply/6
+let hold_high = supply/2 + supply/6
+let chord = 0.05
+let hold_points = vector(8)
+let f_hold = vector(8)
+foreach target 600 800
+  let c = lock_band_$target*4+2
+  let lock_v = lock_v_$target
+  if lock_found_$target = 0
+    let lock_v = window[1]
+  end
+  alterparam code = $&c
+  let hold_points[0] = hold_low - chord
+  let hold_points[1] = hold_low
+  let hold_points[2] = hold_low + chord
+  let hold_points[3] = lock_v - chord
+  let hold_points[4] = lock_v + chord
+  let hold_points[5] = hold_high - chord
+  let hold_points[6] = hold_high
+  let hold_points[7] = hold_high + chord
+  let k = 0
+  while k < 8
+    let v_now = hold_points[k]
+    alterparam vc = $&v_now
+    reset
+    tran 20p 30n 0 20p
+    let above = v(clk0) gt $threshold
+    let last = length(above)-1
+    let before_last = last-1
+    let rises = (above[1,$&last] - above[0,$&before_last]) gt 0.5
+    let edge_count = mean(rises)*length(rises)
+    let f_now = 0
+    if edge_count >= 10
+      meas tran t_start when v(clk0)=$threshold rise=3
+      meas tran t_stop when v(clk0)=$threshold rise=9
+      let f_now = 6/(t_stop-t_start)/1e6
+    end
+    echo "slope_band$&c vctrl=$&v_now freq_mhz = $&f_now"
+    let f_hold[k] = f_now
+    let k = k + 1
+  end
+  setplot const
+  let slope_lock = (f_hold[4] - f_hold[3])/(2*chord)
+  let slope_hold_low = (f_hold[2] - f_hold[0])/(2*chord)
+  let slope_hold_high = (f_hold[7] - f_hold[5])/(2*chord)
+  let hold_ratio_low_$target = 0
+  let hold_ratio_high_$target = 0
+  if lock_found_$target > 0
+    if slope_lock > 0
+      let hold_ratio_low_$target = slope_hold_low/slope_lock
+      let hold_ratio_high_$target = slope_hold_high/slope_lock
+    end
+  end
+  echo "slope_lock_$target = $&slope_lock"
+  echo "slope_hold_low_$target = $&slope_hold_low"
+  echo "slope_hold_high_$target = $&slope_hold_high"
+
+  * Counts of 512 reference cycles at N = 12 for 600 MHz and N = 16 for 800 MHz, divided as the logic does
+  let divide_n = $target/50
+  let count_low = floor(f_hold[1]*1e6/divide_n*512/50e6)
+  let count_high = floor(f_hold[6]*1e6/divide_n*512/50e6)
+  let delta = count_high - count_low
+  let counted_code_$target = 64
+  if delta > 0
+    let counted_code_$target = floor((32*131 + delta)/(2*delta))
+  end
+  let count_kvco_$target = (f_hold[6] - f_hold[1])/(hold_high - hold_low)
+  let count_fail_$target = ((count_low gt 512) + (count_high lt 512) + (counted_code_$target gt 63)) gt 0
+  echo "count_low_$target = $&count_low"
+  echo "count_high_$target = $&count_high"
+end
+let counted_code_n12 = counted_code_600
+let counted_code_n16 = counted_code_800
+let cal_fail_n12 = count_fail_600
+let cal_fail_n16 = count_fail_800
+let hold_ratio_min = hold_ratio_low_600
+foreach ratio hold_ratio_high_600 hold_ratio_low_800 hold_ratio_high_800
+  if $ratio < hold_ratio_min
+    let hold_ratio_min = $ratio
+  end
+end
+
+foreach name kvco_600_mhz_per_v kvco_800_mhz_per_v kvco_min_mhz_per_v kvco_max_mhz_per_v coverage_low_mhz coverage_high_mhz overlap_min_pct overlap_all_min_pct overlap_carry_31_32_pct overlap_carry_63_64_pct top_band_mhz hold_ratio_low_600 hold_ratio_high_600 hold_ratio_low_800 hold_ratio_high_800 hold_ratio_min count_kvco_600 count_kvco_800 counted_code_n12 counted_code_n16 cal_fail_n12 cal_fail_n16
   let value = $name
   echo "$name = $&value"
 end
