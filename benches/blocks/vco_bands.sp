@@ -174,13 +174,16 @@ foreach target 600 650 700 750 800
   let curve = (f_high[chosen] - 2*f_mid[chosen] + f_low[chosen])/(2*half_window*half_window)
   let offset = $target - f_mid[chosen]
   let kvco_now = 0
+  let x = 0
   if f_high[chosen] >= $target
     if f_low[chosen] > 0
-      let x = offset/slope
-      if abs(curve) > 1e-6
-        let x = (sqrt(slope*slope + 4*curve*offset) - slope)/(2*curve)
+      if f_low[chosen] <= $target
+        let x = offset/slope
+        if abs(curve) > 1e-6
+          let x = (sqrt(slope*slope + 4*curve*offset) - slope)/(2*curve)
+        end
+        let kvco_now = slope + 2*curve*x
       end
-      let kvco_now = slope + 2*curve*x
     end
   end
   let lock_code = chosen*4+2
