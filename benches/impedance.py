@@ -76,7 +76,7 @@ def deck(includes, core, band, code, vctrl, vdd, presets=(), method="", title="c
 
     # Steer the operating point to the working state and the idle detector
     lines += [".nodeset v(xcore.xpfd.state_up)=0 v(xcore.xpfd.state_dn)=0 v(xcore.up)=0 v(xcore.dn)=0",
-              f".nodeset v(xcore.vddr)={vdd - 0.05:.3f} v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.6, 0.1):.3f}",
+              f".nodeset v(xcore.vddr)={vdd - 0.05:.3f} v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.3, 0.1):.3f}",
               f".nodeset v(xcore.xfilter.zero)={vctrl:.5f}",
               *presets]
     # A 1 GOhm shunt on every node adds 30 nS at vctrl through the pump's inner nodes, so it is only a fallback
