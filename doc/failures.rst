@@ -294,6 +294,13 @@ Short V-to-I resistor took a false operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the vco_bands bench at ss, coarse bands 7 and 13 read 466 MHz at vcm, below band 0, while their neighbours lay on the line. An operating point of band 13 alone showed the V-to-I's source at 27.7 kV, so the V-to-I carried nothing for the whole run. The V-to-I resistor was a 3.3 µm xhigh_po_0p35 body, the same short-resistor trap as the bias block's (see `False operating point from a short xhigh_po resistor`_), and the first cut's 2.6 µm resistor carried the same risk. The V-to-I resistor is now xhigh_po_1p41 at 16.5 µm (24.4 kΩ) and the bank's degeneration xhigh_po_5p73 at 16.6 µm (5.9 kΩ), and the V-to-I's source sits at 0.24 V in the same operating point.
 
+V-to-I off at the bottom of the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The V-to-I's LVT input has its threshold near 0.61 V at ss and -40 C, so the tuning slope at the Kvco count's low hold point was 0.53 of the slope at vcm there, and at ff, 1.89 V and 125 C its current at vcm held the lowest band at 667 MHz.
+The V-to-I now has a native input (nfet_03v3_nvt) in a flipped follower that forces vctrl less a bias-derived reference of about 0.5 V across its resistor, with a matched native on the reference side. Its current rises from the bottom of the window, and the hold-point slopes are 0.82 to 0.96 of the lock point's at every corner and crossing (vco_bands, commit b09f2c6).
+The first sizing took 3 to 8 ns to follow a 50 mV step, and a 20/0.35 um LVT feedback PMOS leaked its sense node to vdd at ff and 125 C (hold-point ratio 0.70 to 0.79). Doubled loop currents and an 8/0.5 um feedback device with a 5 uA standing load follow within 0.8 to 3 ns and keep the ratio at 0.90 or more.
+The lowest band at ff, 1.89 V and 125 C still starts at 628 MHz, and at 617 MHz with the bank's quarter-unit base leg, since the rest of the floor is the ring and the bank's code-2 current.
+
 Band bank output out of saturation when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss, 1.71 V and -40 C the 64/3 um output device over 5.8 kOhm had Vds 0.071 V against Vdsat 0.198 V at code 102, and the summing node rose to 1.5 V and starved the legs, so the bank's current stopped near 114 uA from code 86 up. The output mirror is now 320/3 um LVT over about 3.3 kOhm, which leaves 0.372 V at code 66 and 0.074 V at code 110 there (bank_headroom, commit 0d1107c).
@@ -661,6 +668,10 @@ Phase-step agreement missed at ff
 In the clean sign-off runs of commits 945855a and 1cb622b the transistor run's phase-step response at ff lay 20.15 % from the model's, against 20 %, while tt and ss gave 16.7 and 12.3 % and the frequency step 19.8 % at ff.
 Those runs were the first with the six-bit pump at the counted code (23) on the redesigned ring, whose preset at ff sits at vctrl 1.12 V with Kvco at 258 MHz/V. The cause has not been probed, and the row stands in the pending list.
 
+Slow-cold operating point after the pump's gate-line change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the pump's early pull-up and charge dummy on its up gate line, the free run's operating point at ss, 1.71 V and -40 C failed with dynamic and true gmin stepping and source stepping, and the transient operating point that followed had not finished after 27 CPU minutes. The earlier pump converged in 3.6 s from the same deck. The bias block's own operating point, which presets the core's bias nodes, now carries the idle pump too, and the pump's inner nodes are preset with the bias block's. The same deck then converges in 4.8 s.
+
 Agreement at ss after the monitor and impedance changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the clean runs of commits 014c553 and a0e1bd1 the transistor run's phase-step response at ss lay 22.87 % from the model's and the frequency step 41.19 %, where the clean run of commit 1cb622b gave 12.30 and 10.0 %. The settling run at ss still agreed with the model within 8.15 %, and the model's impedance moved the figure by 0.2 point, so the transistor run itself was probed (loop and freqstep benches at ss, standalone, 2026-12-24).
@@ -732,6 +743,10 @@ Most of the gate's fall was the device bypass described under `All-transistor lo
 
 Control logic
 -------------
+
+Fast temperature ramp against the slower band tracking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Band tracking now steps at most once in 120 us, five time constants of the band bank's gate filter at ss. The logic bench's tt case that ramps from -40 to 125 C in 400 us (412 C/ms, with the first design review's drift) took two steps, at 273 and 393 us, kept lock, but let vctrl reach 0.500 V against its 0.5 V floor. Over 600 us it passes. The case stays in as a listed miss, since the specification names no slew and both rates lie far above a die's own. The track-limit and ss ramp cases were rescaled to the 120 us pace, so that each still drifts just faster, or ramps just slower, than one step a holdoff follows.
 
 Trim two codes from the null at the worst window phases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
