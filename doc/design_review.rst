@@ -193,17 +193,17 @@ Review after the logic and model landing
      - At ff, 1.89 V, 125 °C the lowest searchable band runs at 667 MHz with vctrl at the bottom of the Kvco count, so 600 MHz is out of reach.
      - high
      - The band bank, V-to-I and bias are redesigned together, with a base leg of a quarter unit and a V-to-I that is linear over the whole window.
-     - Not done yet (pending ``range_low_ff_hot_high_supply``).
+     - The V-to-I has a native input in a flipped follower referred to a bias-derived level near 0.5 V, so its current rises from the bottom of the window. vco_bands (commit b09f2c6) gives hold-point slopes of 0.82 to 0.96 of the lock point's, Kvco of 111 to 248 MHz/V at the 800 MHz lock points and counted codes of at most 51 at tt, ss, ff and the five crossings, fast, hot and high supply (``ff_hot_high``, now among the crossings) included. That crossing still starts at 628 MHz, 617 MHz with the quarter-unit base leg, so 600 MHz stays out of reach there (pending ``range_low_ff_hot_high_supply``).
    * - R24
      - At ss, 1.71 V, −40 °C the band bank's output device leaves saturation at the codes that 840 MHz needs.
      - high
      - Wider output and mirror devices with less degeneration.
-     - Not done yet (pending ``bank_output_headroom``).
+     - The output mirror is 320/3 µm LVT over about 3.3 kΩ. The bank_headroom block bench gives the output device 0.372 V beyond Vdsat at code 66 (857 MHz) and 0.074 V at code 110 at ss, 1.71 V, −40 °C, with the step per code within 3 % of nominal (commit 0d1107c).
    * - R25
      - The bias block's noise reaches the ring through the band bank's 72 kHz gate filter, and the bank's sum of V/R and constant-gm currents adds their noise.
      - high
      - A gate filter at 10 kHz or less, shorted from reset and while vctrl is held, and a temperature slope from terms of one sign.
-     - Not done yet (pending ``bias_into_bank`` and the jitter row).
+     - The gate filter has its corner at 6.7 to 8.6 kHz (bank_gate, commit 0d1107c), and pll_ctrl steps band tracking at most once in 120 µs, five time constants at ss (logic bench). The model bench at ss on the bank of commit fdfc452 put the bias line of the jitter estimate at 1.38 ps, the bank's at 3.17 ps and its filtered gate at 0.79 ps, with a total of 11.09 ps. The temperature slope still subtracts the two currents, since the V/R current is flat and no same-sign mix falls with temperature (pending ``bias_into_bank``).
    * - R26
      - The pump's flicker was gated by the detector's duty d, as its white noise is, and the sensing chain was measured at a trim state other than the logic's.
      - low
@@ -213,7 +213,7 @@ Review after the logic and model landing
      - The pump's static phase offset, −96 ps at ss, 1.71 V, −40 °C, takes the lock error past 100 ps there.
      - high
      - The pulsed up and down charges are to match within 1.5 % at every corner and crossing.
-     - pfd_charge prints static_offset_ps and the pulsed charge mismatch: −46.8 to −98.5 ps and 12.0 to 21.0 % over the corners and crossings. Two recorded attempts missed (see the design failures), and the loop bench at ss_cold settles to 104.16 ps (``make loop-crossing CORNER=ss_cold``, commit 4f7ba0b, pending ``pump_static_offset`` and ``loop_ss_cold``).
+     - pfd_charge prints static_offset_ps and the pulsed charge mismatch. The third recorded attempt (an early pull-up and a charge dummy on the up gate line, and the cascode lines' pass wells on vcasn) gives −13.1 to +12.0 ps over tt, ss, ff and the four crossings, against −46.8 to −98.5 ps before, with the pulsed charges within 1.5 % at ss, ff_hot and ss_passive_low but 1.65 to 4.48 % apart at tt, ff, ss_cold and ff_passive_high (commit 28b8258, pending ``pump_static_offset``). The loop bench at ss_cold is to be rerun on it (pending ``loop_ss_cold``).
 
 CPU time of the full netlist
 ----------------------------
