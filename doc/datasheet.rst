@@ -63,7 +63,7 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
 Closed loop
 -----------
 
-The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl with the reference 1 ns ahead and runs 0.425 µs, and its last 20 reference cycles give the count and the power. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
+The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl, with the pump code on and the detector cleared from its operating point, and its first divider edge placed from the free run's at the preset's frequency. The reference runs in step with the expected divider edges for four cycles, so that the pump's pulses settle, and then steps 1 ns ahead. The run lasts 0.425 µs, and its last 20 reference cycles give the count and the power. The model's phase-step response starts from the state measured at the step: the phase error, the oscillator's frequency at the preset vctrl over the last in-step cycle, and the voltages of C2 and C1 (the filter's zero node). The 17 reference cycles after the step are compared. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
 
 The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic). Both runs use the pump at the code that the Kvco count gives.
 
@@ -156,7 +156,7 @@ At the slow and cold crossing (ss, 1.71 V, −40 °C), ``make loop-crossing CORN
 Frequency step
 --------------
 
-The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for two cycles and then makes it 0.5 % faster for 0.4 µs. The model runs from the same first edge, starting frequency and reference edges, with the impedance at vctrl from the core's .ac run. In the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic), with the pump at the counted code, the response differed from the model's by frequency_step_error_pct 15.52, cpu_s 1215.9 at tt, frequency_step_error_pct 41.19, cpu_s 923.1 at ss and frequency_step_error_pct 16.38, cpu_s 1438.2 at ff, against a limit of 20 %. At ss the transistor run starts 253 ps from the expected feedback edge, and that row stands in ``signoff/pending``.
+The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for six cycles and then makes it 0.5 % faster for 0.34 µs. The model runs from the state measured at the fifth reference edge, as in the loop bench, with the same reference edges and the impedance at vctrl from the core's .ac run, and the 19 cycles from there are compared. In the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic), with the pump at the counted code, the response differed from the model's by frequency_step_error_pct 15.52, cpu_s 1215.9 at tt, frequency_step_error_pct 41.19, cpu_s 923.1 at ss and frequency_step_error_pct 16.38, cpu_s 1438.2 at ff, against a limit of 20 %. At ss the transistor run starts 253 ps from the expected feedback edge, and that row stands in ``signoff/pending``.
 
 Loop model
 ----------
@@ -326,7 +326,7 @@ In trim_worst_phase_both_edges the count at code 8 reads +0.5 against an exact �
 Blocks
 ------
 
-Oscillator. The ring is starved on its pull-up by vpd, the gate of a 16/0.5 µm LVT PMOS master diode that carries the band bank's output, the V-to-I's current from vctrl and the compensation pair's difference. The LVT master keeps vpd above the V-to-I's source over the whole control window at ss, 1.71 V and −40 °C. The band bank switches its binary PMOS legs in their sources, sums them into an LVT mirror degenerated by about 5.9 kΩ, and filters the mirror's gate through about 400 kΩ and 5.4 pF (a corner near 80 kHz) while hold is low. It weighs 4.25 times the V/R current against 1.95 times the constant-gm current. The ring's NMOS devices and the bank's input and weight devices are LVT for flicker.
+Oscillator. The ring is starved on its pull-up by vpd, the gate of a 16/0.5 µm LVT PMOS master diode that carries the band bank's output, the V-to-I's current from vctrl and the compensation pair's difference. The V-to-I has a native NMOS input (nfet_03v3_nvt) in a flipped follower that forces vctrl less a reference of about 0.5 V across a poly resistor of about 28 kΩ, and a matched native on the reference side, so its current rises from the bottom of the control window at every corner. The reference is an LVT diode less a native follower, biased from the bias block and filtered. The band bank switches its binary PMOS legs in their sources, with a base leg of a quarter unit, sums them into a 320/3 µm LVT mirror degenerated by about 3.3 kΩ, and filters the mirror's gate through about 2.3 MΩ and ten 10/10 µm LVT capacitors (a corner of 6.7 to 8.6 kHz) while hold is low. The filter's resistor is shorted while hold is high, from reset through the band search and the Kvco count. The bank weighs 4.25 times the V/R current against 1.95 times the constant-gm current. The ring's NMOS devices and the bank's input and weight devices are LVT for flicker.
 
 The figures below are from the vco block benches on the schematic, one run a corner, with the band references taken from the bias block itself. Kvco is read at the lock point of every N, from the band that the search keeps at vcm and a parabola through the window's ends and vcm.
 
