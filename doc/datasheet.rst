@@ -222,7 +222,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, sinc
 Control logic
 -------------
 
-``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The divided count is sampled on both edges of ref_clk, so each window edge is placed to half a reference cycle and the on-minus-off count is good to 1.5 counts. The search ends on a code c that reads under-compensated next to c + 1, which reads over-compensated, and keeps the one whose count is nearer zero. It always takes four windows. Code 0 is never counted: when codes 8, 4, 2 and 1 all read over-compensated, its count is taken as c1 − (c4 − c1)/3 from the counts at codes 1 and 4, code 1 is kept when that estimate and c1 sum below zero, and trim_saturated is set when the estimate still reads over-compensated. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 10 µs, and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
+``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The divided count is sampled on both edges of ref_clk, so each window edge is placed to half a reference cycle and the on-minus-off count is good to 1.5 counts. The search ends on a code c that reads under-compensated next to c + 1, which reads over-compensated, and keeps the one whose count is nearer zero. It always takes four windows. Code 0 is never counted: when codes 8, 4, 2 and 1 all read over-compensated, its count is taken as c1 − (c4 − c1)/3 from the counts at codes 1 and 4, code 1 is kept when that estimate and c1 sum below zero, and trim_saturated is set when the estimate still reads over-compensated. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 120 µs counted from lock and from each step (the parameter TRACK_HOLDOFF, 6,000 reference cycles, five time constants of the band bank's gate filter at ss, so that each step has reached the ring before the next), and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
 
 The four-bit trim covers only part of the gain that the ring can need, so the amplifiers have two ranges, and trim_range high doubles their load. As the trim starts, the logic sets trim_range high when the coarse band in use, band[6:2], is at or above the threshold for the N in use, since a slow part needs a higher band for the same frequency and also a larger gain. trim_range then holds through the trim and in lock, and band tracking does not change it. The thresholds are parameters of ``pll_ctrl``. The model bench's band search on the schematic keeps coarse bands 1, 3, 4, 6 and 8 at tt and 4, 7, 9, 12 and 16 at ss for N = 12 to 16, where the ring needs 2.05 and 3.15 of gain at 800 MHz (vco_supply). Each threshold sits about 0.4 of the way from the tt band to the ss band, so that, with the needed gain taken as linear in the band between the two corners, a part that takes the low range needs at most 2.7 and one that takes the high range at least 2.2, each inside its range with 10 % to spare. The needed gain at the 600 MHz lock point has not been run, so the thresholds for N below 16 rest on that linear reading. To force a range, you write it into bit 4 of register 3 together with the trim code and set the trim override.
 
@@ -319,7 +319,7 @@ The logic bench (``python3 benches/logic_bench.py``, cocotb in Icarus) closes th
    * - Largest trim count error in any case
      - 1.44 counts, against 1.5
 
-At ss the null lies at code 7.25 of the high range, while in the low range alone it lies beyond code 15, where the first cut's trim ended saturated. The residual a code exceeds 0.1 %/% at ff in the low range (0.109 %/%) and for a null of 2.5 in the high range (0.112 %/%). Both figures follow from the amplifier's gains in the model, not from the logic. The range also follows the temperature at calibration. In temperature_ramp_tracking the tt ring, which that case's drift makes 5 % slow at −40 °C, searches band 58 at N = 16 and takes the high range.
+At ss the null lies at code 7.25 of the high range, while in the low range alone it lies beyond code 15, where the first cut's trim ended saturated. The residual a code exceeds 0.1 %/% at ff in the low range (0.109 %/%) and for a null of 2.5 in the high range (0.112 %/%). Both figures follow from the amplifier's gains in the model, not from the logic. The range also follows the temperature at calibration. In temperature_ramp_tracking the tt ring, which that case's drift makes 5 % slow at −40 °C, searches band 38 at N = 16 and takes the low range.
 
 In trim_worst_phase_both_edges the count at code 8 reads +0.5 against an exact −0.94, so the top bit is cleared, and the rounding between codes 7 and 8 still ends on the best code. With ``make synth`` (Yosys on the tt library, same commit) the logic maps to 1,961 sky130_fd_sc_hd cells, 12 of them falling-edge flip-flops, with no latch and no cell outside the library.
 
