@@ -613,14 +613,14 @@ Detector, pump, filter and monitor (block benches):
      - 334 ps
      - pfd_charge
    * - Late leg's current at the end of its reset-wide pulse, up / down, share of full current (limit 90 %)
-     - 100.5 / 107.0 %
-     - 95.7 / 107.5 %
-     - 103.3 / 103.3 %
+     - 96.5 / 104.3 %
+     - 94.6 / 105.4 %
+     - 96.0 / 100.9 %
      - pfd_charge
    * - Slope of charge against phase error over ±100 ps in 25 ps steps, as a share of Icp (limit 0.9 to 1.1, monotonic)
-     - 1.00 to 1.06
-     - 0.99 to 1.08
-     - 0.91 to 1.09
+     - 1.00 to 1.04
+     - 0.99 to 1.05
+     - 0.96 to 1.07
      - pfd_charge
    * - Up / down current in 4 ns pulses, code 32
      - 20.91 / 20.72 µA
@@ -633,19 +633,19 @@ Detector, pump, filter and monitor (block benches):
      - 20.95 fC/ns
      - pfd_charge
    * - Static phase offset, where the net charge per cycle crosses zero (target under 30 ps)
-     - −54.4 ps
-     - −61.6 ps
-     - −46.8 ps
+     - +5.9 ps
+     - +3.7 ps
+     - +11.2 ps
      - pfd_charge
    * - Up against down charge of the selected leg in the zero-error cycle (target within 1.5 %)
-     - +14.5 %
-     - +12.0 %
-     - +15.8 %
+     - −1.65 %
+     - −0.78 %
+     - −4.27 %
      - pfd_charge
    * - First cycle's charge after the code turns on, against the later cycles
-     - −0.20 fC
-     - +0.36 fC
-     - +0.19 fC
+     - −0.38 fC
+     - +0.42 fC
+     - +0.18 fC
      - pfd_charge
    * - Monitor trip against its tap, high / low (±1 mV steps)
      - 0.31 / 0.30 mV
@@ -682,7 +682,7 @@ The pump has six binary legs in units of 0.625 µA (cp0 is a half unit of two un
 
 The window monitor keeps vctrl off its comparators. vctrl drives only the gates of two followers, an LVT PMOS follower for the low comparator and an NMOS follower for the high one, each fed through a kit xhigh_po resistor, and each comparator compares its vctrl follower with an equal follower of its tap, so the followers' level shift cancels. The taps are vdd/3 and 2 vdd/3 of a poly divider, so they miss 0.6 V and vdd − 0.6 V by about 30 mV at 1.71 and 1.89 V (pending ``monitor_thresholds``). A 100 fF capacitor on each follower output holds the comparators' kick, and the monitor draws 14 to 22 µA. Every monitor figure above is from the schematic at commit 5b46dda or its netlist twin 7fdaacf (standalone block runs of 2026-12-23). At the crossings ss_cold, ff_hot, ss_passive_low and ff_passive_high the load is at most 10.0 fF, the kickback at most 0.41 mV and the decision within 1.93 ns.
 
-The pfd_charge figures at tt, ss and ff come from standalone runs of 2026-12-23 on the schematic of commit 41e0b51 with the bench of commit 6843004, which interpolates the static offset between the runs of known error where the net charge crosses zero and integrates each selected leg's cascode current over the zero-error cycle for the charge mismatch. At the crossings the static offset is −98.5 ps at ss_cold, −50.5 at ff_hot, −66.9 at ss_passive_low and −44.4 at ff_passive_high, with charge mismatches of 21.0, 14.4, 13.0 and 14.8 %. The offset comes from the legs' edges (see the design failures) and is open as ``pump_static_offset``. The pump bench reads the pump's up and down currents by operating point at five codes with its reference from the bias block, as in the core, and takes the unit as a sixteenth of the bias block's icp in the same run, since that V/R current follows the poly resistor's corner by design (the unit is 0.515 µA at ss and 0.774 µA at ff). Its rows pump_unit_low and pump_unit_high (0.9 to 1.1) are the project's own and catch the pump_reference_width fault, which reads 0.250 to 0.253 at tt, ss and ff.
+The late-leg shares, slopes, static offsets, zero-error charges and first-cycle charges at tt, ss and ff come from standalone runs of 2026-12-24 on the schematic of commit 28b8258, whose up gate line is lifted early on upb and carries a dummy that takes back its pass gate's charge, and whose cascode lines' p pass devices have their wells on vcasn. The 4 ns pulse currents, the gain at ±1 ns and the reset overlap are from the runs of 2026-12-23 on commit 41e0b51 and were not rerun. At the crossings the static offset is −13.1 ps at ss_cold, +4.7 at ff_hot, +2.3 at ss_passive_low and +12.0 at ff_passive_high, with zero-error charge differences of +3.01, −1.45, −0.48 and −4.48 % and slopes within 0.99 to 1.07 Icp, except 1.01 to 1.10 at ss_cold. The charges miss 1.5 % at tt, ff, ss_cold and ff_passive_high, where the down cascode conducts about 60 ps after its source turns off (pending ``pump_static_offset``). The pump bench reads the pump's up and down currents by operating point at five codes with its reference from the bias block, as in the core, and takes the unit as a sixteenth of the bias block's icp in the same run, since that V/R current follows the poly resistor's corner by design (the unit is 0.515 µA at ss and 0.774 µA at ff). Its rows pump_unit_low and pump_unit_high (0.9 to 1.1) are the project's own and catch the pump_reference_width fault, which reads 0.250 to 0.253 at tt, ss and ff.
 
 pfd_charge drives the detector from 50 MHz clocks through 300 Ω, with the pump at code 32 and the filter as its load. It integrates the charge of the second reference cycle at each phase error with a 5 ps maximum step and reltol = 1e-4, since coarser steps move the charge near zero by a few tenths of a fC. The late leg's share is its current at ±1 ns of phase error, averaged over 100 ps that end 20 ps before the earlier of the two outputs falls, against the current of a 4 ns pulse. At the crossings (pfd_charge and cp_current), ff_hot meets every row: late legs 102.2 / 102.8 %, slope 0.98 to 1.07, offset −50 ps and overlap 397 ps. ss_cold meets the late-leg row (94.3 / 116.9 %) but its slope reaches 1.12, with an offset of −96 ps, an overlap of 566 ps and a first-cycle error of −1.08 fC. Up and down match within −1.4 to +0.8 % at ss_cold and −1.7 to +0.2 % at ff_hot at every listed code.
 
