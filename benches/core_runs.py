@@ -248,7 +248,7 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
 def tune_nodeset(vctrl):
     """Steer the V-to-I's source near its working level. The operating point otherwise can leave it at
     about 24 kV behind its poly resistor with the V-to-I off (tt, 125 C, band 34: 690 instead of 770 MHz)."""
-    return f".nodeset v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.3, 0.1):.3f}"
+    return f".nodeset v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.6, 0.1):.3f}"
 
 
 def core_state(path):

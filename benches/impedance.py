@@ -76,7 +76,7 @@ def deck(includes, core, band, code, vctrl, vdd, presets=(), method="", title="c
 
     # Steer the operating point to the working state and the idle detector
     lines += [".nodeset v(xcore.xpfd.state_up)=0 v(xcore.xpfd.state_dn)=0 v(xcore.up)=0 v(xcore.dn)=0",
-              f".nodeset v(xcore.vddr)={vdd - 0.05:.3f} v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.3, 0.1):.3f}",
+              f".nodeset v(xcore.vddr)={vdd - 0.05:.3f} v(xcore.xvco.xtune.vtoi_source)={max(vctrl - 0.6, 0.1):.3f}",
               f".nodeset v(xcore.xfilter.zero)={vctrl:.5f}",
               *presets]
     # A 1 GOhm shunt on every node adds 30 nS at vctrl through the pump's inner nodes, so it is only a fallback
@@ -196,13 +196,16 @@ def fitted(frequency, impedance, low_hz=10e3, high_hz=200e6):
     and its time constant (up to 1e10 s) leaves the loop model's time-domain modes ill-conditioned.
     """
     network = model.fit_network(frequency, impedance, extra=1, low_hz=low_hz, high_hz=high_hz)
-    (r, c), = network["branches"]
-    corner = 1 / (2 * np.pi * r * c)
-    if low_hz <= corner <= high_hz:
-        return network
-    log(f"impedance fit: the extra branch ({r:.3g} Ohm, {c:.3g} F) has its corner at {corner:.3g} Hz, outside "
-        f"the fitted band, so it is left out")
-    return model.fit_network(frequency, impedance, extra=0, low_hz=low_hz, high_hz=high_hz)
+    for name, (r, c) in (("extra branch", network["branches"][0]), ("filter's R and C1", (network["r_ohm"],
+                                                                                         network["c1_f"]))):
+        corner = 1 / (2 * np.pi * r * c)
+        if not low_hz <= corner <= high_hz:
+            # At tt the fit once gave the filter's own R and C1 to the extra branch and 36 MOhm with 4.4 mF
+            # to the filter, whose slow pole then read 1.6e5 s
+            log(f"impedance fit: the {name} ({r:.3g} Ohm, {c:.3g} F) has its corner at {corner:.3g} Hz, outside "
+                f"the fitted band, so the fit is repeated without the extra branch")
+            return model.fit_network(frequency, impedance, extra=0, low_hz=low_hz, high_hz=high_hz)
+    return network
 
 
 def loop_network(setting, band, code, vctrl, filter_rc):

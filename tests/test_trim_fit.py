@@ -152,3 +152,24 @@ def test_impedance_fit_keeps_a_branch_inside_the_band_and_drops_one_outside():
     assert network["branches"] == ()
     assert network["c2_f"] == pytest.approx(1.6e-12, rel=0.01)
     assert network["r_ohm"] == pytest.approx(40e3, rel=0.01)
+
+
+def test_impedance_fit_refits_when_the_filter_pair_leaves_the_band(monkeypatch):
+    frequencies = np.logspace(3, 9, 121)
+    base = dict(kvco_hz_per_v=1.0, icp_up_a=1.0, icp_down_a=1.0, n=1)
+    plain = model.Loop(**base, r_ohm=40e3, c1_f=30e-12, c2_f=1.6e-12)
+    real_fit = model.fit_network
+    calls = []
+
+    def swapped(frequency, impedance_table, extra, low_hz, high_hz):
+        calls.append(extra)
+        if extra:
+            return dict(r_ohm=35.8e6, c1_f=4.36e-3, c2_f=1.58e-12, branches=((40e3, 30e-12),))
+        return real_fit(frequency, impedance_table, extra=extra, low_hz=low_hz, high_hz=high_hz)
+
+    monkeypatch.setattr(impedance.model, "fit_network", swapped)
+    network = impedance.fitted(frequencies, plain.impedance(frequencies))
+    assert calls == [1, 0]
+    assert network["branches"] == ()
+    assert network["r_ohm"] == pytest.approx(40e3, rel=0.01)
+    assert network["c1_f"] == pytest.approx(30e-12, rel=0.01)
