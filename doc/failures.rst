@@ -294,12 +294,11 @@ Short V-to-I resistor took a false operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the vco_bands bench at ss, coarse bands 7 and 13 read 466 MHz at vcm, below band 0, while their neighbours lay on the line. An operating point of band 13 alone showed the V-to-I's source at 27.7 kV, so the V-to-I carried nothing for the whole run. The V-to-I resistor was a 3.3 µm xhigh_po_0p35 body, the same short-resistor trap as the bias block's (see `False operating point from a short xhigh_po resistor`_), and the first cut's 2.6 µm resistor carried the same risk. The V-to-I resistor is now xhigh_po_1p41 at 16.5 µm (24.4 kΩ) and the bank's degeneration xhigh_po_5p73 at 16.6 µm (5.9 kΩ), and the V-to-I's source sits at 0.24 V in the same operating point.
 
-V-to-I off at the bottom of the window
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The V-to-I's LVT input has its threshold near 0.61 V at ss and -40 C, so the tuning slope at the Kvco count's low hold point was 0.53 of the slope at vcm there, and at ff, 1.89 V and 125 C its current at vcm held the lowest band at 667 MHz.
-The V-to-I now has a native input (nfet_03v3_nvt) in a flipped follower that forces vctrl less a bias-derived reference of about 0.5 V across its resistor, with a matched native on the reference side. Its current rises from the bottom of the window, and the hold-point slopes are 0.82 to 0.96 of the lock point's at every corner and crossing (vco_bands, commit b09f2c6).
-The first sizing took 3 to 8 ns to follow a 50 mV step, and a 20/0.35 um LVT feedback PMOS leaked its sense node to vdd at ff and 125 C (hold-point ratio 0.70 to 0.79). Doubled loop currents and an 8/0.5 um feedback device with a 5 uA standing load follow within 0.8 to 3 ns and keep the ratio at 0.90 or more.
-The lowest band at ff, 1.89 V and 125 C still starts at 628 MHz, and at 617 MHz with the bank's quarter-unit base leg, since the rest of the floor is the ring and the bank's code-2 current.
+V-to-I off at the bottom of the window (not fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The V-to-I's LVT input has its threshold near 0.61 V at ss and -40 C, so the tuning slope at the Kvco count's low hold point is 0.53 of the slope at vcm there, and at ff, 1.89 V and 125 C its current at vcm helps hold the lowest band at 667 MHz.
+A V-to-I with a native input (nfet_03v3_nvt, 0.5/0.9 um) in a flipped follower, forcing vctrl less a bias-derived reference of about 0.5 V across its resistor, made the current rise from the bottom of the window and gave hold-point slopes of 0.82 to 0.96 of the lock point's at every corner and crossing, Kvco of 111 to 248 MHz/V and counted codes of at most 51 (vco_bands, commit b09f2c6). Its first sizing took 3 to 8 ns to follow a 50 mV step, and a 20/0.35 um LVT feedback PMOS leaked its sense node to vdd at ff and 125 C, which doubled loop currents and an 8/0.5 um feedback device with a 5 uA standing load mended.
+In the clean sign-off run of commit 701f130, however, the model bench put the tune path's line of the jitter estimate at 14.17 ps at ss, 25.81 ps at tt and 29.23 ps at ff, against 7.6 ps at ss before, and the estimate at 16.42 ps at ss. The small native devices and the reference chain carry that noise straight to the starving line. The tune path went back to the LVT-input V-to-I, and the lowest band at ff, 1.89 V and 125 C still starts above 600 MHz (628 MHz with the native input, so that change did not reach it either).
 
 Band bank output out of saturation when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -671,6 +670,10 @@ Those runs were the first with the six-bit pump at the counted code (23) on the 
 Slow-cold operating point after the pump's gate-line change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the pump's early pull-up and charge dummy on its up gate line, the free run's operating point at ss, 1.71 V and -40 C failed with dynamic and true gmin stepping and source stepping, and the transient operating point that followed had not finished after 27 CPU minutes. The earlier pump converged in 3.6 s from the same deck. The bias block's own operating point, which presets the core's bias nodes, now carries the idle pump too, and the pump's inner nodes are preset with the bias block's. The same deck then converges in 4.8 s.
+
+Impedance fit that swapped its branches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the clean run of commit 701f130 the fit of the core's impedance at vctrl at tt gave the filter's own R and C1 (40.06 kOhm, 30.04 pF) to the extra branch and 35.8 MOhm with 4.4 mF to the filter's pair. The fit was as good (0.139 %), but the loop model's slow pole then read 1.6e5 s, and the settling run's fit of its tail returned a static offset of 3.4e12 ps. The fit is now repeated without the extra branch whenever either pair's corner lies outside 10 kHz to 200 MHz, as it already was for the extra branch.
 
 Agreement at ss after the monitor and impedance changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
