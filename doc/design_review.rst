@@ -193,7 +193,7 @@ Review after the logic and model landing
      - At ff, 1.89 V, 125 °C the lowest searchable band runs at 667 MHz with vctrl at the bottom of the Kvco count, so 600 MHz is out of reach.
      - high
      - The band bank, V-to-I and bias are redesigned together, with a base leg of a quarter unit and a V-to-I that is linear over the whole window.
-     - The V-to-I has a native input in a flipped follower referred to a bias-derived level near 0.5 V, so its current rises from the bottom of the window. vco_bands (commit b09f2c6) gives hold-point slopes of 0.82 to 0.96 of the lock point's, Kvco of 111 to 248 MHz/V at the 800 MHz lock points and counted codes of at most 51 at tt, ss, ff and the five crossings, fast, hot and high supply (``ff_hot_high``, now among the crossings) included. That crossing still starts at 628 MHz, 617 MHz with the quarter-unit base leg, so 600 MHz stays out of reach there (pending ``range_low_ff_hot_high_supply``).
+     - A V-to-I with a native input in a flipped follower, referred to a bias-derived level near 0.5 V, gave hold-point slopes of 0.82 to 0.96 of the lock point's, Kvco of 111 to 248 MHz/V at the 800 MHz lock points and counted codes of at most 51 at tt, ss, ff and the five crossings (vco_bands, commit b09f2c6), but it doubled the tune path's line of the jitter estimate (14.17 ps at ss, clean run of commit 701f130) and still left the lowest band at 628 MHz at fast, hot and high supply (``ff_hot_high``, now among the crossings). It was withdrawn, and the LVT-input V-to-I with the quarter-unit base leg stays (pending ``range_low_ff_hot_high_supply``).
    * - R24
      - At ss, 1.71 V, −40 °C the band bank's output device leaves saturation at the codes that 840 MHz needs.
      - high
