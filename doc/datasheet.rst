@@ -151,7 +151,7 @@ The phase-step agreement at ss misses its limit and stands in ``signoff/pending`
 
 The whole transistor loop was also run for 2.5 µs at tt from the presets with a 2 ns phase error (``make loop-transistors CORNER=tt`` at commit 94408c2, band 46, vctrl 0.9798 V, Kvco 187.2 MHz/V). It ended at 13.05 ps with a count error of 0 and 6.713 mW, and its response lay within 13.3 % of the model's (``doc/plots/lock_transistors_tt.png``). The 2.5 µs took 2,536 CPU seconds, and the bench 3,089. It has not been run at ss or ff in this release, nor since the monitor and the settled reading changed.
 
-At the slow and cold crossing (ss, 1.71 V, −40 °C), ``make loop-crossing CORNER=ss_cold`` at commit 4f7ba0b (standalone, with the model then still reading the filter cell) presets band 54, cp_code 50 and vctrl 0.9407 V with Kvco 128.2 MHz/V. Its settling run settles to 104.16 ps, with a static offset of −82.0 ps and a residual of 3.73 ps, its transistor run counts 0 with the right sign and 6.172 mW, and the phase step agrees within 21.25 %. The offset is the pump's, which stands open as ``pump_static_offset``, and the crossing as ``loop_ss_cold``. The bench took 1,328 CPU seconds.
+At the slow and cold crossing (ss, 1.71 V, −40 °C), ``make loop-crossing CORNER=ss_cold`` at commit d67eb80 (standalone, 2026-12-24, schematic) presets band 54, cp_code 48 and vctrl 1.0929 V with Kvco 134.5 MHz/V. Its settling run settles to 23.98 ps, with a static offset of +22.65 ps and a residual of 0.82 ps, against 104.16 ps with the earlier pump. Its transistor run counts 0 with the right sign and 6.168 mW, and the phase step agrees with the model within 4.13 %. The bench took 1,038 CPU seconds.
 
 Frequency step
 --------------
