@@ -183,7 +183,7 @@ Review after the logic and model landing
      - The window monitor hung 100 kΩ and 1.5 pF on vctrl, as large as C2, and the model read R, C1 and C2 from the filter cell alone.
      - high
      - The comparators sit behind followers, so vctrl sees two gates. The model takes the impedance at vctrl from an .ac run of the core with the pump idle at each bench's own lock point, fitted as R, C1, C2 and one RC branch, which is dropped when its corner lies outside 10 kHz to 200 MHz.
-     - monitor_load, monitor_kickback and monitor_threshold at tt, ss, ff and the four crossings give at most 10.0 fF on vctrl (0.67 % of C2), a kickback of at most 0.50 mV and decisions 0.4 to 1.9 ns after the ref edge. The model's test holds the fitted impedance within 5 % of a core .ac table from 100 kHz to 20 MHz, where the filter cell's values alone miss by 28.9 %. The benches print the capacitance beyond the filter cell (77 to 81 fF) and the fit's error (under 0.2 %). The phase-step agreement at ss moved from 12.3 to 22.9 % and the frequency-step agreement from 10.0 to 41.2 % between the clean runs of commits 1cb622b and 014c553 (the same in the run of a0e1bd1, where ff moved from 20.15 to 13.33 %). The model's impedance moves ss by 0.2 point, and starting the free run's detector cleared by about 3.6 points (19.29 % without it, standalone), so the free run's start state is the lead (pending).
+     - monitor_load, monitor_kickback and monitor_threshold at tt, ss, ff and the four crossings give at most 10.0 fF on vctrl (0.67 % of C2), a kickback of at most 0.50 mV and decisions 0.4 to 1.9 ns after the ref edge. The model's test holds the fitted impedance within 5 % of a core .ac table from 100 kHz to 20 MHz, where the filter cell's values alone miss by 28.9 %. The benches print the capacitance beyond the filter cell (77 to 81 fF) and the fit's error (under 0.2 %). The phase-step agreement at ss moved from 12.3 to 22.9 % and the frequency-step agreement from 10.0 to 41.2 % between the clean runs of commits 1cb622b and 014c553 (the same in the run of a0e1bd1, where ff moved from 20.15 to 13.33 %). The model's impedance moved ss by 0.2 point. The cause was the transistor run's start: its first divider edge was placed at the free run's frequency (255 ps early at ss), the pump code switched on in the run pulled vctrl by 6 mV, and the pump's first pulses from its operating point lost up to 21 fC. The run now starts with the code on and the detector and pump solved at the preset, runs four cycles in step before the compared ones, and the model starts from the phase error, frequency and filter voltages measured there (see the design failures). With the matched pump, standalone runs at ss gave 14.11 % for the phase step (earlier pump) and 11.03 % for the frequency step, and the loop bench at ss_cold 4.13 %.
    * - R22
      - When the trim search ended at code 0, pll_ctrl ran a fifth window, and a part whose null lies below code 1 locked at about 283 µs.
      - high
