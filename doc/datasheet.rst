@@ -65,7 +65,7 @@ Closed loop
 
 The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl, with the pump code on and the detector cleared from its operating point, and its first divider edge placed from the free run's at the preset's frequency. The reference runs in step with the expected divider edges for four cycles, so that the pump's pulses settle, and then steps 1 ns ahead. The run lasts 0.425 µs, and its last 20 reference cycles give the count and the power. The model's phase-step response starts from the state measured at the step: the phase error, the oscillator's frequency at the preset vctrl over the last in-step cycle, and the voltages of C2 and C1 (the filter's zero node). The 17 reference cycles after the step are compared. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
 
-The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic). Both runs use the pump at the code that the Kvco count gives.
+The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores, schematic). Both runs use the pump at the code that the Kvco count gives.
 
 .. list-table::
    :header-rows: 1
@@ -75,49 +75,49 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - ss
      - ff
    * - Band code, cp_code, preset vctrl
-     - 34, 32, 1.0175 V
-     - 66, 58, 1.0318 V
-     - 18, 23, 1.1209 V
+     - 34, 31, 1.1428 V
+     - 66, 57, 1.1443 V
+     - 22, 23, 1.0889 V
    * - Kvco at the preset (free run and slope probe)
-     - 183.7 MHz/V
-     - 104.7 MHz/V
-     - 259.5 MHz/V
+     - 190.2 MHz/V
+     - 105.9 MHz/V
+     - 246.0 MHz/V
    * - Pump up / down at the preset
-     - 20.00 / 20.13 µA
-     - 29.89 / 30.08 µA
-     - 17.71 / 17.92 µA
+     - 19.30 / 19.49 µA
+     - 29.32 / 29.57 µA
+     - 17.71 / 17.91 µA
    * - Capacitance beyond the filter cell at vctrl, 2 MHz (core .ac)
-     - 79.4 fF
-     - 81.0 fF
+     - 79.3 fF
+     - 81.1 fF
      - 76.8 fF
    * - Model bandwidth and peaking
      - 2.05 MHz, 0.87 dB
-     - 1.94 MHz, 1.02 dB
-     - 2.22 MHz, 0.94 dB
+     - 1.93 MHz, 1.01 dB
+     - 2.11 MHz, 0.96 dB
    * - Detector reset in lock (settling run)
-     - 424 ps
-     - 586 ps
-     - 344 ps
+     - 479 ps
+     - 617 ps
+     - 403 ps
    * - Settled lock error, tail fitted away (settling run, limit 100 ps)
-     - 20.93 ps
-     - 26.42 ps
-     - 26.94 ps
+     - 81.18 ps
+     - 54.43 ps
+     - 88.15 ps
    * - Static phase offset A (settling run)
-     - -20.57 ps
-     - -25.82 ps
-     - 26.29 ps
+     - 80.70 ps
+     - 54.17 ps
+     - 87.61 ps
    * - Fit residual, rms (settling run)
-     - 0.14 ps
-     - 2.97 ps
-     - 0.38 ps
+     - 0.42 ps
+     - 0.22 ps
+     - 0.48 ps
    * - Largest offset over the last 20 cycles, tail included (settling run)
-     - 39.63 ps
-     - 52.12 ps
-     - 19.95 ps
+     - 67.75 ps
+     - 36.68 ps
+     - 78.91 ps
    * - Settling run against the model
-     - 3.61 %
-     - 8.15 %
-     - 4.78 %
+     - 6.36 %
+     - 4.96 %
+     - 6.28 %
    * - Count error (transistor run, limit 0)
      - 0
      - 0
@@ -127,27 +127,27 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - +1
      - +1
    * - Power from vdd (transistor run, limit 14 mW at tt)
-     - 7.060 mW
-     - 6.772 mW
-     - 7.555 mW
+     - 7.058 mW
+     - 6.773 mW
+     - 7.561 mW
    * - Phase-step response against the model (transistor run, limit 20 %)
-     - 11.41 %
-     - 22.87 %
-     - 13.33 %
+     - 5.35 %
+     - 7.39 %
+     - 7.44 %
    * - CPU of the settling run
-     - 514 s
-     - 496 s
-     - 440 s
+     - 290 s
+     - 351 s
+     - 367 s
    * - CPU of the transistor run
-     - 727 s
-     - 595 s
-     - 1086 s
+     - 700 s
+     - 540 s
+     - 832 s
    * - CPU of the whole bench
-     - 1,570 s
-     - 1,329 s
-     - 1,958 s
+     - 1,254 s
+     - 1,069 s
+     - 1,603 s
 
-The phase-step agreement at ss misses its limit and stands in ``signoff/pending`` with the frequency-step agreement there (see the design failures), and the CPU times are over the 25-minute target under CI's load. The lock error at ss, 1.71 V, −40 °C is in the crossings below.
+Every loop row is met at tt, ss and ff. The settled lock error is mostly the static phase offset, which in this run is larger than the pump's block bench shows at code 32 (see ``pump_static_offset`` in ``signoff/pending``). The loop bench at ff took 1,603 CPU seconds under CI's load, over the 25-minute target. The lock error at ss, 1.71 V, −40 °C is in the crossings below.
 
 The whole transistor loop was also run for 2.5 µs at tt from the presets with a 2 ns phase error (``make loop-transistors CORNER=tt`` at commit 94408c2, band 46, vctrl 0.9798 V, Kvco 187.2 MHz/V). It ended at 13.05 ps with a count error of 0 and 6.713 mW, and its response lay within 13.3 % of the model's (``doc/plots/lock_transistors_tt.png``). The 2.5 µs took 2,536 CPU seconds, and the bench 3,089. It has not been run at ss or ff in this release, nor since the monitor and the settled reading changed.
 
@@ -156,7 +156,7 @@ At the slow and cold crossing (ss, 1.71 V, −40 °C), ``make loop-crossing CORN
 Frequency step
 --------------
 
-The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for six cycles and then makes it 0.5 % faster for 0.34 µs. The model runs from the state measured at the fifth reference edge, as in the loop bench, with the same reference edges and the impedance at vctrl from the core's .ac run, and the 19 cycles from there are compared. In the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic), with the pump at the counted code, the response differed from the model's by frequency_step_error_pct 15.52, cpu_s 1215.9 at tt, frequency_step_error_pct 41.19, cpu_s 923.1 at ss and frequency_step_error_pct 16.38, cpu_s 1438.2 at ff, against a limit of 20 %. At ss the transistor run starts 253 ps from the expected feedback edge, and that row stands in ``signoff/pending``.
+The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for six cycles and then makes it 0.5 % faster for 0.34 µs. The model runs from the state measured at the fifth reference edge, as in the loop bench, with the same reference edges and the impedance at vctrl from the core's .ac run, and the 19 cycles from there are compared. In the sign-off run in ``.ci/run`` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores, schematic), with the pump at the counted code, the response differed from the model's by 9.98 % at tt, 10.67 % at ss and 14.40 % at ff, against a limit of 20 %. The bench took 995, 818 and 1,243 CPU seconds.
 
 Loop model
 ----------
@@ -165,7 +165,7 @@ The model bench measures every block at its corner and then runs the phase-domai
 
 The lock time comes from ``pll_ctrl`` itself. The bench builds the logic bench's oscillator model from its own figures: a band law through the bands that its search keeps at N = 12 and 16, the Kvco chord between the held points, and the trim response from .ac runs of the reduced core at trim codes 0, 8 and 15 in both ranges, whose relative frequency change per relative change of vddr at 1 MHz is fitted as S − k·g against the amplifiers' gain g. It then runs ``pll_ctrl`` in Icarus from reset to lock at N = 12 and 16 and prints the longer time, with the trim code and range of the N = 16 run, at which the sensing chain's noise is measured. The sensing chain's time constants in that model are the logic bench's assumed values, which moved the lock time by under 0.06 µs in the runs that varied them.
 
-The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a0e1bd1 (2026-12-23, empty HOME, ten benches side by side on eight cores, schematic) (model with schematic parameters, one run a corner).
+The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores, schematic) (model with schematic parameters, one run a corner).
 
 .. list-table::
    :header-rows: 1
@@ -175,49 +175,49 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - ss
      - ff
    * - cp_code at N = 12 and 16
-     - 22, 32
-     - 30, 58
+     - 22, 31
+     - 30, 57
      - 19, 23
    * - Kvco at the lock point, N = 12 and 16
-     - 204.6, 175.0 MHz/V
-     - 149.8, 99.2 MHz/V
-     - 189.5, 243.0 MHz/V
+     - 198.9, 183.2 MHz/V
+     - 145.2, 102.8 MHz/V
+     - 202.2, 233.8 MHz/V
    * - Bandwidth over every N, count error and far-temperature code (limit 1.2 to 2.8 MHz)
-     - 1.905 to 2.169 MHz
-     - 1.775 to 1.981 MHz
-     - 1.790 to 2.261 MHz
+     - 1.922 to 2.201 MHz
+     - 1.804 to 1.990 MHz
+     - 1.884 to 2.179 MHz
    * - Largest peaking (limit 1.5 dB)
-     - 0.886 dB
-     - 1.054 dB
-     - 1.057 dB
+     - 0.893 dB
+     - 1.061 dB
+     - 1.025 dB
    * - Lock time from reset release, pll_ctrl in Icarus, longer of N = 12 and 16 (limit 250 µs)
-     - 242.28 µs
-     - 242.88 µs
-     - 240.44 µs
+     - 240.35 µs
+     - 239.01 µs
+     - 237.47 µs
    * - Trim code and range from that run at N = 16
-     - 7, low
+     - 8, low
      - 4, high
-     - 6, low
+     - 7, low
    * - Ring sensitivity without compensation, and the gain that nulls it (.ac of the reduced core)
-     - 1.077 %/%
-     - 0.991 %/%
-     - 1.255 %/%
+     - 1.123 %/%
+     - 0.952 %/%
+     - 1.336 %/%
    * - Gain that nulls it
-     - 2.11
-     - 3.06
-     - 1.84
+     - 2.21
+     - 3.07
+     - 1.98
    * - Random jitter at N = 16, 10 kHz to 25 MHz (limit 12 ps at ss), an estimate
-     - 16.61 ps
-     - 16.47 ps
-     - 14.69 ps
+     - 13.57 ps
+     - 11.03 ps
+     - 13.40 ps
    * - Bench CPU time
-     - 1,052 s
-     - 973 s
-     - 1,407 s
+     - 934 s
+     - 788 s
+     - 1,239 s
 
 At ff and 125 °C the lowest band runs above 600 MHz with vctrl held at vcm − vdd/6, so the count at N = 12 sets cal_fail there (pending ``range_low_ff_hot_high_supply``).
 
-Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's duty d for its white part and by d² for its flicker part, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: bias 10.78, tune path 7.65, ring 6.96, band bank 6.39, bank filter resistor 1.61, sensing 1.50, pump 1.30, filter resistor 0.67, reference 0.22, divider 0.05 and header 0.02 (same run). ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
+Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's duty d for its white part and by d² for its flicker part, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: tune path 7.58, ring 6.89, band bank 3.12, sensing 1.49, bias 1.37, pump 1.31, bank's filtered gate 0.77, filter resistor 0.69, reference 0.22, divider 0.05 and header 0.02 (same run), for 11.03 ps in all. ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
 
 Control logic
 -------------

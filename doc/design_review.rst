@@ -228,3 +228,5 @@ The loop bench prints the CPU time of each of its runs. In the standalone runs o
 In the sign-off run of a clean clone of commit 5282780 (2026-12-23), with the loop, frequency-step and model benches at three corners and the logic bench running side by side, the spec check took 1,899 seconds. The benches took 808, 704 and 1,235 CPU seconds (loop), 660, 529 and 1,243 (frequency step) and 440, 406 and 719 (model) at tt, ss and ff, each under the 25-minute target. The pump fault then reruns the model bench at three corners, about another 10 minutes, so a whole ``.ci/run`` comes to about 45 minutes against the 60 allowed. In the clean run of commit 1cb622b (2026-12-23), with the six-bit pump at the counted code, the redesigned ring and the model bench's count at the far end of the temperature range, the whole ``.ci/run`` took 50.5 minutes: 1,974 seconds of spec check and 1,043 of faults. The benches took 1,212, 1,003 and 1,497 CPU seconds (loop), 949, 702 and 1,310 (frequency step) and 836, 649 and 993 (model) at tt, ss and ff, so the ff loop bench is at its 25-minute target with no margin.
 
 In the clean run of commit a0e1bd1 (2026-12-23), with the 3 µs settling run, the follower monitor and the short pump bench in place of the pump fault's model rerun, the whole ``.ci/run`` took 42 minutes and the faults 21 seconds. The benches took 1,570, 1,329 and 1,958 CPU seconds (loop), 1,216, 923 and 1,438 (frequency step) and 1,052, 973 and 1,407 (model) at tt, ss and ff. The loop bench is over the 25-minute target at tt and ff, and its time-out is 45 minutes while that target stays open. In the run before it, of commit 014c553, the loop bench at ff ran past the 30-minute time-out then in force and the model bench at ff past its 25-minute one.
+
+In the clean run of commit a8be274 (2026-12-24), with four in-step cycles ahead of the compared ones in the transistor runs and the frequency step's run shortened to keep its length, the whole ``.ci/run`` took 36 minutes and the faults 19 seconds. The benches took 1,254, 1,069 and 1,603 CPU seconds (loop), 995, 818 and 1,243 (frequency step) and 934, 789 and 1,239 (model) at tt, ss and ff. Only the loop bench at ff is over the 25-minute target, by about 100 seconds, and its time-out stays at 45 minutes.
