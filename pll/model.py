@@ -176,10 +176,9 @@ def impedance_error_pct(loop, frequencies, impedance, low_hz=100e3, high_hz=20e6
 # Time domain
 
 @functools.lru_cache(maxsize=64)
-def _modes(loop):
-    """Modes of the filter's node equations C dx/dt = -G x + e0 I, with x the voltages on C2 and on
-    each branch capacitor. Returns the rates and the weights of each mode in the pump current and in
-    vctrl, which are equal. The first mode is the integrator, at rate zero."""
+def _node_modes(loop):
+    """The node equations C dx/dt = -G x + e0 I made symmetric by x = y / sqrt(C): the scale 1 / sqrt(C),
+    and the eigenvalues and eigenvectors of the scaled G."""
     series = loop.series()
     capacitance = np.array([loop.c2_f, *[c for _, c in series]])
     conductance = np.zeros((capacitance.size, capacitance.size))
@@ -189,6 +188,14 @@ def _modes(loop):
         conductance[0, index] = conductance[index, 0] = -1 / r
     scale = 1 / np.sqrt(capacitance)
     rates, vectors = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+    return scale, rates, vectors
+
+
+def _modes(loop):
+    """Modes of the filter's node equations C dx/dt = -G x + e0 I, with x the voltages on C2 and on
+    each branch capacitor. Returns the rates and the weights of each mode in the pump current and in
+    vctrl, which are equal. The first mode is the integrator, at rate zero."""
+    scale, rates, vectors = _node_modes(loop)
     if abs(rates[0]) > 1e-9 * rates[-1]:
         raise ModelError("the filter has no integrator")
     weights = vectors[0] * scale[0]
@@ -231,16 +238,9 @@ def filter_state(loop, capacitor_offsets_v):
     """Modal state of the filter with each capacitor's voltage offset from the preset control voltage:
     C2 first, then the capacitor of each series branch in the order of Loop.series()."""
     offsets = np.asarray(capacitor_offsets_v, dtype=float)
-    capacitance = np.array([loop.c2_f, *[c for _, c in loop.series()]])
-    if offsets.shape != capacitance.shape or not np.all(np.isfinite(offsets)):
-        raise ModelError(f"{capacitance.size} finite capacitor voltages are needed, got {capacitor_offsets_v!r}")
-    scale = 1 / np.sqrt(capacitance)
-    conductance = np.zeros((capacitance.size, capacitance.size))
-    for index, (r, _) in enumerate(loop.series(), start=1):
-        conductance[0, 0] += 1 / r
-        conductance[index, index] = 1 / r
-        conductance[0, index] = conductance[index, 0] = -1 / r
-    _, vectors = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+    scale, _, vectors = _node_modes(loop)
+    if offsets.shape != scale.shape or not np.all(np.isfinite(offsets)):
+        raise ModelError(f"{scale.size} finite capacitor voltages are needed, got {capacitor_offsets_v!r}")
     return _Filter(tuple(float(value) for value in vectors.T @ (offsets / scale)))
 
 
