@@ -400,7 +400,7 @@ The figures below are from the vco block benches on the schematic, one run a cor
      - 0.96 / 1.25 MHz/mV
      - 0.86 / 0.79 MHz/mV
      - 0.59 / 1.49 MHz/mV
-     - 1.29 / 1.06 MHz/mV
+     - 1.29 / 1.06 MHz/mV (the 600 MHz reading at code 34 is not valid: the V-to-I took a false operating point there)
      - 0.34 / 1.22 MHz/mV
      - bank_gate
    * - Corner of the filtered gate, at most 10 kHz

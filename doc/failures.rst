@@ -305,6 +305,10 @@ Band bank output out of saturation when slow and cold
 At ss, 1.71 V and -40 C the 64/3 um output device over 5.8 kOhm had Vds 0.071 V against Vdsat 0.198 V at code 102, and the summing node rose to 1.5 V and starved the legs, so the bank's current stopped near 114 uA from code 86 up. The output mirror is now 320/3 um LVT over about 3.3 kOhm, which leaves 0.372 V at code 66 and 0.074 V at code 110 there (bank_headroom, commit 0d1107c).
 The 3.3 kOhm was first one xhigh_po_5p73 body of 9 um, about 1.6 squares, and a transient operating point at tt settled with the ring at 1435 MHz at code 42. It is now two 18.5 um bodies in parallel, and code 42 reads 895 MHz, between its neighbours.
 
+Headroom bench read its own figures from the wrong plot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first runs of bank_headroom computed their figures in a transient or operating-point plot that the echo in the constant plot could not see, so they printed an earlier value while the runner flagged the error lines. The vectors are now made in the constant plot and set by index, and the filter's nodes are saved.
+
 Gate filter corner with a standard-threshold capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the filter resistor at 1.6 MOhm and eight 10/10 um nfet_01v8 capacitors, the bank's gate filter had its corner at 13.2 kHz at tt, because the capacitors sit near their threshold with the gate at 0.5 to 0.8 V. Ten LVT capacitors of 10/10 um and a resistor of about 2.3 MOhm give 6.7 to 8.6 kHz over the corners (bank_gate). The model bench at ss then put the bias line of the jitter estimate at 1.38 ps and the bank's at 3.17 ps, from 10.8 and 6.4 ps.

@@ -36,9 +36,9 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
 | range, overlap, supply, spur, quadrature, flow | see the specification | not built | | | |
 
-The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. At ss the count sets cp_code 30 to 57 over N = 12 to 16, inside the pump's range with 10 % to spare. The jitter estimate at ss is 11.03 ps, with the tune path (7.58 ps) and the ring (6.89 ps) its largest sources, since the band bank's gate filter, now at 6.7 to 8.6 kHz, keeps the bias block's noise out of the ring (3.12 ps for the bank and 1.37 ps for the bias, against 6.4 and 10.8 ps before). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
+The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. In the model bench at ss (same clean run) the count sets cp_code 30 to 57 over N = 12 to 16, inside the pump's range with 10 % to spare. The jitter estimate at ss is 11.03 ps, with the tune path (7.58 ps) and the ring (6.89 ps) its largest sources, since the band bank's gate filter, now at 6.7 to 8.6 kHz, keeps the bias block's noise out of the ring (3.12 ps for the bank and 1.37 ps for the bias, against 6.4 and 10.8 ps before). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
 
-The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers, and the core's .ac run finds about 80 fF beyond the filter cell at 2 MHz at tt, ss and ff. The detector and pump hold a static phase offset of −13 to +12 ps at tt, ss, ff and the four crossings in the pfd_charge block bench at code 32. In the loop's settling run at the counted code the static offset is larger, up to +80.7 ps at tt, and its cause has not been probed. The loop bench at ss, 1.71 V, −40 °C (`make loop-crossing CORNER=ss_cold`, commit d67eb80) settles to 23.98 ps with a count error of 0, and its phase step agrees with the model within 4.13 %.
+The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers, and the core's .ac run finds about 80 fF beyond the filter cell at 2 MHz at tt, ss and ff (loop bench, same clean run). The detector and pump hold a static phase offset of −13 to +12 ps at tt, ss, ff and the four crossings in the pfd_charge block bench at code 32 (schematic, standalone runs of commit 28b8258). In the loop's settling run at the counted code the static offset is larger, up to +80.7 ps at tt, and its cause has not been probed. The loop bench at ss, 1.71 V, −40 °C (`make loop-crossing CORNER=ss_cold`, commit d67eb80) settles to 23.98 ps with a count error of 0, and its phase step agrees with the model within 4.13 %.
 
 The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank, the pump and the window monitor changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench at tt, commit a8be274).
 
