@@ -297,11 +297,11 @@ C {devices/lab_pin.sym} 800 1710 0 0 {name=l182 lab=sum_source}
 C {devices/lab_pin.sym} 760 1680 0 0 {name=l183 lab=bank_sum}
 C {devices/lab_pin.sym} 800 1680 0 0 {name=l184 lab=vss}
 T {summing diode, L = 3 for flicker, LVT and wide (Vdsat near 0.1 V at the top codes) so that the legs keep their headroom above its degeneration at ss and -40 C} 820 1590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1680 0 0 {name=RF L=320 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1680 0 0 {name=RF L=290 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1650 0 0 {name=l185 lab=bank_sum}
 C {devices/lab_pin.sym} 1040 1710 0 0 {name=l186 lab=bank_filter}
 C {devices/lab_pin.sym} 1020 1680 0 0 {name=l187 lab=vss}
-T {about 2.3 Mohm, which with MC and the output gate puts the corner near 7.5 kHz and under 10 kHz at every corner and 125 C, so that the loop suppresses the bias noise that it passes} 1080 1590 0 0 0.15 0.15 {}
+T {about 2.1 Mohm, which with MC and the output gate puts the corner under 10 kHz at every corner and crossing, so that the loop suppresses the bias noise that it passes, and no lower, since band tracking waits five of its time constants between steps} 1080 1590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1680 0 0 {name=MC W=10 L=10 nf=1 mult=10 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1650 0 0 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 1320 1710 0 0 {name=l189 lab=vss}
