@@ -13,10 +13,10 @@ module pll_ctrl #(
     parameter logic [4:0] HIGH_RANGE_BAND_N16 = 5'd11,
 
     // Reference cycles between band tracking steps. In lock the band bank's gate filter is not
-    // shorted, so a step reaches the ring with the filter's time constant, 23.8 us at ss (1,190
-    // cycles). Five of them, rounded up to 6,000 cycles (120 us), let each step settle within
-    // 1 % before the next one.
-    parameter int TRACK_HOLDOFF = 6000
+    // shorted, so a step reaches the ring with the filter's time constant, at most 22.35 us
+    // (ff with high resistors and capacitors, 1,118 cycles). Five of them, rounded up to 5,600
+    // cycles (112 us), let each step settle within 1 % before the next one.
+    parameter int TRACK_HOLDOFF = 5600
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,

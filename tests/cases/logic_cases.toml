@@ -4,15 +4,15 @@
 # at tt (datasheet, pfd_charge bench) serve at every corner. gate_share is assumed: the share
 # of C1's pull through R that still reaches vctrl through the closed hold gate.
 # kvco_constant is the reset value of the Kvco register (131 x 16). bank_filter_tau is the
-# band bank's gate filter as built, at its slowest corner (23.8 us at ss, bank_gate bench), and
-# delays a band step in lock.
+# band bank's gate filter as built, at its slowest corner or crossing (22.35 us at ff with high
+# resistors and capacitors, bank_gate bench), and delays a band step in lock.
 [loop]
 resistance = 40.05e3
 c1 = 30.05e-12
 phase_offset = -39e-12
 gate_share = 0.05
 kvco_constant = 2096
-bank_filter_tau = 24e-6
+bank_filter_tau = 22.4e-6
 
 # Lock from reset at both ends of N
 [[case]]
@@ -260,7 +260,7 @@ drift_hot_pct = 7.0
 
 # The same drift at ss, to 125 C and back. The ss ring has the smallest band step (0.55 % at
 # 800 MHz) and window, so tracking needs the most steps there and the holdoff paces them most
-# tightly. One step a holdoff follows at most about 60 C/ms of this drift, and the ramp runs at
+# tightly. One step a holdoff follows at most about 64 C/ms of this drift, and the ramp runs at
 # 55 C/ms.
 [[case]]
 name = "temperature_ramp_tracking_ss"
@@ -362,8 +362,8 @@ trim_range = "high"
 
 # Tracking runs into an end of band[6:0]; the drift is imposed by the bench after lock. Each
 # drift runs a little faster than one band step a holdoff. At the window's edge a step of the
-# scaled rings takes 0.5 % of drift at the top and up to 1.85 % at the bottom, against 1.92 %
-# over 120 us. limit_us covers the drift across the window (368 and 577 us), one holdoff for
+# scaled rings takes 0.5 % of drift at the top and up to 1.85 % at the bottom, against 1.90 %
+# over 112 us. limit_us covers the drift across the window (346 and 543 us), one holdoff for
 # each step to the end of band[6:0] and for the limit, and one holdoff to spare.
 [[case]]
 name = "track_limit_top"
@@ -371,7 +371,7 @@ kind = "track_end"
 corner = "tt"
 n = 16
 end = "top"
-drift_pct_per_us = -0.016
+drift_pct_per_us = -0.017
 limit_us = 750.0
 
 [[case]]
@@ -380,7 +380,7 @@ kind = "track_end"
 corner = "tt"
 n = 12
 end = "bottom"
-drift_pct_per_us = 0.016
+drift_pct_per_us = 0.017
 limit_us = 1075.0
 
 # Kvco at both ends of the range in the plan's Blocks section (90 to 300 MHz/V), and below it
@@ -428,7 +428,7 @@ corner = "tt"
 n = 12
 new_n = 16
 
-# Tracking paced by the holdoff alone, before and after a relock. The drift (1.62 % over 120 us)
+# Tracking paced by the holdoff alone, before and after a relock. The drift (1.51 % over 112 us)
 # outruns one band step a holdoff at both N (0.88 % at N = 16 and 1.21 % at N = 12), so each
 # step must come exactly one holdoff and the qualifying run after the step or lock before it.
 # The push takes vctrl past the window's edge within the first holdoff after each lock.
