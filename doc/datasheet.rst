@@ -222,7 +222,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, sinc
 Control logic
 -------------
 
-``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The divided count is sampled on both edges of ref_clk, so each window edge is placed to half a reference cycle and the on-minus-off count is good to 1.5 counts. The search ends on a code c that reads under-compensated next to c + 1, which reads over-compensated, and keeps the one whose count is nearer zero. It always takes four windows. Code 0 is never counted: when codes 8, 4, 2 and 1 all read over-compensated, its count is taken as c1 − (c4 − c1)/3 from the counts at codes 1 and 4, code 1 is kept when that estimate and c1 sum below zero, and trim_saturated is set when the estimate still reads over-compensated. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 120 µs counted from lock and from each step (the parameter TRACK_HOLDOFF, 6,000 reference cycles, five time constants of the band bank's gate filter at ss, so that each step has reached the ring before the next), and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
+``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on ref_clk. Its only div_clk logic is a counter whose Gray-coded value is synchronised into ref_clk. After reset it enables the bias and oscillator with vctrl held at vcm and sense_short closed, waits 5 µs, and searches band[6:2] from the top bit with band[1:0] = 10, counting 128 divided cycles a step. It then counts Kvco with vctrl held at vcm − 0.3 V and vcm + 0.3 V (4 µs wait, 512 reference cycles each) and sets cp_code = round(C/Δc). The gain trim opens sense_short, sets sense_hold and searches trim[3:0] with windows of 512 divided cycles at step_down, 1,024 at step_up and 512 at step_down. The divided count is sampled on both edges of ref_clk, so each window edge is placed to half a reference cycle and the on-minus-off count is good to 1.5 counts. The search ends on a code c that reads under-compensated next to c + 1, which reads over-compensated, and keeps the one whose count is nearer zero. It always takes four windows. Code 0 is never counted: when codes 8, 4, 2 and 1 all read over-compensated, its count is taken as c1 − (c4 − c1)/3 from the counts at codes 1 and 4, code 1 is kept when that estimate and c1 sum below zero, and trim_saturated is set when the estimate still reads over-compensated. The loop is then closed, and locked is set after four windows of 64 reference cycles whose divided count is within one of 64. In lock, band tracking steps band[6:0] toward the centre when vctrl_high or vctrl_low holds for 16 reference cycles, at most once in 112 µs counted from lock and from each step (the parameter TRACK_HOLDOFF, 5,600 reference cycles, five time constants of the band bank's gate filter at its slowest crossing, ff with high resistors and capacitors, so that each step has reached the ring before the next), and lock is lost when the running cycle difference reaches two. A write of N or a loss of lock reruns the sequence from band search.
 
 The four-bit trim covers only part of the gain that the ring can need, so the amplifiers have two ranges, and trim_range high doubles their load. As the trim starts, the logic sets trim_range high when the coarse band in use, band[6:2], is at or above the threshold for the N in use, since a slow part needs a higher band for the same frequency and also a larger gain. trim_range then holds through the trim and in lock, and band tracking does not change it. The thresholds are parameters of ``pll_ctrl``. The model bench's band search on the schematic keeps coarse bands 1, 3, 4, 6 and 8 at tt and 4, 7, 9, 12 and 16 at ss for N = 12 to 16, where the ring needs 2.05 and 3.15 of gain at 800 MHz (vco_supply). Each threshold sits about 0.4 of the way from the tt band to the ss band, so that, with the needed gain taken as linear in the band between the two corners, a part that takes the low range needs at most 2.7 and one that takes the high range at least 2.2, each inside its range with 10 % to spare. The needed gain at the 600 MHz lock point has not been run, so the thresholds for N below 16 rest on that linear reading. To force a range, you write it into bit 4 of register 3 together with the trim code and set the trim override.
 
@@ -326,9 +326,9 @@ In trim_worst_phase_both_edges the count at code 8 reads +0.5 against an exact �
 Blocks
 ------
 
-Oscillator. The ring is starved on its pull-up by vpd, the gate of a 16/0.5 µm LVT PMOS master diode that carries the band bank's output, the V-to-I's current from vctrl and the compensation pair's difference. The V-to-I is an LVT NMOS on vctrl degenerated by a poly resistor of about 24 kΩ, and the LVT master keeps vpd above the V-to-I's source over the whole control window at ss, 1.71 V and −40 °C. The band bank switches its binary PMOS legs in their sources, with a base leg of a quarter unit, sums them into a 320/3 µm LVT mirror degenerated by about 3.3 kΩ, and filters the mirror's gate through about 2.3 MΩ and ten 10/10 µm LVT capacitors (a corner of 6.7 to 8.6 kHz) while hold is low. The filter's resistor is shorted while hold is high, from reset through the band search and the Kvco count. The bank weighs 4.25 times the V/R current against 1.95 times the constant-gm current. The ring's NMOS devices and the bank's input and weight devices are LVT for flicker.
+Oscillator. The ring is starved on its pull-up by vpd, the gate of a 16/0.5 µm LVT PMOS master diode that carries the band bank's output, the V-to-I's current from vctrl and the compensation pair's difference. The V-to-I is an LVT NMOS on vctrl degenerated by a poly resistor of about 24 kΩ, and the LVT master keeps vpd above the V-to-I's source over the whole control window at ss, 1.71 V and −40 °C. The band bank switches its binary PMOS legs in their sources, with a base leg of a quarter unit, sums them into a 320/3 µm LVT mirror degenerated by about 3.3 kΩ, and filters the mirror's gate through about 2.1 MΩ and ten 10/10 µm LVT capacitors (a corner of 7.1 to 9.8 kHz over the corners and crossings) while hold is low. The filter's resistor is shorted while hold is high, from reset through the band search and the Kvco count. The bank weighs 4.25 times the V/R current against 1.95 times the constant-gm current. The ring's NMOS devices and the bank's input and weight devices are LVT for flicker.
 
-The figures below are from the vco block benches on the schematic, one run a corner, with the band references taken from the bias block itself. The tt column is from standalone runs of 2026-12-24 on commit a8be274. The other corners are from runs of the same day on the band bank of commit fdfc452 (vco_bands) or 0d1107c (bank_gate, vco_drift, vco_power), which has the same tune path, ring and bank sizes, its degeneration as one body rather than two. The header rows are from vco_supply runs of 2026-12-23 on the earlier band bank. Kvco is read at the lock point of every 50 MHz step from 600 to 800 MHz, from the band that the search keeps at vcm and a parabola through the window's ends and vcm.
+The figures below are from the vco block benches on the schematic, one run a corner, with the band references taken from the bias block itself. The tt column is from standalone runs of 2026-12-24 on commit a8be274. The other corners are from runs of the same day on the band bank of commit fdfc452 (vco_bands) or 0d1107c (vco_drift, vco_power), which has the same tune path, ring and bank sizes, its degeneration as one body rather than two. The bank_gate rows are from runs of 2026-12-24 on commit 3da4b6f, whose gate filter resistor is about 2.1 MΩ. The header rows are from vco_supply runs of 2026-12-23 on the earlier band bank. Kvco is read at the lock point of every 50 MHz step from 600 to 800 MHz, from the band that the search keeps at vcm and a parabola through the window's ends and vcm.
 
 .. list-table::
    :header-rows: 1
@@ -400,15 +400,15 @@ The figures below are from the vco block benches on the schematic, one run a cor
      - 0.96 / 1.25 MHz/mV
      - 0.86 / 0.79 MHz/mV
      - 0.59 / 1.49 MHz/mV
-     - 1.29 / 1.06 MHz/mV (the 600 MHz reading at code 34 is not valid: the V-to-I took a false operating point there)
+     - 1.25 / 1.05 MHz/mV
      - 0.34 / 1.22 MHz/mV
      - bank_gate
    * - Corner of the filtered gate, at most 10 kHz
-     - 7.52 kHz
-     - 6.68 kHz
-     - 8.61 kHz
-     - 7.42 kHz
-     - 7.78 kHz
+     - 8.27 kHz
+     - 7.34 kHz
+     - 9.47 kHz
+     - 8.16 kHz
+     - 8.56 kHz
      - bank_gate
    * - Drift at fixed band and vcm, −40 / 125 °C, within ±2.5 %
      - −2.59 / −3.78 %

@@ -755,6 +755,12 @@ Fast temperature ramp against the slower band tracking
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Band tracking now steps at most once in 120 us, five time constants of the band bank's gate filter at ss. The logic bench's tt case that ramps from -40 to 125 C in 400 us (412 C/ms, with the first design review's drift) took two steps, at 273 and 393 us, kept lock, but let vctrl reach 0.500 V against its 0.5 V floor. Over 600 us it passes. The case stays in as a listed miss, since the specification names no slew and both rates lie far above a die's own. The track-limit and ss ramp cases were rescaled to the 120 us pace, so that each still drifts just faster, or ramps just slower, than one step a holdoff follows.
 
+The bank_gate bench at the passive crossings then put the gate filter's corner at 6.48 kHz at ff with high resistors and capacitors (24.5 us) and 8.93 kHz at ss with low ones, so 120 us was under five time constants at the slowest crossing.
+The filter's resistor is now about 2.1 MOhm (L = 290 um), which puts the corner at 7.12 to 9.83 kHz over the corners and crossings, under 10 kHz at each (bank_gate, commit 3da4b6f).
+Band tracking steps at most once in 112 us (5,600 reference cycles), five time constants at the slowest crossing.
+The tt ramp case took its steps at 273 and 385 us and kept vctrl at 0.509 V or more, and all 53 cases of the logic bench pass (commit f14c353).
+The track-limit drifts were raised to 0.017 %/us so that each still runs just faster than one step a holdoff.
+
 Trim two codes from the null at the worst window phases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the four window edges of every trim bit at their worst phases (logic bench case trim_worst_phase, null at code 8.81, RTL of commit 064b2a0), the gain trim ended at code 7 where the model's best code is 9.
