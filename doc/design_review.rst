@@ -203,7 +203,7 @@ Review after the logic and model landing
      - The bias block's noise reaches the ring through the band bank's 72 kHz gate filter, and the bank's sum of V/R and constant-gm currents adds their noise.
      - high
      - A gate filter at 10 kHz or less, shorted from reset and while vctrl is held, and a temperature slope from terms of one sign.
-     - The gate filter has its corner at 6.7 to 8.6 kHz (bank_gate, commit 0d1107c), and pll_ctrl steps band tracking at most once in 120 µs, five time constants at ss (logic bench). The model bench at ss on the bank of commit fdfc452 put the bias line of the jitter estimate at 1.38 ps, the bank's at 3.17 ps and its filtered gate at 0.79 ps, with a total of 11.09 ps. The temperature slope still subtracts the two currents, since the V/R current is flat and no same-sign mix falls with temperature (pending ``bias_into_bank``).
+     - The gate filter has its corner at 7.12 to 9.83 kHz over tt, ss, ff and the five crossings (bank_gate, commit 3da4b6f), and pll_ctrl steps band tracking at most once in 112 µs, five time constants at the slowest crossing, ff with high resistors and capacitors (logic bench, 53 of 53 cases at commit f14c353, the tt ramp at 412 °C/ms among them). The model bench at ss on the bank of commit fdfc452 put the bias line of the jitter estimate at 1.38 ps, the bank's at 3.17 ps and its filtered gate at 0.79 ps, with a total of 11.09 ps. The temperature slope still subtracts the two currents, since the V/R current is flat and no same-sign mix falls with temperature (pending ``bias_into_bank``).
    * - R26
      - The pump's flicker was gated by the detector's duty d, as its white noise is, and the sensing chain was measured at a trim state other than the logic's.
      - low
@@ -213,7 +213,7 @@ Review after the logic and model landing
      - The pump's static phase offset, −96 ps at ss, 1.71 V, −40 °C, takes the lock error past 100 ps there.
      - high
      - The pulsed up and down charges are to match within 1.5 % at every corner and crossing.
-     - pfd_charge prints static_offset_ps and the pulsed charge mismatch. The third recorded attempt (an early pull-up and a charge dummy on the up gate line, and the cascode lines' pass wells on vcasn) gives −13.1 to +12.0 ps over tt, ss, ff and the four crossings, against −46.8 to −98.5 ps before, with the pulsed charges within 1.5 % at ss, ff_hot and ss_passive_low but 1.65 to 4.48 % apart at tt, ff, ss_cold and ff_passive_high (commit 28b8258, pending ``pump_static_offset``). The loop bench at ss_cold is to be rerun on it (pending ``loop_ss_cold``).
+     - pfd_charge prints static_offset_ps and the pulsed charge mismatch. The third recorded attempt (an early pull-up and a charge dummy on the up gate line, and the cascode lines' pass wells on vcasn) gives −13.1 to +12.0 ps over tt, ss, ff and the four crossings, against −46.8 to −98.5 ps before, with the pulsed charges within 1.5 % at ss, ff_hot and ss_passive_low but 1.65 to 4.48 % apart at tt, ff, ss_cold and ff_passive_high (commit 28b8258, pending ``pump_static_offset``). On it the loop bench at ss_cold settles to 23.98 ps with a count error of 0 (commit d67eb80), but the loop's settling run at the counted code holds a static offset of +54 to +88 ps at tt, ss and ff that pfd_charge at the loop's own code and vctrl does not show (pending ``pump_static_offset``).
 
 CPU time of the full netlist
 ----------------------------
