@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings bands clean
 
 all: netlist
 
@@ -57,6 +57,10 @@ loop-crossing: netlist
 		sys.exit(0 if '$(CORNER)' in [row['name'] for row in run_deck.CROSSINGS] else \
 		'CORNER=$(CORNER) is not a crossing: ' + ', '.join(row['name'] for row in run_deck.CROSSINGS))"
 	$(PYTHON) benches/loop_bench.py --corner $(CORNER) --out build/runs/loop-$(CORNER)
+
+# Band coverage, overlap and Kvco at one corner or crossing (CORNER=ss_cold, for example)
+bands: netlist
+	$(PYTHON) benches/bands_bench.py --corner $(CORNER) --out build/runs/bands-$(CORNER)
 
 # Block benches at every crossing, one run folder each (CROSSING_BENCHES="vco_bands bias_static", for example)
 CROSSING_BENCHES ?= vco_bands

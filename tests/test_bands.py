@@ -1,0 +1,227 @@
+"""Band bench arithmetic tests."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import bands_bench  # noqa: E402
+from bands_bench import (  # noqa: E402
+    BenchError,
+    coarse_code,
+    cycle_frequency,
+    lock_slope,
+    operating_point_reached,
+    overlap_pct,
+    pair_in_range,
+    search_coarse,
+    smallest_overlap,
+    walk_pairs,
+)
+from pll import measure  # noqa: E402
+
+
+def square_wave(periods, step=1e-12, high=1.8):
+    """Samples of a square wave whose successive cycles take the given periods, rising at each cycle's start."""
+    starts = np.concatenate(([0.2e-9], 0.2e-9 + np.cumsum(periods)))
+    time = np.arange(0, starts[-1] + 0.5e-9, step)
+    value = np.zeros_like(time)
+    for start, period in zip(starts[:-1], periods):
+        value[(time >= start) & (time < start + period / 2)] = high
+    return time, value
+
+
+# Frequency from counted cycles
+def test_cycle_frequency_skips_the_settling_cycles():
+    periods = [1 / 900e6] * 4 + [1 / 700e6] * 8
+    time, value = square_wave(periods)
+    edges = measure.edge_times(time, value, 0.9)
+    print(f"{edges.size} rising edges")
+    assert cycle_frequency(edges, settle=4, count=6) == pytest.approx(700e6, rel=1e-4)
+
+
+def test_cycle_frequency_counts_rising_edges_only():
+    time, value = square_wave([1 / 600e6] * 14)
+    rising = measure.edge_times(time, value, 0.9)
+    falling = measure.edge_times(time, value, 0.9, rising=False)
+    both = np.sort(np.concatenate((rising, falling)))
+    assert cycle_frequency(rising) == pytest.approx(600e6, rel=1e-4)
+    assert cycle_frequency(both) == pytest.approx(1200e6, rel=1e-4)
+
+
+def test_cycle_frequency_needs_every_counted_edge():
+    edges = np.arange(10) * 1e-9
+    assert cycle_frequency(edges, settle=4, count=6) is None
+    assert cycle_frequency(np.arange(11) * 1e-9, settle=4, count=6) == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("edges", [[0, 1e-9, np.nan, 3e-9], [0, 2e-9, 1e-9, 3e-9], [[0, 1e-9]]])
+def test_cycle_frequency_refuses_garbled_edges(edges):
+    with pytest.raises(BenchError):
+        cycle_frequency(edges)
+
+
+# Overlap of adjacent bands
+def test_overlap_sign_and_reference():
+    assert overlap_pct(840e6, 800e6) == pytest.approx(5.0)
+    assert overlap_pct(800e6, 840e6) == pytest.approx(-40 / 840 * 100)
+
+
+def test_overlap_against_a_stopped_band():
+    assert overlap_pct(700e6, 0.0) == -100.0
+    assert overlap_pct(0.0, 700e6) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("ends", [(None, 700e6), (700e6, float("nan")), (-1.0, 700e6), ("700", 700e6)])
+def test_overlap_refuses_garbled_ends(ends):
+    with pytest.raises(BenchError):
+        overlap_pct(*ends)
+
+
+def test_pair_in_range_takes_gaps_across_the_range():
+    assert pair_in_range(590e6, 610e6)
+    assert pair_in_range(610e6, 590e6)
+    assert pair_in_range(500e6, 900e6)
+    assert not pair_in_range(550e6, 590e6)
+    assert not pair_in_range(820e6, 810e6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_overlap_in_both_orders(order):
+    pairs = {3: (700e6, 660e6), 4: (730e6, 700e6), 5: (780e6, 740e6)}
+    pairs = dict(list(pairs.items())[::order])
+    overlap, coarse = smallest_overlap(pairs)
+    assert coarse == 4
+    assert overlap == pytest.approx(30 / 700 * 100)
+
+
+def test_smallest_overlap_leaves_out_pairs_outside_the_range():
+    pairs = {0: (560e6, 580e6), 1: (700e6, 650e6), 2: (900e6, 880e6)}
+    overlap, coarse = smallest_overlap(pairs)
+    assert coarse == 1
+    with pytest.raises(BenchError):
+        smallest_overlap({0: (560e6, 580e6)})
+
+
+# Tuning slope at a lock point
+def test_lock_slope_of_a_known_parabola():
+    levels = [0.5, 0.9, 1.3]
+    curve = lambda volts: 700e6 + 180e6 * (volts - 0.9) - 60e6 * (volts - 0.9) ** 2
+    hertz = [curve(volts) for volts in levels]
+    # 700 MHz sits at 0.9 V, where the slope is the linear term alone
+    assert lock_slope(levels, hertz, 700e6) == pytest.approx(180e6, rel=1e-9)
+    # Off the middle the quadratic term counts twice
+    volts = 1.1
+    assert lock_slope(levels, hertz, curve(volts)) == pytest.approx(180e6 - 2 * 60e6 * 0.2, rel=1e-9)
+
+
+def test_lock_slope_out_of_reach_reads_zero():
+    assert lock_slope([0.5, 0.9, 1.3], [600e6, 680e6, 750e6], 800e6) == 0.0
+    assert lock_slope([0.5, 0.9, 1.3], [0.0, 680e6, 750e6], 700e6) == 0.0
+
+
+@pytest.mark.parametrize("levels, hertz", [([0.9, 0.5, 1.3], [6e8, 7e8, 8e8]), ([0.5, 0.9], [6e8, 7e8]),
+                                           ([0.5, 0.9, 1.3], [6e8, np.nan, 8e8])])
+def test_lock_slope_refuses_garbled_points(levels, hertz):
+    with pytest.raises(BenchError):
+        lock_slope(levels, hertz, 7e8)
+
+
+# Band search as the logic does it
+def test_search_keeps_the_highest_band_below_target():
+    law = lambda coarse: 500e6 + 10e6 * coarse
+    asked = []
+
+    def frequency(coarse):
+        asked.append(coarse)
+        return law(coarse)
+
+    assert search_coarse(frequency, 655e6) == 15
+    assert len(asked) == 5
+    print(f"search asked bands {asked}")
+    assert search_coarse(law, 600e6) == 9
+    assert search_coarse(law, 400e6) == 0
+    assert search_coarse(law, 2e9) == 31
+
+
+def test_search_agrees_with_a_sweep():
+    law = lambda coarse: 450e6 + 40e6 * np.sqrt(coarse + 1) * 5
+    for target in np.linspace(500e6, 1500e6, 23):
+        swept = max([coarse for coarse in range(32) if law(coarse) < target], default=0)
+        assert search_coarse(law, target) == swept
+
+
+def test_coarse_code_sets_the_fine_bits():
+    assert coarse_code(0) == 2
+    assert coarse_code(9) == 38
+    assert coarse_code(31) == 126
+    with pytest.raises(BenchError):
+        coarse_code(32)
+
+
+# Walk over the bands around the range
+def test_walk_covers_every_pair_in_range_and_stops_past_it():
+    bottom = lambda coarse: 450e6 + 25e6 * coarse
+    top = lambda coarse: bottom(coarse) + 120e6
+    pairs = walk_pairs(top, bottom, 5)
+    inside = sorted(coarse for coarse, ends in pairs.items() if pair_in_range(*ends))
+    expected = [coarse for coarse in range(31) if pair_in_range(top(coarse), bottom(coarse + 1))]
+    assert inside == expected
+    assert min(pairs) == max(0, expected[0] - 1)
+    assert max(pairs) == expected[-1] + 1
+    assert smallest_overlap(pairs)[0] == pytest.approx(min(overlap_pct(top(c), bottom(c + 1)) for c in expected))
+
+
+def test_walk_stops_at_the_ends_of_the_code():
+    pairs = walk_pairs(lambda coarse: 900e6, lambda coarse: 500e6, 0)
+    assert sorted(pairs) == list(range(31))
+
+
+# Operating point in the log
+def test_operating_point_messages():
+    assert operating_point_reached("Doing analysis at TEMP = 27\n")
+    assert operating_point_reached("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
+    assert operating_point_reached("Warning: source stepping failed\nNote: Transient op finished successfully\n")
+    assert not operating_point_reached("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                                       "Warning: source stepping failed\n")
+
+
+# One point of the bench on synthetic runs
+class FakeBench(bands_bench.Bench):
+    """The bench's point logic with canned waveforms in place of ngspice."""
+
+    def __init__(self, runs):
+        self.vdd = 1.8
+        self.window = (0.5, 0.9, 1.3)
+        self.found = {}
+        self.sensing = {}
+        self.runs = 0
+        self.canned = list(runs)
+
+    def simulate(self, name, code, vctrl, expected, preset):
+        self.runs += 1
+        periods, copy = self.canned.pop(0)
+        time, value = square_wave(periods, step=2e-12)
+        data = {"time": time, "v(clk0)": value, "v(xsense.copy)": np.full_like(time, copy)}
+        return data, time[-1], 1 / (60 * 800e6), 1.0
+
+
+def test_point_presets_vn_avg_before_it_counts():
+    runs = [([1 / 800e6] * 12, 1.160), ([1 / 790e6] * 12, 1.1605)]
+    bench = FakeBench(runs)
+    assert bench.frequency(16, 1) == pytest.approx(790e6, rel=1e-3)
+    assert bench.runs == 2
+
+
+def test_point_reads_a_stopped_ring_as_zero():
+    bench = FakeBench([([40e-9], 1.16)])
+    assert bench.frequency(0, 0) == 0.0
+
+
+def test_point_that_never_settles_fails():
+    runs = [([1 / 800e6] * 12, 1.10 + 0.01 * attempt) for attempt in range(bands_bench.ATTEMPTS)]
+    with pytest.raises(BenchError):
+        FakeBench(runs).frequency(16, 1)
