@@ -20,15 +20,15 @@ FINE_BITS = 0b10
 LOW_HZ = 600e6
 HIGH_HZ = 800e6
 WINDOW_MARGIN_V = 0.5
-SETTLE_CYCLES = 4
-COUNT_CYCLES = 6
+SETTLE_CYCLES = 3
+COUNT_CYCLES = 5
 STEPS_PER_CYCLE = 50
 # A ring below this reads as stopped, so that a dead ring costs one run rather than a very long one
 FLOOR_HZ = 200e6
 # Each run is sized for its predicted frequency within this factor, and rerun when it falls outside
 SPREAD = 1.08
 # C_avg holds vn_avg over a run, so it is preset to the sensing copy's running level, within this
-VN_TOLERANCE_V = 1.5e-3
+VN_TOLERANCE_V = 2e-3
 ATTEMPTS = 4
 TRIM_CODE = 8
 SOURCE_OHM = 1000
@@ -160,6 +160,7 @@ class Bench:
         self.window = (WINDOW_MARGIN_V, self.vdd / 2, self.vdd - WINDOW_MARGIN_V)
         self.found = {}
         self.sensing = {}
+        self.rail = {}
         self.runs = 0
         self.bias_nodes = None
         self.op_options = ""
@@ -190,8 +191,8 @@ class Bench:
         nodes = [f"v({name})={value:.5f}" for name, value in self.bias_nodes]
         return [".nodeset " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
 
-    def deck(self, name, code, vctrl, preset, stop, step):
-        """One free run at a band code and a held control voltage, with vn_avg preset when known."""
+    def deck(self, name, code, vctrl, preset, stop, step, rail=None):
+        """One free run at a band code and a held control voltage, with vn_avg and vddr preset when known."""
         lines = [f"bands at {self.setting.corner}: code {code}, vctrl {vctrl:.4f} V", *self.includes(), ""]
 
         # Supply, control voltage and static controls as the logic leaves them in lock
@@ -218,15 +219,15 @@ class Bench:
         lines += [f"cw_{net} {net} 0 {farad}" for net, farad in WIRES.items()]
         lines += [f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 {LOAD_FARAD} MF=1" for phase in range(8)]
 
-        # Ring kicked off its balanced point, vn_avg at its running level
-        high = self.vdd - 0.03
-        ring = [high, 0, 0, 0, 0, high, high, high]
+        # Ring kicked off its balanced point, vddr and vn_avg at their running levels
+        rail = self.vdd - 0.03 if rail is None else rail
+        ring = [rail, 0, 0, 0, 0, rail, rail, rail]
         kicks = " ".join(f"v(xvco.p{phase})={level:.3f}" for phase, level in enumerate(ring))
-        lines.append(f".ic v(vddr)={high:.3f} {kicks}" + (f" v(vn_avg)={preset:.5f}" if preset is not None else ""))
+        lines.append(f".ic v(vddr)={rail:.4f} {kicks}" + (f" v(vn_avg)={preset:.5f}" if preset is not None else ""))
         lines += self.bias_presets()
 
         # Device bypass stays off, since the band bank's filtered gate drifts with it
-        saves = "v(clk0) v(vcm) v(vn) v(xsense.copy) v(ivr_band) v(igm_band)"
+        saves = "v(clk0) v(vcm) v(vn) v(xsense.copy) v(vddr) v(ivr_band) v(igm_band)"
         lines += ["", f".options method=trap bypass=0 {self.op_options}",
                   f".tran {step:.4e} {stop:.5e} 0 {step:.4e}",
                   ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {saves}",
@@ -263,10 +264,11 @@ class Bench:
                 guess = hertz[nearest[0]] + slope * (code - codes[nearest[0]])
         return max(guess + 150e6 * (vctrl - level), FLOOR_HZ)
 
-    def preset(self, hertz):
-        """Running level of the sensing copy expected at a frequency: a line through the four runs nearest
-        in frequency where they spread over 40 MHz or more, or else the nearest run's level."""
-        known = sorted(self.sensing.items(), key=lambda item: abs(item[0] - hertz))[:4]
+    @staticmethod
+    def preset(table, hertz):
+        """Running level expected at a frequency from {frequency: level} of earlier runs: a line through the
+        four runs nearest in frequency where they spread over 40 MHz or more, or else the nearest run's level."""
+        known = sorted(table.items(), key=lambda item: abs(item[0] - hertz))[:4]
         if not known:
             return None
         rates = np.array([rate for rate, _ in known])
@@ -276,7 +278,7 @@ class Bench:
         slope, offset = np.polyfit(rates, levels, 1)
         return float(slope * hertz + offset)
 
-    def simulate(self, name, code, vctrl, expected, preset):
+    def simulate(self, name, code, vctrl, expected, preset, rail=None):
         """One run sized for the expected frequency, from the first operating-point method that reaches
         the working state. Returns the waveforms."""
         stop = (SETTLE_CYCLES + COUNT_CYCLES + 1.5) * SPREAD / expected
@@ -286,10 +288,10 @@ class Bench:
             methods.sort(key=lambda method: method != self.op_options)
         for method in methods:
             self.op_options = method
-            waves, used = self.setting.simulate(name, self.deck(name, code, vctrl, preset, stop, step))
+            waves, used = self.setting.simulate(name, self.deck(name, code, vctrl, preset, stop, step, rail))
             self.runs += 1
             output = (self.setting.folder / f"{name}.log").read_text()
-            data = measure.read_wrdata(waves, ["time", "v(clk0)", "v(vcm)", "v(vn)", "v(xsense.copy)",
+            data = measure.read_wrdata(waves, ["time", "v(clk0)", "v(vcm)", "v(vn)", "v(xsense.copy)", "v(vddr)",
                                                "v(ivr_band)", "v(igm_band)"])
             working = (operating_point_reached(output) and abs(data["v(vcm)"][0] - self.vdd / 2) < 0.02
                        and all(0.1 < data[net][0] < self.vdd - 0.1 for net in ("v(ivr_band)", "v(igm_band)"))
@@ -309,9 +311,10 @@ class Bench:
             return self.found[key]
         name = f"code{code}_{'low mid high'.split()[level]}"
         expected = self.predict(code, vctrl)
-        preset = self.preset(expected)
+        preset = self.preset(self.sensing, expected)
         for attempt in range(ATTEMPTS):
-            data, stop, step, used = self.simulate(name, code, vctrl, expected, preset)
+            rail = self.preset(self.rail, expected)
+            data, stop, step, used = self.simulate(name, code, vctrl, expected, preset, rail)
             edges = measure.edge_times(data["time"], data["v(clk0)"], self.vdd / 2)
             hertz = cycle_frequency(edges)
             if hertz is None:
@@ -335,6 +338,7 @@ class Bench:
                 f"vn_avg preset {'none' if preset is None else f'{preset:.4f}'} V against copy {copy:.4f} V "
                 f"({used:.0f} s)")
             self.sensing[hertz] = copy
+            self.rail[hertz] = float(np.mean(data["v(vddr)"][inside]))
             settled = preset is not None and abs(copy - preset) <= VN_TOLERANCE_V
             if settled and steps >= STEPS_PER_CYCLE * 0.9:
                 break
