@@ -62,6 +62,18 @@ def cycle_frequency(edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
     return count / (edges[settle + count] - edges[settle])
 
 
+def settle_drift(edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
+    """Change of frequency across the counted window, from its first two cycles to its last two, as a share."""
+    if count < 4:
+        raise BenchError(f"a drift needs at least four counted cycles, not {count}")
+    edges = np.asarray(edges, dtype=float)
+    if edges.size <= settle + count:
+        raise BenchError(f"{edges.size} edges do not reach the end of the counted window")
+    first = 2 / (edges[settle + 2] - edges[settle])
+    last = 2 / (edges[settle + count] - edges[settle + count - 2])
+    return (last - first) / first
+
+
 def overlap_pct(upper, lower_next):
     """Overlap of a band's top end with the next band's bottom end, as a share of the bottom end.
     A next band that stops at the bottom has no frequency to hand over to, so it reads -100 %."""
@@ -161,6 +173,7 @@ class Bench:
         self.found = {}
         self.sensing = {}
         self.rail = {}
+        self.drift = {}
         self.runs = 0
         self.bias_nodes = None
         self.op_options = ""
@@ -219,7 +232,7 @@ class Bench:
         lines += [f"cw_{net} {net} 0 {farad}" for net, farad in WIRES.items()]
         lines += [f"xload{phase} clk{phase} 0 sky130_fd_pr__cap_mim_m3_1 {LOAD_FARAD} MF=1" for phase in range(8)]
 
-        # Ring kicked off its balanced point, vddr and vn_avg at their running levels
+        # Ring kicked off its balanced point, with vddr and vn_avg at their running levels
         rail = self.vdd - 0.03 if rail is None else rail
         ring = [rail, 0, 0, 0, 0, rail, rail, rail]
         kicks = " ".join(f"v(xvco.p{phase})={level:.3f}" for phase, level in enumerate(ring))
@@ -347,6 +360,8 @@ class Bench:
             raise BenchError(f"{name} did not settle in {ATTEMPTS} runs")
         if hertz == 0.0:
             log(f"  code {code:3d} vctrl {vctrl:.3f} V: the ring stops, read as 0 MHz")
+        else:
+            self.drift[key] = settle_drift(edges)
         self.found[key] = hertz
         return hertz
 
@@ -394,6 +409,7 @@ def main():
         figures["lock_code_800"] = coarse_code(kept[HIGH_HZ])
         figures["coarse_first"] = min(pairs)
         figures["coarse_last"] = max(pairs) + 1
+        figures["settle_drift_max_pct"] = max(abs(value) for value in bench.drift.values()) * 100
         figures["stopped_runs"] = sum(1 for hertz in bench.found.values() if hertz == 0)
         figures["points"] = len(bench.found)
         figures["runs"] = bench.runs

@@ -64,6 +64,17 @@ def test_cycle_frequency_refuses_garbled_edges(edges):
         cycle_frequency(edges)
 
 
+def test_settle_drift_sign_and_size():
+    time, value = square_wave([1 / 700e6] * 5 + [1 / 707e6] * 7)
+    edges = measure.edge_times(time, value, 0.9)
+    assert bands_bench.settle_drift(edges, settle=3, count=5) == pytest.approx(0.01, rel=0.02)
+    time, value = square_wave([1 / 707e6] * 5 + [1 / 700e6] * 7)
+    edges = measure.edge_times(time, value, 0.9)
+    assert bands_bench.settle_drift(edges, settle=3, count=5) == pytest.approx(-0.0099, rel=0.02)
+    with pytest.raises(BenchError):
+        bands_bench.settle_drift(edges[:6], settle=3, count=5)
+
+
 # Overlap of adjacent bands
 def test_overlap_sign_and_reference():
     assert overlap_pct(840e6, 800e6) == pytest.approx(5.0)
@@ -199,6 +210,7 @@ class FakeBench(bands_bench.Bench):
         self.found = {}
         self.sensing = {}
         self.rail = {}
+        self.drift = {}
         self.runs = 0
         self.canned = list(runs)
 
