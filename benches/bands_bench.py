@@ -92,12 +92,13 @@ def pair_in_range(upper, lower_next, low=LOW_HZ, high=HIGH_HZ):
 
 def smallest_overlap(pairs, low=LOW_HZ, high=HIGH_HZ):
     """Smallest overlap over the pairs {coarse: (top of coarse, bottom of coarse + 1)} that reach into
-    low to high. Returns the overlap in % and its coarse band."""
+    low to high. Returns the overlap in % and its coarse band. Where no pair reaches into the range, the
+    bands hand nothing over inside it, which reads as -100 % at coarse band -1."""
+    if not pairs:
+        raise BenchError("no pair of adjacent bands was measured")
     found = [(overlap_pct(*ends), coarse) for coarse, ends in sorted(pairs.items())
              if pair_in_range(*ends, low, high)]
-    if not found:
-        raise BenchError("no pair of adjacent bands reaches into the range")
-    return min(found)
+    return min(found, default=(-100.0, -1))
 
 
 def lock_slope(levels, hertz, target):
@@ -181,7 +182,7 @@ class Bench:
     def includes(self):
         setting = self.setting
         lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
-        return lines + [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in ("vco_ring", "vco", "divider")]
+        return lines + [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in ("vco_ring", "vco")]
 
     def bias_presets(self):
         """Node sets from the bias cell's own operating point, with the band bank and diode loads on its
@@ -331,6 +332,11 @@ class Bench:
             edges = measure.edge_times(data["time"], data["v(clk0)"], self.vdd / 2)
             hertz = cycle_frequency(edges)
             if hertz is None:
+                if edges.size < 3 and expected > FLOOR_HZ:
+                    log(f"  {name}: {edges.size} edges in {stop * 1e9:.1f} ns, run again long enough for "
+                        f"{FLOOR_HZ / 1e6:.0f} MHz")
+                    expected = FLOOR_HZ
+                    continue
                 if edges.size < 3:
                     hertz = 0.0
                     break

@@ -113,8 +113,9 @@ def test_smallest_overlap_leaves_out_pairs_outside_the_range():
     pairs = {0: (560e6, 580e6), 1: (700e6, 650e6), 2: (900e6, 880e6)}
     overlap, coarse = smallest_overlap(pairs)
     assert coarse == 1
+    assert smallest_overlap({0: (560e6, 580e6)}) == (-100.0, -1)
     with pytest.raises(BenchError):
-        smallest_overlap({0: (560e6, 580e6)})
+        smallest_overlap({})
 
 
 # Tuning slope at a lock point
@@ -231,8 +232,21 @@ def test_point_presets_vn_avg_before_it_counts():
 
 
 def test_point_reads_a_stopped_ring_as_zero():
-    bench = FakeBench([([40e-9], 1.16)])
+    bench = FakeBench([([40e-9], 1.16), ([40e-9], 1.16)])
     assert bench.frequency(0, 0) == 0.0
+    assert bench.runs == 2
+
+
+def test_point_runs_again_for_a_slow_ring():
+    runs = [([1 / 250e6] * 2, 1.16), ([1 / 250e6] * 12, 1.16), ([1 / 250e6] * 12, 1.1605)]
+    bench = FakeBench(runs)
+    assert bench.frequency(0, 0) == pytest.approx(250e6, rel=1e-3)
+    assert bench.runs == 3
+
+
+def test_walk_with_every_ring_stopped():
+    pairs = walk_pairs(lambda coarse: 0.0, lambda coarse: 0.0, search_coarse(lambda coarse: 0.0, 600e6))
+    assert smallest_overlap(pairs) == (-100.0, -1)
 
 
 def test_point_that_never_settles_fails():
