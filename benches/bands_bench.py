@@ -302,8 +302,12 @@ class Bench:
             methods.sort(key=lambda method: method != self.op_options)
         for method in methods:
             self.op_options = method
-            waves, used = self.setting.simulate(name, self.deck(name, code, vctrl, preset, stop, step, rail))
             self.runs += 1
+            try:
+                waves, used = self.setting.simulate(name, self.deck(name, code, vctrl, preset, stop, step, rail))
+            except BenchError as error:
+                log(f"  {name}: operating point with '{method or 'defaults'}' failed: {error}")
+                continue
             output = (self.setting.folder / f"{name}.log").read_text()
             data = measure.read_wrdata(waves, ["time", "v(clk0)", "v(vcm)", "v(vn)", "v(xsense.copy)", "v(vddr)",
                                                "v(ivr_band)", "v(igm_band)"])
@@ -317,7 +321,7 @@ class Bench:
 
     def frequency(self, coarse, level):
         """Frequency of a coarse band at one of the window's three levels (0, 1, 2), from the ring's own
-        edges; 0 for a ring that stops. Each point is run once."""
+        edges; 0 for a ring that stops. Each point is kept, so that it is simulated once."""
         code = coarse_code(coarse)
         vctrl = self.window[level]
         key = (code, vctrl)
@@ -415,7 +419,7 @@ def main():
         figures["lock_code_800"] = coarse_code(kept[HIGH_HZ])
         figures["coarse_first"] = min(pairs)
         figures["coarse_last"] = max(pairs) + 1
-        figures["settle_drift_max_pct"] = max(abs(value) for value in bench.drift.values()) * 100
+        figures["settle_drift_max_pct"] = max(map(abs, bench.drift.values()), default=0) * 100
         figures["stopped_runs"] = sum(1 for hertz in bench.found.values() if hertz == 0)
         figures["points"] = len(bench.found)
         figures["runs"] = bench.runs
