@@ -26,7 +26,7 @@ STEPS_PER_CYCLE = 50
 # A ring below this reads as stopped, so that a dead ring costs one run rather than a very long one
 FLOOR_HZ = 200e6
 # Each run is sized for its predicted frequency within this factor, and rerun when it falls outside
-SPREAD = 1.08
+SPREAD = 1.05
 # C_avg holds vn_avg over a run, so it is preset to the sensing copy's running level, within this
 VN_TOLERANCE_V = 2e-3
 ATTEMPTS = 4
