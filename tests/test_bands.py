@@ -253,3 +253,28 @@ def test_point_that_never_settles_fails():
     runs = [([1 / 800e6] * 12, 1.10 + 0.01 * attempt) for attempt in range(bands_bench.ATTEMPTS)]
     with pytest.raises(BenchError):
         FakeBench(runs).frequency(16, 1)
+
+
+# Failures reach the exit code
+@pytest.mark.parametrize("error", [BenchError("ngspice failed on code66_mid"),
+                                   measure.MeasureError("v(clk0) is missing from code66_mid.txt")])
+def test_bench_exits_nonzero_on_a_failed_run(monkeypatch, capsys, error):
+    class Failing:
+        def __init__(self, corner, out):
+            raise error
+
+    monkeypatch.setattr(bands_bench, "Bench", Failing)
+    monkeypatch.setattr(sys, "argv", ["bands_bench.py", "--corner", "tt"])
+    with pytest.raises(SystemExit) as raised:
+        bands_bench.main()
+    assert raised.value.code == 1
+    printed = capsys.readouterr()
+    assert "coverage_low_mhz" not in printed.out
+    assert "bands bench failed" in printed.err
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    waves = tmp_path / "code66_mid.txt"
+    waves.write_text(" time v(clk0)\n 0.0 0.1\n 1e-12 not-a-number\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(waves, ["time", "v(clk0)", "v(xsense.copy)"])
