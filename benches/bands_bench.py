@@ -279,13 +279,16 @@ class Bench:
         return max(guess + 150e6 * (vctrl - level), FLOOR_HZ)
 
     @staticmethod
-    def preset(table, hertz):
-        """Running level expected at a frequency from {frequency: level} of earlier runs: a line through the
-        four runs nearest in frequency where they spread over 40 MHz or more, or else the nearest run's level."""
-        known = sorted(table.items(), key=lambda item: abs(item[0] - hertz))[:4]
+    def preset(table, hertz, vctrl):
+        """Running level expected at a frequency and control voltage from {(vctrl, frequency): level} of
+        earlier runs. The runs at the same vctrl serve where there are two or more, since the tune path's
+        current moves vddr too. Of those, a line through the four nearest in frequency serves where they
+        spread over 40 MHz or more, or else the nearest run's level."""
+        same = {key: level for key, level in table.items() if abs(key[0] - vctrl) < 1e-6}
+        known = sorted((same if len(same) >= 2 else table).items(), key=lambda item: abs(item[0][1] - hertz))[:4]
         if not known:
             return None
-        rates = np.array([rate for rate, _ in known])
+        rates = np.array([rate for (_, rate), _ in known])
         levels = np.array([level for _, level in known])
         if rates.max() - rates.min() < 40e6:
             return float(levels[0])
@@ -329,9 +332,9 @@ class Bench:
             return self.found[key]
         name = f"code{code}_{'low mid high'.split()[level]}"
         expected = self.predict(code, vctrl)
-        preset = self.preset(self.sensing, expected)
+        preset = self.preset(self.sensing, expected, vctrl)
         for attempt in range(ATTEMPTS):
-            rail = self.preset(self.rail, expected)
+            rail = self.preset(self.rail, expected, vctrl)
             data, stop, step, used = self.simulate(name, code, vctrl, expected, preset, rail)
             edges = measure.edge_times(data["time"], data["v(clk0)"], self.vdd / 2)
             hertz = cycle_frequency(edges)
@@ -360,8 +363,8 @@ class Bench:
             log(f"  code {code:3d} vctrl {vctrl:.3f} V: {hertz / 1e6:.2f} MHz, {steps:.0f} steps a cycle, "
                 f"vn_avg preset {'none' if preset is None else f'{preset:.4f}'} V against copy {copy:.4f} V "
                 f"({used:.0f} s)")
-            self.sensing[hertz] = copy
-            self.rail[hertz] = float(np.mean(data["v(vddr)"][inside]))
+            self.sensing[vctrl, hertz] = copy
+            self.rail[vctrl, hertz] = float(np.mean(data["v(vddr)"][inside]))
             settled = preset is not None and abs(copy - preset) <= VN_TOLERANCE_V
             if settled and steps >= STEPS_PER_CYCLE * 0.9:
                 break

@@ -278,3 +278,11 @@ def test_garbled_waveform_file_fails(tmp_path):
     waves.write_text(" time v(clk0)\n 0.0 0.1\n 1e-12 not-a-number\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(waves, ["time", "v(clk0)", "v(xsense.copy)"])
+
+
+def test_preset_follows_the_runs_at_the_same_control_voltage():
+    table = {(0.5, 600e6): 1.150, (0.5, 700e6): 1.140, (1.3, 700e6): 1.130, (1.3, 800e6): 1.120}
+    assert bands_bench.Bench.preset(table, 650e6, 0.5) == pytest.approx(1.145)
+    assert bands_bench.Bench.preset(table, 750e6, 1.3) == pytest.approx(1.125)
+    assert bands_bench.Bench.preset({(0.5, 600e6): 1.150}, 900e6, 1.3) == pytest.approx(1.150)
+    assert bands_bench.Bench.preset({}, 900e6, 1.3) is None
