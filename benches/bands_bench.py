@@ -250,7 +250,7 @@ class Bench:
 
     def predict(self, code, vctrl):
         """Expected frequency from the runs so far: along the code at the nearest level, then along
-        vctrl with the slope of the same code where it is known."""
+        vctrl with the slope of the same code, or of the nearest code run at two levels."""
         if not self.found:
             return 800e6
         points = [(known_code, level, hertz) for (known_code, level), hertz in self.found.items() if hertz > 0]
@@ -261,8 +261,9 @@ class Bench:
             (_, first_level, first_hz), (_, second_level, second_hz) = same[:2]
             slope = (second_hz - first_hz) / (second_level - first_level)
             return max(first_hz + slope * (vctrl - first_level), FLOOR_HZ)
+        slope = self.slope(code)
         if same:
-            return max(same[0][2] + 150e6 * (vctrl - same[0][1]), FLOOR_HZ)
+            return max(same[0][2] + slope * (vctrl - same[0][1]), FLOOR_HZ)
         level = min({level for _, level, _ in points}, key=lambda known: abs(known - vctrl))
         along = sorted((known_code, hertz) for known_code, known_level, hertz in points if known_level == level)
         codes = np.array([known_code for known_code, _ in along], dtype=float)
@@ -276,7 +277,19 @@ class Bench:
             else:
                 slope = (hertz[nearest[1]] - hertz[nearest[0]]) / (codes[nearest[1]] - codes[nearest[0]])
                 guess = hertz[nearest[0]] + slope * (code - codes[nearest[0]])
-        return max(guess + 150e6 * (vctrl - level), FLOOR_HZ)
+        return max(guess + slope * (vctrl - level), FLOOR_HZ)
+
+    def slope(self, code):
+        """Tuning slope of the nearest code run at two control voltages, or 150 MHz/V before there is one."""
+        levels = {}
+        for (known_code, level), hertz in self.found.items():
+            if hertz > 0:
+                levels.setdefault(known_code, []).append((level, hertz))
+        tuned = [(abs(known_code - code), sorted(points)) for known_code, points in levels.items() if len(points) >= 2]
+        if not tuned:
+            return 150e6
+        points = min(tuned)[1]
+        return (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
 
     @staticmethod
     def preset(table, hertz, vctrl):

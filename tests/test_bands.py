@@ -286,3 +286,10 @@ def test_preset_follows_the_runs_at_the_same_control_voltage():
     assert bands_bench.Bench.preset(table, 750e6, 1.3) == pytest.approx(1.125)
     assert bands_bench.Bench.preset({(0.5, 600e6): 1.150}, 900e6, 1.3) == pytest.approx(1.150)
     assert bands_bench.Bench.preset({}, 900e6, 1.3) is None
+
+
+def test_prediction_takes_the_slope_of_the_nearest_tuned_code():
+    bench = FakeBench([])
+    bench.found = {(22, 0.5): 540e6, (22, 1.21): 637e6, (54, 0.5): 696e6}
+    assert bench.predict(54, 1.21) == pytest.approx(696e6 + 97e6, rel=1e-6)
+    assert bench.predict(22, 0.855) == pytest.approx(540e6 + 97e6 / 0.71 * 0.355, rel=1e-6)
