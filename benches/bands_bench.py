@@ -160,8 +160,8 @@ def operating_point_reached(output):
     completed, or none was needed."""
     stepped = re.findall(r"(?:gmin|source) stepping (completed|failed)|transient op (finished successfully|failed)",
                          output, re.I)
-    return not stepped or any(state for state in (word for pair in stepped for word in pair)
-                              if state.lower() in ("completed", "finished successfully"))
+    states = [word.lower() for pair in stepped for word in pair if word]
+    return not states or any(state in ("completed", "finished successfully") for state in states)
 
 
 class Bench:
