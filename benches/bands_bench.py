@@ -294,11 +294,15 @@ class Bench:
     @staticmethod
     def preset(table, hertz, vctrl):
         """Running level expected at a frequency and control voltage from {(vctrl, frequency): level} of
-        earlier runs. The runs at the same vctrl serve where there are two or more, since the tune path's
-        current moves vddr too. Of those, a line through the four nearest in frequency serves where they
-        spread over 40 MHz or more, or else the nearest run's level."""
+        earlier runs. The runs at the same vctrl serve where they spread over 40 MHz or more, or where one
+        lies within 20 MHz, since the tune path's current moves vddr too. Of the runs that serve, a line
+        through the four nearest in frequency gives the level where they spread over 40 MHz or more, and
+        the nearest run's level where they do not."""
         same = {key: level for key, level in table.items() if abs(key[0] - vctrl) < 1e-6}
-        known = sorted((same if len(same) >= 2 else table).items(), key=lambda item: abs(item[0][1] - hertz))[:4]
+        rates = [rate for _, rate in same]
+        if not rates or (max(rates) - min(rates) < 40e6 and min(abs(rate - hertz) for rate in rates) > 20e6):
+            same = table
+        known = sorted(same.items(), key=lambda item: abs(item[0][1] - hertz))[:4]
         if not known:
             return None
         rates = np.array([rate for (_, rate), _ in known])

@@ -293,3 +293,9 @@ def test_prediction_takes_the_slope_of_the_nearest_tuned_code():
     bench.found = {(22, 0.5): 540e6, (22, 1.21): 637e6, (54, 0.5): 696e6}
     assert bench.predict(54, 1.21) == pytest.approx(696e6 + 97e6, rel=1e-6)
     assert bench.predict(22, 0.855) == pytest.approx(540e6 + 97e6 / 0.71 * 0.355, rel=1e-6)
+
+
+def test_preset_leaves_a_distant_run_at_the_same_control_voltage():
+    table = {(1.3, 1269e6): 1.1303, (1.3, 1270e6): 1.1303, (0.9, 575e6): 1.1736, (0.9, 986e6): 1.1512}
+    assert bands_bench.Bench.preset(table, 634e6, 1.3) == pytest.approx(1.1736 - 0.0224 * 59 / 411, abs=1e-3)
+    assert bands_bench.Bench.preset(table, 1260e6, 1.3) == pytest.approx(1.1303)
