@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 280 690 0 0 {name=l77 lab=igm_band}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 240 720 0 0 {name=l79 lab=igm_band}
 C {devices/lab_pin.sym} 280 720 0 0 {name=l80 lab=vss}
-T {constant-gm input diode, wide so the pair tails saturate at 0.2 V, LVT and long for flicker} 300 630 0 0 0.15 0.15 {}
+T {constant-gm diode, sets only the gate of the tune pair's tails, wide so that they saturate at 0.2 V} 300 630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 720 0 0 {name=MKV W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 690 0 0 {name=l81 lab=ivr_band}
 C {devices/lab_pin.sym} 540 750 0 0 {name=l82 lab=vss}
@@ -159,30 +159,12 @@ C {devices/lab_pin.sym} 1060 750 0 0 {name=l90 lab=vss}
 C {devices/lab_pin.sym} 1020 720 0 0 {name=l91 lab=enable_b}
 C {devices/lab_pin.sym} 1060 720 0 0 {name=l92 lab=vss}
 T {pulls vpd low when disabled, so the master drains vddr and the pair cannot hold it up} 1080 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 720 0 0 {name=MWV W=67.92 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 720 0 0 {name=MWV W=36.64 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 690 0 0 {name=l93 lab=unit_gate}
 C {devices/lab_pin.sym} 1320 750 0 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 1280 720 0 0 {name=l95 lab=ivr_band}
 C {devices/lab_pin.sym} 1320 720 0 0 {name=l96 lab=vss}
-T {V/R weight, 4.25 times the input} 1340 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=MWG W=31.05 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l97 lab=subtract_gate}
-C {devices/lab_pin.sym} 20 990 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l99 lab=igm_band}
-C {devices/lab_pin.sym} 20 960 0 0 {name=l100 lab=vss}
-T {constant-gm weight, 1.95 times the input, against the ring and V-to-I running slower when cold} 40 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=MGD W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 930 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 280 990 0 0 {name=l102 lab=subtract_gate}
-C {devices/lab_pin.sym} 240 960 0 0 {name=l103 lab=subtract_gate}
-C {devices/lab_pin.sym} 280 960 0 0 {name=l104 lab=vdd}
-T {the constant-gm share is taken away from the sum because the ring runs faster when hot} 300 870 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 960 0 0 {name=MGO W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 930 0 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 540 990 0 0 {name=l106 lab=unit_gate}
-C {devices/lab_pin.sym} 500 960 0 0 {name=l107 lab=subtract_gate}
-C {devices/lab_pin.sym} 540 960 0 0 {name=l108 lab=vdd}
-T {one to one with MGD, wide so that it stays saturated at 125 C} 560 870 0 0 0.15 0.15 {}
+T {weight, 2.29 times the input, so that ivr_band's falling law alone sets the bank's temperature slope} 1340 630 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 960 0 0 {name=MUS W=1.0 L=0.15 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l109 lab=vdd}
 C {devices/lab_pin.sym} 800 990 0 0 {name=l110 lab=unit_source}
@@ -314,12 +296,12 @@ C {devices/lab_pin.sym} 20 1950 0 0 {name=l193 lab=out_source}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l194 lab=bank_filter}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l195 lab=vss}
 T {output, one to one with MB, saturated at the highest code in use at ss, 1.71 V and -40 C with vpd near 0.7 V} 40 1830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 1920 0 0 {name=RSB L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 1920 0 0 {name=RSB L=27.75 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 1890 0 0 {name=l196 lab=sum_source}
 C {devices/lab_pin.sym} 260 1950 0 0 {name=l197 lab=vss}
 C {devices/lab_pin.sym} 240 1920 0 0 {name=l198 lab=vss}
-T {with RSB2 about 3.3 kohm, the most that leaves the output device 50 mV above saturation at the top codes at ss and -40 C, two long bodies in parallel because a single 9 um body let a transient operating point sit at tens of volts} 300 1830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 1920 0 0 {name=RSO L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+T {with RSB2 about 4.9 kohm, which sets the output's noise current (4kT/R and the output's flicker over R) and leaves the output 50 mV above saturation at the highest code in use at ss and -40 C, two long bodies in parallel because a single 9 um body let a transient operating point sit at tens of volts} 300 1830 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 1920 0 0 {name=RSO L=27.75 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1890 0 0 {name=l199 lab=out_source}
 C {devices/lab_pin.sym} 520 1950 0 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 500 1920 0 0 {name=l201 lab=vss}
@@ -336,12 +318,12 @@ C {devices/lab_pin.sym} 1060 1950 0 0 {name=l207 lab=bank_filter}
 C {devices/lab_pin.sym} 1020 1920 0 0 {name=l208 lab=hold_b}
 C {devices/lab_pin.sym} 1060 1920 0 0 {name=l209 lab=vdd}
 T {p half of the bypass} 1080 1830 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 2160 0 0 {name=RSB2 L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 260 2160 0 0 {name=RSB2 L=27.75 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 2130 0 0 {name=l210 lab=sum_source}
 C {devices/lab_pin.sym} 260 2190 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 240 2160 0 0 {name=l212 lab=vss}
 T {second half of RSB} 300 2070 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 2160 0 0 {name=RSO2 L=18.5 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 520 2160 0 0 {name=RSO2 L=27.75 model=res_xhigh_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 2130 0 0 {name=l213 lab=out_source}
 C {devices/lab_pin.sym} 520 2190 0 0 {name=l214 lab=vss}
 C {devices/lab_pin.sym} 500 2160 0 0 {name=l215 lab=vss}

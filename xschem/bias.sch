@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 1900 840 0 0 {name=l78 lab=vr_pbias}
 C {devices/lab_pin.sym} 1940 870 0 0 {name=l79 lab=icp_drain}
 C {devices/lab_pin.sym} 1940 840 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 840 0 0 {name=M13 W=40 L=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {ivr_band, on the bandgap gate line so that it does not follow vdd} 2440 780 0 0 0.15 0.15 {}
+T {ivr_band, on the bandgap gate line so that it does not follow vdd, half a branch} 2440 780 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 810 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 2380 840 0 0 {name=l82 lab=bg_gate}
 C {devices/lab_pin.sym} 2420 870 0 0 {name=l83 lab=ivr_band_drain}
@@ -275,28 +275,28 @@ C {devices/lab_pin.sym} 980 1930 0 0 {name=l164 lab=gm_pbias}
 C {devices/lab_pin.sym} 940 1960 0 0 {name=l165 lab=startup}
 C {devices/lab_pin.sym} 980 1990 0 0 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 980 1960 0 0 {name=l167 lab=vss}
-T {bandgap current for ivr_band, VBE/R plus ln(8) VT/R on the V/R resistor type} 0 2120 0 0 0.2 0.2 {}
+T {falling current for ivr_band, mostly VBE/R with a small ln(24) VT/R share, so that the band bank's temperature slope needs no subtraction} 0 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 2240 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 T {unit emitter} 40 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 2210 0 0 {name=l168 lab=bg_emitter_a}
 C {devices/lab_pin.sym} -20 2240 0 0 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 20 2270 0 0 {name=l170 lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 480 2240 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=24 spiceprefix=X}
-T {24 units for ln(24) VT, 82 mV, against which the loop's noise is divided} 520 2180 0 0 0.15 0.15 {}
+T {24 units for ln(24) VT, which with R12 sets the small rising share} 520 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 500 2210 0 0 {name=l171 lab=bg_emitter_b}
 C {devices/lab_pin.sym} 460 2240 0 0 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 500 2270 0 0 {name=l173 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 960 2240 0 0 {name=R12 L=8.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {PTAT resistor, sets the slope against R13 and R14; high_po because the voltage coefficient of xhigh_po gave this loop false operating points} 1000 2180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 2240 0 0 {name=R12 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {PTAT resistor, long so that the rising share is about 0.7 uA of 20 uA and the branch falls by about 28 % from 27 to 125 C; high_po because the voltage coefficient of xhigh_po gave this loop false operating points} 1000 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 960 2210 0 0 {name=l174 lab=bg_b_low}
 C {devices/lab_pin.sym} 960 2270 0 0 {name=l175 lab=bg_emitter_b}
 C {devices/lab_pin.sym} 940 2240 0 0 {name=l176 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2240 0 0 {name=R13 L=68.3 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {VBE resistor} 1480 2180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 2240 0 0 {name=R13 L=35.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {VBE resistor, sets about 20 uA a branch at tt and 27 C} 1480 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1440 2210 0 0 {name=l177 lab=bg_emitter_a}
 C {devices/lab_pin.sym} 1440 2270 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 1420 2240 0 0 {name=l179 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2240 0 0 {name=R14 L=68.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 2240 0 0 {name=R14 L=35.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {matches R13} 1960 2180 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1920 2210 0 0 {name=l180 lab=bg_b_low}
 C {devices/lab_pin.sym} 1920 2270 0 0 {name=l181 lab=vss}
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 940 2520 0 0 {name=l195 lab=bg_gate}
 C {devices/lab_pin.sym} 980 2550 0 0 {name=l196 lab=bg_b}
 C {devices/lab_pin.sym} 980 2520 0 0 {name=l197 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 2520 0 0 {name=M36 W=16 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair, inputs near 1 V, large because its noise reaches ivr_band through the 15 k PTAT resistor} 1480 2460 0 0 0.15 0.15 {}
+T {lvt pair, inputs near 1 V, large for its offset and flicker} 1480 2460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1460 2490 0 0 {name=l198 lab=bg_gate}
 C {devices/lab_pin.sym} 1420 2520 0 0 {name=l199 lab=bg_a}
 C {devices/lab_pin.sym} 1460 2550 0 0 {name=l200 lab=bg_tail}

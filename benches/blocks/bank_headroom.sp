@@ -56,7 +56,6 @@ xcdiv clk_div 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 .save @m.xvco.xbank.xmo.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xvco.xbank.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xvco.xbank.xmwv.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xvco.xbank.xmwg.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -123,11 +122,10 @@ while k < 3
   meas tran excess_avg avg excess from=10n to=30n
   meas tran current_avg avg @m.xvco.xbank.xmo.msky130_fd_pr__nfet_01v8_lvt[id] from=10n to=30n
   meas tran weight_vr avg @m.xvco.xbank.xmwv.msky130_fd_pr__nfet_01v8_lvt[id] from=10n to=30n
-  meas tran weight_gm avg @m.xvco.xbank.xmwg.msky130_fd_pr__nfet_01v8_lvt[id] from=10n to=30n
   let frequency[k] = 8/(t_stop-t_start)/1e6
   let out_current[k] = current_avg*1e6
   let headroom[k] = excess_avg
-  let reference[k] = (weight_vr-weight_gm)*1e6
+  let reference[k] = weight_vr*1e6
   let f_now = frequency[k]
   let i_now = out_current[k]
   let h_now = headroom[k]
