@@ -99,7 +99,6 @@ let igm_level = vector(3)
 let icp_level = vector(3)
 let supply = vector(2)
 let vctrl_level = vector(3)
-let reference_level = vector(3)
 let k = 0
 while k < 3
   let r_now = 0.02*k-0.02
@@ -113,14 +112,12 @@ while k < 3
   meas tran icp_now avg i(vm_icp) from=10n to=60n
   meas tran supply_now avg v(vdd) from=10n to=60n
   meas tran vctrl_now avg v(vctrl) from=10n to=60n
-  meas tran reference_now avg v(xvco.xtune.ref_filtered) from=10n to=60n
   let f_bias[k] = 30/(t_stop-t_start)/1e6
   let ivr_level[k] = abs(ivr_now)
   let igm_level[k] = abs(igm_now)
   let icp_level[k] = abs(icp_now)
   let supply[0] = supply_now
   let vctrl_level[k] = vctrl_now
-  let reference_level[k] = reference_now
   let k = k + 1
 end
 setplot const
@@ -133,9 +130,8 @@ let igm_band_pct_per_pct = (igm_level[2]-igm_level[0])/igm_level[1]/span
 let icp_pct_per_pct = (icp_level[2]-icp_level[0])/icp_level[1]/span
 let freq_mhz = f_bias[1]
 let vctrl_mv_per_pct = (vctrl_level[2]-vctrl_level[0])*1000/(span*100)
-let tune_reference_mv_per_pct = (reference_level[2]-reference_level[0])*1000/(span*100)
 let vctrl_mv = vctrl_level[1]*1000
-foreach name lock_code freq_mhz vctrl_mv ring_pct_per_pct ivr_band_pct_per_pct igm_band_pct_per_pct icp_pct_per_pct vctrl_mv_per_pct tune_reference_mv_per_pct
+foreach name lock_code freq_mhz vctrl_mv ring_pct_per_pct ivr_band_pct_per_pct igm_band_pct_per_pct icp_pct_per_pct vctrl_mv_per_pct
   let value = $name
   echo "$name = $&value"
 end
