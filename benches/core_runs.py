@@ -235,10 +235,14 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     step = 1 / (50 * 800e6) if fitted is None else 500e-12
     options = "" if fitted is None else "trtol=1"
     # A 1 GOhm shunt on every node lets the operating point of the whole core converge; without it
-    # gmin stepping stops in a state with the constant-gm bias off. It leaks 1 nA from vctrl, under
-    # 1 ps of static phase offset against the 20 uA pump. Device bypass stays off: with it, the band
-    # bank's filtered gate, where no DC current flows, drifts by millivolts and steers the ring.
-    lines += ["", f".options method=trap bypass=0 rshunt=1e9 klu {options} {setting.op_options}", f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    # gmin stepping stops in a state with the constant-gm bias off. With the pump running, though,
+    # its nanoamperes on the pump's inner nodes took 1.1 fC a cycle from the zero-error charge and
+    # held the loop about 70 ps off, so runs with the pump on, which start from a solved state, take
+    # 1 TOhm instead. Device bypass stays off: with it, the band bank's filtered gate, where no DC
+    # current flows, drifts by millivolts and steers the ring.
+    shunt = "1e12" if code_after and enable_at is not None else "1e9"
+    lines += ["", f".options method=trap bypass=0 rshunt={shunt} klu {options} {setting.op_options}",
+              f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}",
               *([f"wrnodev {end_state}"] if end_state else []), ".endc", ".end", ""]
@@ -355,7 +359,7 @@ def bias_state(setting):
         output, _ = setting.run_text("bias_op")
         nodes = [(f"xbias.{name}", value) for name, value in re.findall(r"(?m)^xbias\.(\w+)\s*=\s*(\S+)", output)]
         nodes += [(f"xvco.xbank.{name}", value) for name, value
-                  in re.findall(r"(?m)^xbank\.(unit_gate|subtract_gate)\s*=\s*(\S+)", output)]
+                  in re.findall(r"(?m)^xbank\.(unit_gate)\s*=\s*(\S+)", output)]
         inner = [(f"xcp.{name}", value) for name, value in re.findall(r"(?m)^xcp\.(\w+)\s*=\s*(\S+)", output)]
         if len(nodes) < 7 or (pump and len(inner) < 10):
             raise BenchError("the bias operating point printed too few inner nodes")
