@@ -21,6 +21,15 @@ It also presets the inner nodes of the bias cell and the band bank's unit mirror
 At ff, gmin stepping still ended with the band bank off on some band codes (band 34 ran at the 514 MHz floor), while source stepping found the working state there but fell back to a slow transient operating point at tt.
 Before each band code the bench now checks the operating point (vcm at vdd/2, vn_avg on vn, the band bank and the constant-gm core conducting) and uses source stepping where gmin stepping misses it.
 
+Node shunt held the loop off its phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run at the counted code held a static phase offset of +80.7, +54.2 and +87.6 ps at tt, ss and ff, while pfd_charge gave +8 ps at tt at the loop's own code 31 and vctrl of 1.143 V.
+Neither the window monitor nor the bias block's icp moved it (settling runs at tt with each replaced by a source), and the core drew 20 pA at vctrl with the pump idle.
+A 20-cycle run of pfd_charge at zero phase error took 0.25 fC a cycle from the output in its periodic steady state with the kit's default options, and 1.30 fC with the loop runs' 1 GOhm shunt on every node; of those options the shunt alone made the difference.
+Its nanoamperes on the pump's inner nodes, which float between pulses, move the charge of every pulse, although on vctrl itself it leaks under 1 ps of offset.
+Runs with the pump on start from a solved state, so they now take a 1 TOhm shunt, and only the open-loop runs keep 1 GOhm for their operating points.
+The settling run at tt then settles to +1.3 ps after 3 us (+67.8 ps before), and the loop bench gives a settled lock error of 15.57 ps at tt and 21.28 ps at ss with the phase step within 2.84 and 9.15 % of the model (standalone runs of the design of commit f14c353 with the bench of commit b22493f).
+
 Preset frequency error left a slow tail
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The band search measures each band over 15 to 40 ns, and its preset vctrl put the free-running oscillator at 789.8 MHz in the 160 ns probe, 1.3 % low.
