@@ -62,6 +62,25 @@ def cycle_frequency(edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
     return count / (edges[settle + count] - edges[settle])
 
 
+def flat_tail(time, values, level, floor=FLOOR_HZ):
+    """True when values stay on one side of level over the last period at floor, after at least one more
+    period to settle, False when they cross it there, and None for a run too short to tell. A ring at
+    floor or faster crosses level in every period."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or time.size < 2:
+        raise BenchError("a tail needs matching time and value lists of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise BenchError("time and values must be finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("time must increase")
+    period = 1 / floor
+    if time[-1] - time[0] < 2 * period:
+        return None
+    tail = values[time >= time[-1] - period]
+    return bool(np.all(tail > level) or np.all(tail < level))
+
+
 def settle_drift(edges, settle=SETTLE_CYCLES, count=COUNT_CYCLES):
     """Change of frequency across the counted window, from its first two cycles to its last two, as a share."""
     if count < 4:
@@ -356,6 +375,11 @@ class Bench:
             edges = measure.edge_times(data["time"], data["v(clk0)"], self.vdd / 2)
             hertz = cycle_frequency(edges)
             if hertz is None:
+                # Read a clk0 that stays flat at the end of a run long enough for the floor as a stopped
+                # ring, to avoid a second run on a dead ring
+                if edges.size < 3 and flat_tail(data["time"], data["v(clk0)"], self.vdd / 2):
+                    hertz = 0.0
+                    break
                 if edges.size < 3 and expected > FLOOR_HZ:
                     log(f"  {name}: {edges.size} edges in {stop * 1e9:.1f} ns, run again long enough for "
                         f"{FLOOR_HZ / 1e6:.0f} MHz")
@@ -396,6 +420,50 @@ class Bench:
         return hertz
 
 
+def band_figures(bench):
+    """Band search, coverage, lock-point slopes and overlap of adjacent bands, as printed figures."""
+    low, middle, high = range(3)
+    figures = {}
+
+    # Search the band for each lock point at vcm
+    kept = {}
+    for target in (LOW_HZ, HIGH_HZ):
+        log(f"searching band[6:2] for {target / 1e6:.0f} MHz at vcm")
+        kept[target] = search_coarse(lambda coarse: bench.frequency(coarse, middle), target)
+        log(f"kept coarse band {kept[target]} (code {coarse_code(kept[target])})")
+
+    # Coverage at the window's ends
+    log("coverage at the ends of the window")
+    figures["coverage_low_mhz"] = bench.frequency(0, low) / 1e6
+    figures["coverage_high_mhz"] = bench.frequency(COARSE_BANDS - 1, high) / 1e6
+
+    # Tuning slope at each lock point
+    for target, name in ((LOW_HZ, "kvco_600_mhz_per_v"), (HIGH_HZ, "kvco_800_mhz_per_v")):
+        coarse = kept[target]
+        hertz = [bench.frequency(coarse, level) for level in (low, middle, high)]
+        figures[name] = lock_slope(bench.window, hertz, target) / 1e6
+
+    # Overlap of adjacent bands around the range
+    log("overlap of adjacent coarse bands")
+    pairs = walk_pairs(lambda coarse: bench.frequency(coarse, high), lambda coarse: bench.frequency(coarse, low),
+                       kept[LOW_HZ])
+    for coarse, (upper, lower_next) in sorted(pairs.items()):
+        log(f"  bands {coarse} and {coarse + 1}: top {upper / 1e6:.1f} MHz, next bottom {lower_next / 1e6:.1f} MHz,"
+            f" {overlap_pct(upper, lower_next):.2f} %{'' if pair_in_range(upper, lower_next) else ', outside'}")
+    overlap, worst = smallest_overlap(pairs)
+    figures["overlap_min_pct"] = overlap
+    figures["overlap_min_coarse"] = worst
+    figures["lock_code_600"] = coarse_code(kept[LOW_HZ])
+    figures["lock_code_800"] = coarse_code(kept[HIGH_HZ])
+    figures["coarse_first"] = min(pairs)
+    figures["coarse_last"] = max(pairs) + 1
+    figures["settle_drift_max_pct"] = max(map(abs, bench.drift.values()), default=0) * 100
+    figures["stopped_runs"] = sum(1 for hertz in bench.found.values() if hertz == 0)
+    figures["points"] = len(bench.found)
+    figures["runs"] = bench.runs
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Band coverage and overlap at one corner")
     parser.add_argument("--corner", default="tt")
@@ -404,45 +472,7 @@ def main():
 
     try:
         bench = Bench(args.corner, args.out)
-        low, middle, high = range(3)
-        figures = {}
-
-        # Search the band for each lock point at vcm
-        kept = {}
-        for target in (LOW_HZ, HIGH_HZ):
-            log(f"searching band[6:2] for {target / 1e6:.0f} MHz at vcm")
-            kept[target] = search_coarse(lambda coarse: bench.frequency(coarse, middle), target)
-            log(f"kept coarse band {kept[target]} (code {coarse_code(kept[target])})")
-
-        # Coverage at the window's ends
-        log("coverage at the ends of the window")
-        figures["coverage_low_mhz"] = bench.frequency(0, low) / 1e6
-        figures["coverage_high_mhz"] = bench.frequency(COARSE_BANDS - 1, high) / 1e6
-
-        # Tuning slope at each lock point
-        for target, name in ((LOW_HZ, "kvco_600_mhz_per_v"), (HIGH_HZ, "kvco_800_mhz_per_v")):
-            coarse = kept[target]
-            hertz = [bench.frequency(coarse, level) for level in (low, middle, high)]
-            figures[name] = lock_slope(bench.window, hertz, target) / 1e6
-
-        # Overlap of adjacent bands around the range
-        log("overlap of adjacent coarse bands")
-        pairs = walk_pairs(lambda coarse: bench.frequency(coarse, high), lambda coarse: bench.frequency(coarse, low),
-                           kept[LOW_HZ])
-        for coarse, (upper, lower_next) in sorted(pairs.items()):
-            log(f"  bands {coarse} and {coarse + 1}: top {upper / 1e6:.1f} MHz, next bottom {lower_next / 1e6:.1f} MHz,"
-                f" {overlap_pct(upper, lower_next):.2f} %{'' if pair_in_range(upper, lower_next) else ', outside'}")
-        overlap, worst = smallest_overlap(pairs)
-        figures["overlap_min_pct"] = overlap
-        figures["overlap_min_coarse"] = worst
-        figures["lock_code_600"] = coarse_code(kept[LOW_HZ])
-        figures["lock_code_800"] = coarse_code(kept[HIGH_HZ])
-        figures["coarse_first"] = min(pairs)
-        figures["coarse_last"] = max(pairs) + 1
-        figures["settle_drift_max_pct"] = max(map(abs, bench.drift.values()), default=0) * 100
-        figures["stopped_runs"] = sum(1 for hertz in bench.found.values() if hertz == 0)
-        figures["points"] = len(bench.found)
-        figures["runs"] = bench.runs
+        figures = band_figures(bench)
     except (BenchError, measure.MeasureError) as error:
         print(f"bands bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 """Band bench arithmetic tests."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -192,6 +193,44 @@ def test_walk_stops_at_the_ends_of_the_code():
     assert sorted(pairs) == list(range(31))
 
 
+# Stopped ring from the end of one run
+def tail_wave(crossing, stop, step=10e-12):
+    """1.8 V until crossing, then 0 V, sampled up to stop; a crossing past stop never falls."""
+    time = np.arange(0, stop + step / 2, step)
+    return time, np.where(time < crossing, 1.8, 0.0)
+
+
+def test_flat_tail_looks_back_one_floor_period():
+    # At 200 MHz the tail is the last 5 ns of the run
+    assert bands_bench.flat_tail(*tail_wave(8e-9, 12e-9), 0.9) is False
+    assert bands_bench.flat_tail(*tail_wave(6e-9, 12e-9), 0.9) is True
+    assert bands_bench.flat_tail(*tail_wave(16e-9, 24e-9), 0.9, floor=100e6) is False
+    assert bands_bench.flat_tail(*tail_wave(13e-9, 24e-9), 0.9, floor=100e6) is True
+
+
+def test_flat_tail_on_either_rail_and_either_edge():
+    time, high = tail_wave(20e-9, 12e-9)
+    assert bands_bench.flat_tail(time, high, 0.9) is True
+    assert bands_bench.flat_tail(time, 1.8 - high, 0.9) is True
+    time, falling = tail_wave(10e-9, 12e-9)
+    assert bands_bench.flat_tail(time, falling, 0.9) is False
+    assert bands_bench.flat_tail(time, 1.8 - falling, 0.9) is False
+    time, value = square_wave([1 / 250e6] * 3)
+    assert bands_bench.flat_tail(time, value, 0.9) is False
+
+
+def test_flat_tail_needs_a_settle_before_its_window():
+    assert bands_bench.flat_tail(*tail_wave(2e-9, 9.5e-9), 0.9) is None
+    assert bands_bench.flat_tail(*tail_wave(2e-9, 10.5e-9), 0.9) is True
+
+
+@pytest.mark.parametrize("time, values", [([0, 1e-8, 2e-8], [0, 1.8]), ([0, 1e-8, 2e-8], [0, np.nan, 1.8]),
+                                          ([0, 2e-8, 1e-8], [0, 0, 0]), ([0.0], [1.8]), ([], [])])
+def test_flat_tail_refuses_garbled_runs(time, values):
+    with pytest.raises(BenchError):
+        bands_bench.flat_tail(time, values, 0.9)
+
+
 # Operating point in the log
 def test_operating_point_messages():
     assert operating_point_reached("Doing analysis at TEMP = 27\n")
@@ -231,10 +270,24 @@ def test_point_presets_vn_avg_before_it_counts():
     assert bench.runs == 2
 
 
-def test_point_reads_a_stopped_ring_as_zero():
+def test_point_reads_a_stopped_ring_as_zero_after_one_run():
     bench = FakeBench([([40e-9], 1.16), ([40e-9], 1.16)])
     assert bench.frequency(0, 0) == 0.0
+    assert bench.runs == 1
+    assert bench.found == {(2, 0.5): 0.0}
+
+
+def test_point_too_short_to_tell_runs_again_for_the_floor():
+    bench = FakeBench([([8e-9], 1.16), ([40e-9], 1.16)])
+    assert bench.frequency(0, 0) == 0.0
     assert bench.runs == 2
+
+
+def test_point_with_a_slow_edge_in_its_tail_is_not_read_as_stopped():
+    runs = [([1 / 150e6] * 2, 1.16), ([1 / 150e6] * 12, 1.16), ([1 / 150e6] * 12, 1.1605)]
+    bench = FakeBench(runs)
+    assert bench.frequency(0, 0) == pytest.approx(150e6, rel=1e-3)
+    assert bench.runs == 3
 
 
 def test_point_runs_again_for_a_slow_ring():
@@ -299,3 +352,51 @@ def test_preset_leaves_a_distant_run_at_the_same_control_voltage():
     table = {(1.3, 1269e6): 1.1303, (1.3, 1270e6): 1.1303, (0.9, 575e6): 1.1736, (0.9, 986e6): 1.1512}
     assert bands_bench.Bench.preset(table, 634e6, 1.3) == pytest.approx(1.1736 - 0.0224 * 59 / 411, abs=1e-3)
     assert bands_bench.Bench.preset(table, 1260e6, 1.3) == pytest.approx(1.1303)
+
+
+# Figures of the whole bench on synthetic oscillators
+class LawBench(FakeBench):
+    """The bench with each run's frequency taken from a law of band code and control voltage, 0 for stopped."""
+
+    def __init__(self, law):
+        super().__init__([])
+        self.law = law
+
+    def simulate(self, name, code, vctrl, expected, preset, rail=None):
+        hertz = self.law(code, vctrl)
+        self.canned = [([1 / hertz] * 12 if hertz else [40e-9], 1.16)]
+        data, stop, _, used = super().simulate(name, code, vctrl, expected, preset, rail)
+        return data, stop, 1 / (60 * (hertz or 800e6)), used
+
+
+def spec_minimum(name):
+    limits = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "pll.limits.toml").read_text())
+    rows = [row for row in limits["spec"] if row["name"] == name]
+    assert len(rows) == 1, f"{name} is not one row of the limits"
+    return rows[0]["min"]
+
+
+def test_stopped_oscillator_fails_range_high_and_overlap_in_one_run_a_point():
+    bench = LawBench(lambda code, vctrl: 0.0)
+    figures = bands_bench.band_figures(bench)
+    print(figures)
+    assert figures["coverage_high_mhz"] == 0.0 < spec_minimum("range_high")
+    assert figures["overlap_min_pct"] == -100.0 < spec_minimum("band_overlap")
+    assert figures["stopped_runs"] == figures["points"] == figures["runs"] == 9
+    assert figures["kvco_600_mhz_per_v"] == figures["kvco_800_mhz_per_v"] == 0.0
+
+
+def test_working_oscillator_meets_range_high_and_overlap():
+    law = lambda code, vctrl: 455e6 + 7e6 * code + 150e6 * (vctrl - 0.5)
+    bench = LawBench(law)
+    figures = bands_bench.band_figures(bench)
+    print(figures)
+    assert figures["coverage_high_mhz"] == pytest.approx(law(126, 1.3) / 1e6, rel=1e-3)
+    assert figures["coverage_high_mhz"] >= spec_minimum("range_high")
+    assert figures["overlap_min_pct"] == pytest.approx(min(
+        overlap_pct(law(coarse * 4 + 2, 1.3), law(coarse * 4 + 6, 0.5))
+        for coarse in range(figures["coarse_first"], figures["coarse_last"])
+        if pair_in_range(law(coarse * 4 + 2, 1.3), law(coarse * 4 + 6, 0.5))), abs=0.2)
+    assert figures["overlap_min_pct"] >= spec_minimum("band_overlap")
+    assert figures["kvco_800_mhz_per_v"] == pytest.approx(150, rel=1e-2)
+    assert figures["stopped_runs"] == 0
