@@ -125,7 +125,7 @@ Review of the first transistor cut
      - A quarter-width unit leg leaves cp_code 16 untouched, and a ring that stops could crash the bench instead of failing a row.
      - medium
      - The pump fault is a reference diode four times too wide, and the bands bench reads a stopped ring as 0 MHz.
-     - The fault pump_reference_width is in the sign-off configuration and must fail bandwidth_low in the model bench. The ring fault waits for the bands bench (pending ``fault_ring_straight_closure``).
+     - The fault pump_reference_width is in the sign-off configuration and must fail pump_unit_low in the short pump bench. The fault ring_straight_closure swaps the closure's pair, so the ring latches at every point of the bands bench, which reads 0 MHz and fails range_high at tt, ss and ff in 43 to 90 CPU seconds a corner (standalone runs of commit ed15c50 on a patched copy).
    * - R13
      - At ss, 1.71 V and −40 °C the bands crowd above 775 MHz, Kvco near 800 MHz falls to about 65 MHz/V and bands 15 and 16 overlap by 4.1 %.
      - high
