@@ -309,10 +309,24 @@ The V-to-I's LVT input has its threshold near 0.61 V at ss and -40 C, so the tun
 A V-to-I with a native input (nfet_03v3_nvt, 0.5/0.9 um) in a flipped follower, forcing vctrl less a bias-derived reference of about 0.5 V across its resistor, made the current rise from the bottom of the window and gave hold-point slopes of 0.82 to 0.96 of the lock point's at every corner and crossing, Kvco of 111 to 248 MHz/V and counted codes of at most 51 (vco_bands, commit b09f2c6). Its first sizing took 3 to 8 ns to follow a 50 mV step, and a 20/0.35 um LVT feedback PMOS leaked its sense node to vdd at ff and 125 C, which doubled loop currents and an 8/0.5 um feedback device with a 5 uA standing load mended.
 In the clean sign-off run of commit 701f130, however, the model bench put the tune path's line of the jitter estimate at 14.17 ps at ss, 25.81 ps at tt and 29.23 ps at ff, against 7.6 ps at ss before, and the estimate at 16.42 ps at ss. The small native devices and the reference chain carry that noise straight to the starving line. The tune path went back to the LVT-input V-to-I, and the lowest band at ff, 1.89 V and 125 C still starts above 600 MHz (628 MHz with the native input, so that change did not reach it either).
 
+Second native V-to-I raised the bias line (not taken)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 5 V native input (nfet_05v0_nvt) whose offset tracks temperature through the compensation pair's mirror, with the pair's tails halved, held the slope at both hold points within 0.98 to 1.00 of the lock point's at tt and ss_cold and 0.86 at ff, 1.89 V and 125 C, where band 2 reached 559 MHz at 0.58 V.
+The offset device hangs on the bias block's tail line, so in the model bench at ss the bias line of the jitter estimate rose to 4.82 ps (1.50 before), the bank's to 3.55 ps and the total to 12.24 ps against 12, with the tune path's line at 7.76 ps (standalone runs of branch commit b2afd65).
+A degenerated offset device took the bias line from 9.13 ps at its first cut to that figure but not under it, so the design was not merged and the LVT-input V-to-I stays.
+
 Band bank output out of saturation when slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss, 1.71 V and -40 C the 64/3 um output device over 5.8 kOhm had Vds 0.071 V against Vdsat 0.198 V at code 102, and the summing node rose to 1.5 V and starved the legs, so the bank's current stopped near 114 uA from code 86 up. The output mirror is now 320/3 um LVT over about 3.3 kOhm, which leaves 0.372 V at code 66 and 0.074 V at code 110 there (bank_headroom, commit 0d1107c).
 The 3.3 kOhm was first one xhigh_po_5p73 body of 9 um, about 1.6 squares, and a transient operating point at tt settled with the ring at 1435 MHz at code 42. It is now two 18.5 um bodies in parallel, and code 42 reads 895 MHz, between its neighbours.
+
+Bank line above its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss the bank's line of the jitter estimate was 3.12 ps and the bias line 1.37 ps, 3.41 ps together against 3 ps.
+A split by device put the bank's share on the output device's flicker (1.83 ps) and its degeneration's thermal noise (2.17 ps), and most of the bias line on the constant-gm core, which reached the ring through the subtraction.
+The bandgap's resistors now make ivr_band mostly VBE/R, the bank takes 2.29 times that falling current with no subtraction, and its degeneration is about 4.9 kOhm, which gave 0.56 and 2.59 ps (2.65 ps together) and a total of 10.73 ps (model bench at ss, commit f67aa9e).
+Doubling the degeneration to about 6.6 kOhm left the highest code in use at ss_cold 53 mV above saturation and compressed its steps to 0.84 to 0.90 of nominal, so 4.9 kOhm was kept.
+The ring's drift at a fixed band with this one-sign law is still past 2.5 % at one end at ss, ff and ff_hot (pending ``ring_drift_ff``).
 
 Headroom bench read its own figures from the wrong plot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -325,6 +339,24 @@ With the filter resistor at 1.6 MOhm and eight 10/10 um nfet_01v8 capacitors, th
 Temperature lost on reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 The first leakage checks of the bank at 125 C set the temperature with option temp before alterparam and reset, and ran at the corner's own temperature, since reset reloads the deck's .temp. The temperature is now set after reset.
+
+Bands bench
+-----------
+
+Sensing average left at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first bands runs read the ring 0.5 % fast at tt (797.1 against 793.1 MHz at code 38 and vcm), because C_avg held the operating point's vn, 9 mV above the running vn, for tens of microseconds, and the amplifiers turned that into a shift of vd and vf of about 0.45 MHz per mV.
+The bench now presets vn_avg and vddr to the running levels found by earlier runs at the same vctrl, and reruns any point whose sensing copy ends more than 2 mV off.
+
+Failed operating point ran on silently
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the divider's clock input left on a lone wire capacitor, gmin and source stepping both failed, yet ngspice ran the transient from a state with the sensing bias off and exited 0, and the ring read 463 MHz instead of about 970 MHz.
+Every run's operating-point messages and working state are now checked, a second method is tried, and the bench fails when neither reaches the working state.
+
+Ring settling after the operating point (not fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss, code 2 and 0.5 V the ring falls 0.5 % over its first eight cycles (434.5 to 432.3 MHz) with vddr and vpd preset, and the cause has not been found.
+The bench prints the change across its counted window, 0.13 % or less at tt, ss and ff.
 
 Sensing block and amplifiers
 ----------------------------
