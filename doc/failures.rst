@@ -311,7 +311,7 @@ In the clean sign-off run of commit 701f130, however, the model bench put the tu
 
 Second native V-to-I raised the bias line (not taken)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-A 5 V native input (nfet_05v0_nvt) whose offset tracks temperature through the compensation pair's mirror, with the pair's tails halved, held the slope at both hold points within 0.98 to 1.00 of the lock point's at tt and ss_cold and 0.86 at ff, 1.89 V and 125 C, where band 2 reached 559 MHz at 0.58 V.
+A 5 V native input (nfet_05v0_nvt) whose offset tracks temperature through the compensation pair's mirror, with the pair's tails halved, held the slope at the low hold point within 0.99 and 1.03 of the lock point's at ss_cold and 0.86 and 0.90 at ff, 1.89 V and 125 C, where band 2 reached 565 MHz with vctrl held at 0.63 V, but left 0.67 at the high hold point of the 800 MHz band at ss_cold, where the native input leaves saturation near the top of the window.
 The offset device hangs on the bias block's tail line, so in the model bench at ss the bias line of the jitter estimate rose to 4.82 ps (1.50 before), the bank's to 3.55 ps and the total to 12.24 ps against 12, with the tune path's line at 7.76 ps (standalone runs of branch commit b2afd65).
 A degenerated offset device took the bias line from 9.13 ps at its first cut to that figure but not under it, so the design was not merged and the LVT-input V-to-I stays.
 
