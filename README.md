@@ -17,32 +17,35 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts at the target frequency with a 2 ns phase error and runs 3 µs, and its lock error is the largest offset over the last 20 reference cycles once the loop's slow tail, fitted with the model's time constant, is taken away. The transistor run has every block on transistors, starts from a free-running state with the pump code on, runs four reference cycles in step with the divider, then takes a 1 ns phase step, and runs 0.425 µs in all. The model starts from the phase error, frequency and filter voltages measured at the step. Both runs use the pump at the code that the Kvco count gives. The model takes the loop's impedance at vctrl from an .ac run of the core. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit aeb968c (2026-12-24, empty HOME, 43 minutes; that run ended in SIGNOFF FAIL because the model bench at ff ran past its 40-minute time-out, and its faults did not run), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts at the target frequency with a 2 ns phase error and runs 3 µs, and its lock error is the largest offset over the last 20 reference cycles once the loop's slow tail, fitted with the model's time constant, is taken away. The transistor run has every block on transistors, starts from a free-running state with the pump code on, runs four reference cycles in step with the divider, then takes a 1 ns phase step, and runs 0.425 µs in all. The model starts from the phase error, frequency and filter voltages measured at the step. Both runs use the pump at the code that the Kvco count gives. The model takes the loop's impedance at vctrl from an .ac run of the core. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | at most 100 ps | 81.18 ps | 54.43 ps | 88.15 ps | schematic, loop bench, settling run, tail fitted away |
-| static phase offset (not a row) |  | 80.70 ps | 54.17 ps | 87.61 ps | schematic, loop bench, settling run |
+| lock_typical, lock_every_corner | at most 100 ps | 15.79 ps | 21.28 ps | 20.41 ps | schematic, loop bench, settling run, tail fitted away |
+| static phase offset (not a row) |  | 15.52 ps | 20.77 ps | 19.92 ps | schematic, loop bench, settling run |
 | lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run |
-| power | at most 14 mW at tt | 7.058 mW | 6.773 mW | 7.561 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
-| agreement_phase_step | at most 20 % | 5.35 % | 7.39 % | 7.44 % | model against the schematic, loop bench, transistor run |
-| agreement_frequency_step | at most 20 % | 9.98 % | 10.67 % | 14.40 % | model against the schematic, freqstep bench, 0.5 % reference step |
-| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.922 to 2.201 MHz | 1.804 to 1.990 MHz | 1.884 to 2.179 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range |
-| peaking | at most 1.5 dB | 0.893 dB | 1.061 dB | 1.025 dB | as above |
-| lock_time | at most 250 µs | 240.35 µs | 239.01 µs | 237.47 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16 |
-| jitter (at ss), an estimate | at most 12 ps | 13.57 ps | 11.03 ps | 13.40 ps | model with simulated sensitivities and device noise, model bench, N = 16 |
+| power | at most 14 mW at tt | 6.982 mW | 6.671 mW | 7.497 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
+| agreement_phase_step | at most 20 % | 2.68 % | 9.54 % | 2.54 % | model against the schematic, loop bench, transistor run |
+| agreement_frequency_step | at most 20 % | 3.87 % | 18.51 % | 5.43 % | model against the schematic, freqstep bench, 0.5 % reference step |
+| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.919 to 2.213 MHz | 1.806 to 2.003 MHz | no figure | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range |
+| peaking | at most 1.5 dB | 0.895 dB | 1.074 dB | no figure | as above |
+| lock_time | at most 250 µs | 241.50 µs | 240.96 µs | no figure | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16 |
+| jitter (at ss), an estimate | at most 12 ps | 13.48 ps | 10.73 ps | no figure | model with simulated sensitivities and device noise, model bench, N = 16 |
 | pump_unit_low, pump_unit_high (the project's own) | 0.9 to 1.1 | 0.9972 to 1.0052 | 0.9996 to 1.0057 | 0.9951 to 1.0060 | schematic, pump bench, current per code against a sixteenth of the bias block's icp |
-| logic_bench | 0 failures | 1 of 53 cases misses (not met) | | | RTL (no corner), logic bench around the oscillator model; the tt temperature ramp at 412 °C/ms outruns band tracking paced at 120 µs |
+| logic_bench | 0 failures | 0 (53 of 53 cases pass) | | | RTL (no corner), logic bench around the oscillator model |
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
-| range, overlap, supply, spur, quadrature, flow | see the specification | not built | | | |
+| range_low | at most 600 MHz | 457.0 MHz | 430.4 MHz | 523.5 MHz | schematic, bands bench, lowest coarse band at vctrl 0.5 V, with bias, sensing and loaded buffers |
+| range_high | at least 800 MHz | 1261.6 MHz | 944.1 MHz | 1634.1 MHz | schematic, bands bench, highest coarse band at vdd - 0.5 V |
+| band_overlap | at least 5 % | 12.60 % | 6.63 % | 19.41 % | schematic, bands bench, adjacent coarse bands reaching into 600 to 800 MHz |
+| supply, spur, quadrature, flow | see the specification | not built | | | |
 
-The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. In the model bench at ss (same clean run) the count sets cp_code 30 to 57 over N = 12 to 16, inside the pump's range with 10 % to spare. The jitter estimate at ss is 11.03 ps, with the tune path (7.58 ps) and the ring (6.89 ps) its largest sources, since the band bank's gate filter, now at 6.7 to 8.6 kHz, keeps the bias block's noise out of the ring (3.12 ps for the bank and 1.37 ps for the bias, against 6.4 and 10.8 ps before). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
+The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.73 ps, with the tune path (7.58 ps) and the ring its largest sources. The band bank now takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are 0.56 and 2.59 ps at ss (1.37 and 3.12 ps before). In that clean run the model bench at ff ran past its 40-minute time-out near its end, so its ff column has no figure; the time-out is now 60 minutes (see `signoff/pending`). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
 
-The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers, and the core's .ac run finds about 80 fF beyond the filter cell at 2 MHz at tt, ss and ff (loop bench, same clean run). The detector and pump hold a static phase offset of −13 to +12 ps at tt, ss, ff and the four crossings in the pfd_charge block bench at code 32 (schematic, standalone runs of commit 28b8258). In the loop's settling run at the counted code the static offset is larger, up to +80.7 ps at tt, and its cause has not been probed. The loop bench at ss, 1.71 V, −40 °C (`make loop-crossing CORNER=ss_cold`, commit d67eb80) settles to 23.98 ps with a count error of 0, and its phase step agrees with the model within 4.13 %.
+The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers. The loop's runs with the pump on now use a 1 TOhm node shunt: the 1 GOhm shunt of the operating point had held the settling run about 70 ps off its phase through the pump's floating inner nodes (see the design failures). The static phase offset in the settling run is now +15.5 to +20.8 ps, near the pfd_charge block bench's +8 to +12 ps in periodic steady state at tt. The bands bench (`make bands CORNER=...`) searches the bands as the logic does on the oscillator with its bias, sensing and loaded buffers; it gives 457 to 1262 MHz at tt and 613 MHz at the bottom at ff, 1.89 V, 125 °C (standalone run of commit 2446217), where 600 MHz is still out of reach (pending `range_low_ff_hot_high_supply`). Its ring fault, a closure without its crossing, reads 0 MHz at every point and fails range_high.
 
 The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank, the pump and the window monitor changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench at tt, commit a8be274).
 
-The control logic maps to 2,137 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library). The trim stamps its count windows on both edges of ref_clk, keeps the nearer of the last two codes, always takes four windows, and chooses one of the amplifiers' two gain ranges from the band that its search keeps. Band tracking steps at most once in 120 µs, five time constants of the band bank's gate filter (see the datasheet).
+The control logic maps to 2,137 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library). The trim stamps its count windows on both edges of ref_clk, keeps the nearer of the last two codes, always takes four windows, and chooses one of the amplifiers' two gain ranges from the band that its search keeps. Band tracking steps at most once in 112 µs, five time constants of the band bank's gate filter at its slowest crossing, and all 53 cases of the logic bench pass (see the datasheet).
 
 ## Running it
 
