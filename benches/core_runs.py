@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -33,6 +34,10 @@ LOAD_FARAD = "W=6.9 L=6.9"
 PUMP_BITS = 6
 NOMINAL_CODE = 32
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+TRANSIENT_OP = "Transient op started"
+# Operating-point methods: the .options they add, and whether the detector starts cleared
+OP_METHODS = {"defaults": ("", True), "source stepping": ("gminsteps=0 srcsteps=20", True),
+              "detector left free": ("", False)}
 
 # Upper levels, lowest first, and the stand-in that replaces each block
 UPPER = ["vco_ring", "vco", "divider", "pll_core"]
@@ -81,7 +86,7 @@ class Setting:
     def forget(self):
         """Drop what earlier runs found: the bias presets and the operating-point methods and vn by band."""
         self.bias_nodes = None
-        self.op_options = ""
+        self.op_method = "defaults"
         self.op_chosen = {}
         self.running_vn = {}
 
@@ -109,17 +114,37 @@ class Setting:
         environment = os.environ.copy()
         if not os.environ.get("SIGNOFF_DIR"):
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True,
-                              env=environment)
+        # Where gmin and source stepping both fail, ngspice falls back on a transient operating point of
+        # 10 us. With the ring in the deck that runs at picosecond steps: at ff, 1.89 V and -40 C the free
+        # run's sat in it for over 50 minutes. The run is stopped there, and the operating point has failed.
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, env=environment)
+        notes, fallback = [], []
+
+        def watch():
+            for line in process.stderr:
+                notes.append(line)
+                if TRANSIENT_OP in line and not fallback:
+                    fallback.append(line)
+                    process.kill()
+
+        watcher = threading.Thread(target=watch)
+        watcher.start()
+        printed = process.stdout.read()
+        returncode = process.wait()
+        watcher.join()
         ended = os.times()
         used = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
         self.cpu_s += used
-        output = done.stdout + done.stderr
+        output = printed + "".join(notes)
         (self.folder / f"{name}.log").write_text(output)
+        if fallback:
+            raise BenchError(f"the operating point of {name} failed gmin and source stepping, and ngspice's "
+                             f"transient operating point was stopped")
         bad = [line for line in output.split("\n")
                if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line.lower()
                or "simulation(s) aborted" in line.lower()]
-        if done.returncode or bad:
+        if returncode or bad:
             raise BenchError(f"ngspice failed on {name}: {(bad or [output[-400:]])[0].strip()}")
         return output, used
 
@@ -224,7 +249,7 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
         lines += bias_state(setting)
         if fitted is None:
             lines.append(tune_nodeset(vctrl))
-            if "pfd" not in without:
+            if "pfd" not in without and OP_METHODS[setting.op_method][1]:
                 lines += cleared_detector(setting)
     else:
         lines += [line for line in state if not line.startswith(tuple(f".ic v(xcore.x{name}." for name in without))]
@@ -241,7 +266,7 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     # 1 TOhm instead. Device bypass stays off: with it, the band bank's filtered gate, where no DC
     # current flows, drifts by millivolts and steers the ring.
     shunt = "1e12" if code_after and enable_at is not None else "1e9"
-    lines += ["", f".options method=trap bypass=0 rshunt={shunt} klu {options} {setting.op_options}",
+    lines += ["", f".options method=trap bypass=0 rshunt={shunt} klu {options} {OP_METHODS[setting.op_method][0]}",
               f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}",
@@ -391,7 +416,9 @@ def cleared_detector(setting):
     The detector's two slave latches, and the feedback master while div_clk is high, have no single DC
     solution. Left alone, the operating point starts them at mid-rail, where at ss, 1.71 V and -40 C
     gmin and source stepping both failed with the pump loading up and dn. The reference is low in every
-    deck's operating point, so the reference master is set high.
+    deck's operating point, so the reference master is set high. At ff, 1.89 V and -40 C the free run's
+    divider came up with div_clk low, where the feedback master is transparent and high, and these node
+    sets then failed both methods; the method 'detector left free' leaves the latches to the solver.
     """
     if "pfd" in setting.standins:
         return []
@@ -423,7 +450,7 @@ def checked_run(setting, name, band, saves, build, sensing=True):
     """Run build(method)'s deck, whose own first sample is its operating point. Where that is not the
     working state of the core, the run is repeated with the other operating-point method, and the
     method that worked is kept for the band."""
-    methods = ["", "gminsteps=0 srcsteps=20"]
+    methods = list(OP_METHODS)
     if band in setting.op_chosen:
         methods.sort(key=lambda method: method != setting.op_chosen[band])
     elif setting.op_chosen:
@@ -431,17 +458,17 @@ def checked_run(setting, name, band, saves, build, sensing=True):
         methods.sort(key=lambda method: method != last)
     saves = [*saves, *[probe for probe in OP_PROBES if probe not in saves]]
     for method in methods:
-        setting.op_options = method
+        setting.op_method = method
         try:
             waves, used = setting.simulate(name, build(saves))
         except BenchError as error:
-            log(f"  {name}: operating point with '{method or 'defaults'}' failed: {error}")
+            log(f"  {name}: operating point with '{method}' failed: {error}")
             continue
         data = measure.read_wrdata(waves, ["time", *saves])
         if working_state({probe: data[probe][0] for probe in OP_PROBES}, setting.vdd, sensing):
             setting.op_chosen[band] = method
             return data, used
-        log(f"  {name}: operating point with '{method or 'defaults'}' is not the working state")
+        log(f"  {name}: operating point with '{method}' is not the working state")
     raise BenchError(f"no operating-point method reached the working state of the core in {name}")
 
 

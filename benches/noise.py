@@ -659,7 +659,9 @@ def slow_noise(runs, band, vctrl, state, gains, running, trim_code=TRIM_CODE, tr
 
     # Try the operating-point methods until the core is in its working state
     probes = ["v(xcore.xvco.vpd)", "v(xcore.vddr)", *core_runs.OP_PROBES]
-    methods = sorted(["", "gminsteps=0 srcsteps=20"], key=lambda method: method != setting.op_chosen.get(band, ""))
+    chosen = core_runs.OP_METHODS[setting.op_chosen.get(band, "defaults")][0]
+    methods = sorted(dict.fromkeys(options for options, _ in core_runs.OP_METHODS.values()),
+                     key=lambda method: method != chosen)
     for method in methods:
         lines = [f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
                  "vdd vdd 0 {vdd}", *core_controls(ports, band, trim_code, trim_range), top,
@@ -673,7 +675,11 @@ def slow_noise(runs, band, vctrl, state, gains, running, trim_code=TRIM_CODE, tr
                  "alter vlock acmag = 0", *resistor_commands(resistors, "v(shift)", "noise_slow_resistors.txt"),
                  *thermal_commands(), ".endc", ".end", ""]
         (setting.folder / "noise_slow_resistors.txt").unlink(missing_ok=True)
-        output = runs.run("slow", "noise_slow", "\n".join(lines))
+        try:
+            output = runs.run("slow", "noise_slow", "\n".join(lines))
+        except BenchError as error:
+            log(f"  noise_slow: operating point with '{method or 'defaults'}' failed: {error}")
+            continue
         values = {probe: printed(output, probe) for probe in probes}
         if core_runs.working_state(values, setting.vdd, sensing=False):
             break
