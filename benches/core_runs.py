@@ -400,11 +400,13 @@ def kicks(setting):
 
     Left alone, the operating point puts every ring inverter at mid-rail, whose crowbar current pulls
     vddr to about 0.1 V, and the band bank's filtered current then takes hundreds of ns to recover.
-    The ring nodes are set to one instant of a running ring, and vddr to just under vdd.
+    The ring nodes are set to one instant of a running ring, and vddr to just under its running level.
+    At vdd - 0.03 V the high nodes sat above the header's vddr at ff, 1.89 V and -40 C (1.853 V), and
+    the free run's operating point failed every method there.
     """
     if "vco" in setting.standins:
         return [".ic v(xcore.xvco.phase)=0"]
-    high = setting.vdd - 0.03
+    high = setting.vdd - 0.1
     levels = [high, 0, 0, 0, 0, high, high, high]
     nodes = " ".join(f"v(xcore.xvco.p{phase})={level:.3f}" for phase, level in enumerate(levels))
     return [f".ic v(xcore.vddr)={high:.3f} {nodes}"]

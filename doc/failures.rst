@@ -159,6 +159,14 @@ Working-state check at the lowest band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model bench stopped at ff when it counted Kvco at 125 °C, because the working-state check asked for the band bank's summing node above 0.4 V. The redesigned bank's degenerated LVT diode sits at 0.37 V at band 2 there, which is a working state, while a bank that does not conduct sits near 0 V. The check now asks for 0.2 V.
 
+Free run stuck in ngspice's transient operating point at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the clean runs of commits aeb968c and d78918b the model bench at ff (1.89 V, −40 °C) ran past its 40 and 60 minute time-outs in the free run that follows the Kvco count at 125 °C.
+Its operating point failed gmin and source stepping with both methods, and ngspice then fell back on its transient operating point, 10 us of the whole core with the ring oscillating at picosecond steps.
+The initial conditions that start the ring caused it. They held vddr and the ring's high nodes at vdd − 0.03 V, above the 1.853 V that the supply header gives at that corner, and no stepping method converged with them.
+With the high nodes at vdd − 0.1 V the same deck converges by source stepping, with or without the node sets that start the detector's latches cleared.
+The core runs now start the ring there, stop ngspice as soon as it starts a transient operating point and count the method as failed, and a third method leaves the detector's latches to the solver.
+
 Lowest band above 600 MHz at ff, 1.89 V and 125 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The same count found band 2 at 667 MHz with vctrl held at vcm − vdd/6, so 600 MHz is out of reach at that corner of the operating range, which the named crossings (ff hot only at 1.71 V) do not visit. It is not mended and stands in the pending list.
