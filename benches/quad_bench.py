@@ -31,11 +31,11 @@ BAND_OFFSET = 20
 BAND_EXPONENT = 0.42
 
 # Search staircase of vctrl, each level held until vddr has settled
-LEVEL_S = 9e-9
+LEVEL_S = 10e-9
 RAMP_S = 0.2e-9
 SETTLE_S = 5e-9
 SEARCH_STEP_S = 25e-12
-LEVEL_EDGES = 3
+LEVEL_EDGES = 2
 SEARCH_RUNS = 3
 FLAT_S = 10e-9
 
@@ -108,7 +108,8 @@ def level_frequencies(edges, count, level_s=LEVEL_S, settle_s=SETTLE_S, minimum=
         inside = edges[(edges >= start) & (edges <= end)]
         if inside.size < minimum:
             raise BenchError(f"the ring gave {inside.size} edges on level {level} of the staircase, "
-                             f"from {start * 1e9:.1f} to {end * 1e9:.1f} ns: it has stopped")
+                             f"from {start * 1e9:.1f} to {end * 1e9:.1f} ns: it has stopped or runs below "
+                             f"{(minimum - 1) / (end - start) / 1e6:.0f} MHz")
         hertz.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(hertz)
 
@@ -240,7 +241,8 @@ class Bench(bands_bench.Bench):
         edges = measure.edge_times(data["time"], data["v(clk0)"], self.vdd / 2, hysteresis=HYSTERESIS * self.vdd)
         edges = edges[edges >= FLAT_S - LEVEL_S + SETTLE_S]
         if edges.size < LEVEL_EDGES:
-            raise BenchError(f"the ring gave {edges.size} edges in the settled part of {name}: it has stopped")
+            raise BenchError(f"the ring gave {edges.size} edges in the settled part of {name}: it has stopped "
+                             f"or runs below {(LEVEL_EDGES - 1) / (LEVEL_S - SETTLE_S) / 1e6:.0f} MHz")
         hertz = (edges.size - 1) / (edges[-1] - edges[0])
         inside = data["time"] >= edges[0]
         copy = float(np.mean(data["v(xsense.copy)"][inside]))
@@ -259,6 +261,8 @@ class Bench(bands_bench.Bench):
             levels, hertz, copy, supply = self.staircase(code, preset, rail)
             vctrl = control_for(levels, hertz)
             if vctrl is None:
+                if self.search_runs >= SEARCH_RUNS:
+                    break
                 preset, rail = float(copy[1]), float(supply[1])
                 code = next_code(code, hertz[1])
                 log(f"  the band misses {TARGET_HZ / 1e6:.0f} MHz inside the window, next band code {code}")
