@@ -242,6 +242,7 @@ class FakeBench(quad_bench.Bench):
                 "v(xsense.copy)": np.full_like(time, 1.16), "v(vddr)": np.full_like(time, 1.75)}
         for phase, skew in zip(quad_bench.PHASES, self.skews):
             data[f"v(clk{phase})"] = 1.8 * trapezoid((cycles - (phase * 45 + skew) / 360) % 1)
+            data[f"v(xvco.p{phase})"] = 1.75 * trapezoid((cycles - (phase * 45 + 60) / 360) % 1)
         return data, 1.0
 
 
@@ -253,8 +254,9 @@ def test_bench_tunes_and_reads_a_known_skew():
     assert bench.search_runs == 2
     assert 0.5 <= vctrl <= 1.3
     assert law(code, vctrl) == pytest.approx(800e6, rel=1e-4)
-    spacings, hertz, drift = bench.measure(code, vctrl, preset, rail)
+    spacings, ring, hertz, drift = bench.measure(code, vctrl, preset, rail)
     assert hertz == pytest.approx(800e6, rel=1e-3)
+    assert ring == pytest.approx([90, 90, 90, 90], abs=0.02)
     assert spacings == pytest.approx([90, 90, 88, 92], abs=0.02)
     assert spacing_error(spacings)[0] == pytest.approx(2.0, abs=0.02)
 
