@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings bands clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings bands quad clean
 
 all: netlist
 
@@ -61,6 +61,10 @@ loop-crossing: netlist
 # Band coverage, overlap and Kvco at one corner or crossing (CORNER=ss_cold, for example)
 bands: netlist
 	$(PYTHON) benches/bands_bench.py --corner $(CORNER) --out build/runs/bands-$(CORNER)
+
+# Quadrature spacing at 800 MHz at one corner or crossing, nominal devices (sign-off runs the mismatch samples)
+quad: netlist
+	$(PYTHON) benches/quad_bench.py --corner $(CORNER) --out build/runs/quad-$(CORNER)
 
 # Block benches at every crossing, one run folder each (CROSSING_BENCHES="vco_bands bias_static", for example)
 CROSSING_BENCHES ?= vco_bands
