@@ -21,7 +21,6 @@ LOW_HZ = 760e6
 HIGH_HZ = 840e6
 PHASES = (0, 2, 4, 6)
 QUARTER_DEG = 90.0
-WINDOW_MARGIN_V = 0.5
 
 # First band tried, the one that the vco_bands block bench keeps for 800 MHz at vcm
 START_CODES = {"tt": 38, "ss": 70, "ff": 22, "ss_cold": 54, "ff_hot": 38}
@@ -48,6 +47,10 @@ HYSTERESIS = 0.1
 
 # The bias block's vcm string is small xhigh_po, whose mismatch moved vcm 43 mV off vdd/2 in one tt sample
 VCM_TOLERANCE_V = 0.1
+SENSING_TOLERANCE_V = 0.15
+
+# Operating-point methods: the .options they add, and whether the sensing block is preset
+OP_METHODS = [("", False), ("gminsteps=0 srcsteps=20", False), ("", True)]
 
 SAVES = ["time", "v(clk0)", "v(vcm)", "v(vn)", "v(xsense.copy)", "v(vddr)", "v(ivr_band)", "v(igm_band)"]
 PHASE_SAVES = [f"v(clk{phase})" for phase in PHASES[1:]]
@@ -175,12 +178,20 @@ class Bench(bands_bench.Bench):
     def __init__(self, corner, out):
         super().__init__(corner, out or ROOT / "build" / "runs" / f"quad-{corner}")
         self.search_runs = 0
+        self.op_method = OP_METHODS[0]
+        self.sensing_nodes = None
         self.seed = os.environ.get("SIGNOFF_SEED", "")
 
-    def quad_deck(self, name, code, vctrl, preset, stop, step, rail, staircase=None, phases=False):
-        """The bands bench's deck, with vctrl stepped along a staircase or the quadrature phases saved."""
+    def quad_deck(self, name, code, vctrl, preset, stop, step, rail, staircase=None, phases=False, sensing=False):
+        """The bands bench's deck, with vctrl stepped along a staircase or the quadrature phases saved, and
+        the sensing block preset where asked."""
         deck = self.deck(name, code, vctrl, preset, stop, step, rail)
         deck = f"quad at {self.setting.corner}: code {code}, vctrl {vctrl:.4f} V" + deck[deck.index("\n"):]
+        if sensing:
+            anchor = "\n.options method=trap"
+            if deck.count(anchor) != 1:
+                raise BenchError("the bands bench's deck has no .options line to preset the sensing block before")
+            deck = deck.replace(anchor, "\n" + "\n".join(self.sensing_presets(deck)) + anchor)
         if staircase is not None:
             points = [f"0 {staircase[0]:.5f}"]
             for level, value in enumerate(staircase[1:], start=1):
@@ -197,26 +208,52 @@ class Bench(bands_bench.Bench):
             deck = deck.replace(anchor, anchor + " ".join(PHASE_SAVES + RING_SAVES) + " ")
         return deck
 
+    def sensing_presets(self, deck):
+        """Initial conditions for the sensing block from a plain operating point of the same deck. With the
+        ring's nodes held by .ic, ngspice's transient operating point left the main branch's source node
+        at 3.6e7 V in one tt sample, and vn then sat at vddr for the whole run. Node sets alone did not
+        move gmin stepping off that state."""
+        if self.sensing_nodes is None:
+            text, count = re.subn(r"(?ms)^\.tran .*?^\.endc$", ".control\nop\nprint all\n.endc", deck)
+            if count != 1:
+                raise BenchError("the deck has no .tran and .control block to turn into an operating point")
+            (self.setting.folder / "sensing_op.sp").write_text(text)
+            output, _ = self.setting.run_text("sensing_op")
+            found = re.findall(r"(?m)^(xsense\.\w+|vn)\s*=\s*(\S+)", output)
+            if len(found) < 4:
+                raise BenchError(f"the sensing operating point printed {len(found)} nodes")
+            self.sensing_nodes = [(node, float(value)) for node, value in found]
+            log(f"sensing preset from a plain operating point: {len(found)} nodes")
+        nodes = [f"v({node})={value:.5f}" for node, value in self.sensing_nodes]
+        return [".ic " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
+
     def run(self, name, columns, preset, **settings):
         """One run from the first operating-point method that reaches the working state."""
-        methods = ["", "gminsteps=0 srcsteps=20"]
-        methods.sort(key=lambda method: method != self.op_options)
+        methods = sorted(OP_METHODS, key=lambda method: method != self.op_method)
         for method in methods:
-            self.op_options = method
+            options, sensing = method
+            label = (options or "defaults") + (" with the sensing block preset" if sensing else "")
+            self.op_options = options
             self.runs += 1
             try:
-                waves, used = self.setting.simulate(name, self.quad_deck(name, preset=preset, **settings))
+                deck = self.quad_deck(name, preset=preset, sensing=sensing, **settings)
+                waves, used = self.setting.simulate(name, deck)
             except BenchError as error:
-                log(f"  {name}: operating point with '{method or 'defaults'}' failed: {error}")
+                log(f"  {name}: operating point with {label} failed: {error}")
                 continue
             output = (self.setting.folder / f"{name}.log").read_text()
             data = measure.read_wrdata(waves, columns)
-            working = (operating_point_reached(output) and abs(data["v(vcm)"][0] - self.vdd / 2) < VCM_TOLERANCE_V
-                       and all(0.1 < data[net][0] < self.vdd - 0.1 for net in ("v(ivr_band)", "v(igm_band)"))
-                       and (preset is None or abs(data["v(vn)"][0] - preset) < 0.15))
+            first = {net: values[0] for net, values in data.items()}
+            working = (operating_point_reached(output)
+                       and abs(first["v(vcm)"] - self.vdd / 2) < VCM_TOLERANCE_V
+                       and all(0.1 < first[net] < self.vdd - 0.1 for net in ("v(ivr_band)", "v(igm_band)"))
+                       and abs(first["v(vn)"] - first["v(xsense.copy)"]) < SENSING_TOLERANCE_V
+                       and (preset is None or abs(first["v(vn)"] - preset) < SENSING_TOLERANCE_V))
             if working:
+                self.op_method = method
                 return data, used
-            log(f"  {name}: operating point with '{method or 'defaults'}' is not the working state")
+            log(f"  {name}: operating point with {label} is not the working state (vn {first['v(vn)']:.4f} V, "
+                f"sensing copy {first['v(xsense.copy)']:.4f} V, vcm {first['v(vcm)']:.4f} V)")
         raise BenchError(f"no operating-point method reached the working state in {name}")
 
     def staircase(self, code, preset, rail):
@@ -288,8 +325,8 @@ class Bench(bands_bench.Bench):
 
     def measure(self, code, vctrl, preset, rail):
         """Spacings, frequency and sensing drift of the long run at the chosen band and vctrl."""
-        data, used = self.run("quad", SAVES + PHASE_SAVES + RING_SAVES, preset, code=code, vctrl=vctrl, stop=RUN_S,
-                              step=RUN_STEP_S, rail=rail, phases=True)
+        data, used = self.run("quad", SAVES + PHASE_SAVES + RING_SAVES, preset, code=code, vctrl=vctrl,
+                              stop=RUN_S, step=RUN_STEP_S, rail=rail, phases=True)
         begin = RUN_S - MEASURE_S
         edges = []
         for phase in PHASES:
