@@ -659,8 +659,11 @@ def slow_noise(runs, band, vctrl, state, gains, running, trim_code=TRIM_CODE, tr
 
     # Try the operating-point methods until the core is in its working state
     probes = ["v(xcore.xvco.vpd)", "v(xcore.vddr)", *core_runs.OP_PROBES]
+    # At ff, 1.89 V and -40 C gmin stepping ended with the sensing block's main source at 1.8 MV and vn
+    # 0.44 V above vn_avg, and spice3 source stepping failed, while Gillespie source stepping alone found
+    # the working state
     chosen = core_runs.OP_METHODS[setting.op_chosen.get(band, "defaults")][0]
-    methods = sorted(dict.fromkeys(options for options, _ in core_runs.OP_METHODS.values()),
+    methods = sorted(dict.fromkeys([*(options for options, _ in core_runs.OP_METHODS.values()), "gminsteps=0"]),
                      key=lambda method: method != chosen)
     for method in methods:
         lines = [f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
@@ -681,7 +684,8 @@ def slow_noise(runs, band, vctrl, state, gains, running, trim_code=TRIM_CODE, tr
             log(f"  noise_slow: operating point with '{method or 'defaults'}' failed: {error}")
             continue
         values = {probe: printed(output, probe) for probe in probes}
-        if core_runs.working_state(values, setting.vdd, sensing=False):
+        if (core_runs.working_state(values, setting.vdd, sensing=False)
+                and abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < SENSE_OFFSET_V):
             break
         log(f"  noise_slow: operating point with '{method or 'defaults'}' is not the working state")
     else:
