@@ -665,31 +665,52 @@ def slow_noise(runs, band, vctrl, state, gains, running, trim_code=TRIM_CODE, tr
     chosen = core_runs.OP_METHODS[setting.op_chosen.get(band, "defaults")][0]
     methods = sorted(dict.fromkeys([*(options for options, _ in core_runs.OP_METHODS.values()), "gminsteps=0"]),
                      key=lambda method: method != chosen)
+    def slow_deck(method, seeds, control):
+        return "\n".join([f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
+                          "vdd vdd 0 {vdd}", *core_controls(ports, band, trim_code, trim_range), top,
+                          f"vlock xcore.vctrl 0 dc {vctrl:.5f} ac 1",
+                          f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
+                          f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
+                          *resistor_lines(resistors), *thermal_lines(), *seeds, "",
+                          f".options rshunt=1e9 {method}", ".control", *control, ".endc", ".end", ""])
+
+    def working(values):
+        return (core_runs.working_state(values, setting.vdd, sensing=False)
+                and abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < SENSE_OFFSET_V)
+
+    # Solve the operating point alone first. The noise analyses solve it again from the start, and at ff,
+    # 1.89 V and -40 C Gillespie source stepping found it in the op and failed in the noise analysis that
+    # followed, so the noise deck is seeded with the whole solved state.
+    prints = [f"print {probe}" for probe in probes]
     for method in methods:
-        lines = [f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
-                 "vdd vdd 0 {vdd}", *core_controls(ports, band, trim_code, trim_range), top,
-                 f"vlock xcore.vctrl 0 dc {vctrl:.5f} ac 1",
-                 f"bshift shift 0 v = {gains['gain_kpd_hz_per_v']:.6e}*v(xcore.xvco.vpd) + "
-                 f"{gains['gain_kdd_hz_per_v']:.6e}*v(xcore.vddr)",
-                 *resistor_lines(resistors), *thermal_lines(), *slow_nodesets(state), core_runs.tune_nodeset(vctrl), "",
-                 f".options rshunt=1e9 {method}", ".control", "set filetype=ascii", "set wr_singlescale",
-                 "set wr_vecnames", "op", *[f"print {probe}" for probe in probes],
-                 f"noise v(shift) vlock {SWEEP} 1", "setplot previous", "write noise_slow.raw",
-                 "alter vlock acmag = 0", *resistor_commands(resistors, "v(shift)", "noise_slow_resistors.txt"),
-                 *thermal_commands(), ".endc", ".end", ""]
-        (setting.folder / "noise_slow_resistors.txt").unlink(missing_ok=True)
+        seeds = [*slow_nodesets(state), core_runs.tune_nodeset(vctrl)]
         try:
-            output = runs.run("slow", "noise_slow", "\n".join(lines))
+            output = runs.run("slow", "noise_slow_op", slow_deck(method, seeds, ["op", *prints,
+                                                                               "wrnodev noise_slow_op.ic"]))
         except BenchError as error:
             log(f"  noise_slow: operating point with '{method or 'defaults'}' failed: {error}")
             continue
         values = {probe: printed(output, probe) for probe in probes}
-        if (core_runs.working_state(values, setting.vdd, sensing=False)
-                and abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < SENSE_OFFSET_V):
+        if working(values):
             break
         log(f"  noise_slow: operating point with '{method or 'defaults'}' is not the working state")
     else:
         raise BenchError("no operating-point method reached the working state of the reduced core")
+
+    solved = re.findall(r"(?m)^\.ic v\(([^)#]+)\) = (\S+)$", (setting.folder / "noise_slow_op.ic").read_text())
+    if len(solved) < 100:
+        raise BenchError(f"the solved state of the reduced core holds {len(solved)} nodes")
+    pairs = [f"v({node})={value}" for node, value in solved]
+    seeds = [".nodeset " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    (setting.folder / "noise_slow_resistors.txt").unlink(missing_ok=True)
+    output = runs.run("slow", "noise_slow", slow_deck(method, seeds, [
+        "set filetype=ascii", "set wr_singlescale", "set wr_vecnames", "op", *prints,
+        f"noise v(shift) vlock {SWEEP} 1", "setplot previous", "write noise_slow.raw",
+        "alter vlock acmag = 0", *resistor_commands(resistors, "v(shift)", "noise_slow_resistors.txt"),
+        *thermal_commands()]))
+    values = {probe: printed(output, probe) for probe in probes}
+    if not working(values):
+        raise BenchError("the noise deck's operating point, seeded with the solved state, is not the working state")
 
     # Compare the operating point with the running state
     moved = {"vpd": values["v(xcore.xvco.vpd)"] - running["vpd"], "vddr": values["v(xcore.vddr)"] - running["vddr"]}
