@@ -167,6 +167,13 @@ The initial conditions that start the ring caused it. They held vddr and the rin
 With the high nodes at vdd − 0.1 V the same deck converges by source stepping, with or without the node sets that start the detector's latches cleared.
 The core runs now start the ring there, stop ngspice as soon as it starts a transient operating point and count the method as failed, and a third method leaves the detector's latches to the solver.
 
+False sensing state in the slow-path noise deck at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once the free run converged at ff (1.89 V, −40 °C), the slow-path noise deck's operating point moved vpd by 34 mV and vddr by 21 mV from the running state, against the bench's 25 mV bound.
+Gmin stepping had ended with the sensing block's main source at 1.8 MV and vn 0.44 V above vn_avg, a false solution that the working-state check did not see, because it leaves vn out where vn_avg is held. Spice3 source stepping failed there.
+Gillespie source stepping alone found the working state in an op, but failed again in the noise analysis that followed, which solves its operating point afresh.
+The noise deck now also requires vn within 50 mV of vn_avg, tries Gillespie source stepping as a further method, solves the operating point in a deck of its own and seeds the noise deck with the whole solved state, where it converges without stepping.
+
 Lowest band above 600 MHz at ff, 1.89 V and 125 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The same count found band 2 at 667 MHz with vctrl held at vcm − vdd/6, so 600 MHz is out of reach at that corner of the operating range, which the named crossings (ff hot only at 1.71 V) do not visit. It is not mended and stands in the pending list.
