@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings bands clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings bands spur clean
 
 all: netlist
 
@@ -61,6 +61,10 @@ loop-crossing: netlist
 # Band coverage, overlap and Kvco at one corner or crossing (CORNER=ss_cold, for example)
 bands: netlist
 	$(PYTHON) benches/bands_bench.py --corner $(CORNER) --out build/runs/bands-$(CORNER)
+
+# Reference spur at N = 12 and 16 at one corner or crossing (CORNER=ss_cold, for example)
+spur: netlist
+	$(PYTHON) benches/spur_bench.py --corner $(CORNER) --out build/runs/spur-$(CORNER)
 
 # Block benches at every crossing, one run folder each (CROSSING_BENCHES="vco_bands bias_static", for example)
 CROSSING_BENCHES ?= vco_bands
