@@ -112,25 +112,33 @@ def worst_spur(figures):
     return figures[key], key
 
 
-def search_band(setting, target):
-    """Binary search of band[6:2] at vcm for a target frequency, as the logic searches."""
+def search_band(setting, target, trials):
+    """Binary search of band[6:2] at vcm for a target frequency, as the logic searches. trials holds the
+    frequency of each band already run at vcm in this bench, and gains the new ones."""
     middle = setting.vdd / 2
     band, found = 0b10, None
     log(f"searching band for {target / 1e6:.0f} MHz at vctrl {middle:.3f} V")
     for bit in range(6, 1, -1):
         trial = band | (1 << bit)
-        hertz = frequency(setting, f"search_{target / 1e6:.0f}_b{bit}", trial, middle, RING_ONLY, "middle")
+        if trial in trials:
+            log(f"  band {trial:3d} vctrl {middle:.3f} V: {trials[trial] / 1e6:.1f} MHz (run before)")
+        else:
+            trials[trial] = frequency(setting, f"search_{target / 1e6:.0f}_b{bit}", trial, middle, RING_ONLY,
+                                      "middle")
+        hertz = trials[trial]
         if hertz <= target:
             band, found = trial, hertz
     if found is None:
-        found = frequency(setting, f"search_{target / 1e6:.0f}_floor", band, middle, RING_ONLY, "middle")
+        if band not in trials:
+            trials[band] = frequency(setting, "search_floor", band, middle, RING_ONLY, "middle")
+        found = trials[band]
     return band, found
 
 
-def lock_point(setting, n):
+def lock_point(setting, n, trials):
     """Band, pump code, lock vctrl and Kvco for N on transistors, with the free-running state."""
     target = n * REFERENCE_HZ
-    band, f_vcm = search_band(setting, target)
+    band, f_vcm = search_band(setting, target, trials)
     code, failed, held_low_hz, held_high_hz, _ = counted_code(setting, band, n)
     if failed:
         raise BenchError(f"the Kvco count at N = {n} sets cal_fail")
@@ -199,10 +207,10 @@ def spur(args):
     """Kvco and lock point on transistors at each N, then the spur from vctrl's ripple at lock."""
     setting = Setting(args.corner, [], args.out or ROOT / "build" / "runs" / f"spur-{args.corner}")
     log(f"spur bench at {setting.corner}")
-    worst = {}
+    worst, trials = {}, {}
     for n in DIVIDES:
         began = setting.cpu_s
-        band, code, vctrl, kvco, state = lock_point(setting, n)
+        band, code, vctrl, kvco, state = lock_point(setting, n, trials)
         data, end, offsets, used = spur_run(setting, n, band, code, vctrl, kvco, state)
         amplitudes = tone_amplitudes(data["time"], data["v(xcore.vctrl)"], end)
         spurs = {harmonic: spur_dbc(kvco, amplitude, harmonic)
