@@ -128,3 +128,29 @@ def test_garbled_and_missing_files_fail(tmp_path):
         read_wrdata(garbled, ["time", "v(xcore.vctrl)"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt", ["time", "v(xcore.vctrl)"])
+
+
+# band search with shared trials
+def test_search_reuses_trials_and_finds_the_band(monkeypatch):
+    import spur_bench
+    from pll import model
+
+    print("searching 600 and 800 MHz on a made-up tuning table")
+    runs = []
+
+    def fake_frequency(setting, name, band, vctrl, without, hold):
+        runs.append(band)
+        return 500e6 + 5e6 * band
+
+    class Fake:
+        vdd = 1.8
+
+    monkeypatch.setattr(spur_bench, "frequency", fake_frequency)
+    trials = {}
+    for target in (600e6, 800e6):
+        band, hertz = spur_bench.search_band(Fake(), target, trials)
+        expected = model.band_search(lambda trial: 500e6 + 5e6 * trial, target)[0]
+        assert band == expected
+        assert hertz == 500e6 + 5e6 * band <= target
+    assert len(runs) == len(set(runs))
+    assert runs.count(66) == 1
