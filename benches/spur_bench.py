@@ -213,6 +213,9 @@ def spur(args):
         band, code, vctrl, kvco, state = lock_point(setting, n, trials)
         data, end, offsets, used = spur_run(setting, n, band, code, vctrl, kvco, state)
         amplitudes = tone_amplitudes(data["time"], data["v(xcore.vctrl)"], end)
+
+        # Convert with the static Kvco. The tune path's lag, which can only lower the tone at the ring, is left
+        # out, so the figure errs high.
         spurs = {harmonic: spur_dbc(kvco, amplitude, harmonic)
                  for harmonic, amplitude in enumerate(amplitudes, start=1)}
         worst[n], harmonic = worst_spur(spurs)
