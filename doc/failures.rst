@@ -763,6 +763,19 @@ Smaller phase buffer
 ~~~~~~~~~~~~~~~~~~~~
 The buffer's last three stages at 0.7 of their width took 459 µW at 800 MHz into 100 fF at tt, against 535 µW, with edges of 87 and 80 ps instead of 69 and 62 ps (buffer_load bench). The 100 fF load alone takes about 260 µW and the last stage's own drains most of the rest, so 0.4 mW is out of reach without edges near 110 ps. The buffer was kept as it was.
 
+Quadrature spread of the phase buffers under mismatch (not fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Over 30 mismatch samples at tt the quad bench's worst spacing of clk0, clk2, clk4 and clk6 at 800 MHz was 17.96° against 3°, with each spacing's sigma at 5.6 to 6.8° (commit f3e31f6), while nominal devices give 0.25 to 0.31°.
+The buffer's minimum first inverter (NMOS 0.5/0.15, PMOS 1.0/0.15, about 44 mV of threshold sigma) is timed on the ring's starved rising edge, which slews at 4.4 mV/ps at the 800 MHz band, and it drives a stage 2.7 times its size. In one sample one buffer's first stage took 120 ps where another took 75 ps.
+A three-stage inverting buffer with the same first stage times its rising output from the ring's falling edge (10.8 mV/ps). It brought the worst spacing to 4.43° and each spacing's sigma to 1.67 to 1.94° over 30 samples (branch quadbuf, commit fe3ab1b), of which the buffer's share is 1.0 to 1.1° and the ring's own 1.2 to 1.5°.
+Its falling outputs then follow the slow edge (worst 17.8°), and the loop benches have not run with it, so it is not merged.
+A first stage with four times the gate area cut the buffer's share to 0.39°, but with its dummy it slowed the ring at band 38 from 800 to 502 MHz, because each femtofarad on a ring node costs about 4 % of the frequency.
+
+False sensing state under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In mismatch sample 28 of the quad bench at tt, gmin stepping with the ring held by its initial conditions left the sensing block's main source at 3.6e7 V, and vn sat at vddr for the whole run.
+The quad bench now checks vn against the sensing copy and starts the sensing block from a plain operating point where that happens.
+
 Johnson counter stuck in unused cycles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The counter after the prescaler is a four-stage Johnson counter whose feedback sets
