@@ -158,6 +158,50 @@ Frequency step
 
 The frequency-step bench makes the loop bench's presets and its transistor run, with every block on transistors and every phase buffer loaded, but keeps the reference in step with the expected feedback edges for six cycles and then makes it 0.5 % faster for 0.34 µs. The model runs from the state measured at the fifth reference edge, as in the loop bench, with the same reference edges and the impedance at vctrl from the core's .ac run, and the 19 cycles from there are compared. In the sign-off run in ``.ci/run`` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores, schematic), with the pump at the counted code, the response differed from the model's by 9.98 % at tt, 10.67 % at ss and 14.40 % at ff, against a limit of 20 %. The bench took 995, 818 and 1,243 CPU seconds.
 
+Reference spur
+--------------
+
+The spur bench finds each lock point on transistors as the loop bench does (band search at vcm, the Kvco count and its cp_code, a 60 ns free run and a probe just past the lock point, whose chord gives Kvco there), and then runs the transistor bias, detector, pump, filter, window monitor, tune input and band bank at lock for 2 µs around the oscillator and divider fitted at that corner. The reference is a PWL source with 100 ps edges through 200 Ω. A least-squares fit over the last 50 whole reference periods takes out a quadratic drift and gives vctrl's components at 50 MHz and its first four harmonics, and each becomes a sideband of narrowband FM, 20·log10(Kvco·A_k / (2·k·f_ref)). The row takes the worse of N = 12 and 16.
+
+In standalone ``signoff sim`` runs of the spur bench on its branch (schematic, commits 9935308 and de155a9, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N = 12
+     - N = 16
+     - ref_spur_dbc
+     - CPU
+   * - tt
+     - −79.80 dBc, 50.74 µV, 201.6 MHz/V
+     - −80.94 dBc, 47.08 µV, 190.6 MHz/V
+     - −79.80 dBc
+     - 961 s
+   * - ss
+     - −88.22 dBc, 26.23 µV, 148.0 MHz/V
+     - −85.88 dBc, 47.42 µV, 107.2 MHz/V
+     - −85.88 dBc
+     - 711 s
+   * - ff
+     - −77.51 dBc, 65.23 µV, 204.1 MHz/V
+     - −74.06 dBc, 76.85 µV, 258.0 MHz/V
+     - −74.06 dBc
+     - 1,159 s
+
+Each cell gives the spur, vctrl's 50 MHz amplitude and the Kvco at the lock point. Two mismatch samples at tt gave −78.63 and −80.62 dBc, and at the slow and cold crossing (ss, 1.71 V, −40 °C) the bench gave −85.07 dBc. The fundamental agreed within 3 to 6 % between the two halves of the fitted microsecond, and 500 ps time steps gave the same tone as 100 ps steps within 0.1 %.
+
+The conversion uses the static Kvco with no filtering in the tune path, so the figure errs high.
+
+Quadrature
+----------
+
+The quad bench tunes the oscillator with its bias, tune path, band bank, header, sensing and eight loaded phase buffers to 800 MHz at each mismatch sample and reads the rising edges of clk0, clk2, clk4 and clk6 over the last 20 ns of a 40 ns run. The row takes the largest departure of the four spacings from 90°.
+
+Over 30 mismatch samples at tt (``signoff sim`` on the bench's branch, commit f3e31f6, schematic) the worst spacing error was 17.96° (sample 18, clk4 to clk6) against 3°, the median 8.26° and each spacing's sigma 5.6 to 6.8°. Only 3 of the 30 samples were within 3°. With nominal devices the error is 0.30° at tt, 0.31° at ss and 0.25° at ff, with clk6 to clk0 always the narrowest. A sample takes about 75 CPU seconds at tt.
+
+The phase buffers' minimum first inverters, timed on the ring's starved rising edge, carry most of the spread, and the ring nodes' own spacings reach 5.69° (see ``doc/failures.rst``). The row is open in ``signoff/pending``.
+
 Loop model
 ----------
 
