@@ -178,6 +178,15 @@ Lowest band above 600 MHz at ff, 1.89 V and 125 °C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The same count found band 2 at 667 MHz with vctrl held at vcm − vdd/6, so 600 MHz is out of reach at that corner of the operating range, which the named crossings (ff hot only at 1.71 V) do not visit. It is not mended and stands in the pending list.
 
+Complementary V-to-I for the bottom of the window (third attempt, not merged)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Beside the LVT V-to-I, a PMOS pair on vctrl and a filtered 0.38 vdd reference, fed from the constant-gm line, returns current into vpd over the lower third of the window (branch tune4, commit 07b9965).
+It met the hold-point slopes at tt, ss, ff, ss_cold and ff at 1.89 V and 125 °C (0.83 to 1.67 of the lock point's), put band 2 at 597.5 MHz with vctrl at the low hold point there, and kept 5.58 % of overlap over every pair of bands.
+At ss the model bench gave 11.89 ps of jitter, with the tune line at 8.32 ps against 7.58, almost none of it from the new devices.
+Three faults were met on the way. The pair's drain, tied straight to vpd, sank current from it at ff and 125 °C and forward-biased its drain junction, so its current is now returned through mirrors from vdd. Sharing the compensation pair's mirror put that mirror in triode. A reference made from the constant-gm current across poly ran from 0.415 to 0.762 V over the crossings.
+It is not merged yet, because its reference filter of about 51 µs has no short from reset, the ring does not start at code 2 with vctrl at 0.5 V at ss_cold, and slopes up to 1.67 of the lock point's make the Kvco count read high.
+
+
 Slow-path resistor noise read the sweep's scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The noise bench's reduced-core deck named the noiseless frequency output node ``frequency``, the name of the ac sweep's scale vector, so ``wrdata mag(v(frequency))`` wrote the sweep itself as the transfer from every injected resistor current.
