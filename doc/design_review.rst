@@ -193,7 +193,7 @@ Review after the logic and model landing
      - At ff, 1.89 V, 125 °C the lowest searchable band runs at 667 MHz with vctrl at the bottom of the Kvco count, so 600 MHz is out of reach.
      - high
      - The band bank, V-to-I and bias are redesigned together, with a base leg of a quarter unit and a V-to-I that is linear over the whole window.
-     - A V-to-I with a native input in a flipped follower, referred to a bias-derived level near 0.5 V, gave hold-point slopes of 0.82 to 0.96 of the lock point's, Kvco of 111 to 248 MHz/V at the 800 MHz lock points and counted codes of at most 51 at tt, ss, ff and the five crossings (vco_bands, commit b09f2c6), but it doubled the tune path's line of the jitter estimate (14.17 ps at ss, clean run of commit 701f130) and still left the lowest band at 628 MHz at fast, hot and high supply (``ff_hot_high``, now among the crossings). It was withdrawn, and the LVT-input V-to-I with the quarter-unit base leg stays (pending ``range_low_ff_hot_high_supply``).
+     - A V-to-I with a native input in a flipped follower, referred to a bias-derived level near 0.5 V, gave hold-point slopes of 0.82 to 0.96 of the lock point's, Kvco of 111 to 248 MHz/V at the 800 MHz lock points and counted codes of at most 51 at tt, ss, ff and the five crossings (vco_bands, commit b09f2c6), but it doubled the tune path's line of the jitter estimate (14.17 ps at ss, clean run of commit 701f130) and still left the lowest band at 628 MHz at fast, hot and high supply (``ff_hot_high``, now among the crossings). It was withdrawn, and the LVT-input V-to-I with the quarter-unit base leg stays (pending ``range_low_ff_hot_high_supply``). A second attempt, a 5 V native input with a tracking offset, reached 565 MHz there but left 0.67 at the high hold point at ss_cold and raised the jitter at ss to 12.24 ps (branch tune3). A third, a PMOS fade pair beside the LVT V-to-I on a filtered 0.38 vdd reference, met the hold-point slopes at tt, ss, ff, ss_cold and ff_hot_high (0.83 to 1.67), put band 2 at 597.5 MHz there and gave 11.89 ps at ss (branch tune4, commit 07b9965), but its reference filter has no short from reset and the ring does not start at code 2 at ss_cold, so it is not merged yet.
    * - R24
      - At ss, 1.71 V, −40 °C the band bank's output device leaves saturation at the codes that 840 MHz needs.
      - high
