@@ -374,7 +374,7 @@ Oscillator. The ring is starved on its pull-up by vpd, the gate of a 16/0.5 µm 
 
 The range rows come from the bands bench, which searches band[6:2] as the logic does on the oscillator with its bias, sensing amplifiers, loaded phase buffers and the divider's input stage, and holds vctrl at the window's ends through 1 kΩ. In the clean run of commit aeb968c it gave 457.0 to 1261.6 MHz with 12.60 % of overlap at tt, 430.4 to 944.1 MHz with 6.63 % at ss and 523.5 to 1634.1 MHz with 19.41 % at ff (schematic). At ff, 1.89 V and 125 °C its lowest band starts at 613 MHz (standalone run of commit 2446217), so 600 MHz is out of reach there.
 
-The figures below are from the vco block benches on the schematic, one run a corner, with the band references taken from the bias block itself. The tt column is from standalone runs of 2026-12-24 on commit a8be274. The other corners are from runs of the same day on the band bank of commit fdfc452 (vco_bands) or 0d1107c (vco_drift, vco_power), which has the same tune path, ring and bank sizes, its degeneration as one body rather than two. The bank_gate rows are from runs of 2026-12-24 on commit 3da4b6f, whose gate filter resistor is about 2.1 MΩ. The header rows are from vco_supply runs of 2026-12-23 on the earlier band bank. Kvco is read at the lock point of every 50 MHz step from 600 to 800 MHz, from the band that the search keeps at vcm and a parabola through the window's ends and vcm.
+The figures below are from the vco block benches on the schematic, one run a corner, with the band references taken from the bias block itself. The tt column is from standalone runs of 2026-12-24 on commit a8be274. The other corners are from runs of the same day on the band bank of commit fdfc452 (vco_bands) or 0d1107c (vco_drift, vco_power), which has the same tune path, ring and bank sizes, its degeneration as one body rather than two. The bank_gate rows are from runs of 2026-12-24 on commit 3da4b6f, whose gate filter resistor is about 2.1 MΩ. The header rows at tt, ss and ff are from vco_supply runs of 2026-12-24 on commit 5e53e2f, and at ss_cold and ff_hot from runs of 2026-12-23 on the earlier band bank. Kvco is read at the lock point of every 50 MHz step from 600 to 800 MHz, from the band that the search keeps at vcm and a parabola through the window's ends and vcm.
 
 .. list-table::
    :header-rows: 1
@@ -464,16 +464,16 @@ The figures below are from the vco block benches on the schematic, one run a cor
      - −3.89 / −2.10 %
      - vco_drift
    * - Header drop at the middle level (limit 80 mV)
-     - 48.0 mV
-     - 54.9 mV
-     - 45.0 mV
+     - 47.5 mV
+     - 52.4 mV
+     - 45.5 mV
      - 47.1 mV
      - 48.8 mV
      - vco_supply
    * - Down and up steps from the middle level (target 36 mV within 2 %)
-     - 35.95, 36.04 mV
-     - 40.85, 41.22 mV
-     - 33.63, 33.79 mV
+     - 35.35, 35.64 mV
+     - 38.96, 39.35 mV
+     - 33.75, 34.11 mV
      - 34.5, 35.3 mV
      - 36.6, 36.6 mV
      - vco_supply
@@ -496,7 +496,7 @@ The bank_gate bench moves the filtered gate by 14 to 16 mV with 3 nA across its 
 
 A standalone model bench run at ss on commit d67eb80 (schematic, 2026-12-24) counts Kvco at 145.2, 141.1, 124.9, 112.3 and 102.8 MHz/V at the lock points of N = 12 to 16 on bands 22, 30, 42, 54 and 66, and sets cp_code 30, 34, 41, 50 and 57, with no cal_fail. The largest code leaves 10 % of the six-bit range to spare. It gives 1.80 to 1.99 MHz of bandwidth, 1.06 dB of peaking and 239.0 µs of lock time, and a jitter estimate of 11.03 ps, with the tune path at 7.58 ps, the ring 6.89, the band bank 3.12, the sensing chain 1.49, the bias 1.37, the pump 1.31 and the bank's filtered gate 0.77 ps.
 
-The tuning curves at tt are in ``doc/plots/tuning_tt.png`` (vco_bands at tt, written by ``benches/plot_tuning.py``). The figures of the vco_supply bench (band and vctrl for 800 MHz, intrinsic supply sensitivity, the sense gain that nulls it, header drop and phase spacing) were taken on the first cut and have not been rerun on this ring.
+The tuning curves at tt are in ``doc/plots/tuning_tt.png`` (vco_bands at tt, written by ``benches/plot_tuning.py``). The vco_supply bench on commit 5e53e2f (standalone, 2026-12-24, schematic, band references from the bias block) finds 800 MHz at code 38 and vctrl 0.928 V at tt, code 50 and 0.904 V at ss and code 30 and 0.957 V at ff, with Kvco of 177.0, 103.2 and 233.9 MHz/V there. The ring's intrinsic supply sensitivity is 1.010, 0.887 and 1.212 %/%, the sense gain that nulls it 2.06, 3.15 and 1.82, and the phase spacing error with nominal devices 1.14, 0.32 and 0.37°. These match the runs of 2026-12-23 with ideal band references within 0.02 of gain.
 
 Sensing block and amplifiers (sense block benches). Each sense amplifier's gain is set by its tail current (trim[3:0], 48 to 168 units of 0.42 µA) and by its load, which doubles when trim_range is high. The trim therefore has two overlapping ranges of sixteen codes, and the logic searches trim[3:0] inside the range that trim_range selects. The logic chooses the range from the coarse band that its search keeps (see `Control logic`_). On the first cut's ring the needed gain went roughly as 1/Kvco, but on the redesigned ring A × Kvco spreads from 256 MHz/V at ff_hot to 485 at ss_cold (vco_supply), while the needed gain rises with the band for 800 MHz at every corner and crossing (1.27 at ff_hot, 1.81 at ff, 2.05 at tt, 3.15 at ss and 3.62 at ss_cold), so the band serves as the range's measure.
 
