@@ -35,9 +35,10 @@ PUMP_BITS = 6
 NOMINAL_CODE = 32
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TRANSIENT_OP = "Transient op started"
-# Operating-point methods: the .options they add, and whether the detector starts cleared
-OP_METHODS = {"defaults": ("", True), "source stepping": ("gminsteps=0 srcsteps=20", True),
-              "detector left free": ("", False)}
+# Operating-point methods: the .options they add, whether the detector starts cleared and whether the
+# ring starts from one instant of its running state
+OP_METHODS = {"defaults": ("", True, True), "source stepping": ("gminsteps=0 srcsteps=20", True, True),
+              "detector left free": ("", False, True), "ring and detector left free": ("", False, False)}
 
 # Upper levels, lowest first, and the stand-in that replaces each block
 UPPER = ["vco_ring", "vco", "divider", "pll_core"]
@@ -245,7 +246,8 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     if fitted is not None:
         lines.append(f".ic v(xcore.xvco.phase)={fitted['phase']:.9f} v(xcore.xvco.tuned)={vctrl:.4f}")
     if state is None:
-        lines += kicks(setting)
+        if OP_METHODS[setting.op_method][2]:
+            lines += kicks(setting)
         lines += bias_state(setting)
         if fitted is None:
             lines.append(tune_nodeset(vctrl))

@@ -663,7 +663,7 @@ def slow_noise(runs, band, vctrl, state, gains, running, trim_code=TRIM_CODE, tr
     # 0.44 V above vn_avg, and spice3 source stepping failed, while Gillespie source stepping alone found
     # the working state
     chosen = core_runs.OP_METHODS[setting.op_chosen.get(band, "defaults")][0]
-    methods = sorted(dict.fromkeys([*(options for options, _ in core_runs.OP_METHODS.values()), "gminsteps=0"]),
+    methods = sorted(dict.fromkeys([*(options for options, *_ in core_runs.OP_METHODS.values()), "gminsteps=0"]),
                      key=lambda method: method != chosen)
     def slow_deck(method, seeds, control):
         return "\n".join([f"slow path noise at {setting.corner}", *setting.includes(), f'.include "{path}"', "",
