@@ -166,6 +166,7 @@ Its operating point failed gmin and source stepping with both methods, and ngspi
 The initial conditions that start the ring caused it. They held vddr and the ring's high nodes at vdd − 0.03 V, above the 1.853 V that the supply header gives at that corner, and no stepping method converged with them.
 With the high nodes at vdd − 0.1 V the same deck converges by source stepping, with or without the node sets that start the detector's latches cleared.
 The core runs now start the ring there, stop ngspice as soon as it starts a transient operating point and count the method as failed, and a third method leaves the detector's latches to the solver.
+In the first clean run with the spur bench, its free run at ff and −40 °C at band 2 (N = 12) failed every one of those methods again, this time with the ring's own initial conditions: held at one instant of a running ring, its nodes admitted no solution that source stepping could reach. Without them the same deck converges by source stepping, and the ring starts from its balanced point within 2.2 ns and runs at 621 MHz. A fourth method therefore leaves the ring and the detector to the solver.
 
 False sensing state in the slow-path noise deck at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
