@@ -496,7 +496,7 @@ The bank_gate bench moves the filtered gate by 14 to 16 mV with 3 nA across its 
 
 A standalone model bench run at ss on commit d67eb80 (schematic, 2026-12-24) counts Kvco at 145.2, 141.1, 124.9, 112.3 and 102.8 MHz/V at the lock points of N = 12 to 16 on bands 22, 30, 42, 54 and 66, and sets cp_code 30, 34, 41, 50 and 57, with no cal_fail. The largest code leaves 10 % of the six-bit range to spare. It gives 1.80 to 1.99 MHz of bandwidth, 1.06 dB of peaking and 239.0 µs of lock time, and a jitter estimate of 11.03 ps, with the tune path at 7.58 ps, the ring 6.89, the band bank 3.12, the sensing chain 1.49, the bias 1.37, the pump 1.31 and the bank's filtered gate 0.77 ps.
 
-The tuning curves at tt are in ``doc/plots/tuning_tt.png`` (vco_bands at tt, written by ``benches/plot_tuning.py``). The vco_supply bench on commit 5e53e2f (standalone, 2026-12-24, schematic, band references from the bias block) finds 800 MHz at code 38 and vctrl 0.928 V at tt, code 50 and 0.904 V at ss and code 30 and 0.957 V at ff, with Kvco of 177.0, 103.2 and 233.9 MHz/V there. The ring's intrinsic supply sensitivity is 1.010, 0.887 and 1.212 %/%, the sense gain that nulls it 2.06, 3.15 and 1.82, and the phase spacing error with nominal devices 1.14, 0.32 and 0.37°. These match the runs of 2026-12-23 with ideal band references within 0.02 of gain.
+The tuning curves at tt are in ``doc/plots/tuning_tt.png`` (vco_bands at tt on commit 5e53e2f, standalone, 2026-12-24, schematic, written by ``benches/plot_tuning.py``). That run covers 461.8 to 1265.6 MHz with 12.52 % of overlap between the bands that reach into 600 to 800 MHz and Kvco of 167.4 to 192.1 MHz/V at the lock points, and the slope at the low hold point is 0.66 of the lock point's at 600 MHz and 0.76 at 800 MHz. The vco_supply bench on commit 5e53e2f (standalone, 2026-12-24, schematic, band references from the bias block) finds 800 MHz at code 38 and vctrl 0.928 V at tt, code 50 and 0.904 V at ss and code 30 and 0.957 V at ff, with Kvco of 177.0, 103.2 and 233.9 MHz/V there. The ring's intrinsic supply sensitivity is 1.010, 0.887 and 1.212 %/%, the sense gain that nulls it 2.06, 3.15 and 1.82, and the phase spacing error with nominal devices 1.14, 0.32 and 0.37°. These match the runs of 2026-12-23 with ideal band references within 0.02 of gain.
 
 Sensing block and amplifiers (sense block benches). Each sense amplifier's gain is set by its tail current (trim[3:0], 48 to 168 units of 0.42 µA) and by its load, which doubles when trim_range is high. The trim therefore has two overlapping ranges of sixteen codes, and the logic searches trim[3:0] inside the range that trim_range selects. The logic chooses the range from the coarse band that its search keeps (see `Control logic`_). On the first cut's ring the needed gain went roughly as 1/Kvco, but on the redesigned ring A × Kvco spreads from 256 MHz/V at ff_hot to 485 at ss_cold (vco_supply), while the needed gain rises with the band for 800 MHz at every corner and crossing (1.27 at ff_hot, 1.81 at ff, 2.05 at tt, 3.15 at ss and 3.62 at ss_cold), so the band serves as the range's measure.
 
