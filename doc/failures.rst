@@ -786,6 +786,12 @@ False sensing state under mismatch
 In mismatch sample 28 of the quad bench at tt, gmin stepping with the ring held by its initial conditions left the sensing block's main source at 3.6e7 V, and vn sat at vddr for the whole run.
 The quad bench now checks vn against the sensing copy and starts the sensing block from a plain operating point where that happens.
 
+Spur samples rejected by the working-state check (not fixed)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the clean run of commit 467e1c0, 4 of the spur bench's 10 mismatch samples at tt gave no figure.
+In three of them every operating-point method was rejected, because the core runs' working-state check holds vcm within 20 mV of vdd/2, and mismatch of the bias block's vcm string moves vcm further (one quad bench sample put it at 0.8565 V). In the fourth, the free run's operating point failed every method.
+The check is to take vcm against the sample's own string, as the quad bench does with a 0.1 V allowance, and the row stays pending until then.
+
 Johnson counter stuck in unused cycles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The counter after the prescaler is a four-stage Johnson counter whose feedback sets
