@@ -17,33 +17,38 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit aeb968c (2026-12-24, empty HOME, 43 minutes; that run ended in SIGNOFF FAIL because the model bench at ff ran past its 40-minute time-out, and its faults did not run), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts at the target frequency with a 2 ns phase error and runs 3 µs, and its lock error is the largest offset over the last 20 reference cycles once the loop's slow tail, fitted with the model's time constant, is taken away. The transistor run has every block on transistors, starts from a free-running state with the pump code on, runs four reference cycles in step with the divider, then takes a 1 ns phase step, and runs 0.425 µs in all. The model starts from the phase error, frequency and filter voltages measured at the step. Both runs use the pump at the code that the Kvco count gives. The model takes the loop's impedance at vctrl from an .ac run of the core. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 467e1c0 (2026-12-24, empty HOME, 64 minutes; that run ended in SIGNOFF FAIL only because 4 of the 10 spur samples gave no figure, a row now pending), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts at the target frequency with a 2 ns phase error and runs 3 µs, and its lock error is the largest offset over the last 20 reference cycles once the loop's slow tail, fitted with the model's time constant, is taken away. The transistor run has every block on transistors, starts from a free-running state with the pump code on, runs four reference cycles in step with the divider, then takes a 1 ns phase step, and runs 0.425 µs in all. The model starts from the phase error, frequency and filter voltages measured at the step. Both runs use the pump at the code that the Kvco count gives. The model takes the loop's impedance at vctrl from an .ac run of the core. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | at most 100 ps | 15.79 ps | 21.28 ps | 20.41 ps | schematic, loop bench, settling run, tail fitted away |
-| static phase offset (not a row) |  | 15.52 ps | 20.77 ps | 19.92 ps | schematic, loop bench, settling run |
+| lock_typical, lock_every_corner | at most 100 ps | 19.25 ps | 16.10 ps | 22.28 ps | schematic, loop bench, settling run, tail fitted away |
+| static phase offset (not a row) |  | 18.71 ps | 15.78 ps | 21.92 ps | schematic, loop bench, settling run |
 | lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run |
-| power | at most 14 mW at tt | 6.982 mW | 6.671 mW | 7.497 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
-| agreement_phase_step | at most 20 % | 2.68 % | 9.54 % | 2.54 % | model against the schematic, loop bench, transistor run |
-| agreement_frequency_step | at most 20 % | 3.87 % | 18.51 % | 5.43 % | model against the schematic, freqstep bench, 0.5 % reference step |
-| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.919 to 2.213 MHz | 1.806 to 2.003 MHz | no figure | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range |
-| peaking | at most 1.5 dB | 0.895 dB | 1.074 dB | no figure | as above |
-| lock_time | at most 250 µs | 241.50 µs | 240.96 µs | no figure | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16 |
-| jitter (at ss), an estimate | at most 12 ps | 13.48 ps | 10.73 ps | no figure | model with simulated sensitivities and device noise, model bench, N = 16 |
+| power | at most 14 mW at tt | 6.996 mW | 6.680 mW | 7.507 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF |
+| agreement_phase_step | at most 20 % | 3.45 % | 6.40 % | 1.63 % | model against the schematic, loop bench, transistor run |
+| agreement_frequency_step | at most 20 % | 5.80 % | 12.42 % | 3.16 % | model against the schematic, freqstep bench, 0.5 % reference step |
+| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.877 to 2.198 MHz | 1.768 to 1.986 MHz | 1.904 to 2.300 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range |
+| peaking | at most 1.5 dB | 0.892 dB | 1.058 dB | 1.019 dB | as above |
+| lock_time | at most 250 µs | 243.09 µs | 241.79 µs | 243.34 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16 |
+| jitter (at ss), an estimate | at most 12 ps | 13.20 ps | 10.62 ps | 12.84 ps | model with simulated sensitivities and device noise, model bench, N = 16 |
 | pump_unit_low, pump_unit_high (the project's own) | 0.9 to 1.1 | 0.9972 to 1.0052 | 0.9996 to 1.0057 | 0.9951 to 1.0060 | schematic, pump bench, current per code against a sixteenth of the bias block's icp |
 | logic_bench | 0 failures | 0 (53 of 53 cases pass) | | | RTL (no corner), logic bench around the oscillator model |
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
 | range_low | at most 600 MHz | 457.0 MHz | 430.4 MHz | 523.5 MHz | schematic, bands bench, lowest coarse band at vctrl 0.5 V, with bias, sensing and loaded buffers |
 | range_high | at least 800 MHz | 1261.6 MHz | 944.1 MHz | 1634.1 MHz | schematic, bands bench, highest coarse band at vdd - 0.5 V |
 | band_overlap | at least 5 % | 12.60 % | 6.63 % | 19.41 % | schematic, bands bench, adjacent coarse bands reaching into 600 to 800 MHz |
-| supply, spur, quadrature, flow | see the specification | not built | | | |
+| ref_spur | at most -35 dBc | -83.32 dBc | -89.18 dBc | -75.20 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with the Kvco measured at each lock point |
+| ref_spur_mismatch | at most -35 dBc, 10 samples | worst -80.37 dBc over 6 of 10 samples (not met: 4 samples gave no figure) | | | schematic, spur bench, mismatch samples at tt |
+| quadrature | at most 3 deg, 30 samples | worst 17.96 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt |
+| supply, flow | see the specification | not built | | | |
 
-The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.73 ps, with the tune path (7.58 ps) and the ring its largest sources. The band bank now takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are 0.56 and 2.59 ps at ss (1.37 and 3.12 ps before). In that clean run the model bench at ff ran past its 40-minute time-out near its end, so its ff column has no figure; the time-out is now 60 minutes (see `signoff/pending`). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
+The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.62 ps, with the tune path and the ring its largest sources; at tt and ff it is 13.20 and 12.84 ps, over 12 in the stretch row jitter_every_corner. The band bank takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are small at ss. The model bench at ff finishes again: the core runs start the ring below the header's vddr, stop ngspice's transient operating point, and try the detector and then the ring left to the solver (see the design failures). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
+
+The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with the Kvco measured at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). In this run 4 of the 10 spur samples gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch moves the bias string's vcm further, so ref_spur_mismatch is pending. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
 
 The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers. The loop's runs with the pump on now use a 1 TOhm node shunt: the 1 GOhm shunt of the operating point had held the settling run about 70 ps off its phase through the pump's floating inner nodes (see the design failures). The static phase offset in the settling run is now +15.5 to +20.8 ps, near the pfd_charge block bench's +8 to +12 ps in periodic steady state at tt. The bands bench (`make bands CORNER=...`) searches the bands as the logic does on the oscillator with its bias, sensing and loaded buffers; it gives 457 to 1262 MHz at tt and 613 MHz at the bottom at ff, 1.89 V, 125 °C (standalone run of commit 2446217), where 600 MHz is still out of reach (pending `range_low_ff_hot_high_supply`). Its ring fault, a closure without its crossing, reads 0 MHz at every point and fails range_high.
 
-The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank, the pump and the window monitor changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench at tt, commit a8be274).
+The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank, the pump and the window monitor changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench at tt, commit 5e53e2f).
 
 The control logic maps to 2,137 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library). The trim stamps its count windows on both edges of ref_clk, keeps the nearer of the last two codes, always takes four windows, and chooses one of the amplifiers' two gain ranges from the band that its search keeps. Band tracking steps at most once in 112 µs, five time constants of the band bank's gate filter at its slowest crossing, and all 53 cases of the logic bench pass (see the datasheet).
 
@@ -65,7 +70,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model and pump benches at tt, ss and ff side by side with the logic bench, then the two faults. On a clean clone of commit a8be274 with an empty HOME, on an 8-core machine, the whole `.ci/run` took 36 minutes and ended SIGNOFF OPEN, with every failing item on the pending list and both faults caught in 19 seconds. The slowest bench was the loop bench at ff (1,603 CPU seconds), over its 25-minute target, so its time-out is 45 minutes.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the three faults. On a clean clone of commit 467e1c0 with an empty HOME, on an 8-core machine, the whole `.ci/run` took 64 minutes, of which the spec check took 3,626 seconds, over the 60-minute target. It ended in SIGNOFF FAIL only because 4 of the 10 spur samples gave no figure, and that row is now on the pending list. The slowest benches at a corner were the loop bench at ff (1,478 CPU seconds) and the spur bench at ff (1,301).
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
