@@ -230,3 +230,5 @@ In the sign-off run of a clean clone of commit 5282780 (2026-12-23), with the lo
 In the clean run of commit a0e1bd1 (2026-12-23), with the 3 µs settling run, the follower monitor and the short pump bench in place of the pump fault's model rerun, the whole ``.ci/run`` took 42 minutes and the faults 21 seconds. The benches took 1,570, 1,329 and 1,958 CPU seconds (loop), 1,216, 923 and 1,438 (frequency step) and 1,052, 973 and 1,407 (model) at tt, ss and ff. The loop bench is over the 25-minute target at tt and ff, and its time-out is 45 minutes while that target stays open. In the run before it, of commit 014c553, the loop bench at ff ran past the 30-minute time-out then in force and the model bench at ff past its 25-minute one.
 
 In the clean run of commit a8be274 (2026-12-24), with four in-step cycles ahead of the compared ones in the transistor runs and the frequency step's run shortened to keep its length, the whole ``.ci/run`` took 36 minutes and the faults 19 seconds. The benches took 1,254, 1,069 and 1,603 CPU seconds (loop), 995, 818 and 1,243 (frequency step) and 934, 789 and 1,239 (model) at tt, ss and ff. Only the loop bench at ff is over the 25-minute target, by about 100 seconds, and its time-out stays at 45 minutes.
+
+In the clean run of commit 467e1c0 (2026-12-24), with the spur and quad benches added (the spur bench at three corners and ten mismatch samples, the quad bench at thirty), the whole ``.ci/run`` took 64 minutes, the spec check 3,626 seconds and the faults 166 seconds, over the 60-minute target. The benches took 1,112, 887 and 1,478 CPU seconds (loop), 831, 657 and 1,194 (frequency step), 1,118, 907 and 1,357 (model), 1,129, 929 and 1,301 (spur) and 577, 440 and 573 (bands) at tt, ss and ff, each under the 25-minute target. The sign-off ran the bands, model, spur and quad benches first and the loop and frequency-step benches last, so the loop bench at ff set the end of the run.
