@@ -191,6 +191,8 @@ In standalone ``signoff sim`` runs of the spur bench on its branch (schematic, c
 
 Each cell gives the spur, vctrl's 50 MHz amplitude and the Kvco at the lock point. Two mismatch samples at tt gave −78.63 and −80.62 dBc, and at the slow and cold crossing (ss, 1.71 V, −40 °C) the bench gave −85.07 dBc. The fundamental agreed within 3 to 6 % between the two halves of the fitted microsecond, and 500 ps time steps gave the same tone as 100 ps steps within 0.1 %.
 
+In the clean run of commit 467e1c0 (``.ci/run``, 2026-12-24, schematic) the bench gave −83.32, −89.18 and −75.20 dBc at tt, ss and ff in 1,129, 929 and 1,301 CPU seconds. Six of its ten mismatch samples at tt gave −80.37 to −88.34 dBc, and four gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch of the bias string moves vcm further, so ref_spur_mismatch is pending.
+
 The conversion uses the static Kvco with no filtering in the tune path, so the figure errs high.
 
 Quadrature
@@ -198,7 +200,7 @@ Quadrature
 
 The quad bench tunes the oscillator with its bias, tune path, band bank, header, sensing and eight loaded phase buffers to 800 MHz at each mismatch sample and reads the rising edges of clk0, clk2, clk4 and clk6 over the last 20 ns of a 40 ns run. The row takes the largest departure of the four spacings from 90°.
 
-Over 30 mismatch samples at tt (``signoff sim`` on the bench's branch, commit f3e31f6, schematic) the worst spacing error was 17.96° (sample 18, clk4 to clk6) against 3°, the median 8.26° and each spacing's sigma 5.6 to 6.8°. Only 3 of the 30 samples were within 3°. With nominal devices the error is 0.30° at tt, 0.31° at ss and 0.25° at ff, with clk6 to clk0 always the narrowest. A sample takes about 75 CPU seconds at tt.
+Over 30 mismatch samples at tt (``signoff sim`` on the bench's branch, commit f3e31f6, schematic) the worst spacing error was 17.96° (sample 18, clk4 to clk6) against 3°, the median 8.26° and each spacing's sigma 5.6 to 6.8°. Only 3 of the 30 samples were within 3°. With nominal devices the error is 0.30° at tt, 0.31° at ss and 0.25° at ff, with clk6 to clk0 always the narrowest. A sample takes about 75 CPU seconds at tt. The clean run of commit 467e1c0 gave the same worst figure, 17.96° at sample 18.
 
 The phase buffers' minimum first inverters, timed on the ring's starved rising edge, carry most of the spread, and the ring nodes' own spacings reach 5.69° (see ``doc/failures.rst``). The row is open in ``signoff/pending``.
 
