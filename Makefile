@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 UPPER := $(wildcard spice/*.spice)
 
-.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings bands quad spur clean
+.PHONY: all netlist test check lock-plot phase-noise-plot loop-transistors loop-crossing crossings bands quad spur supply clean
 
 all: netlist
 
@@ -69,6 +69,11 @@ quad: netlist
 # Reference spur at N = 12 and 16 at one corner or crossing (CORNER=ss_cold, for example)
 spur: netlist
 	$(PYTHON) benches/spur_bench.py --corner $(CORNER) --out build/runs/spur-$(CORNER)
+
+# Supply sensitivity after trim at one corner or crossing (SUPPLY_OPTIONS=--cases for the trim one code off
+# at tt, or found at the far end of the temperature range elsewhere)
+supply: netlist
+	$(PYTHON) benches/supply_bench.py --corner $(CORNER) $(SUPPLY_OPTIONS) --out build/runs/supply-$(CORNER)
 
 # Block benches at every crossing, one run folder each (CROSSING_BENCHES="vco_bands bias_static", for example)
 CROSSING_BENCHES ?= vco_bands

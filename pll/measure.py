@@ -431,3 +431,115 @@ def follower_lag(time, source, follower, lags, start=None):
     if best == len(lags) - 1 or (best == 0 and lags[0] > 0):
         raise MeasureError(f"the best lag lies at the end of the range ({lags[best]:.3g} s)")
     return float(lags[best]), gains[best]
+
+
+def _tone_columns(time, tones_hz, centre, integrated):
+    """Design columns of a constant, a slope and a sine and cosine of each tone, each started at time 0.
+
+    integrated gives the columns of the integral instead, less the constant, for a fit to phase."""
+    offset = time - centre
+    if integrated:
+        columns = [offset, offset ** 2 / 2]
+    else:
+        columns = [np.ones_like(time), offset]
+    for hertz in tones_hz:
+        omega = 2 * np.pi * hertz
+        if integrated:
+            columns += [-np.cos(omega * time) / omega, np.sin(omega * time) / omega]
+        else:
+            columns += [np.sin(omega * time), np.cos(omega * time)]
+    return columns
+
+
+def _solve(columns, observed):
+    """Least squares with each column scaled to unit norm."""
+    design = np.column_stack(columns)
+    scale = np.linalg.norm(design, axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("a fitted column is empty")
+    solution, _, rank, _ = np.linalg.lstsq(design / scale, observed, rcond=None)
+    if rank < design.shape[1]:
+        raise MeasureError("the tones cannot be told apart over this span")
+    solution = solution / scale
+    return solution, observed - design @ solution
+
+
+def _check_tones(tones_hz, span):
+    tones = [_number("tone", hertz) for hertz in tones_hz]
+    if not tones or min(tones) <= 0:
+        raise MeasureError("the fit needs one or more tones of positive frequency")
+    if len(set(tones)) != len(tones):
+        raise MeasureError("each tone must be given once")
+    if span * min(tones) < 0.99:
+        raise MeasureError(f"a span of {span * 1e6:.3g} us holds under one period of {min(tones) / 1e3:.4g} kHz")
+    return tones
+
+
+def tone_frequency_fit(crossings, tones_hz, minimum=100):
+    """Tones of an oscillator's instantaneous frequency, from the times of its crossings.
+
+    The instantaneous frequency is taken as f0 + s (t - tc) + the sum over the tones of a sin(w t) +
+    b cos(w t), each tone starting at time 0. Each list in crossings holds one crossing a cycle (a ring
+    gives one list for each of its node pairs and directions), and the model's integral, with a phase of
+    its own for each list, is fitted to the cycle count at every crossing. Returns f0, the slope s, the
+    complex amplitude b - j a of each tone in Hz, and the rms residual in seconds.
+    """
+    if not crossings:
+        raise MeasureError("the fit needs at least one list of crossings")
+    lists = [_increasing(f"crossing list {number}", times, minimum) for number, times in enumerate(crossings)]
+    start = min(times[0] for times in lists)
+    stop = max(times[-1] for times in lists)
+    tones = _check_tones(tones_hz, stop - start)
+    for number, times in enumerate(lists):
+        if times[0] - start > 0.1 * (stop - start) or stop - times[-1] > 0.1 * (stop - start):
+            raise MeasureError(f"crossing list {number} does not cover the span of the others")
+        periods = np.diff(times)
+        if np.max(periods) > 1.5 * np.median(periods) or np.min(periods) < 0.5 * np.median(periods):
+            raise MeasureError(f"crossing list {number} skips or doubles a cycle")
+
+    # Fit every list together, each with its own phase
+    time = np.concatenate(lists)
+    cycles = np.concatenate([np.arange(times.size, dtype=float) for times in lists])
+    centre = (start + stop) / 2
+    phases = [np.concatenate([np.full(other.size, float(number == index)) for index, other in enumerate(lists)])
+              for number in range(len(lists))]
+    solution, residual = _solve(phases + _tone_columns(time, tones, centre, True), cycles)
+    f0, slope = solution[len(lists)], solution[len(lists) + 1]
+    if not f0 > 0:
+        raise MeasureError("the crossings give no positive frequency")
+    terms = solution[len(lists) + 2:]
+    amplitudes = [complex(terms[2 * index + 1], -terms[2 * index]) for index in range(len(tones))]
+    return float(f0), float(slope), amplitudes, float(np.sqrt(np.mean(residual ** 2)) / f0)
+
+
+def tone_level_fit(time, values, tones_hz):
+    """Tones of a sampled waveform: mean, slope and the complex amplitude b - j a of each tone, for
+    values = mean + slope (t - tc) + the sum of a sin(w t) + b cos(w t). The samples are weighted by the
+    time each stands for, so that a simulator's uneven steps do not bias the fit."""
+    time = _increasing("time", time, minimum=100)
+    values = _series("values", values, minimum=100)
+    if values.size != time.size:
+        raise MeasureError(f"values has {values.size} samples, time has {time.size}")
+    tones = _check_tones(tones_hz, time[-1] - time[0])
+    weight = np.sqrt(np.gradient(time))
+    columns = [column * weight for column in _tone_columns(time, tones, (time[0] + time[-1]) / 2, False)]
+    solution, _ = _solve(columns, values * weight)
+    amplitudes = [complex(solution[2 + 2 * index + 1], -solution[2 + 2 * index]) for index in range(len(tones))]
+    return float(solution[0]), float(solution[1]), amplitudes
+
+
+def supply_sensitivities(crossings, time, supply, tones_hz):
+    """Relative frequency deviation against relative supply deviation at each tone, in %/%, with its
+    phase in degrees (0 when the frequency rises with the supply). Returns the list of (sensitivity,
+    phase), f0 and the fit's rms residual in seconds."""
+    f0, _, frequency_tones, residual = tone_frequency_fit(crossings, tones_hz)
+    mean, _, supply_tones = tone_level_fit(time, supply, tones_hz)
+    if not mean > 0:
+        raise MeasureError("the supply has no positive mean")
+    found = []
+    for hertz, moved, ripple in zip(tones_hz, frequency_tones, supply_tones):
+        if abs(ripple) < 1e-6 * mean:
+            raise MeasureError(f"the supply carries no tone at {hertz / 1e3:.4g} kHz")
+        ratio = (moved / f0) / (ripple / mean)
+        found.append((abs(ratio), float(np.degrees(np.angle(ratio)))))
+    return found, f0, residual

@@ -593,3 +593,62 @@ def lock_time_s(loop, trials_hz, band_hz, initial_phase_s, sequence=Sequence(), 
         if run == sequence.lock_windows:
             return closed_at - start + end
     raise ModelError(f"no lock within {windows} windows of the loop closing")
+
+
+def trim_counts(f_down_hz, f_up_hz, n, sequence=Sequence(), f_ref_hz=50e6):
+    """The trim's on-less-off count in half reference cycles over every phase of its window edges.
+
+    The logic stamps four edges to half a reference cycle: the start, the end of the first off window,
+    the end of the on window and the end of the second off window, and takes twice the on window less
+    the whole run. The phase of the stamps against the windows decides each rounding, so the count takes
+    a few values as that phase moves. Returns the smallest and the largest, and the exact difference.
+    """
+    if min(f_down_hz, f_up_hz) <= 0 or n < 1:
+        raise ModelError("the trim count needs positive frequencies and divide ratio")
+    half = 2 * f_ref_hz
+    off = sequence.trim_off * n / f_down_hz * half
+    on = sequence.trim_on * n / f_up_hz * half
+    edges = np.array([0.0, off, off + on, 2 * off + on])
+    weights = np.array([1, -2, 2, -1])
+
+    # Sample the phase between the points where one stamp's rounding changes
+    breaks = np.sort(np.mod(-edges, 1.0))
+    middles = (breaks + np.roll(breaks, -1) + np.array([0, 0, 0, 1])) / 2
+    counts = [int(weights @ np.floor(edges + np.mod(phase, 1.0))) for phase in middles]
+    return min(counts), max(counts), float(weights @ edges)
+
+
+def trim_search(count_at, bits=4):
+    """The logic's binary search of the sensing gain trim, from code 8 down.
+
+    count_at(code) gives the on-less-off count of a trial code: negative when a step up of vddr raises
+    the frequency, so the compensation is short and the bit is kept. The search always takes four
+    windows: it ends on the nearer of the last kept and cleared codes, and never counts code 0, whose
+    count is taken as c1 - (c4 - c1) / 3 from codes 1 and 4. Returns the kept code, whether the trim
+    saturated, and the count of each trial code.
+    """
+    top = (1 << bits) - 1
+    mask = 1 << (bits - 1)
+    trim = mask
+    kept_count = cleared_count = second_count = 0
+    counts = {}
+    while True:
+        measured = count_at(trim)
+        counts[trim] = measured
+        kept = trim if measured < 0 else trim & ~mask
+        low = measured if measured < 0 else kept_count
+        high = measured if measured >= 0 else cleared_count
+        if measured < 0:
+            kept_count = measured
+        else:
+            cleared_count = measured
+        if mask == 1 << (bits - 2):
+            second_count = measured
+        if mask == 1:
+            if kept == top:
+                return top, True, counts
+            if kept != 0:
+                return kept + int(low + high < 0), False, counts
+            return int(7 * measured < second_count), 4 * measured > second_count, counts
+        trim = kept | (mask >> 1)
+        mask >>= 1
