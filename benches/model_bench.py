@@ -55,7 +55,7 @@ def at_opposite_temperature(setting):
     return other
 
 
-def opposite_codes(setting):
+def opposite_codes(setting, n_values=OPPOSITE_N):
     """cp_code counted after band search at the other end of the temperature range, for the lowest and
     highest N."""
     other = at_opposite_temperature(setting)
@@ -68,7 +68,7 @@ def opposite_codes(setting):
         return at_vcm[band]
 
     codes = {}
-    for n in OPPOSITE_N:
+    for n in n_values:
         log(f"N = {n}: band search and Kvco count at {other.temperature:g} C")
         band, _ = model.band_search(oscillator_at_vcm, n * REFERENCE_HZ)
         code, failed, _, _, _ = counted_code(other, band, n)
@@ -144,11 +144,47 @@ def sequence_runs(setting, ring, r, c1, points):
     return found
 
 
-def model_bench(args):
-    """Every block measured at the corner, then the model: bandwidth and peaking over every N with the
-    pump code that the Kvco count gives, random jitter from the measured noise, and lock time."""
-    setting = Setting(args.corner, [], args.out)
-    log(f"model bench at {setting.corner}")
+def closed_loops(points, network, reset, far_codes, far_temperature, pump):
+    """Bandwidth and peaking at each N with the count right, off by two either way and, where far_codes has
+    the N, with the code counted at far_temperature. pump(vctrl, code) gives the up and down currents at a
+    code other than the counted one. Returns the loop with the count right at each N and every case."""
+    loops, cases = {}, []
+    for n, point in points.items():
+        codes = [(f"count error {error:+d}", model.pump_code(point["counts"][0], point["counts"][1] + error)[0])
+                 for error in COUNT_ERRORS]
+        if n in far_codes:
+            codes.append((f"code counted at {far_temperature:g} C", far_codes[n][0]))
+        for case, code in codes:
+            up, down = (point["up"], point["down"]) if code == point["code"] else pump(point["vctrl"], code)
+            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=up, icp_down_a=down, n=n,
+                                    f_ref_hz=REFERENCE_HZ, reset_s=reset, **network)
+            bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
+            cases.append(dict(n=n, case=case, code=code, bandwidth=bandwidth, peaking=peaking))
+            if case == "count error +0":
+                loops[n] = loop_model
+                point.update(bandwidth=bandwidth, peaking=peaking)
+            log(f"N = {n}, {case}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
+    return loops, cases
+
+
+def loop_extremes(cases):
+    """The narrowest and widest bandwidth in Hz and the largest peaking in dB over the cases."""
+    if not cases:
+        raise BenchError("no loop case gave a bandwidth")
+    bandwidths = [case["bandwidth"] for case in cases]
+    peakings = [case["peaking"] for case in cases]
+    if not all(math.isfinite(value) and value > 0 for value in bandwidths) or \
+            not all(math.isfinite(value) for value in peakings):
+        raise BenchError(f"a loop case gave no finite bandwidth or peaking: {bandwidths}, {peakings}")
+    return min(bandwidths), max(bandwidths), max(peakings)
+
+
+def loop_response(setting, n_values=MODEL_N, far_temperature=True):
+    """The blocks that the loop's response needs, measured at the corner, and the model's bandwidth and
+    peaking over n_values with the pump code that the Kvco count gives."""
+    if TARGET_N not in n_values:
+        raise BenchError(f"the detector's reset and the impedance at vctrl are taken at N = {TARGET_N}, "
+                         f"which the N values {list(n_values)} leave out")
     held = held_levels(setting)
     at_vcm = {}
 
@@ -162,7 +198,7 @@ def model_bench(args):
 
     # band search, Kvco count and pump code at every N
     points = {}
-    for n in MODEL_N:
+    for n in n_values:
         target = n * REFERENCE_HZ
         log(f"N = {n}: band search for {target / 1e6:.0f} MHz")
         band, trials = model.band_search(oscillator_at_vcm, target)
@@ -175,7 +211,8 @@ def model_bench(args):
         log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
             f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
     reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
-    opposite, opposite_codes_by_n = opposite_codes(setting)
+    opposite, far_codes = opposite_codes(setting, [n for n in OPPOSITE_N if n in n_values]) if far_temperature \
+        else (None, {})
 
     # Fit the impedance at vctrl at the N = 16 lock point. The impedance deck leaves out the divider,
     # the only block that N reaches, so one run serves every N.
@@ -184,24 +221,99 @@ def model_bench(args):
 
     # bandwidth and peaking, with the count off by two either way and with the code counted at the
     # other end of the temperature range
-    loops, bandwidths, peakings = {}, [], []
+    loops, cases = closed_loops(points, network, reset, far_codes, opposite,
+                                lambda vctrl, code: pump_currents(setting, vctrl, code))
+    return dict(held=held, filter=(r, c1, c2), points=points, reset=reset, far_temperature=opposite,
+                far_codes=far_codes, network=network, loops=loops, cases=cases)
+
+
+def log_loop_figures(response):
+    """Block and model figures of the loop's response, each under its source."""
+    r, c1, c2 = response["filter"]
+    points = response["points"]
+    log("blocks (schematic, this corner)")
+    log(f"filter_r_kohm = {r / 1e3:.3f}")
+    log(f"filter_c1_pf = {c1 * 1e12:.3f}")
+    log(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    log(f"reset_ps = {response['reset'] * 1e12:.1f}")
     for n, point in points.items():
-        cases = [(f"count error {error:+d}", model.pump_code(point["counts"][0], point["counts"][1] + error)[0])
-                 for error in COUNT_ERRORS]
-        if n in opposite_codes_by_n:
-            cases.append((f"code counted at {opposite:g} C", opposite_codes_by_n[n][0]))
-        for case, code in cases:
-            up, down = (point["up"], point["down"]) if code == point["code"] else \
-                pump_currents(setting, point["vctrl"], code)
-            loop_model = model.Loop(kvco_hz_per_v=point["kvco"], icp_up_a=up, icp_down_a=down, n=n,
-                                    f_ref_hz=REFERENCE_HZ, reset_s=reset, **network)
-            bandwidth, peaking = model.bandwidth_and_peaking(loop_model)
-            bandwidths.append(bandwidth)
-            peakings.append(peaking)
-            if case == "count error +0":
-                loops[n] = loop_model
-                point.update(bandwidth=bandwidth, peaking=peaking)
-            log(f"N = {n}, {case}: cp_code {code}, bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB")
+        log(f"band_n{n} = {point['band']}")
+        log(f"cp_code_n{n} = {point['code']}")
+        log(f"kvco_n{n}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+        log(f"icp_n{n}_ua = {(point['up'] + point['down']) / 2 * 1e6:.3f}")
+    log("model (phase-domain, with the figures above)")
+    for n, point in points.items():
+        log(f"bandwidth_n{n}_mhz = {point['bandwidth'] / 1e6:.3f}")
+        log(f"peaking_n{n}_db = {point['peaking']:.3f}")
+    log(f"cal_fail_count = {sum(point['failed'] for point in points.values())}")
+    if response["far_temperature"] is not None:
+        end = "cold" if response["far_temperature"] < 0 else "hot"
+        for n, (code, failed) in response["far_codes"].items():
+            log(f"cp_code_n{n}_counted_{end} = {code}")
+        log(f"cal_fail_counted_{end}_count = {sum(failed for _, failed in response['far_codes'].values())}")
+    narrowest, widest, peaking = loop_extremes(response["cases"])
+    log(f"bandwidth_min_mhz = {narrowest / 1e6:.3f}")
+    log(f"bandwidth_max_mhz = {widest / 1e6:.3f}")
+    log(f"peaking_max_db = {peaking:.3f}")
+
+
+def window_breaches(narrowest, widest, peaking, bandwidth_mhz=None, peaking_db=None):
+    """Each of the loop's extremes that leaves the required window, as text naming its figure.
+    bandwidth_mhz is (lowest, highest) in MHz, peaking_db the most in dB; either may be None."""
+    values = (narrowest, widest, peaking)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise BenchError(f"the loop's extremes {values} are not all finite numbers")
+    if bandwidth_mhz is not None and not 0 < bandwidth_mhz[0] < bandwidth_mhz[1]:
+        raise BenchError(f"the bandwidth window {bandwidth_mhz} MHz is empty")
+    breaches = []
+    if bandwidth_mhz is not None:
+        lowest, highest = bandwidth_mhz
+        if narrowest / 1e6 < lowest:
+            breaches.append(f"bandwidth_min_mhz falls below {lowest:g} MHz ({narrowest / 1e6:.3f})")
+        if widest / 1e6 > highest:
+            breaches.append(f"bandwidth_max_mhz rises above {highest:g} MHz ({widest / 1e6:.3f})")
+    if peaking_db is not None and peaking > peaking_db:
+        breaches.append(f"peaking_max_db rises above {peaking_db:g} dB ({peaking:.3f})")
+    return breaches
+
+
+def loop_only(args, setting):
+    """The loop's part of the model bench alone: the blocks that its response needs, then bandwidth and
+    peaking, held to the required window if one is given."""
+    n_values = [int(value) for value in args.n.split(",")] if args.n else list(MODEL_N)
+    unknown = [n for n in n_values if n not in MODEL_N]
+    if unknown:
+        raise BenchError(f"N = {unknown} lies outside the model bench's {MODEL_N.start} to {MODEL_N.stop - 1}")
+    far = not args.no_far_temperature
+    log(f"loop part of the model bench at {setting.corner}: N = {', '.join(map(str, n_values))}, "
+        f"{'with' if far else 'without'} the code counted at the far temperature")
+    response = loop_response(setting, n_values, far)
+    log_loop_figures(response)
+    window = None
+    if args.require_bandwidth_mhz:
+        window = tuple(float(value) for value in args.require_bandwidth_mhz.split(","))
+        if len(window) != 2:
+            raise BenchError(f"--require-bandwidth-mhz takes LOW,HIGH, got {args.require_bandwidth_mhz}")
+    breaches = window_breaches(*loop_extremes(response["cases"]), window, args.require_peaking_db)
+    for breach in breaches:
+        log(breach)
+    if breaches:
+        raise BenchError("the loop leaves its window: " + "; ".join(breaches))
+    return setting
+
+
+def model_bench(args):
+    """Every block measured at the corner, then the model: bandwidth and peaking over every N with the
+    pump code that the Kvco count gives, random jitter from the measured noise, and lock time."""
+    setting = Setting(args.corner, [], args.out)
+    if args.loop_only:
+        return loop_only(args, setting)
+    if args.n or args.no_far_temperature or args.require_bandwidth_mhz or args.require_peaking_db is not None:
+        raise BenchError("--n, --no-far-temperature and the --require options go with --loop-only")
+    log(f"model bench at {setting.corner}")
+    response = loop_response(setting)
+    held, points, reset, loops = response["held"], response["points"], response["reset"], response["loops"]
+    r, c1, _ = response["filter"]
 
     # Keep the model's lock time from reset, over every N and a few phases at the loop's closing, as a
     # cross-check of the sequence runs
@@ -251,32 +363,12 @@ def model_bench(args):
     jitter, shares = model.jitter_rms_s(loop16, sources)
 
     # figures, each with its source
-    log("blocks (schematic, this corner)")
-    log(f"filter_r_kohm = {r / 1e3:.3f}")
-    log(f"filter_c1_pf = {c1 * 1e12:.3f}")
-    log(f"filter_c2_pf = {c2 * 1e12:.4f}")
-    log(f"reset_ps = {reset * 1e12:.1f}")
-    for n, point in points.items():
-        log(f"band_n{n} = {point['band']}")
-        log(f"cp_code_n{n} = {point['code']}")
-        log(f"kvco_n{n}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
-        log(f"icp_n{n}_ua = {(point['up'] + point['down']) / 2 * 1e6:.3f}")
+    log_loop_figures(response)
+    log("noise (schematic, this corner)")
     for name, value in noise_figures.items():
         log(f"noise_{name} = {value:.6g}")
-    log("model (phase-domain, with the figures above)")
-    for n, point in points.items():
-        log(f"bandwidth_n{n}_mhz = {point['bandwidth'] / 1e6:.3f}")
-        log(f"peaking_n{n}_db = {point['peaking']:.3f}")
     log("model lock time from reset, a cross-check of the sequence runs: "
         + ", ".join(f"{point['lock_time'] * 1e6:.2f} us at N = {n}" for n, point in points.items()))
-    end = "cold" if opposite < 0 else "hot"
-    for n, (code, failed) in opposite_codes_by_n.items():
-        log(f"cp_code_n{n}_counted_{end} = {code}")
-    log(f"cal_fail_count = {sum(point['failed'] for point in points.values())}")
-    log(f"cal_fail_counted_{end}_count = {sum(failed for _, failed in opposite_codes_by_n.values())}")
-    log(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.3f}")
-    log(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.3f}")
-    log(f"peaking_max_db = {max(peakings):.3f}")
     log("random jitter at N = 16, 10 kHz to 25 MHz: an estimate from simulated sensitivities and device noise")
     for name, share in shares.items():
         log(f"jitter_{name}_ps = {math.sqrt(share) * 1e12:.3f}")
@@ -318,5 +410,18 @@ def plot_phase_noise(loop, sources, path, setting):
     save_plot(figure, path)
 
 
+def options(parser):
+    parser.add_argument("--loop-only", action="store_true",
+                        help="measure only what bandwidth and peaking need, and stop after them")
+    parser.add_argument("--n", default=None, help="with --loop-only, the N values, such as 12,16")
+    parser.add_argument("--no-far-temperature", action="store_true",
+                        help="with --loop-only, leave out the code counted at the far end of the temperature range")
+    parser.add_argument("--require-bandwidth-mhz", default=None,
+                        help="with --loop-only, LOW,HIGH: exit 1 when the bandwidth leaves this window")
+    parser.add_argument("--require-peaking-db", type=float, default=None,
+                        help="with --loop-only: exit 1 when the peaking exceeds this")
+
+
 if __name__ == "__main__":
-    command("Model bench: every block at the corner, the Kvco count, noise and the loop model", model_bench)
+    command("Model bench: every block at the corner, the Kvco count, noise and the loop model", model_bench,
+            options)
