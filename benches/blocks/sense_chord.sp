@@ -132,19 +132,23 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vd_margin_mv = 1e3*vecmin(margin)
   let held_offset_uv = 1e6*kept[1]
 
-  * a sweep short of its points, a rail overshoot or a held slope off the ripple's marks a false solution
-  if (points <> 37) | (vecmax(v(vd)) > vecmax(v(vdd)) + 0.05) | (abs(amp_held_1m/amp_slope_1m - 1) > 0.01)
+  * flag a false solution: a short sweep, vd above the rail, or a held or swept slope off the ripple's
+  let off_held = abs(amp_held_1m/amp_slope_1m - 1)
+  let off_swept = abs(amp_slope/amp_slope_1m - 1)
+  let bad = (points ne 37) | (vecmax(v(vd)) gt vecmax(v(vdd)) + 0.05) | (off_held gt 0.01) | (off_swept gt 0.01)
+  if bad
     let failures = failures + 1
-    echo "range $r code $c: false operating point"
-  end
-  if abs(amp_pct) > abs(worst_amp_pct)
-    let worst_amp_pct = amp_pct
-  end
-  if abs(pair_pct) > abs(worst_pair_pct)
-    let worst_pair_pct = pair_pct
-  end
-  if abs(chain_pct) > abs(worst_chain_pct)
-    let worst_chain_pct = chain_pct
+    echo "range $r code $c: false operating point, left out of the worst figures"
+  else
+    if abs(amp_pct) > abs(worst_amp_pct)
+      let worst_amp_pct = amp_pct
+    end
+    if abs(pair_pct) > abs(worst_pair_pct)
+      let worst_pair_pct = pair_pct
+    end
+    if abs(chain_pct) > abs(worst_chain_pct)
+      let worst_chain_pct = chain_pct
+    end
   end
 
   * every figure at codes 0, 8 and 15, the ratios at the others
