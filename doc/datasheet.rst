@@ -577,6 +577,166 @@ The residual of one step is the gain step near the needed gain times the ring's 
 
 The flicker corner of that noise is 138 kHz at tt, 102 kHz at ss and 184 kHz at ff. The noise is an estimate from .noise with the poly resistors' thermal noise added by a separate injection, since the kit's poly resistors are silent in .noise.
 
+The gain trim nulls the compensation's chord over its step of 36 mV each way, while the supply ripple sees the slope at the working point, so the two must agree within 1 %. The sense_chord block bench (``python3 benches/run_deck.py benches/blocks/sense_chord.sp --corner tt``) holds vn_avg at the level that sense_hold keeps, taken with sense_short closed, and sweeps vddr from 36 mV below its middle level to 36 mV above it in 2 mV steps. The amplifiers' chord, Δ(vd − vf)/Δ(vn − vn_avg) between the ends of the sweep, is compared with their slope at 1 MHz with the hold released. The amplifiers drive the tune pair, whose master sits on a fixed middle level at the tt lock point for 800 MHz (band 38, vctrl 0.93 V), so that only vd − vf moves it. The pair's chord is the change of its current into vpd (MPS's current less MF's) over the vd − vf swing of the step, and its slope is taken over the two points 2 mV either side of the middle. The chain's figure combines the two ratios. The table gives standalone runs on commit 1a7c810 (schematic, 2026-12-25), with the amplifiers' gain as vd − vf over vn − vn_avg, twice the gain of one amplifier:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range, code
+     - vd − vf swing (mV)
+     - Amplifiers, chord / slope
+     - Amplifiers, chord against slope (%)
+     - Tune pair, chord / slope (µS)
+     - Tune pair, chord against slope (%)
+     - Chain (%)
+   * - tt
+     - low, 0
+     - 146
+     - 2.034 / 2.129
+     - −4.48
+     - 17.47 / 17.49
+     - −0.12
+     - −4.59
+   * - tt
+     - low, 8
+     - 303
+     - 4.208 / 4.363
+     - −3.55
+     - 17.39 / 17.52
+     - −0.75
+     - −4.28
+   * - tt
+     - low, 15
+     - 418
+     - 5.813 / 6.003
+     - −3.17
+     - 17.36 / 17.58
+     - −1.23
+     - −4.36
+   * - tt
+     - high, 0
+     - 279
+     - 3.876 / 4.045
+     - −4.17
+     - 17.25 / 17.41
+     - −0.93
+     - −5.06
+   * - tt
+     - high, 8
+     - 558
+     - 7.748 / 8.020
+     - −3.39
+     - 16.89 / 17.46
+     - −3.29
+     - −6.57
+   * - tt
+     - high, 15
+     - 748
+     - 10.396 / 10.778
+     - −3.54
+     - 17.25 / 17.57
+     - −1.86
+     - −5.34
+   * - ss
+     - low, 0
+     - 135
+     - 1.879 / 1.936
+     - −2.93
+     - 15.63 / 15.61
+     - +0.12
+     - −2.81
+   * - ss
+     - low, 8
+     - 280
+     - 3.897 / 3.998
+     - −2.53
+     - 15.76 / 15.68
+     - +0.53
+     - −2.01
+   * - ss
+     - low, 15
+     - 385
+     - 5.345 / 5.485
+     - −2.54
+     - 16.16 / 15.85
+     - +2.00
+     - −0.59
+   * - ss
+     - high, 0
+     - 257
+     - 3.568 / 3.671
+     - −2.80
+     - 15.50 / 15.48
+     - +0.08
+     - −2.72
+   * - ss
+     - high, 8
+     - 512
+     - 7.123 / 7.330
+     - −2.83
+     - 15.96 / 15.62
+     - +2.18
+     - −0.72
+   * - ss
+     - high, 15
+     - 678
+     - 9.419 / 9.805
+     - −3.93
+     - 17.77 / 15.92
+     - +11.62
+     - +7.23
+   * - ff
+     - low, 0
+     - 145
+     - 2.009 / 2.134
+     - −5.83
+     - 20.52 / 20.54
+     - −0.06
+     - −5.89
+   * - ff
+     - low, 8
+     - 295
+     - 4.102 / 4.289
+     - −4.37
+     - 20.45 / 20.54
+     - −0.45
+     - −4.80
+   * - ff
+     - low, 15
+     - 407
+     - 5.649 / 5.866
+     - −3.70
+     - 20.35 / 20.56
+     - −1.03
+     - −4.69
+   * - ff
+     - high, 0
+     - 275
+     - 3.826 / 4.043
+     - −5.36
+     - 20.38 / 20.48
+     - −0.53
+     - −5.85
+   * - ff
+     - high, 8
+     - 542
+     - 7.534 / 7.837
+     - −3.86
+     - 19.78 / 20.49
+     - −3.50
+     - −7.22
+   * - ff
+     - high, 15
+     - 726
+     - 10.089 / 10.452
+     - −3.47
+     - 19.40 / 20.53
+     - −5.48
+     - −8.76
+
+Every code of both ranges misses 1 % in the amplifiers, by 2.5 to 5.8 %, and the bench's worst over all 32 codes is −4.48 % at tt, −3.93 % at ss and −5.83 % at ff. The amplifiers' LVT input pair (30/0.25 µm, 10 to 35 µA a side) runs in weak to moderate inversion, where ±36 mV reaches well into its tanh-like law, and the input pair's own current gives the same figure within 0.9 point. The tune pair is within 1 % at the low codes but reaches −3.38 % at tt, +11.62 % at ss and −5.48 % at ff. Its vd input device MD has its drain on the mirror diode MPD, a regular-Vt 2/0.5 µm PMOS that leaves that node near 0.47 V, so MD leaves saturation as vd rises (its drain-source voltage falls up to 102 mV short of Vdsat at tt), and at ss its tails (XMTF, XMTD) also leave saturation at both ends of the swing, which turns the compression into expansion. At the codes that the trim keeps for 800 MHz (about code 7 of the low range at tt, 5 to 6 of the high range at ss and 5 to 6 of the low range at ff) the chain's chord is 4.28, 1.70 to 2.03 and 4.94 to 5.04 % below its slope. The trimmed compensation is then 4.5, 1.7 to 2.1 and 5.2 to 5.3 % too strong for the ripple. With the ring's intrinsic sensitivity of 1.010, 0.887 and 1.212 %/% (vco_supply), that leaves about 0.045, 0.018 and 0.064 %/% against the 0.01 %/% that the supply budget allows the chord. The master diode and the ring's own response to vpd are not part of this bench (pending ``trim_chord_slope``).
+
 Bias (bias block benches). The pump's reference icp is vcm from the vdd string across a V/R resistor, so that icp × R follows only vdd. ivr_band comes from the bandgap loop instead (mostly VBE/R with a small ln(24) VT/R part, high_po resistors, 20 µA a branch mirrored down to about 10 µA, and about 100 pF on its gate line), so that the band bank does not follow vdd and its current falls with temperature, and igm_band from the constant-gm core. The ivr_band rows are from standalone runs of 2026-12-24 on commit f67aa9e (tt) and 61a243e (ss, ff); the other rows are from the runs before the bandgap's resistors changed, which left those outputs within 0.1 % at tt:
 
 .. list-table::
