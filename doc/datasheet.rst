@@ -204,6 +204,59 @@ Over 30 mismatch samples at tt (``signoff sim`` on the bench's branch, commit f3
 
 The phase buffers' minimum first inverters, timed on the ring's starved rising edge, carry most of the spread, and the ring nodes' own spacings reach 5.69° (see ``doc/failures.rst``). The row is open in ``signoff/pending``.
 
+Supply sensitivity
+------------------
+
+The supply bench (``make supply CORNER=tt``, or ``python3 benches/supply_bench.py --corner tt``) runs the oscillator with its bias, tune path, band bank, header, sensing block and amplifiers on transistors, with the ring's nodes loaded by the phase buffers' inputs and vctrl on the loop filter's capacitors. vdd comes through 0.5 Ω. The bench first searches band[6:2] at vcm as the logic does, with vctrl on the filter's hold gate and sense_short closed. Each free run with sense_short closed is repeated from its own end, with vn_avg preset to the running vn, until the two agree within 1 mV.
+
+It then trims the sensing gain as ``pll_ctrl`` does. From a settled state with vctrl held at vcm, each trial code runs 40 ns at the header's down level and 40 ns at its up level, with sense_short open and sense_hold set. The two frequencies give the on-less-off count of the logic's windows of 512, 1,024 and 512 divided cycles. The count is taken at the largest and at the smallest value that the stamping of the four window edges to half a reference cycle gives over its phase, and the logic's search (``model.trim_search``, which follows the RTL decision for decision) runs once with each. The rows take the kept code whose chord sensitivity lies farther from zero. The range is the one that the logic's band threshold gives.
+
+With that code the bench finds vctrl for 800 MHz by probes from one settled state, presets C_avg to the sensing copy's running level, and puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on the supply, each tone a sine from the mean level. The ring's differential crossings (four node pairs, both directions) over one period of 200 kHz give the instantaneous frequency, fitted as three tones, a constant and a slope through its integral. The supply's tones are fitted at the vdd pin, and each sensitivity is the relative frequency deviation over the relative supply deviation at that tone.
+
+Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, trim range, trim code
+     - 38, low, 9
+     - 82, high, 6
+     - 22, low, 8 (7 at the other phases)
+   * - Chord sensitivity over the trim step at the kept code
+     - +0.015 %/%
+     - −0.027 %/%
+     - −0.058 %/%
+   * - vctrl at 800 MHz
+     - 0.988 V
+     - 0.855 V
+     - 1.002 V
+   * - sensitivity_200k (limit 0.4 %/%)
+     - 0.117 %/% at −169°
+     - 0.125 %/% at −173°
+     - 0.241 %/% at −172°
+   * - sensitivity_1m
+     - 0.118 %/% at 170°
+     - 0.123 %/% at 173°
+     - 0.242 %/% at 174°
+   * - sensitivity_5m
+     - 0.170 %/% at 128°
+     - 0.144 %/% at 143°
+     - 0.280 %/% at 144°
+   * - Fit residual
+     - 4.4 ps rms
+     - 8.0 ps rms
+     - 10.0 ps rms
+   * - CPU time of the bench
+     - 1,406 s
+     - 1,335 s
+     - 1,428 s
+
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The one-code-off case at tt and the trim found at the other end of the temperature range at ss and ff are the supply_cases bench (``--cases``).
+
 Loop model
 ----------
 

@@ -215,6 +215,39 @@ Review after the logic and model landing
      - The pulsed up and down charges are to match within 1.5 % at every corner and crossing.
      - pfd_charge prints static_offset_ps and the pulsed charge mismatch. The third recorded attempt (an early pull-up and a charge dummy on the up gate line, and the cascode lines' pass wells on vcasn) gives −13.1 to +12.0 ps over tt, ss, ff and the four crossings, against −46.8 to −98.5 ps before, with the pulsed charges within 1.5 % at ss, ff_hot and ss_passive_low but 1.65 to 4.48 % apart at tt, ff, ss_cold and ff_passive_high (commit 28b8258, pending ``pump_static_offset``). On it the loop bench at ss_cold settles to 23.98 ps with a count error of 0 (commit d67eb80), but the loop's settling run at the counted code holds a static offset of +54 to +88 ps at tt, ss and ff that pfd_charge at the loop's own code and vctrl does not show (pending ``pump_static_offset``).
 
+Review after the spur and quadrature landing
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R31
+     - The compensation gain that the ring needs moves 15 % at ss and 30 to 40 % at ff between −40 and 125 °C, while the amplifiers' gain comes from a fixed trim of a constant-gm tail.
+     - high
+     - The amplifiers' gain is to follow the ring's need over temperature within 3 %.
+     - The supply_cases bench runs the ripple at ss and ff with the trim found at the other end of the temperature range (rows supply_case_200k, supply_case_1m and supply_case_5m). The compensation itself does not follow temperature yet (pending ``trim_temperature_drift``).
+   * - R32
+     - The trim nulls the chord of the compensation over its step, while the ripple sees the slope at the working point.
+     - medium
+     - The amplifiers' and the tune pair's chord over the step are to stay within 1 % of their slope.
+     - The sense_chord block bench prints both at tt, ss and ff: the amplifiers' chord lies 2.5 to 5.8 % under their slope and the tune pair's is off by up to 11.6 % at ss (commit 1a7c810, pending ``trim_chord_slope``). The supply bench measures the rows on the trimmed code, so the residual that this leaves is inside its figures.
+   * - R33
+     - A quarter period of 200 kHz with the tones started as cosines cannot separate the 200 kHz tone from a constant and a slope, and each tone starts with a 10 mV step.
+     - medium
+     - The tones start as sines from the mean level with C_avg at its running level, the run covers one period of 200 kHz, and the fit takes three tones, a constant and a slope.
+     - The supply bench's fit tests recover known tones on a drifting frequency within 2 %, with the tones given in both orders, and fail on a short, skipped, garbled or flat input. The bench gives 0.117 to 0.280 %/% at tt, ss and ff (commit c8d8cba, standalone).
+   * - Model fault
+     - No circuit fault moved a row of the model on a run that CI can afford, since a fault on a model row reruns the whole model bench, about 1,100 CPU s, at every corner.
+     - medium
+     - The model bench's loop part runs alone on the same code path, and the fault filter_resistor_width (the filter's series resistor on the 2.85 µm body at the same length, 0.23 of its value) runs it at N = 16 and tt, where it must exit with bandwidth_min_mhz below 1.2 MHz.
+     - In the project's fault run the patched copy gave 0.705 MHz of bandwidth and 5.40 dB of peaking at tt, against 1.879 MHz and 0.887 dB unpatched, in about 190 CPU s each (commit 17f4d7c). Standalone patched runs at ss and ff gave 0.624 and 0.843 MHz.
+
 CPU time of the full netlist
 ----------------------------
 

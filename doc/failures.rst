@@ -562,6 +562,13 @@ With ivr_band on the bandgap, the model bench at tt gave 30.0 ps of jitter again
 A pair four times larger (16/2 um) gave 19.9 ps, so the noise is mostly not the pair's flicker. A copy of the V/R converter driven from the bandgap current across a 90 kOhm resistor, filtered by 100 kOhm and 6.8 pF, kept the noise off but followed vdd by 0.17 %/% at tt and 2.0 %/% at ss_cold, because its follower runs out of headroom and its diode-connected mirror input does not see the output's drain voltage. A .noise run of the bias block alone puts the remaining excess between 10 kHz and 1 MHz (60 against 38 nV/sqrt(Hz) at ivr_band's diode at 100 kHz, tt), where the band bank's filter passes it. In that run, four times the area of the amplifier's pair (64/8 um), its loads (16/8 um), the core mirror and ivr_band's device (80/16 um) or the transistors (four and 32 units), or leaving out the kick and the injection, each moved the noise at 100 kHz by under 3 %, so its source is not found yet.
 About 100 pF from the gate line to vdd puts the loop near 0.6 MHz and gave 14.4 ps (26.4 ps in all). With the gate held by an ideal source the .noise run falls to 37 nV/sqrt(Hz), the V/R current's level, so the excess is the bandgap's own white noise (its transistors' shot noise, its resistors and its amplifier) inside that loop. The core now runs 20 uA a branch, mirrored down to ivr_band, with 24 units against one for 82 mV of VBE difference, which gives 46 nV/sqrt(Hz) at 100 kHz and 9.5 ps in the model bench (24.1 ps in all).
 
+Supply bench read the ring with vn_avg off vn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The supply bench's first runs at tt, ss and ff (2026-12-25) started the trim and the ripple from 60 ns free runs with sense_short closed, and their states held vn_avg 35 mV under the running vn at tt.
+C_avg charges through the closed short over hundreds of ns, while vn moves as soon as the ring runs, so the held step and the ripple met a 35 to 46 mV offset at the amplifiers, and the ring drifted 4 MHz over the 5 us run (fit residual 60 to 99 ps rms).
+Each free run is now repeated from its own end with vn_avg preset to its running vn until they agree within 1 mV, and the ripple run starts with C_avg at the sensing copy's running level: at tt the trim moved from code 13 to 9, band 42 at vcm from 798.9 to 811.7 MHz, and the residual fell to 4.4 ps.
+The core runs' band search opens sense_short 1 ns after the start and reads the ring with the same offset, so it keeps band 42 at tt where the logic, with the short closed, keeps band 38 (pending ``band_search_sensing_average``).
+
 Detector, pump, filter and monitor
 ----------------------------------
 

@@ -40,11 +40,14 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | ref_spur | at most -35 dBc | -83.32 dBc | -89.18 dBc | -75.20 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with the Kvco measured at each lock point |
 | ref_spur_mismatch | at most -35 dBc, 10 samples | worst -80.37 dBc over 6 of 10 samples (not met: 4 samples gave no figure) | | | schematic, spur bench, mismatch samples at tt |
 | quadrature | at most 3 deg, 30 samples | worst 17.96 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt |
-| supply, flow | see the specification | not built | | | |
+| supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.117, 0.118, 0.170 %/% (trim 9) | 0.125, 0.123, 0.144 %/% (trim 6, high range) | 0.241, 0.242, 0.280 %/% (trim 8) | schematic, supply bench, standalone runs of commit c8d8cba, the trim kept as the logic keeps it with its window edges at their worst phases |
+| flow | see the specification | not built | | | |
 
 The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.62 ps, with the tune path and the ring its largest sources; at tt and ff it is 13.20 and 12.84 ps, over 12 in the stretch row jitter_every_corner. The band bank takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are small at ss. The model bench at ff finishes again: the core runs start the ring below the header's vddr, stop ngspice's transient operating point, and try the detector and then the ring left to the solver (see the design failures). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
 
 The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with the Kvco measured at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). In this run 4 of the 10 spur samples gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch moves the bias string's vcm further, so ref_spur_mismatch is pending. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
+
+The supply bench (`make supply CORNER=...`) trims the sensing gain as `pll_ctrl` does, from short transistor runs at the header's two step levels turned into the logic's window counts at their worst phases, and then puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on vdd at the 800 MHz lock point, with vctrl on the filter's capacitors. A fit of three tones, a constant and a slope to the ring's instantaneous frequency over one period of 200 kHz gives each sensitivity. The supply_cases bench repeats it with the trim one code off at tt and found at the other end of the temperature range at ss and ff (see the datasheet).
 
 The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers. The loop's runs with the pump on now use a 1 TOhm node shunt: the 1 GOhm shunt of the operating point had held the settling run about 70 ps off its phase through the pump's floating inner nodes (see the design failures). The static phase offset in the settling run is now +15.5 to +20.8 ps, near the pfd_charge block bench's +8 to +12 ps in periodic steady state at tt. The bands bench (`make bands CORNER=...`) searches the bands as the logic does on the oscillator with its bias, sensing and loaded buffers; it gives 457 to 1262 MHz at tt and 613 MHz at the bottom at ff, 1.89 V, 125 °C (standalone run of commit 2446217), where 600 MHz is still out of reach (pending `range_low_ff_hot_high_supply`). Its ring fault, a closure without its crossing, reads 0 MHz at every point and fails range_high.
 
@@ -87,6 +90,7 @@ make loop-crossing CORNER=ss_cold
 | `benches/blocks/` | Block testbenches, run with `python3 benches/run_deck.py DECK --corner tt` after `make netlist` |
 | `benches/core_runs.py` | What the loop, frequency-step, model and noise benches share: settings, deck writing, the reduced core, band search, Kvco count, presets and probes |
 | `benches/loop_bench.py`, `benches/freqstep_bench.py`, `benches/model_bench.py`, `benches/transistor_bench.py` | One script for each command bench and for `make loop-transistors` |
+| `benches/supply_bench.py` | The supply bench and its cases: the gain trim as the logic runs it, then three tones on vdd |
 | `benches/impedance.py` | The .ac run of the core's impedance at vctrl that the loop model takes |
 | `benches/noise.py` | The noise sources of the jitter estimate, measured at the corner |
 | `benches/standins/` | Behavioural stand-ins, among them the fitted oscillator and divider of the settling run; never part of the IP netlist |
