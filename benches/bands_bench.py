@@ -331,17 +331,22 @@ class Bench:
         slope, offset = np.polyfit(rates, levels, 1)
         return float(slope * hertz + offset)
 
-    def simulate(self, name, code, vctrl, expected, preset, rail=None):
-        """One run sized for the expected frequency, from the first operating-point method that reaches
-        the working state. Returns the waveforms."""
-        stop = (SETTLE_CYCLES + COUNT_CYCLES + 1.5) * SPREAD / expected
-        step = 1 / (STEPS_PER_CYCLE * SPREAD * expected)
+    def op_methods(self):
+        """Operating-point methods, the last one that worked first, each counted as a run."""
         methods = ["", "gminsteps=0 srcsteps=20"]
         if self.op_options:
             methods.sort(key=lambda method: method != self.op_options)
         for method in methods:
             self.op_options = method
             self.runs += 1
+            yield method
+
+    def simulate(self, name, code, vctrl, expected, preset, rail=None):
+        """One run sized for the expected frequency, from the first operating-point method that reaches
+        the working state. Returns the waveforms."""
+        stop = (SETTLE_CYCLES + COUNT_CYCLES + 1.5) * SPREAD / expected
+        step = 1 / (STEPS_PER_CYCLE * SPREAD * expected)
+        for method in self.op_methods():
             try:
                 waves, used = self.setting.simulate(name, self.deck(name, code, vctrl, preset, stop, step, rail))
             except BenchError as error:

@@ -186,12 +186,7 @@ class SupplyBench(bands_bench.Bench):
     def run(self, name, band, vctrl, stop, controls, **options):
         """Run a deck from the first operating-point method that reaches the working state, and return its
         waveforms."""
-        methods = ["", "gminsteps=0 srcsteps=20"]
-        if self.op_options:
-            methods.sort(key=lambda method: method != self.op_options)
-        for method in methods:
-            self.op_options = method
-            self.runs += 1
+        for method in self.op_methods():
             text, saves = self.supply_deck(name, band, vctrl, stop, controls, **options)
             try:
                 waves, used = self.setting.simulate(name, text)
