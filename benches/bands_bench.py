@@ -186,6 +186,8 @@ def operating_point_reached(output):
 class Bench:
     """Runs of the oscillator with its bias, tune path, sensing and loads at one corner."""
 
+    OP_METHODS = ("", "gminsteps=0 srcsteps=20")
+
     def __init__(self, corner, out):
         self.setting = core_runs.Setting(corner, (), out or ROOT / "build" / "runs" / f"bands-{corner}")
         self.vdd = self.setting.vdd
@@ -333,7 +335,7 @@ class Bench:
 
     def op_methods(self):
         """Operating-point methods, the last one that worked first, each counted as a run."""
-        methods = ["", "gminsteps=0 srcsteps=20"]
+        methods = list(self.OP_METHODS)
         if self.op_options:
             methods.sort(key=lambda method: method != self.op_options)
         for method in methods:

@@ -116,6 +116,10 @@ class SupplyBench(bands_bench.Bench):
     """The oscillator, its bias, tune path, band bank, header, sensing block and amplifiers, with vctrl on
     the loop filter's capacitors, at one corner."""
 
+    # At ff, 1.89 V and 125 C both methods left vcm at -3.3 V with the filter's hold gate in the deck,
+    # and a 1 GOhm shunt on every node found the working state
+    OP_METHODS = ("", "gminsteps=0 srcsteps=20", "rshunt=1e9")
+
     def __init__(self, corner, out, temperature=None):
         super().__init__(corner, out or ROOT / "build" / "runs" / f"supply-{corner}")
         if temperature is not None:
