@@ -569,6 +569,13 @@ C_avg charges through the closed short over hundreds of ns, while vn moves as so
 Each free run is now repeated from its own end with vn_avg preset to its running vn until they agree within 1 mV, and the ripple run starts with C_avg at the sensing copy's running level: at tt the trim moved from code 13 to 9, band 42 at vcm from 798.9 to 811.7 MHz, and the residual fell to 4.4 ps.
 The core runs' band search opens sense_short 1 ns after the start and reads the ring with the same offset, so it keeps band 42 at tt where the logic, with the short closed, keeps band 38 (pending ``band_search_sensing_average``).
 
+Compensation tail copied from the ring's master current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A trim found at one end of the temperature range left 31 to 53 % of the ring's need uncompensated at the other end, because the amplifiers' constant-gm tails rise 1.8 times from -40 to 125 C while the need falls to 0.64 to 0.78 of its cold value.
+The first attempt fed the tails from copies of the ring's master current (branch tempcomp, commit 5476927): the miss fell to 17.6 to 30.4 % at vcm, since that current falls only to 0.80 to 0.86 when hot, and reached 55.4 % across the window monitor's range, where the need rises with vctrl at ss and falls at ff.
+It is not merged. A tail that follows a single current cannot meet 3 % there, so the next attempt is a weighted sum of the constant-gm and master currents, with the logic stepping the trim as it tracks the band.
+The same runs found sense_ac's range-0 gain at ff, 125 C peaking at code 12 (2.05) and falling to 1.88 at code 15, so the trim is not monotonic there (pending ``trim_temperature_drift``).
+
 Detector, pump, filter and monitor
 ----------------------------------
 
