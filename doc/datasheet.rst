@@ -255,7 +255,37 @@ Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by 
      - 1,335 s
      - 1,428 s
 
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The one-code-off case at tt and the trim found at the other end of the temperature range at ss and ff are the supply_cases bench (``--cases``).
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code (schematic, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Trim
+     - 200 kHz
+     - 1 MHz
+     - 5 MHz
+     - CPU time
+   * - tt, one code off (kept 9)
+     - 8, low range
+     - 0.056 %/%
+     - 0.058 %/%
+     - 0.137 %/%
+     - 1,273 s
+   * - ss at 125 °C, trim found at −40 °C (band 66 there)
+     - 11, high range (6 at 125 °C)
+     - 0.495 %/%
+     - 0.489 %/%
+     - 0.489 %/%
+     - 1,373 s
+   * - ff at −40 °C, trim found at 125 °C
+     - 6, low range (8 at −40 °C)
+     - 0.080 %/%
+     - 0.080 %/%
+     - 0.164 %/%
+     - 1,526 s
+
+At ss the trim found cold overcompensates at 125 °C by more than the row allows, since the amplifiers' gain rises with temperature while the ring's need falls (pending ``trim_temperature_drift``). At tt and ff the code below the kept one gives less ripple than the kept one, because the trim nulls the chord over its step, which the amplifiers' compression puts 2.5 to 5.8 % under their slope (sense_chord below), so the kept code overcompensates the ripple slightly.
 
 Loop model
 ----------
