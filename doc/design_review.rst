@@ -265,3 +265,5 @@ In the clean run of commit a0e1bd1 (2026-12-23), with the 3 µs settling run, th
 In the clean run of commit a8be274 (2026-12-24), with four in-step cycles ahead of the compared ones in the transistor runs and the frequency step's run shortened to keep its length, the whole ``.ci/run`` took 36 minutes and the faults 19 seconds. The benches took 1,254, 1,069 and 1,603 CPU seconds (loop), 995, 818 and 1,243 (frequency step) and 934, 789 and 1,239 (model) at tt, ss and ff. Only the loop bench at ff is over the 25-minute target, by about 100 seconds, and its time-out stays at 45 minutes.
 
 In the clean run of commit 467e1c0 (2026-12-24), with the spur and quad benches added (the spur bench at three corners and ten mismatch samples, the quad bench at thirty), the whole ``.ci/run`` took 64 minutes, the spec check 3,626 seconds and the faults 166 seconds, over the 60-minute target. The benches took 1,112, 887 and 1,478 CPU seconds (loop), 831, 657 and 1,194 (frequency step), 1,118, 907 and 1,357 (model), 1,129, 929 and 1,301 (spur) and 577, 440 and 573 (bands) at tt, ss and ff, each under the 25-minute target. The sign-off ran the bands, model, spur and quad benches first and the loop and frequency-step benches last, so the loop bench at ff set the end of the run.
+
+In the clean run of commit 53c9753 (2026-12-25), with the supply and supply_cases benches and the fault filter_resistor_width added, the whole ``.ci/run`` took 87 minutes and 30,640 CPU seconds, the spec check 4,847 seconds and the faults 368. The benches took 1,084, 936 and 1,509 CPU seconds (loop), 874, 701 and 1,219 (frequency step), 859, 709 and 1,153 (model), 762, 661 and 1,093 (spur), 1,300, 1,286 and 1,339 (supply), 1,298, 1,450 and 1,591 (supply_cases) and 443, 334 and 435 (bands) at tt, ss and ff, with 6,421 for the spur bench's ten samples and 2,075 for the quad bench's thirty. The loop bench at ff and supply_cases at ff are over the 25-minute target, and the whole run is nearly three times the 10,800 CPU seconds that two cores could give in CI's 120 minutes (pending ``ci_two_cores``).

@@ -17,7 +17,7 @@ The analog top is `pll_core` in `spice/pll_core.spice`. Its leaf cells are xsche
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 467e1c0 (2026-12-24, empty HOME, 64 minutes; that run ended in SIGNOFF FAIL only because 4 of the 10 spur samples gave no figure, a row now pending), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts at the target frequency with a 2 ns phase error and runs 3 µs, and its lock error is the largest offset over the last 20 reference cycles once the loop's slow tail, fitted with the model's time constant, is taken away. The transistor run has every block on transistors, starts from a free-running state with the pump code on, runs four reference cycles in step with the divider, then takes a 1 ns phase step, and runs 0.425 µs in all. The model starts from the phase error, frequency and filter voltages measured at the step. Both runs use the pump at the code that the Kvco count gives. The model takes the loop's impedance at vctrl from an .ac run of the core. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic netlists (no block is drawn yet) or from the phase-domain model with parameters measured on them, and each names its bench and run. The loop, frequency-step and model figures are from the sign-off run in `.ci/run` on a clean clone of commit 467e1c0, which the clean run of commit 53c9753 repeated figure for figure (2026-12-24, empty HOME, 64 minutes; that run ended in SIGNOFF FAIL only because 4 of the 10 spur samples gave no figure, a row now pending), with the three corners side by side. The loop bench gives each figure from one of two runs. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted at that corner to the transistor oscillator's own runs, starts at the target frequency with a 2 ns phase error and runs 3 µs, and its lock error is the largest offset over the last 20 reference cycles once the loop's slow tail, fitted with the model's time constant, is taken away. The transistor run has every block on transistors, starts from a free-running state with the pump code on, runs four reference cycles in step with the divider, then takes a 1 ns phase step, and runs 0.425 µs in all. The model starts from the phase error, frequency and filter voltages measured at the step. Both runs use the pump at the code that the Kvco count gives. The model takes the loop's impedance at vctrl from an .ac run of the core. A row that is not met, or whose bench is not built, stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -40,7 +40,8 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | ref_spur | at most -35 dBc | -83.32 dBc | -89.18 dBc | -75.20 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with the Kvco measured at each lock point |
 | ref_spur_mismatch | at most -35 dBc, 10 samples | worst -80.37 dBc over 6 of 10 samples (not met: 4 samples gave no figure) | | | schematic, spur bench, mismatch samples at tt |
 | quadrature | at most 3 deg, 30 samples | worst 17.96 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt |
-| supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.117, 0.118, 0.170 %/% (trim 9) | 0.125, 0.123, 0.144 %/% (trim 6, high range) | 0.241, 0.242, 0.280 %/% (trim 8) | schematic, supply bench, standalone runs of commit c8d8cba, the trim kept as the logic keeps it with its window edges at their worst phases |
+| supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.117, 0.118, 0.170 %/% (trim 9) | 0.125, 0.123, 0.144 %/% (trim 6, high range) | 0.241, 0.242, 0.280 %/% (trim 8) | schematic, supply bench, sign-off run of commit 53c9753 (the same as the standalone runs of commit c8d8cba), the trim kept as the logic keeps it with its window edges at their worst phases |
+| supply_case_200k, _1m, _5m (the project's own) | at most 0.4 %/% | 0.056, 0.058, 0.137 %/% (one code off, trim 8) | 0.495, 0.489, 0.489 %/% (trim 11, found at −40 °C; not met) | 0.080, 0.080, 0.164 %/% (trim 6, found at 125 °C) | schematic, supply_cases bench, sign-off run of commit 53c9753 |
 | flow | see the specification | not built | | | |
 
 The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.62 ps, with the tune path and the ring its largest sources; at tt and ff it is 13.20 and 12.84 ps, over 12 in the stretch row jitter_every_corner. The band bank takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are small at ss. The model bench at ff finishes again: the core runs start the ring below the header's vddr, stop ngspice's transient operating point, and try the detector and then the ring left to the solver (see the design failures). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
@@ -73,7 +74,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the three faults. On a clean clone of commit 467e1c0 with an empty HOME, on an 8-core machine, the whole `.ci/run` took 64 minutes, of which the spec check took 3,626 seconds, over the 60-minute target. It ended in SIGNOFF FAIL only because 4 of the 10 spur samples gave no figure, and that row is now on the pending list. The slowest benches at a corner were the loop bench at ff (1,478 CPU seconds) and the spur bench at ff (1,301).
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply, supply_cases and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. On a clean clone of commit 53c9753 with an empty HOME, on an 8-core machine with up to two other simulations beside it for its first half hour, the whole `.ci/run` took 87 minutes and 30,640 CPU seconds (user and system), of which the spec check took 4,847 seconds and the faults 368. It ended in SIGNOFF OPEN, with every failing item on the pending list. That is over the 60-minute target and nearly three times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`); it has not been run under `taskset -c 0,1`. The largest shares were the spur bench's ten mismatch samples (6,421 CPU seconds), the supply and supply_cases benches (3,925 and 4,339 over three corners) and the loop bench (3,528), and the slowest bench at a corner was supply_cases at ff (1,591 CPU seconds).
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
