@@ -213,7 +213,7 @@ It then trims the sensing gain as ``pll_ctrl`` does. From a settled state with v
 
 With that code the bench finds vctrl for 800 MHz by probes from one settled state, presets C_avg to the sensing copy's running level, and puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on the supply, each tone a sine from the mean level. The ring's differential crossings (four node pairs, both directions) over one period of 200 kHz give the instantaneous frequency, fitted as three tones, a constant and a slope through its integral. The supply's tones are fitted at the vdd pin, and each sensitivity is the relative frequency deviation over the relative supply deviation at that tone.
 
-Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by side):
+Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by side), which the clean run of commit 53c9753 (``.ci/run``, empty HOME) repeated figure for figure in 1,300, 1,286 and 1,339 CPU seconds:
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by 
      - 1,335 s
      - 1,428 s
 
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code (schematic, 2026-12-25):
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
 
 .. list-table::
    :header-rows: 1

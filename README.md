@@ -74,7 +74,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply, supply_cases and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. On a clean clone of commit 53c9753 with an empty HOME, on an 8-core machine with up to two other simulations beside it for its first half hour, the whole `.ci/run` took 87 minutes and 30,640 CPU seconds (user and system), of which the spec check took 4,847 seconds and the faults 368. It ended in SIGNOFF OPEN, with every failing item on the pending list. That is over the 60-minute target and nearly three times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`); it has not been run under `taskset -c 0,1`. The largest shares were the spur bench's ten mismatch samples (6,421 CPU seconds), the supply and supply_cases benches (3,925 and 4,339 over three corners) and the loop bench (3,528), and the slowest bench at a corner was supply_cases at ff (1,591 CPU seconds).
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply, supply_cases and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. On a clean clone of commit 53c9753 with an empty HOME, on an 8-core machine with up to two other simulations beside it for its first half hour, the whole `.ci/run` took 87 minutes and 30,640 CPU seconds (user and system), of which the spec check took 4,847 seconds and the faults 368. It ended in SIGNOFF OPEN, with every failing item on the pending list. That is over the 60-minute target and nearly three times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`); it has not been run under `taskset -c 0,1`. The largest shares were the spur bench's ten mismatch samples (6,421 CPU seconds), the supply and supply_cases benches (3,925 and 4,339 over three corners) and the loop bench (3,529), and the slowest bench at a corner was supply_cases at ff (1,591 CPU seconds).
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
