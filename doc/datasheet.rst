@@ -348,6 +348,8 @@ At ff and 125 °C the lowest band runs above 600 MHz with vctrl held at vcm − 
 
 Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's duty d for its white part and by d² for its flicker part, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: tune path 7.58, ring 6.89, band bank 3.12, sensing 1.49, bias 1.37, pump 1.31, bank's filtered gate 0.77, filter resistor 0.69, reference 0.22, divider 0.05 and header 0.02 (same run), for 11.03 ps in all. ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
 
+The loop part of the model bench can run alone (``python3 benches/model_bench.py --loop-only``). It measures the filter, the band search and Kvco count, the pump at the counted codes, the detector's reset and the impedance at vctrl, and computes bandwidth and peaking with the same functions as the whole bench. With every N and the far-temperature codes at tt (standalone, commit a2807bb, schematic) it gives 1.877 to 2.198 MHz and 0.892 dB in 610 CPU seconds, the same as the whole bench. The fault filter_resistor_width runs it at N = 16 and tt with the filter's series resistor on the 2.85 µm body (0.23 of its value), where it gives 0.705 MHz against 1.879 MHz unpatched.
+
 Control logic
 -------------
 
