@@ -296,7 +296,7 @@ def trim_runs(bench, band, trim_range):
     def count_at(policy):
         def count(code):
             f_down, f_up, _, _ = point(code)
-            low, high, exact = model.trim_counts(f_down, f_up, TARGET_N)
+            low, high, _ = model.trim_counts(f_down, f_up, TARGET_N)
             return {"low": low, "high": high}[policy]
         return count
 

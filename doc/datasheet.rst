@@ -207,7 +207,7 @@ The phase buffers' minimum first inverters, timed on the ring's starved rising e
 Supply sensitivity
 ------------------
 
-The supply bench (``make supply CORNER=tt``, or ``python3 benches/supply_bench.py --corner tt``) runs the oscillator with its bias, tune path, band bank, header, sensing block and amplifiers on transistors, with the ring's nodes loaded by the phase buffers' inputs and vctrl on the loop filter's capacitors. vdd comes through 0.5 Ω. The bench first searches band[6:2] at vcm as the logic does, with vctrl on the filter's hold gate and sense_short closed. Each free run with sense_short closed is repeated from its own end, with vn_avg preset to the running vn, until the two agree within 1 mV.
+The supply bench (``make supply CORNER=tt``, or ``python3 benches/supply_bench.py --corner tt``) runs the oscillator with its bias, tune path, band bank, header, sensing block and amplifiers on transistors, with the ring's nodes loaded by the phase buffers' inputs and vctrl on the loop filter's capacitors. vdd comes through 0.5 Ω. The divider, detector, pump and window monitor are left out, since the oscillator runs open loop, and so are the phase buffers past their first stage, which run on vdd and drive only the phase select. The bench first searches band[6:2] at vcm as the logic does, with vctrl on the filter's hold gate and sense_short closed. Each free run with sense_short closed is repeated from its own end, with vn_avg preset to the running vn, until the two agree within 1 mV.
 
 It then trims the sensing gain as ``pll_ctrl`` does. From a settled state with vctrl held at vcm, each trial code runs 40 ns at the header's down level and 40 ns at its up level, with sense_short open and sense_hold set. The two frequencies give the on-less-off count of the logic's windows of 512, 1,024 and 512 divided cycles. The count is taken at the largest and at the smallest value that the stamping of the four window edges to half a reference cycle gives over its phase, and the logic's search (``model.trim_search``, which follows the RTL decision for decision) runs once with each. The rows take the kept code whose chord sensitivity lies farther from zero. The range is the one that the logic's band threshold gives.
 
@@ -255,7 +255,7 @@ Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by 
      - 1,335 s
      - 1,428 s
 
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and the frequency still moves between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
 
 .. list-table::
    :header-rows: 1

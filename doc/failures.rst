@@ -569,6 +569,11 @@ C_avg charges through the closed short over hundreds of ns, while vn moves as so
 Each free run is now repeated from its own end with vn_avg preset to its running vn until they agree within 1 mV, and the ripple run starts with C_avg at the sensing copy's running level: at tt the trim moved from code 13 to 9, band 42 at vcm from 798.9 to 811.7 MHz, and the residual fell to 4.4 ps.
 The core runs' band search opens sense_short 1 ns after the start and reads the ring with the same offset, so it keeps band 42 at tt where the logic, with the short closed, keeps band 38 (pending ``band_search_sensing_average``).
 
+Supply bench's operating point at ff and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The supply_cases bench at ff, which searches and trims at 125 C, stopped at its first band trial: with the filter's hold gate in the deck, gmin stepping and source stepping both left vcm at -3.3 V (ff, 1.89 V, 125 C, band 66).
+The same deck with a 1 GOhm shunt on every node found vcm at vdd/2, so the bench now tries that shunt as its last operating-point method, and the run completed (0.080 to 0.164 %/%).
+
 Compensation tail copied from the ring's master current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A trim found at one end of the temperature range left 31 to 53 % of the ring's need uncompensated at the other end, because the amplifiers' constant-gm tails rise 1.8 times from -40 to 125 C while the need falls to 0.64 to 0.78 of its cold value.
