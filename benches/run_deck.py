@@ -18,6 +18,7 @@ CROSSINGS = [
     {"name": "ff_hot_high", "process": "ff", "vdd": 1.89, "temp": 125},
     {"name": "ss_passive_low", "process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     {"name": "ff_passive_high", "process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ff_hot_passive_low", "process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
 ]
 
 

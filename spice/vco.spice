@@ -3,7 +3,7 @@
 + clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk_div vddr vdd vss
 
 xheader step_up step_down enable vddr vdd vss supply_header
-xtune vctrl vd vf igm_band vpd vddr vdd vss vco_tune
+xtune vctrl vd vf igm_band vpd vddr vss vco_tune
 xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable hold vpd vdd vss band_bank
 xring vpd p0 p1 p2 p3 p4 p5 p6 p7 vddr vss vco_ring
 

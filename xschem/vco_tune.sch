@@ -13,7 +13,6 @@ C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=vf}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=tail_gate}
 C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=vpd}
 C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=vddr}
-C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MM W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vddr}
@@ -61,15 +60,15 @@ C {devices/lab_pin.sym} 280 270 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l29 lab=tail_gate}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l30 lab=vss}
 T {matches MTF} 300 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MPD W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 210 0 0 {name=l31 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 240 0 0 {name=MPD W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 210 0 0 {name=l31 lab=vddr}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l32 lab=pair_mirror}
 C {devices/lab_pin.sym} 500 240 0 0 {name=l33 lab=pair_mirror}
-C {devices/lab_pin.sym} 540 240 0 0 {name=l34 lab=vdd}
-T {sources the vd current into vpd, so the pair adds no current at balance} 560 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=MPS W=2.0 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 210 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 540 240 0 0 {name=l34 lab=vddr}
+T {sources the vd current into vpd, so the pair adds no current at balance; on vddr, so supply ripple reaches vpd only through the rail that the trim steps; LVT and wide, so MD keeps its drain well above saturation} 560 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 240 0 0 {name=MPS W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 800 210 0 0 {name=l35 lab=vddr}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l36 lab=vpd}
 C {devices/lab_pin.sym} 760 240 0 0 {name=l37 lab=pair_mirror}
-C {devices/lab_pin.sym} 800 240 0 0 {name=l38 lab=vdd}
-T {one to one with MPD} 820 150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 240 0 0 {name=l38 lab=vddr}
+T {one to one with MPD, long for low output conductance, saturated down to the master diode's drop} 820 150 0 0 0.15 0.15 {}

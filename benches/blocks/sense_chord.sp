@@ -49,7 +49,7 @@ vb3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vb2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb0 band0 0 {vdd*(band-2*floor(band/2))}
-xtune vctrl vd vf igm_band vpd vddr_tune vdd vss vco_tune
+xtune vctrl vd vf igm_band vpd vddr_tune vss vco_tune
 xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable hold vpd vdd vss band_bank
 cw_vpd vpd vss 16f
 
@@ -105,7 +105,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * sweep vddr over the trim's step in 2 mV steps, each point from the last
   reset
-  save all @m.xtune.xmps.msky130_fd_pr__pfet_01v8[id] @m.xtune.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
+  save all @m.xtune.xmps.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtune.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
   save @m.xampf.xm11.msky130_fd_pr__nfet_01v8_lvt[id] @m.xampf.xm12.msky130_fd_pr__nfet_01v8_lvt[id]
   save @m.xtune.xmd.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xtune.xmd.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   dc vring $&low $&high 0.002
@@ -113,7 +113,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * chords over the ends, slopes over the two points beside the middle
   let input = v(vn) - v(vn_avg)
   let output = v(vd) - v(vf)
-  let pair = @m.xtune.xmps.msky130_fd_pr__pfet_01v8[id] - @m.xtune.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
+  let pair = @m.xtune.xmps.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xtune.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
   let inner = @m.xampf.xm12.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xampf.xm11.msky130_fd_pr__nfet_01v8_lvt[id]
   let margin = @m.xtune.xmd.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xtune.xmd.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let points = length(input)

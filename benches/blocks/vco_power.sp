@@ -36,7 +36,7 @@ vb0 band0 0 {vdd*(code-2*floor(code/2))}
 
 * The cells of the vco subcircuit, wired as there
 xheader step_up step_down enable vddr vdd_core 0 supply_header
-xtune vctrl vd vf igm_band vpd vddr vdd_core 0 vco_tune
+xtune vctrl vd vf igm_band vpd vddr 0 vco_tune
 xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable hold vpd vdd_core 0 band_bank
 xring vpd p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 vco_ring
 xbuffer0 p0 clk0 vdd_buffers 0 phase_buffer

@@ -9,7 +9,7 @@
 
 * real loads
 xheader step_up step_down enable vddr vdd vss supply_header
-xtune vctrl vd vf igm_band vpd vddr vdd vss vco_tune
+xtune vctrl vd vf igm_band vpd vddr vss vco_tune
 xbank band6 band5 band4 band3 band2 band1 band0 ivr_band igm_band enable hold vpd vdd vss band_bank
 
 * ring supply current, about 1.8 V over 1 kOhm at tt
