@@ -129,6 +129,13 @@ class SupplyBench(bands_bench.Bench):
         self.vco_file = self.setting.folder / "vco_ring_loads.spice"
         self.vco_file.write_text(text)
 
+    def bias_presets(self):
+        # At ff, 1.89 V and 125 C the vcm string's short xhigh_po units gave every method an operating point
+        # with vcm near -3.1 V, so its taps get node sets at their nominal levels too
+        middle = self.vdd / 2
+        return [*super().bias_presets(), f".nodeset v(vcm)={middle:.4f} v(vcm_low)={middle - self.vdd / 6:.4f} "
+                                          f"v(vcm_high)={middle + self.vdd / 6:.4f}"]
+
     def includes(self):
         setting = self.setting
         return [f'.include "{setting.header}"', f'.include "{setting.netlist}"',
