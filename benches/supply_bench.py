@@ -406,7 +406,7 @@ def supply_bench(args):
     found at the other end of the temperature range (ss and ff) or taken one code off (tt) instead."""
     bench = SupplyBench(args.corner, args.out)
     setting = bench.setting
-    log(f"supply bench at {setting.corner}{', cases' if args.cases else ''}")
+    log(f"supply bench at {setting.corner}, {setting.vdd:g} V, {setting.temperature:g} C{', cases' if args.cases else ''}")
 
     # Band for the 800 MHz lock point, searched as the logic searches it
     band, f_vcm = search_band(bench)

@@ -19,7 +19,7 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
      - 50 MHz reference, 1.8 V CMOS
    * - enable
      - input
-     - Enables bias, oscillator, band bank and pump
+     - Enables the bias currents, oscillator, band bank and pump. Low does not power down the whole core, since the bias block's vcm resistor string, among others, stays across the supply. The whole core's current with enable low is not measured
    * - hold
      - input
      - Holds vctrl and the filter's C1 node at the level that hold_sel selects, and shorts the band bank's filter resistor
@@ -344,6 +344,8 @@ The figures below are from the sign-off run in ``.ci/run`` on a clean clone of c
      - 788 s
      - 1,239 s
 
+The jitter row holds at ss for every N that the PLL runs at, but the model bench estimates the jitter at N = 16 alone. N = 12 to 15 are not estimated (pending ``jitter_n12_to_n15``).
+
 At ff and 125 °C the lowest band runs above 600 MHz with vctrl held at vcm − vdd/6, so the count at N = 12 sets cal_fail there (pending ``range_low_ff_hot_high_supply``).
 
 Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse sensitivity comes from 24 charge kicks of 1.5 fC into one ring node in one transient, against an unkicked twin run, and the noise current into that node from .noise at 20 instants of the running cycle, device by device, so that flicker from different devices does not cancel. The tune path, band bank, bias, sensing chain and header move the ring through its starving line and its rail, whose frequency sensitivities come from short runs of the ring alone. Their noise comes from one .noise run of the reduced core at its operating point, with the ring's own devices left out. The kit's poly resistors are silent in .noise, so 4kT/R is injected across each of them and added through its transfer. The pump's noise with both legs on is gated by the detector's duty d for its white part and by d² for its flicker part, the divider's by its output edge's slew, the filter resistor's is 4kTR, and the reference has a floor of −150 dBc/Hz. At ss the sources give, in ps rms: tune path 7.58, ring 6.89, band bank 3.12, sensing 1.49, bias 1.37, pump 1.31, bank's filtered gate 0.77, filter resistor 0.69, reference 0.22, divider 0.05 and header 0.02 (same run), for 11.03 ps in all. ``doc/plots/phase_noise_ss.png`` (``make phase-noise-plot``) shows each source's phase noise at the output from a standalone model bench run at ss of commit d177793, the first cut's ring and band bank, and has not been redrawn for this design.
@@ -571,7 +573,7 @@ The figures below are from the vco block benches on the schematic, one run a cor
      - 0.91 mW (code 54)
      - 0.94 mW (code 38)
      - vco_power
-   * - Disabled: core power, vddr, ring swing
+   * - Disabled: power of the ring, tune path, band bank and header alone, vddr, ring swing
      - 13 µW, 9 µV, 0.3 mV
      - not rerun
      - not rerun

@@ -61,18 +61,18 @@ C {devices/lab_pin.sym} 280 270 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 240 240 0 0 {name=l31 lab=down_b}
 C {devices/lab_pin.sym} 280 240 0 0 {name=l32 lab=vss}
 T {logic, minimum} 300 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MMAIN W=17.6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MMAIN W=19.1 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 210 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 540 270 0 0 {name=l34 lab=vddr}
 C {devices/lab_pin.sym} 500 240 0 0 {name=l35 lab=enable_b}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l36 lab=vdd}
 T {main leg, alone it sets the down level, 2 % below the middle} 560 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=MMID W=13.9 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 240 0 0 {name=MMID W=15.1 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 210 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l38 lab=vddr}
 C {devices/lab_pin.sym} 760 240 0 0 {name=l39 lab=middle_gate}
 C {devices/lab_pin.sym} 800 240 0 0 {name=l40 lab=vdd}
-T {middle leg, with the main leg about 48 mV of drop at tt} 820 150 0 0 0.15 0.15 {}
+T {middle leg, with the main leg about 48 mV of drop at tt, the tune pair's mirror included in the load} 820 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MPULL W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 210 0 0 {name=l41 lab=vddr}
 C {devices/lab_pin.sym} 1060 270 0 0 {name=l42 lab=vss}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1320 270 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1280 240 0 0 {name=l47 lab=vddr}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l48 lab=vss}
 T {decoupling, about 10 pF} 1340 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=MUP W=98.0 L=0.15 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=MUP W=106.4 L=0.15 nf=14 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l50 lab=vddr}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l51 lab=up_gate}

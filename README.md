@@ -30,7 +30,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.877 to 2.198 MHz | 1.768 to 1.986 MHz | 1.904 to 2.300 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range |
 | peaking | at most 1.5 dB | 0.892 dB | 1.058 dB | 1.019 dB | as above |
 | lock_time | at most 250 µs | 243.09 µs | 241.79 µs | 243.34 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16 |
-| jitter (at ss), an estimate | at most 12 ps | 13.20 ps | 10.62 ps | 12.84 ps | model with simulated sensitivities and device noise, model bench, N = 16 |
+| jitter (at ss), an estimate | at most 12 ps | 13.20 ps | 10.62 ps | 12.84 ps | model with simulated sensitivities and device noise, model bench, N = 16 alone (N = 12 to 15 are not estimated, pending) |
 | pump_unit_low, pump_unit_high (the project's own) | 0.9 to 1.1 | 0.9972 to 1.0052 | 0.9996 to 1.0057 | 0.9951 to 1.0060 | schematic, pump bench, current per code against a sixteenth of the bias block's icp |
 | logic_bench | 0 failures | 0 (53 of 53 cases pass) | | | RTL (no corner), logic bench around the oscillator model |
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
