@@ -571,8 +571,15 @@ The core runs' band search opens sense_short 1 ns after the start and reads the 
 
 Supply bench's operating point at ff and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The supply_cases bench at ff, which searches and trims at 125 C, stopped at its first band trial: with the filter's hold gate in the deck, gmin stepping and source stepping both left vcm at -3.3 V (ff, 1.89 V, 125 C, band 66).
-The same deck with a 1 GOhm shunt on every node found vcm at vdd/2, so the bench now tries that shunt as its last operating-point method, and the run completed (0.080 to 0.164 %/%).
+With the filter's hold gate in the deck, gmin and source stepping left vcm at -3.3 V at ff, 1.89 V, 125 C (band 66), and a 1 GOhm node shunt, now the bench's last method, found vdd/2.
+With the tune pair's mirror on vddr every method settled at band 18 with vcm at -3.1 V, the vcm string's short xhigh_po units far outside the rails; node sets on vcm and its taps at their nominal levels now find the working state with each method (supply bench at ff_hot_high, commit d4f1e82).
+
+Compensation mirror on vdd, outside the trim's step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff, 1.89 V, 125 C with low resistors and capacitors the supply bench gave 0.482, 0.478 and 0.485 %/% at 200 kHz, 1 MHz and 5 MHz after trim, against 0.4, with the compensation overshooting.
+The pair's mirror (MPD, MPS, regular-Vt 2/0.5 um) sat on vdd and left MD about 0.16 V of drain at tt, so vdd reached vpd through MPS's and MD's drains while the trim steps only vddr; ripple on vco_tune's vdd pin alone gave -0.367 %/%.
+The mirror is now LVT 8/1 um on vddr, which keeps MD 0.37 V or more above Vdsat, and the header's legs are 8.5 % wider for its 40 uA. The case gives 0.129 to 0.184 %/% at trim 1 (supply bench, commit 1ecfc69).
+The hot trim no longer carries that path, so at ff the code found at 125 C is 1 against 7 at -40 C, and the supply_cases row at ff fails (pending ``trim_temperature_drift``).
 
 Compensation tail copied from the ring's master current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
