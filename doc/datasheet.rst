@@ -213,7 +213,7 @@ It then trims the sensing gain as ``pll_ctrl`` does. From a settled state with v
 
 With that code the bench finds vctrl for 800 MHz by probes from one settled state, presets C_avg to the sensing copy's running level, and puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on the supply, each tone a sine from the mean level. The ring's differential crossings (four node pairs, both directions) over one period of 200 kHz give the instantaneous frequency, fitted as three tones, a constant and a slope through its integral. The supply's tones are fitted at the vdd pin, and each sensitivity is the relative frequency deviation over the relative supply deviation at that tone.
 
-Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by side), which the clean run of commit 53c9753 (``.ci/run``, empty HOME) repeated figure for figure in 1,300, 1,286 and 1,339 CPU seconds:
+The rows hold at tt, ss and ff, and at ff, 1.89 V, 125 °C with the fast corner's low resistors and capacitors, where the ring needs the least compensation gain, which the project's rows supply_ff_hot_200k, supply_ff_hot_1m and supply_ff_hot_5m hold to the same 0.4 %/%. Standalone runs on commit 994293e (schematic, 2026-12-25, six runs side by side):
 
 .. list-table::
    :header-rows: 1
@@ -222,40 +222,51 @@ Standalone runs on commit c8d8cba (schematic, 2026-12-25, three corners side by 
      - tt
      - ss
      - ff
+     - ff, 1.89 V, 125 °C, low R and C
    * - Band, trim range, trim code
-     - 38, low, 9
-     - 82, high, 6
-     - 22, low, 8 (7 at the other phases)
+     - 38, low, 8
+     - 82, high, 5
+     - 22, low, 7
+     - 18, low, 1
    * - Chord sensitivity over the trim step at the kept code
-     - +0.015 %/%
-     - −0.027 %/%
-     - −0.058 %/%
+     - −0.004 %/%
+     - −0.032 %/%
+     - −0.030 %/%
+     - +0.019 %/%
    * - vctrl at 800 MHz
-     - 0.988 V
-     - 0.855 V
-     - 1.002 V
+     - 1.015 V
+     - 0.891 V
+     - 1.027 V
+     - 1.007 V
    * - sensitivity_200k (limit 0.4 %/%)
-     - 0.117 %/% at −169°
-     - 0.125 %/% at −173°
-     - 0.241 %/% at −172°
+     - 0.089 %/% at −166°
+     - 0.092 %/% at −170°
+     - 0.195 %/% at −170°
+     - 0.125 %/% at −172°
    * - sensitivity_1m
-     - 0.118 %/% at 170°
-     - 0.123 %/% at 173°
-     - 0.242 %/% at 174°
+     - 0.090 %/% at 166°
+     - 0.091 %/% at 172°
+     - 0.196 %/% at 172°
+     - 0.125 %/% at 166°
    * - sensitivity_5m
-     - 0.170 %/% at 128°
-     - 0.144 %/% at 143°
-     - 0.280 %/% at 144°
+     - 0.158 %/% at 119°
+     - 0.122 %/% at 134°
+     - 0.247 %/% at 138°
+     - 0.182 %/% at 124°
    * - Fit residual
-     - 4.4 ps rms
+     - 6.6 ps rms
+     - 10.1 ps rms
      - 8.0 ps rms
-     - 10.0 ps rms
+     - 5.0 ps rms
    * - CPU time of the bench
-     - 1,406 s
-     - 1,335 s
-     - 1,428 s
+     - 2,940 s
+     - 2,708 s
+     - 2,897 s
+     - 2,877 s
 
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: at ff, adding their products to the fit takes the residual to 2.9 ps and moves the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and the frequency still moves between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 91, 108 and 85 mV between the down and up levels at tt, ss and ff with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
+The same runs at ff, 125 °C with typical resistors and capacitors give 0.159, 0.161 and 0.213 %/% at 1.89 V (trim 4) and 0.126, 0.127 and 0.179 %/% at 1.71 V (trim 3). The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures).
+
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code, on the earlier mirror on vdd (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
 
 .. list-table::
    :header-rows: 1

@@ -579,7 +579,7 @@ Compensation mirror on vdd, outside the trim's step
 At ff, 1.89 V, 125 C with low resistors and capacitors the supply bench gave 0.482, 0.478 and 0.485 %/% at 200 kHz, 1 MHz and 5 MHz after trim, against 0.4, with the compensation overshooting.
 The pair's mirror (MPD, MPS, regular-Vt 2/0.5 um) sat on vdd and left MD about 0.16 V of drain at tt, so vdd reached vpd through MPS's and MD's drains while the trim steps only vddr; ripple on vco_tune's vdd pin alone gave -0.367 %/%.
 The mirror is now LVT 8/1 um on vddr, which keeps MD 0.37 V or more above Vdsat, and the header's legs are 8.5 % wider for its 40 uA. The case gives 0.129 to 0.184 %/% at trim 1 (supply bench, commit 1ecfc69).
-The hot trim no longer carries that path, so at ff the code found at 125 C is 1 against 7 at -40 C, and the supply_cases row at ff fails (pending ``trim_temperature_drift``).
+The hot trim no longer carries that path, so at ff the code found at 125 C is 1 against 7 at -40 C, and the supply_cases figures at ff rose from 0.080 to 0.164 %/% to 0.346 to 0.380 %/% (commit 1ecfc69, see ``trim_temperature_drift``).
 
 Compensation tail copied from the ring's master current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
