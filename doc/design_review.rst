@@ -242,6 +242,11 @@ Review after the spur and quadrature landing
      - medium
      - The tones start as sines from the mean level with C_avg at its running level, the run covers one period of 200 kHz, and the fit takes three tones, a constant and a slope.
      - The supply bench's fit tests recover known tones on a drifting frequency within 2 %, with the tones given in both orders, and fail on a short, skipped, garbled or flat input. The bench gives 0.117 to 0.280 %/% at tt, ss and ff (commit c8d8cba, standalone).
+   * - R34
+     - The compensation pair's mirror on vdd let ripple reach vpd outside the trim's vddr step: 0.48 %/% at ff, 125 °C, low passives.
+     - high
+     - Mirror moved onto vddr, LVT 8/1 µm.
+     - Rows supply_ff_hot_200k, _1m and _5m: 0.125 to 0.182 %/%.
    * - Model fault
      - No circuit fault moved a row of the model on a run that CI can afford, since a fault on a model row reruns the whole model bench, about 1,100 CPU s, at every corner.
      - medium
