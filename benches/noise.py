@@ -765,7 +765,8 @@ def trim_response(runs, band, vctrl, state, gains):
     # Each trim state takes its own operating point, trying each shunt in turn, since one shunt does not
     # suit every state: with 1 GOhm on every node trim 0 left vd at 7.4 V and with 10 GOhm trim 15 left it
     # at 4.8 V (tt, band 34), each with every probe of the core's working state in range. Without a
-    # shunt, vn_avg sat 1.25 V below vn or the operating point ran for minutes.
+    # shunt, vn_avg sat 1.25 V below vn or the operating point ran for minutes. At ff, trim 0 of the
+    # high range, 10 GOhm failed both stepping methods outright, so a failed method also moves on.
     values = {name: [] for name in [*probes, *readings]}
     for code, trim_range in TRIM_STATES:
         for method in TRIM_METHODS:
@@ -782,7 +783,11 @@ def trim_response(runs, band, vctrl, state, gains):
                      "let amp_gain = mag((v(xcore.vd) - v(xcore.vf))/(v(xcore.vn) - v(xcore.vn_avg)))/2",
                      *[f"print {name}" for name in readings], ".endc", ".end", ""]
             name = f"trim_response_{code}_{trim_range}"
-            output = runs.run("trim", name, "\n".join(lines))
+            try:
+                output = runs.run("trim", name, "\n".join(lines))
+            except BenchError as error:
+                log(f"  {name}: operating point with '{method}' failed: {error}")
+                continue
             point = {probe: every_printed(output, probe, 1)[0] for probe in probes}
 
             # An operating point can leave an amplifier output outside the rails with every probe of the
