@@ -35,10 +35,11 @@ PUMP_BITS = 6
 NOMINAL_CODE = 32
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TRANSIENT_OP = "Transient op started"
-# Operating-point methods: the .options they add, whether the detector starts cleared and whether the
-# ring starts from one instant of its running state
-OP_METHODS = {"defaults": ("", True, True), "source stepping": ("gminsteps=0 srcsteps=20", True, True),
-              "detector left free": ("", False, True), "ring and detector left free": ("", False, False)}
+# Operating-point methods: the .options they add, whether the detector starts cleared, whether the
+# ring starts from one instant of its running state, and the node shunt where it is not the deck's own
+OP_METHODS = {"defaults": ("", True, True, None), "source stepping": ("gminsteps=0 srcsteps=20", True, True, None),
+              "detector left free": ("", False, True, None), "ring and detector left free": ("", False, False, None),
+              "ring and detector left free, 1 TOhm shunt": ("", False, False, "1e12")}
 
 # Upper levels, lowest first, and the stand-in that replaces each block
 UPPER = ["vco_ring", "vco", "divider", "pll_core"]
@@ -266,8 +267,10 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     # its nanoamperes on the pump's inner nodes took 1.1 fC a cycle from the zero-error charge and
     # held the loop about 70 ps off, so runs with the pump on, which start from a solved state, take
     # 1 TOhm instead. Device bypass stays off: with it, the band bank's filtered gate, where no DC
-    # current flows, drifts by millivolts and steers the ring.
-    shunt = "1e12" if code_after and enable_at is not None else "1e9"
+    # current flows, drifts by millivolts and steers the ring. At ff, 1.89 V and -40 C the free run at
+    # band 26 failed both stepping methods under 1 GOhm with every start, and source stepping completed
+    # under 1 TOhm, so the last method takes that shunt.
+    shunt = OP_METHODS[setting.op_method][3] or ("1e12" if code_after and enable_at is not None else "1e9")
     lines += ["", f".options method=trap bypass=0 rshunt={shunt} klu {options} {OP_METHODS[setting.op_method][0]}",
               f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
