@@ -38,10 +38,12 @@ LEVEL_EDGES = 2
 SEARCH_RUNS = 3
 FLAT_S = 10e-9
 
-# Measured run
-RUN_S = 40e-9
-MEASURE_S = 20e-9
-RUN_STEP_S = 5e-12
+# Measured run. From 3 ns after the ring's kick the mean spacings lie within 0.01 degree of their settled
+# values, and 15 ns holds MIN_CYCLES cycles of clk0 down to LOW_HZ. Steps of 12.5 ps move a spacing by
+# under 0.02 degree against 5 ps.
+RUN_S = 18e-9
+MEASURE_S = 15e-9
+RUN_STEP_S = 12.5e-12
 MIN_CYCLES = 10
 HYSTERESIS = 0.1
 
