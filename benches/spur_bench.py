@@ -5,13 +5,16 @@ import numbers
 import numpy as np
 
 from core_runs import (
-    LOOP_PROBE_S, REFERENCE_HZ, RING_ONLY, ROOT, TUNE_STEP_V, BenchError, Setting, command, counted_code,
-    deck, fitted_state, frequency, log, probe, run_loop, settle)
+    REFERENCE_HZ, RING_ONLY, ROOT, BenchError, Setting, command, counted_code, deck, fitted_state, frequency,
+    held_levels, log, run_loop, settle)
 from pll import measure
 
 DIVIDES = (12, 16)
-SPUR_RUN_S = 2e-6
-WINDOW_PERIODS = 50
+# The loop settles to within a few ps of its static offset in about 25 reference cycles, and the fit's
+# quadratic takes up the slow tail, so 60 cycles with the last 30 as the window read the tone (the spur's
+# margin to its limit is about 40 dB)
+SPUR_RUN_S = 1.2e-6
+WINDOW_PERIODS = 30
 SAMPLES_PER_PERIOD = 400
 HARMONICS = 5
 MIN_POINTS_PER_PERIOD = 8
@@ -136,42 +139,35 @@ def search_band(setting, target, trials):
 
 
 def lock_point(setting, n, trials):
-    """Band, pump code, lock vctrl and Kvco for N on transistors, with the free-running state."""
+    """Band, pump code, lock vctrl and Kvco for N on transistors, with the free-running state.
+
+    Kvco is the chord between vcm and the level of the Kvco count on the target's side. Those runs read
+    the ring slow, with vn_avg off vn (band_search_sensing_average), so a free run of the whole core near
+    the chord's lock point gives the frequency from which the lock vctrl is taken along the chord."""
     target = n * REFERENCE_HZ
     band, f_vcm = search_band(setting, target, trials)
     code, failed, held_low_hz, held_high_hz, _ = counted_code(setting, band, n)
     if failed:
         raise BenchError(f"the Kvco count at N = {n} sets cal_fail")
 
-    # Free run near the lock point, then a probe just past it on the counted slope
-    held = setting.vdd / 3
-    slope = (held_high_hz - held_low_hz) / held
-    if not slope > 0:
-        raise BenchError(f"the oscillator does not tune between the held levels at N = {n}")
-    start = setting.vdd / 2 + (target - f_vcm) / slope
-    start = min(max(start, 0.5), setting.vdd - 0.5)
-    state, free_hz, _, _ = settle(setting, band, start)
-    step = (target - free_hz) / slope + math.copysign(TUNE_STEP_V / 2, target - free_hz)
-    _, hertz, _ = probe(setting, band, start + step, state, f"probe_n{n}_a", LOOP_PROBE_S)
-    low_v, low_hz, high_v, high_hz = start, free_hz, start + step, hertz
-    kvco = (high_hz - low_hz) / (high_v - low_v)
+    # Chord between vcm and the held level on the target's side
+    low_v, middle, high_v = held_levels(setting)
+    if target >= f_vcm:
+        (v0, f0), (v1, f1) = (middle, f_vcm), (high_v, held_high_hz)
+    else:
+        (v0, f0), (v1, f1) = (low_v, held_low_hz), (middle, f_vcm)
+    kvco = (f1 - f0) / (v1 - v0)
     if not kvco > 0:
         raise BenchError(f"the oscillator does not tune at N = {n}: {kvco / 1e6:.1f} MHz/V")
-    vctrl = low_v + (target - low_hz) / kvco
 
-    # Probe again around the lock point when the first pair does not bracket it
-    if not min(low_v, high_v) <= vctrl <= max(low_v, high_v):
-        low_v, high_v = vctrl - TUNE_STEP_V / 2, vctrl + TUNE_STEP_V / 2
-        _, low_hz, _ = probe(setting, band, low_v, state, f"probe_n{n}_b", LOOP_PROBE_S)
-        _, high_hz, _ = probe(setting, band, high_v, state, f"probe_n{n}_c", LOOP_PROBE_S)
-        kvco = (high_hz - low_hz) / (high_v - low_v)
-        if not kvco > 0:
-            raise BenchError(f"the oscillator does not tune at N = {n}: {kvco / 1e6:.1f} MHz/V")
-        vctrl = low_v + (target - low_hz) / kvco
+    # Free run at the chord's lock point, then along the chord to the target
+    start = min(max(v0 + (target - f0) / kvco, 0.5), setting.vdd - 0.5)
+    state, free_hz, _, _ = settle(setting, band, start)
+    vctrl = start + (target - free_hz) / kvco
     if not 0.5 <= vctrl <= setting.vdd - 0.5:
         raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V for {target / 1e6:.0f} MHz, outside the window")
     log(f"N = {n}: band {band}, cp_code {code}, lock at vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V "
-        f"from {low_v:.4f} and {high_v:.4f} V")
+        f"between {v0:.3f} and {v1:.3f} V")
     return band, code, vctrl, kvco, state
 
 
