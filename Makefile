@@ -70,10 +70,10 @@ quad: netlist
 spur: netlist
 	$(PYTHON) benches/spur_bench.py --corner $(CORNER) --out build/runs/spur-$(CORNER)
 
-# Supply sensitivity after trim at one corner or crossing (SUPPLY_OPTIONS=--cases for the trim one code off
-# at tt, or found at the far end of the temperature range elsewhere)
+# Supply sensitivity after trim at one corner or crossing, with the trim one code off at room temperature
+# or found at the far end of the temperature range elsewhere, and at the hot end from a cold corner
 supply: netlist
-	$(PYTHON) benches/supply_bench.py --corner $(CORNER) $(SUPPLY_OPTIONS) --out build/runs/supply-$(CORNER)
+	$(PYTHON) benches/supply_bench.py --corner $(CORNER) --out build/runs/supply-$(CORNER)
 
 # Block benches at every crossing, one run folder each (CROSSING_BENCHES="vco_bands bias_static", for example)
 CROSSING_BENCHES ?= vco_bands

@@ -6,6 +6,7 @@ import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -52,8 +53,26 @@ class BenchError(RuntimeError):
     """A simulation that failed or gave no usable result."""
 
 
+LOG_LABEL = threading.local()
+CPU_LOCK = threading.Lock()
+
+
 def log(text):
-    print(text, flush=True)
+    print(f"{getattr(LOG_LABEL, 'text', '')}{text}", flush=True)
+
+
+def side_by_side(parts):
+    """Run independent parts at once, each with its label on its log lines, and return their results in
+    order once all have ended. Parts that share a Setting must name their runs apart."""
+    def labelled(label, part):
+        def run():
+            LOG_LABEL.text = f"[{label}] "
+            return part()
+        return run
+
+    with ThreadPoolExecutor(len(parts)) as pool:
+        futures = [pool.submit(labelled(label, part)) for label, part in parts]
+        return [future.result() for future in futures]
 
 
 class Setting:
@@ -112,7 +131,6 @@ class Setting:
 
     def run_text(self, name):
         """Run the deck NAME.sp already written in the bench folder and return its output."""
-        began = os.times()
         environment = os.environ.copy()
         if not os.environ.get("SIGNOFF_DIR"):
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
@@ -133,11 +151,14 @@ class Setting:
         watcher = threading.Thread(target=watch)
         watcher.start()
         printed = process.stdout.read()
-        returncode = process.wait()
+
+        # Take the CPU time of this child alone, since a bench may run several at once
+        _, status, usage = os.wait4(process.pid, 0)
+        returncode = process.returncode = os.waitstatus_to_exitcode(status)
         watcher.join()
-        ended = os.times()
-        used = (ended.children_user - began.children_user) + (ended.children_system - began.children_system)
-        self.cpu_s += used
+        used = usage.ru_utime + usage.ru_stime
+        with CPU_LOCK:
+            self.cpu_s += used
         output = printed + "".join(notes)
         (self.folder / f"{name}.log").write_text(output)
         if fallback:

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bands_bench  # noqa: E402
 import core_runs  # noqa: E402
-from core_runs import BenchError, log  # noqa: E402
+from core_runs import BenchError, log, side_by_side  # noqa: E402
 from pll import measure, model  # noqa: E402
 
 TARGET_N = 16
@@ -98,18 +98,22 @@ def pair_frequency(data, vdd, start):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def at_temperature(setting, temperature):
-    """Move a bench's runs to another temperature: a header of its own and a folder of its own."""
-    header, count = re.subn(r"(?m)^\.temp\s+\S+$", f".temp {temperature:g}", setting.header.read_text())
-    if count != 1:
-        raise BenchError(f"{setting.header} sets the temperature {count} times, once expected")
-    setting.folder = setting.folder / f"at_{temperature:g}c"
+def relocate(setting, name, temperature=None):
+    """Give a bench's runs a folder of their own, with a header of their own at another temperature if one
+    is given."""
+    header = setting.header.read_text()
+    if temperature is not None:
+        header, count = re.subn(r"(?m)^\.temp\s+\S+$", f".temp {temperature:g}", header)
+        if count != 1:
+            raise BenchError(f"{setting.header} sets the temperature {count} times, once expected")
+    setting.folder = setting.folder / name
     setting.folder.mkdir(parents=True, exist_ok=True)
     (setting.folder / ".spiceinit").write_text(core_runs.SPICEINIT)
     setting.header = setting.folder / "header.spice"
     setting.header.write_text(header)
-    setting.temperature = float(temperature)
-    setting.corner = f"{setting.corner} at {temperature:g} C"
+    if temperature is not None:
+        setting.temperature = float(temperature)
+        setting.corner = f"{setting.corner} at {temperature:g} C"
 
 
 class SupplyBench(bands_bench.Bench):
@@ -120,10 +124,12 @@ class SupplyBench(bands_bench.Bench):
     # and a 1 GOhm shunt on every node found the working state
     OP_METHODS = ("", "gminsteps=0 srcsteps=20", "rshunt=1e9")
 
-    def __init__(self, corner, out, temperature=None):
+    def __init__(self, corner, out, temperature=None, folder=None):
         super().__init__(corner, out or ROOT / "build" / "runs" / f"supply-{corner}")
         if temperature is not None:
-            at_temperature(self.setting, temperature)
+            relocate(self.setting, folder or f"at_{temperature:g}c", temperature)
+        elif folder is not None:
+            relocate(self.setting, folder)
         self.running_vn = None
         text, self.vco_ports = ring_only_vco((ROOT / "spice" / "vco.spice").read_text())
         self.vco_file = self.setting.folder / "vco_ring_loads.spice"
@@ -390,56 +396,16 @@ def far_temperature(temperature):
     return None
 
 
-def report(band, trim, trim_range, vctrl, ripple_hz, found):
-    log(f"band = {band}")
-    log(f"trim_range = {trim_range}")
-    log(f"trim_code = {trim}")
-    log(f"lock_vctrl = {vctrl:.4f}")
-    log(f"lock_freq_mhz = {ripple_hz / 1e6:.3f}")
+def report(prefix, band, trim, trim_range, vctrl, ripple_hz, found, residual):
+    log(f"{prefix}band = {band}")
+    log(f"{prefix}trim_range = {trim_range}")
+    log(f"{prefix}trim_code = {trim}")
+    log(f"{prefix}lock_vctrl = {vctrl:.4f}")
+    log(f"{prefix}lock_freq_mhz = {ripple_hz / 1e6:.3f}")
+    log(f"{prefix}fit_residual_ps = {residual * 1e12:.3f}")
     for name, (sensitivity, phase) in zip(TONE_NAMES, found):
-        log(f"sensitivity_{name} = {sensitivity:.4f}")
-        log(f"phase_{name}_deg = {phase:.1f}")
-
-
-def supply_bench(args):
-    """The trim as the logic keeps it, then the ripple at the 800 MHz lock point. With cases, the trim is
-    found at the other end of the temperature range (ss and ff) or taken one code off (tt) instead."""
-    bench = SupplyBench(args.corner, args.out)
-    setting = bench.setting
-    log(f"supply bench at {setting.corner}, {setting.vdd:g} V, {setting.temperature:g} C{', cases' if args.cases else ''}")
-
-    # Band for the 800 MHz lock point, searched as the logic searches it
-    band, f_vcm = search_band(bench)
-    log(f"searched band {band}: {f_vcm / 1e6:.2f} MHz at vcm")
-    far = far_temperature(setting.temperature) if args.cases else None
-
-    # Trim at the searched band, at this temperature or the far one
-    if far is None:
-        trim, trim_range, kept, chord, point = choose_trim(bench, band)
-    else:
-        cold = SupplyBench(args.corner, args.out, far)
-        far_band, far_vcm = search_band(cold)
-        log(f"searched band {far_band} at {far:g} C: {far_vcm / 1e6:.2f} MHz at vcm")
-        trim, trim_range, kept, chord, _ = choose_trim(cold, far_band)
-        setting.cpu_s += cold.setting.cpu_s
-        log(f"trim found at {far:g} C: code {trim}, range {trim_range}, kept in lock as temperature moves")
-    if args.cases and far is None:
-        trim, chord = one_code_off(point, trim)
-        log(f"trim one code off the kept one: code {trim}, chord sensitivity {chord:+.4f} %/%")
-
-    # Lock point with that trim, then ripple on vdd
-    vctrl, hertz, state = lock_point(bench, band, f_vcm, trim, trim_range)
-    found, ripple_hz, residual = ripple_run(bench, "ripple", band, vctrl, trim, trim_range, state)
-    log(f"fit_residual_ps = {residual * 1e12:.3f}")
-
-    if not args.cases:
-        log(f"trim_code_low_phases = {kept['low']}")
-        log(f"trim_code_high_phases = {kept['high']}")
-    elif far is not None:
-        log(f"trim_temperature_c = {far:g}")
-    log(f"trim_chord_sensitivity = {chord:.4f}")
-    report(band, trim, trim_range, vctrl, ripple_hz, found)
-    return setting
+        log(f"{prefix}sensitivity_{name} = {sensitivity:.4f}")
+        log(f"{prefix}phase_{name}_deg = {phase:.1f}")
 
 
 def one_code_off(point, trim):
@@ -450,10 +416,74 @@ def one_code_off(point, trim):
     return code, chords[code]
 
 
-def options(parser):
-    parser.add_argument("--cases", action="store_true",
-                        help="trim at the far end of the temperature range (ss, ff) or one code off (tt)")
+def band_and_trim(bench):
+    """Band for the 800 MHz lock point, searched as the logic searches it, and the trim kept there."""
+    band, f_vcm = search_band(bench)
+    log(f"searched band {band}: {f_vcm / 1e6:.2f} MHz at vcm")
+    trim, trim_range, kept, chord, point = choose_trim(bench, band)
+    return band, f_vcm, trim, trim_range, kept, chord, point
+
+
+def locked_ripple(bench, band, f_vcm, trim, trim_range):
+    """Lock point with a trim, then the three tones on vdd."""
+    vctrl, _, state = lock_point(bench, band, f_vcm, trim, trim_range)
+    found, ripple_hz, residual = ripple_run(bench, "ripple", band, vctrl, trim, trim_range, state)
+    return vctrl, ripple_hz, found, residual
+
+
+def supply_bench(args):
+    """The trim as the logic keeps it, then the ripple at the 800 MHz lock point. The case beside it takes
+    the trim one code off at room temperature, or found at the other end of the temperature range. At a
+    cold corner the rows are also run at the hot end with the trim kept there."""
+    bench = SupplyBench(args.corner, args.out)
+    setting = bench.setting
+    far = far_temperature(setting.temperature)
+    log(f"supply bench at {setting.corner}, {setting.vdd:g} V, {setting.temperature:g} C")
+
+    # Band and trim here, and at the far end of the temperature range
+    other = None if far is None else SupplyBench(args.corner, args.out, far)
+    parts = [(f"{setting.temperature:g} C", lambda: band_and_trim(bench))]
+    if other is not None:
+        parts.append((f"{far:g} C", lambda: band_and_trim(other)))
+    found = side_by_side(parts)
+    band, f_vcm, trim, trim_range, kept, chord, point = found[0]
+    log(f"trim kept at {setting.temperature:g} C: code {trim}, range {trim_range}")
+
+    # Trim of the case
+    if other is None:
+        case_trim, case_chord = one_code_off(point, trim)
+        case_range = trim_range
+        log(f"case: trim one code off the kept one, code {case_trim}, chord sensitivity {case_chord:+.4f} %/%")
+    else:
+        far_band, far_vcm, case_trim, case_range, _, case_chord, _ = found[1]
+        log(f"case: trim found at {far:g} C, code {case_trim}, range {case_range}, kept in lock as "
+            f"temperature moves")
+
+    # Ripple with the kept trim, with the case's, and at the hot end
+    case = SupplyBench(args.corner, args.out, folder="case")
+    case.running_vn, case.bias_nodes, case.op_options = bench.running_vn, bench.bias_nodes, bench.op_options
+    parts = [("kept", lambda: locked_ripple(bench, band, f_vcm, trim, trim_range)),
+             ("case", lambda: locked_ripple(case, band, f_vcm, case_trim, case_range))]
+    hot = far == HOT_C
+    if hot:
+        parts.append(("hot", lambda: locked_ripple(other, far_band, far_vcm, case_trim, case_range)))
+    results = side_by_side(parts)
+    setting.cpu_s += case.setting.cpu_s + (other.setting.cpu_s if other is not None else 0)
+
+    # Figures
+    log(f"trim_code_low_phases = {kept['low']}")
+    log(f"trim_code_high_phases = {kept['high']}")
+    log(f"trim_chord_sensitivity = {chord:.4f}")
+    report("", band, trim, trim_range, *results[0])
+    if far is not None:
+        log(f"case_trim_temperature_c = {far:g}")
+    log(f"case_trim_chord_sensitivity = {case_chord:.4f}")
+    report("case_", band, case_trim, case_range, *results[1])
+    if hot:
+        log(f"hot_temperature_c = {far:g}")
+        report("hot_", far_band, case_trim, case_range, *results[2])
+    return setting
 
 
 if __name__ == "__main__":
-    core_runs.command("Supply sensitivity after trim at one corner", supply_bench, options)
+    core_runs.command("Supply sensitivity after trim at one corner, with its case", supply_bench)

@@ -63,7 +63,7 @@ The analog core is ``pll_core``. Its control inputs come from the control logic,
 Closed loop
 -----------
 
-The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with the tune path's lag measured from vctrl to the starving line in the transistor run. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl, with the pump code on and the detector cleared from its operating point, and its first divider edge placed from the free run's at the preset's frequency. The reference runs in step with the expected divider edges for four cycles, so that the pump's pulses settle, and then steps 1 ns ahead. The run lasts 0.425 µs, and its last 20 reference cycles give the count and the power. The model's phase-step response starts from the state measured at the step: the phase error, the oscillator's frequency at the preset vctrl over the last in-step cycle, and the voltages of C2 and C1 (the filter's zero node). The 17 reference cycles after the step are compared. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
+The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with a tune-path lag of 2 ns, near the lag that the transistor run measures from vctrl to the starving line (1.80 to 1.95 ns). The two runs go side by side. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl, with the pump code on and the detector cleared from its operating point, and its first divider edge placed from the free run's at the preset's frequency. The reference runs in step with the expected divider edges for four cycles, so that the pump's pulses settle, and then steps 1 ns ahead. The run lasts 0.425 µs, and its last 20 reference cycles give the count and the power. The model's phase-step response starts from the state measured at the step: the phase error, the oscillator's frequency at the preset vctrl over the last in-step cycle, and the voltages of C2 and C1 (the filter's zero node). The 17 reference cycles after the step are compared. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
 
 The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores, schematic). Both runs use the pump at the code that the Kvco count gives.
 
@@ -161,7 +161,7 @@ The frequency-step bench makes the loop bench's presets and its transistor run, 
 Reference spur
 --------------
 
-The spur bench finds each lock point on transistors as the loop bench does (band search at vcm, the Kvco count and its cp_code, a 60 ns free run and a probe just past the lock point, whose chord gives Kvco there), and then runs the transistor bias, detector, pump, filter, window monitor, tune input and band bank at lock for 2 µs around the oscillator and divider fitted at that corner. The reference is a PWL source with 100 ps edges through 200 Ω. A least-squares fit over the last 50 whole reference periods takes out a quadratic drift and gives vctrl's components at 50 MHz and its first four harmonics, and each becomes a sideband of narrowband FM, 20·log10(Kvco·A_k / (2·k·f_ref)). The row takes the worse of N = 12 and 16.
+The spur bench finds each lock point on transistors. It searches the band at vcm and runs the Kvco count for its cp_code, and Kvco is the chord between vcm and the count's held level on the target's side. Those short runs read the ring slow (pending ``band_search_sensing_average``), so a 60 ns free run of the whole core at the chord's lock point gives the frequency from which the lock vctrl is taken along the chord. The bench then runs the transistor bias, detector, pump, filter, window monitor, tune input and band bank at lock for 1.2 µs around the oscillator and divider fitted at that corner, from the free run's state. The reference is a PWL source with 100 ps edges through 200 Ω. A least-squares fit over the last 30 whole reference periods takes out a quadratic drift and gives vctrl's components at 50 MHz and its first four harmonics, and each becomes a sideband of narrowband FM, 20·log10(Kvco·A_k / (2·k·f_ref)). The row takes the worse of N = 12 and 16.
 
 In standalone ``signoff sim`` runs of the spur bench on its branch (schematic, commits 9935308 and de155a9, 2026-12-24):
 
@@ -266,7 +266,7 @@ The rows hold at tt, ss and ff, and at ff, 1.89 V, 125 °C with the fast corner'
 
 The same runs at ff, 125 °C with typical resistors and capacitors give 0.159, 0.161 and 0.213 %/% at 1.89 V (trim 4) and 0.126, 0.127 and 0.179 %/% at 1.71 V (trim 3). The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures).
 
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. The supply_cases bench (``--cases``) runs the same ripple with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. Standalone runs of the commits after c8d8cba with the same bench code, on the earlier mirror on vdd (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. Beside the rows' own run, the bench runs the same ripple as a case, with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. At ff it also runs the ripple at 125 °C with the trim kept there. Its figures carry the prefixes ``case_`` and ``hot_``. Standalone runs of the commits after c8d8cba with the same bench code, on the earlier mirror on vdd (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
 
 .. list-table::
    :header-rows: 1

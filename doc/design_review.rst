@@ -231,7 +231,7 @@ Review after the spur and quadrature landing
      - The compensation gain that the ring needs moves 15 % at ss and 30 to 40 % at ff between −40 and 125 °C, while the amplifiers' gain comes from a fixed trim of a constant-gm tail.
      - high
      - The amplifiers' gain is to follow the ring's need over temperature within 3 %.
-     - The supply_cases bench runs the ripple at ss and ff with the trim found at the other end of the temperature range (rows supply_case_200k, supply_case_1m and supply_case_5m). The compensation itself does not follow temperature yet (pending ``trim_temperature_drift``).
+     - The supply bench also runs the ripple at ss and ff with the trim found at the other end of the temperature range (rows supply_case_200k, supply_case_1m and supply_case_5m). The compensation itself does not follow temperature yet (pending ``trim_temperature_drift``).
    * - R32
      - The trim nulls the chord of the compensation over its step, while the ripple sees the slope at the working point.
      - medium

@@ -49,7 +49,7 @@ The model bench counts Kvco on transistors at every N as the control logic does 
 
 The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with the Kvco measured at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). In this run 4 of the 10 spur samples gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch moves the bias string's vcm further, so ref_spur_mismatch is pending. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
 
-The supply bench (`make supply CORNER=...`) trims the sensing gain as `pll_ctrl` does, from short transistor runs at the header's two step levels turned into the logic's window counts at their worst phases, and then puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on vdd at the 800 MHz lock point, with vctrl on the filter's capacitors. A fit of three tones, a constant and a slope to the ring's instantaneous frequency over one period of 200 kHz gives each sensitivity. The supply_cases bench repeats it with the trim one code off at tt and found at the other end of the temperature range at ss and ff (see the datasheet). The sign-off's ff corner is cold, so the rows supply_ff_hot_200k, _1m and _5m run the supply bench again at ff, 1.89 V and 125 °C with the same low resistors and capacitors, where the ring needs the least compensation gain. The compensation pair's mirror sits on vddr, so the trim's step on vddr sees every path by which supply ripple reaches the tune path.
+The supply bench (`make supply CORNER=...`) trims the sensing gain as `pll_ctrl` does, from short transistor runs at the header's two step levels turned into the logic's window counts at their worst phases, and then puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on vdd at the 800 MHz lock point, with vctrl on the filter's capacitors. A fit of three tones, a constant and a slope to the ring's instantaneous frequency over one period of 200 kHz gives each sensitivity. Beside it, the same bench runs the ripple with the trim one code off at tt and found at the other end of the temperature range at ss and ff (rows supply_case_200k, _1m and _5m, see the datasheet). The sign-off's ff corner is cold, so at ff the bench also runs the ripple at 1.89 V and 125 °C with the same low resistors and capacitors and the trim kept there (rows supply_ff_hot_200k, _1m and _5m), where the ring needs the least compensation gain. Runs that do not depend on each other, such as the band searches and trims at the two temperatures and the ripple runs, go side by side, up to three at once. The compensation pair's mirror sits on vddr, so the trim's step on vddr sees every path by which supply ripple reaches the tune path.
 
 The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers. The loop's runs with the pump on now use a 1 TOhm node shunt: the 1 GOhm shunt of the operating point had held the settling run about 70 ps off its phase through the pump's floating inner nodes (see the design failures). The static phase offset in the settling run is now +15.5 to +20.8 ps, near the pfd_charge block bench's +8 to +12 ps in periodic steady state at tt. The bands bench (`make bands CORNER=...`) searches the bands as the logic does on the oscillator with its bias, sensing and loaded buffers; it gives 457 to 1262 MHz at tt and 613 MHz at the bottom at ff, 1.89 V, 125 °C (standalone run of commit 2446217), where 600 MHz is still out of reach (pending `range_low_ff_hot_high_supply`). Its ring fault, a closure without its crossing, reads 0 MHz at every point and fails range_high.
 
