@@ -5,7 +5,7 @@ import numpy as np
 
 from core_runs import (
     LAGS, BenchError, PHASE_ERROR_S, REFERENCE_HZ, Setting, TARGET_N, WARM_CYCLES, command, deck, fitted_state, log,
-    loop_presets, pyplot, reset_width, run_loop, save_plot, start_state, transistor_run)
+    loop_presets, pyplot, reset_width, run_loop, save_plot, side_by_side, start_state, transistor_run)
 from pll import measure, model
 
 PHASE_STEP_S = 1e-9
@@ -13,14 +13,18 @@ FITTED_SETTLE_S = 3e-6
 FIT_SPAN_S = 1e-6
 LOCK_CYCLES = 20
 TRANSISTOR_RUN_S = 0.425e-6
+# The settling run's fitted oscillator takes a fixed tune-path lag, so that it can run beside the
+# transistor run that measures the lag (1.80 and 1.95 ns at tt and ss). A nanosecond either way moves
+# the loop's phase at its 2 MHz bandwidth by about 0.7 degrees.
+SETTLING_LAG_S = 2e-9
 
 
-def settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state):
+def settling_run(setting, band, vctrl, code, preset_hz, kvco, state):
     """The settling run: transistor bias, detector, pump, filter and monitor around the fitted oscillator
     and divider, from the presets with a 2 ns phase error."""
     first_feedback = 10e-9
     divided_hz = preset_hz / TARGET_N
-    fitted = {"f_preset": preset_hz, "v_preset": vctrl, "kvco": kvco, "lag": max(lag, 1e-12),
+    fitted = {"f_preset": preset_hz, "v_preset": vctrl, "kvco": kvco, "lag": SETTLING_LAG_S,
               "n_divide": TARGET_N, "phase": 1 - divided_hz * first_feedback}
     clear_at = first_feedback + 0.3e-9
     enable_at = first_feedback + 1e-9
@@ -57,11 +61,14 @@ def loop(args):
     band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = loop_presets(setting)
     preset_hz = target
 
-    # transistor run, started in lock with a 1 ns step
+    # transistor run, started in lock with a 1 ns step, beside the settling run with the fitted oscillator
     references = np.arange(first + WARM_CYCLES / REFERENCE_HZ - PHASE_STEP_S, first + 1e-9 + TRANSISTOR_RUN_S,
                            1 / REFERENCE_HZ)
-    data, ref, feedback, oscillator, after, offsets, compare_from, transistor_cpu = \
-        transistor_run(setting, band, vctrl, code, first, state, references)
+    transistor, settling = side_by_side([
+        ("transistor", lambda: transistor_run(setting, band, vctrl, code, first, state, references)),
+        ("settling", lambda: settling_run(setting, band, vctrl, code, preset_hz, kvco, state))])
+    data, ref, feedback, oscillator, after, offsets, compare_from, transistor_cpu = transistor
+    settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = settling
     count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
     window_end = ref[-1]
     window_start = window_end - 20 / REFERENCE_HZ
@@ -76,8 +83,6 @@ def loop(args):
     start_hz, capacitors = start_state(data, oscillator, after, offsets, vctrl, kvco, network, lag)
 
     # settling run, fitted oscillator and divider
-    settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = \
-        settling_run(setting, band, vctrl, code, preset_hz, kvco, lag, state)
     lock_error_raw = measure.lock_error_ps(settling_ref, settling_fb, LOCK_CYCLES)
     settling_reset = reset_width(settling_data, level, settling_ref[-1] - LOCK_CYCLES / REFERENCE_HZ)
 
