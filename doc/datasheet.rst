@@ -163,7 +163,7 @@ Reference spur
 
 The spur bench finds each lock point on transistors. It searches the band at vcm and runs the Kvco count for its cp_code, and Kvco is the chord between vcm and the count's held level on the target's side. Those short runs read the ring slow (pending ``band_search_sensing_average``), so a 60 ns free run of the whole core at the chord's lock point gives the frequency from which the lock vctrl is taken along the chord. The bench then runs the transistor bias, detector, pump, filter, window monitor, tune input and band bank at lock for 1.2 µs around the oscillator and divider fitted at that corner, from the free run's state. The reference is a PWL source with 100 ps edges through 200 Ω. A least-squares fit over the last 30 whole reference periods takes out a quadratic drift and gives vctrl's components at 50 MHz and its first four harmonics, and each becomes a sideband of narrowband FM, 20·log10(Kvco·A_k / (2·k·f_ref)). The row takes the worse of N = 12 and 16.
 
-In standalone ``signoff sim`` runs of the spur bench on its branch (schematic, commits 9935308 and de155a9, 2026-12-24):
+In the clean run of commit edf65d6 (schematic, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -174,31 +174,31 @@ In standalone ``signoff sim`` runs of the spur bench on its branch (schematic, c
      - ref_spur_dbc
      - CPU
    * - tt
-     - −79.80 dBc, 50.74 µV, 201.6 MHz/V
-     - −80.94 dBc, 47.08 µV, 190.6 MHz/V
-     - −79.80 dBc
-     - 961 s
+     - −81.96 dBc, 39.03 µV, 204.6 MHz/V
+     - −87.26 dBc, 23.91 µV, 181.3 MHz/V
+     - −81.96 dBc
+     - 1,427 s
    * - ss
-     - −88.22 dBc, 26.23 µV, 148.0 MHz/V
-     - −85.88 dBc, 47.42 µV, 107.2 MHz/V
-     - −85.88 dBc
-     - 711 s
+     - −92.04 dBc, 16.52 µV, 151.3 MHz/V
+     - −89.08 dBc, 34.22 µV, 102.7 MHz/V
+     - −89.08 dBc
+     - 1,275 s
    * - ff
-     - −77.51 dBc, 65.23 µV, 204.1 MHz/V
-     - −74.06 dBc, 76.85 µV, 258.0 MHz/V
-     - −74.06 dBc
-     - 1,159 s
+     - −77.10 dBc, 65.90 µV, 211.9 MHz/V
+     - −81.48 dBc, 57.22 µV, 147.4 MHz/V
+     - −77.10 dBc
+     - 2,414 s
 
-Each cell gives the spur, vctrl's 50 MHz amplitude and the Kvco at the lock point. Two mismatch samples at tt gave −78.63 and −80.62 dBc, and at the slow and cold crossing (ss, 1.71 V, −40 °C) the bench gave −85.07 dBc. The fundamental agreed within 3 to 6 % between the two halves of the fitted microsecond, and 500 ps time steps gave the same tone as 100 ps steps within 0.1 %.
+Each cell gives the spur, vctrl's 50 MHz amplitude and the chord's Kvco. The fundamental agreed within 0.3 to 7 % between the two halves of the window, except at ss and N = 12 (19.34 against 13.79 µV), where the worse N = 16 sets the figure. On the 2 µs waveforms of the clean run of commit 4a358b5, the 1.2 µs run with its 30-period window reads the tone 4 to 8 % under the 2 µs, 50-period reading, and 500 ps time steps gave the same tone as 100 ps steps within 0.1 %. The CPU times are from a machine that ran the model bench 1.6 times slower than in the run of commit 4a358b5, where the bench with its 2 µs runs and probes took 1,470, 1,306 and 2,078 s.
 
-In the clean run of commit 467e1c0 (``.ci/run``, 2026-12-24, schematic) the bench gave −83.32, −89.18 and −75.20 dBc at tt, ss and ff in 1,129, 929 and 1,301 CPU seconds. Six of its ten mismatch samples at tt gave −80.37 to −88.34 dBc, and four gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch of the bias string moves vcm further, so ref_spur_mismatch is pending.
+In the clean run of commit 4a358b5, 6 of the 10 mismatch samples at tt gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch of the bias string moves vcm further, so ref_spur_mismatch is pending.
 
 The conversion uses the static Kvco with no filtering in the tune path, so the figure errs high.
 
 Quadrature
 ----------
 
-The quad bench tunes the oscillator with its bias, tune path, band bank, header, sensing and eight loaded phase buffers to 800 MHz at each mismatch sample and reads the rising edges of clk0, clk2, clk4 and clk6 over the last 20 ns of a 40 ns run. The row takes the largest departure of the four spacings from 90°.
+The quad bench tunes the oscillator with its bias, tune path, band bank, header, sensing and eight loaded phase buffers to 800 MHz at each mismatch sample and reads the rising edges of clk0, clk2, clk4 and clk6 over the last 15 ns of an 18 ns run at 12.5 ps steps. Against the earlier 40 ns run at 5 ps steps read over its last 20 ns, that moves each spacing by at most 0.02° at tt with nominal devices and in mismatch samples 1 to 3, at about half the CPU time. The row takes the largest departure of the four spacings from 90°.
 
 Over 30 mismatch samples at tt (``signoff sim`` on the bench's branch, commit f3e31f6, schematic) the worst spacing error was 17.96° (sample 18, clk4 to clk6) against 3°, the median 8.26° and each spacing's sigma 5.6 to 6.8°. Only 3 of the 30 samples were within 3°. With nominal devices the error is 0.30° at tt, 0.31° at ss and 0.25° at ff, with clk6 to clk0 always the narrowest. A sample takes about 75 CPU seconds at tt. The clean run of commit 467e1c0 gave the same worst figure, 17.96° at sample 18.
 
@@ -264,9 +264,9 @@ The rows hold at tt, ss and ff, and at ff, 1.89 V, 125 °C with the fast corner'
      - 2,897 s
      - 2,877 s
 
-The same runs at ff, 125 °C with typical resistors and capacitors give 0.159, 0.161 and 0.213 %/% at 1.89 V (trim 4) and 0.126, 0.127 and 0.179 %/% at 1.71 V (trim 3). The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures).
+The clean run of commit edf65d6 repeats the ss and ff columns and the hot end, with the supply bench at ss and ff taking 7,967 and 11,561 CPU seconds for its two and three ripple runs and their searches, on a machine that ran the model bench 1.6 times slower than in the run of commit 4a358b5. The same standalone runs at ff, 125 °C with typical resistors and capacitors give 0.159, 0.161 and 0.213 %/% at 1.89 V (trim 4) and 0.126, 0.127 and 0.179 %/% at 1.71 V (trim 3). The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures).
 
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. Beside the rows' own run, the bench runs the same ripple as a case, with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. At ff it also runs the ripple at 125 °C with the trim kept there. Its figures carry the prefixes ``case_`` and ``hot_``. Standalone runs of the commits after c8d8cba with the same bench code, on the earlier mirror on vdd (schematic, 2026-12-25), which the clean run of commit 53c9753 repeated:
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. Beside the rows' own run, the bench runs the same ripple as a case, with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. At ff it also runs the ripple at 125 °C with the trim kept there. Its figures carry the prefixes ``case_`` and ``hot_``. At ff the hot-end figures repeat the table above to the last digit in the clean run of commit edf65d6. The case, with the tune pair's mirror on vddr:
 
 .. list-table::
    :header-rows: 1
@@ -276,27 +276,27 @@ A phase near 180° means that the compensation overshoots. The residual is mostl
      - 200 kHz
      - 1 MHz
      - 5 MHz
-     - CPU time
-   * - tt, one code off (kept 9)
-     - 8, low range
-     - 0.056 %/%
-     - 0.058 %/%
-     - 0.137 %/%
-     - 1,273 s
-   * - ss at 125 °C, trim found at −40 °C (band 66 there)
-     - 11, high range (6 at 125 °C)
-     - 0.495 %/%
-     - 0.489 %/%
-     - 0.489 %/%
-     - 1,373 s
+     - Run
+   * - tt, one code off (kept 8)
+     - 7, low range
+     - 0.030 %/%
+     - 0.032 %/%
+     - 0.135 %/%
+     - clean run of commit 4a358b5
+   * - ss at 125 °C, trim found at −40 °C
+     - 9, high range (5 at 125 °C)
+     - 0.391 %/%
+     - 0.388 %/%
+     - 0.394 %/%
+     - clean run of commit edf65d6
    * - ff at −40 °C, trim found at 125 °C
-     - 6, low range (8 at −40 °C)
-     - 0.080 %/%
-     - 0.080 %/%
-     - 0.164 %/%
-     - 1,526 s
+     - 1, low range (7 at −40 °C)
+     - 0.353 %/%
+     - 0.351 %/%
+     - 0.384 %/%
+     - clean run of commit edf65d6
 
-At ss the trim found cold overcompensates at 125 °C by more than the row allows, since the amplifiers' gain rises with temperature while the ring's need falls (pending ``trim_temperature_drift``). At tt and ff the code below the kept one gives less ripple than the kept one, because the trim nulls the chord over its step, which the amplifiers' compression puts 2.5 to 5.8 % under their slope (sense_chord below), so the kept code overcompensates the ripple slightly.
+At ss and ff the trim found at the other end of the temperature range holds the row with little to spare, since the amplifiers' gain rises with temperature while the ring's need falls (pending ``trim_temperature_drift``). At tt the code below the kept one gives less ripple than the kept one, because the trim nulls the chord over its step, which the amplifiers' compression puts 2.5 to 5.8 % under their slope (sense_chord below), so the kept code overcompensates the ripple slightly.
 
 Loop model
 ----------

@@ -61,10 +61,11 @@ At ff (commit 4098c2c, schematic) the fit gave A = 29.2 ps with a residual of 0.
 A free tau was not used, because it scatters A by about 10 ps rms at ss.
 A coarser step for the longer run did not pay: a 750 ps limit took more CPU time than 500 ps (552 against 367 s at ff) and broke the divided clock's edges, and device bypass saved 2 % while it scattered the offsets (residual 7.8 ps), so the run keeps its 500 ps limit, trtol = 1 and bypass=0.
 
-Benches past their time-outs at ff
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-In the clean run of commit 014c553, with ten benches on eight cores, the loop bench at ff ran past its 30-minute time-out during its settling run, after 1,163 CPU seconds in the transistor run, and the model bench at ff past its 25-minute time-out in its last noise runs, so neither gave figures there. The loop bench at tt took 1,705 CPU seconds and the frequency step 1,315, against the 25-minute target, where the run of commit 1cb622b took 1,212 and 949.
-The settling run's extra 0.5 us costs about 100 to 190 CPU seconds, and the transistor run took 2,025 CPU seconds per simulated us at tt under that load, against about 1,300 before. The time-outs are now 45 minutes for the loop and frequency-step benches and 40 for the model bench, and the 25-minute target stays open.
+Sign-off past CI's 120 minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The submission of commit a404506 did not land, because CI stopped it at 7,200 s in the spec check. In the clean run of commit 4a358b5 on this machine the spec check took 8,410 s. Its benches ran about twice as long as in the run of commit 53c9753 (model bench at tt 1,578 against 859 CPU s), and the rows of the project's own, which come after every locked row in the sign-off's queue, started the supply_cases bench and the supply bench at ff, 125 °C at 4,784 to 4,915 s, where they ran 3,086 to 3,507 s each with half the cores idle.
+The case and the hot-end ripple now run in the supply bench's own job, which starts first, and share its band searches and trims, with independent runs side by side. The loop bench runs its settling run beside the transistor run. The spur bench runs 1.2 µs at lock and takes Kvco from the Kvco count's chord, without the probe, and the quad bench's measured run is 18 ns at 12.5 ps steps.
+The merged supply bench at ff repeats the three jobs' figures to the last digit (clean run of commit edf65d6). That run, on the same machine when it ran the model bench 1.6 times slower again, took 100 and 98 minutes for the supply bench at ss and ff, and the bench at tt passed its 100-minute time-out, so the time-outs are now 110 minutes and the CI budget stays open (pending ``ci_two_cores``).
 
 Detector latches at mid-rail in the free run's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -578,8 +579,7 @@ Compensation mirror on vdd, outside the trim's step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ff, 1.89 V, 125 C with low resistors and capacitors the supply bench gave 0.482, 0.478 and 0.485 %/% at 200 kHz, 1 MHz and 5 MHz after trim, against 0.4, with the compensation overshooting.
 The pair's mirror (MPD, MPS, regular-Vt 2/0.5 um) sat on vdd and left MD about 0.16 V of drain at tt, so vdd reached vpd through MPS's and MD's drains while the trim steps only vddr; ripple on vco_tune's vdd pin alone gave -0.367 %/%.
-The mirror is now LVT 8/1 um on vddr, which keeps MD 0.37 V or more above Vdsat, and the header's legs are 8.5 % wider for its 40 uA. The case gives 0.129 to 0.184 %/% at trim 1 (supply bench, commit 1ecfc69).
-The hot trim no longer carries that path, so at ff the code found at 125 C is 1 against 7 at -40 C, and the supply_cases figures at ff rose from 0.080 to 0.164 %/% to 0.346 to 0.380 %/% (commit 1ecfc69, see ``trim_temperature_drift``).
+The mirror is now LVT 8/1 um on vddr, and the header's legs are 8.5 % wider for its 40 uA. The case gives 0.125 to 0.182 %/% at trim 1 (supply bench, commit 994293e). At ff the trim found at 125 C is now 1 against 7 at -40 C, and with it the ripple at -40 C gives 0.351 to 0.384 %/% (see ``trim_temperature_drift``).
 
 Compensation tail copied from the ring's master current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
