@@ -200,7 +200,7 @@ Quadrature
 
 The quad bench tunes the oscillator with its bias, tune path, band bank, header, sensing and eight loaded phase buffers to 800 MHz at each mismatch sample and reads the rising edges of clk0, clk2, clk4 and clk6 over the last 15 ns of an 18 ns run at 12.5 ps steps. Against the earlier 40 ns run at 5 ps steps read over its last 20 ns, that moves each spacing by at most 0.02° at tt with nominal devices and in mismatch samples 1 to 3, at about half the CPU time. The row takes the largest departure of the four spacings from 90°.
 
-Over 30 mismatch samples at tt (``signoff sim`` on the bench's branch, commit f3e31f6, schematic) the worst spacing error was 17.96° (sample 18, clk4 to clk6) against 3°, the median 8.26° and each spacing's sigma 5.6 to 6.8°. Only 3 of the 30 samples were within 3°. With nominal devices the error is 0.30° at tt, 0.31° at ss and 0.25° at ff, with clk6 to clk0 always the narrowest. A sample takes about 75 CPU seconds at tt. The clean run of commit 467e1c0 gave the same worst figure, 17.96° at sample 18.
+Over 30 mismatch samples at tt (``signoff sim`` on the bench's branch, commit f3e31f6, schematic) the worst spacing error was 17.96° (sample 18, clk4 to clk6) against 3°, the median 8.26° and each spacing's sigma 5.6 to 6.8°. Only 3 of the 30 samples were within 3°. With nominal devices the error is 0.30° at tt, 0.31° at ss and 0.25° at ff, with clk6 to clk0 always the narrowest. The clean run of commit 467e1c0 gave the same worst figure, 17.96° at sample 18. With the tune pair's mirror on vddr, the clean run of commit edf65d6 gives a worst of 14.08° (sample 18), a median of 7.83° and no sample within 3°, at 74 to 169 CPU seconds a sample (2,935 for all 30).
 
 The phase buffers' minimum first inverters, timed on the ring's starved rising edge, carry most of the spread, and the ring nodes' own spacings reach 5.69° (see ``doc/failures.rst``). The row is open in ``signoff/pending``.
 

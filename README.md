@@ -39,7 +39,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | band_overlap | at least 5 % | 12.77 % | 6.45 % | 19.63 % | schematic, bands bench, adjacent coarse bands reaching into 600 to 800 MHz, same run |
 | ref_spur | at most -35 dBc | -81.96 dBc | -89.08 dBc | -77.10 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with Kvco from the Kvco count's chord, clean run of commit edf65d6 |
 | ref_spur_mismatch | at most -35 dBc, 10 samples | -84.17 and -84.27 dBc in samples 1 and 6 (not met: 6 samples gave no figure) | | | schematic, spur bench, mismatch samples at tt, clean run of commit edf65d6 |
-| quadrature | at most 3 deg, 30 samples | worst 17.96 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt |
+| quadrature | at most 3 deg, 30 samples | worst 14.08 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt, clean run of commit edf65d6 |
 | supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.089, 0.090, 0.158 %/% (trim 8) | 0.092, 0.091, 0.122 %/% (trim 5, high range) | 0.195, 0.196, 0.247 %/% (trim 7) | schematic, supply bench, the trim kept as the logic keeps it with its window edges at their worst phases; tt from the clean run of commit 4a358b5, ss and ff from the clean run of commit edf65d6 (ff repeats the run of 4a358b5 to the last digit) |
 | supply_ff_hot_200k, _1m, _5m (the project's own) | at most 0.4 %/% after trim | | | 0.125, 0.125, 0.182 %/% (trim 1) at 1.89 V and 125 °C with the ff corner's low resistors and capacitors | schematic, supply bench, clean run of commit edf65d6 |
 | supply_case_200k, _1m, _5m (the project's own) | at most 0.4 %/% | 0.030, 0.032, 0.135 %/% (one code off, trim 7) | 0.391, 0.388, 0.394 %/% (trim 9, found at −40 °C) | 0.353, 0.351, 0.384 %/% (trim 1, found at 125 °C) | schematic, supply bench's case; tt from the clean run of commit 4a358b5, ss and ff from the clean run of commit edf65d6 |
