@@ -21,12 +21,12 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | at most 100 ps | 18.81 ps | 17.52 ps | 18.96 ps | schematic, loop bench, settling run, tail fitted away; tt and ss from the clean run of commit 4a358b5, ff from a standalone run of the code of commit edf65d6 |
-| static phase offset (not a row) |  | 18.32 ps | | 18.47 ps | schematic, loop bench, settling run, runs as above |
+| lock_typical, lock_every_corner | at most 100 ps | 18.60 ps | 17.28 ps | 18.96 ps | schematic, loop bench, settling run, tail fitted away; tt and ss from the clean run of commit edf65d6, ff from a standalone run of the same code |
+| static phase offset (not a row) |  | 18.03 ps | 16.98 ps | 18.47 ps | schematic, loop bench, settling run, runs as above |
 | lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run, runs as above |
 | power | at most 14 mW at tt | 6.998 mW | 6.681 mW | 7.522 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF, runs as above |
 | agreement_phase_step | at most 20 % | 3.36 % | 8.80 % | 1.02 % | model against the schematic, loop bench, transistor run, runs as above |
-| agreement_frequency_step | at most 20 % | 5.80 % | 12.42 % | 3.16 % | model against the schematic, freqstep bench, 0.5 % reference step, sign-off run of commit 467e1c0 |
+| agreement_frequency_step | at most 20 % | 5.80 % | 16.24 % | 3.16 % | model against the schematic, freqstep bench, 0.5 % reference step; ss from the clean run of commit edf65d6, tt and ff from the sign-off run of commit 467e1c0 |
 | bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.911 to 2.243 MHz | 1.797 to 1.996 MHz | 1.893 to 2.331 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range, clean run of commit edf65d6 |
 | peaking | at most 1.5 dB | 0.904 dB | 1.067 dB | 1.022 dB | as above |
 | lock_time | at most 250 µs | 243.06 µs | 241.78 µs | 244.44 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16, clean run of commit edf65d6 |
@@ -38,7 +38,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | range_high | at least 800 MHz | 1261.3 MHz | 942.3 MHz | 1634.8 MHz | schematic, bands bench, highest coarse band at vdd - 0.5 V, same run |
 | band_overlap | at least 5 % | 12.77 % | 6.45 % | 19.63 % | schematic, bands bench, adjacent coarse bands reaching into 600 to 800 MHz, same run |
 | ref_spur | at most -35 dBc | -81.96 dBc | -89.08 dBc | -77.10 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with Kvco from the Kvco count's chord, clean run of commit edf65d6 |
-| ref_spur_mismatch | at most -35 dBc, 10 samples | -84.17 and -84.27 dBc in samples 1 and 6 (not met: 6 samples gave no figure) | | | schematic, spur bench, mismatch samples at tt, clean run of commit edf65d6 |
+| ref_spur_mismatch | at most -35 dBc, 10 samples | worst -80.29 dBc over samples 1, 6, 7 and 9 (not met: 6 samples gave no figure) | | | schematic, spur bench, mismatch samples at tt, clean run of commit edf65d6 |
 | quadrature | at most 3 deg, 30 samples | worst 14.08 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt, clean run of commit edf65d6 |
 | supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.089, 0.090, 0.158 %/% (trim 8) | 0.092, 0.091, 0.122 %/% (trim 5, high range) | 0.195, 0.196, 0.247 %/% (trim 7) | schematic, supply bench, the trim kept as the logic keeps it with its window edges at their worst phases; tt from the clean run of commit 4a358b5, ss and ff from the clean run of commit edf65d6 (ff repeats the run of 4a358b5 to the last digit) |
 | supply_ff_hot_200k, _1m, _5m (the project's own) | at most 0.4 %/% after trim | | | 0.125, 0.125, 0.182 %/% (trim 1) at 1.89 V and 125 °C with the ff corner's low resistors and capacitors | schematic, supply bench, clean run of commit edf65d6 |
