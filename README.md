@@ -26,7 +26,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run, runs as above |
 | power | at most 14 mW at tt | 6.998 mW | 6.681 mW | 7.522 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF, runs as above |
 | agreement_phase_step | at most 20 % | 3.36 % | 8.80 % | 1.02 % | model against the schematic, loop bench, transistor run, runs as above |
-| agreement_frequency_step | at most 20 % | 5.80 % | 16.24 % | 3.16 % | model against the schematic, freqstep bench, 0.5 % reference step; ss from the clean run of commit edf65d6, tt and ff from the sign-off run of commit 467e1c0 |
+| agreement_frequency_step | at most 20 % | 5.03 % | 16.24 % | 3.16 % | model against the schematic, freqstep bench, 0.5 % reference step; tt and ss from the clean run of commit edf65d6, ff from the sign-off run of commit 467e1c0 |
 | bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.911 to 2.243 MHz | 1.797 to 1.996 MHz | 1.893 to 2.331 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range, clean run of commit edf65d6 |
 | peaking | at most 1.5 dB | 0.904 dB | 1.067 dB | 1.022 dB | as above |
 | lock_time | at most 250 µs | 243.06 µs | 241.78 µs | 244.44 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16, clean run of commit edf65d6 |
