@@ -21,12 +21,12 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | at most 100 ps | 18.60 ps | 17.28 ps | 18.96 ps | schematic, loop bench, settling run, tail fitted away; tt and ss from the clean run of commit edf65d6, ff from a standalone run of the same code |
-| static phase offset (not a row) |  | 18.03 ps | 16.98 ps | 18.47 ps | schematic, loop bench, settling run, runs as above |
-| lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run, runs as above |
-| power | at most 14 mW at tt | 6.998 mW | 6.681 mW | 7.522 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF, runs as above |
-| agreement_phase_step | at most 20 % | 3.36 % | 8.80 % | 1.02 % | model against the schematic, loop bench, transistor run, runs as above |
-| agreement_frequency_step | at most 20 % | 5.03 % | 16.24 % | 3.16 % | model against the schematic, freqstep bench, 0.5 % reference step; tt and ss from the clean run of commit edf65d6, ff from the sign-off run of commit 467e1c0 |
+| lock_typical, lock_every_corner | at most 100 ps | 18.60 ps | 17.28 ps | 21.52 ps | schematic, loop bench, settling run, tail fitted away, clean run of commit edf65d6 (a standalone run of the same code at ff fitted 51 edges against 50 and read 18.96 ps) |
+| static phase offset (not a row) |  | 18.03 ps | 16.98 ps | 21.05 ps | schematic, loop bench, settling run, clean run of commit edf65d6 |
+| lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run, clean run of commit edf65d6 |
+| power | at most 14 mW at tt | 6.998 mW | 6.681 mW | 7.522 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF, clean run of commit edf65d6 |
+| agreement_phase_step | at most 20 % | 3.36 % | 8.80 % | 1.01 % | model against the schematic, loop bench, transistor run, clean run of commit edf65d6 |
+| agreement_frequency_step | at most 20 % | 5.03 % | 16.24 % | 2.04 % | model against the schematic, freqstep bench, 0.5 % reference step, clean run of commit edf65d6 |
 | bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.911 to 2.243 MHz | 1.797 to 1.996 MHz | 1.893 to 2.331 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range, clean run of commit edf65d6 |
 | peaking | at most 1.5 dB | 0.904 dB | 1.067 dB | 1.022 dB | as above |
 | lock_time | at most 250 µs | 243.06 µs | 241.78 µs | 244.44 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16, clean run of commit edf65d6 |
@@ -75,7 +75,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The submission of commit a404506 did not land, because CI stopped it at 120 minutes in the spec check. In the clean run of commit 4a358b5 on this machine the spec check took 8,410 seconds, with every bench about twice as slow as in the run of commit 53c9753 (87 minutes and 30,640 CPU seconds in all), and the case and hot-end rows, queued after every locked row, ran last. The clean run of commit edf65d6 ran on the same machine when it was slower again (the model bench at tt took 2,515 CPU seconds against 1,578 in the run of commit 4a358b5), and its supply bench at tt passed its 100-minute time-out with its two ripple runs side by side among eleven other simulations, so that run did not pass and its remaining benches were still running when this README was written. The time-outs are now 110 minutes. The whole run is still several times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The submission of commit a404506 did not land, because CI stopped it at 120 minutes in the spec check. In the clean run of commit 4a358b5 on this machine the spec check took 8,410 seconds, with every bench about twice as slow as in the run of commit 53c9753 (87 minutes and 30,640 CPU seconds in all), and the case and hot-end rows, queued after every locked row, ran last. The clean run of commit edf65d6 ran on the same machine when it was slower again (the model bench at tt took 2,515 CPU seconds against 1,578 in the run of commit 4a358b5), and its supply bench at tt passed its 100-minute time-out with its two ripple runs side by side among eleven other simulations, so that run did not pass; every other bench there gave its figures. The time-outs are now 110 minutes. The whole run is still several times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
