@@ -75,7 +75,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The submission of commit a404506 did not land, because CI stopped it at 120 minutes in the spec check. In the clean run of commit 4a358b5 on this machine the spec check took 8,410 seconds, with every bench about twice as slow as in the run of commit 53c9753 (87 minutes and 30,640 CPU seconds in all), and the case and hot-end rows, queued after every locked row, ran last. The clean run of commit edf65d6 ran on the same machine when it was slower again (the model bench at tt took 2,515 CPU seconds against 1,578 in the run of commit 4a358b5), and its supply bench at tt passed its 100-minute time-out with its two ripple runs side by side among eleven other simulations, so that run did not pass. Its spec check took 10,735 seconds, and every other bench gave its figures, with only the rows already pending failing. The time-outs are now 110 minutes. The whole run is still several times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The submission of commit a404506 did not land, because CI stopped it at 120 minutes in the spec check. In the clean run of commit 4a358b5 on this machine the spec check took 8,410 seconds, with every bench about twice as slow as in the run of commit 53c9753 (87 minutes and 30,640 CPU seconds in all), and the case and hot-end rows, queued after every locked row, ran last. The clean run of commit edf65d6 ran on the same machine when it was slower again (the model bench at tt took 2,515 CPU seconds against 1,578 in the run of commit 4a358b5), and its supply bench at tt passed its 100-minute time-out with its two ripple runs side by side among eleven other simulations, so that run ended in SIGNOFF FAIL. The whole `.ci/run` took 192 minutes and 70,078 CPU seconds (user and system), the spec check 10,735 seconds and the faults 760 (4 of 4 caught); every other bench gave its figures, with only the rows already pending failing. Standalone runs of the supply and loop benches shared the machine for its first hour. The time-outs are now 110 minutes. The whole run is still several times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
