@@ -462,12 +462,19 @@ def supply_bench(args):
     # Ripple with the kept trim, with the case's, and at the hot end
     case = SupplyBench(args.corner, args.out, folder="case")
     case.running_vn, case.bias_nodes, case.op_options = bench.running_vn, bench.bias_nodes, bench.op_options
-    parts = [("kept", lambda: locked_ripple(bench, band, f_vcm, trim, trim_range)),
-             ("case", lambda: locked_ripple(case, band, f_vcm, case_trim, case_range))]
+    same = (case_trim, case_range) == (trim, trim_range)
+    parts = [("kept", lambda: locked_ripple(bench, band, f_vcm, trim, trim_range))]
+    if not same:
+        parts.append(("case", lambda: locked_ripple(case, band, f_vcm, case_trim, case_range)))
     hot = far == HOT_C
     if hot:
         parts.append(("hot", lambda: locked_ripple(other, far_band, far_vcm, case_trim, case_range)))
     results = side_by_side(parts)
+
+    # A case on the kept code is the kept run itself
+    if same:
+        log("case: the trim is the kept one, so the case takes the kept run's figures")
+        results.insert(1, results[0])
     setting.cpu_s += case.setting.cpu_s + (other.setting.cpu_s if other is not None else 0)
 
     # Figures
