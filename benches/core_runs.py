@@ -291,9 +291,11 @@ def deck(setting, title, band, vctrl, code_after, enable_at, ref_edges, stop, n=
     # current flows, drifts by millivolts and steers the ring. At ff, 1.89 V and -40 C the free run at
     # band 26 failed both stepping methods under 1 GOhm with every start, and source stepping completed
     # under 1 TOhm, so the last method takes that shunt.
+    # Only the written vectors are saved: with every node kept, a 300 ns ring run held 45 % more memory and
+    # took 8 % more CPU time, and a 5 us run about 2 GB. wrnodev writes the end state from the solution.
     shunt = OP_METHODS[setting.op_method][3] or ("1e12" if code_after and enable_at is not None else "1e9")
     lines += ["", f".options method=trap bypass=0 rshunt={shunt} klu {options} {OP_METHODS[setting.op_method][0]}",
-              f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+              f".tran {step:.3e} {stop:.6e} 0 {step:.3e}", f".save {' '.join(saves)}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {title}.txt {' '.join(saves)}",
               *([f"wrnodev {end_state}"] if end_state else []), ".endc", ".end", ""]
@@ -456,6 +458,9 @@ def cleared_detector(setting):
     return [".nodeset " + " ".join(f"v(xcore.xpfd.{node})={level:.3f}" for node, level in levels.items())]
 
 
+# The working state's bound on vcm, as in the quad bench
+VCM_TOLERANCE_V = 0.1
+
 OP_PROBES = ["v(xcore.vcm)", "v(xcore.vn)", "v(xcore.vn_avg)", "v(xcore.xvco.xbank.bank_sum)",
              "v(xcore.xbias.gm_source)", "v(xcore.xvco.xtune.vtoi_source)"]
 
@@ -466,8 +471,11 @@ def working_state(values, vdd, sensing=True):
     the rails. The bank's degenerated wide LVT diode sits near 0.24 V at band 2 at ff, 1.89 V and 125 C,
     and near 0 V when the bank does not conduct.
     At ss, 1.71 V and -40 C both methods give vn 5.04 mV above vn_avg through the closed sense_short, with
-    every other probe in its working range, so vn_avg may sit up to 10 mV off vn."""
-    return (abs(values["v(xcore.vcm)"] - vdd / 2) < 0.02
+    every other probe in its working range, so vn_avg may sit up to 10 mV off vn.
+    Mismatch of the bias block's vcm string put vcm 20 to 42 mV off vdd/2 in six of the spur bench's ten
+    samples at tt, in states that were otherwise working, while the false states found sit volts away,
+    so vcm may sit up to VCM_TOLERANCE_V off vdd/2."""
+    return (abs(values["v(xcore.vcm)"] - vdd / 2) < VCM_TOLERANCE_V
             and (not sensing or abs(values["v(xcore.vn)"] - values["v(xcore.vn_avg)"]) < 0.01)
             and values["v(xcore.xvco.xbank.bank_sum)"] > 0.1
             and values["v(xcore.xbias.gm_source)"] > 0.03
@@ -749,7 +757,7 @@ def detector_reset(setting, vctrl, code):
              f"xcp up upb dn dnb {pump_code_nets()} enable icp vctrl vdd 0 charge_pump",
              "xfilter hold 0 0 vcm vcm vcm vctrl vdd 0 loop_filter",
              f".ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f} v(xpfd.state_up)=0 v(xpfd.state_dn)=0",
-             ".options method=trap bypass=0", ".tran 5p 200n 0 20p",
+             ".options method=trap bypass=0", ".tran 5p 200n 0 20p", ".save v(up) v(dn)",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata reset.txt v(up) v(dn)", ".endc", ".end", ""]
     waves, _ = setting.simulate("reset", "\n".join(lines))

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bands_bench  # noqa: E402
 from bands_bench import COARSE_BANDS, coarse_code, operating_point_reached  # noqa: E402
-from core_runs import BenchError, log  # noqa: E402
+from core_runs import VCM_TOLERANCE_V, BenchError, log  # noqa: E402
 from pll import measure  # noqa: E402
 
 TARGET_HZ = 800e6
@@ -47,8 +47,6 @@ RUN_STEP_S = 12.5e-12
 MIN_CYCLES = 10
 HYSTERESIS = 0.1
 
-# The bias block's vcm string is small xhigh_po, whose mismatch moved vcm 43 mV off vdd/2 in one tt sample
-VCM_TOLERANCE_V = 0.1
 SENSING_TOLERANCE_V = 0.15
 
 # Operating-point methods: the .options they add, and whether the sensing block is preset
@@ -204,10 +202,10 @@ class Bench(bands_bench.Bench):
             if count != 1:
                 raise BenchError("the bands bench's deck has no vctrl source line to step")
         if phases:
-            anchor = f"wrdata {name}.txt v(clk0) "
-            if deck.count(anchor) != 1:
-                raise BenchError("the bands bench's deck has no wrdata line to extend")
-            deck = deck.replace(anchor, anchor + " ".join(PHASE_SAVES + RING_SAVES) + " ")
+            for anchor in (".save v(clk0) ", f"wrdata {name}.txt v(clk0) "):
+                if deck.count(anchor) != 1:
+                    raise BenchError(f"the bands bench's deck has no line '{anchor.strip()}' to extend")
+                deck = deck.replace(anchor, anchor + " ".join(PHASE_SAVES + RING_SAVES) + " ")
         return deck
 
     def sensing_presets(self, deck):
