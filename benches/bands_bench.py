@@ -264,7 +264,7 @@ class Bench:
         # Device bypass stays off, since the band bank's filtered gate drifts with it
         saves = "v(clk0) v(vcm) v(vn) v(xsense.copy) v(vddr) v(ivr_band) v(igm_band)"
         lines += ["", f".options method=trap bypass=0 {self.op_options}",
-                  f".tran {step:.4e} {stop:.5e} 0 {step:.4e}",
+                  f".tran {step:.4e} {stop:.5e} 0 {step:.4e}", f".save {saves}",
                   ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {saves}",
                   ".endc", ".end", ""]
         return "\n".join(lines)

@@ -532,7 +532,8 @@ def ring_alone(setting, vpd, vddr, node_voltages):
              ".ic " + " ".join(f"v(xvco.p{node})={value:.4f}" for node, value in enumerate(node_voltages)), "",
              # The 1 GOhm shunt lets the operating point converge at ff, where every stepping method
              # failed and ngspice fell back on a transient operating point that ran for minutes.
-             ".options method=trap bypass=0 rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames"]
+             ".options method=trap bypass=0 rshunt=1e9", ".save v(clk0) i(vring)", ".control", "set wr_singlescale",
+             "set wr_vecnames"]
     for number, (line, rail) in enumerate(zip(vpd, vddr)):
         lines += [f"alter vpd dc = {line:.6f}", f"alter vring dc = {rail:.6f}",
                   f"tran {step:.3e} {RING_RUN_S:.3e} 0 {step:.3e}", f"wrdata noise_gains_{number}.txt v(clk0) i(vring)"]

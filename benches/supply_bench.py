@@ -195,7 +195,7 @@ class SupplyBench(bands_bench.Bench):
 
         saves = ["v(vdd)", "v(vddr)", "v(vctrl)", "v(vn)", "v(vn_avg)", "v(vcm)", *RING_SAVES, *saves]
         lines += ["", f".options method=trap bypass=0 klu {self.op_options}",
-                  f".tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}",
+                  f".tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}", f".save {' '.join(saves)}",
                   ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt {' '.join(saves)}",
                   *([f"wrnodev {end_state}"] if end_state else []), ".endc", ".end", ""]
         return "\n".join(lines), saves
