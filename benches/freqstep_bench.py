@@ -5,7 +5,7 @@ import numpy as np
 
 from core_runs import (
     LAGS, REFERENCE_HZ, Setting, TARGET_N, WARM_CYCLES, command, detector_reset, log, log_presets, loop_presets,
-    pyplot, save_plot, start_state, transistor_run)
+    pyplot, save_plot, side_by_side, start_state, transistor_run)
 from pll import measure, model
 
 # the in-lock cycles ahead of the step paid for by a shorter run after it
@@ -20,15 +20,16 @@ def freqstep(args):
     log(f"frequency step bench at {setting.corner}")
     target = TARGET_N * REFERENCE_HZ
     band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = loop_presets(setting)
-    reset = detector_reset(setting, vctrl, code)
 
-    # reference in step with the expected feedback edges for two compared cycles, then 0.5 % faster
+    # reference in step with the expected feedback edges for two compared cycles, then 0.5 % faster, with the
+    # detector's reset width for the model beside it
     period = 1 / REFERENCE_HZ
     before = first + period * np.arange(WARM_CYCLES, WARM_CYCLES + 2)
     after_step = before[-1] + np.arange(1, int(FREQSTEP_RUN_S / period) + 1) * period / (1 + FREQUENCY_STEP)
     references = np.concatenate([before, after_step])
-    data, ref, feedback, oscillator, after, offsets, compare_from, transistor_cpu = \
-        transistor_run(setting, band, vctrl, code, first, state, references, "freqstep")
+    (data, ref, feedback, oscillator, after, offsets, compare_from, transistor_cpu), reset = side_by_side([
+        ("freqstep", lambda: transistor_run(setting, band, vctrl, code, first, state, references, "freqstep")),
+        ("reset", lambda: detector_reset(setting, vctrl, code))])
     lag, _ = measure.follower_lag(data["time"], data["v(xcore.vctrl)"], data["v(xcore.xvco.vpd)"], LAGS,
                                   start=compare_from)
     start_hz, capacitors = start_state(data, oscillator, after, offsets, vctrl, kvco, network, lag)
