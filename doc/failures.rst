@@ -63,9 +63,10 @@ A coarser step for the longer run did not pay: a 750 ps limit took more CPU time
 
 Sign-off past CI's 120 minutes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The submission of commit a404506 did not land, because CI stopped it at 7,200 s in the spec check. In the clean run of commit 4a358b5 on this machine the spec check took 8,410 s. Its benches ran about twice as long as in the run of commit 53c9753 (model bench at tt 1,578 against 859 CPU s), and the rows of the project's own, which come after every locked row in the sign-off's queue, started the supply_cases bench and the supply bench at ff, 125 °C at 4,784 to 4,915 s, where they ran 3,086 to 3,507 s each with half the cores idle.
-The case and the hot-end ripple now run in the supply bench's own job, which starts first, and share its band searches and trims, with independent runs side by side. The loop bench runs its settling run beside the transistor run. The spur bench runs 1.2 µs at lock and takes Kvco from the Kvco count's chord, without the probe, and the quad bench's measured run is 18 ns at 12.5 ps steps.
-The merged supply bench at ff repeats the three jobs' figures to the last digit (clean run of commit edf65d6). That run, on the same machine when it ran the model bench 1.6 times slower again, took 100 and 98 minutes for the supply bench at ss and ff, and the bench at tt passed its 100-minute time-out, so the time-outs are now 110 minutes and the CI budget stays open (pending ``ci_two_cores``).
+The submission of commit a404506 was stopped by CI at 7,200 s in the spec check, and the clean run of commit edf65d6 on this machine took 192 minutes (spec check 10,735 s, 70,078 CPU s), with the supply bench at tt past its time-out.
+Causes: the rows of the project's own started their jobs last, behind every locked row; and every deck kept every node's vector, so a 5 us ripple run held about 2 GB, up to eight of them at once on a 23 GB machine.
+Fixes: the case and hot-end ripple run in the supply bench's own job; the spur and quad runs are shorter; the loop bench's two runs and the frequency-step bench's reset run go beside its transistor run; and the decks save only the vectors that they write, which took 16 % off the CPU time of seven ripple decks run side by side (150 ns each, 103 against 86 CPU s on average) and gave the same waveforms and end state.
+Run: see the README's sign-off section for the clean run of this state. The CI budget stays open (pending ``ci_two_cores``).
 
 Detector latches at mid-rail in the free run's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -812,11 +813,11 @@ False sensing state under mismatch
 In mismatch sample 28 of the quad bench at tt, gmin stepping with the ring held by its initial conditions left the sensing block's main source at 3.6e7 V, and vn sat at vddr for the whole run.
 The quad bench now checks vn against the sensing copy and starts the sensing block from a plain operating point where that happens.
 
-Spur samples rejected by the working-state check (not fixed)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-In the clean run of commit 467e1c0, 4 of the spur bench's 10 mismatch samples at tt gave no figure.
-In three of them every operating-point method was rejected, because the core runs' working-state check holds vcm within 20 mV of vdd/2, and mismatch of the bias block's vcm string moves vcm further (one quad bench sample put it at 0.8565 V). In the fourth, the free run's operating point failed every method.
-The check is to take vcm against the sample's own string, as the quad bench does with a 0.1 V allowance, and the row stays pending until then.
+Spur samples rejected by the working-state check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Cause: in the clean runs of commits 4a358b5 and edf65d6, 6 of the spur bench's 10 mismatch samples at tt gave no figure, because the core runs' working-state check held vcm within 20 mV of vdd/2 and mismatch of the bias block's vcm string put vcm 20 to 42 mV off in those samples, in states that were otherwise working.
+Fix: the check allows 0.1 V, as the quad bench does; the false states that it rejects sit volts away.
+Run: sample 3 (vcm 0.858 V at tt) then gave -82.54 dBc at N = 12 and -81.39 dBc at N = 16 (standalone run with the check of commit efa888f).
 
 Johnson counter stuck in unused cycles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
