@@ -163,7 +163,7 @@ Reference spur
 
 The spur bench finds each lock point on transistors. It searches the band at vcm and runs the Kvco count for its cp_code, and Kvco is the chord between vcm and the count's held level on the target's side. Those short runs read the ring slow (pending ``band_search_sensing_average``), so a 60 ns free run of the whole core at the chord's lock point gives the frequency from which the lock vctrl is taken along the chord. The bench then runs the transistor bias, detector, pump, filter, window monitor, tune input and band bank at lock for 1.2 µs around the oscillator and divider fitted at that corner, from the free run's state. The reference is a PWL source with 100 ps edges through 200 Ω. A least-squares fit over the last 30 whole reference periods takes out a quadratic drift and gives vctrl's components at 50 MHz and its first four harmonics, and each becomes a sideband of narrowband FM, 20·log10(Kvco·A_k / (2·k·f_ref)). The row takes the worse of N = 12 and 16.
 
-In the clean run of commit edf65d6 (schematic, 2026-12-25):
+In the clean run of commit d88d5f2 (schematic, 2026-12-26):
 
 .. list-table::
    :header-rows: 1
@@ -177,21 +177,21 @@ In the clean run of commit edf65d6 (schematic, 2026-12-25):
      - −81.96 dBc, 39.03 µV, 204.6 MHz/V
      - −87.26 dBc, 23.91 µV, 181.3 MHz/V
      - −81.96 dBc
-     - 1,427 s
+     - 531 s
    * - ss
      - −92.04 dBc, 16.52 µV, 151.3 MHz/V
      - −89.08 dBc, 34.22 µV, 102.7 MHz/V
      - −89.08 dBc
-     - 1,275 s
+     - 469 s
    * - ff
      - −77.10 dBc, 65.90 µV, 211.9 MHz/V
      - −81.48 dBc, 57.22 µV, 147.4 MHz/V
      - −77.10 dBc
-     - 2,414 s
+     - 1,042 s
 
-Each cell gives the spur, vctrl's 50 MHz amplitude and the chord's Kvco. The fundamental agreed within 0.3 to 7 % between the two halves of the window, except at ss and N = 12 (19.34 against 13.79 µV), where the worse N = 16 sets the figure. On the 2 µs waveforms of the clean run of commit 4a358b5, the 1.2 µs run with its 30-period window reads the tone 4 to 8 % under the 2 µs, 50-period reading, and 500 ps time steps gave the same tone as 100 ps steps within 0.1 %. The CPU times are from a machine that ran the model bench 1.6 times slower than in the run of commit 4a358b5, where the bench with its 2 µs runs and probes took 1,470, 1,306 and 2,078 s.
+Each cell gives the spur, vctrl's 50 MHz amplitude and the chord's Kvco. The fundamental agreed within 0.3 to 7 % between the two halves of the window, except at ss and N = 12 (19.34 against 13.79 µV), where the worse N = 16 sets the figure. On the 2 µs waveforms of the clean run of commit 4a358b5, the 1.2 µs run with its 30-period window reads the tone 4 to 8 % under the 2 µs, 50-period reading, and 500 ps time steps gave the same tone as 100 ps steps within 0.1 %. The same figures came from the clean run of commit edf65d6 on a slower day, where the bench took 1,427, 1,275 and 2,414 CPU s.
 
-In the clean run of commit 4a358b5, 6 of the 10 mismatch samples at tt gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch of the bias string moves vcm further, so ref_spur_mismatch is pending.
+Over the 10 mismatch samples at tt (ref_spur_mismatch, clean run of commit d88d5f2, schematic) the worst spur is −79.44 dBc (sample 2), against −35 dBc; samples 1 to 10 gave −84.17, −79.44, −81.38, −82.97, −83.76, −84.27, −80.29, −84.37, −80.64 and −81.21 dBc. The core runs' working-state check allows vcm within 0.1 V of vdd/2, since mismatch of the bias string moves vcm by about 15 mV of sigma (pending ``vcm_string_mismatch``).
 
 The conversion uses the static Kvco with no filtering in the tune path, so the figure errs high.
 
@@ -264,9 +264,9 @@ The rows hold at tt, ss and ff, and at ff, 1.89 V, 125 °C with the fast corner'
      - 2,897 s
      - 2,877 s
 
-The clean run of commit edf65d6 repeats the ss and ff columns and the hot end, with the supply bench at ss and ff taking 7,967 and 11,561 CPU seconds for its two and three ripple runs and their searches, on a machine that ran the model bench 1.6 times slower than in the run of commit 4a358b5. The same standalone runs at ff, 125 °C with typical resistors and capacitors give 0.159, 0.161 and 0.213 %/% at 1.89 V (trim 4) and 0.126, 0.127 and 0.179 %/% at 1.71 V (trim 3). The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures).
+The clean run of commit d88d5f2 repeats every column to the last digit, with the supply bench taking 2,617, 2,611 and 4,100 CPU seconds at tt, ss and ff for its two, two and three ripple runs and their searches. The same standalone runs at ff, 125 °C with typical resistors and capacitors give 0.159, 0.161 and 0.213 %/% at 1.89 V (trim 4) and 0.126, 0.127 and 0.179 %/% at 1.71 V (trim 3). The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures).
 
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. Beside the rows' own run, the bench runs the same ripple as a case, with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. At ff it also runs the ripple at 125 °C with the trim kept there. Its figures carry the prefixes ``case_`` and ``hot_``. At ff the hot-end figures repeat the table above to the last digit in the clean run of commit edf65d6. The case, with the tune pair's mirror on vddr:
+A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. Beside the rows' own run, the bench runs the same ripple as a case, with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. At ff it also runs the ripple at 125 °C with the trim kept there. Its figures carry the prefixes ``case_`` and ``hot_``. The hot-end figures repeat the table above to the last digit in the clean run of commit d88d5f2. The case, with the tune pair's mirror on vddr:
 
 .. list-table::
    :header-rows: 1
@@ -282,19 +282,19 @@ A phase near 180° means that the compensation overshoots. The residual is mostl
      - 0.030 %/%
      - 0.032 %/%
      - 0.135 %/%
-     - clean run of commit 4a358b5
+     - clean run of commit d88d5f2
    * - ss at 125 °C, trim found at −40 °C
      - 9, high range (5 at 125 °C)
      - 0.391 %/%
      - 0.388 %/%
      - 0.394 %/%
-     - clean run of commit edf65d6
+     - clean run of commit d88d5f2
    * - ff at −40 °C, trim found at 125 °C
      - 1, low range (7 at −40 °C)
      - 0.353 %/%
      - 0.351 %/%
      - 0.384 %/%
-     - clean run of commit edf65d6
+     - clean run of commit d88d5f2
 
 At ss and ff the trim found at the other end of the temperature range holds the row with little to spare, since the amplifiers' gain rises with temperature while the ring's need falls (pending ``trim_temperature_drift``). At tt the code below the kept one gives less ripple than the kept one, because the trim nulls the chord over its step, which the amplifiers' compression puts 2.5 to 5.8 % under their slope (sense_chord below), so the kept code overcompensates the ripple slightly.
 

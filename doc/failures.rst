@@ -66,7 +66,7 @@ Sign-off past CI's 120 minutes
 The submission of commit a404506 was stopped by CI at 7,200 s in the spec check, and the clean run of commit edf65d6 on this machine took 192 minutes (spec check 10,735 s, 70,078 CPU s), with the supply bench at tt past its time-out.
 Causes: the rows of the project's own started their jobs last, behind every locked row; and every deck kept every node's vector, so a 5 us ripple run held about 2 GB, up to eight of them at once on a 23 GB machine.
 Fixes: the case and hot-end ripple run in the supply bench's own job; the spur and quad runs are shorter; the loop bench's two runs and the frequency-step bench's reset run go beside its transistor run; and the decks save only the vectors that they write, which took 16 % off the CPU time of seven ripple decks run side by side (150 ns each, 103 against 86 CPU s on average) and gave the same waveforms and end state.
-Run: see the README's sign-off section for the clean run of this state. The CI budget stays open (pending ``ci_two_cores``).
+Run: the clean run of commit d88d5f2 took 76 minutes and 30,373 CPU s (spec check 4,225 s), on a day when the machine ran the model bench at tt in 869 CPU s against 2,515 in the run of commit edf65d6. The CI budget stays open (pending ``ci_two_cores``).
 
 Detector latches at mid-rail in the free run's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -817,7 +817,7 @@ Spur samples rejected by the working-state check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Cause: in the clean runs of commits 4a358b5 and edf65d6, 6 of the spur bench's 10 mismatch samples at tt gave no figure, because the core runs' working-state check held vcm within 20 mV of vdd/2 and mismatch of the bias block's vcm string put vcm 20 to 42 mV off in those samples, in states that were otherwise working.
 Fix: the check allows 0.1 V, as the quad bench does; the false states that it rejects sit volts away.
-Run: sample 3 (vcm 0.858 V at tt) then gave -82.54 dBc at N = 12 and -81.39 dBc at N = 16 (standalone run with the check of commit efa888f).
+Run: in the clean run of commit d88d5f2 all 10 samples gave a figure, from -84.37 to -79.44 dBc, and ref_spur_mismatch left the pending list.
 
 Johnson counter stuck in unused cycles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -21,33 +21,33 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 
 | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock_every_corner | at most 100 ps | 18.60 ps | 17.28 ps | 21.52 ps | schematic, loop bench, settling run, tail fitted away, clean run of commit edf65d6 (a standalone run of the same code at ff fitted 51 edges against 50 and read 18.96 ps) |
-| static phase offset (not a row) |  | 18.03 ps | 16.98 ps | 21.05 ps | schematic, loop bench, settling run, clean run of commit edf65d6 |
-| lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run, clean run of commit edf65d6 |
-| power | at most 14 mW at tt | 6.998 mW | 6.681 mW | 7.522 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF, clean run of commit edf65d6 |
-| agreement_phase_step | at most 20 % | 3.36 % | 8.80 % | 1.01 % | model against the schematic, loop bench, transistor run, clean run of commit edf65d6 |
-| agreement_frequency_step | at most 20 % | 5.03 % | 16.24 % | 2.04 % | model against the schematic, freqstep bench, 0.5 % reference step, clean run of commit edf65d6 |
-| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.911 to 2.243 MHz | 1.797 to 1.996 MHz | 1.893 to 2.331 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range, clean run of commit edf65d6 |
+| lock_typical, lock_every_corner | at most 100 ps | 18.60 ps | 17.28 ps | 18.90 ps | schematic, loop bench, settling run, tail fitted away, clean run of commit d88d5f2 (at ff the run of commit edf65d6 fitted 51 edges against 50 and read 21.52 ps) |
+| static phase offset (not a row) |  | 18.03 ps | 16.98 ps | 18.36 ps | schematic, loop bench, settling run, clean run of commit d88d5f2 |
+| lock_typical_count, lock_every_corner_count | 0 cycles | 0 | 0 | 0 | schematic, loop bench, transistor run, clean run of commit d88d5f2 |
+| power | at most 14 mW at tt | 6.998 mW | 6.681 mW | 7.522 mW | schematic, loop bench, transistor run, every phase buffer loaded by 100 fF, clean run of commit d88d5f2 |
+| agreement_phase_step | at most 20 % | 3.36 % | 8.80 % | 1.02 % | model against the schematic, loop bench, transistor run, clean run of commit d88d5f2 |
+| agreement_frequency_step | at most 20 % | 5.03 % | 16.24 % | 2.11 % | model against the schematic, freqstep bench, 0.5 % reference step, clean run of commit d88d5f2 |
+| bandwidth_low, bandwidth_high | 1.2 to 2.8 MHz | 1.911 to 2.243 MHz | 1.797 to 1.996 MHz | 1.893 to 2.331 MHz | model with schematic parameters and the core's impedance at vctrl, model bench, every N, count right, off by two, and counted at the far end of the temperature range, clean run of commit d88d5f2 |
 | peaking | at most 1.5 dB | 0.904 dB | 1.067 dB | 1.022 dB | as above |
-| lock_time | at most 250 µs | 243.06 µs | 241.78 µs | 244.44 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16, clean run of commit edf65d6 |
-| jitter (at ss), an estimate | at most 12 ps | 13.21 ps | 10.67 ps | 13.34 ps | model with simulated sensitivities and device noise, model bench, N = 16 alone (N = 12 to 15 are not estimated, pending), clean run of commit edf65d6 |
+| lock_time | at most 250 µs | 243.06 µs | 241.78 µs | 244.44 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16, clean run of commit d88d5f2 |
+| jitter (at ss), an estimate | at most 12 ps | 13.21 ps | 10.67 ps | 13.34 ps | model with simulated sensitivities and device noise, model bench, N = 16 alone (N = 12 to 15 are not estimated, pending), clean run of commit d88d5f2 |
 | pump_unit_low, pump_unit_high (the project's own) | 0.9 to 1.1 | 0.9972 to 1.0052 | 0.9996 to 1.0057 | 0.9951 to 1.0060 | schematic, pump bench, current per code against a sixteenth of the bias block's icp |
 | logic_bench | 0 failures | 0 (53 of 53 cases pass) | | | RTL (no corner), logic bench around the oscillator model |
 | logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
-| range_low | at most 600 MHz | 451.4 MHz | 424.7 MHz | 517.6 MHz | schematic, bands bench, lowest coarse band at vctrl 0.5 V, with bias, sensing and loaded buffers, clean run of commit edf65d6 |
+| range_low | at most 600 MHz | 451.4 MHz | 424.7 MHz | 517.6 MHz | schematic, bands bench, lowest coarse band at vctrl 0.5 V, with bias, sensing and loaded buffers, clean run of commit d88d5f2 |
 | range_high | at least 800 MHz | 1261.3 MHz | 942.3 MHz | 1634.8 MHz | schematic, bands bench, highest coarse band at vdd - 0.5 V, same run |
 | band_overlap | at least 5 % | 12.77 % | 6.45 % | 19.63 % | schematic, bands bench, adjacent coarse bands reaching into 600 to 800 MHz, same run |
-| ref_spur | at most -35 dBc | -81.96 dBc | -89.08 dBc | -77.10 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with Kvco from the Kvco count's chord, clean run of commit edf65d6 |
-| ref_spur_mismatch | at most -35 dBc, 10 samples | worst -80.29 dBc over samples 1, 6, 7 and 9 (not met: 6 samples gave no figure) | | | schematic, spur bench, mismatch samples at tt, clean run of commit edf65d6 |
-| quadrature | at most 3 deg, 30 samples | worst 14.08 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt, clean run of commit edf65d6 |
-| supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.089, 0.090, 0.158 %/% (trim 8) | 0.092, 0.091, 0.122 %/% (trim 5, high range) | 0.195, 0.196, 0.247 %/% (trim 7) | schematic, supply bench, the trim kept as the logic keeps it with its window edges at their worst phases; tt from the clean run of commit 4a358b5, ss and ff from the clean run of commit edf65d6 (ff repeats the run of 4a358b5 to the last digit) |
-| supply_ff_hot_200k, _1m, _5m (the project's own) | at most 0.4 %/% after trim | | | 0.125, 0.125, 0.182 %/% (trim 1) at 1.89 V and 125 °C with the ff corner's low resistors and capacitors | schematic, supply bench, clean run of commit edf65d6 |
-| supply_case_200k, _1m, _5m (the project's own) | at most 0.4 %/% | 0.030, 0.032, 0.135 %/% (one code off, trim 7) | 0.391, 0.388, 0.394 %/% (trim 9, found at −40 °C) | 0.353, 0.351, 0.384 %/% (trim 1, found at 125 °C) | schematic, supply bench's case; tt from the clean run of commit 4a358b5, ss and ff from the clean run of commit edf65d6 |
+| ref_spur | at most -35 dBc | -81.96 dBc | -89.08 dBc | -77.10 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with Kvco from the Kvco count's chord, clean run of commit d88d5f2 |
+| ref_spur_mismatch | at most -35 dBc, 10 samples | worst -79.44 dBc over 10 of 10 samples (sample 2) | | | schematic, spur bench, mismatch samples at tt, clean run of commit d88d5f2 |
+| quadrature | at most 3 deg, 30 samples | worst 14.08 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt, clean run of commit d88d5f2 |
+| supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.089, 0.090, 0.158 %/% (trim 8) | 0.092, 0.091, 0.122 %/% (trim 5, high range) | 0.195, 0.196, 0.247 %/% (trim 7) | schematic, supply bench, the trim kept as the logic keeps it with its window edges at their worst phases; clean run of commit d88d5f2, which repeats the runs of commits 4a358b5 and edf65d6 to the last digit |
+| supply_ff_hot_200k, _1m, _5m (the project's own) | at most 0.4 %/% after trim | | | 0.125, 0.125, 0.182 %/% (trim 1) at 1.89 V and 125 °C with the ff corner's low resistors and capacitors | schematic, supply bench, clean run of commit d88d5f2 |
+| supply_case_200k, _1m, _5m (the project's own) | at most 0.4 %/% | 0.030, 0.032, 0.135 %/% (one code off, trim 7) | 0.391, 0.388, 0.394 %/% (trim 9, found at −40 °C) | 0.353, 0.351, 0.384 %/% (trim 1, found at 125 °C) | schematic, supply bench's case, clean run of commit d88d5f2 |
 | flow | see the specification | not built | | | |
 
 The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.62 ps, with the tune path and the ring its largest sources; at tt and ff it is 13.20 and 12.84 ps, over 12 in the stretch row jitter_every_corner. The band bank takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are small at ss. The model bench at ff finishes again: the core runs start the ring below the header's vddr, stop ngspice's transient operating point, and try the detector and then the ring left to the solver (see the design failures). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
 
-The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with Kvco from the Kvco count's chord at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). In the clean runs of commits 4a358b5 and edf65d6, 6 of the 10 spur samples gave no figure, because the core runs' working-state check holds vcm within 20 mV of vdd/2 while mismatch moves the bias string's vcm further, so ref_spur_mismatch is pending. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
+The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with Kvco from the Kvco count's chord at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). The core runs' working-state check allows vcm within 0.1 V of vdd/2, as the quad bench does, since mismatch of the bias string moves vcm by about 15 mV of sigma. In the clean run of commit d88d5f2 every one of the 10 spur samples gave a figure, from -84.37 to -79.44 dBc. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
 
 The supply bench (`make supply CORNER=...`) trims the sensing gain as `pll_ctrl` does, from short transistor runs at the header's two step levels turned into the logic's window counts at their worst phases, and then puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on vdd at the 800 MHz lock point, with vctrl on the filter's capacitors. A fit of three tones, a constant and a slope to the ring's instantaneous frequency over one period of 200 kHz gives each sensitivity. Beside it, the same bench runs the ripple with the trim one code off at tt and found at the other end of the temperature range at ss and ff (rows supply_case_200k, _1m and _5m, see the datasheet). The sign-off's ff corner is cold, so at ff the bench also runs the ripple at 1.89 V and 125 °C with the same low resistors and capacitors and the trim kept there (rows supply_ff_hot_200k, _1m and _5m), where the ring needs the least compensation gain. Runs that do not depend on each other, such as the band searches and trims at the two temperatures and the ripple runs, go side by side, up to three at once. The compensation pair's mirror sits on vddr, so the trim's step on vddr sees every path by which supply ripple reaches the tune path.
 
@@ -75,7 +75,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The submission of commit a404506 did not land, because CI stopped it at 120 minutes in the spec check. In the clean run of commit 4a358b5 on this machine the spec check took 8,410 seconds, with every bench about twice as slow as in the run of commit 53c9753 (87 minutes and 30,640 CPU seconds in all), and the case and hot-end rows, queued after every locked row, ran last. The clean run of commit edf65d6 ran on the same machine when it was slower again (the model bench at tt took 2,515 CPU seconds against 1,578 in the run of commit 4a358b5), and its supply bench at tt passed its 100-minute time-out with its two ripple runs side by side among eleven other simulations, so that run ended in SIGNOFF FAIL. The whole `.ci/run` took 192 minutes and 70,078 CPU seconds (user and system), the spec check 10,735 seconds and the faults 760 (4 of 4 caught); every other bench gave its figures, with only the rows already pending failing. Standalone runs of the supply and loop benches shared the machine for its first hour. The time-outs are now 110 minutes. The whole run is still several times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The clean run of commit d88d5f2 (2026-12-26, eight cores) took 76 minutes and 30,373 CPU seconds (user and system), the spec check 4,225 seconds and the faults 329 (4 of 4 caught). The benches took 1,059, 881 and 1,444 CPU seconds (loop), 823, 660 and 1,245 (frequency step), 869, 727 and 1,210 (model), 531, 469 and 1,042 (spur), 2,617, 2,611 and 4,100 (supply) and 412, 358 and 517 (bands) at tt, ss and ff, with 6,716 for the spur bench's ten samples and 1,051 for the quad bench's thirty. That run ended in SIGNOFF FAIL on one item alone: the pending row for ref_spur_mismatch, under which nothing failed once every sample gave a figure. The row is now removed, and the commits after d88d5f2 change only the pending list and the documents. This machine's speed varies: the clean run of commit edf65d6 took 192 minutes and 70,078 CPU seconds, with the model bench at tt at 2,515 CPU seconds against 869 here, and the submission of commit a404506 was stopped by CI at 120 minutes. The whole run is about three times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
