@@ -31,9 +31,9 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | peaking | at most 1.5 dB | 0.904 dB | 1.067 dB | 1.022 dB | as above |
 | lock_time | at most 250 µs | 243.06 µs | 241.78 µs | 244.44 µs | pll_ctrl in Icarus around an oscillator model of the model bench's own figures, longer of N = 12 and 16, clean run of commit d88d5f2 |
 | jitter (at ss), an estimate | at most 12 ps | 13.21 ps | 10.67 ps | 13.34 ps | model with simulated sensitivities and device noise, model bench, N = 16 alone (N = 12 to 15 are not estimated, pending), clean run of commit d88d5f2 |
-| pump_unit_low, pump_unit_high (the project's own) | 0.9 to 1.1 | 0.9972 to 1.0052 | 0.9996 to 1.0057 | 0.9951 to 1.0060 | schematic, pump bench, current per code against a sixteenth of the bias block's icp |
-| logic_bench | 0 failures | 0 (53 of 53 cases pass) | | | RTL (no corner), logic bench around the oscillator model |
-| logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus |
+| pump_unit_low, pump_unit_high (the project's own) | 0.9 to 1.1 | 0.9972 to 1.0052 | 0.9996 to 1.0057 | 0.9951 to 1.0060 | schematic, pump bench, current per code against a sixteenth of the bias block's icp, clean run of commit d88d5f2 |
+| logic_bench | 0 failures | 0 (53 of 53 cases pass) | | | RTL (no corner), logic bench around the oscillator model, clean run of commit d88d5f2 |
+| logic_reset | 0 unknown outputs | 0 | | | RTL (no corner), reset test in Icarus, clean run of commit d88d5f2 |
 | range_low | at most 600 MHz | 451.4 MHz | 424.7 MHz | 517.6 MHz | schematic, bands bench, lowest coarse band at vctrl 0.5 V, with bias, sensing and loaded buffers, clean run of commit d88d5f2 |
 | range_high | at least 800 MHz | 1261.3 MHz | 942.3 MHz | 1634.8 MHz | schematic, bands bench, highest coarse band at vdd - 0.5 V, same run |
 | band_overlap | at least 5 % | 12.77 % | 6.45 % | 19.63 % | schematic, bands bench, adjacent coarse bands reaching into 600 to 800 MHz, same run |
@@ -47,7 +47,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 
 The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.62 ps, with the tune path and the ring its largest sources; at tt and ff it is 13.20 and 12.84 ps, over 12 in the stretch row jitter_every_corner. The band bank takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are small at ss. The model bench at ff finishes again: the core runs start the ring below the header's vddr, stop ngspice's transient operating point, and try the detector and then the ring left to the solver (see the design failures). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
 
-The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with Kvco from the Kvco count's chord at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). The core runs' working-state check allows vcm within 0.1 V of vdd/2, as the quad bench does, since mismatch of the bias string moves vcm by about 15 mV of sigma. In the clean run of commit d88d5f2 every one of the 10 spur samples gave a figure, from -84.37 to -79.44 dBc. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
+The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with Kvco from the Kvco count's chord at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). The core runs' working-state check allows vcm within 0.1 V of vdd/2, as the quad bench does, since mismatch of the bias string moves vcm by about 15 mV of sigma. In the clean run of commit d88d5f2 every one of the 10 spur samples at tt gave a figure on the schematic, from -84.37 to -79.44 dBc. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
 
 The supply bench (`make supply CORNER=...`) trims the sensing gain as `pll_ctrl` does, from short transistor runs at the header's two step levels turned into the logic's window counts at their worst phases, and then puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on vdd at the 800 MHz lock point, with vctrl on the filter's capacitors. A fit of three tones, a constant and a slope to the ring's instantaneous frequency over one period of 200 kHz gives each sensitivity. Beside it, the same bench runs the ripple with the trim one code off at tt and found at the other end of the temperature range at ss and ff (rows supply_case_200k, _1m and _5m, see the datasheet). The sign-off's ff corner is cold, so at ff the bench also runs the ripple at 1.89 V and 125 °C with the same low resistors and capacitors and the trim kept there (rows supply_ff_hot_200k, _1m and _5m), where the ring needs the least compensation gain. Runs that do not depend on each other, such as the band searches and trims at the two temperatures and the ripple runs, go side by side, up to three at once. The compensation pair's mirror sits on vddr, so the trim's step on vddr sees every path by which supply ripple reaches the tune path.
 
