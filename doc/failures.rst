@@ -66,7 +66,7 @@ Sign-off past CI's 120 minutes
 The submission of commit a404506 was stopped by CI at 7,200 s in the spec check, and the clean run of commit edf65d6 on this machine took 192 minutes (spec check 10,735 s, 70,078 CPU s), with the supply bench at tt past its time-out.
 Causes: the rows of the project's own started their jobs last, behind every locked row; and every deck kept every node's vector, so a 5 us ripple run held about 2 GB, up to eight of them at once on a 23 GB machine.
 Fixes: the case and hot-end ripple run in the supply bench's own job; the spur and quad runs are shorter; the loop bench's two runs and the frequency-step bench's reset run go beside its transistor run; and the decks save only the vectors that they write, which took 16 % off the CPU time of seven ripple decks run side by side (150 ns each, 103 against 86 CPU s on average) and gave the same waveforms and end state.
-Run: the clean run of commit d88d5f2 took 76 minutes and 30,373 CPU s (spec check 4,225 s), on a day when the machine ran the model bench at tt in 869 CPU s against 2,515 in the run of commit edf65d6. The CI budget stays open (pending ``ci_two_cores``).
+Run: the clean runs of commits d88d5f2 and 67b3b8e took 76 and 91 minutes and 30,373 and 35,249 CPU s (spec check 4,225 and 5,055 s), the first on a day when the machine ran the model bench at tt in 869 CPU s against 2,515 in the run of commit edf65d6. The CI budget stays open (pending ``ci_two_cores``).
 
 Detector latches at mid-rail in the free run's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -75,7 +75,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The clean run of commit d88d5f2 (2026-12-26, eight cores) took 76 minutes and 30,373 CPU seconds (user and system), the spec check 4,225 seconds and the faults 329 (4 of 4 caught). The benches took 1,059, 881 and 1,444 CPU seconds (loop), 823, 660 and 1,245 (frequency step), 869, 727 and 1,210 (model), 531, 469 and 1,042 (spur), 2,617, 2,611 and 4,100 (supply) and 412, 358 and 517 (bands) at tt, ss and ff, with 6,716 for the spur bench's ten samples and 1,051 for the quad bench's thirty. That run ended in SIGNOFF FAIL on one item alone: the pending row for ref_spur_mismatch, under which nothing failed once every sample gave a figure. The row is now removed, and the commits after d88d5f2 change only the pending list and the documents. This machine's speed varies: the clean run of commit edf65d6 took 192 minutes and 70,078 CPU seconds, with the model bench at tt at 2,515 CPU seconds against 869 here, and the submission of commit a404506 was stopped by CI at 120 minutes. The whole run is about three times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The clean run of commit d88d5f2 (2026-12-26, eight cores) took 76 minutes and 30,373 CPU seconds (user and system), the spec check 4,225 seconds and the faults 329 (4 of 4 caught). The benches took 1,059, 881 and 1,444 CPU seconds (loop), 823, 660 and 1,245 (frequency step), 869, 727 and 1,210 (model), 531, 469 and 1,042 (spur), 2,617, 2,611 and 4,100 (supply) and 412, 358 and 517 (bands) at tt, ss and ff, with 6,716 for the spur bench's ten samples and 1,051 for the quad bench's thirty. That run ended in SIGNOFF FAIL on one item alone: the pending row for ref_spur_mismatch, under which nothing failed once every sample gave a figure. The row is now removed, and the clean run of commit 67b3b8e, which changes only the pending list and the documents, gave every figure again to the last digit and ended in SIGNOFF OPEN, with only the quadrature and flow rows failing under their pending rows. It took 91 minutes and 35,249 CPU seconds, the spec check 5,055 seconds and the faults 373 (4 of 4 caught), since the machine ran each bench 5 to 30 % slower than in the run of commit d88d5f2. This machine's speed varies: the clean run of commit edf65d6 took 192 minutes and 70,078 CPU seconds, with the model bench at tt at 2,515 CPU seconds against 869 here, and the submission of commit a404506 was stopped by CI at 120 minutes. The whole run is about three times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
