@@ -16,16 +16,27 @@ from pll import measure, model  # noqa: E402
 
 TARGET_N = 16
 TARGET_HZ = TARGET_N * core_runs.REFERENCE_HZ
-TONES_HZ = (200e3, 1e6, 5e6)
+# The rows' tones. 1 and 5 MHz are sines in one run; 200 kHz is quasi-static, from two runs stepped
+# 10 mV down and up, because its sine needs a 5 us run (about 1,900 CPU s at a corner)
 TONE_NAMES = ("200k", "1m", "5m")
-# Each tone is 20 mV peak to peak, the row's ripple, so the three together swing 60 mV
+TONES_HZ = (1e6, 5e6)
+# Each tone is 20 mV peak to peak, the row's ripple, so the two sines together swing 40 mV
 TONE_V = 0.010
 SOURCE_OHM = 0.5
 STEP_S = 25e-12
 
-# Ripple run: one period of 200 kHz after a short lead from the free-running state
+# Ripple run: one period of 1 MHz, five of 5 MHz, after a short lead from the free-running state
 LEAD_S = 20e-9
-RIPPLE_S = 5e-6
+RIPPLE_S = 1e-6
+
+# Quasi-static runs: vdd ramps to 10 mV off its mean in 5 ns and holds. The compensation's fast path
+# settles within tens of ns, and its slow corners (the bank gate's filter, C_avg) lie near 5 kHz or
+# below, so over 200 ns they move under 1 % of the step. The frequency is read over the last 50 ns
+# (40 cycles), and over the 50 ns before it as a settling check.
+RAMP_S = 5e-9
+STATIC_S = 200e-9
+STATIC_FROM_S = 150e-9
+STATIC_CHECK_S = 100e-9
 
 # Free runs and the trim's short runs
 FREE_S = 60e-9
@@ -148,13 +159,17 @@ class SupplyBench(bands_bench.Bench):
                 f'.include "{ROOT / "spice" / "vco_ring.spice"}"', f'.include "{self.vco_file}"']
 
     def supply_deck(self, name, band, vctrl, stop, controls, trim=8, trim_range=0, state=None, ripple=False,
-                    end_state=None, saves=(), presets=()):
+                    end_state=None, saves=(), presets=(), offset=None):
         """One run. controls sets the static control nets (hold, hold_sel, steps, sense_short, sense_hold);
-        state is the .ic lines of an earlier run's end, else the ring is kicked from the operating point."""
+        state is the .ic lines of an earlier run's end, else the ring is kicked from the operating point.
+        ripple adds the sine tones to vdd; offset ramps vdd that far off its mean and holds it."""
         lines = [f"supply at {self.setting.corner}: {name}", *self.includes(), ""]
 
-        # Supply through its source resistance, with the three tones started as sines from the mean
-        lines.append("vmean supply_0 0 {vdd}")
+        # Supply through its source resistance, with the tones started as sines from the mean
+        if offset is None:
+            lines.append("vmean supply_0 0 {vdd}")
+        else:
+            lines.append(f"vmean supply_0 0 pwl(0 {{vdd}} {RAMP_S:.3e} {{vdd{offset:+.4f}}})")
         tones = TONES_HZ if ripple else ()
         for index, hertz in enumerate(tones):
             lines.append(f"vtone{index} supply_{index + 1} supply_{index} sin(0 {TONE_V} {hertz:.6g} 0 0 0)")
@@ -372,19 +387,49 @@ def lock_point(bench, band, f_vcm, trim, trim_range):
 
 
 def ripple_run(bench, name, band, vctrl, trim, trim_range, state):
-    """The three tones on vdd from the free-running state, and the sensitivity at each."""
+    """The sine tones on vdd from the free-running state, and the sensitivity at each."""
     data, used = bench.run(name, band, vctrl, LEAD_S + RIPPLE_S, {}, trim=trim, trim_range=trim_range,
                            state=state, ripple=True)
     found, hertz, residual = measure.supply_sensitivities(crossings(data, bench.vdd, LEAD_S), data["time"],
                                                           data["v(vdd)"], TONES_HZ)
     time = data["time"]
     drift = float(np.ptp(data["v(vctrl)"][time > LEAD_S]))
+    quarter = RIPPLE_S / 4
     offsets = [float(np.mean((data["v(vn_avg)"] - data["v(vn)"])[window]))
-               for window in (time < LEAD_S + 1e-6, time > LEAD_S + RIPPLE_S - 1e-6)]
+               for window in (time < LEAD_S + quarter, time > LEAD_S + RIPPLE_S - quarter)]
     log(f"ripple run: {hertz / 1e6:.3f} MHz, fit residual {residual * 1e12:.2f} ps rms, vctrl moved {drift * 1e3:.2f} mV, "
-        f"vn_avg - vn {offsets[0] * 1e3:+.2f} mV over the first us and {offsets[1] * 1e3:+.2f} mV over the last "
+        f"vn_avg - vn {offsets[0] * 1e3:+.2f} mV over the first quarter and {offsets[1] * 1e3:+.2f} mV over the last "
         f"({used:.0f} s)")
     return found, hertz, residual
+
+
+def static_run(bench, name, band, vctrl, trim, trim_range, state, offset):
+    """vdd held offset from its mean after a ramp: the frequency and the supply over the read window, and
+    the frequency over the window before it."""
+    data, used = bench.run(name, band, vctrl, STATIC_S, {}, trim=trim, trim_range=trim_range, state=state,
+                           offset=offset)
+    edges = crossings(data, bench.vdd, STATIC_CHECK_S)
+    late = [times[times > STATIC_FROM_S] for times in edges]
+    early = [times[times <= STATIC_FROM_S] for times in edges]
+
+    def mean_frequency(lists):
+        if min(times.size for times in lists) < 10:
+            raise BenchError(f"{name} gave under 10 crossings in a read window")
+        return float(np.mean([(times.size - 1) / (times[-1] - times[0]) for times in lists]))
+
+    hertz, before = mean_frequency(late), mean_frequency(early)
+    supply = float(np.mean(data["v(vdd)"][data["time"] > STATIC_FROM_S]))
+    log(f"{name}: vdd {supply:.5f} V, {hertz / 1e6:.4f} MHz over the read window, {(hertz / before - 1) * 1e6:+.0f} "
+        f"ppm against the 50 ns before it ({used:.0f} s)")
+    return hertz, supply
+
+
+def quasi_static_sensitivity(down, up):
+    """Relative frequency change per relative supply change between the two held levels, in %/%, as
+    (magnitude, phase): the phase is 0 when the frequency rises with the supply and 180 otherwise."""
+    (f_down, v_down), (f_up, v_up) = down, up
+    ratio = ((f_up - f_down) / ((f_up + f_down) / 2)) / ((v_up - v_down) / ((v_up + v_down) / 2))
+    return abs(ratio), 0.0 if ratio >= 0 else 180.0
 
 
 def far_temperature(temperature):
@@ -403,6 +448,8 @@ def report(prefix, band, trim, trim_range, vctrl, ripple_hz, found, residual):
     log(f"{prefix}lock_vctrl = {vctrl:.4f}")
     log(f"{prefix}lock_freq_mhz = {ripple_hz / 1e6:.3f}")
     log(f"{prefix}fit_residual_ps = {residual * 1e12:.3f}")
+    if len(found) != len(TONE_NAMES):
+        raise BenchError(f"{len(found)} sensitivities for the {len(TONE_NAMES)} tones")
     for name, (sensitivity, phase) in zip(TONE_NAMES, found):
         log(f"{prefix}sensitivity_{name} = {sensitivity:.4f}")
         log(f"{prefix}phase_{name}_deg = {phase:.1f}")
@@ -425,10 +472,17 @@ def band_and_trim(bench):
 
 
 def locked_ripple(bench, band, f_vcm, trim, trim_range):
-    """Lock point with a trim, then the three tones on vdd."""
+    """Lock point with a trim, then from its state the sine run and the two quasi-static runs side by side:
+    the sensitivity at 200 kHz, 1 MHz and 5 MHz."""
     vctrl, _, state = lock_point(bench, band, f_vcm, trim, trim_range)
-    found, ripple_hz, residual = ripple_run(bench, "ripple", band, vctrl, trim, trim_range, state)
-    return vctrl, ripple_hz, found, residual
+    args = (band, vctrl, trim, trim_range, state)
+    outer = getattr(core_runs.LOG_LABEL, "text", "").strip("[] ")
+    sines, down, up = side_by_side([
+        (f"{outer} sines".strip(), lambda: ripple_run(bench, "ripple", *args)),
+        (f"{outer} down".strip(), lambda: static_run(bench, "static_down", *args, -TONE_V)),
+        (f"{outer} up".strip(), lambda: static_run(bench, "static_up", *args, TONE_V))])
+    found, ripple_hz, residual = sines
+    return vctrl, ripple_hz, [quasi_static_sensitivity(down, up), *found], residual
 
 
 def supply_bench(args):
