@@ -1,7 +1,11 @@
 """Core runs shared by the PLL benches"""
 import argparse
+import copy
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -35,6 +39,12 @@ LOAD_FARAD = "W=6.9 L=6.9"
 PUMP_BITS = 6
 NOMINAL_CODE = 32
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# Files that a deck writes, and the files that it reads
+DECK_OUTPUT = re.compile(r"(?m)^\s*(?:wrdata|wrnodev|write)\s+(\S+)")
+DECK_INCLUDE = re.compile(r'(?mi)^\.include\s+"?([^"\s]+)"?')
+OWN_NAME = "<run>"
+# A whole line of comment, which ngspice skips: signoff heads each bench's copy of the cells with its name
+COMMENT_LINE = re.compile(r"(?m)^\*.*\n?")
 TRANSIENT_OP = "Transient op started"
 # Operating-point methods: the .options they add, whether the detector starts cleared, whether the
 # ring starts from one instant of its running state, and the node shunt where it is not the deck's own
@@ -61,15 +71,17 @@ def log(text):
     print(f"{getattr(LOG_LABEL, 'text', '')}{text}", flush=True)
 
 
+def labelled(label, part):
+    """part, with its label on the log lines of the thread that runs it."""
+    def run():
+        LOG_LABEL.text = f"[{label}] "
+        return part()
+    return run
+
+
 def side_by_side(parts):
     """Run independent parts at once, each with its label on its log lines, and return their results in
     order once all have ended. Parts that share a Setting must name their runs apart."""
-    def labelled(label, part):
-        def run():
-            LOG_LABEL.text = f"[{label}] "
-            return part()
-        return run
-
     with ThreadPoolExecutor(len(parts)) as pool:
         futures = [pool.submit(labelled(label, part)) for label, part in parts]
         return [future.result() for future in futures]
@@ -102,6 +114,7 @@ class Setting:
             self.temperature = float(table["temp"])
             (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.cpu_s = 0.0
+        self.shared = shared_runs(self.folder)
         self.forget()
 
     def forget(self):
@@ -130,7 +143,45 @@ class Setting:
         return lines
 
     def run_text(self, name):
-        """Run the deck NAME.sp already written in the bench folder and return its output."""
+        """Run the deck NAME.sp already written in the bench folder and return its output.
+
+        Under signoff, a deck that another bench of the same pass has run with the same text and the same
+        included files is not run again: its output and the files that it wrote are taken, at no CPU time.
+        The first bench to reach such a deck holds it locked while it runs, and the others wait. The kept
+        files are links to the first bench's, which no later run rewrites in place (see run_fresh)."""
+        text = (self.folder / f"{name}.sp").read_text()
+        key = deck_key(self.folder, text, name) if self.shared else None
+        if key is None:
+            return self.run_fresh(name)
+        self.shared.mkdir(parents=True, exist_ok=True)
+        kept = self.shared / key
+        with open(self.shared / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if (kept / "origin").exists():
+                for path in kept.iterdir():
+                    if path.name != "origin":
+                        place(path, self.folder / path.name.replace(OWN_NAME, name, 1))
+                log(f"{name}: the same deck with the same inputs ran in {(kept / 'origin').read_text()} in this "
+                    f"pass; its output is taken")
+                return (self.folder / f"{name}.log").read_text(), 0.0
+            output, used = self.run_fresh(name)
+            part = self.shared / f"{key}.part"
+            shutil.rmtree(part, ignore_errors=True)
+            part.mkdir()
+            for written in {*DECK_OUTPUT.findall(text), f"{name}.log"}:
+                if (self.folder / written).exists():
+                    place(self.folder / written, part / own_name(written, name))
+            (part / "origin").write_text(str(self.folder.relative_to(self.shared.parent)))
+            part.rename(kept)
+            return output, used
+
+    def run_fresh(self, name):
+        """Run the deck NAME.sp in the bench folder and return its output and CPU time. The files that the
+        deck writes, and its log, are removed first, so that ngspice and the log make new files rather than
+        rewrite ones that a kept run may link to."""
+        for written in {*DECK_OUTPUT.findall((self.folder / f"{name}.sp").read_text()), f"{name}.log"}:
+            if "/" not in written:
+                (self.folder / written).unlink(missing_ok=True)
         environment = os.environ.copy()
         if not os.environ.get("SIGNOFF_DIR"):
             environment["SPICE_USERINIT_DIR"] = str(self.folder)
@@ -179,6 +230,83 @@ class Setting:
         if not waves.exists():
             raise BenchError(f"ngspice wrote no waveforms for {name}")
         return waves, used
+
+
+def place(source, target):
+    """target as a new link to source, or a copy where the file system makes no link."""
+    target.unlink(missing_ok=True)
+    try:
+        os.link(source, target)
+    except OSError:
+        shutil.copyfile(source, target)
+
+
+def shared_runs(folder):
+    """Where one sign-off pass keeps its runs for its other benches: beside the pass's spec folder, which
+    signoff empties at the start of each pass. A bench's run folder lies at spec/BENCH/CORNER, or in a
+    folder of its own below that. None outside a sign-off pass."""
+    folder = Path(folder).resolve()
+    if not os.environ.get("SIGNOFF_DIR"):
+        return None
+    for depth, parent in enumerate(folder.parents):
+        if depth >= 1 and parent.name == "spec":
+            return parent.parent / "shared_runs"
+    return None
+
+
+def setting_beside(setting, name, header_text=None):
+    """A fresh Setting for the same corner in a folder of its own below the bench's, with copies of the
+    header (or header_text in its place) and the netlist under their own names, as a new bench starts.
+    Its decks read as another bench's would, so that in a sign-off pass one of the two takes the other's
+    runs."""
+    other = copy.copy(setting)
+    other.folder = setting.folder / name
+    other.folder.mkdir(exist_ok=True)
+    other.header = other.folder / setting.header.name
+    other.header.write_text(setting.header.read_text() if header_text is None else header_text)
+    other.netlist = other.folder / setting.netlist.name
+    shutil.copyfile(setting.netlist, other.netlist)
+    init = setting.folder / ".spiceinit"
+    if init.exists():
+        shutil.copyfile(init, other.folder / ".spiceinit")
+    other.cpu_s = 0.0
+    other.shared = shared_runs(other.folder)
+    other.forget()
+    return other
+
+
+def own_name(written, name):
+    """A file that the run NAME writes, with NAME made neutral where the file is named after the run."""
+    return OWN_NAME + written[len(name):] if written.startswith(f"{name}.") else written
+
+
+def deck_key(folder, text, name):
+    """A digest of the deck of the run NAME: its text without its title line, with its own folder's path
+    and the run's name in the files that it writes made neutral, its folder's .spiceinit, and every
+    project file that it includes, to any depth, without its whole-line comments; files of the kit count
+    by path. None where the deck writes outside its folder."""
+    written = DECK_OUTPUT.findall(text)
+    if any("/" in file or file.startswith(OWN_NAME) for file in written):
+        return None
+    body = text.partition("\n")[2].replace(str(folder), "<bench folder>")
+    body = DECK_OUTPUT.sub(lambda found: found[0].replace(found[1], own_name(found[1], name)), body)
+    kit = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve())
+    digest = hashlib.sha256(body.encode())
+    init = Path(folder) / ".spiceinit"
+    digest.update(init.read_bytes() if init.exists() else b"no .spiceinit")
+    pending, seen = [(Path(folder), text)], set()
+    while pending:
+        base, source = pending.pop()
+        for included in DECK_INCLUDE.findall(source):
+            path = (base / included).resolve()
+            digest.update(included.replace(str(folder), "<bench folder>").encode())
+            if path in seen or str(path).startswith(kit):
+                continue
+            seen.add(path)
+            content = path.read_text(errors="replace")
+            digest.update(COMMENT_LINE.sub("", content).encode())
+            pending.append((path.parent, content))
+    return digest.hexdigest()
 
 
 def reference(edges, vdd, source="vref ref_source"):

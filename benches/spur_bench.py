@@ -1,12 +1,13 @@
 """Reference spur bench"""
 import math
 import numbers
+import re
 
 import numpy as np
 
 from core_runs import (
     REFERENCE_HZ, RING_ONLY, ROOT, BenchError, Setting, command, counted_code, deck, fitted_state, frequency,
-    held_levels, log, run_loop, settle)
+    held_levels, log, run_loop, setting_beside, settle)
 from pll import measure
 
 DIVIDES = (12, 16)
@@ -138,19 +139,15 @@ def search_band(setting, target, trials):
     return band, found
 
 
-def lock_point(setting, n, trials):
-    """Band, pump code, lock vctrl and Kvco for N on transistors, with the free-running state.
-
-    Kvco is the chord between vcm and the level of the Kvco count on the target's side. Those runs read
-    the ring slow, with vn_avg off vn (band_search_sensing_average), so a free run of the whole core near
-    the chord's lock point gives the frequency from which the lock vctrl is taken along the chord."""
+def calibrate(setting, n, trials):
+    """Band search and Kvco count for N on transistors, as the logic runs them, and the chord between vcm
+    and the count's held level on the target's side: the band, pump code, Kvco, the chord's lock point
+    (kept inside the control window) and the chord's frequency there."""
     target = n * REFERENCE_HZ
     band, f_vcm = search_band(setting, target, trials)
     code, failed, held_low_hz, held_high_hz, _ = counted_code(setting, band, n)
     if failed:
         raise BenchError(f"the Kvco count at N = {n} sets cal_fail")
-
-    # Chord between vcm and the held level on the target's side
     low_v, middle, high_v = held_levels(setting)
     if target >= f_vcm:
         (v0, f0), (v1, f1) = (middle, f_vcm), (high_v, held_high_hz)
@@ -159,10 +156,31 @@ def lock_point(setting, n, trials):
     kvco = (f1 - f0) / (v1 - v0)
     if not kvco > 0:
         raise BenchError(f"the oscillator does not tune at N = {n}: {kvco / 1e6:.1f} MHz/V")
-
-    # Free run at the chord's lock point, then along the chord to the target
     start = min(max(v0 + (target - f0) / kvco, 0.5), setting.vdd - 0.5)
-    state, free_hz, _, _ = settle(setting, band, start)
+    return band, code, kvco, start, f0 + kvco * (start - v0), (v0, v1)
+
+
+def lock_point(setting, n, trials, nominal=None, nominal_trials=None):
+    """Band, pump code, lock vctrl and Kvco for N on transistors, with the free-running state.
+
+    Kvco is the chord between vcm and the level of the Kvco count on the target's side. Those runs read
+    the ring slow, with vn_avg off vn (band_search_sensing_average), so a free run of the whole core near
+    the chord's lock point gives the frequency from which the lock vctrl is taken along the chord.
+
+    With nominal (a mismatch sample's Setting with mismatch off), the sample searches its band and counts
+    its own Kvco, and the free run is the nominal oscillator's at its own chord's lock point: its state
+    starts the spur run, and the ratio of its frequency to its chord's is taken as the sample's."""
+    target = n * REFERENCE_HZ
+    band, code, kvco, start, chord_hz, (v0, v1) = calibrate(setting, n, trials)
+    if nominal is None:
+        state, free_hz, _, _ = settle(setting, band, start)
+    else:
+        nominal_band, _, _, nominal_start, nominal_chord_hz, _ = calibrate(nominal, n, nominal_trials)
+        state, nominal_hz, _, _ = settle(nominal, nominal_band, nominal_start)
+        free_hz = chord_hz * nominal_hz / nominal_chord_hz
+        log(f"N = {n}: the nominal oscillator's free run at band {nominal_band} reads {nominal_hz / 1e6:.3f} MHz "
+            f"where its chord gives {nominal_chord_hz / 1e6:.3f} MHz; the sample's chord gives "
+            f"{chord_hz / 1e6:.3f} MHz at band {band}, taken as {free_hz / 1e6:.3f} MHz")
     vctrl = start + (target - free_hz) / kvco
     if not 0.5 <= vctrl <= setting.vdd - 0.5:
         raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V for {target / 1e6:.0f} MHz, outside the window")
@@ -199,14 +217,43 @@ def spur_run(setting, n, band, code, vctrl, kvco, state):
     return data, end, offsets[window], used
 
 
+MISMATCH_ON = re.compile(r"(?mi)^(\.param\s+mc_mm_switch\s*=\s*)1\b")
+SEED = re.compile(r"(?mi)\bseed\s*=\s*\d+")
+
+
+def nominal_setting(setting):
+    """For a mismatch sample, a Setting in a folder of its own whose header turns mismatch off, for the
+    nominal oscillator's free run (lock_point); None where the header has no mismatch.
+
+    The free run, 60 ns of the whole core, is the costliest of a sample's presets. The nominal one is the
+    corner's own spur run's, so that a sample takes it, and the search and count runs that place it, from
+    that run in a sign-off pass. The header keeps the corner's seed of 1, which does nothing with mismatch
+    off, so that its text is the corner's own."""
+    text = setting.header.read_text()
+    if not MISMATCH_ON.search(text):
+        return None
+    return setting_beside(setting, "nominal", SEED.sub("seed=1", MISMATCH_ON.sub(r"\g<1>0", text)))
+
+
 def spur(args):
-    """Kvco and lock point on transistors at each N, then the spur from vctrl's ripple at lock."""
+    """Kvco and lock point on transistors at each N, then the spur from vctrl's ripple at lock. A mismatch
+    sample takes its free run from the nominal oscillator (nominal_setting, lock_point)."""
     setting = Setting(args.corner, [], args.out or ROOT / "build" / "runs" / f"spur-{args.corner}")
     log(f"spur bench at {setting.corner}")
-    worst, trials = {}, {}
+    nominal = nominal_setting(setting)
+    if nominal is not None:
+        log("mismatch sample: band search, Kvco count and spur run with the sample's mismatch; the free run "
+            "that starts the spur run and corrects the chord's lock point is the nominal oscillator's")
+    worst, trials, nominal_trials = {}, {}, {}
+
+    def cpu_so_far():
+        return setting.cpu_s + (nominal.cpu_s if nominal else 0.0)
+
     for n in DIVIDES:
-        began = setting.cpu_s
-        band, code, vctrl, kvco, state = lock_point(setting, n, trials)
+        began = cpu_so_far()
+        band, code, vctrl, kvco, state = lock_point(setting, n, trials, nominal, nominal_trials)
+        # The spur run takes the operating-point method that its state's free run took
+        setting.op_method = (nominal or setting).op_method
         data, end, offsets, used = spur_run(setting, n, band, code, vctrl, kvco, state)
         amplitudes = tone_amplitudes(data["time"], data["v(xcore.vctrl)"], end)
 
@@ -232,10 +279,12 @@ def spur(args):
         log(f"ripple_50mhz_n{n}_uv = {amplitudes[0] * 1e6:.3f}")
         log(f"spur_n{n}_dbc = {worst[n]:.2f}")
         log(f"spur_run_n{n}_cpu_s = {used:.1f}")
-        log(f"cpu_n{n}_s = {setting.cpu_s - began:.1f}")
+        log(f"cpu_n{n}_s = {cpu_so_far() - began:.1f}")
     figure, n = worst_spur(worst)
     log(f"ref_spur_dbc = {figure:.2f}")
     log(f"worst_n = {n}")
+    if nominal is not None:
+        setting.cpu_s += nominal.cpu_s
     return setting
 
 
