@@ -13,13 +13,12 @@ FREQSTEP_RUN_S = 0.34e-6
 FREQUENCY_STEP = 0.005
 
 
-def freqstep(args):
-    """The transistor run started in lock, with the reference 0.5 % faster from its third edge, against
-    the model."""
-    setting = Setting(args.corner, [], args.out)
-    log(f"frequency step bench at {setting.corner}")
+def frequency_step(setting, presets):
+    """The transistor run started in lock, with the reference 0.5 % faster from its third edge, beside the
+    detector's reset run, against the model. presets is what loop_presets gives. Returns the figures as
+    (name, value) pairs, the detector's reset width and what the plot draws."""
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = presets
     target = TARGET_N * REFERENCE_HZ
-    band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = loop_presets(setting)
 
     # reference in step with the expected feedback edges for two compared cycles, then 0.5 % faster, with the
     # detector's reset width for the model beside it
@@ -42,18 +41,27 @@ def freqstep(args):
                                                     capacitors)
     predicted = model.nearest_offsets(model_references, model_feedbacks)
     agreement = model.agreement_pct(predicted, offsets)
+    values = [("start_mhz", f"{start_hz / 1e6:.3f}"), ("peak_error_ps", f"{np.max(np.abs(offsets)) * 1e12:.1f}"),
+              ("final_error_ps", f"{offsets[-1] * 1e12:.1f}"), ("frequency_step_error_pct", f"{agreement:.2f}"),
+              ("freqstep_cpu_s", f"{transistor_cpu:.1f}"), ("probe_cpu_s", f"{probe_cpu:.1f}")]
+    return values, reset, (after, offsets, predicted)
 
+
+def freqstep(args):
+    """The transistor run started in lock, with the reference 0.5 % faster from its third edge, against
+    the model."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"frequency step bench at {setting.corner}")
+    presets = loop_presets(setting)
+    values, reset, plotted = frequency_step(setting, presets)
+    band, code, _, vctrl, kvco, _, _, up, down = presets[:9]
     log("presets (transistor search and probes)")
     log_presets(band, code, vctrl, kvco, up, down, reset)
     log("frequency step run (every block on transistors, started in lock, reference 0.5 % faster)")
-    log(f"start_mhz = {start_hz / 1e6:.3f}")
-    log(f"peak_error_ps = {np.max(np.abs(offsets)) * 1e12:.1f}")
-    log(f"final_error_ps = {offsets[-1] * 1e12:.1f}")
-    log(f"frequency_step_error_pct = {agreement:.2f}")
-    log(f"freqstep_cpu_s = {transistor_cpu:.1f}")
-    log(f"probe_cpu_s = {probe_cpu:.1f}")
+    for name, value in values:
+        log(f"{name} = {value}")
     if args.plot:
-        plot_step(after, offsets, predicted, Path(args.plot), setting)
+        plot_step(*plotted, Path(args.plot), setting)
     return setting
 
 

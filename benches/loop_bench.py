@@ -51,14 +51,12 @@ def correction_sign(data, after, offsets, kvco):
     return 1 if (np.sign(moved) == needed and abs(offsets[-1]) < abs(offsets[0])) else -1
 
 
-def loop(args):
-    """Band search and presets on transistors, the settling run with the fitted oscillator, then the
-    transistor run started in lock, each compared with the model."""
-    setting = Setting(args.corner, [], args.out)
-    log(f"loop bench at {setting.corner}")
+def phase_step(setting, presets):
+    """The transistor run, started in lock with a 1 ns step, beside the settling run with the fitted
+    oscillator, each compared with the model. presets is what loop_presets gives. Returns the figures as
+    (run, [(name, value)]) groups, the waveforms that the plot draws and the settling fit's edge count."""
+    band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = presets
     target = TARGET_N * REFERENCE_HZ
-
-    band, code, state, vctrl, kvco, first, probe_cpu, up, down, _, _, _, network = loop_presets(setting)
     preset_hz = target
 
     # transistor run, started in lock with a 1 ns step, beside the settling run with the fitted oscillator
@@ -69,6 +67,7 @@ def loop(args):
         ("settling", lambda: settling_run(setting, band, vctrl, code, preset_hz, kvco, state))])
     data, ref, feedback, oscillator, after, offsets, compare_from, transistor_cpu = transistor
     settling_data, settling_ref, settling_fb, settling_after, settling_offsets, _, settling_cpu = settling
+
     count_error = measure.count_error(oscillator, ref, feedback, TARGET_N)
     window_end = ref[-1]
     window_start = window_end - 20 / REFERENCE_HZ
@@ -102,37 +101,51 @@ def loop(args):
     tau = measure.slow_time_constant(*loop_model.closed_loop())
     settled = measure.settled_lock(settling_after, settling_offsets, tau, FIT_SPAN_S, LOCK_CYCLES)
 
-    # figures, each with its run
-    presets = "presets"
+    presets_run = "presets"
+    groups = [
+        (presets_run, [("preset_band", band), ("cp_code", code), ("preset_vctrl", f"{vctrl:.4f}"),
+                       ("preset_mhz", f"{preset_hz / 1e6:.3f}"), ("kvco_mhz_per_v", f"{kvco / 1e6:.2f}"),
+                       ("icp_up_ua", f"{up * 1e6:.3f}"), ("icp_down_ua", f"{down * 1e6:.3f}")]),
+        ("loop model", [("loop_bandwidth_mhz", f"{bandwidth / 1e6:.3f}"), ("loop_peaking_db", f"{peaking:.3f}"),
+                        ("settling_tau_us", f"{tau * 1e6:.3f}")]),
+        ("settling run", [("lock_error_ps", f"{settled.error_s * 1e12:.2f}"),
+                          ("static_offset_ps", f"{settled.static_s * 1e12:.2f}"),
+                          ("lock_fit_residual_ps", f"{settled.residual_s * 1e12:.2f}"),
+                          ("lock_tail_ps", f"{settled.tail_s * 1e12:.2f}"),
+                          ("lock_error_raw_ps", f"{lock_error_raw:.2f}"),
+                          ("reset_ps", f"{settling_reset * 1e12:.1f}"),
+                          ("settling_model_error_pct", f"{settling_agreement:.2f}"),
+                          ("settling_cpu_s", f"{settling_cpu:.1f}")]),
+        ("transistor run", [("count_error", f"{count_error:d}"), ("correction_sign", f"{sign:d}"),
+                            ("power_mw", f"{power:.3f}"), ("start_mhz", f"{start_hz / 1e6:.3f}"),
+                            ("phase_step_error_pct", f"{agreement:.2f}"), ("tune_lag_ns", f"{lag * 1e9:.2f}"),
+                            ("transistor_cpu_s", f"{transistor_cpu:.1f}"),
+                            ("cpu_s_per_us", f"{transistor_cpu / (data['time'][-1] * 1e6):.1f}")]),
+        (presets_run, [("probe_cpu_s", f"{probe_cpu:.1f}")])]
+    plotted = (settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted)
+    return groups, plotted, settled.edges
+
+
+def loop(args):
+    """Band search and presets on transistors, the settling run with the fitted oscillator, then the
+    transistor run started in lock, each compared with the model."""
+    setting = Setting(args.corner, [], args.out)
+    log(f"loop bench at {setting.corner}")
+    groups, plotted, fitted_edges = phase_step(setting, loop_presets(setting))
+    (_, presets), (_, loop_model), (_, settling), (_, transistor), (_, probe) = groups
     log("presets: band search, Kvco count and probes on transistors; the loop model from their figures")
-    figures(presets, [("preset_band", band), ("cp_code", code), ("preset_vctrl", f"{vctrl:.4f}"),
-                      ("preset_mhz", f"{preset_hz / 1e6:.3f}"), ("kvco_mhz_per_v", f"{kvco / 1e6:.2f}"),
-                      ("icp_up_ua", f"{up * 1e6:.3f}"), ("icp_down_ua", f"{down * 1e6:.3f}")])
-    figures("loop model", [("loop_bandwidth_mhz", f"{bandwidth / 1e6:.3f}"), ("loop_peaking_db", f"{peaking:.3f}"),
-                           ("settling_tau_us", f"{tau * 1e6:.3f}")])
+    figures("presets", presets)
+    figures("loop model", loop_model)
     log(f"settling run: fitted oscillator and divider, transistor bias, detector, pump, filter and monitor, "
         f"started at the target frequency with a {PHASE_ERROR_S * 1e9:g} ns phase error and run for "
-        f"{FITTED_SETTLE_S * 1e6:g} us; its last {FIT_SPAN_S * 1e6:g} us ({settled.edges} edges) fitted by "
+        f"{FITTED_SETTLE_S * 1e6:g} us; its last {FIT_SPAN_S * 1e6:g} us ({fitted_edges} edges) fitted by "
         f"A + B exp(-t/tau) with tau from the loop model")
-    figures("settling run", [("lock_error_ps", f"{settled.error_s * 1e12:.2f}"),
-                             ("static_offset_ps", f"{settled.static_s * 1e12:.2f}"),
-                             ("lock_fit_residual_ps", f"{settled.residual_s * 1e12:.2f}"),
-                             ("lock_tail_ps", f"{settled.tail_s * 1e12:.2f}"),
-                             ("lock_error_raw_ps", f"{lock_error_raw:.2f}"),
-                             ("reset_ps", f"{settling_reset * 1e12:.1f}"),
-                             ("settling_model_error_pct", f"{settling_agreement:.2f}"),
-                             ("settling_cpu_s", f"{settling_cpu:.1f}")])
+    figures("settling run", settling)
     log("transistor run: every block on transistors, started in lock, 1 ns phase step")
-    figures("transistor run", [("count_error", f"{count_error:d}"), ("correction_sign", f"{sign:d}"),
-                               ("power_mw", f"{power:.3f}"), ("start_mhz", f"{start_hz / 1e6:.3f}"),
-                               ("phase_step_error_pct", f"{agreement:.2f}"), ("tune_lag_ns", f"{lag * 1e9:.2f}"),
-                               ("transistor_cpu_s", f"{transistor_cpu:.1f}"),
-                               ("cpu_s_per_us",
-                                f"{transistor_cpu / (data['time'][-1] * 1e6):.1f}")])
-    figures(presets, [("probe_cpu_s", f"{probe_cpu:.1f}")])
+    figures("transistor run", transistor)
+    figures("presets", probe)
     if args.plot:
-        plot_runs(settling_data, settling_after, settling_offsets, settling_predicted, after, offsets, predicted,
-                  Path(args.plot), setting)
+        plot_runs(*plotted, Path(args.plot), setting)
     return setting
 
 

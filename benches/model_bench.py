@@ -4,16 +4,18 @@ import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from core_runs import (
     ROOT, BenchError, REFERENCE_HZ, RING_ONLY, SPICEINIT, Setting, TARGET_N, command, counted_code, detector_reset,
-    filter_values, frequency, held_levels, log, pump_currents, pyplot, save_plot, settle)
+    filter_values, frequency, held_levels, labelled, log, loop_presets, pump_currents, pyplot, save_plot,
+    setting_beside, settle, side_by_side)
 import impedance
 import noise
-from pll import model, oscillator
+from pll import measure, model, oscillator
 
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 import sequence  # noqa: E402
@@ -28,6 +30,8 @@ ACQUIRE_PHASES = (0.0, 0.25, 0.5, 0.75)
 SEQUENCE_N = (12, 16)
 COUNT_SWING_V = 0.6
 TRIM_FIT_LIMIT = 0.10
+# Figures of the comparison with the transistor runs that the model bench prints
+COMPARED = ("phase_step_error_pct", "settling_model_error_pct", "frequency_step_error_pct")
 
 # Sensing time constants and the supply error read at enable are the logic bench's assumed values.
 # Sequence runs with other values moved the lock time by under 0.06 us and kept the trim code.
@@ -322,6 +326,13 @@ def model_bench(args):
                  for share in ACQUIRE_PHASES]
         point["lock_time"] = max(times)
 
+    # The model against the transistors: the loop bench's phase step and the frequency-step bench's step,
+    # from their own presets, in a folder of their own beside this bench's remaining runs. In a sign-off
+    # pass those two benches start after this one and take these runs instead of running them again.
+    comparison = setting_beside(setting, "agreement")
+    pool = ThreadPoolExecutor(1)
+    compared = pool.submit(labelled("agreement", lambda: agreement_runs(comparison)))
+
     # Free run at the N = 16 lock point, then the ring's gains and the trim response from its state
     point = points[TARGET_N]
     state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
@@ -384,7 +395,34 @@ def model_bench(args):
         log(f"sequence_trim_range = {sequence_trim['trim_range']}")
     if args.plot:
         plot_phase_noise(loop16, sources, Path(args.plot), setting)
+
+    # The model against the transistor runs of the phase and frequency steps. Their rows are the loop and
+    # frequency-step benches', which judge these runs again, so a failed comparison here is logged and
+    # leaves this bench's figures standing.
+    try:
+        phase, frequency = compared.result()
+    except (BenchError, measure.MeasureError, model.ModelError) as error:
+        log(f"the comparison with the transistor runs failed: {error}")
+    else:
+        log("model against the transistor runs (the loop and frequency-step benches take these runs)")
+        found = dict(item for _, values in phase for item in values) | dict(frequency)
+        for name in COMPARED:
+            log(f"{name} = {found[name]}")
+    pool.shutdown()
+    setting.cpu_s += comparison.cpu_s
     return setting
+
+
+def agreement_runs(comparison):
+    """The loop bench's presets, then its phase step beside the frequency-step bench's step."""
+    import freqstep_bench
+    import loop_bench
+
+    presets = loop_presets(comparison)
+    (phase, _, _), (frequency, _, _) = side_by_side([
+        ("phase step", lambda: loop_bench.phase_step(comparison, presets)),
+        ("frequency step", lambda: freqstep_bench.frequency_step(comparison, presets))])
+    return phase, frequency
 
 
 def plot_phase_noise(loop, sources, path, setting):
