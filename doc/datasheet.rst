@@ -65,6 +65,8 @@ Closed loop
 
 The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with a tune-path lag of 2 ns, near the lag that the transistor run measures from vctrl to the starving line (1.80 to 1.95 ns). The two runs go side by side. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl, with the pump code on and the detector cleared from its operating point, and its first divider edge placed from the free run's at the preset's frequency. The reference runs in step with the expected divider edges for four cycles, so that the pump's pulses settle, and then steps 1 ns ahead. The run lasts 0.425 µs, and its last 20 reference cycles give the count and the power. The model's phase-step response starts from the state measured at the step: the phase error, the oscillator's frequency at the preset vctrl over the last in-step cycle, and the voltages of C2 and C1 (the filter's zero node). The 17 reference cycles after the step are compared. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
 
+The model bench runs the same comparison of the model with the transistors. At each corner, once its own band searches and counts are done, it makes the loop bench's presets, both of its runs and the frequency-step bench's run in a folder of its own, beside its noise and trim runs, and prints phase_step_error_pct, settling_model_error_pct and frequency_step_error_pct. The sign-off starts the model bench first and the loop and frequency-step benches last, so in a sign-off pass those two take the model bench's runs, whose deck text and included files are the same as theirs, and compute their rows from them.
+
 The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores, schematic). Both runs use the pump at the code that the Kvco count gives.
 
 .. list-table::
@@ -161,7 +163,7 @@ The frequency-step bench makes the loop bench's presets and its transistor run, 
 Reference spur
 --------------
 
-The spur bench finds each lock point on transistors. It searches the band at vcm and runs the Kvco count for its cp_code, and Kvco is the chord between vcm and the count's held level on the target's side. Those short runs read the ring slow (pending ``band_search_sensing_average``), so a 60 ns free run of the whole core at the chord's lock point gives the frequency from which the lock vctrl is taken along the chord. The bench then runs the transistor bias, detector, pump, filter, window monitor, tune input and band bank at lock for 1.2 µs around the oscillator and divider fitted at that corner, from the free run's state. The reference is a PWL source with 100 ps edges through 200 Ω. A least-squares fit over the last 30 whole reference periods takes out a quadratic drift and gives vctrl's components at 50 MHz and its first four harmonics, and each becomes a sideband of narrowband FM, 20·log10(Kvco·A_k / (2·k·f_ref)). The row takes the worse of N = 12 and 16.
+The spur bench finds each lock point on transistors. It searches the band at vcm and runs the Kvco count for its cp_code, and Kvco is the chord between vcm and the count's held level on the target's side. Those short runs read the ring slow (pending ``band_search_sensing_average``), so a 60 ns free run of the whole core at the chord's lock point gives the frequency from which the lock vctrl is taken along the chord. The bench then runs the transistor bias, detector, pump, filter, window monitor, tune input and band bank at lock for 1.2 µs around the oscillator and divider fitted at that corner, from the free run's state. The reference is a PWL source with 100 ps edges through 200 Ω. A least-squares fit over the last 30 whole reference periods takes out a quadratic drift and gives vctrl's components at 50 MHz and its first four harmonics, and each becomes a sideband of narrowband FM, 20·log10(Kvco·A_k / (2·k·f_ref)). The row takes the worse of N = 12 and 16. A mismatch sample searches its band and runs the Kvco count on its own oscillator, so its band, cp_code, Kvco and the chord's lock point are its own. Its free run is the nominal oscillator's, at the nominal chord's lock point, which the corner's own spur run also makes: the sample takes the ratio of that run's frequency to its chord's as its own correction, and its spur run starts from that run's state. The free run is the costliest of a sample's runs, and a sign-off pass makes it once for all ten samples.
 
 In the clean run of commit d88d5f2 (schematic, 2026-12-26):
 
@@ -191,7 +193,7 @@ In the clean run of commit d88d5f2 (schematic, 2026-12-26):
 
 Each cell gives the spur, vctrl's 50 MHz amplitude and the chord's Kvco. The fundamental agreed within 0.3 to 7 % between the two halves of the window, except at ss and N = 12 (19.34 against 13.79 µV), where the worse N = 16 sets the figure. On the 2 µs waveforms of the clean run of commit 4a358b5, the 1.2 µs run with its 30-period window reads the tone 4 to 8 % under the 2 µs, 50-period reading, and 500 ps time steps gave the same tone as 100 ps steps within 0.1 %. The same figures came from the clean run of commit edf65d6 on a slower day, where the bench took 1,427, 1,275 and 2,414 CPU s.
 
-Over the 10 mismatch samples at tt (ref_spur_mismatch, clean run of commit d88d5f2, schematic) the worst spur is −79.44 dBc (sample 2), against −35 dBc; samples 1 to 10 gave −84.17, −79.44, −81.38, −82.97, −83.76, −84.27, −80.29, −84.37, −80.64 and −81.21 dBc. The core runs' working-state check allows vcm within 0.1 V of vdd/2, since mismatch of the bias string moves vcm by about 15 mV of sigma (pending ``vcm_string_mismatch``).
+Over the 10 mismatch samples at tt (ref_spur_mismatch, clean run of commit d75a5f9, schematic) the worst spur is −78.71 dBc (sample 2), against −35 dBc; samples 1 to 10 gave −84.16, −78.71, −81.63, −84.45, −82.58, −85.96, −80.27, −83.91, −80.78 and −81.55 dBc. Each sample's band, cp_code and Kvco are its own, as in the clean run of commit d88d5f2, when each sample also made its own free run and the samples gave −84.17, −79.44, −81.38, −82.97, −83.76, −84.27, −80.29, −84.37, −80.64 and −81.21 dBc: the two ways agree within 1.7 dB, and the ten samples took 10,929 CPU s against 13,332 in the clean run of commit 9dafac1, on a slower day. The core runs' working-state check allows vcm within 0.1 V of vdd/2, since mismatch of the bias string moves vcm by about 15 mV of sigma (pending ``vcm_string_mismatch``).
 
 The conversion uses the static Kvco with no filtering in the tune path, so the figure errs high.
 
@@ -211,9 +213,11 @@ The supply bench (``make supply CORNER=tt``, or ``python3 benches/supply_bench.p
 
 It then trims the sensing gain as ``pll_ctrl`` does. From a settled state with vctrl held at vcm, each trial code runs 40 ns at the header's down level and 40 ns at its up level, with sense_short open and sense_hold set. The two frequencies give the on-less-off count of the logic's windows of 512, 1,024 and 512 divided cycles. The count is taken at the largest and at the smallest value that the stamping of the four window edges to half a reference cycle gives over its phase, and the logic's search (``model.trim_search``, which follows the RTL decision for decision) runs once with each. The rows take the kept code whose chord sensitivity lies farther from zero. The range is the one that the logic's band threshold gives.
 
-With that code the bench finds vctrl for 800 MHz by probes from one settled state, presets C_avg to the sensing copy's running level, and puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on the supply, each tone a sine from the mean level. The ring's differential crossings (four node pairs, both directions) over one period of 200 kHz give the instantaneous frequency, fitted as three tones, a constant and a slope through its integral. The supply's tones are fitted at the vdd pin, and each sensitivity is the relative frequency deviation over the relative supply deviation at that tone.
+With that code the bench finds vctrl for 800 MHz by probes from one settled state and presets C_avg to the sensing copy's running level. From that state three runs go side by side. One puts 20 mV peak to peak of 1 MHz and 5 MHz together on the supply for 1 µs, each tone a sine from the mean level; the ring's differential crossings (four node pairs, both directions) give the instantaneous frequency, fitted as two tones, a constant and a slope through its integral, and the supply's tones are fitted at the vdd pin. The other two ramp vdd 10 mV down and 10 mV up from its mean in 5 ns and hold it for 200 ns; the frequency over the last 50 ns of each (40 cycles, all eight crossing lists) gives the 200 kHz figure as the relative frequency change over the relative supply change between the two levels, with its phase 0° or 180° by its sign. Each sensitivity is the relative frequency deviation over the relative supply deviation at that tone.
 
-The rows hold at tt, ss and ff, and at ff, 1.89 V, 125 °C with the fast corner's low resistors and capacitors, where the ring needs the least compensation gain, which the project's rows supply_ff_hot_200k, supply_ff_hot_1m and supply_ff_hot_5m hold to the same 0.4 %/%. Standalone runs on commit 994293e (schematic, 2026-12-25, six runs side by side):
+The 200 kHz figure is quasi-static because a sine of 200 kHz needs a 5 µs run, about 1,900 CPU seconds a run on the slow day of the clean run of commit 9dafac1, and the bench makes seven such runs. A design review's runs of the oscillator took their 200 kHz figure from a quasi-static step too, of 20 mV each way. The compensation's fast path settles within tens of nanoseconds, and the runs read 0 to 14 ppm apart between the last 50 ns and the 50 ns before them. Its slow corners (the bank gate's filter and C_avg) lie near 5 kHz and below, so over 200 ns they move under 1 % of the step. What the quasi-static figure leaves out is the 200 kHz response's part off the real axis. In the 5 µs runs of the clean run of commit 9dafac1 that response lay 3° to 14° off the real axis, a quadrature of about 0.02 to 0.03 %/%. Added to a figure near the limit, that quadrature moves it by under 0.002 %/%, for example 0.362 to 0.364 %/%. For the small figures it adds up to about 0.005 %/%.
+
+With the trim found at their own temperature, the rows hold at tt, ss and ff, and at ff, 1.89 V, 125 °C with the fast corner's low resistors and capacitors, where the ring needs the least compensation gain, which the project's rows supply_ff_hot_200k, supply_ff_hot_1m and supply_ff_hot_5m hold to the same 0.4 %/%. Standalone runs on commit b06b2f0 (schematic, 2026-12-27, the three corners side by side on eight cores, with other benches beside them), which the clean run of commit d75a5f9 repeats to the last digit:
 
 .. list-table::
    :header-rows: 1
@@ -232,71 +236,65 @@ The rows hold at tt, ss and ff, and at ff, 1.89 V, 125 °C with the fast corner'
      - −0.004 %/%
      - −0.032 %/%
      - −0.030 %/%
-     - +0.019 %/%
+     - +0.019 %/% (code 1 at 125 °C)
    * - vctrl at 800 MHz
      - 1.015 V
      - 0.891 V
      - 1.027 V
      - 1.007 V
-   * - sensitivity_200k (limit 0.4 %/%)
-     - 0.089 %/% at −166°
-     - 0.092 %/% at −170°
-     - 0.195 %/% at −170°
-     - 0.125 %/% at −172°
+   * - sensitivity_200k, quasi-static (limit 0.4 %/%)
+     - 0.090 %/% at 180°
+     - 0.081 %/% at 180°
+     - 0.198 %/% at 180°
+     - 0.122 %/% at 180°
    * - sensitivity_1m
-     - 0.090 %/% at 166°
-     - 0.091 %/% at 172°
-     - 0.196 %/% at 172°
-     - 0.125 %/% at 166°
+     - 0.093 %/% at 166°
+     - 0.088 %/% at 172°
+     - 0.202 %/% at 173°
+     - 0.125 %/% at 167°
    * - sensitivity_5m
-     - 0.158 %/% at 119°
-     - 0.122 %/% at 134°
-     - 0.247 %/% at 138°
-     - 0.182 %/% at 124°
-   * - Fit residual
-     - 6.6 ps rms
-     - 10.1 ps rms
-     - 8.0 ps rms
-     - 5.0 ps rms
-   * - CPU time of the bench
-     - 2,940 s
-     - 2,708 s
-     - 2,897 s
-     - 2,877 s
+     - 0.161 %/% at 120°
+     - 0.121 %/% at 133°
+     - 0.251 %/% at 139°
+     - 0.184 %/% at 125°
+   * - Fit residual of the sine run
+     - 1.2 ps rms
+     - 2.3 ps rms
+     - 1.8 ps rms
+     - 1.1 ps rms
+   * - CPU time of the bench (its case and hot end included)
+     - 2,314 s
+     - 2,626 s
+     - 3,650 s
+     - (in ff)
 
-The clean run of commit d88d5f2 repeats every column to the last digit, with the supply bench taking 2,617, 2,611 and 4,100 CPU seconds at tt, ss and ff for its two, two and three ripple runs and their searches. The same standalone runs at ff, 125 °C with typical resistors and capacitors give 0.159, 0.161 and 0.213 %/% at 1.89 V (trim 4) and 0.126, 0.127 and 0.179 %/% at 1.71 V (trim 3). The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures).
-
-A phase near 180° means that the compensation overshoots. The residual is mostly intermodulation of the three tones, which swing 60 mV together: in the ff run of commit c8d8cba, with the earlier mirror, adding their products to the fit took the residual to 2.9 ps and moved the 200 kHz figure by 3 % and the others by under 1 %. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. Beside the rows' own run, the bench runs the same ripple as a case, with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. At ff it also runs the ripple at 125 °C with the trim kept there. Its figures carry the prefixes ``case_`` and ``hot_``. The hot-end figures repeat the table above to the last digit in the clean run of commit d88d5f2. The case, with the tune pair's mirror on vddr:
+The 5 µs runs of three tones, which the bench used before, gave figures within 0.012 %/% of these in the clean run of commit 9dafac1, except the ss case's 200 kHz figure, 0.391 %/% there against 0.362 here (its 1 MHz and 5 MHz figures read 0.388 and 0.394 there). That run's fit residual was 5 to 11 ps rms against 1 to 2.5 ps here, and its ss case, refitted offline over the first 2 µs of the same waveforms, read 0.406, 0.402 and 0.403 %/%. So that fit moved with its span, and the three tones, which swung 60 mV together, added their intermodulation. The ss case's 5 MHz figure, a sine in both runs, moved from 0.394 to 0.383 %/%. A phase near 180° means that the compensation overshoots. Each trial code's runs measure over 25 ns after a 15 ns settle, where the logic waits 2 µs, and in the runs of commit c8d8cba the frequency still moved between the two halves of that window by up to 0.08 % (ss, code 8, down level), about 1.6 half cycles of the on-less-off count (pending ``supply_trim_settling``). The ring's steps are larger than the plan's 2 %: vddr moves 89, 105 and 83 mV between the down and up levels at tt, ss and ff and 112 mV at ff, 125 °C with vctrl held at vcm, against 72 mV, so the trim's chord spans more than the 36 mV each way of the sense_chord bench below. Beside the rows' own runs, the bench runs the same ripple as a case, with the trim one code off the kept one at tt, taking the neighbour whose chord lies farther from zero, and with the trim found at the other end of the temperature range at ss and ff, where the bench searches the band and trims at that temperature and keeps the code and range as the logic keeps them in lock. At ff it also runs the ripple at 125 °C with the trim kept there. Its figures carry the prefixes ``case_`` and ``hot_``. The compensation pair's mirror sits on vddr, so the tune path takes nothing from vdd and the trim's step on vddr sees every path through it. With that mirror on vdd the case at ff, 1.89 V, 125 °C gave 0.48 %/% (see the design failures). The case, in the same standalone runs of commit b06b2f0:
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Trim
-     - 200 kHz
+     - 200 kHz, quasi-static
      - 1 MHz
      - 5 MHz
-     - Run
    * - tt, one code off (kept 8)
      - 7, low range
-     - 0.030 %/%
-     - 0.032 %/%
-     - 0.135 %/%
-     - clean run of commit d88d5f2
+     - 0.026 %/%
+     - 0.034 %/%
+     - 0.136 %/%
    * - ss at 125 °C, trim found at −40 °C
      - 9, high range (5 at 125 °C)
-     - 0.391 %/%
-     - 0.388 %/%
-     - 0.394 %/%
-     - clean run of commit d88d5f2
+     - 0.362 %/%
+     - 0.378 %/%
+     - 0.383 %/%
    * - ff at −40 °C, trim found at 125 °C
      - 1, low range (7 at −40 °C)
-     - 0.353 %/%
-     - 0.351 %/%
-     - 0.384 %/%
-     - clean run of commit d88d5f2
+     - 0.345 %/%
+     - 0.347 %/%
+     - 0.378 %/%
 
-At ss and ff the trim found at the other end of the temperature range holds the row with little to spare, since the amplifiers' gain rises with temperature while the ring's need falls (pending ``trim_temperature_drift``). At tt the code below the kept one gives less ripple than the kept one, because the trim nulls the chord over its step, which the amplifiers' compression puts 2.5 to 5.8 % under their slope (sense_chord below), so the kept code overcompensates the ripple slightly.
+The rows are not met with the trim found at the other end of the temperature range, since the amplifiers' gain rises with temperature while the ring's need falls and the compensation does not follow temperature (pending ``trim_temperature_drift``). At ss, and at ff with the trim found at 125 °C, the bench's own codes sit 4 to 14 % under the limit (table above). A design review's runs of the oscillator, which no project bench repeats, found the code next to them failing, and the rows failing at ff, 1.89 V, 125 °C with the trim found at −40 °C, a case that the supply bench does not run (its case at ff runs −40 °C with the trim found at 125 °C). At tt the code below the kept one gives less ripple than the kept one, because the trim nulls the chord over its step, which the amplifiers' compression puts 2.5 to 5.8 % under their slope (sense_chord below), so the kept code overcompensates the ripple slightly.
 
 Loop model
 ----------

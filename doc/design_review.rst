@@ -155,7 +155,7 @@ Review of the first transistor cut
      - A full period of 200 kHz on a third of the core takes over 25 minutes at ff.
      - medium
      - The three tones run together over a quarter period, on the oscillator and sensing cells alone, with a fit of the known tones.
-     - The supply bench is not built yet (pending rows supply_200k, supply_1m and supply_5m).
+     - The supply bench runs the oscillator with its bias, header, sensing and filter cells alone. Its 200 kHz figure is quasi-static, from two 200 ns runs, and 1 and 5 MHz share one 1 µs run (commit b06b2f0).
    * - R19
      - With device bypass on, the band bank's filtered gate drifts by 2 to 5 mV and the ring follows it at about 4.6 MHz per mV, which made the first loop runs wander.
      - high
@@ -231,7 +231,7 @@ Review after the spur and quadrature landing
      - The compensation gain that the ring needs moves 15 % at ss and 30 to 40 % at ff between −40 and 125 °C, while the amplifiers' gain comes from a fixed trim of a constant-gm tail.
      - high
      - The amplifiers' gain is to follow the ring's need over temperature within 3 %.
-     - The supply bench also runs the ripple at ss and ff with the trim found at the other end of the temperature range (rows supply_case_200k, supply_case_1m and supply_case_5m). The compensation itself does not follow temperature yet (pending ``trim_temperature_drift``).
+     - The supply bench's case runs ss hot and ff cold with the other end's trim (rows supply_case_200k, _1m and _5m), 4 to 14 % under the limit. ff hot with the cold trim fails in a review's runs, unrun here (pending ``trim_temperature_drift``).
    * - R32
      - The trim nulls the chord of the compensation over its step, while the ripple sees the slope at the working point.
      - medium
@@ -241,7 +241,7 @@ Review after the spur and quadrature landing
      - A quarter period of 200 kHz with the tones started as cosines cannot separate the 200 kHz tone from a constant and a slope, and each tone starts with a 10 mV step.
      - medium
      - The tones start as sines from the mean level with C_avg at its running level, the run covers one period of 200 kHz, and the fit takes three tones, a constant and a slope.
-     - The supply bench's fit tests recover known tones on a drifting frequency within 2 %, with the tones given in both orders, and fail on a short, skipped, garbled or flat input. The bench gives 0.117 to 0.280 %/% at tt, ss and ff (commit c8d8cba, standalone).
+     - The supply bench's fit tests recover known tones on a drifting frequency within 2 %, with the tones given in both orders, and fail on a short, skipped, garbled or flat input. Since commit b06b2f0 the 1 and 5 MHz sines start from the mean over 1 µs, and 200 kHz is quasi-static.
    * - R34
      - The compensation pair's mirror on vdd let ripple reach vpd outside the trim's vddr step: 0.48 %/% at ff, 125 °C, low passives.
      - high

@@ -63,10 +63,17 @@ A coarser step for the longer run did not pay: a 750 ps limit took more CPU time
 
 Sign-off past CI's 120 minutes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The submission of commit a404506 was stopped by CI at 7,200 s in the spec check, and the clean run of commit edf65d6 on this machine took 192 minutes (spec check 10,735 s, 70,078 CPU s), with the supply bench at tt past its time-out.
-Causes: the rows of the project's own started their jobs last, behind every locked row; and every deck kept every node's vector, so a 5 us ripple run held about 2 GB, up to eight of them at once on a 23 GB machine.
-Fixes: the case and hot-end ripple run in the supply bench's own job; the spur and quad runs are shorter; the loop bench's two runs and the frequency-step bench's reset run go beside its transistor run; and the decks save only the vectors that they write, which took 16 % off the CPU time of seven ripple decks run side by side (150 ns each, 103 against 86 CPU s on average) and gave the same waveforms and end state.
-Run: the clean runs of commits d88d5f2 and 67b3b8e took 76 and 91 minutes and 30,373 and 35,249 CPU s (spec check 4,225 and 5,055 s), the first on a day when the machine ran the model bench at tt in 869 CPU s against 2,515 in the run of commit edf65d6. The CI budget stays open (pending ``ci_two_cores``).
+CI stopped the submissions of commits a404506, 709d6b1 and cfa75a4 at 7,200 s in the spec check. This machine's clean runs took 76 to 192 minutes (30,373 to 70,078 CPU s), its speed varying by day.
+Causes: the supply bench's seven 5 us ripple runs (13,453 CPU s in the clean run of commit 9dafac1); each spur sample's own 60 ns free runs; the sign-off starting the loop and frequency-step benches last, so that their transistor runs formed the run's tail; benches that repeated each other's runs; and decks that kept every node's vector.
+Fixes: decks save only what they write; a deck that another bench of the pass has run with the same text and included files is taken from it (commit 9dafac1; the first key counted the comment that heads each bench's copy of the cells and matched nothing); the supply bench takes 200 kHz from two 200 ns quasi-static runs and 1 and 5 MHz from one 1 us run of two sines (commit b06b2f0); a spur sample takes the nominal oscillator's free run (commit cd77806); the model bench, which starts first, makes the loop and frequency-step benches' runs beside its own as its comparison with the transistors, and they take them (commit 4973f43).
+Run: the clean run of commit d75a5f9 took 311 runs from another bench and repeated every other figure of the run of commit 9dafac1 to the last digit, in 125 minutes and 52,835 CPU s (spec check 6,598 s, faults 863 s) on a day when the bands bench ran 1.5 times slower than in that run, which had taken 140 minutes. The CI budget stays open (pending ``ci_two_cores``).
+
+Supply ripple fit moved with its span
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 5 us run of three tones gave the ss case 0.391, 0.388 and 0.394 %/%; refitted offline over its first 2 us, the same waveforms gave 0.406, 0.402 and 0.403, with the residual falling from 11.4 to 5.9 ps rms.
+Cause: a slow drift that the constant and slope do not take up, likely the slow corners near 5 kHz moving on from the lock state at which the sines start (not probed further), and the three tones swinging 60 mV together.
+Fix: 1 and 5 MHz from a 1 us run of the two sines, 200 kHz quasi-static from two held levels (commit b06b2f0; pending ``supply_200k_quasi_static``).
+Run: standalone runs of commit b06b2f0 at tt, ss and ff, repeated in the clean run of commit d75a5f9: residuals 1.1 to 2.5 ps rms, ss case 0.362, 0.378 and 0.383 %/%.
 
 Detector latches at mid-rail in the free run's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -118,7 +125,7 @@ At ss the transistor run's phase error is still about 300 ps at its end, so the 
 The model now takes the reset from the settling run, where the loop is in lock, and the oscillator's frequency before the first reference edge. The correction sign asks for vctrl to move the right way and the error to end smaller than it began. The figures became 7.4 % and +1.
 
 Fitted oscillator drifted with the default truncation tolerance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With a 100 ps step limit and the default trtol, the settling run with the fitted oscillator ended 40 ps away, after 0.3 us, from the same run with a 25 ps limit, while a 50 ps limit agreed within 2 ps.
 With trtol=1 a 500 ps limit agrees within 2 ps at about a third of the CPU time, so the settling run uses those settings. A 1 ns limit broke the divided clock's edges.
 
@@ -578,9 +585,9 @@ With the tune pair's mirror on vddr every method settled at band 18 with vcm at 
 
 Compensation mirror on vdd, outside the trim's step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At ff, 1.89 V, 125 C with low resistors and capacitors the supply bench gave 0.482, 0.478 and 0.485 %/% at 200 kHz, 1 MHz and 5 MHz after trim, against 0.4, with the compensation overshooting.
-The pair's mirror (MPD, MPS, regular-Vt 2/0.5 um) sat on vdd and left MD about 0.16 V of drain at tt, so vdd reached vpd through MPS's and MD's drains while the trim steps only vddr; ripple on vco_tune's vdd pin alone gave -0.367 %/%.
-The mirror is now LVT 8/1 um on vddr, and the header's legs are 8.5 % wider for its 40 uA. The case gives 0.125 to 0.182 %/% at trim 1 (supply bench, commit 994293e). At ff the trim found at 125 C is now 1 against 7 at -40 C, and with it the ripple at -40 C gives 0.351 to 0.384 %/% (see ``trim_temperature_drift``).
+Cause: the pair's mirror (MPD, MPS) sat on vdd, so vdd reached vpd outside the trim's step on vddr; at ff, 1.89 V, 125 C with low resistors and capacitors the rows gave 0.482, 0.478 and 0.485 %/% after trim (supply bench, standalone, on the mirror-on-vdd state before commit 1ecfc69).
+Fix: the mirror is LVT 8/1 um on vddr, and the header's legs are 8.5 % wider for its 40 uA.
+Run: that case gives 0.125 to 0.182 %/% at trim 1 (clean run of commit d88d5f2). At ff the trim found at 125 C moved from 6 to 1 and at -40 C from 8 to 7, so the case at -40 C with the 125 C trim rose from 0.080 to 0.164 %/% (sign-off run of commit 53c9753) to 0.351 to 0.384 %/% (clean run of commit d88d5f2), at the limit, and the rows fail at 125 C with the -40 C trim (pending ``trim_temperature_drift``).
 
 Compensation tail copied from the ring's master current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

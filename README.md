@@ -38,24 +38,24 @@ Every figure below comes from the schematic netlists (no block is drawn yet) or 
 | range_high | at least 800 MHz | 1261.3 MHz | 942.3 MHz | 1634.8 MHz | schematic, bands bench, highest coarse band at vdd - 0.5 V, same run |
 | band_overlap | at least 5 % | 12.77 % | 6.45 % | 19.63 % | schematic, bands bench, adjacent coarse bands reaching into 600 to 800 MHz, same run |
 | ref_spur | at most -35 dBc | -81.96 dBc | -89.08 dBc | -77.10 dBc | schematic, spur bench, worse of N = 12 and 16, vctrl's reference tone at lock with Kvco from the Kvco count's chord, clean run of commit d88d5f2 |
-| ref_spur_mismatch | at most -35 dBc, 10 samples | worst -79.44 dBc over 10 of 10 samples (sample 2) | | | schematic, spur bench, mismatch samples at tt, clean run of commit d88d5f2 |
+| ref_spur_mismatch | at most -35 dBc, 10 samples | worst -78.71 dBc over 10 of 10 samples (sample 2) | | | schematic, spur bench, mismatch samples at tt, each with its own band search and Kvco count and the nominal oscillator's free run, clean run of commit d75a5f9 |
 | quadrature | at most 3 deg, 30 samples | worst 14.08 deg over 30 of 30 samples (not met) | | | schematic, quad bench, loaded buffer outputs at 800 MHz, mismatch samples at tt, clean run of commit d88d5f2 |
-| supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.089, 0.090, 0.158 %/% (trim 8) | 0.092, 0.091, 0.122 %/% (trim 5, high range) | 0.195, 0.196, 0.247 %/% (trim 7) | schematic, supply bench, the trim kept as the logic keeps it with its window edges at their worst phases; clean run of commit d88d5f2, which repeats the runs of commits 4a358b5 and edf65d6 to the last digit |
-| supply_ff_hot_200k, _1m, _5m (the project's own) | at most 0.4 %/% after trim | | | 0.125, 0.125, 0.182 %/% (trim 1) at 1.89 V and 125 °C with the ff corner's low resistors and capacitors | schematic, supply bench, clean run of commit d88d5f2 |
-| supply_case_200k, _1m, _5m (the project's own) | at most 0.4 %/% | 0.030, 0.032, 0.135 %/% (one code off, trim 7) | 0.391, 0.388, 0.394 %/% (trim 9, found at −40 °C) | 0.353, 0.351, 0.384 %/% (trim 1, found at 125 °C) | schematic, supply bench's case, clean run of commit d88d5f2 |
+| supply_200k, supply_1m, supply_5m | at most 0.4 %/% after trim | 0.090, 0.093, 0.161 %/% (trim 8) | 0.081, 0.088, 0.121 %/% (trim 5, high range) | 0.198, 0.202, 0.251 %/% (trim 7) | schematic, supply bench, the trim kept as the logic keeps it with its window edges at their worst phases; 200 kHz quasi-static, 1 and 5 MHz from one 1 µs run of the two sines; clean run of commit d75a5f9, which repeats the standalone runs of commit b06b2f0 to the last digit |
+| supply_ff_hot_200k, _1m, _5m (the project's own) | at most 0.4 %/% after trim | | | 0.122, 0.125, 0.184 %/% (trim 1) at 1.89 V and 125 °C with the ff corner's low resistors and capacitors | schematic, supply bench, clean run of commit d75a5f9 |
+| supply_case_200k, _1m, _5m (the project's own) | at most 0.4 %/% | 0.026, 0.034, 0.136 %/% (one code off, trim 7) | 0.362, 0.378, 0.383 %/% (trim 9, found at −40 °C) | 0.345, 0.347, 0.378 %/% (trim 1, found at 125 °C) | schematic, supply bench's case, clean run of commit d75a5f9 |
 | flow | see the specification | not built | | | |
 
-The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at ss is 10.62 ps, with the tune path and the ring its largest sources; at tt and ff it is 13.20 and 12.84 ps, over 12 in the stretch row jitter_every_corner. The band bank takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are small at ss. The model bench at ff finishes again: the core runs start the ring below the header's vddr, stop ngspice's transient operating point, and try the detector and then the ring left to the solver (see the design failures). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
+The model bench counts Kvco on transistors at every N as the control logic does and measures the six-bit pump at the counted code. The jitter estimate at N = 16 (model with simulated sensitivities and device noise, clean run of commit 9dafac1) is 10.67 ps at ss, with the tune path (7.39 ps) and the ring (6.87 ps) its largest sources; at tt and ff it is 13.21 and 13.34 ps, over 12 in the stretch row jitter_every_corner. The band bank takes its temperature slope from one falling bandgap current and subtracts nothing, so the bias and bank lines are small at ss. The model bench at ff finishes again: the core runs start the ring below the header's vddr, stop ngspice's transient operating point, and try the detector and then the ring left to the solver (see the design failures). The phase-noise plot in `doc/plots/phase_noise_ss.png` (`make phase-noise-plot`) is from a standalone run of commit d177793 and has not been redrawn for this design.
 
-The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with Kvco from the Kvco count's chord at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). The core runs' working-state check allows vcm within 0.1 V of vdd/2, as the quad bench does, since mismatch of the bias string moves vcm by about 15 mV of sigma. In the clean run of commit d88d5f2 every one of the 10 spur samples at tt gave a figure on the schematic, from -84.37 to -79.44 dBc. The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
+The spur bench fits vctrl's reference tone at lock for N = 12 and 16 with Kvco from the Kvco count's chord at each lock point, and the quad bench tunes the oscillator with its loaded buffers to 800 MHz for each mismatch sample (see the datasheet). The core runs' working-state check allows vcm within 0.1 V of vdd/2, as the quad bench does, since mismatch of the bias string moves vcm by about 15 mV of sigma. A spur sample searches its band and runs the Kvco count on its own oscillator, and takes the free run that corrects the chord's lock point and starts its spur run from the nominal oscillator. In the clean run of commit d75a5f9 every one of the 10 spur samples at tt gave a figure on the schematic, from -85.96 to -78.71 dBc (-84.37 to -79.44 dBc in the clean run of commit d88d5f2, when each sample made its own free run). The quadrature row misses by a wide margin, mostly from the phase buffers' minimum first inverters, and is pending with a first repair on its branch.
 
-The supply bench (`make supply CORNER=...`) trims the sensing gain as `pll_ctrl` does, from short transistor runs at the header's two step levels turned into the logic's window counts at their worst phases, and then puts 20 mV peak to peak of 200 kHz, 1 MHz and 5 MHz together on vdd at the 800 MHz lock point, with vctrl on the filter's capacitors. A fit of three tones, a constant and a slope to the ring's instantaneous frequency over one period of 200 kHz gives each sensitivity. Beside it, the same bench runs the ripple with the trim one code off at tt and found at the other end of the temperature range at ss and ff (rows supply_case_200k, _1m and _5m, see the datasheet). The sign-off's ff corner is cold, so at ff the bench also runs the ripple at 1.89 V and 125 °C with the same low resistors and capacitors and the trim kept there (rows supply_ff_hot_200k, _1m and _5m), where the ring needs the least compensation gain. Runs that do not depend on each other, such as the band searches and trims at the two temperatures and the ripple runs, go side by side, up to three at once. The compensation pair's mirror sits on vddr, so the trim's step on vddr sees every path by which supply ripple reaches the tune path.
+The supply bench (`make supply CORNER=...`) trims the sensing gain as `pll_ctrl` does, from short transistor runs at the header's two step levels turned into the logic's window counts at their worst phases, and then, at the 800 MHz lock point with vctrl on the filter's capacitors, puts 20 mV peak to peak of 1 MHz and 5 MHz together on vdd for 1 µs, beside two runs that hold vdd 10 mV down and 10 mV up. A fit of two tones, a constant and a slope to the ring's instantaneous frequency gives the 1 MHz and 5 MHz sensitivities, and the frequency change between the two held levels gives the 200 kHz one, quasi-static, since a period of 200 kHz would take a 5 µs run (see the datasheet). Beside it, the same bench runs the ripple with the trim one code off at tt and found at the other end of the temperature range at ss and ff (rows supply_case_200k, _1m and _5m, see the datasheet). The sign-off's ff corner is cold, so at ff the bench also runs the ripple at 1.89 V and 125 °C with the same low resistors and capacitors and the trim kept there (rows supply_ff_hot_200k, _1m and _5m), where the ring needs the least compensation gain. Runs that do not depend on each other, such as the band searches and trims at the two temperatures and the ripple runs, go side by side, up to nine at once. The compensation pair's mirror sits on vddr, so the trim's step on vddr sees every path by which supply ripple reaches the tune path.
 
 The window monitor puts at most 10 fF on vctrl, since vctrl drives only the gates of two followers. The loop's runs with the pump on now use a 1 TOhm node shunt: the 1 GOhm shunt of the operating point had held the settling run about 70 ps off its phase through the pump's floating inner nodes (see the design failures). The static phase offset in the settling run is now +15.5 to +20.8 ps, near the pfd_charge block bench's +8 to +12 ps in periodic steady state at tt. The bands bench (`make bands CORNER=...`) searches the bands as the logic does on the oscillator with its bias, sensing and loaded buffers; it gives 457 to 1262 MHz at tt and 613 MHz at the bottom at ff, 1.89 V, 125 °C (standalone run of commit 2446217), where 600 MHz is still out of reach (pending `range_low_ff_hot_high_supply`). Its ring fault, a closure without its crossing, reads 0 MHz at every point and fails range_high.
 
 The single all-transistor settling run (`make loop-transistors CORNER=tt`, commit 94408c2, 2.5 µs from the presets with a 2 ns phase error) ended at 13.05 ps with a count error of 0 and 6.71 mW, within 13.3 % of the model. It took 2,536 CPU seconds for the 2.5 µs alone. It has not been rerun since the band bank, the pump and the window monitor changed. Its lock transient is in `doc/plots/lock_transistors_tt.png`, and the loop bench's two runs at tt of commit d6d84e3 are in `doc/plots/lock_tt.png`. The tuning curves at tt are in `doc/plots/tuning_tt.png` (written by `benches/plot_tuning.py` from the vco_bands block bench at tt, commit 5e53e2f).
 
-The control logic maps to 2,137 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library). The trim stamps its count windows on both edges of ref_clk, keeps the nearer of the last two codes, always takes four windows, and chooses one of the amplifiers' two gain ranges from the band that its search keeps. Band tracking steps at most once in 112 µs, five time constants of the band bank's gate filter at its slowest crossing, and all 53 cases of the logic bench pass (see the datasheet).
+The control logic maps to 2,191 sky130_fd_sc_hd cells with no latch (`make synth` on the tt library, clean run of commit 4996983). The trim stamps its count windows on both edges of ref_clk, keeps the nearer of the last two codes, always takes four windows, and chooses one of the amplifiers' two gain ranges from the band that its search keeps. Band tracking steps at most once in 112 µs, five time constants of the band bank's gate filter at its slowest crossing, and all 53 cases of the logic bench pass (see the datasheet).
 
 ## Running it
 
@@ -75,7 +75,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. The supply bench runs its case and, at ff, the hot end in its own job, and the loop bench runs its two runs side by side, so a bench may run two or three simulations at once. The clean run of commit d88d5f2 (2026-12-26, eight cores) took 76 minutes and 30,373 CPU seconds (user and system), the spec check 4,225 seconds and the faults 329 (4 of 4 caught). The benches took 1,059, 881 and 1,444 CPU seconds (loop), 823, 660 and 1,245 (frequency step), 869, 727 and 1,210 (model), 531, 469 and 1,042 (spur), 2,617, 2,611 and 4,100 (supply) and 412, 358 and 517 (bands) at tt, ss and ff, with 6,716 for the spur bench's ten samples and 1,051 for the quad bench's thirty. That run ended in SIGNOFF FAIL on one item alone: the pending row for ref_spur_mismatch, under which nothing failed once every sample gave a figure. The row is now removed, and the clean run of commit 67b3b8e, which changes only the pending list and the documents, gave every figure again to the last digit and ended in SIGNOFF OPEN, with only the quadrature and flow rows failing under their pending rows. It took 91 minutes and 35,249 CPU seconds, the spec check 5,055 seconds and the faults 373 (4 of 4 caught), since the machine ran each bench 5 to 30 % slower than in the run of commit d88d5f2. This machine's speed varies: the clean run of commit edf65d6 took 192 minutes and 70,078 CPU seconds, with the model bench at tt at 2,515 CPU seconds against 869 here, and the submission of commit a404506 was stopped by CI at 120 minutes. The whole run is about three times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. It starts the benches in the order of the specification's rows, so the bands, model and supply benches first and the loop and frequency-step benches last. A deck that another bench of the same pass has run with the same text and the same included files is not run again: the bench waits for that run and takes its output and files, linked from `build/signoff/pll/shared_runs`. The model bench makes the loop bench's presets and runs and the frequency-step bench's run, as its own comparison of the model with the transistors, beside its noise and trim runs, and those two benches take them; the spur samples take the nominal oscillator's free run from the spur bench at tt; and the model, spur, loop and frequency-step benches share their band searches, held levels, bias operating point, filter and pump runs. The supply bench takes its 200 kHz figure from two 200 ns quasi-static runs and its 1 and 5 MHz figures from one 1 µs run, where it had run 5 µs of three tones seven times. A bench may run several simulations at once: the supply bench up to nine, the model bench five. In the clean run of commit d75a5f9 (2026-12-27, eight cores, empty HOME) 311 runs were taken from another bench, 285 of them from the model bench, every figure of the clean run of commit 9dafac1 came out again to the last digit except the supply rows and the spur samples, whose methods changed, and the run ended in SIGNOFF OPEN after 125 minutes 10 seconds and 52,835 CPU seconds (user and system), the spec check 6,598 seconds and the faults 863 (4 of 4 caught). That was past CI's 120 minutes on this machine's slowest day yet: the bands bench took 1.5 times and the quad samples 1.3 times the CPU seconds of the run of commit 9dafac1, which itself took 140 minutes and 54,300 CPU seconds with the earlier supply and spur methods. This machine's speed varies from day to day: the clean run of commit d88d5f2 took 76 minutes and 30,373 CPU seconds and that of commit edf65d6 192 minutes and 70,078 CPU seconds, and CI stopped the submissions of commits a404506, 709d6b1 and cfa75a4 at 120 minutes. The whole run is about five times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
