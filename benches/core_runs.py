@@ -120,9 +120,30 @@ class Setting:
     def forget(self):
         """Drop what earlier runs found: the bias presets and the operating-point methods and vn by band."""
         self.bias_nodes = None
+        self._bias_lock = threading.Lock()
+        self._names_guard = threading.Lock()
+        self._name_locks = {}
+        self._op_local = threading.local()
         self.op_method = "defaults"
         self.op_chosen = {}
         self.running_vn = {}
+
+    # The operating-point method that the next deck takes. A bench may run several decks of one Setting
+    # at once, each from its own thread, so each thread keeps the method that it set; a thread that set
+    # none takes the one set last.
+    def name_lock(self, name):
+        """The lock that a thread holds while it writes and runs the deck NAME in this Setting's folder."""
+        with self._names_guard:
+            return self._name_locks.setdefault(name, threading.Lock())
+
+    @property
+    def op_method(self):
+        return getattr(self._op_local, "method", self._op_last)
+
+    @op_method.setter
+    def op_method(self, method):
+        self._op_local.method = method
+        self._op_last = method
 
     def includes(self):
         """The .include lines of every deck: models, leaf cells, upper levels and stand-ins."""
@@ -210,6 +231,7 @@ class Setting:
         used = usage.ru_utime + usage.ru_stime
         with CPU_LOCK:
             self.cpu_s += used
+        log(f"{name}: ngspice took {used:.1f} CPU s")
         output = printed + "".join(notes)
         (self.folder / f"{name}.log").write_text(output)
         if fallback:
@@ -473,8 +495,18 @@ def core_without(setting, without):
     if named != 2:
         raise BenchError("spice/pll_core.spice has no .subckt pll_core")
     path = setting.folder / f"{name}.spice"
-    path.write_text(text)
+    write_if_changed(path, text)
     return path
+
+
+def write_if_changed(path, text):
+    """Write text to path unless it holds it already, through a new file that takes its place, so that a
+    run that another thread of the bench started meanwhile never reads it half written."""
+    if path.exists() and path.read_text() == text:
+        return
+    part = path.with_name(f"{path.name}.{threading.get_ident()}.part")
+    part.write_text(text)
+    os.replace(part, path)
 
 
 def fitted_includes(setting, fitted):
@@ -490,7 +522,7 @@ def fitted_includes(setting, fitted):
     if (count, dropped, named) != (1, 1, 2):
         raise BenchError("spice/pll_core.spice no longer has the xvco and xdiv lines that the settling core replaces")
     core = setting.folder / "pll_core_fitted.spice"
-    core.write_text(changed)
+    write_if_changed(core, changed)
     return [f'.include "{setting.header}"', f'.include "{setting.netlist}"',
             f'.include "{ROOT / "benches" / "standins" / "vco_fitted.spice"}"', f'.include "{core}"']
 
@@ -522,33 +554,39 @@ def bias_state(setting):
     if "bias" in setting.standins:
         return []
     pump = "charge_pump" not in setting.standins
-    if setting.bias_nodes is None:
-        lines = [f"bias operating point at {setting.corner}", *setting.includes(), "",
-                 "vdd vdd 0 {vdd}", "venable enable 0 {vdd}",
-                 "xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
-                 *[f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
-                   for net in ("isense", "iamp_d", "iamp_f")],
-                 "xbank 0 0 0 0 0 0 0 ivr_band igm_band enable 0 vpd vdd 0 band_bank",
-                 "vpd vpd 0 0.6"]
-        if pump:
-            lines += [f"xcp 0 vdd 0 vdd {pump_code_nets()} enable icp vctrl vdd 0 charge_pump",
-                      *pump_code_sources(0), "vctrl vctrl 0 {vdd/2}"]
-        else:
-            lines.append("xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
-        lines += [".op", ".control", "run", "print all", ".endc", ".end", ""]
-        (setting.folder / "bias_op.sp").write_text("\n".join(lines))
-        output, _ = setting.run_text("bias_op")
-        nodes = [(f"xbias.{name}", value) for name, value in re.findall(r"(?m)^xbias\.(\w+)\s*=\s*(\S+)", output)]
-        nodes += [(f"xvco.xbank.{name}", value) for name, value
-                  in re.findall(r"(?m)^xbank\.(unit_gate)\s*=\s*(\S+)", output)]
-        inner = [(f"xcp.{name}", value) for name, value in re.findall(r"(?m)^xcp\.(\w+)\s*=\s*(\S+)", output)]
-        if len(nodes) < 7 or (pump and len(inner) < 10):
-            raise BenchError("the bias operating point printed too few inner nodes")
-        nodes += inner
-        setting.bias_nodes = [(name, float(value)) for name, value in nodes]
-        log(f"bias preset from its own operating point: {len(nodes)} inner nodes")
+    with setting._bias_lock:
+        if setting.bias_nodes is None:
+            bias_operating_point(setting, pump)
     nodes = [f"v(xcore.{name})={value:.5f}" for name, value in setting.bias_nodes]
     return [".nodeset " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
+
+
+def bias_operating_point(setting, pump):
+    """The bias cell's, band reference's and idle pump's inner nodes, from their own operating point."""
+    lines = [f"bias operating point at {setting.corner}", *setting.includes(), "",
+             "vdd vdd 0 {vdd}", "venable enable 0 {vdd}",
+             "xbias enable vcm vcm_low vcm_high icp ivr_band igm_band isense iamp_d iamp_f vdd 0 bias",
+             *[f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
+               for net in ("isense", "iamp_d", "iamp_f")],
+             "xbank 0 0 0 0 0 0 0 ivr_band igm_band enable 0 vpd vdd 0 band_bank",
+             "vpd vpd 0 0.6"]
+    if pump:
+        lines += [f"xcp 0 vdd 0 vdd {pump_code_nets()} enable icp vctrl vdd 0 charge_pump",
+                  *pump_code_sources(0), "vctrl vctrl 0 {vdd/2}"]
+    else:
+        lines.append("xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
+    lines += [".op", ".control", "run", "print all", ".endc", ".end", ""]
+    (setting.folder / "bias_op.sp").write_text("\n".join(lines))
+    output, _ = setting.run_text("bias_op")
+    nodes = [(f"xbias.{name}", value) for name, value in re.findall(r"(?m)^xbias\.(\w+)\s*=\s*(\S+)", output)]
+    nodes += [(f"xvco.xbank.{name}", value) for name, value
+              in re.findall(r"(?m)^xbank\.(unit_gate)\s*=\s*(\S+)", output)]
+    inner = [(f"xcp.{name}", value) for name, value in re.findall(r"(?m)^xcp\.(\w+)\s*=\s*(\S+)", output)]
+    if len(nodes) < 7 or (pump and len(inner) < 10):
+        raise BenchError("the bias operating point printed too few inner nodes")
+    nodes += inner
+    setting.bias_nodes = [(name, float(value)) for name, value in nodes]
+    log(f"bias preset from its own operating point: {len(nodes)} inner nodes")
 
 
 def kicks(setting):
@@ -636,9 +674,10 @@ def checked_run(setting, name, band, saves, build, sensing=True):
     raise BenchError(f"no operating-point method reached the working state of the core in {name}")
 
 
-def frequency(setting, name, band, vctrl, without=(), hold=None):
+def frequency(setting, name, band, vctrl, without=(), hold=None, keep_vn=True):
     """Oscillator frequency at one band and a held control voltage: preset, or held by the filter's gate
-    at a level of the bias string."""
+    at a level of the bias string. The running vn is kept for the band, to preset C_avg in later free
+    runs, unless keep_vn is false."""
     data, used = checked_run(setting, name, band, ["v(clk0)"],
                              lambda saves: deck(setting, name, band, vctrl, 0, None, [], SEARCH_S, saves=saves,
                                                 without=without, hold=hold))
@@ -646,7 +685,8 @@ def frequency(setting, name, band, vctrl, without=(), hold=None):
     edges = edges[edges > SEARCH_FROM_S]
     if len(edges) < 4:
         raise BenchError(f"the ring gave {len(edges)} edges in {name}")
-    setting.running_vn[band] = float(np.mean(data["v(xcore.vn)"][data["time"] > SEARCH_FROM_S]))
+    if keep_vn:
+        setting.running_vn[band] = float(np.mean(data["v(xcore.vn)"][data["time"] > SEARCH_FROM_S]))
     hertz = (len(edges) - 1) / (edges[-1] - edges[0])
     log(f"  band {band:3d} vctrl {vctrl:.3f} V: {hertz / 1e6:.1f} MHz ({used:.0f} s)")
     return hertz
@@ -732,8 +772,9 @@ def pump_currents(setting, vctrl, code=NOMINAL_CODE):
              f"alter vdn {setting.vdd}", "alter vdnb 0", "op", "let down_a = -i(vout)", "print down_a",
              ".endc", ".end", ""]
     name = f"pump_c{code}"
-    (setting.folder / f"{name}.sp").write_text("\n".join(lines))
-    output, _ = setting.run_text(name)
+    with setting.name_lock(name):
+        (setting.folder / f"{name}.sp").write_text("\n".join(lines))
+        output, _ = setting.run_text(name)
     up = re.search(r"(?m)^up_a\s*=\s*(\S+)", output)
     down = re.search(r"(?m)^down_a\s*=\s*(\S+)", output)
     if not (up and down):
@@ -829,12 +870,16 @@ def held_levels(setting):
     return middle - setting.vdd / 6, middle, middle + setting.vdd / 6
 
 
-def counted_code(setting, band, n):
+def counted_code(setting, band, n, together=False):
     """The pump code that the logic's Kvco count gives at a band, from the oscillator with vctrl held low
-    and high."""
+    and high, one run after the other or, with together, side by side. Either way the band keeps the
+    running vn of the high run, the later one."""
     held = held_levels(setting)
-    low = frequency(setting, f"held_low_n{n}", band, held[0], RING_ONLY, "low")
-    high = frequency(setting, f"held_high_n{n}", band, held[2], RING_ONLY, "high")
+    runs = [(level, lambda level=level, vctrl=vctrl: frequency(setting, f"held_{level}_n{n}", band, vctrl,
+                                                                 RING_ONLY, level, keep_vn=level == "high"))
+            for level, vctrl in (("low", held[0]), ("high", held[2]))]
+    low, high = side_by_side([(f"n{n} held {level}", run) for level, run in runs]) if together else \
+        [run() for _, run in runs]
     counts = model.kvco_counts(low, high, n)
     code, failed = model.pump_code(*counts)
     log(f"Kvco count at band {band}: {counts[0]} and {counts[1]} divided cycles, cp_code {code}"

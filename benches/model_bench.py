@@ -3,6 +3,7 @@ import copy
 import math
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -63,22 +64,31 @@ def opposite_codes(setting, n_values=OPPOSITE_N):
     """cp_code counted after band search at the other end of the temperature range, for the lowest and
     highest N."""
     other = at_opposite_temperature(setting)
-    middle = held_levels(other)[1]
-    at_vcm = {}
+    oscillator_at_vcm = band_cache(other, held_levels(other)[1])
 
-    def oscillator_at_vcm(band):
-        if band not in at_vcm:
-            at_vcm[band] = frequency(other, f"vcm_b{band}", band, middle, RING_ONLY, "middle")
-        return at_vcm[band]
-
-    codes = {}
-    for n in n_values:
+    def count(n):
         log(f"N = {n}: band search and Kvco count at {other.temperature:g} C")
         band, _ = model.band_search(oscillator_at_vcm, n * REFERENCE_HZ)
-        code, failed, _, _, _ = counted_code(other, band, n)
-        codes[n] = (code, failed)
+        code, failed, _, _, _ = counted_code(other, band, n, together=True)
+        return code, failed
+
+    found = side_by_side([(f"n{n} at {other.temperature:g} C", lambda n=n: count(n)) for n in n_values])
     setting.cpu_s += other.cpu_s
-    return other.temperature, codes
+    return other.temperature, dict(zip(n_values, found))
+
+
+def band_cache(setting, middle):
+    """The oscillator's frequency at vcm by band, each band run once however many threads ask for it."""
+    at_vcm, locks, guard = {}, {}, threading.Lock()
+
+    def oscillator_at_vcm(band):
+        with guard:
+            lock = locks.setdefault(band, threading.Lock())
+        with lock:
+            if band not in at_vcm:
+                at_vcm[band] = frequency(setting, f"vcm_b{band}", band, middle, RING_ONLY, "middle")
+        return at_vcm[band]
+    return oscillator_at_vcm
 
 
 def lock_point(held, frequencies, target):
@@ -183,52 +193,82 @@ def loop_extremes(cases):
     return min(bandwidths), max(bandwidths), max(peakings)
 
 
-def loop_response(setting, n_values=MODEL_N, far_temperature=True):
+def loop_response(setting, n_values=MODEL_N, far_temperature=True, beside=None):
     """The blocks that the loop's response needs, measured at the corner, and the model's bandwidth and
-    peaking over n_values with the pump code that the Kvco count gives."""
+    peaking over n_values with the pump code that the Kvco count gives.
+
+    The band search and Kvco count run for every N at once, and then the detector's reset, the count at
+    the far temperature, the impedance at vctrl and the pump at the codes off by two run side by side,
+    with beside(points), if given, among them; its result is the response's "beside"."""
     if TARGET_N not in n_values:
         raise BenchError(f"the detector's reset and the impedance at vctrl are taken at N = {TARGET_N}, "
                          f"which the N values {list(n_values)} leave out")
     held = held_levels(setting)
-    at_vcm = {}
-
-    def oscillator_at_vcm(band):
-        if band not in at_vcm:
-            at_vcm[band] = frequency(setting, f"vcm_b{band}", band, held[1], RING_ONLY, "middle")
-        return at_vcm[band]
+    oscillator_at_vcm = band_cache(setting, held[1])
+    pump = pump_cache(setting)
 
     # filter and detector
     r, c1, c2 = filter_values(setting)
 
     # band search, Kvco count and pump code at every N
-    points = {}
-    for n in n_values:
+    def point_at(n):
         target = n * REFERENCE_HZ
         log(f"N = {n}: band search for {target / 1e6:.0f} MHz")
         band, trials = model.band_search(oscillator_at_vcm, target)
         middle = oscillator_at_vcm(band)
-        code, failed, low, high, counts = counted_code(setting, band, n)
+        code, failed, low, high, counts = counted_code(setting, band, n, together=True)
         vctrl, kvco = lock_point(held, [low, middle, high], target)
-        up, down = pump_currents(setting, vctrl, code)
-        points[n] = dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
-                         failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down, low=low, high=high)
+        up, down = pump(vctrl, code)
         log(f"N = {n}: band {band}, {middle / 1e6:.1f} MHz at vcm, counts {counts[0]} and {counts[1]}, "
             f"cp_code {code}{' (cal_fail)' if failed else ''}, lock at {vctrl:.3f} V with Kvco {kvco / 1e6:.1f} MHz/V")
-    reset = detector_reset(setting, points[TARGET_N]["vctrl"], points[TARGET_N]["code"])
-    opposite, far_codes = opposite_codes(setting, [n for n in OPPOSITE_N if n in n_values]) if far_temperature \
-        else (None, {})
+        return dict(band=band, trials=[hertz for _, hertz in trials], middle=middle, counts=counts, code=code,
+                    failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down, low=low, high=high)
 
-    # Fit the impedance at vctrl at the N = 16 lock point. The impedance deck leaves out the divider,
-    # the only block that N reaches, so one run serves every N.
+    points = dict(zip(n_values, side_by_side([(f"n{n}", lambda n=n: point_at(n)) for n in n_values])))
+
+    # The detector's reset and the impedance at vctrl at the N = 16 lock point (the impedance deck leaves
+    # out the divider, the only block that N reaches, so one run serves every N), the codes counted at the
+    # other end of the temperature range, and the pump at the codes off by two
     point = points[TARGET_N]
-    network = impedance.loop_network(setting, point["band"], point["code"], point["vctrl"], (r, c1, c2))
+
+    def codes_off():
+        for each in points.values():
+            for error in COUNT_ERRORS:
+                pump(each["vctrl"], model.pump_code(each["counts"][0], each["counts"][1] + error)[0])
+
+    parts = [("reset", lambda: detector_reset(setting, point["vctrl"], point["code"])),
+             ("impedance", lambda: impedance.loop_network(setting, point["band"], point["code"], point["vctrl"],
+                                                          (r, c1, c2))),
+             ("codes off", codes_off)]
+    if far_temperature:
+        parts.append(("far", lambda: opposite_codes(setting, [n for n in OPPOSITE_N if n in n_values])))
+    if beside is not None:
+        parts.append(("beside", lambda: beside(points)))
+    found = side_by_side(parts)
+    reset, network = found[0], found[1]
+    opposite, far_codes = found[3] if far_temperature else (None, {})
 
     # bandwidth and peaking, with the count off by two either way and with the code counted at the
     # other end of the temperature range
-    loops, cases = closed_loops(points, network, reset, far_codes, opposite,
-                                lambda vctrl, code: pump_currents(setting, vctrl, code))
+    loops, cases = closed_loops(points, network, reset, far_codes, opposite, pump)
     return dict(held=held, filter=(r, c1, c2), points=points, reset=reset, far_temperature=opposite,
-                far_codes=far_codes, network=network, loops=loops, cases=cases)
+                far_codes=far_codes, network=network, loops=loops, cases=cases,
+                beside=found[-1] if beside is not None else None)
+
+
+def pump_cache(setting):
+    """The pump's up and down currents by control voltage and code, each pair run once."""
+    found, locks, guard = {}, {}, threading.Lock()
+
+    def pump(vctrl, code):
+        key = (round(vctrl, 4), code)
+        with guard:
+            lock = locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in found:
+                found[key] = pump_currents(setting, vctrl, code)
+        return found[key]
+    return pump
 
 
 def log_loop_figures(response):
@@ -315,31 +355,39 @@ def model_bench(args):
     if args.n or args.no_far_temperature or args.require_bandwidth_mhz or args.require_peaking_db is not None:
         raise BenchError("--n, --no-far-temperature and the --require options go with --loop-only")
     log(f"model bench at {setting.corner}")
-    response = loop_response(setting)
-    held, points, reset, loops = response["held"], response["points"], response["reset"], response["loops"]
-    r, c1, _ = response["filter"]
-
-    # Keep the model's lock time from reset, over every N and a few phases at the loop's closing, as a
-    # cross-check of the sequence runs
-    for n, point in points.items():
-        times = [model.lock_time_s(loops[n], point["trials"], point["middle"], share / REFERENCE_HZ)
-                 for share in ACQUIRE_PHASES]
-        point["lock_time"] = max(times)
 
     # The model against the transistors: the loop bench's phase step and the frequency-step bench's step,
-    # from their own presets, in a folder of their own beside this bench's remaining runs. In a sign-off
-    # pass those two benches start after this one and take these runs instead of running them again.
+    # from their own presets, in a folder of their own beside this bench's own runs. In a sign-off pass
+    # those two benches start after this one and take these runs instead of running them again.
     comparison = setting_beside(setting, "agreement")
     pool = ThreadPoolExecutor(1)
     compared = pool.submit(labelled("agreement", lambda: agreement_runs(comparison)))
 
-    # Free run at the N = 16 lock point, then the ring's gains and the trim response from its state
+    # Free run at the N = 16 lock point, then the ring's gains and the trim response from its state, beside
+    # the loop's other blocks once the lock points are known
+    def free_run_and_trim(points):
+        point = points[TARGET_N]
+        state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
+        runs = noise.Runs(setting)
+        vpd, vddr, nodes = noise.running_point(state)
+        gains = noise.ring_gains(runs, vpd, vddr, nodes, free_hz)
+        trims, trim_phase = noise.trim_response(runs, point["band"], point["vctrl"], state, gains)
+        return state, free_hz, runs, gains, trims, trim_phase, setting.op_method
+
+    response = loop_response(setting, beside=free_run_and_trim)
+    held, points, reset, loops = response["held"], response["points"], response["reset"], response["loops"]
+    r, c1, _ = response["filter"]
+    # The noise runs take the operating-point method of the free run whose state they start from
+    state, free_hz, runs, gains, trims, trim_phase, setting.op_method = response["beside"]
     point = points[TARGET_N]
-    state, free_hz, _, _ = settle(setting, point["band"], point["vctrl"])
-    runs = noise.Runs(setting)
-    vpd, vddr, nodes = noise.running_point(state)
-    gains = noise.ring_gains(runs, vpd, vddr, nodes, free_hz)
-    trims, trim_phase = noise.trim_response(runs, point["band"], point["vctrl"], state, gains)
+
+    # Keep the model's lock time from reset, over every N and a few phases at the loop's closing, as a
+    # cross-check of the sequence runs
+    for n, each in points.items():
+        times = [model.lock_time_s(loops[n], each["trials"], each["middle"], share / REFERENCE_HZ)
+                 for share in ACQUIRE_PHASES]
+        each["lock_time"] = max(times)
+
     sensitivity, null_gain, trim_residual = noise.null_fit([(gain, ratio) for _, _, ratio, gain in trims])
     log(f"trim fit: r = {sensitivity:.4f} - {sensitivity / null_gain:.4f} g, worst residual "
         f"{trim_residual * 100:.2f} % of the sensitivity, ratios within {trim_phase:.1f} deg of the real axis "
