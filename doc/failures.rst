@@ -75,6 +75,13 @@ Cause: a slow drift that the constant and slope do not take up, likely the slow 
 Fix: 1 and 5 MHz from a 1 us run of the two sines, 200 kHz quasi-static from two held levels (commit b06b2f0; pending ``supply_200k_quasi_static``).
 Run: standalone runs of commit b06b2f0 at tt, ss and ff, repeated in the clean run of commit d75a5f9: residuals 1.1 to 2.5 ps rms, ss case 0.362, 0.378 and 0.383 %/%.
 
+Supply step response kept settling past its window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Tried: the 1 and 5 MHz figures from the step response of the two quasi-static runs (the up run's lead on the down run, integrated by parts), to drop the 1 us run of two sines.
+Cause of the miss: the response still falls after 10 ns, so every figure moved with the window's end: at ss with the kept trim the quasi-static figure read 0.0830, 0.0821 and 0.0808 %/% and the 1 MHz figure 0.0847, 0.0839 and 0.0829 for windows ending at 100, 150 and 200 ns (0.3645 to 0.3619 and 0.3649 to 0.3630 for the ss case). A lone 1 MHz sine on the same deck read 0.0843 %/% at 171.4 deg, the run of two sines 0.0879 at 171.5 deg, so the two sines read the 1 MHz figure about 4 % high.
+Fix: none kept; the bench keeps its sine and quasi-static runs (pending ``supply_200k_quasi_static``).
+Run: the supply bench at ss on commit cd9ad3e (``signoff sim``, 2026-12-27), with offline refits of its static runs and two reruns of its ripple deck.
+
 Detector latches at mid-rail in the free run's operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At ss_cold the free run's operating point failed gmin and source stepping with both methods, and ngspice's transient operating point then ran for over 22 minutes.
