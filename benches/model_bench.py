@@ -23,6 +23,8 @@ import sequence  # noqa: E402
 
 MODEL_N = range(12, 17)
 OPPOSITE_N = (12, 16)
+# Steps of the band search that --loop-only runs ahead of it
+SEARCH_AHEAD = 2
 TEMPERATURE_RANGE = (-40.0, 125.0)
 COUNT_ERRORS = (-2, 0, 2)
 REFERENCE_FLOOR_DBC = -150.0
@@ -77,18 +79,39 @@ def opposite_codes(setting, n_values=OPPOSITE_N):
     return other.temperature, dict(zip(n_values, found))
 
 
-def band_cache(setting, middle):
-    """The oscillator's frequency at vcm by band, each band run once however many threads ask for it."""
+def band_cache(setting, middle, ahead=None):
+    """The oscillator's frequency at vcm by band, each band run once however many threads ask for it.
+
+    With ahead (a thread pool), each band asked for also starts the bands that the logic's search can
+    try in its next SEARCH_AHEAD steps, so that a search waits for about one run in three of its five;
+    for a bench run alone, whose other cores stand idle."""
     at_vcm, locks, guard = {}, {}, threading.Lock()
 
-    def oscillator_at_vcm(band):
+    def measured(band):
         with guard:
             lock = locks.setdefault(band, threading.Lock())
         with lock:
             if band not in at_vcm:
                 at_vcm[band] = frequency(setting, f"vcm_b{band}", band, middle, RING_ONLY, "middle")
         return at_vcm[band]
+
+    def oscillator_at_vcm(band):
+        if ahead is not None:
+            frontier = [band]
+            for _ in range(SEARCH_AHEAD):
+                frontier = [child for trial in frontier for child in next_trials(trial)]
+                for child in frontier:
+                    ahead.submit(labelled(f"ahead b{child}", lambda child=child: measured(child)))
+        return measured(band)
     return oscillator_at_vcm
+
+
+def next_trials(trial):
+    """The two bands that model.band_search tries after trial, as it keeps or drops trial's own bit."""
+    bit = next((bit for bit in range(2, 7) if trial >> bit & 1), None)
+    if bit is None or bit <= 2:
+        return []
+    return [trial | 1 << (bit - 1), (trial & ~(1 << bit)) | 1 << (bit - 1)]
 
 
 def lock_point(held, frequencies, target):
@@ -193,18 +216,20 @@ def loop_extremes(cases):
     return min(bandwidths), max(bandwidths), max(peakings)
 
 
-def loop_response(setting, n_values=MODEL_N, far_temperature=True, beside=None):
+def loop_response(setting, n_values=MODEL_N, far_temperature=True, beside=None, ahead=False):
     """The blocks that the loop's response needs, measured at the corner, and the model's bandwidth and
     peaking over n_values with the pump code that the Kvco count gives.
 
     The band search and Kvco count run for every N at once, and then the detector's reset, the count at
     the far temperature, the impedance at vctrl and the pump at the codes off by two run side by side,
-    with beside(points), if given, among them; its result is the response's "beside"."""
+    with beside(points), if given, among them; its result is the response's "beside". With ahead, the
+    band search runs the bands that it may try next before it needs them (band_cache)."""
     if TARGET_N not in n_values:
         raise BenchError(f"the detector's reset and the impedance at vctrl are taken at N = {TARGET_N}, "
                          f"which the N values {list(n_values)} leave out")
     held = held_levels(setting)
-    oscillator_at_vcm = band_cache(setting, held[1])
+    pool = ThreadPoolExecutor(2 ** (SEARCH_AHEAD + 1)) if ahead else None
+    oscillator_at_vcm = band_cache(setting, held[1], pool)
     pump = pump_cache(setting)
 
     # filter and detector
@@ -225,6 +250,8 @@ def loop_response(setting, n_values=MODEL_N, far_temperature=True, beside=None):
                     failed=failed, vctrl=vctrl, kvco=kvco, up=up, down=down, low=low, high=high)
 
     points = dict(zip(n_values, side_by_side([(f"n{n}", lambda n=n: point_at(n)) for n in n_values])))
+    if pool is not None:
+        pool.shutdown(wait=False, cancel_futures=True)
 
     # The detector's reset and the impedance at vctrl at the N = 16 lock point (the impedance deck leaves
     # out the divider, the only block that N reaches, so one run serves every N), the codes counted at the
@@ -331,7 +358,7 @@ def loop_only(args, setting):
     far = not args.no_far_temperature
     log(f"loop part of the model bench at {setting.corner}: N = {', '.join(map(str, n_values))}, "
         f"{'with' if far else 'without'} the code counted at the far temperature")
-    response = loop_response(setting, n_values, far)
+    response = loop_response(setting, n_values, far, ahead=True)
     log_loop_figures(response)
     window = None
     if args.require_bandwidth_mhz:

@@ -119,3 +119,32 @@ def test_a_core_file_is_written_only_when_it_changes(tmp_path):
     core_runs.write_if_changed(path, "second\n")
     assert path.read_text() == "second\n"
     assert sorted(item.name for item in tmp_path.iterdir()) == ["core.spice"]
+
+
+def test_next_trials_follow_the_logic_search():
+    assert model_bench.next_trials(0b1000010) == [0b1100010, 0b0100010]
+    assert model_bench.next_trials(0b0100010) == [0b0110010, 0b0010010]
+    assert model_bench.next_trials(0b0101110) == []
+
+
+def test_search_ahead_keeps_the_search_and_runs_each_band_once(monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+    from pll import model
+
+    calls = []
+
+    def frequency(setting, name, band, vctrl, without=(), hold=None):
+        calls.append(band)
+        time.sleep(0.02)
+        return 500e6 + 6e6 * band
+
+    monkeypatch.setattr(model_bench, "frequency", frequency)
+    alone = model.band_search(model_bench.band_cache(object(), 0.9), 800e6)
+    asked = list(calls)
+    calls.clear()
+    pool = ThreadPoolExecutor(8)
+    ahead = model.band_search(model_bench.band_cache(object(), 0.9, pool), 800e6)
+    pool.shutdown()
+    assert ahead == alone
+    assert set(asked) <= set(calls)
+    assert len(calls) == len(set(calls))
