@@ -167,9 +167,10 @@ class Setting:
         """Run the deck NAME.sp already written in the bench folder and return its output.
 
         Under signoff, a deck that another bench of the same pass has run with the same text and the same
-        included files is not run again: its output and the files that it wrote are taken, at no CPU time.
-        The first bench to reach such a deck holds it locked while it runs, and the others wait. The kept
-        files are links to the first bench's, which no later run rewrites in place (see run_fresh)."""
+        included files is not run again: its output and the files that it wrote are taken, at no CPU time,
+        or, where that run failed, its failure is raised again. The first bench to reach such a deck holds
+        it locked while it runs, and the others wait. The kept files are links to the first bench's, which
+        no later run rewrites in place (see run_fresh)."""
         text = (self.folder / f"{name}.sp").read_text()
         key = deck_key(self.folder, text, name) if self.shared else None
         if key is None:
@@ -185,14 +186,24 @@ class Setting:
                 log(f"{name}: the same deck with the same inputs ran in {(kept / 'origin').read_text()} in this "
                     f"pass; its output is taken")
                 return (self.folder / f"{name}.log").read_text(), 0.0
-            output, used = self.run_fresh(name)
+            failed = self.shared / f"{key}.failed"
+            origin = str(self.folder.relative_to(self.shared.parent))
+            if failed.exists():
+                where, _, message = failed.read_text().partition("\n")
+                log(f"{name}: the same deck with the same inputs failed in {where} in this pass")
+                raise BenchError(message)
+            try:
+                output, used = self.run_fresh(name)
+            except BenchError as error:
+                failed.write_text(f"{origin}\n{error}")
+                raise
             part = self.shared / f"{key}.part"
             shutil.rmtree(part, ignore_errors=True)
             part.mkdir()
             for written in {*DECK_OUTPUT.findall(text), f"{name}.log"}:
                 if (self.folder / written).exists():
                     place(self.folder / written, part / own_name(written, name))
-            (part / "origin").write_text(str(self.folder.relative_to(self.shared.parent)))
+            (part / "origin").write_text(origin)
             part.rename(kept)
             return output, used
 

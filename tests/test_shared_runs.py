@@ -119,12 +119,18 @@ def test_other_text_or_included_file_runs_again(signoff_pass):
     assert len(runs(count)) == 4
 
 
-def test_failed_run_is_not_kept(signoff_pass):
+def test_failed_run_fails_the_other_bench_without_running(signoff_pass):
     setting, folders, count = signoff_pass
     first, second = setting(0), setting(1)
-    for bench in (first, second):
-        with pytest.raises(BenchError):
-            bench.simulate("probe", deck(bench, extra="* fail here"))
+    with pytest.raises(BenchError) as original:
+        first.simulate("probe", deck(first, extra="* fail here"))
+    with pytest.raises(BenchError) as taken:
+        second.simulate("probe", deck(second, extra="* fail here"))
+    assert len(runs(count)) == 1
+    assert str(taken.value) == str(original.value) and "planted failure" in str(taken.value)
+    assert second.cpu_s == 0.0
+    # the same bench with another deck still runs
+    second.simulate("probe", deck(second))
     assert len(runs(count)) == 2
 
 
