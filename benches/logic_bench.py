@@ -19,7 +19,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 BENCH = ROOT / "benches" / "logic"
 CASES_FILE = ROOT / "tests" / "cases" / "logic_cases.toml"
-WORKERS = 2
+# Six workers leave the longest case, the 3.3 ms ramp, alone on one: the bench starts last in a sign-off
+# pass, where it took 4.8 minutes on two workers while the cores stood idle (clean run of commit ff706e1),
+# against 2.4 minutes on six workers alone, with the same verdicts and one relock time 0.1 us later
+WORKERS = 6
 SEED = 20261222
 
 # Simulated time of each kind of case in microseconds, to share the cases between workers
@@ -155,7 +158,7 @@ def main():
         unknown_outputs = run_reset_test(build)
         print(f"logic bench: reset test leaves {unknown_outputs} output bits unknown", flush=True)
 
-        # Run the cases on two workers and report each as it ends
+        # Run the cases on the workers and report each as it ends
         sys.path.insert(0, str(BENCH))
         if arguments.workers < 1:
             raise BenchError("--workers must be at least 1")
