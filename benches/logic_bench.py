@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 BENCH = ROOT / "benches" / "logic"
 CASES_FILE = ROOT / "tests" / "cases" / "logic_cases.toml"
-# Six workers leave the longest case, the 3.3 ms ramp, alone on one: the bench starts last in a sign-off
+# Six workers leave the longest case, a temperature ramp of 6.3 ms, alone on one: the bench starts last in a sign-off
 # pass, where it took 4.8 minutes on two workers while the cores stood idle (clean run of commit ff706e1),
 # against 2.4 minutes on six workers alone, with the same verdicts and one relock time 0.1 us later
 WORKERS = 6

@@ -65,7 +65,7 @@ Closed loop
 
 The loop bench finds its presets on transistors and then makes two runs at each corner. It searches band[6:2] with band[1:0] = 10 and vctrl at vcm, runs the whole core free for 60 ns at a first vctrl with sense_short closed, and probes the oscillator from that state at a second vctrl for its tuning slope. The settling run has the transistor bias, detector, pump, filter and window monitor around an oscillator and divider fitted to those probes, with a tune-path lag of 2 ns, near the lag that the transistor run measures from vctrl to the starving line (1.80 to 1.95 ns). The two runs go side by side. Its fitted oscillator starts at the target frequency, so the run starts there by construction rather than at the start frequency measured on transistors. It starts the pump with the reference 2 ns ahead of the feedback clock and runs a fixed 3 µs. Over its last microsecond it fits A + B·exp(−t/τ) to the reference-to-feedback offsets, with τ fixed at the loop model's slow pole, and the settled lock error is the largest offset over the last 20 reference cycles once the fitted tail is taken away. A is the static phase offset. The transistor run has every block on transistors with every phase buffer loaded by 100 fF. It restarts from the free-running state at the preset vctrl, with the pump code on and the detector cleared from its operating point, and its first divider edge placed from the free run's at the preset's frequency. The reference runs in step with the expected divider edges for four cycles, so that the pump's pulses settle, and then steps 1 ns ahead. The run lasts 0.425 µs, and its last 20 reference cycles give the count and the power. The model's phase-step response starts from the state measured at the step: the phase error, the oscillator's frequency at the preset vctrl over the last in-step cycle, and the voltages of C2 and C1 (the filter's zero node). The 17 reference cycles after the step are compared. The model columns come from the phase-domain model with the Kvco, pump currents and detector reset that the same bench measured, and with the impedance at vctrl from an .ac run of the core at the preset (filter, window monitor, pump output and tune input, with the pump idle), fitted as R, C1 and C2 and one RC branch where the fit finds one inside 10 kHz to 200 MHz.
 
-The model bench runs the same comparison of the model with the transistors. At each corner, once its own band searches and counts are done, it makes the loop bench's presets, both of its runs and the frequency-step bench's run in a folder of its own, beside its noise and trim runs, and prints phase_step_error_pct, settling_model_error_pct and frequency_step_error_pct. The sign-off starts the model bench first and the loop and frequency-step benches last, so in a sign-off pass those two take the model bench's runs, whose deck text and included files are the same as theirs, and compute their rows from them.
+The model bench runs the same comparison of the model with the transistors. At each corner it starts by making the loop bench's presets, both of its runs and the frequency-step bench's run in a folder of its own, beside its own band searches, counts, noise and trim runs, and prints phase_step_error_pct, settling_model_error_pct and frequency_step_error_pct. The sign-off starts the model bench first and the loop and frequency-step benches last, so in a sign-off pass those two take the model bench's runs, whose deck text and included files are the same as theirs, and compute their rows from them.
 
 The figures below are from the sign-off run in ``.ci/run`` on a clean clone of commit a8be274 (2026-12-24, empty HOME, ten benches side by side on eight cores, schematic). Both runs use the pump at the code that the Kvco count gives.
 
@@ -299,7 +299,7 @@ The rows are not met with the trim found at the other end of the temperature ran
 Loop model
 ----------
 
-The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the counted code, and again at the codes that the count gives when it is off by two. The loop's impedance at vctrl comes from an .ac run of the core at the N = 16 lock point, which serves every N, since the divider is the only block that N reaches. Bandwidth and peaking are taken with the count right and off by two either way, and with the code counted at the far end of the temperature range (125 °C for tt and ff, −40 °C for ss).
+The model bench measures every block at its corner and then runs the phase-domain model (``pll/model.py``) as the control logic would run the loop. For every N from 12 to 16 it searches band[6:2] on transistors with vctrl held at vcm by the filter's hold gate, holds vctrl at vcm − vdd/6 and vcm + vdd/6 from the bias string for the Kvco count, and takes cp_code = round(16 C/Δc) with C = 131, exactly as the logic divides. Kvco at the lock point comes from a parabola through the three held points. The pump is measured at the lock point at the counted code, and again at the codes that the count gives when it is off by two. The loop's impedance at vctrl comes from an .ac run of the core at the N = 16 lock point, which serves every N, since the divider is the only block that N reaches. Bandwidth and peaking are taken with the count right and off by two either way, and with the code counted at the far end of the temperature range (125 °C for tt and ff, −40 °C for ss). The band search and Kvco count run for the five N at once, each band run once however many searches ask for it, with the two held levels of each count side by side. The detector's reset, the count at the far temperature, the impedance, the pump at the codes off by two and the free run that starts the noise and trim runs then go side by side. Each run is the same deck as when they ran one after another, and a standalone run at tt on commit 069621d gave every figure of the sequential run to the last digit (``signoff sim``, 2026-12-27, 1,515 s against 2,046 s of wall time, with other benches on the machine in both).
 
 The lock time comes from ``pll_ctrl`` itself. The bench builds the logic bench's oscillator model from its own figures: a band law through the bands that its search keeps at N = 12 and 16, the Kvco chord between the held points, and the trim response from .ac runs of the reduced core at trim codes 0, 8 and 15 in both ranges, whose relative frequency change per relative change of vddr at 1 MHz is fitted as S − k·g against the amplifiers' gain g. It then runs ``pll_ctrl`` in Icarus from reset to lock at N = 12 and 16 and prints the longer time, with the trim code and range of the N = 16 run, at which the sensing chain's noise is measured. The sensing chain's time constants in that model are the logic bench's assumed values, which moved the lock time by under 0.06 µs in the runs that varied them.
 
