@@ -79,6 +79,21 @@ def labelled(label, part):
     return run
 
 
+def once_each():
+    """get(key, compute): compute()'s result for key, computed once however many threads ask for the key
+    at once; the others wait for it."""
+    found, locks, guard = {}, {}, threading.Lock()
+
+    def get(key, compute):
+        with guard:
+            lock = locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in found:
+                found[key] = compute()
+        return found[key]
+    return get
+
+
 def side_by_side(parts):
     """Run independent parts at once, each with its label on its log lines, and return their results in
     order once all have ended. Parts that share a Setting must name their runs apart."""

@@ -3,7 +3,6 @@ import copy
 import math
 import re
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,8 +11,8 @@ import numpy as np
 
 from core_runs import (
     ROOT, BenchError, REFERENCE_HZ, RING_ONLY, SPICEINIT, Setting, TARGET_N, command, counted_code, detector_reset,
-    filter_values, frequency, held_levels, labelled, log, loop_presets, pump_currents, pyplot, save_plot,
-    setting_beside, settle, side_by_side)
+    filter_values, frequency, held_levels, labelled, log, loop_presets, once_each, pump_currents, pyplot,
+    save_plot, setting_beside, settle, side_by_side)
 import impedance
 import noise
 from pll import measure, model, oscillator
@@ -85,15 +84,10 @@ def band_cache(setting, middle, ahead=None):
     With ahead (a thread pool), each band asked for also starts the bands that the logic's search can
     try in its next SEARCH_AHEAD steps, so that a search waits for about one run in three of its five;
     for a bench run alone, whose other cores stand idle."""
-    at_vcm, locks, guard = {}, {}, threading.Lock()
+    at_vcm = once_each()
 
     def measured(band):
-        with guard:
-            lock = locks.setdefault(band, threading.Lock())
-        with lock:
-            if band not in at_vcm:
-                at_vcm[band] = frequency(setting, f"vcm_b{band}", band, middle, RING_ONLY, "middle")
-        return at_vcm[band]
+        return at_vcm(band, lambda: frequency(setting, f"vcm_b{band}", band, middle, RING_ONLY, "middle"))
 
     def oscillator_at_vcm(band):
         if ahead is not None:
@@ -285,16 +279,10 @@ def loop_response(setting, n_values=MODEL_N, far_temperature=True, beside=None, 
 
 def pump_cache(setting):
     """The pump's up and down currents by control voltage and code, each pair run once."""
-    found, locks, guard = {}, {}, threading.Lock()
+    found = once_each()
 
     def pump(vctrl, code):
-        key = (round(vctrl, 4), code)
-        with guard:
-            lock = locks.setdefault(key, threading.Lock())
-        with lock:
-            if key not in found:
-                found[key] = pump_currents(setting, vctrl, code)
-        return found[key]
+        return found((round(vctrl, 4), code), lambda: pump_currents(setting, vctrl, code))
     return pump
 
 

@@ -75,6 +75,13 @@ Cause: a slow drift that the constant and slope do not take up, likely the slow 
 Fix: 1 and 5 MHz from a 1 us run of the two sines, 200 kHz quasi-static from two held levels (commit b06b2f0; pending ``supply_200k_quasi_static``).
 Run: standalone runs of commit b06b2f0 at tt, ss and ff, repeated in the clean run of commit d75a5f9: residuals 1.1 to 2.5 ps rms, ss case 0.362, 0.378 and 0.383 %/%.
 
+Model bench's held runs raced for the band's running vn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the Kvco count's two held runs side by side, whichever ended last kept its vn for the band, and the free run that presets C_avg from it read 815.046 MHz and the trim fit r = 1.0552 - 0.4847 g at tt, against 812.707 MHz and 1.0629 - 0.4859 g from the runs in turn.
+Cause: the low held run could end after the high one and overwrite the band's vn.
+Fix: only the high run keeps its vn, as when the runs went in turn (commit 069621d).
+Run: the model bench at tt under ``signoff sim`` on that commit repeated every figure of the sequential run to the last digit.
+
 Supply step response kept settling past its window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Tried: the 1 and 5 MHz figures from the step response of the two quasi-static runs (the up run's lead on the down run, integrated by parts), to drop the 1 us run of two sines.
