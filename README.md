@@ -75,7 +75,7 @@ To run the tests (the project's own tests, then `signoff run signoff/pll.toml` w
 python3 -m pip install -r requirements.txt && make check
 ```
 
-CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. It starts the benches in the order of the specification's rows, so the bands, model and supply benches first and the loop and frequency-step benches last. A deck that another bench of the same pass has run with the same text and the same included files is not run again: the bench waits for that run and takes its output and files, linked from `build/signoff/pll/shared_runs`, or, where that run failed, fails the same way without running. The model bench starts by making the loop bench's presets and runs and the frequency-step bench's run, as its own comparison of the model with the transistors, beside its own band searches, counts, noise and trim runs, and those two benches take them; the spur samples take the nominal oscillator's free run from the spur bench at tt; and the model, spur, loop and frequency-step benches share their band searches, held levels, bias operating point, filter and pump runs. The model bench runs its band search and Kvco count for the five N at once and then its reset, far-temperature count, impedance, pump and free runs side by side, so it may run a dozen simulations at once, and the supply bench up to nine. The supply bench takes its 200 kHz figure from two 200 ns quasi-static runs and its 1 and 5 MHz figures from one 1 µs run. The clean run of commit ff706e1 (2026-12-27, eight cores, empty HOME) gave every figure of the clean run of commit d75a5f9 again to the last digit, took 309 runs from another bench (283 from the model bench) and ended in SIGNOFF OPEN after 118 minutes 3 seconds and 49,742 CPU seconds (user and system), the spec check 6,379 seconds and the faults 655 (4 of 4 caught), against 125 minutes 10 seconds, 52,835 CPU seconds, 6,598 and 863 seconds for commit d75a5f9 on a similar day. In that run the spec check ended with the cores mostly idle: the loop and frequency-step benches at ff repeated the four operating-point attempts that had failed in the model bench (219 and 217 CPU seconds), and the logic bench took 4.8 minutes on two workers. The commits after it take a failed run from the bench that made it, give the logic bench six workers (2.4 minutes alone, the same verdicts) and let the filter fault's band search run ahead (the same figures, caught). No whole CI run covers them: the model, loop and frequency-step benches at ff under `signoff sim` on commit 9874637 gave every figure of the clean run of commit ff706e1 again, with the loop bench taking the model bench's failed runs. This machine's speed varies from day to day: the clean run of commit d88d5f2 took 76 minutes and 30,373 CPU seconds and that of commit edf65d6 192 minutes and 70,078 CPU seconds, and CI stopped the submissions of commits a404506, 709d6b1, cfa75a4 and 930f774 at 120 minutes. The whole run is about five times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
+CI runs `.ci/run`, which installs the packages, builds every netlist from its schematic, synthesises the control logic, runs `make check` and prints `signoff/pending`. The sign-off runs the loop, frequency-step, model, spur, quad, bands, supply and pump benches at tt, ss and ff (the spur and quad benches also at their mismatch samples at tt) beside the logic bench, then the four faults. It starts the benches in the order of the specification's rows, so the bands, model and supply benches first and the loop and frequency-step benches last. A deck that another bench of the same pass has run with the same text and the same included files is not run again: the bench waits for that run and takes its output and files, linked from `build/signoff/pll/shared_runs`, or, where that run failed, fails the same way without running. The model bench starts by making the loop bench's presets and runs and the frequency-step bench's run, as its own comparison of the model with the transistors, beside its own band searches, counts, noise and trim runs, and those two benches take them; the spur samples take the nominal oscillator's free run from the spur bench at tt; and the model, spur, loop and frequency-step benches share their band searches, held levels, bias operating point, filter and pump runs. The model bench runs its band search and Kvco count for the five N at once and then its reset, far-temperature count, impedance, pump and free runs side by side, so it may run a dozen simulations at once, and the supply bench up to nine. The supply bench takes its 200 kHz figure from two 200 ns quasi-static runs and its 1 and 5 MHz figures from one 1 µs run. The clean run of commit ff706e1 (2026-12-27, eight cores, empty HOME) gave every figure of the clean run of commit d75a5f9 again to the last digit, took 309 runs from another bench (283 from the model bench) and ended in SIGNOFF OPEN after 118 minutes 3 seconds and 49,742 CPU seconds (user and system), the spec check 6,379 seconds and the faults 655 (4 of 4 caught), against 125 minutes 10 seconds, 52,835 CPU seconds, 6,598 and 863 seconds for commit d75a5f9 on a similar day. In that run the spec check ended with the cores mostly idle: the loop and frequency-step benches at ff repeated the four operating-point attempts that had failed in the model bench (219 and 217 CPU seconds), and the logic bench took 4.8 minutes on two workers. The commits after it take a failed run from the bench that made it, give the logic bench six workers (2.4 minutes in a standalone run of the RTL on commit cd69ffa, the same verdicts) and let the filter fault's band search run ahead (the same figures, caught). No whole CI run covers them: the model, loop and frequency-step benches at ff under `signoff sim` on commit 9874637 gave every figure of the clean run of commit ff706e1 again, with the loop bench taking the model bench's failed runs. This machine's speed varies from day to day: the clean run of commit d88d5f2 took 76 minutes and 30,373 CPU seconds and that of commit edf65d6 192 minutes and 70,078 CPU seconds, and CI stopped the submissions of commits a404506, 709d6b1, cfa75a4 and 930f774 at 120 minutes. The whole run is about five times the 10,800 CPU seconds that a two-core machine could run in CI's 120 minutes (pending `ci_two_cores`), and it has not been run under `taskset -c 0,1`.
 
 To run the loop bench at a crossing outside the sign-off corners, for example slow and cold:
 
